@@ -1,0 +1,42 @@
+CORNER ?= typical
+PYTHON ?= python3
+CORNERS := typical slow fast
+
+.PHONY: setup tables loop dco plots cosim test pytest signoff model layout datasheet check-env
+
+setup:
+	bash .ci/setup
+
+check-env:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2" >&2; exit 2; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
+
+tables: check-env
+	$(PYTHON) -m tobalo.tables
+
+loop: check-env cosim
+	$(PYTHON) -m tobalo.loop --corner $(CORNER)
+
+dco: check-env
+	$(PYTHON) -m tobalo.dco --corner $(CORNER)
+
+plots:
+	$(PYTHON) -m tobalo.plots --corner $(CORNER)
+
+pytest: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; signoff run $$config; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: pytest signoff
+
+model layout datasheet:
+	@echo "error: make $@ is not built yet (listed in signoff/pending)" >&2; exit 2
+
+include rtl/build.mk

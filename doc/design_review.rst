@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design work from the specification and the plan alone. Each
+row below is a fault that was shown with a concrete case, its fix in the plan, and the test
+or run that covers it. A row whose covering part is not built yet is marked open, and its
+part is listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - A band search on 64- or 128-cycle counts (25 to 50 MHz a count) keeps a band that the
+       fine bank cannot reach in about half the starts, and repeated restarts miss the lock time.
+     - Every search decision counts 1024 cycles, then the chosen band is compared with its
+       neighbour on the target's side over 2048 cycles each.
+     - ``lock_time`` row (model cycle mode, random divider phase at every window) and a logic
+       bench case with the target at a band edge.
+     - open: band search, model
+   * - R2
+     - high
+     - The spread of the detector's input jitter (0.2 to 0.5 ps) alone moves the bandwidth by
+       2.5:1, more than the 1.67:1 that the bandwidth row allows.
+     - Proportional units of 1/32 fine LSB and a background refinement of Kp in narrow gear.
+     - ``loop_bandwidth`` and ``loop_peaking`` rows at every corner, and logic bench cases at
+       fine LSB of 20 and 50 kHz.
+     - open: model, gain trim
+   * - R3
+     - high
+     - With a 10 kHz proportional step and a 50 kHz fine LSB the integrator's rounding toggles
+       the fine code, which gives 1.15 ps pk-pk of limit cycle.
+     - The top four fraction bits of the integrator drive 15 units of 1/16 fine LSB.
+     - The small bank and the filter's frac output are built and run in the ``loop`` bench.
+       The ``limit_cycle`` row and the ratio report at every corner follow with the model.
+     - built (bank and filter); row open
+   * - R4
+     - high
+     - A target just past band 0 or band 63 drives the fine code to its end, lock pulses every
+       190 us and ``cal_fail`` is never set.
+     - Lock also needs the fine code 64 codes from either end and 40% to 60% early decisions,
+       the fine-step counts must bracket the target, and at most two restarts are allowed.
+     - Logic bench cases with the reference outside every band and just past band 0 and 63.
+     - open: logic
+   * - R5
+     - high
+     - A reference lost in lock freezes the logic with lock asserted.
+     - A monitor on the divided clock clears lock after 8 divided cycles with no reference edge.
+     - Logic bench case with a missing and a returning reference.
+     - open: logic
+   * - R6
+     - medium
+     - At the fast corner the detector's latch changes 0.1 to 0.2 ns after the reference edge,
+       so the logic's capture races it and the loop delay is 0 or 1 cycle at random.
+     - A kit flip-flop beside the detector retimes the decision on the falling reference edge.
+     - Built in ``bbpd``. The ten transistor cycles of the ``loop`` bench at typical show the
+       one-cycle delay. Flow hold and setup rows and the fast corner follow.
+     - built; corners open
+   * - R7
+     - medium
+     - At ratios 15 and 31 the half adder changes the number of active cells and the added
+       cell enters mid-cycle, giving 11 and 23 DCO periods.
+     - Section 3.4's output from the cell on the edge for those ratios, combined as in section
+       3.5.
+     - A count check at every ratio 8 to 32 on the divider's transistors, with the duty at 15
+       and 31 in the datasheet.
+     - open: ratio sweep
+   * - R8
+     - medium
+     - A ratio write while locked can load half old and half new bits through skew.
+     - The word is held in the reference domain and loaded at a divider period boundary by a
+       toggle synchronised on the divider's output. Writes outside 8 to 32 are refused.
+     - Logic bench case sweeping the write instant across a divider period, and a write out of
+       range.
+     - open: logic
+   * - R9
+     - medium
+     - A behavioural 3.2 GHz oscillator behind XSPICE bridges adds up to 6.25 ps to every
+       divided edge and takes 35 to 69 minutes a corner.
+     - The oscillator and its divide-by-32 are one continuous-time phase model that emits only
+       the divided edge, with no bridge on it.
+     - Built: ``models/dco_phase.spice`` in the settling run of the ``loop`` bench, whose CPU
+       time is recorded. The ``model_agreement`` row follows with the model.
+     - built; row open
+   * - R10
+     - medium
+     - A fault planted on coarse bit 0 or 1 can leave the overlap row passing.
+     - The planted fault halves coarse bit 3, whose halved step leaves a gap at every corner.
+     - The ``[[fault]]`` entry that fails ``spec:dco_band_overlap``.
+     - open: fault
+
+Second review
+-------------
+
+A second reading of the plan found the cases below. Nothing was simulated for them, because
+each sits in a part that is not built yet (the sequencer, the monitor, lock detection, gain
+trim and the ADC divider's word register). The rule that each fix adds is written into the
+description of that part in :doc:`logic`, and each case stands in ``signoff/pending`` until
+its part and its bench case exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - After a lost reference the monitor holds the sequencer in reset, the sequencer turns the
+       bias off, the divided clock stops, and the monitor has no clock to see the reference
+       return. A bench that keeps the divided clock running hides it.
+     - The bias, DCO and feedback divider stay enabled while the monitor holds the sequencer,
+       which restarts at the band search. The logic bench stops its divided clock whenever the
+       bias is disabled.
+     - Logic bench case with a returning reference (open).
+   * - S2
+     - high
+     - A loop 6.25 MHz off in narrow gear slips one cycle in 512, so every lock condition still
+       holds while the ADC clock is 0.2% off for tens of milliseconds.
+     - Lock also needs the divided count over 4096 reference cycles to match the reference
+       count within one, both to assert lock and to keep it.
+     - Logic bench case with a frequency step in narrow gear (open).
+   * - S3
+     - medium
+     - The share of equal successive decisions depends on the mix of white and accumulated
+       jitter, so a fixed target cannot hold the bandwidth in 1.5 to 2.5 MHz.
+     - Measure the detector gain directly: a small known pattern on spare proportional units
+       is correlated with the decisions, and Kp is set from the result.
+     - ``loop_bandwidth`` row at every corner (open).
+   * - S4
+     - high
+     - The ADC divider loads its word only on a toggle made by a new write, so a reset after
+       two writes leaves the old ratio, and a power-up word with no output edges blocks every
+       later write.
+     - The held word resets asynchronously to the register's reset value, and both ends of the
+       toggle reset together. The feedback divider's word is hard-wired to 32.
+     - The feedback word is tied to 32 in ``pll``. Logic bench case with writes then reset
+       (open).
+   * - S5
+     - medium
+     - The lock-time budget has no time for the second gain-trim stage, and lock does not wait
+       for it, so the bandwidth row is measured after lock while lock time passes.
+     - Lock is asserted only after the second trim stage, whose steps are sized from the
+       measured error so that it ends within five 4096-cycle windows, and the budget grows by
+       that time.
+     - ``lock_time`` row (open).

@@ -1,0 +1,28 @@
+RTL_SOURCES := rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv
+COSIM_DIR   := build/cosim
+COSIM_LIB   := $(COSIM_DIR)/pll_ctrl_cosim.so
+
+.PHONY: cosim rtl-lint
+
+cosim: $(COSIM_LIB)
+
+# vlnggen takes the library name from the first argument ending in .v and
+# writes a bare .so for .sv sources, so the wrapper goes in through a .v link.
+# The check on inputs.h and outputs.h fails the build if Verilator ever
+# reorders the words that tobalo/cosim.py assumes.
+$(COSIM_LIB): $(RTL_SOURCES) rtl/build.mk
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(abspath rtl/pll_ctrl_cosim.sv) $(COSIM_DIR)/pll_ctrl_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --build-jobs 1 --top-module pll_ctrl_cosim \
+		pll_ctrl_cosim.v $(abspath rtl/pll_ctrl.sv) < /dev/null > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	test "$$(grep -o 'in[0-9],31,0' $(COSIM_DIR)/pll_ctrl_cosim_obj_dir/inputs.h | tr '\n' ' ')" \
+		= "in3,31,0 in2,31,0 in1,31,0 in0,31,0 "
+	test "$$(grep -o 'out[0-9],31,0' $(COSIM_DIR)/pll_ctrl_cosim_obj_dir/outputs.h | tr '\n' ' ')" \
+		= "out4,31,0 out3,31,0 out2,31,0 out1,31,0 out0,31,0 "
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim $(RTL_SOURCES)
+	iverilog -g2012 -Wall -o /dev/null $(RTL_SOURCES)
