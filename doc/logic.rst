@@ -11,9 +11,59 @@ The filter is built. The decision is +1 when the divided clock was late and -1 w
 early. The integrator holds ten integer bits (the fine code) and fourteen fraction bits and
 saturates at both ends. Its top four fraction bits drive the 15 frac units of 1/16 fine LSB,
 so the integral path moves in steps of 1/16 LSB. In the wide gear the proportional path adds
-``kp_wide`` fine codes to the integer part. In the narrow gear it moves the 96 prop units of
-1/32 fine LSB about their centre of 48, by ``kp_narrow`` units. The gear changes after
-``wide_cycles`` cycles and keeps the integrator, so the change makes no step in frequency.
+``kp_wide`` fine codes to the integer part. After ``wide_cycles`` updates the proportional gain
+halves every ``shift_cycles`` updates, ``shift_steps`` times, with ``ki_wide`` kept, so that the
+integrator's offset shrinks before the narrow gear takes over. In the narrow gear the
+proportional path moves the 96 prop units of 1/32 fine LSB about their centre of 48, by
+``kp_narrow`` units, and the integrator steps by ``ki_narrow``. No gear change steps the
+integrator. Every output is registered, so the codes change one clock-to-output delay after the
+edge that took the decision.
+
+.. list-table:: Filter registers
+   :header-rows: 1
+
+   * - field
+     - bits
+     - unit
+   * - ``kp_wide``
+     - 7
+     - fine codes
+   * - ``ki_wide``, ``ki_narrow``
+     - 16 each
+     - 2^-14 fine LSB a cycle
+   * - ``kp_narrow``
+     - 6 (clamped to 48)
+     - prop units
+   * - ``wide_cycles``
+     - 16
+     - updates
+   * - ``shift_cycles``, ``shift_steps``
+     - 12, 3
+     - updates, halvings
+   * - ``coarse_start``, ``integ_start``, ``narrow_start``
+     - 6, 24, 1
+     - state loaded by reset
+
+.. list-table:: Filter outputs
+   :header-rows: 1
+
+   * - port
+     - meaning
+   * - ``coarse[5:0]``
+     - band, held at ``coarse_start`` until the band search exists
+   * - ``fine_bin[5:0]``, ``fine_therm[14:0]``
+     - fine code, binary low bits and thermometer of the top four bits
+   * - ``frac[14:0]``
+     - thermometer of the integrator's top four fraction bits
+   * - ``prop[95:0]``
+     - thermometer of the proportional count
+   * - ``narrow``
+     - gear flag
+
+In ngspice the filter runs through ``d_cosim`` on a Verilator build (``make cosim``). The
+wrapper ``rtl/pll_ctrl_cosim.sv`` carries its inputs and outputs in 32-bit words, because the
+co-simulation shim loses bits of wider ports, and ``tobalo/cosim.py`` writes the bridges and
+register constants of a deck.
 
 Parts not built yet
 -------------------

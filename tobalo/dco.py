@@ -64,14 +64,7 @@ def deck_lines(settings, prefix="", buffers=True):
 def instance_line(prefix="", supply="vdd"):
     words = [f"{prefix}tank_p", f"{prefix}tank_n", f"{prefix}en", f"{prefix}ibias"]
     words += [prefix + net for net in codes.nets()] + [supply, "vss", "dco"]
-    lines, line = [], f"x{prefix}dco"
-    for word in words:
-        if len(line) + len(word) + 1 > 95:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return lines
+    return spice.wrap(words, f"x{prefix}dco").rstrip("\n").split("\n")
 
 
 def load_lines(bias_block):

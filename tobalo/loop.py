@@ -245,6 +245,7 @@ def transistor_deck(corner, config, lock_point):
              spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"), spice.parent("pll"),
              ".option method=trap",
              f"vdd vdd 0 {vdd}",
+             f"vdd_dco vdd_dco 0 {vdd}",
              f".param vdd={vdd}",
              "* reference whose phase the alignment step sets, 0.8 Vpp at the pin through 50 ohm",
              "vphase ref_phase 0 dc 0",
@@ -261,7 +262,7 @@ def transistor_deck(corner, config, lock_point):
     lines += cosim.instance_lines(str(COSIM_LIBRARY), "ref_clk_logic", "rst_logic", "early_logic",
                                   config, "lg_")
     ports = (["ref_in", "adc_clk", "vdd", "ref_clk_logic", "early_logic"]
-             + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd", "0", "pll"])
+             + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd_dco", "vdd", "0", "pll"])
     lines.append(spice.wrap(ports, "xpll"))
     half = vdd / 2
     lines.append(f".tran 5p {stop:g}")
@@ -279,7 +280,7 @@ echo "alignment lead $&lead s, phase shift $&shift rad"
 alter vphase dc = $&shift
 delete all
 resume
-wrdata pll.txt v(xpll.tank_p)-v(xpll.tank_n) v(xpll.fb_p)-v(xpll.fb_n) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) i(vdd) v(adc_clk)
+wrdata pll.txt v(xpll.tank_p)-v(xpll.tank_n) v(xpll.fb_p)-v(xpll.fb_n) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) i(vdd)+i(vdd_dco) v(adc_clk)
 .endc
 .end
 """)
@@ -297,7 +298,10 @@ def read_transistor_run(path, vdd):
 
 def in_lock(work, corner, fit, settled_run):
     vdd = spice.corner(corner)["vdd"]
-    config = dict(settled_run["config"], narrow_start=1,
+    # The ten cycles run in the wide gear. After its start-up kick the transistor DCO still drifts
+    # by tens of kHz a ns, which the narrow gear's 16 kHz step cannot hold for ten cycles, while
+    # the wide gear's step of about 2 MHz holds it and shows each correction well above the drift.
+    config = dict(settled_run["config"], narrow_start=0, wide_cycles=(1 << 16) - 1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     lock_point = settled_run["lock_point_ps"] * 1e-12
     log = spice.run(transistor_deck(corner, config, lock_point), work / "lock", "pll", timeout=4 * 3600)
@@ -305,8 +309,8 @@ def in_lock(work, corner, fit, settled_run):
         raise LoopError("the alignment step found no divided or reference edge")
     run = read_transistor_run(work / "lock" / "pll.txt", vdd)
 
-    # every divided period after the oscillator has settled holds 32 dco periods
-    fb_edges = run["fb_edges"][run["fb_edges"] > ALIGN_S - REF_PERIOD]
+    # every divided period of the in-lock cycles holds 32 dco periods
+    fb_edges = run["fb_edges"][run["fb_edges"] > RELEASE_S - REF_PERIOD]
     counts = measure.counts_between(run["dco_edges"], fb_edges)
     wrong_counts = int(np.count_nonzero(counts != RATIO))
 
@@ -328,7 +332,7 @@ def in_lock(work, corner, fit, settled_run):
         errors.append((nearest - edge - lock_point) * 1e12)
     decisions = np.array(decisions)
     frequencies = np.array(frequencies)
-    tolerance = 0.5 * config["kp_narrow"] * abs(fit["kprop"])
+    tolerance = 0.5 * config["kp_wide"] * fit["lsb_hz"]
     wrong_signs = measure.correction_signs(decisions, frequencies, delay=1, tolerance_hz=tolerance)
     flips = int(np.count_nonzero(np.diff(decisions) != 0))
 
@@ -371,7 +375,9 @@ def main(argv=None):
     lock = in_lock(work, args.corner, fit, settling)
     lock_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
 
-    faults = int(not settling["settled"]) + lock["wrong_counts"] + lock["wrong_signs"]
+    # a run whose decisions never change shows no correction at all, which counts as a fault
+    shown = int(lock["proportional_flips"] == 0)
+    faults = int(not settling["settled"]) + lock["wrong_counts"] + lock["wrong_signs"] + shown
     summary = dict(corner=args.corner, fit=fit, settling=settling, in_lock=lock,
                    cpu_s=dict(fit=fit_cpu, settling=settle_cpu, in_lock=lock_cpu),
                    wall_s=time.time() - started, lock_faults=faults)
