@@ -72,16 +72,28 @@ of the divided edge against the detector's lock point, shifts the reference's ph
 Transistor DCO drifting after its start-up kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first in-lock run on transistors started at the locked codes, but its DCO ran 30 MHz low and
-rose by 24 MHz over the ten cycles, so every decision was late and no correction could be seen.
-With the oscillator on the shared supply the operating point needed source stepping and left
-the core far from its running state. The oscillator core now has its own supply pin
-(``vdd_dco`` on ``pll``), as in the DCO bench, which starts it at the fitted frequency. A long
-run of the DCO bench's deck (band 34, fine 305) still shows the frequency rising by about
-30 kHz a ns for 50 ns while the amplitude settles, and neither a ten times faster tail-gate
-filter nor faster coarse-bank bias resistors changed that, so the cause is still open. The
-narrow gear's 16 kHz step cannot hold such a drift, so the ten transistor cycles run in the
-wide gear, whose step of about 2 MHz holds it. The narrow gear is shown in the settling run.
+The first in-lock runs on transistors started at the locked codes, but the DCO ran 30 MHz low
+and rose by 24 MHz over the ten cycles, so every decision was late and no correction could be
+seen. d_cosim drives every output at 0 until the model's first event, so the operating point
+was taken in band 0. When the start codes arrived the open coarse branches had to charge to
+vdd through their bias resistors, 180 kohm against up to 1.2 pF, which takes hundreds of
+nanoseconds. The co-simulation wrapper now forms the reset state of the outputs from the start
+inputs while reset is low, and the deck starts the coarse branch nodes at the start band's
+levels with ``.ic``. The DCO then starts within 0.4 MHz of the fitted frequency. It still rises
+by about 30 kHz a ns while its amplitude settles after the kick, as it does in the DCO bench's
+own deck over 50 ns. The narrow gear's 16 kHz step cannot hold that drift, so the ten
+transistor cycles run in the wide gear, whose step of about 2 MHz holds it. The oscillator core
+also has its own supply pin (``vdd_dco`` on ``pll``), as in the DCO bench.
+
+No operating point for the transistor deck at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the whole transistor deck stops with "Transient op failed, timestep too
+small", as the divider bench did alone at slow. An operating-point run of the same deck with
+``.option rshunt=1e9`` (one gigaohm from every node to ground, about a nanoampere at the
+supply) converged in 36 s. The option is not in the loop bench yet, because the slow and fast
+corners of the loop are the next piece of work, and ``lock_every_corner`` stays pending until
+they are run whole.
 
 DCO
 ---

@@ -1,4 +1,4 @@
-RTL_SOURCES := rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv
+RTL_SOURCES := rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv
 COSIM_DIR   := build/cosim
 COSIM_LIB   := $(COSIM_DIR)/pll_ctrl_cosim.so
 
@@ -15,7 +15,7 @@ $(COSIM_LIB): $(RTL_SOURCES) rtl/build.mk
 	mkdir -p $(COSIM_DIR)
 	ln -s $(abspath rtl/pll_ctrl_cosim.sv) $(COSIM_DIR)/pll_ctrl_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --build-jobs 1 --top-module pll_ctrl_cosim \
-		pll_ctrl_cosim.v $(abspath rtl/pll_ctrl.sv) < /dev/null > vlnggen.log 2>&1 \
+		$(abspath rtl/pll_ctrl_pkg.sv) pll_ctrl_cosim.v $(abspath rtl/pll_ctrl.sv) < /dev/null > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 	test "$$(grep -o 'in[0-9],31,0' $(COSIM_DIR)/pll_ctrl_cosim_obj_dir/inputs.h | tr '\n' ' ')" \

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module pll_ctrl (
+module pll_ctrl
+    import pll_ctrl_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        early,
@@ -27,21 +29,6 @@ module pll_ctrl (
 
     localparam logic [23:0] INTEG_MAX   = '1;
     localparam logic [9:0]  FINE_MAX    = '1;
-    localparam logic [6:0]  PROP_CENTRE = 7'd48;
-
-    function automatic logic [14:0] therm15(input logic [3:0] count);
-        logic [14:0] units;
-        for (int k = 0; k < 15; k++)
-            units[k] = count > 4'(k);
-        return units;
-    endfunction
-
-    function automatic logic [95:0] therm96(input logic [6:0] count);
-        logic [95:0] units;
-        for (int k = 0; k < 96; k++)
-            units[k] = count > 7'(k);
-        return units;
-    endfunction
 
     logic [23:0] integ;
     logic [15:0] elapsed;

@@ -4,7 +4,9 @@
 // than 32 bits loses its upper bits. Both vectors are split into 32-bit words,
 // declared most significant first, and Verilator keeps ports of one width in
 // declaration order. d_cosim pin j is then bit (width - 1 - j) of the vector.
-module pll_ctrl_cosim (
+module pll_ctrl_cosim
+    import pll_ctrl_pkg::*;
+(
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [31:0] in3,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -22,9 +24,19 @@ module pll_ctrl_cosim (
     logic [159:0] outputs;
 
     assign inputs = {in3[13:0], in2, in1, in0};
+    logic [159:0] running;
+    logic [159:0] in_reset;
+
+    // d_cosim runs the model first at the first input event after time zero, so a reset held
+    // from time zero reaches the registers only at the first clock edge, and the operating point
+    // would see every code at 0. While rst_n is low the outputs are therefore the state that
+    // reset loads, formed here from the start inputs.
+    assign in_reset = {21'd0, inputs[3], therm96(PROP_CENTRE), therm15(inputs[84:81]),
+                       therm15(inputs[94:91]), inputs[90:85], inputs[22:17]};
+    assign outputs = inputs[1] ? running : in_reset;
     assign {out4, out3, out2, out1, out0} = outputs;
 
-    assign outputs[159:139] = '0;
+    assign running[159:139] = '0;
 
     pll_ctrl core (
         .clk          (inputs[0]),
@@ -40,12 +52,12 @@ module pll_ctrl_cosim (
         .integ_start  (inputs[94:71]),
         .shift_cycles (inputs[106:95]),
         .shift_steps  (inputs[109:107]),
-        .coarse       (outputs[5:0]),
-        .fine_bin     (outputs[11:6]),
-        .fine_therm   (outputs[26:12]),
-        .frac         (outputs[41:27]),
-        .prop         (outputs[137:42]),
-        .narrow       (outputs[138])
+        .coarse       (running[5:0]),
+        .fine_bin     (running[11:6]),
+        .fine_therm   (running[26:12]),
+        .frac         (running[41:27]),
+        .prop         (running[137:42]),
+        .narrow       (running[138])
     );
 
 endmodule

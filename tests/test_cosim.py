@@ -47,7 +47,8 @@ def test_vectors_have_no_gap_or_overlap():
 def test_layout_matches_wrapper():
     source = (ROOT / "rtl" / "pll_ctrl_cosim.sv").read_text()
     found = {}
-    for port, vector, high, low in re.findall(r"\.(\w+)\s*\((inputs|outputs)\[(\d+)(?::(\d+))?\]\)", source):
+    for port, vector, high, low in re.findall(r"\.(\w+)\s*\((inputs|running)\[(\d+)(?::(\d+))?\]\)", source):
+        vector = "outputs" if vector == "running" else vector
         low = int(low) if low else int(high)
         found[port] = (vector, low, int(high) - low + 1)
     expected = {field: ("inputs", *span) for field, span in cosim.INPUTS.items()}

@@ -264,6 +264,13 @@ def transistor_deck(corner, config, lock_point):
     ports = (["ref_in", "adc_clk", "vdd", "ref_clk_logic", "early_logic"]
              + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd_dco", "vdd", "0", "pll"])
     lines.append(spice.wrap(ports, "xpll"))
+    # d_cosim drives every code at 0 at the operating point, and the open coarse branches charge
+    # through their bias resistors for hundreds of ns once the start codes arrive, so their
+    # nodes start at the level that the start band holds them at
+    band = config["coarse_start"]
+    for bit in range(6):
+        level = vdd if (band >> bit) & 1 else 0.0
+        lines.append(f".ic v(xpll.xdco.xcoarse.p{bit})={level} v(xpll.xdco.xcoarse.n{bit})={level}")
     half = vdd / 2
     lines.append(f".tran 5p {stop:g}")
     lines.append(f""".control

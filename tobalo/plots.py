@@ -54,7 +54,7 @@ def lock(record, out):
     bottom.set_ylim(-20, 20)
     bottom.axvline(wide, color="0.5", ls="--", lw=0.8)
     bottom.set_ylabel("zoom (ps)")
-    bottom.set_xlabel("reference cycle (wide gear left of the dashed line)")
+    bottom.set_xlabel("reference cycle (the gear ladder starts at the dashed line)")
     figure.tight_layout()
     figure.savefig(out, metadata={"Software": GENERATOR})
     plt.close(figure)

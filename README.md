@@ -51,7 +51,69 @@ The parents `circuits/dco.spice`, `circuits/divider.spice`, `circuits/code_drive
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices with junction areas and estimated
+wire loads). No block is drawn yet, so no figure comes from an extracted layout, and the model
+rows of the specification are not built yet. The sign-off run is `signoff run
+signoff/tobalo.toml` at commit LOOP_COMMIT.
+
+| figure | typical | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lowest DCO frequency (GHz) | 2.901 | 2.790 | 3.020 | at most 3.14 | `dco` bench |
+| highest DCO frequency (GHz) | 3.558 | 3.451 | 3.672 | at least 3.26 | `dco` bench |
+| smallest band overlap (%) | 46.1 | 39.7 | 52.5 | at least 20 | `dco` bench |
+| largest fine step (kHz) | 32.8 | 31.6 | 42.3 | at most 50 | `dco` bench |
+| small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
+| settling run: first cycle of lock, of 850 | 403 | 396 | 400 | settled | `loop` bench, settling run |
+| settling run: worst error about the lock point, last 200 cycles (ps) | 0.73 | 2.13 | 1.26 | within 10 | `loop` bench, settling run |
+| ten cycles on transistors: divided periods of 32 DCO periods | COUNTS | no operating point | not run yet | every one | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections of the wrong sign | SIGNS | - | - | 0 | `loop` bench, in-lock run |
+| `loop.lock_faults` | FAULTS | - | - | 0 | `loop` bench |
+| supply power in lock, ADC ratio 8 (mW) | POWER | - | - | at most 90 | `loop` bench, in-lock run |
+| divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
+| divider count at ratio 9 | 9 | 8 | 8 | exact | `divider_tb` |
+| ADC driver duty at 400 MHz, ten mismatch samples (%) | 49.90 to 50.20 | 49.80 to 50.20 | 49.92 to 50.14 | 49 to 51 (with the divider) | `adc_driver_tb` |
+| detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
+| reference buffer added jitter (fs rms, estimate) | 279 | 345 | 236 | 300 (budget) | `ref_buffer_tb`, from .noise and the edge slope |
+
+The `dco`, `divider_tb`, `bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures come from
+`signoff sim signoff/tobalo.toml BENCH --corner CORNER` and `python3 -m tobalo.dco`. The slow
+and fast settling runs come from `make loop CORNER=slow` and `make loop CORNER=fast`. The
+reference buffer's jitter is an estimate from simulated device noise and the simulated edge
+slope, since ngspice's devices are silent in transient. The power figure is the supply power of
+the analog blocks and the kit buffers only: the logic is not synthesised yet, so its power is
+left out.
+
+The settling run uses the phase model of the DCO and divide-by-32 (`models/dco_phase.spice`),
+fitted at the corner to transistor runs of the whole DCO, with the reference buffer and the
+detector on transistors and the filter's RTL through `d_cosim`. It starts from the band that a
+binary search picks, a fine code 64 LSB off and a 2 ns phase error. The ten cycles that follow
+have every block on transistors, start at the settled codes and run in the wide gear (see
+`doc/design_notes.rst`). At the slow corner the transistor deck finds no operating point yet,
+so `lock_every_corner` stands in `signoff/pending`.
+
+![DCO bands at typical](doc/plots/tuning_typical.png)
+
+![settling run at typical](doc/plots/lock_typical.png)
+
+The plots are written by `python3 -m tobalo.plots` (`make plots`) from the records of `make dco`
+and `make loop` at typical, schematic.
+
+### CPU time at typical
+
+| bench | CPU time | plan's budget |
+|---|---|---|
+| `dco` (18 transients and one bank deck) | 232 s | 8 min |
+| `loop`: DCO fit (9 transients and one bank deck) | 220 s | |
+| `loop`: settling run (850 cycles) | 458 s | |
+| `loop`: ten transistor cycles | TRANSISTOR_CPU | |
+| `loop` in all | LOOP_CPU | 30 min |
+| `bbpd_tb` | 8.2 min | |
+| `divider_tb` | 3.0 min | |
+| `filter_tb` (100 cycles with the kit buffers) | 186 s | |
+| `cml_tb`, `dco_tb`, `ref_buffer_tb`, `adc_driver_tb`, `bias_tb` | 56 s, 52 s, 27 s, 17 s, 4 s | |
+
+The `loop` bench is over the plan's budget because the transistor deck takes about 60 ms a
+time point, four fifths of it in device evaluation.
 
 ## Sign-off
 
