@@ -86,14 +86,25 @@ transistor cycles run in the wide gear, whose step of about 2 MHz holds it. The 
 also has its own supply pin (``vdd_dco`` on ``pll``), as in the DCO bench.
 
 No operating point for the transistor deck at slow
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the slow corner the whole transistor deck stops with "Transient op failed, timestep too
-small", as the divider bench did alone at slow. An operating-point run of the same deck with
-``.option rshunt=1e9`` (one gigaohm from every node to ground, about a nanoampere at the
-supply) converged in 36 s. The option is not in the loop bench yet, because the slow and fast
-corners of the loop are the next piece of work, and ``lock_every_corner`` stays pending until
-they are run whole.
+At the slow corner the whole transistor deck first stopped with "Transient op failed, timestep
+too small", as the divider bench did alone at slow. An operating-point run of the same deck
+with ``.option rshunt=1e9`` converged in 36 s. Once the coarse branch nodes started from their
+``.ic`` levels (see above) the deck converged at slow without that option, and the ten cycles
+ran.
+
+Ten transistor cycles with no correction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run every divided period held 32 DCO periods and no correction had the wrong
+sign, but every decision was early at typical and at slow, so the run showed no correction and
+``lock_faults`` was 1. The reference is aligned to the settling run's lock point, which the
+phase model's edges set, and the real divider's edges put the detector's zero some picoseconds
+later. The wide gear's step then had to slew the phase while the DCO's start-up drift raised
+the frequency by about 0.3 MHz a cycle, and by the fifth cycle the two balanced with the phase
+still on the early side. The next attempt must start the DCO settled (or fit the kick to the
+running amplitude) and align to the detector's zero as the transistor divider presents it.
 
 DCO
 ---

@@ -63,9 +63,10 @@ Plan review
      - At the fast corner the detector's latch changes 0.1 to 0.2 ns after the reference edge,
        so the logic's capture races it and the loop delay is 0 or 1 cycle at random.
      - A kit flip-flop beside the detector retimes the decision on the falling reference edge.
-     - Built in ``bbpd``. The ten transistor cycles of the ``loop`` bench at typical show the
-       one-cycle delay. Flow hold and setup rows and the fast corner follow.
-     - built; corners open
+     - Built in ``bbpd``. The ten transistor cycles of the ``loop`` bench check each correction
+       one cycle after its decision, but they show no correction yet (``lock_typical`` is
+       pending). Flow hold and setup rows and the fast corner follow.
+     - built; run open
    * - R7
      - medium
      - At ratios 15 and 31 the half adder changes the number of active cells and the added

@@ -54,7 +54,7 @@ The parents `circuits/dco.spice`, `circuits/divider.spice`, `circuits/code_drive
 Every figure below comes from the schematic (kit devices with junction areas and estimated
 wire loads). No block is drawn yet, so no figure comes from an extracted layout, and the model
 rows of the specification are not built yet. The sign-off run is `signoff run
-signoff/tobalo.toml` at commit LOOP_COMMIT.
+signoff/tobalo.toml` at commit 136b28a, with the three corners in parallel.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -65,10 +65,11 @@ signoff/tobalo.toml` at commit LOOP_COMMIT.
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | settling run: first cycle of lock, of 850 | 403 | 396 | 400 | settled | `loop` bench, settling run |
 | settling run: worst error about the lock point, last 200 cycles (ps) | 0.73 | 2.13 | 1.26 | within 10 | `loop` bench, settling run |
-| ten cycles on transistors: divided periods of 32 DCO periods | COUNTS | no operating point | not run yet | every one | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections of the wrong sign | SIGNS | - | - | 0 | `loop` bench, in-lock run |
-| `loop.lock_faults` | FAULTS | - | - | 0 | `loop` bench |
-| supply power in lock, ADC ratio 8 (mW) | POWER | - | - | at most 90 | `loop` bench, in-lock run |
+| ten cycles on transistors: divided periods of 32 DCO periods | 12 of 12 | 11 of 11 | FASTCOUNT | every one | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | FASTSIGN | 0 | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections shown (decision changes) | 0 | 0 | FASTFLIP | at least one | `loop` bench, in-lock run |
+| `loop.lock_faults` | 1 (not met) | 1 | FASTFAULT | 0 | `loop` bench |
+| supply power in lock, ADC ratio 8 (mW) | 26.6 | 25.2 | FASTPOWER | at most 90 (typical) | `loop` bench, in-lock run |
 | divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
 | divider count at ratio 9 | 9 | 8 | 8 | exact | `divider_tb` |
 | ADC driver duty at 400 MHz, ten mismatch samples (%) | 49.90 to 50.20 | 49.80 to 50.20 | 49.92 to 50.14 | 49 to 51 (with the divider) | `adc_driver_tb` |
@@ -88,8 +89,10 @@ fitted at the corner to transistor runs of the whole DCO, with the reference buf
 detector on transistors and the filter's RTL through `d_cosim`. It starts from the band that a
 binary search picks, a fine code 64 LSB off and a 2 ns phase error. The ten cycles that follow
 have every block on transistors, start at the settled codes and run in the wide gear (see
-`doc/design_notes.rst`). At the slow corner the transistor deck finds no operating point yet,
-so `lock_every_corner` stands in `signoff/pending`.
+`doc/design_notes.rst`). In them every divided period held 32 DCO periods and no correction
+had the wrong sign, but every decision was early, so no correction was shown and
+`loop.lock_faults` is 1. The rows `lock_typical` and `lock_every_corner` are therefore not met
+yet and stand in `signoff/pending` with that figure. The DCO rows and the power row are met.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
@@ -103,10 +106,10 @@ and `make loop` at typical, schematic.
 | bench | CPU time | plan's budget |
 |---|---|---|
 | `dco` (18 transients and one bank deck) | 232 s | 8 min |
-| `loop`: DCO fit (9 transients and one bank deck) | 220 s | |
-| `loop`: settling run (850 cycles) | 458 s | |
-| `loop`: ten transistor cycles | TRANSISTOR_CPU | |
-| `loop` in all | LOOP_CPU | 30 min |
+| `loop`: DCO fit (9 transients and one bank deck) | 128 s | |
+| `loop`: settling run (850 cycles) | 324 s | |
+| `loop`: ten transistor cycles | 1773 s | |
+| `loop` in all | 37 min | 30 min |
 | `bbpd_tb` | 8.2 min | |
 | `divider_tb` | 3.0 min | |
 | `filter_tb` (100 cycles with the kit buffers) | 186 s | |
