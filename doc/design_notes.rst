@@ -98,7 +98,7 @@ Ten transistor cycles with no correction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the sign-off run every divided period held 32 DCO periods and no correction had the wrong
-sign, but every decision was early at typical and at slow, so the run showed no correction and
+sign, but every decision was early at all three corners, so the run showed no correction and
 ``lock_faults`` was 1. The reference is aligned to the settling run's lock point, which the
 phase model's edges set, and the real divider's edges put the detector's zero some picoseconds
 later. The wide gear's step then had to slew the phase while the DCO's start-up drift raised

@@ -65,11 +65,11 @@ signoff/tobalo.toml` at commit 136b28a, with the three corners in parallel.
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | settling run: first cycle of lock, of 850 | 403 | 396 | 400 | settled | `loop` bench, settling run |
 | settling run: worst error about the lock point, last 200 cycles (ps) | 0.73 | 2.13 | 1.26 | within 10 | `loop` bench, settling run |
-| ten cycles on transistors: divided periods of 32 DCO periods | 12 of 12 | 11 of 11 | FASTCOUNT | every one | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | FASTSIGN | 0 | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections shown (decision changes) | 0 | 0 | FASTFLIP | at least one | `loop` bench, in-lock run |
-| `loop.lock_faults` | 1 (not met) | 1 | FASTFAULT | 0 | `loop` bench |
-| supply power in lock, ADC ratio 8 (mW) | 26.6 | 25.2 | FASTPOWER | at most 90 (typical) | `loop` bench, in-lock run |
+| ten cycles on transistors: divided periods of 32 DCO periods | 12 of 12 | 11 of 11 | 12 of 12 | every one | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections shown (decision changes) | 0 | 0 | 0 | at least one | `loop` bench, in-lock run |
+| `loop.lock_faults` | 1 (not met) | 1 | 1 | 0 | `loop` bench |
+| supply power in lock, ADC ratio 8 (mW) | 26.6 | 25.2 | 30.4 | at most 90 (typical) | `loop` bench, in-lock run |
 | divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
 | divider count at ratio 9 | 9 | 8 | 8 | exact | `divider_tb` |
 | ADC driver duty at 400 MHz, ten mismatch samples (%) | 49.90 to 50.20 | 49.80 to 50.20 | 49.92 to 50.14 | 49 to 51 (with the divider) | `adc_driver_tb` |
