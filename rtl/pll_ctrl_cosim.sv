@@ -28,9 +28,9 @@ module pll_ctrl_cosim
     logic [159:0] in_reset;
 
     // d_cosim runs the model first at the first input event after time zero, so a reset held
-    // from time zero reaches the registers only at the first clock edge, and the operating point
-    // would see every code at 0. While rst_n is low the outputs are therefore the state that
-    // reset loads, formed here from the start inputs.
+    // from time zero reaches the registers only at the first clock edge. While rst_n is low the
+    // outputs are therefore the state that reset loads, formed here from the start inputs, and
+    // the codes arrive at that first event. The operating point still sees every code at 0.
     assign in_reset = {21'd0, inputs[3], therm96(PROP_CENTRE), therm15(inputs[84:81]),
                        therm15(inputs[94:91]), inputs[90:85], inputs[22:17]};
     assign outputs = inputs[1] ? running : in_reset;
