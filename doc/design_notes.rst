@@ -106,11 +106,90 @@ the frequency by about 0.3 MHz a cycle, and by the fifth cycle the two balanced 
 still on the early side. The next attempt must start the DCO settled (or fit the kick to the
 running amplitude) and align to the detector's zero as the transistor divider presents it.
 
+Reference buffer drifting after its start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten transistor cycles started the 100 MHz sine at phase 0 from the operating point. The
+buffer's 6 pF coupling capacitor and its 200 kohm feedback resistor then settle with about a
+microsecond, so every ``ref_clk`` rising edge came 1.08 ps earlier than the one before it at
+typical (``ref_buffer`` with the detector's clock load, 150 ns). That is twenty times the narrow
+gear's step a cycle, and it alone kept the decisions on one side. A phase step of the source
+in mid-run does the same, in proportion to the step. The reference is now held at its first
+value and started as a sine from the phase at which the buffer's own operating point is the
+settled one. Two short runs of the buffer at phases 0 and -0.05 rad give the drift of each, a
+secant gives the start phase (-0.0500 rad at typical), and a third run confirms a drift under
+0.001 ps a cycle. The start time then sets the reference's alignment, with no phase step.
+
+Detector zero as the transistor divider presents it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling run locks where the detector's aperture meets the phase model's edge (50.7 ps
+after ``ref_clk`` at typical), but the transistor divider's edge has another shape and load.
+A deck of the feedback dco_buffer and divider, clocked by a 3.2 GHz tank swing, with the
+reference buffer and detector, now finds the zero by halving steps on the reference's start,
+eight cycles from 8 ps. At typical the zero lies 55.39 ps after ``ref_clk`` (bracket 0.37 ps).
+The same deck showed that the divided edge moves 4.9 ps earlier once the detector is clocked,
+because the detector's input load changes, so the alignment carries that shift too.
+
+Phase model's frequency against the transistor deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase model is fitted to the DCO alone with resistive code lines, so at the settling run's
+codes the whole transistor deck runs some kHz to hundreds of kHz off 3.2 GHz, more than the
+narrow gear's 16 kHz step can hold for ten cycles. The reference is now held until 14 ns
+while the logic is held in reset at the start codes, and the control section reads the DCO's
+frequency over 30 cycles, moves the integrator's start word by the error in frac units of
+1/16 LSB, and then starts the reference. The start word reaches ``pll_ctrl`` through input
+bridges from sources that the control section alters, and a spare input bit wakes d_cosim at
+1 ps so that the start codes arrive at once instead of at the first clock edge.
+
+Coarse branches disturbed by the codes arriving after the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DCO started settled, the whole transistor deck still rose by about 4.3 kHz a ns over
+the ten cycles at typical, and every decision stayed early. A 60 ns run with the DCO's slow
+nodes probed showed the cause. d_cosim drives every code at 0 at the operating point, so each
+set coarse bit's switch was closed there, and when the start codes arrived at 0.25 ns its gate
+fell by 1.2 V and pulled both branch nodes down by about 150 mV through the switch's overlap
+capacitance. They then recovered through their 180 kohm bias resistors over tens of
+nanoseconds (bit 1 at band 34 went from 1.054 V at 2 ns to 1.195 V at 58 ns) and moved the
+frequency with them. The logic's outputs are now held at the reset state until 0.5 ns, when
+the woken model drives the same levels, so the operating point already has every code at its
+start level and nothing switches at the start.
+
+No operating point at slow with the codes held from the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every code at its start level and the DCO's slow nodes set, the transient operating point
+of the whole deck failed at slow (gmin and source stepping both failed, singular matrix at a
+fine-bank varactor), with KLU and with the default solver. With ``rshunt=1e9`` it converges in
+75 s with KLU (104 s without), and the shunts draw about 1 nA a node, so every corner's deck
+now carries them.
+
 DCO
 ---
 
 Failures met while the DCO was designed, with their causes and fixes. Figures are from the
 schematic.
+
+DCO read before its tail bias settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Started from the operating point and a kick, the oscillation pulls the centre tap from about
+0.588 V to its oscillating mean of about 0.470 V (typical, band 10), and through the Cgd of the
+840 um tail device this steps the tail gate down by several mV. The gate then recovers through
+its rhigh filter over about 80 ns, so the bench read each frequency while it still rose by 10 to
+27 kHz a ns. The coarse branch nodes also drop by about 2 mV as the swing builds up and recover
+over 10 to 300 ns through their 180 kohm bias. Every DCO transient now starts from a settled
+state of these 14 nodes, found in the same bench run: a probe from the operating point gives
+the centre tap's mean, a second probe started there gives the coarse nodes' coupling, and a
+secant of two probes on the gate's slope fixes the gate, whose settled value lies within a few
+uV of its operating point. The other bands take one probe each with what the first setting
+taught. A 100 ns run from the settled state at band 10 drifts by about 60 Hz in all. Window
+means must span whole cycles: fixed 4 ns windows cut cycles and showed a false 16 ns wobble of
+the centre tap. The bench's own 3 ns window still shows the amplitude settling after the kick
+(0.5 to 1.6 kHz a ns at the low bands at typical, 4 to 13 kHz a ns at slow), which the
+``drift_hz_per_ns`` line prints.
 
 Start-up spike from .ic on the tank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

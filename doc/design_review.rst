@@ -158,3 +158,112 @@ its part and its bench case exist.
        measured error so that it ends within five 4096-cycle windows, and the budget grows by
        that time.
      - ``lock_time`` row (open).
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed from its netlists, benches, scripts, logic and
+sign-off run, with the waveforms of the DCO bench, the settling runs and the ten transistor
+cycles read at every corner, and an independent count of the ADC divider at every ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - high
+     - The ADC clock counts wrong at 30 of 75 ratio and corner pairs: 15 gives 11 and 31 gives
+       23 at typical, and every odd ratio is one period short at slow and fast.
+     - Move the swallow and carry timing of every cell away from its sampling edge, and build
+       the output of section 3.4 for 15 and 31.
+     - ``adc_ratio_counts`` row (``ratios`` bench, every ratio 8 to 32 at every corner).
+     - open: ratios bench, divider timing
+   * - L2
+     - high
+     - The DCO is read before its tail bias settles. The tail gate recovers with about 80 ns
+       from a step that the start-up couples onto it, so each bench frequency rises by tens of
+       kHz a ns and the ten transistor cycles drift past the narrow gear's step.
+     - Start every DCO and loop transient from the settled DCO, run the ten cycles in the narrow
+       gear, and align them to the detector's zero as the transistor divider presents it.
+     - ``lock_typical`` and ``lock_every_corner``, with the drift printed by the ``dco`` and
+       ``loop`` benches.
+     - ``lock_typical`` met; open at fast (``lock_every_corner``)
+   * - L3
+     - medium
+     - The settling run's last 200 cycles span 1.38 ps at typical with a period-4 pattern and
+       4.1 ps at slow, above what the narrow proportional step can make.
+     - Find whether the reference edge carries the time step or the loop is not settled.
+     - ``limit_cycle`` and ``model_agreement`` rows.
+     - open
+   * - L4
+     - medium
+     - The planned model fault (a reference-buffer resistor ten times too small) moves no
+       model row, because the inverter's gain divides it.
+     - Plant fine binary bit 5 drawn with 64 units instead.
+     - ``[[fault]]`` on ``spec:limit_cycle``.
+     - open: model
+   * - L5
+     - low
+     - 55 of 64 bands' overlaps come from a fit whose error is not taken off the reported
+       overlap.
+     - Take the fit error off each fitted pair, and simulate every band that can hold the lock.
+     - ``dco`` bench report and ``dco_band_overlap``.
+     - open
+   * - L6
+     - low
+     - CI took 46 minutes, 37 of them the ``loop`` bench at each corner.
+     - Start settled, use 50 steps a DCO cycle in the transistor cycles, and spread the new
+       benches over the free cores.
+     - CI time in the README.
+     - open: the ``loop`` bench is over its budget
+
+Review of the changes to the plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - high
+     - A drift bound of 1 kHz a ns adds 10 kHz a cycle against a narrow proportional step of
+       about 16 kHz, so the decisions stay on one side after two or three cycles.
+     - The drift over the ten cycles changes the frequency by under a quarter of the narrow
+       step, about 30 to 40 Hz a ns.
+     - ``lock_typical`` and ``lock_every_corner``, with the drift printed.
+     - open: 66 Hz a ns at typical over the ten cycles
+   * - C2
+     - medium
+     - A start-up bypass of the tail filter injects about 1 fC when released, a 40 kHz step
+       that relaxes over 100 to 200 ns.
+     - No bypass. Benches set the slow nodes to their settled oscillating values, found within
+       the same bench run.
+     - Drift figures of the ``dco`` and ``loop`` benches.
+     - done: no bypass, settled starts
+   * - C3
+     - medium
+     - Fine bit 5 drawn with 64 units fails the limit cycle only where the lock code falls into
+       a gap it opens, about half the time.
+     - Take ``limit_cycle_pp_ps`` at the largest step magnitude over every carry of the fine
+       bank, and print the code.
+     - The fine-bit-5 ``[[fault]]`` on ``spec:limit_cycle``.
+     - open: model
+   * - C4
+     - medium
+     - Counting every ratio in its own run costs about 40 CPU minutes a corner.
+     - Step through the ratios by the load path in one run, two periods after one settling
+       period at each, over four processes.
+     - CPU table in the README and ``adc_ratio_counts``.
+     - open: ratios bench

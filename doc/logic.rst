@@ -65,6 +65,13 @@ wrapper ``rtl/pll_ctrl_cosim.sv`` carries its inputs and outputs in 32-bit words
 co-simulation shim loses bits of wider ports, and ``tobalo/cosim.py`` writes the bridges and
 register constants of a deck.
 
+d_cosim drives every output at 0 at the operating point and runs the model first at its first
+input event. A deck that must start at the reset state (the ten transistor cycles) therefore
+wakes the model with an edge on a spare input bit at 1 ps and holds each output at its reset
+level until 0.5 ns, by which time the model drives the same level. The same deck reads
+``integ_start`` through input bridges from sources that its control section alters while reset
+is held, so the start word can follow the DCO's measured frequency.
+
 Parts not built yet
 -------------------
 

@@ -157,3 +157,25 @@ def test_filter_tb_uses_the_generated_lines():
         for bit in range(width):
             node = cosim.bit_name(field, bit)
             assert re.search(rf"^x\w+ {node} drv_{node} vdd 0 sg13g2_buf_1$", deck, re.M), node
+
+
+def test_wake_and_analog_fields():
+    lines = cosim.instance_lines("lib.so", "clk_b", "rst_b", "early_b", CONFIG, "drv_",
+                                 wake_node="wake_b", analog_fields=("integ_start",))
+    inputs, _ = instance_pins(lines)
+    assert inputs[cosim.INPUT_WIDTH - 1 - cosim.WAKE_BIT] == "ctrl_d_wake"
+    assert "actrl_wake [wake_b] [ctrl_d_wake] ctrl_in" in lines
+    levels = constant_levels(lines)
+    for bit in range(24):
+        node = f"ctrl_d_integ_start{bit}"
+        assert node not in levels
+        assert f"actrl_integ_start{bit} [{cosim.config_node('integ_start', bit)}] [{node}] ctrl_in" in lines
+    assert levels["ctrl_d_kp_wide0"] == CONFIG["kp_wide"] & 1
+    assert cosim.WAKE_BIT >= sum(width for _, width in cosim.INPUTS.values())
+
+
+def test_unknown_analog_field_raises():
+    with pytest.raises(ValueError):
+        cosim.instance_lines("lib.so", "clk_b", "rst_b", "early_b", CONFIG, "drv_", analog_fields=("early",))
+    with pytest.raises(ValueError):
+        cosim.instance_lines("lib.so", "clk_b", "rst_b", "early_b", CONFIG, "drv_", wake_node="wake b")

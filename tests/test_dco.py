@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tobalo import dco
+from tobalo import dco, measure
 
 
 def test_overlap_known_answer():
@@ -180,3 +180,206 @@ def test_deck_lines_reject_out_of_range():
         dco.deck_lines(dco.setting(64, 0))
     with pytest.raises(ValueError):
         dco.deck_lines(dco.setting(0, 1024))
+
+
+def chirp(rate_hz_per_ns, f0=3.0e9, span_ns=3.0, step_ps=6.0, start_ns=2.5):
+    t = start_ns * 1e-9 + np.arange(0, span_ns * 1e-9, step_ps * 1e-12)
+    rate = rate_hz_per_ns * 1e9
+    phase = 2 * math.pi * (f0 * t + 0.5 * rate * (t - start_ns * 1e-9) ** 2)
+    # a third harmonic, as the tank's differential swing carries one
+    return t, 0.7 * np.sin(phase) + 0.02 * np.sin(3 * phase + 0.4)
+
+
+@pytest.mark.parametrize("rate", [20e3, 2e3, -20e3])
+def test_drift_of_a_chirp(rate):
+    t, v = chirp(rate)
+    assert dco.frequency_drift(t, v) == pytest.approx(rate, rel=0.05)
+
+
+def test_drift_of_a_steady_tone_is_zero():
+    t, v = chirp(0.0)
+    assert abs(dco.frequency_drift(t, v)) < 20.0
+
+
+def test_drift_sign_follows_the_chirp():
+    assert dco.frequency_drift(*chirp(5e3)) > 0
+    assert dco.frequency_drift(*chirp(-5e3)) < 0
+
+
+def test_fine_crossings_of_a_sine():
+    t = np.arange(0, 3e-9, 6e-12) + 1e-12
+    v = 0.7 * np.sin(2 * math.pi * 3.0e9 * t)
+    crossings = dco.fine_crossings(t, v, "rise")
+    exact = np.round(crossings * 3.0e9) / 3.0e9
+    assert len(crossings) == 8
+    assert np.max(np.abs(crossings - exact)) < 1e-18
+    linear = measure.crossings(t, v, 0.0, "rise")
+    assert np.max(np.abs(linear - exact)) > 1e-16
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.arange(5) * 1e-12, np.zeros(5)),
+    (np.arange(100) * 6e-12, np.full(100, 0.3)),
+    (np.arange(100) * 6e-12, np.where(np.arange(100) == 50, np.nan, np.sin(np.arange(100)))),
+    (np.arange(100)[::-1] * 6e-12, np.sin(np.arange(100))),
+    (np.arange(100) * 6e-12, np.sin(np.arange(99))),
+])
+def test_drift_bad_waveform(t, v):
+    with pytest.raises(dco.BenchError):
+        dco.frequency_drift(t, v)
+
+
+def test_cycle_means_of_an_offset_sine():
+    t = np.arange(0, 3e-9, 6e-12)
+    v = 0.47 + 0.1 * np.sin(2 * math.pi * 6.0e9 * t) + 1e-6 * t / 1e-9
+    edges = np.array([0.5, 1.0, 1.5, 2.0]) * 1e-9
+    means = dco.cycle_means(t, v, edges)
+    assert means == pytest.approx(0.47 + 1e-6 * np.array([0.75, 1.25, 1.75]), abs=2e-7)
+
+
+def test_secant_on_a_linear_gate():
+    target, tau = 0.58489, 95.0
+    points = [(level, (target - level) / tau) for level in (0.5844, 0.58512)]
+    assert dco.secant_root(*points) == pytest.approx(target, abs=1e-12)
+    gate, found_tau = dco.gate_target(*points)
+    assert gate == pytest.approx(target, abs=1e-12)
+    assert found_tau == pytest.approx(tau)
+
+
+def test_gate_target_falls_back_to_the_guess():
+    first, second = (0.5850, -1e-6), (0.5851, -1e-6)
+    gate, tau = dco.gate_target(first, second, tau_ns=100.0)
+    assert tau == 100.0
+    assert gate == pytest.approx(0.5851 - 1e-4)
+
+
+def test_secant_needs_two_slopes():
+    with pytest.raises(dco.BenchError):
+        dco.secant_root((0.1, 1.0), (0.2, 1.0))
+    with pytest.raises(dco.BenchError):
+        dco.secant_root((0.1, float("nan")), (0.2, 1.0))
+
+
+def test_ctap_share_between_probes():
+    assert dco.ctap_share((0.576, 0.4765), (0.5848, 0.4701), -0.75) == pytest.approx(-0.7273, rel=1e-3)
+    assert dco.ctap_share((0.5848, 0.4701), (0.58481, 0.4700), -0.75) == -0.75
+
+
+def linear_probe(state, truth):
+    """What a probe of a linear circuit reads: each node's level after the build-up.
+
+    ctap follows the gate's level, and the gate takes kappa of ctap's move from its start.
+    """
+    kappa, share = truth["kappa"], truth["share"]
+    gate = (state["xcore.gate"] + truth["step"]["xcore.gate"]
+            + kappa * (truth["ctap"] - share * truth["gate"] - state["ctap"])) / (1 - kappa * share)
+    moved = truth["ctap"] + share * (gate - truth["gate"]) - state["ctap"]
+    level = {"xcore.gate": gate}
+    for node in dco.COARSE_NODES:
+        level[node] = state[node] + truth["step"][node] + truth["coupling"][node] * moved
+    return {"start": dict(state), "level": level, "gate_coupling": truth["kappa"],
+            "ctap_late": state["ctap"] + moved, "gate_late": level["xcore.gate"]}
+
+
+def test_fixed_point_reaches_the_settled_state_in_one_step():
+    op = {"ctap": 0.588, "xcore.gate": 0.58489}
+    op.update({node: (1.2 if int(node[-1]) % 2 else 0.0) for node in dco.COARSE_NODES})
+    truth = {"ctap": 0.4696, "gate": 0.58489, "share": -0.7, "kappa": 0.08,
+             "step": {node: -0.002 for node in dco.SLOW_NODES[1:]},
+             "coupling": {node: 0.6 for node in dco.COARSE_NODES}}
+    truth["step"]["xcore.gate"] = 1e-5
+    start = dict(op, ctap=0.476)
+    first = linear_probe(start, truth)
+    state = dco.settled_from(first, op, truth["gate"], truth["share"], truth["coupling"])
+    second = linear_probe(state, truth)
+    assert state["ctap"] == pytest.approx(truth["ctap"], abs=1e-9)
+    assert second["ctap_late"] == pytest.approx(state["ctap"], abs=1e-9)
+    assert second["level"]["xcore.gate"] == pytest.approx(truth["gate"], abs=1e-9)
+    for node in dco.COARSE_NODES:
+        assert second["level"][node] == pytest.approx(op[node], abs=1e-9)
+
+
+def test_mirrored_state_leaves_the_gate_free():
+    low = dco.mirrored({"ctap": 0.47, "xcore.gate": 0.585, "xcoarse.p0": 0.002},
+                       {"ctap": 0.472, "xcore.gate": 0.59, "xcoarse.p0": 0.0025})
+    assert low == pytest.approx({"ctap": 0.468, "xcoarse.p0": 0.0015})
+
+
+def test_by_state_carries_values_to_the_same_branch_state():
+    values = {node: (0.7 if node.endswith("5") else 0.5) for node in dco.COARSE_NODES}
+    carried = dco.by_state(values, 32, 33)
+    assert carried["xcoarse.p5"] == 0.7 and carried["xcoarse.p1"] == 0.5
+    assert carried["xcoarse.p0"] == pytest.approx(0.7)
+
+
+def push_runs(tail_mhz_per_ma=5.0, core_mhz_per_v=50.0):
+    runs = {}
+    for name, sign in (("tail_low", -1), ("tail_high", 1)):
+        tail_ma = 7.0 + sign * 0.175
+        runs[name] = {"core_ma": tail_ma + 0.2 + sign * dco.TAIL_STEP_UA / 1e3,
+                      "frequency_hz": (3000.0 + tail_mhz_per_ma * (tail_ma - 7.0)) * 1e6}
+    for name, sign in (("core_low", -1), ("core_high", 1)):
+        runs[name] = {"core_ma": 7.2, "frequency_hz": (3000.0 + core_mhz_per_v * sign * dco.CORE_STEP_V) * 1e6}
+    return runs
+
+
+def test_pushing_known_answer():
+    figures = dco.pushing(push_runs())
+    assert figures["mhz_per_ma"] == pytest.approx(5.0)
+    assert figures["mhz_per_v"] == pytest.approx(50.0)
+    assert figures["tail_span_ma"] == pytest.approx(0.35)
+
+
+def test_pushing_keeps_its_sign():
+    figures = dco.pushing(push_runs(-3.0, -20.0))
+    assert figures["mhz_per_ma"] == pytest.approx(-3.0)
+    assert figures["mhz_per_v"] == pytest.approx(-20.0)
+
+
+def test_pushing_bad_runs():
+    runs = push_runs()
+    del runs["core_low"]
+    with pytest.raises(dco.BenchError):
+        dco.pushing(runs)
+    runs = push_runs()
+    runs["tail_high"]["frequency_hz"] = "3.0e9 Hz"
+    with pytest.raises(dco.BenchError):
+        dco.pushing(runs)
+    runs = push_runs()
+    runs["tail_high"] = dict(runs["tail_low"])
+    runs["tail_high"]["core_ma"] += 2 * dco.TAIL_STEP_UA / 1e3
+    with pytest.raises(dco.BenchError):
+        dco.pushing(runs)
+
+
+def test_ic_line():
+    line = dco.ic_line({"ctap": 0.4696, "xcore.gate": 0.58489}, "xpll.xdco")
+    assert line.startswith(".ic v(xpll.xdco.ctap)=0.469600000 v(xpll.xdco.xcore.gate)=0.584890000")
+    with pytest.raises(dco.BenchError):
+        dco.ic_line({"ctap": float("nan")})
+    with pytest.raises(dco.BenchError):
+        dco.ic_line({})
+
+
+def test_read_operating_point(tmp_path):
+    names = [f"v(xdco.{node})" for node in dco.SLOW_NODES]
+    path = tmp_path / "op.txt"
+    path.write_text(" ".join(["v-sweep"] + names) + "\n" + " ".join(["0"] + ["0.5"] * len(names)) + "\n")
+    volts = dco.read_operating_point(path)
+    assert volts["xcoarse.n5"] == 0.5 and len(volts) == len(dco.SLOW_NODES)
+    path.write_text(" ".join(["v-sweep"] + names) + "\n" + " ".join(["0"] + ["0.5"] * (len(names) - 1)) + "\n")
+    with pytest.raises(dco.BenchError):
+        dco.read_operating_point(path)
+    path.write_text(" ".join(["v-sweep"] + names) + "\n" + " ".join(["0"] + ["oops"] * len(names)) + "\n")
+    with pytest.raises(dco.BenchError):
+        dco.read_operating_point(path)
+    with pytest.raises(dco.BenchError):
+        dco.read_operating_point(tmp_path / "missing.txt")
+
+
+def test_probe_summary_needs_every_slow_node():
+    t, v = chirp(0.0, span_ns=4.0, start_ns=0.0)
+    wave = {"time": t, "v(tank_p)": 0.5 + v / 2, "v(tank_n)": 0.5 - v / 2}
+    wave.update({f"v(xdco.{node})": np.full_like(t, 0.5) for node in dco.SLOW_NODES[:-1]})
+    with pytest.raises(dco.BenchError):
+        dco.probe_summary(wave, 4.0, 1.5)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tobalo import loop
+from tobalo import cosim, loop
 
 
 def phase_state(lead_s, drift_hz=0.0):
@@ -35,3 +35,111 @@ def test_gains_scale_with_the_measured_lsb():
     assert narrow["kp_wide"] == 100 and coarse["kp_wide"] == loop.KP_WIDE_MIN
     assert narrow["ki_wide"] == pytest.approx(2 * coarse["ki_wide"], rel=0.01)
     assert narrow["ki_narrow"] == round(23 / 32 / 128 * 16384)
+
+
+def test_flip_bracket_finds_the_zero_between_early_and_late():
+    offsets = np.array([41.9, 50.1, 54.3, 56.5, 55.5, 55.1, 55.5]) * 1e-12
+    decisions = [1, 1, 1, 0, 0, 1, 0]
+    zero, width = loop.flip_bracket(offsets, decisions)
+    assert zero == pytest.approx(55.3e-12, abs=1e-16)
+    assert width == pytest.approx(0.4e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("offsets, decisions", [
+    ([40e-12, 60e-12], [0, 1]),
+    ([40e-12, 50e-12, 60e-12], [1, 1, 1]),
+    ([40e-12, 50e-12, 60e-12], [0, 0, 0]),
+    ([40e-12, 50e-12], [1, 0, 0]),
+])
+def test_flip_bracket_refuses_reversed_or_one_sided_decisions(offsets, decisions):
+    with pytest.raises(loop.LoopError):
+        loop.flip_bracket(offsets, decisions)
+
+
+def test_edge_drift_known_slope_and_sign():
+    cycles = np.arange(6)
+    assert loop.edge_drift(10.29e-9 + 0.5e-12 * cycles) == pytest.approx(0.5e-12, rel=1e-6)
+    assert loop.edge_drift(10.29e-9 - 1.1e-12 * cycles) == pytest.approx(-1.1e-12, rel=1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.edge_drift([1e-9, 2e-9])
+    with pytest.raises(loop.LoopError):
+        loop.edge_drift([1e-9, np.nan, 2e-9])
+
+
+def test_secant_root_of_a_line():
+    # ref_clk drift of -1.085 ps a cycle at phase 0 and +0.216 ps at -0.06 rad
+    root = loop.secant_root(0.0, -1.085e-12, -0.06, 0.216e-12)
+    assert root == pytest.approx(-0.05004, abs=1e-5)
+    assert loop.secant_root(-0.06, 0.216e-12, 0.0, -1.085e-12) == pytest.approx(root, abs=1e-12)
+    with pytest.raises(loop.LoopError):
+        loop.secant_root(0.0, 1e-12, 0.1, 1e-12)
+
+
+def test_window_frequency_of_known_edges():
+    edges = 4e-9 + np.arange(60) / 3.2001e9
+    assert loop.window_frequency(edges, 5e-9, 15e-9) == pytest.approx(3.2001e9, rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.window_frequency(edges, 5e-9, 6e-9)
+
+
+def test_code_drift_takes_the_code_steps_out():
+    times = 20e-9 + 10e-9 * np.arange(10)
+    steps = 16e3 * np.array([1, -1, -1, 1, 1, -1, 1, -1, 1, 1])
+    # 40 Hz a ns of drift under the proportional steps
+    frequencies = 3.2e9 + 40 * times * 1e9 + steps
+    assert loop.code_drift(times, frequencies, steps) * 1e-9 == pytest.approx(40, rel=1e-3)
+    assert loop.code_drift(times, frequencies, -steps) * 1e-9 != pytest.approx(40, rel=0.2)
+    with pytest.raises(loop.LoopError):
+        loop.code_drift(times[:2], frequencies[:2], steps[:2])
+
+
+def test_echoed_reads_one_labelled_line():
+    log = ("noise\nreference starts at 2.07E-08 s, aligned edge at 3.099E-08 s, release at 3.299E-08 s\n"
+           "start word 8.29e+06, moved by -2048\n")
+    assert loop.echoed(log, "reference starts at", 3) == [2.07e-8, 3.099e-8, 3.299e-8]
+    assert loop.echoed(log, "start word", 2) == [8.29e6, -2048]
+    with pytest.raises(loop.LoopError):
+        loop.echoed(log, "dco at the start codes", 1)
+    with pytest.raises(loop.LoopError):
+        loop.echoed(log + log, "start word", 2)
+    with pytest.raises(loop.LoopError):
+        loop.echoed("start word nan\n", "start word", 2)
+
+
+def run_control(lines, f0, vdd=1.2):
+    """Evaluates the start-word control lines as ngspice would, for the tests."""
+    import math
+    names = {"f0": f0, "vdd_level": vdd, "floor": math.floor}
+    levels = {}
+    skip = False
+    for line in lines:
+        if line.startswith("if "):
+            left, operator, right = line[3:].split()
+            value = names[left]
+            skip = not (value < float(right) if operator == "lt" else value > float(right))
+        elif line == "end":
+            skip = False
+        elif line.strip().startswith("let ") and not skip:
+            name, expression = line.strip()[4:].split(" = ")
+            names[name] = eval(expression, {}, names)
+        elif line.startswith("alter "):
+            levels[line.split()[1]] = names["level"]
+    return names, levels
+
+
+@pytest.mark.parametrize("lsb_error", [2.5, -3.25, 0.0])
+def test_start_word_moves_by_the_frequency_error(lsb_error):
+    lsb, ratio, word = 22.6e3, 16.05, cosim.integ_word(530, 0.25)
+    lines = loop.start_word_control(word, lsb, ratio)
+    # a dco below the target needs a higher code
+    names, levels = run_control(lines, loop.TARGET_HZ - lsb_error * lsb)
+    assert names["shift"] == round(lsb_error * ratio) * 1024
+    assert names["word"] == word + names["shift"]
+    rebuilt = sum(int(round(levels[f"vcfg_integ{bit}"] / 1.2)) << bit for bit in range(24))
+    assert rebuilt == names["word"]
+
+
+def test_start_word_stays_inside_the_integrator():
+    lines = loop.start_word_control(1000, 22.6e3, 16.0)
+    names, levels = run_control(lines, loop.TARGET_HZ + 1e6)
+    assert names["word"] == 0 and all(level == 0 for level in levels.values())

@@ -35,6 +35,9 @@ OUTPUTS = {
 ANALOG_INPUTS = ("clk", "rst_n", "early")
 CONFIG_FIELDS = tuple(field for field in INPUTS if field not in ANALOG_INPUTS)
 
+# a spare input bit that the wrapper ignores; an edge on it makes d_cosim evaluate the model
+WAKE_BIT = 110
+
 # kp_narrow beyond half the prop bank would run the count past 0 or 96 units
 CONFIG_MAX = {field: (1 << INPUTS[field][1]) - 1 for field in CONFIG_FIELDS}
 CONFIG_MAX["kp_narrow"] = 48
@@ -90,13 +93,31 @@ def _pins(width, names, per_line=8):
     return "\n+ ".join(rows)
 
 
+def config_node(field, bit, name="ctrl"):
+    """Analog node that carries one bit of a register field given in analog_fields."""
+    return f"{name}_cfg_{bit_name(field, bit)}"
+
+
 def instance_lines(library_path, clock_node, reset_node, early_node, config, out_prefix,
-                   name="ctrl", output_delay=OUTPUT_DELAY, output_edge=OUTPUT_EDGE):
+                   name="ctrl", output_delay=OUTPUT_DELAY, output_edge=OUTPUT_EDGE,
+                   wake_node=None, analog_fields=(), held_levels=None, hold_s=None):
     """Lines of one d_cosim instance of pll_ctrl with its bridges and register fields.
 
     Output bit k of field f drives the analog node {out_prefix}{f}{k}, or
     {out_prefix}narrow for the gear flag. The deck defines the parameter vdd and
     places a kit buffer on every output node.
+
+    A field named in analog_fields is read through input bridges from the nodes
+    config_node(field, bit), which the deck drives, so that a control section can
+    alter it while reset is held. A wake node, when given, reaches a spare input
+    bit, so that an edge on it makes d_cosim present the reset state before the
+    first clock edge.
+
+    d_cosim drives every output at 0 at the operating point. With held_levels (0 or
+    1 for output nodes named as above, without the prefix) each of those outputs
+    is held at its level until hold_s, by which time the woken model drives the
+    same reset state, so the operating point already sees the codes that reset
+    loads.
     """
     if not isinstance(library_path, str) or not library_path or re.search(r'[\s"]', library_path):
         raise ValueError(f"library path {library_path!r} is not usable in a .model line")
@@ -104,6 +125,20 @@ def instance_lines(library_path, clock_node, reset_node, early_node, config, out
                         ("early node", early_node), ("instance name", name)):
         _check_node(label, node)
     _check_node("output prefix", out_prefix)
+    if wake_node is not None:
+        _check_node("wake node", wake_node)
+    unknown = [field for field in analog_fields if field not in CONFIG_FIELDS]
+    if unknown:
+        raise ValueError(f"analog fields {unknown} are not register fields")
+    held_levels = held_levels or {}
+    if held_levels:
+        if wake_node is None or isinstance(hold_s, bool) or not isinstance(hold_s, (int, float)) \
+                or not output_delay < hold_s <= 1e-8:
+            raise ValueError("held outputs need a wake node and a hold time after the output delay, up to 10 ns")
+        names = {bit_name(field, bit) for field, (_, width) in OUTPUTS.items() for bit in range(width)}
+        strange = [node for node, level in held_levels.items() if node not in names or level not in (0, 1)]
+        if strange:
+            raise ValueError(f"held levels {strange[:4]} are not output nodes at 0 or 1")
     for label, value in (("output delay", output_delay), ("output edge", output_edge)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1e-12 <= value <= 1e-9:
             raise ValueError(f"{label} {value!r} is outside 1 ps to 1 ns")
@@ -130,8 +165,15 @@ def instance_lines(library_path, clock_node, reset_node, early_node, config, out
         for bit in range(width):
             digital = f"{name}_d_{bit_name(field, bit)}"
             inputs[lsb + bit] = digital
+            if field in analog_fields:
+                lines.append(f"a{name}_{bit_name(field, bit)} [{config_node(field, bit, name)}] [{digital}] {name}_in")
+                continue
             level = "one" if (config[field] >> bit) & 1 else "zero"
             lines.append(f"a{name}_{bit_name(field, bit)} {digital} {name}_{level}")
+
+    if wake_node is not None:
+        inputs[WAKE_BIT] = f"{name}_d_wake"
+        lines.append(f"a{name}_wake [{wake_node}] [{name}_d_wake] {name}_in")
 
     for bit in range(INPUT_WIDTH):
         if bit not in inputs:
@@ -144,6 +186,12 @@ def instance_lines(library_path, clock_node, reset_node, early_node, config, out
         for bit in range(width):
             node = bit_name(field, bit)
             outputs[lsb + bit] = f"{name}_d_{node}"
+            if node in held_levels:
+                bridges.append(f"a{name}_{node} [{name}_d_{node}] [{name}_free_{node}] {name}_out")
+                level = "{vdd}" if held_levels[node] else "0"
+                bridges.append(f"b{name}_hold_{node} {out_prefix}{node} 0 v = time < {hold_s:g} ? "
+                               f"{level} : v({name}_free_{node})")
+                continue
             bridges.append(f"a{name}_{node} [{name}_d_{node}] [{out_prefix}{node}] {name}_out")
     for bit in range(OUTPUT_WIDTH):
         outputs.setdefault(bit, f"{name}_d_spare_out{bit}")

@@ -1,4 +1,4 @@
-"""Tuning range, band overlap and fine step of the whole DCO on transistors."""
+"""Tuning range, band overlap, fine step and pushing of the whole DCO on transistors."""
 
 import argparse
 import math
@@ -28,6 +28,24 @@ TANK_LOAD_FF = 15.0
 BUFFER_BIAS_UA = 100.0
 BIAS_UA = 200.0
 OXIDE_LIMITS = {"vgs": 1.65, "vgd": 1.65, "vds": 1.8}
+
+# slow nodes inside the dco instance, and the probes that settle them
+SLOW_NODES = ["ctap", "xcore.gate"] + [f"xcoarse.{side}{bit}" for bit in range(6) for side in "pn"]
+COARSE_NODES = SLOW_NODES[2:]
+FIRST_PROBE_NS = 2.5
+PROBE_NS = 4.0
+QUICK_PROBE_NS = 3.0
+FIT_FROM_NS = 1.5
+QUICK_FIT_FROM_NS = 1.0
+LATE_NS = 1.0
+GATE_TAU_NS = 100.0
+GATE_TAU_RANGE_NS = (10.0, 1000.0)
+CTAP_SHARE_GUESS = -0.75
+
+# pushing steps at band 32, fine 0
+PUSH_SETTING = (32, 0)
+TAIL_STEP_UA = 10.0
+CORE_STEP_V = 0.02
 
 
 class BenchError(RuntimeError):
@@ -99,37 +117,59 @@ def bias_lines():
     return lines, None, True
 
 
-def deck(settings, corner="typical", buffers=False):
-    """A transient deck of the whole DCO at one setting, started from a tank kick."""
+def deck(settings, corner="typical", buffers=False, stop_ns=None, state=None, slow=False,
+         tail_ua=0.0, core_offset_v=0.0, operating_point=False):
+    """A transient deck of the whole DCO at one setting, started from a tank kick.
+
+    state gives the slow nodes their initial values (see settled_state). tail_ua sinks that much
+    more from ibias and core_offset_v moves vdd_core, both for the pushing runs.
+    """
     bias, bias_note, bias_block = bias_lines()
     loads, load_note = load_lines(bias_block)
-    stop_ns = SETTLE_NS + WINDOW_NS
+    stop_ns = SETTLE_NS + WINDOW_NS if stop_ns is None else stop_ns
     lines = [f"dco at coarse {settings['coarse']} fine {settings['fine']} "
              f"frac {settings['frac']} prop {settings['prop']}"]
     lines.append(spice.prelude(corner).rstrip())
     lines.append(spice.parent("dco").rstrip())
+    core = "{vdd}" if core_offset_v == 0 else f"{{vdd{core_offset_v:+.6g}}}"
     # the dco has a supply source of its own, since on a vdd shared with the buffers the operating
     # point has settled with the core unpowered
-    lines += ["vsupply vdd 0 {vdd}", "vcore vdd_core 0 {vdd}", "vground vss 0 0",
+    lines += ["vsupply vdd 0 {vdd}", f"vcore vdd_core 0 {core}", "vground vss 0 0",
               f"r_en en vdd {DRIVER_OHM}"]
     lines += bias + loads
+    if tail_ua:
+        lines.append(f"ipush ibias vss {tail_ua:.6g}u")
     lines += instance_line(supply="vdd_core")
     lines += deck_lines(settings, buffers=buffers)
     lines += ["", f"ikick tank_n tank_p pulse(0 {KICK_MA}m 10p 10p 10p {KICK_PS}p 1)"]
+    if state:
+        lines.append(ic_line(state))
     lines += [".option method=trap"]
-    probes = "v(tank_p) v(tank_n) v(xdco.ctap) v(xdco.xcore.gate) v(vdd_core) i(vcore)"
+    nodes = SLOW_NODES if slow else SLOW_NODES[:2]
+    probes = "v(tank_p) v(tank_n) v(vdd_core) i(vcore) " + " ".join(f"v(xdco.{node})" for node in nodes)
+    lines += [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames"]
+    if operating_point:
+        lines += ["op", "wrdata op.txt " + " ".join(f"v(xdco.{node})" for node in SLOW_NODES)]
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
+        f"tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p",
         f"wrdata wave.txt {probes}",
         ".endc",
         ".end",
     ]
     notes = [note for note in (load_note, bias_note) if note]
     return "\n".join(lines) + "\n", notes
+
+
+def ic_line(state, instance="xdco"):
+    """One .ic card that starts every slow node of the dco instance at its settled value."""
+    words = []
+    for node, volts in state.items():
+        if not math.isfinite(volts):
+            raise BenchError(f"the settled value of {node} is not a number")
+        words.append(f"v({instance}.{node})={volts:.9f}")
+    if not words:
+        raise BenchError("the settled state holds no node")
+    return spice.wrap(words, ".ic").rstrip("\n")
 
 
 def read_wave(path):
@@ -147,30 +187,393 @@ def read_wave(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_operating_point(path):
+    """Slow-node voltages from the op.txt that a probe deck writes before its transient."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 2:
+        raise BenchError(f"{path} holds {len(rows)} lines, not a header and one row")
+    names, values = rows
+    if len(values) != len(names):
+        raise BenchError(f"{path} has {len(names)} names but {len(values)} values")
+    try:
+        table = dict(zip(names, (float(value) for value in values)))
+    except ValueError as error:
+        raise BenchError(f"{path} holds a value that is not a number") from error
+    volts = {}
+    for node in SLOW_NODES:
+        name = f"v(xdco.{node})"
+        if name not in table or not math.isfinite(table[name]):
+            raise BenchError(f"{path} holds no operating point for {name}")
+        volts[node] = table[name]
+    return volts
+
+
+def checked_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise BenchError(f"time and value must be one-dimensional and of equal length, not {t.shape} and {v.shape}")
+    if len(t) < 8:
+        raise BenchError(f"a waveform of {len(t)} points is too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise BenchError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise BenchError("time must rise strictly")
+    return t, v
+
+
+def fine_crossings(t, v, edge="rise", order=7):
+    """Zero crossings of v, each a root of the polynomial through the order + 1 samples around it.
+
+    Linear interpolation of a 6 ps trapezoidal waveform errs by a fraction of a femtosecond, and
+    the crossings sweep through the time grid every few ns, so a fit of those periods shows a
+    false drift of kHz a ns. The polynomial brings this down to a few Hz a ns.
+    """
+    t, v = checked_wave(t, v)
+    if edge not in ("rise", "fall"):
+        raise BenchError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = v >= 0
+    index = np.nonzero(~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:])[0]
+    before = (order - 1) // 2
+    offsets = np.arange(-before, order + 1 - before)
+    index = index[(index - before >= 0) & (index + offsets[-1] < len(t))]
+    if len(index) == 0:
+        return np.zeros(0)
+    scale = t[index + 1] - t[index]
+    x = (t[index[:, None] + offsets] - t[index][:, None]) / scale[:, None]
+    y = v[index[:, None] + offsets]
+    coefficients = np.linalg.solve(x[..., None] ** np.arange(order + 1), y[..., None])[..., 0]
+    powers = np.arange(order + 1)
+    root = -v[index] / (v[index + 1] - v[index])
+    linear = root.copy()
+    for _ in range(8):
+        value = np.sum(coefficients * root[:, None] ** powers, axis=1)
+        slope = np.sum(coefficients[:, 1:] * powers[1:] * root[:, None] ** powers[:-1], axis=1)
+        root = root - value / slope
+    root = np.where(np.isfinite(root) & (np.abs(root - linear) < 0.5), root, linear)
+    return t[index] + root * scale
+
+
+def cycle_means(t, v, edges):
+    """Mean of v between successive edges, from the exact integral of its linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2 or edges[0] < t[0] or edges[-1] > t[-1]:
+        raise BenchError("the cycle edges must lie inside the waveform")
+    steps = np.diff(t)
+    total = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * steps)])
+    index = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, len(t) - 2)
+    into = edges - t[index]
+    rate = (v[index + 1] - v[index]) / steps[index]
+    integral = total[index] + v[index] * into + 0.5 * rate * into ** 2
+    return np.diff(integral) / np.diff(edges)
+
+
+def drift_fit(t, v):
+    """Drift of the frequency of v and its standard error, both in Hz a ns.
+
+    A frequency that moves along a straight line in time puts the crossings on a parabola in
+    their count, so the rising and falling crossings are fitted together by one parabola, with
+    an offset of their own for the falling ones to take up an uneven duty cycle.
+    """
+    rises = fine_crossings(t, v, "rise")
+    falls = fine_crossings(t, v, "fall")
+    if min(len(rises), len(falls)) < 3:
+        raise BenchError("fewer than three rising or falling edges: no drift can be measured")
+    half = 0.5 if falls[0] > rises[0] else -0.5
+    count = np.concatenate([np.arange(len(rises)), np.arange(len(falls)) + half])
+    count = count - count.mean()
+    times = np.concatenate([rises, falls])
+    times = times - times.mean()
+    columns = np.column_stack([np.ones_like(count), np.r_[np.zeros(len(rises)), np.ones(len(falls))],
+                               count, count ** 2])
+    fit = np.linalg.lstsq(columns, times, rcond=None)[0]
+    residual = times - columns @ fit
+    variance = np.sum(residual ** 2) / (len(times) - len(fit))
+    spread = math.sqrt(variance * np.linalg.inv(columns.T @ columns)[3, 3])
+    period = fit[2]
+    return float(-2 * fit[3] / period ** 3 * 1e-9), float(2 * spread / period ** 3 * 1e-9)
+
+
+def frequency_drift(t, v):
+    """Drift of the frequency of v in Hz a ns."""
+    return drift_fit(t, v)[0]
+
+
 def tank_figures(wave):
     """Frequency, amplitude, common mode and supply current over the window after settling."""
     t = wave["time"]
     keep = t >= SETTLE_NS * 1e-9
     t = t[keep]
     differential = wave["v(tank_p)"][keep] - wave["v(tank_n)"][keep]
-    frequency = measure.frequency(t, differential, 0.0, "rise")
+    edges = fine_crossings(t, differential, "rise")
+    if len(edges) < 2:
+        raise BenchError("fewer than two rising edges in the window: no frequency can be measured")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     single = wave["v(tank_p)"][keep]
-    return {
+    figures = {
         "frequency_hz": frequency,
         "amplitude_v": 0.5 * (single.max() - single.min()),
         "common_mode_v": float(np.mean(0.5 * (wave["v(tank_p)"][keep] + wave["v(tank_n)"][keep]))),
         "core_ma": float(-np.mean(wave["i(vcore)"][keep]) * 1e3),
     }
+    figures["drift_hz_per_ns"], figures["drift_error_hz_per_ns"] = drift_fit(t, differential)
+    return figures
 
 
-def simulate(settings, folder, corner="typical", buffers=False):
-    """Tank figures and core stress of one transient of the whole DCO."""
-    text, notes = deck(settings, corner, buffers)
+# settled start
+# The swing pulls ctap about 120 mV below its operating point within a ns, and Cgd of the tail
+# couples that step onto the tail gate, which then settles through 18.5 kohm in about 100 ns.
+# The coarse branch nodes behind 180 kohm shift by about 2 mV as the swing builds up and settle
+# in 10 to 300 ns. Every transient therefore starts these nodes from .ic values that put them at
+# their settled levels once the swing is up, and short probes find those values.
+
+def probe(settings, folder, corner, state, stop_ns, fit_from_ns, operating_point=False, **variant):
+    """One short transient of the slow nodes, summed up by probe_summary."""
+    text, _ = deck(settings, corner, stop_ns=stop_ns, state=state, slow=True,
+                   operating_point=operating_point, **variant)
+    folder = Path(folder)
+    spice.run(text, folder, name="probe")
+    wave = read_wave(folder / "wave.txt")
+    summary = probe_summary(wave, stop_ns, fit_from_ns)
+    if operating_point:
+        summary["op"] = read_operating_point(folder / "op.txt")
+    return summary
+
+
+def probe_summary(wave, stop_ns, fit_from_ns=None):
+    """Start values, cycle means and late means of the slow nodes, and a line fitted to each.
+
+    Each node's cycle means from fit_from_ns on are fitted by a line in time plus a share of
+    ctap's mean. For the gate that share is the coupling through Cgd of the tail. A coarse node
+    moves with the swing's amplitude as it settles, and ctap does too, so there the share takes up
+    the amplitude's tail, which a line alone would read as a slope.
+    """
+    t = wave["time"]
+    names = {node: f"v(xdco.{node})" for node in SLOW_NODES}
+    missing = [name for name in names.values() if name not in wave]
+    if missing:
+        raise BenchError(f"the probe did not record {missing[0]}")
+    edges = fine_crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
+    first_ns = stop_ns - LATE_NS if fit_from_ns is None else min(stop_ns - LATE_NS, fit_from_ns)
+    edges = edges[edges >= first_ns * 1e-9]
+    if len(edges) < 3:
+        raise BenchError(f"the probe holds fewer than two whole cycles in its last {LATE_NS} ns")
+    middles_ns = 0.5 * (edges[1:] + edges[:-1]) * 1e9
+    means = {node: cycle_means(t, wave[name], edges) for node, name in names.items()}
+    late = middles_ns >= stop_ns - LATE_NS
+    summary = {
+        "start": {node: float(wave[name][0]) for node, name in names.items()},
+        "time_ns": middles_ns, "means": means,
+        "ctap_late": float(np.mean(means["ctap"][late])),
+        "gate_late": float(np.mean(means["xcore.gate"][late])),
+        "level": {}, "slope": {},
+    }
+    if fit_from_ns is None:
+        return summary
+
+    keep = middles_ns >= fit_from_ns
+    if np.count_nonzero(keep) < 5:
+        raise BenchError(f"the probe holds {np.count_nonzero(keep)} whole cycles after {fit_from_ns} ns")
+    time_ns = middles_ns[keep]
+    columns = np.column_stack([np.ones_like(time_ns), time_ns, means["ctap"][keep] - summary["ctap_late"]])
+    for node in SLOW_NODES[1:]:
+        fit = np.linalg.lstsq(columns, means[node][keep], rcond=None)[0]
+        summary["level"][node] = float(fit[0])
+        summary["slope"][node] = float(fit[1])
+        if node == "xcore.gate":
+            summary["gate_coupling"] = float(fit[2])
+    return summary
+
+
+def window_mean(summary, node, start_ns, stop_ns):
+    keep = (summary["time_ns"] >= start_ns) & (summary["time_ns"] <= stop_ns)
+    if not np.any(keep):
+        raise BenchError(f"the probe holds no whole cycle from {start_ns} to {stop_ns} ns")
+    return float(np.mean(summary["means"][node][keep]))
+
+
+def coarse_coupling(first, second):
+    """Share of a ctap step that reaches each coarse node, from two probes that start ctap apart.
+
+    The two probes are compared over the first's last ns. The share is held between 0 and 1,
+    since the node is a capacitive divider from the tank.
+    """
+    step = ((first["ctap_late"] - first["start"]["ctap"])
+            - (second["ctap_late"] - second["start"]["ctap"]))
+    if abs(step) < 1e-3:
+        raise BenchError("the first two probes start ctap too close together to read the coupling")
+    start_ns = FIRST_PROBE_NS - LATE_NS
+    coupling = {}
+    for node in COARSE_NODES:
+        moved = (window_mean(first, node, start_ns, FIRST_PROBE_NS)
+                 - window_mean(second, node, start_ns, FIRST_PROBE_NS))
+        coupling[node] = float(np.clip(moved / step, 0.0, 1.0))
+    return coupling
+
+
+def shifts(summary, coupling):
+    """Step that the build-up alone gives each slow node, without the part coupled from ctap."""
+    moved = summary["ctap_late"] - summary["start"]["ctap"]
+    shares = dict(coupling, **{"xcore.gate": summary["gate_coupling"]})
+    return {node: summary["level"][node] - summary["start"][node] - shares[node] * moved
+            for node in SLOW_NODES[1:]}
+
+
+def secant_root(first, second):
+    """Root of the straight line through two (x, y) points."""
+    (x0, y0), (x1, y1) = first, second
+    if not all(math.isfinite(value) for value in (x0, y0, x1, y1)):
+        raise BenchError("a secant point is not finite")
+    if y1 == y0:
+        raise BenchError("the secant points have equal values, so the line has no root")
+    return x1 - y1 * (x1 - x0) / (y1 - y0)
+
+
+def gate_target(first, second, tau_ns=GATE_TAU_NS):
+    """Settled tail gate and its time constant, from the fitted start level and slope of two probes.
+
+    The gate settles as slope = (target - level) / tau, so the secant on slope against level
+    finds the target. Where the two probes are too close to fix tau, tau_ns stands in.
+    """
+    (level0, slope0), (level1, slope1) = first, second
+    if slope1 != slope0:
+        tau = -(level1 - level0) / (slope1 - slope0)
+        if GATE_TAU_RANGE_NS[0] <= tau <= GATE_TAU_RANGE_NS[1]:
+            return secant_root(first, second), tau
+    return level1 + slope1 * tau_ns, tau_ns
+
+
+def ctap_share(first, second, fallback):
+    """How far ctap's oscillating mean moves for each volt on the tail gate."""
+    (gate0, ctap0), (gate1, ctap1) = first, second
+    if abs(gate1 - gate0) < 50e-6:
+        return fallback
+    return (ctap1 - ctap0) / (gate1 - gate0)
+
+
+def settled_from(summary, op, gate, share, coupling, ctap_offset=0.0):
+    """Initial values that put every slow node at its settled level once the swing has built up.
+
+    gate is the settled tail gate and share ctap's movement per volt on the gate. Each coarse node
+    settles at its operating point, because its mean current through 180 kohm must vanish.
+    """
+    step = shifts(summary, coupling)
+    ctap = summary["ctap_late"] + share * (gate - summary["gate_late"]) + ctap_offset
+    state = {"ctap": ctap, "xcore.gate": gate - step["xcore.gate"]}
+    for node in COARSE_NODES:
+        state[node] = op[node] - step[node]
+    return state
+
+
+def settle(settings, folder, corner="typical", reference=None, **variant):
+    """Settled slow-node state of one setting, and what it teaches about the others.
+
+    Without a reference, three probes run. The first starts from the operating point and gives
+    the operating point and a first ctap mean. The second starts ctap there and the coarse nodes
+    at their operating points, and the two give the coarse nodes' coupling to ctap. The third
+    starts from the state that the second predicts with a 100 ns gate, and the secant of the two
+    on the gate's slope gives the final state.
+    With a reference from another setting, one probe runs from its state, and the gate's offset
+    from its operating point, ctap's movement with the gate and the couplings are reused.
+    """
+    folder = Path(folder)
+    if reference is not None:
+        return quick_settle(settings, folder, corner, reference, **variant), reference
+
+    first = probe(settings, folder / "probe1", corner, None, FIRST_PROBE_NS, None, **variant)
+    op = first["start"]
+
+    state = {"ctap": first["ctap_late"]}
+    state.update({node: op[node] for node in COARSE_NODES})
+    second = probe(settings, folder / "probe2", corner, state, PROBE_NS, FIT_FROM_NS, **variant)
+    coupling = coarse_coupling(first, second)
+    far = ctap_share((first["gate_late"], first["ctap_late"]), (second["gate_late"], second["ctap_late"]),
+                      CTAP_SHARE_GUESS)
+    guess = second["level"]["xcore.gate"] + second["slope"]["xcore.gate"] * GATE_TAU_NS
+
+    state = settled_from(second, op, guess, far, coupling)
+    third = probe(settings, folder / "probe3", corner, state, PROBE_NS, FIT_FROM_NS, **variant)
+    gate, tau = gate_target((second["level"]["xcore.gate"], second["slope"]["xcore.gate"]),
+                            (third["level"]["xcore.gate"], third["slope"]["xcore.gate"]))
+    near = ctap_share((second["gate_late"], second["ctap_late"]), (third["gate_late"], third["ctap_late"]), far)
+    state = settled_from(third, op, gate, near, coupling)
+
+    # a quick probe reads ctap a ns earlier than the third, while its build-up tail still lingers
+    quick_late = window_mean(third, "ctap", QUICK_PROBE_NS - LATE_NS, QUICK_PROBE_NS)
+    reference = {
+        "gate_offset": gate - op["xcore.gate"],
+        "ctap_share": near,
+        "ctap_tail": third["ctap_late"] - quick_late,
+        "tau_ns": tau,
+        "coupling": coupling,
+        "state": dict(state),
+        "coarse": settings["coarse"],
+    }
+    return state, reference
+
+
+def by_state(values, reference_coarse, coarse):
+    """Values learnt per coarse node at one band, carried to another band.
+
+    A node whose bit is in the same state keeps its own value, and any other takes the mean over
+    the reference's nodes in its state, because an open and a closed branch differ.
+    """
+    means = {}
+    for level in (0, 1):
+        found = [value for node, value in values.items() if (reference_coarse >> int(node[-1]) & 1) == level]
+        means[level] = float(np.mean(found)) if found else float(np.mean(list(values.values())))
+    carried = {}
+    for node, value in values.items():
+        level = coarse >> int(node[-1]) & 1
+        carried[node] = value if (reference_coarse >> int(node[-1]) & 1) == level else means[level]
+    return carried
+
+
+def quick_settle(settings, folder, corner, reference, **variant):
+    """Settled state from one probe and what the reference setting taught."""
+    vdd = spice.corner(corner)["vdd"]
+    learnt = reference["state"]
+    rails = {node: vdd * (reference["coarse"] >> int(node[-1]) & 1) for node in COARSE_NODES}
+    offsets = by_state({node: learnt[node] - rails[node] for node in COARSE_NODES},
+                       reference["coarse"], settings["coarse"])
+    coupling = by_state(reference["coupling"], reference["coarse"], settings["coarse"])
+
+    # the gate is left to its own operating point, since a pushing step moves it by mV
+    state = {"ctap": learnt["ctap"]}
+    for node in COARSE_NODES:
+        state[node] = vdd * (settings["coarse"] >> int(node[-1]) & 1) + offsets[node]
+    summary = probe(settings, folder / "probe", corner, state, QUICK_PROBE_NS, QUICK_FIT_FROM_NS,
+                    operating_point=True, **variant)
+    op = summary["op"]
+    gate = op["xcore.gate"] + reference["gate_offset"]
+    return settled_from(summary, op, gate, reference["ctap_share"], coupling, reference["ctap_tail"])
+
+
+def settled_state(settings, folder, corner="typical", reference=None, **variant):
+    """Slow-node voltages inside the dco instance, keyed by node path, for a settled start."""
+    return settle(settings, folder, corner, reference, **variant)[0]
+
+
+def simulate(settings, folder, corner="typical", buffers=False, state=None, reference=None, **variant):
+    """Tank figures and core stress of one transient of the whole DCO, from a settled start.
+
+    Without a state, settle finds one first (three probes, or one with a reference).
+    """
+    folder = Path(folder)
+    if state is None:
+        state = settled_state(settings, folder / "settle", corner, reference, **variant)
+    text, notes = deck(settings, corner, buffers, state=state, **variant)
     spice.run(text, folder, name="dco")
-    wave = read_wave(Path(folder) / "wave.txt")
+    wave = read_wave(folder / "wave.txt")
     figures = tank_figures(wave)
     figures["stress"] = oxide_stress(wave)
     figures["notes"] = notes
+    figures["state"] = state
     return figures
 
 
@@ -187,17 +590,70 @@ def oxide_stress(wave):
     return worst
 
 
-def frequency(settings, work, corner="typical", jobs=1):
-    """Simulated frequency in Hz of the whole DCO at each setting, in order."""
+def frequency(settings, work, corner="typical", jobs=1, reference=None):
+    """Simulated frequency in Hz of the whole DCO at each setting, in order.
+
+    The first setting is settled by three probes unless a reference is given, and the others by
+    one probe each with what it taught.
+    """
     work = Path(work)
     for item in settings:
         codes.levels(item["coarse"], item["fine"], item["frac"], item["prop"])
+    results = {}
+    if reference is None:
+        state, reference = settle(settings[0], work / "point000" / "settle", corner)
+        results[0] = simulate(settings[0], work / "point000", corner, state=state)["frequency_hz"]
 
     def one(index):
-        return simulate(settings[index], work / f"point{index:03d}", corner)["frequency_hz"]
+        return simulate(settings[index], work / f"point{index:03d}", corner, reference=reference)["frequency_hz"]
 
+    rest = [index for index in range(len(settings)) if index not in results]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        return list(pool.map(one, range(len(settings))))
+        results.update(zip(rest, pool.map(one, rest)))
+    return [results[index] for index in range(len(settings))]
+
+
+def sensitivity(low, high):
+    """Slope between two (cause, frequency) points."""
+    (cause0, frequency0), (cause1, frequency1) = low, high
+    values = (cause0, frequency0, cause1, frequency1)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise BenchError(f"a pushing point is not a pair of finite numbers: {low}, {high}")
+    if cause1 == cause0:
+        raise BenchError("the pushing steps do not move their cause")
+    return (frequency1 - frequency0) / (cause1 - cause0)
+
+
+def pushing(runs, tail_step_ua=TAIL_STEP_UA, core_step_v=CORE_STEP_V):
+    """Frequency pushing by the tail current (MHz/mA) and by vdd_core (MHz/V).
+
+    runs holds the tank figures of tail_low, tail_high, core_low and core_high, stepped by
+    -tail_step_ua, +tail_step_ua, -core_step_v and +core_step_v. The tail current is the core
+    supply current less the mirror diode's, and the diode carries the bias current and the step.
+    """
+    missing = [name for name in ("tail_low", "tail_high", "core_low", "core_high") if name not in runs]
+    if missing:
+        raise BenchError(f"the pushing run {missing[0]} is missing")
+    try:
+        tail = {name: float(runs[name]["core_ma"]) - sign * tail_step_ua / 1e3
+                for name, sign in (("tail_low", -1), ("tail_high", 1))}
+        hertz = {name: float(runs[name]["frequency_hz"]) for name in runs}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"a pushing run lacks its frequency or core current: {error}") from error
+    per_ma = sensitivity((tail["tail_low"], hertz["tail_low"]), (tail["tail_high"], hertz["tail_high"]))
+    per_v = sensitivity((-core_step_v, hertz["core_low"]), (core_step_v, hertz["core_high"]))
+    return {"mhz_per_ma": per_ma / 1e6, "mhz_per_v": per_v / 1e6,
+            "tail_span_ma": tail["tail_high"] - tail["tail_low"]}
+
+
+def mirrored(centre, high):
+    """State of a step downward, mirrored about the centre from the state of the step upward.
+
+    The tail gate is left out, so it starts at its own operating point, because the mirror's
+    square law bends the gate's step by a few percent, while at typical the gate settles within
+    a few uV of its operating point.
+    """
+    return {node: 2 * centre[node] - high[node] for node in centre if node != "xcore.gate"}
 
 
 def band_overlaps(bottoms, tops):
@@ -322,18 +778,40 @@ def small_unit_ratios(log):
     return {"lsb_af": lsb * 1e18, "frac": frac, "prop": prop, "step_ratio": step}
 
 
+PUSH_STEPS = {
+    "tail_low": {"tail_ua": -TAIL_STEP_UA}, "tail_high": {"tail_ua": TAIL_STEP_UA},
+    "core_low": {"core_offset_v": -CORE_STEP_V}, "core_high": {"core_offset_v": CORE_STEP_V},
+}
+
+
 def run_bench(corner, work, jobs=3):
     work = Path(work)
     points = []
     for coarse in FIT_CODES + CHECK_CODES:
         for fine in (0, FINE_TOP):
             points.append(setting(coarse, fine))
+    centre = setting(*PUSH_SETTING)
+    workers = max(1, min(jobs, 3))
 
-    def one(index):
-        return simulate(points[index], work / f"band{index:02d}", corner)
+    # settled starts: three probes at the centre, then one at fine 0 of every other band, which
+    # fine 1023 of that band reuses, and one for each upward pushing step
+    states = {}
+    states[centre["coarse"]], reference = settle(centre, work / f"settle_band{centre['coarse']:02d}", corner)
+    quick = [(coarse, setting(coarse, 0), work / f"settle_band{coarse:02d}", {})
+             for coarse in FIT_CODES + CHECK_CODES if coarse != centre["coarse"]]
+    quick += [(name, centre, work / f"settle_{name}", PUSH_STEPS[name]) for name in ("tail_high", "core_high")]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda job: settle(job[1], job[2], corner, reference, **job[3])[0], quick))
+    states.update({job[0]: state for job, state in zip(quick, found)})
+    for name in ("tail_low", "core_low"):
+        states[name] = mirrored(states[centre["coarse"]], states[name.replace("low", "high")])
 
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        results = list(pool.map(one, range(len(points))))
+    runs = [(item, work / f"band{index:02d}", states[item["coarse"]], {}) for index, item in enumerate(points)]
+    runs += [(centre, work / f"push_{name}", states[name], PUSH_STEPS[name]) for name in PUSH_STEPS]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda run: simulate(run[0], run[1], corner, state=run[2], **run[3]), runs))
+    push = dict(zip(PUSH_STEPS, results[len(points):]))
+    results = results[:len(points)]
 
     simulated = {}
     for item, result in zip(points, results):
@@ -355,22 +833,31 @@ def run_bench(corner, work, jobs=3):
         for key in stress:
             stress[key] = max(stress[key], result["stress"][key])
 
-    middle = results[points.index(setting(32, 0))]
+    middle = results[points.index(centre)]
     bank_log = spice.run(small_unit_deck(corner, round(middle["common_mode_v"], 3)), work / "banks", name="banks")
     ratios = small_unit_ratios(bank_log)
     steps = [step * ratios["step_ratio"] for step in mean_steps]
     notes = sorted({note for result in results for note in result["notes"]})
+    transients = [(f"band {item['coarse']} fine {item['fine']}", result) for item, result in zip(points, results)]
+    transients += [(f"band {centre['coarse']} fine {centre['fine']} {name}", result) for name, result in push.items()]
     return {
         "simulated": simulated, "bottoms": bottoms, "tops": tops, "overlaps": overlaps,
         "steps": steps, "fit_error": fit_error, "stress": stress, "middle": middle,
-        "ratios": ratios, "notes": notes,
+        "ratios": ratios, "notes": notes, "transients": transients, "reference": reference,
+        "pushing": pushing(push),
     }
 
 
 def report(corner, outcome, cpu_seconds):
-    lines = [f"dco bench at {corner}, schematic, {len(outcome['simulated']) * 2} transients"]
+    transients = outcome["transients"]
+    lines = [f"dco bench at {corner}, schematic, {len(transients)} transients from a settled start"]
     lines += outcome["notes"]
     lines.append(f"note: code lines are tied to their rail through {DRIVER_OHM} ohm in place of sg13g2_buf_1")
+    reference = outcome["reference"]
+    lines.append(f"settled start: 3 probes at band {PUSH_SETTING[0]} fine {PUSH_SETTING[1]}, then 1 probe at fine 0 of "
+                 "each other band (reused at fine 1023) and 1 for each upward pushing step")
+    lines.append(f"tail gate {reference['gate_offset'] * 1e6:+.1f} uV from its operating point, "
+                 f"time constant {reference['tau_ns']:.0f} ns, ctap moves {reference['ctap_share']:.3f} V/V with it")
     lines.append("band  f_fine0_ghz  f_fine1023_ghz  overlap_pct  source")
     for band in range(BANDS):
         source = "simulated" if band in outcome["simulated"] else "fit"
@@ -378,9 +865,17 @@ def report(corner, outcome, cpu_seconds):
         lines.append(f"{band:4d}  {outcome['bottoms'][band] / 1e9:11.5f}  {outcome['tops'][band] / 1e9:14.5f}"
                      f"  {overlap}     {source}")
     lines.append(f"fit error against simulated bands 31 and 63: {outcome['fit_error'] * 100:.3f} %")
+    lines.append(f"drift from {SETTLE_NS} to {SETTLE_NS + WINDOW_NS} ns, with the standard error of its fit")
+    lines.append("transient                          f_ghz   drift_hz_per_ns   error")
+    for name, result in transients:
+        lines.append(f"{name:28s}  {result['frequency_hz'] / 1e9:12.7f}  {result['drift_hz_per_ns']:12.0f}"
+                     f"  {result['drift_error_hz_per_ns']:7.0f}")
     middle = outcome["middle"]
     lines.append(f"band 32 fine 0: core supply {middle['core_ma']:.2f} mA, tank amplitude {middle['amplitude_v']:.3f} V "
                  f"single-ended, common mode {middle['common_mode_v']:.3f} V")
+    push = outcome["pushing"]
+    lines.append(f"pushing at band {PUSH_SETTING[0]} fine {PUSH_SETTING[1]}: ibias stepped by +-{TAIL_STEP_UA:g} uA moves the "
+                 f"tail by {push['tail_span_ma']:.3f} mA, vdd_core stepped by +-{CORE_STEP_V * 1e3:g} mV")
     ratios = outcome["ratios"]
     lines.append(f"fine lsb {ratios['lsb_af']:.2f} aF differential, frac unit {ratios['frac']:.4f} lsb "
                  f"(1/{1 / ratios['frac']:.2f}), prop unit {ratios['prop']:.4f} lsb (1/{1 / ratios['prop']:.2f}), "
@@ -389,11 +884,15 @@ def report(corner, outcome, cpu_seconds):
     lines.append(f"core stress: |vgs| {stress['vgs']:.3f} V, |vgd| {stress['vgd']:.3f} V, |vds| {stress['vds']:.3f} V "
                  f"(limits {OXIDE_LIMITS['vgs']}, {OXIDE_LIMITS['vgd']}, {OXIDE_LIMITS['vds']} V)")
     lines.append(f"cpu time {cpu_seconds:.0f} s in ngspice")
+    drifts = [result["drift_hz_per_ns"] for _, result in transients]
     figures = {
         "f_low_ghz": min(min(outcome["bottoms"]), min(outcome["tops"])) / 1e9,
         "f_high_ghz": max(max(outcome["bottoms"]), max(outcome["tops"])) / 1e9,
         "overlap_min_pct": float(np.min(outcome["overlaps"])),
         "fine_step_khz": max(outcome["steps"]) / 1e3,
+        "drift_hz_per_ns": max(drifts, key=abs),
+        "pushing_mhz_per_ma": push["mhz_per_ma"],
+        "pushing_mhz_per_v": push["mhz_per_v"],
     }
     return lines, figures
 

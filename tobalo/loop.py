@@ -2,9 +2,11 @@
 
 import argparse
 import json
+import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,9 +38,30 @@ SETTLE_MAX_STEP = 50e-12
 # sg13g2_buf_1 at a fan-out of one to four, typical (gate_delay)
 DRIVER_DELAY = 60e-12
 
+# reference start
+REF_AMPLITUDE = 0.4
+START_PHASES = (0.0, -0.05)
+PROBE_START_S = 1e-9
+PROBE_CYCLES = 7
+
+# detector zero with the transistor divider
+ZERO_ALIGN_S = 14e-9
+ZERO_STEPS = 7
+ZERO_FIRST_STEP = 16e-12
+# the retimed decision is read this long after the reference edge, past the falling edge
+DECISION_READ_S = 7e-9
+
 # transistor run
+STEP_S = 6.25e-12
 ALIGN_S = 14e-9
-RELEASE_S = 17e-9
+MEASURE_FROM_S = 2e-9
+MEASURE_CYCLES = 36
+START_MARGIN_S = 0.3e-9
+# the logic's outputs are held at the reset state until the woken model drives it
+HOLD_S = 0.5e-9
+# the new start code reaches the banks after d_cosim's delay and a kit buffer
+SWITCH_DELAY_S = 0.3e-9
+RELEASE_AFTER_S = 2e-9
 IN_LOCK_CYCLES = 10
 ADC_RATIO = 8
 
@@ -57,11 +80,10 @@ def child_cpu_seconds():
 
 # block runs
 
-def search_band(work, corner, jobs):
+def search_band(work, corner, reference):
     """Band that the logic's search would pick: binary over the six bits, then the neighbour."""
     def at_mid(band):
-        return dco.frequency([dict(coarse=band, fine=512, frac=0, prop=codes.PROP_CENTRE)],
-                             work / f"band{band}", corner)[0]
+        return dco.frequency([dco.setting(band, 512)], work / f"band{band}", corner, reference=reference)[0]
 
     band, seen = 0, {}
     for bit in range(5, -1, -1):
@@ -83,13 +105,18 @@ def search_band(work, corner, jobs):
 def fit_dco(work, corner, jobs):
     """Phase-model coefficients of the chosen band from transistor runs of the whole DCO.
 
-    The fine curve comes from transient runs at fine codes 0, 512 and 1023. The small units are
-    too fine for a transient's frequency, so their weights come from the dco bench's bank deck,
-    which gives each as a share of the fine LSB.
+    Every run starts from a settled DCO. The slow nodes are settled by three probes at the
+    middle band, and every other setting by one probe with what those taught. The fine curve
+    comes from transient runs at fine codes 0, 512 and 1023. The small units are too fine for a
+    transient's frequency, so their weights come from the dco bench's bank deck, which gives
+    each as a share of the fine LSB.
     """
-    band, searched = search_band(work, corner, jobs)
-    settings = [dict(coarse=band, fine=fine, frac=0, prop=codes.PROP_CENTRE) for fine in (0, 512, 1023)]
-    runs = [dco.simulate(item, work / f"fit{item['fine']}", corner) for item in settings]
+    _, reference = dco.settle(dco.setting(32, 512), work / "settle", corner)
+    band, searched = search_band(work, corner, reference)
+    settings = [dco.setting(band, fine) for fine in (0, 512, 1023)]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
+        runs = list(pool.map(lambda item: dco.simulate(item, work / f"fit{item['fine']}", corner, reference=reference),
+                             settings))
     f = [run["frequency_hz"] for run in runs]
     c2, c1, c0 = np.polyfit([0, 512, 1023], f, 2)
     lsb = c1 + 2 * c2 * 512
@@ -111,9 +138,200 @@ def fit_dco(work, corner, jobs):
 
 def reference_source(phase_deg=0.0):
     # 100 MHz sine, 0.8 Vpp at the pin, from a 50 ohm source into the pad
-    return (f"vref ref_src 0 sin(0 0.4 {REF_HZ:g} 0 0 {phase_deg:.6f})\n"
+    return (f"vref ref_src 0 sin(0 {REF_AMPLITUDE} {REF_HZ:g} 0 0 {phase_deg:.6f})\n"
             "rref ref_src ref_in 50\n"
             "cpad ref_in 0 300f\n")
+
+
+def held_reference(phase, start_node="ref_start"):
+    """Reference held at its first value until the time on start_node, then a sine from phase.
+
+    The buffer's coupling capacitor and its 200 kohm feedback resistor settle over about a
+    microsecond, so a sine started at an arbitrary phase moves every ref_clk edge by about a
+    picosecond a cycle for hundreds of cycles. Started at the phase that suits the buffer's own
+    operating point it runs without that drift, and the start time sets the alignment instead.
+    """
+    return [f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*pi*{REF_HZ:g}*max(time - v({start_node}), 0) + {phase:.9f})",
+            "rref ref_src ref_in 50",
+            "cpad ref_in 0 300f"]
+
+
+def reference_probe(phase, folder, corner):
+    """Delays of the ref_clk rising edges after the start of a held reference."""
+    vdd = spice.corner(corner)["vdd"]
+    stop = PROBE_START_S + PROBE_CYCLES * REF_PERIOD
+    deck = "\n".join([
+        f"reference start at {corner}", spice.prelude(corner),
+        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vstart ref_start 0 dc {PROBE_START_S:g}",
+        *held_reference(phase),
+        "xref ref_in ref_clk vdd 0 ref_buffer",
+        "xbbpd ref_clk vss vdd early vdd 0 bbpd",
+        "xb_ref_clk ref_clk_logic ref_clk vdd 0 sg13g2_buf_1",
+        ".option method=trap",
+        f".tran 5p {stop:g}",
+        ".control\nset num_threads=1\nset numdgt=15\nrun\nwrdata ref.txt v(ref_clk)\n.endc\n.end\n"])
+    spice.run(deck, folder, "ref_buffer")
+    t, (v,) = measure.read_wrdata(Path(folder) / "ref.txt", 1)
+    edges = measure.crossings(t, v, vdd / 2, "rise")
+    edges = edges[edges > PROBE_START_S + 0.5 * REF_PERIOD]
+    if len(edges) < 4:
+        raise LoopError(f"the reference buffer gave {len(edges)} rising edges in {PROBE_CYCLES} cycles")
+    return edges - PROBE_START_S - REF_PERIOD * np.round((edges - PROBE_START_S) / REF_PERIOD)
+
+
+def edge_drift(delays):
+    """Drift of successive edge delays in seconds a reference cycle, by a straight-line fit."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) < 3 or not np.all(np.isfinite(delays)):
+        raise LoopError("an edge drift needs at least three finite delays")
+    return float(np.polyfit(np.arange(len(delays)), delays, 1)[0])
+
+
+def secant_root(x0, y0, x1, y1):
+    """Zero of the straight line through two points."""
+    if y1 == y0:
+        raise LoopError(f"the probes at {x0} and {x1} gave the same drift, so no root can be found")
+    return x1 - y1 * (x1 - x0) / (y1 - y0)
+
+
+def reference_start(work, corner):
+    """Start phase at which ref_clk does not drift, and ref_clk's delay after the start."""
+    work = Path(work)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = list(pool.map(lambda item: reference_probe(item[1], work / f"probe{item[0]}", corner),
+                              enumerate(START_PHASES)))
+    drifts = [edge_drift(delays) for delays in first]
+    phase = secant_root(START_PHASES[0], drifts[0], START_PHASES[1], drifts[1])
+    delays = reference_probe(phase, work / "probe_start", corner)
+    drift = edge_drift(delays)
+    return dict(phase=phase, delay_s=float(np.mean(delays[-3:])), drift_s_per_cycle=drift,
+                probe_drifts_s_per_cycle=drifts)
+
+
+def bias_loads():
+    """Stand-ins for the blocks that the bias outputs feed outside a deck's own cells."""
+    return ["xdiode_dco ibias_dco ibias_dco vdd vdd sg13_lv_pmos w=24u l=0.26u ng=4 "
+            "as=6.36p ad=4.56p ps=38.12u pd=25.52u",
+            "xdiode_cml1 ibias_cml1 ibias_cml1 vss vss sg13_lv_nmos w=4u l=0.26u ng=1 "
+            "as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
+
+
+def zero_deck(corner, fit, reference, guess):
+    """The feedback divider on transistors, clocked by a 3.2 GHz tank swing, into the detector.
+
+    The reference starts once the divider's edges are known, with one of its edges at the
+    guessed zero, and each later edge is moved by a halving step towards the detector's flip.
+    """
+    vdd = spice.corner(corner)["vdd"]
+    half = vdd / 2
+    stop = ZERO_ALIGN_S + (ZERO_STEPS + 3) * REF_PERIOD
+    amplitude, common = fit["amplitude_v"], fit["common_mode_v"]
+    lines = [f"detector zero at {corner}", spice.prelude(corner), spice.parent("divider"),
+             f"vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 dc {vdd}".replace("{vdd}", str(vdd)),
+             f".param vdd={vdd}",
+             "* tank swing at its locked frequency, amplitude and common mode",
+             f"vtank_p tank_src_p 0 sin({common:.6f} {amplitude:.6f} {TARGET_HZ:g} 0 0 0)",
+             f"vtank_n tank_src_n 0 sin({common:.6f} {amplitude:.6f} {TARGET_HZ:g} 0 0 180)",
+             "rtank_p tank_src_p tank_p 50", "rtank_n tank_src_n tank_n 50",
+             "xbias vdd vss en ibias_dco ibias_buf0 ibias_buf1 ibias_cml0 ibias_cml1 bias",
+             *bias_loads(),
+             "xbuf_fb tank_p tank_n fbclk_p fbclk_n ibias_buf0 vdd vss dco_buffer",
+             "xbuf_adc tank_p tank_n adcclk_p adcclk_n ibias_buf1 vdd vss dco_buffer",
+             "cadc_p adcclk_p vss 10f", "cadc_n adcclk_n vss 10f",
+             "xdiv_fb fbclk_p fbclk_n vdd vss vss vss vss vss vdd fb_p fb_n ibias_cml0 vdd vss divider",
+             "vstart ref_start 0 dc 1",
+             *held_reference(reference["phase"]),
+             "xref ref_in ref_clk vdd vss ref_buffer",
+             "xbbpd ref_clk fb_p fb_n early vdd vss bbpd",
+             "xb_ref_clk ref_clk_logic ref_clk vdd vss sg13g2_buf_1",
+             "xb_early early_logic early vdd vss sg13g2_buf_1",
+             "bfb fb_d 0 v = v(fb_p) - v(fb_n)",
+             ".option method=trap klu",
+             f".tran 5p {stop:g}"]
+    lead = ZERO_ALIGN_S + START_MARGIN_S + reference["delay_s"] + REF_PERIOD + guess
+    control = f"""
+.control
+set num_threads=1
+set numdgt=15
+stop when time > {ZERO_ALIGN_S:g}
+run
+meas tran fb_last when v(fb_d)=0 rise=LAST
+let edges = ceil(({lead:.9g} - fb_last) / {REF_PERIOD:g})
+let t_ref = fb_last + edges * {REF_PERIOD:g} - {guess:.9g}
+let t_start = t_ref - {reference['delay_s'] + REF_PERIOD:.9g}
+alter vstart dc = $&t_start
+let step = {ZERO_FIRST_STEP:g}
+let k = 0
+while k < {ZERO_STEPS}
+  let t_check = t_ref + k * {REF_PERIOD:g} + {DECISION_READ_S:g}
+  delete all
+  stop when time > $&t_check
+  resume
+  meas tran decision find v(early_logic) at=$&t_check
+  if decision gt {half}
+    let t_start = t_start - step
+  else
+    let t_start = t_start + step
+  end
+  alter vstart dc = $&t_start
+  let step = step / 2
+  let k = k + 1
+end
+delete all
+resume
+echo "reference aligned at $&t_ref s"
+wrdata zero.txt v(fb_d) v(ref_clk) v(early_logic)
+.endc
+.end
+"""
+    return "\n".join(lines) + control
+
+
+def flip_bracket(offsets, decisions):
+    """Detector zero from offsets of the divided edge after ref_clk and their decisions.
+
+    An early decision means that the divided edge came before the detector's zero, so the zero
+    lies above every early offset and below every late one. Returns the middle of that bracket
+    and its width.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions)
+    if offsets.shape != decisions.shape or offsets.ndim != 1 or len(offsets) < 2:
+        raise LoopError("a detector zero needs equal lists of at least two offsets and decisions")
+    early = offsets[decisions == 1]
+    late = offsets[decisions == 0]
+    if len(early) == 0 or len(late) == 0:
+        raise LoopError(f"every decision was {'early' if len(late) == 0 else 'late'}, so the zero was not crossed")
+    low, high = float(np.max(early)), float(np.min(late))
+    if low >= high:
+        raise LoopError(f"early at {low * 1e12:.3f} ps but late at {high * 1e12:.3f} ps: the detector is not monotonic")
+    return 0.5 * (low + high), high - low
+
+
+def detector_zero(work, corner, fit, reference, guess):
+    """Offset of the divided edge after ref_clk at which the detector flips, on transistors."""
+    vdd = spice.corner(corner)["vdd"]
+    log = spice.run(zero_deck(corner, fit, reference, guess), work, "zero")
+    if "reference aligned at" not in log:
+        raise LoopError("the detector-zero deck found no divided edge to align to")
+    t, (fb, ref_clk, early) = measure.read_wrdata(Path(work) / "zero.txt", 3)
+    fb_edges = measure.crossings(t, fb, 0.0, "rise")
+    ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
+    ref_edges = ref_edges[(ref_edges > ZERO_ALIGN_S) & (ref_edges < t[-1] - DECISION_READ_S)]
+    offsets, decisions = [], []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        offsets.append(nearest - edge)
+        decisions.append(int(np.interp(edge + DECISION_READ_S, t, early) > vdd / 2))
+    zero, width = flip_bracket(offsets, decisions)
+
+    # The detector's input load changes once it is clocked, which moves the divided edge from
+    # where the idle run put it. The shift is taken over the last edges, nearest the zero.
+    idle = spice.measures(log, ["fb_last"])["fb_last"]
+    active = fb_edges[fb_edges > ref_edges[0] - 0.5 * REF_PERIOD][-4:]
+    shifts = active - idle - REF_PERIOD * np.round((active - idle) / REF_PERIOD)
+    return dict(zero_s=zero, bracket_s=width, clocked_shift_s=float(np.mean(shifts)),
+                offsets_ps=[x * 1e12 for x in offsets], decisions=decisions)
 
 
 # settling run on the phase model
@@ -230,68 +448,115 @@ def settle(work, corner, fit):
 
 # ten reference cycles on transistors
 
-def transistor_deck(corner, config, lock_point):
-    """Every block on transistors, started at the locked codes and brought into phase mid-run.
+def start_word_control(word, lsb_hz, fit_ratio):
+    """Control lines that move the integrator's start word by the measured frequency error.
 
-    The run stops at ALIGN_S with the logic held in reset, reads how far the first divided edges
-    sit from the detector's lock point, shifts the reference's phase by that much and resumes.
-    The reset is released at RELEASE_S, and ten reference cycles follow.
+    f0 is the DCO's frequency at the start codes, read before release. The word moves in frac
+    units (1/16 of a fine LSB, 1024 integrator counts), and every bit source of integ_start is
+    set to the new word.
+    """
+    top = (1 << cosim.INPUTS["integ_start"][1]) - 1
+    lines = [f"let shift = floor(({TARGET_HZ:g} - f0) / {lsb_hz:.9g} * {fit_ratio:.6g} + 0.5) * 1024",
+             f"let word = {word} + shift",
+             "if word lt 0", "  let word = 0", "end",
+             f"if word gt {top}", f"  let word = {top}", "end",
+             'echo "start word $&word, moved by $&shift"']
+    for bit in range(cosim.INPUTS["integ_start"][1]):
+        lines.append(f"let level = (floor(word / {1 << bit}) - 2 * floor(word / {1 << (bit + 1)})) * vdd_level")
+        lines.append(f"alter vcfg_integ{bit} dc = $&level")
+    return lines
+
+
+def transistor_deck(corner, config, fit, reference, zero, dco_state):
+    """Every block on transistors, started at the locked codes from a settled DCO.
+
+    The reference is held while the DCO runs at the settling run's codes. At ALIGN_S the control
+    section reads the DCO's frequency and the last divided edge, moves the start word by the
+    frequency error, and starts the reference so that its second edge meets a divided edge at
+    the detector's zero. The reset is released just after that edge, and ten reference cycles
+    follow in the narrow gear.
     """
     vdd = spice.corner(corner)["vdd"]
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
-    stop = RELEASE_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD
+    stop = ALIGN_S + 2 * REF_PERIOD + START_MARGIN_S + RELEASE_AFTER_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
              spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"), spice.parent("pll"),
-             ".option method=trap",
+             "* KLU takes about 30% off this deck's time and moved no dco edge by more than 0.06 ps;",
+             "* the shunts let the operating point converge at slow, where it otherwise fails",
+             ".option method=trap klu rshunt=1e9",
              f"vdd vdd 0 {vdd}",
              f"vdd_dco vdd_dco 0 {vdd}",
              f".param vdd={vdd}",
-             "* reference whose phase the alignment step sets, 0.8 Vpp at the pin through 50 ohm",
-             "vphase ref_phase 0 dc 0",
-             f"bref ref_src 0 v = 0.4*sin(2*pi*{REF_HZ:g}*time + v(ref_phase))",
-             "rref ref_src ref_in 50",
-             "cpad ref_in 0 300f",
-             f"vrst rst_src 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 0.1e-9:g} {vdd})",
+             "* reference, held until the control section sets its start",
+             "vstart ref_start 0 dc 1",
+             *held_reference(reference["phase"]),
+             "vrst rst_src 0 dc 0",
              "xb_rst rst_logic rst_src vdd 0 sg13g2_buf_1",
+             "* an edge at 1 ps makes d_cosim present the start codes at once",
+             f"vwake wake 0 pwl(0 0 1p {vdd})",
              "* adc clock input: a kit buf_8 and its wire",
              "xadc adc_load_out adc_clk vdd 0 sg13g2_buf_8",
              "cwire_adc adc_clk 0 100f",
-             "* the same differential charge kick as the dco bench starts the tank near its amplitude",
-             f"ikick xpll.tank_n xpll.tank_p pulse(0 {dco.KICK_MA}m 10p 10p 10p {dco.KICK_PS}p 1)"]
+             "* the same differential charge kick as the dco bench starts the tank at its amplitude",
+             f"ikick xpll.tank_n xpll.tank_p pulse(0 {dco.KICK_MA}m 10p 10p 10p {dco.KICK_PS}p 1)",
+             "* probes",
+             "btank tank_d 0 v = v(xpll.tank_p) - v(xpll.tank_n)",
+             "bfb fb_d 0 v = v(xpll.fb_p) - v(xpll.fb_n)"]
+    for bit in range(cosim.INPUTS["integ_start"][1]):
+        level = vdd if (config["integ_start"] >> bit) & 1 else 0.0
+        lines.append(f"vcfg_integ{bit} {cosim.config_node('integ_start', bit)} 0 dc {level}")
+    start = codes.levels(config["coarse_start"], config["integ_start"] >> cosim.FRACTION_BITS,
+                         (config["integ_start"] >> (cosim.FRACTION_BITS - 4)) & 15, codes.PROP_CENTRE)
     lines += cosim.instance_lines(str(COSIM_LIBRARY), "ref_clk_logic", "rst_logic", "early_logic",
-                                  config, "lg_")
+                                  config, "lg_", wake_node="wake", analog_fields=("integ_start",),
+                                  held_levels=start, hold_s=HOLD_S)
     ports = (["ref_in", "adc_clk", "vdd", "ref_clk_logic", "early_logic"]
              + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd_dco", "vdd", "0", "pll"])
     lines.append(spice.wrap(ports, "xpll"))
+
     # d_cosim drives every code at 0 at the operating point, and the open coarse branches charge
     # through their bias resistors for hundreds of ns once the start codes arrive, so their
     # nodes start at the level that the start band holds them at
     band = config["coarse_start"]
     for bit in range(6):
-        level = vdd if (band >> bit) & 1 else 0.0
-        lines.append(f".ic v(xpll.xdco.xcoarse.p{bit})={level} v(xpll.xdco.xcoarse.n{bit})={level}")
+        for side in "pn":
+            node = f"xcoarse.{side}{bit}"
+            if node not in dco_state:
+                level = vdd if (band >> bit) & 1 else 0.0
+                lines.append(f".ic v(xpll.xdco.{node})={level}")
+    lines.append(dco.ic_line(dco_state, "xpll.xdco"))
+    lines.append(f".tran {STEP_S:g} {stop:g}")
+
     half = vdd / 2
-    lines.append(f".tran 5p {stop:g}")
-    lines.append(f""".control
-set num_threads=1
-set numdgt=15
-stop when time > {ALIGN_S:g}
-run
-meas tran fb_edge when v(xpll.fb_p)={half} rise=LAST
-meas tran ref_edge when v(xpll.ref_clk)={half} rise=LAST
-let lead = fb_edge - ref_edge - {lock_point:.6g}
-let lead = lead - {REF_PERIOD:g} * floor(lead / {REF_PERIOD:g} + 0.5)
-let shift = -2 * pi * {REF_HZ:g} * lead
-echo "alignment lead $&lead s, phase shift $&shift rad"
-alter vphase dc = $&shift
-delete all
-resume
-wrdata pll.txt v(xpll.tank_p)-v(xpll.tank_n) v(xpll.fb_p)-v(xpll.fb_n) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) i(vdd)+i(vdd_dco) v(adc_clk)
-.endc
-.end
-""")
-    return "\n".join(lines)
+    first_edge = reference["delay_s"] + REF_PERIOD
+    target_edge = ALIGN_S + START_MARGIN_S + first_edge + zero["zero_s"] - zero["clocked_shift_s"]
+    control = ["set num_threads=1", "set numdgt=15", f"let vdd_level = {vdd}",
+               f"stop when time > {ALIGN_S:g}", "run",
+               f"meas tran t_first when v(tank_d)=0 rise=1 td={MEASURE_FROM_S:g}",
+               f"meas tran t_last when v(tank_d)=0 rise={MEASURE_CYCLES + 1} td={MEASURE_FROM_S:g}",
+               f"let f0 = {MEASURE_CYCLES} / (t_last - t_first)",
+               "meas tran fb_last when v(fb_d)=0 rise=LAST",
+               'echo "dco at the start codes $&f0 Hz"']
+    control += start_word_control(config["integ_start"], fit["lsb_hz"], fit["lsb_hz"] / fit["kfrac"])
+    control += [
+        "* divided edges after the new codes arrive, counted in dco cycles from the last one",
+        f"let t_switch = {ALIGN_S + SWITCH_DELAY_S:g}",
+        "let cycles = (t_switch - fb_last) * f0",
+        f"let edges = ceil(((({target_edge:.9g}) - t_switch) * {TARGET_HZ:g} + cycles) / {RATIO})",
+        f"let t_ref = t_switch + ({RATIO} * edges - cycles) / {TARGET_HZ:g} "
+        f"+ {zero['clocked_shift_s']:.9g} - {zero['zero_s']:.9g}",
+        f"let t_start = t_ref - {first_edge:.9g}",
+        "alter vstart dc = $&t_start",
+        f"let t_release = t_ref + {RELEASE_AFTER_S:g}",
+        'echo "reference starts at $&t_start s, aligned edge at $&t_ref s, release at $&t_release s"',
+        "delete all", "stop when time > $&t_release", "resume",
+        f"alter vrst dc = {vdd}",
+        f"let t_end = t_release + {(IN_LOCK_CYCLES + 1.2) * REF_PERIOD:g}",
+        "delete all", "stop when time > $&t_end", "resume",
+        "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) "
+        "i(vdd)+i(vdd_dco) v(adc_clk)"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def read_transistor_run(path, vdd):
@@ -303,54 +568,89 @@ def read_transistor_run(path, vdd):
                 logic_edges=measure.crossings(t, clock, vdd / 2, "rise"))
 
 
-def in_lock(work, corner, fit, settled_run):
+def echoed(log, label, count):
+    """Numbers of the one line that the control section echoed with a label."""
+    found = [line for line in log.splitlines() if line.startswith(label)]
+    if len(found) != 1:
+        raise LoopError(f"the transistor run echoed '{label}' {len(found)} times")
+    numbers = re.findall(r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?", found[0][len(label):])
+    if len(numbers) != count:
+        raise LoopError(f"expected {count} numbers after '{label}' in: {found[0]}")
+    return [float(number) for number in numbers]
+
+
+def window_frequency(dco_edges, start, stop):
+    """Mean DCO frequency from a straight-line fit of its rising edges inside a window."""
+    window = dco_edges[(dco_edges > start) & (dco_edges < stop)]
+    if len(window) < 10:
+        raise LoopError(f"too few dco edges between {start:.4e} and {stop:.4e} s")
+    return 1 / np.polyfit(np.arange(len(window)), window, 1)[0]
+
+
+def code_drift(times, frequencies, steps):
+    """Drift in Hz a second of frequencies once the known code steps are taken out."""
+    times = np.asarray(times, dtype=float)
+    residual = np.asarray(frequencies, dtype=float) - np.asarray(steps, dtype=float)
+    if times.shape != residual.shape or len(times) < 3:
+        raise LoopError("a drift needs at least three frequencies with their times and code steps")
+    return float(np.polyfit(times, residual, 1)[0])
+
+
+def in_lock(work, corner, fit, settled_run, reference, zero):
     vdd = spice.corner(corner)["vdd"]
-    # The ten cycles run in the wide gear. After its start-up kick the transistor DCO still drifts
-    # by tens of kHz a ns, which the narrow gear's 16 kHz step cannot hold for ten cycles, while
-    # the wide gear's step of about 2 MHz holds it and shows each correction well above the drift.
-    config = dict(settled_run["config"], narrow_start=0, wide_cycles=(1 << 16) - 1,
+    config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
-    lock_point = settled_run["lock_point_ps"] * 1e-12
-    log = spice.run(transistor_deck(corner, config, lock_point), work / "lock", "pll", timeout=4 * 3600)
-    if "alignment lead" not in log or "no such variable" in log:
-        raise LoopError("the alignment step found no divided or reference edge")
-    run = read_transistor_run(work / "lock" / "pll.txt", vdd)
+    start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
+    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner)
+    log = spice.run(transistor_deck(corner, config, fit, reference, zero, dco_state), Path(work) / "lock", "pll",
+                    timeout=4 * 3600)
+    (f_start,) = echoed(log, "dco at the start codes", 1)
+    word, shift = echoed(log, "start word", 2)
+    _, t_ref, release = echoed(log, "reference starts at", 3)
+    run = read_transistor_run(Path(work) / "lock" / "pll.txt", vdd)
 
     # every divided period of the in-lock cycles holds 32 dco periods
-    fb_edges = run["fb_edges"][run["fb_edges"] > RELEASE_S - REF_PERIOD]
+    fb_edges = run["fb_edges"][run["fb_edges"] > release - REF_PERIOD]
     counts = measure.counts_between(run["dco_edges"], fb_edges)
     wrong_counts = int(np.count_nonzero(counts != RATIO))
 
-    # decision of each reference edge after release, and the dco frequency of the cycle after it
-    ref_edges = run["ref_edges"][run["ref_edges"] > RELEASE_S]
+    # decision of each reference edge from the aligned one, and the dco frequency of the cycle after it
+    ref_edges = run["ref_edges"][run["ref_edges"] > t_ref - 1e-9]
     logic = run["logic_edges"]
-    decisions, frequencies, errors = [], [], []
+    decisions, frequencies, errors, times = [], [], [], []
     for edge in ref_edges[:-1]:
         following = logic[logic > edge + 1e-9]
         if len(following) == 0:
             break
         decisions.append(int(np.interp(following[0], run["t"], run["early"]) > vdd / 2))
-        window = run["dco_edges"][(run["dco_edges"] > edge + 1.5e-9) & (run["dco_edges"] < edge + REF_PERIOD)]
-        if len(window) < 10:
-            raise LoopError(f"too few dco edges in the reference cycle from {edge:.3e} s")
-        slope = np.polyfit(np.arange(len(window)), window, 1)[0]
-        frequencies.append(1 / slope)
-        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        errors.append((nearest - edge - lock_point) * 1e12)
+        frequencies.append(window_frequency(run["dco_edges"], edge + 1.5e-9, edge + REF_PERIOD))
+        times.append(edge + 0.5 * REF_PERIOD)
+        nearest = run["fb_edges"][np.argmin(np.abs(run["fb_edges"] - edge))]
+        errors.append((nearest - edge - zero["zero_s"]) * 1e12)
     decisions = np.array(decisions)
     frequencies = np.array(frequencies)
-    tolerance = 0.5 * config["kp_wide"] * fit["lsb_hz"]
+    step_hz = config["kp_narrow"] * fit["kprop"]
+    tolerance = 0.5 * step_hz
     wrong_signs = measure.correction_signs(decisions, frequencies, delay=1, tolerance_hz=tolerance)
     flips = int(np.count_nonzero(np.diff(decisions) != 0))
 
-    window = (run["t"] >= RELEASE_S) & (run["t"] <= RELEASE_S + IN_LOCK_CYCLES * REF_PERIOD)
+    # drift: the codes are held between the aligned edge and release, and after release the
+    # proportional step of decision k - 1 is taken out of cycle k's frequency
+    held = window_frequency(run["dco_edges"], ALIGN_S + SWITCH_DELAY_S + 2e-9, t_ref)
+    steps = [0.0] + [step_hz if decision == 0 else -step_hz for decision in decisions[:-1]]
+    drift = code_drift(times[1:], frequencies[1:], steps[1:]) if len(times) > 3 else None
+
+    window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
     adc_edges = measure.crossings(run["t"], run["adc_clk"], vdd / 2, "rise")
     adc_edges = adc_edges[adc_edges > ALIGN_S]
-    return dict(config=config, counts=counts.tolist(), wrong_counts=wrong_counts,
+    return dict(config=config, dco_state=dco_state, f_start_hz=f_start, start_word=int(word), word_shift=shift,
+                f_held_hz=held, aligned_edge_s=t_ref, release_s=release,
+                counts=counts.tolist(), wrong_counts=wrong_counts,
                 cycles=len(decisions), decisions=decisions.tolist(),
                 frequencies_hz=frequencies.tolist(), phase_errors_ps=errors,
-                tolerance_hz=tolerance, proportional_flips=flips, wrong_signs=wrong_signs,
+                step_hz=step_hz, tolerance_hz=tolerance, proportional_flips=flips, wrong_signs=wrong_signs,
+                drift_hz_per_ns=None if drift is None else drift * 1e-9,
                 supply_ma=current * 1e3, power_mw=current * vdd * 1e3,
                 adc_frequency_hz=float((len(adc_edges) - 1) / (adc_edges[-1] - adc_edges[0]))
                 if len(adc_edges) > 2 else None)
@@ -379,14 +679,17 @@ def main(argv=None):
     fit_cpu = child_cpu_seconds()
     settling = settle(work, args.corner, fit)
     settle_cpu = child_cpu_seconds() - fit_cpu
-    lock = in_lock(work, args.corner, fit, settling)
-    lock_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
+    reference = reference_start(work / "reference", args.corner)
+    zero = detector_zero(work / "zero", args.corner, fit, reference, settling["lock_point_ps"] * 1e-12)
+    align_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
+    lock = in_lock(work, args.corner, fit, settling, reference, zero)
+    lock_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu
 
     # a run whose decisions never change shows no correction at all, which counts as a fault
     shown = int(lock["proportional_flips"] == 0)
     faults = int(not settling["settled"]) + lock["wrong_counts"] + lock["wrong_signs"] + shown
-    summary = dict(corner=args.corner, fit=fit, settling=settling, in_lock=lock,
-                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, in_lock=lock_cpu),
+    summary = dict(corner=args.corner, fit=fit, settling=settling, reference=reference, zero=zero, in_lock=lock,
+                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, alignment=align_cpu, in_lock=lock_cpu),
                    wall_s=time.time() - started, lock_faults=faults)
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
 
@@ -395,9 +698,18 @@ def main(argv=None):
     print(f"settling run: settled {settling['settled']}, from cycle {settling['settling_cycles']}, "
           f"worst {settling['worst_ps']:.2f} ps in the last {SETTLE_TAIL} cycles, "
           f"early share {settling['early_share']:.2f}")
-    print(f"in-lock run: {lock['cycles']} cycles, counts {lock['counts']}, decisions {lock['decisions']}, "
-          f"{lock['proportional_flips']} proportional flips, {lock['wrong_signs']} of wrong sign")
-    print(f"cpu seconds: fit {fit_cpu:.0f}, settling {settle_cpu:.0f}, in-lock {lock_cpu:.0f}")
+    print(f"reference start phase {reference['phase']:.5f} rad, ref_clk drift "
+          f"{reference['drift_s_per_cycle'] * 1e12:.4f} ps a cycle")
+    print(f"detector zero {zero['zero_s'] * 1e12:.2f} ps after ref_clk (bracket {zero['bracket_s'] * 1e12:.2f} ps), "
+          f"divided edge {zero['clocked_shift_s'] * 1e12:.2f} ps from its idle place once the detector is clocked")
+    print(f"transistor dco at the start codes {lock['f_start_hz'] / 1e9:.6f} GHz, start word moved by "
+          f"{lock['word_shift'] / 1024:.0f} frac units, held codes {lock['f_held_hz'] / 1e9:.6f} GHz")
+    drift = "not measured" if lock["drift_hz_per_ns"] is None else f"{lock['drift_hz_per_ns']:.0f} Hz a ns"
+    print(f"in-lock run (narrow gear): {lock['cycles']} cycles, counts {lock['counts']}, "
+          f"decisions {lock['decisions']}, {lock['proportional_flips']} decision changes, "
+          f"{lock['wrong_signs']} of wrong sign, drift {drift}")
+    print("phase error about the detector zero (ps): " + " ".join(f"{error:.2f}" for error in lock["phase_errors_ps"]))
+    print(f"cpu seconds: fit {fit_cpu:.0f}, settling {settle_cpu:.0f}, alignment {align_cpu:.0f}, in-lock {lock_cpu:.0f}")
     print(f"lock_faults = {faults}")
     print(f"power_mw = {lock['power_mw']:.3f}")
     return 0

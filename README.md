@@ -53,70 +53,90 @@ The parents `circuits/dco.spice`, `circuits/divider.spice`, `circuits/code_drive
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated
 wire loads). No block is drawn yet, so no figure comes from an extracted layout, and the model
-rows of the specification are not built yet. The sign-off run is `signoff run
-signoff/tobalo.toml` at commit 136b28a, with the three corners in parallel.
+rows of the specification are not built yet.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | 2.901 | 2.790 | 3.020 | at most 3.14 | `dco` bench |
-| highest DCO frequency (GHz) | 3.558 | 3.451 | 3.672 | at least 3.26 | `dco` bench |
-| smallest band overlap (%) | 46.1 | 39.7 | 52.5 | at least 20 | `dco` bench |
-| largest fine step (kHz) | 32.8 | 31.6 | 42.3 | at most 50 | `dco` bench |
+| lowest DCO frequency (GHz) | 2.902 | 2.791 | 3.022 | at most 3.14 | `dco` bench, settled start |
+| highest DCO frequency (GHz) | 3.561 | 3.453 | 3.676 | at least 3.26 | `dco` bench, settled start |
+| smallest band overlap (%) | 45.5 | 39.3 | 51.6 | at least 20 | `dco` bench, settled start |
+| largest fine step (kHz) | 32.6 | 31.5 | 41.9 | at most 50 | `dco` bench, settled start |
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
-| settling run: first cycle of lock, of 850 | 403 | 396 | 400 | settled | `loop` bench, settling run |
-| settling run: worst error about the lock point, last 200 cycles (ps) | 0.73 | 2.13 | 1.26 | within 10 | `loop` bench, settling run |
-| ten cycles on transistors: divided periods of 32 DCO periods | 12 of 12 | 11 of 11 | 12 of 12 | every one | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections shown (decision changes) | 0 | 0 | 0 | at least one | `loop` bench, in-lock run |
-| `loop.lock_faults` | 1 (not met) | 1 | 1 | 0 | `loop` bench |
-| supply power in lock, ADC ratio 8 (mW) | 26.6 | 25.2 | 30.4 | at most 90 (typical) | `loop` bench, in-lock run |
+| DCO pushing by tail current (MHz/mA) | -3.33 | -2.43 | -5.16 | for the noise model | `dco` bench, band 32 |
+| DCO pushing by `vdd_dco` (MHz/V) | -21.7 | -18.8 | -28.1 | for the noise model | `dco` bench, band 32 |
+| settling run: first cycle of lock, of 850 | see CI | 396 | 400 | settled | `loop` bench, settling run |
+| ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | see CI | see CI | every one | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections of the wrong sign | 0 | see CI | see CI | 0 | `loop` bench, in-lock run |
+| ten cycles on transistors: decision changes | 1 | see CI | see CI | at least one | `loop` bench, in-lock run |
+| ten cycles on transistors: phase error about the detector zero (ps) | -0.09 to 0.76 | see CI | see CI | | `loop` bench, in-lock run |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | 66 | see CI | see CI | 30 to 40 (design review C1) | `loop` bench, in-lock run |
+| `loop.lock_faults` | 0 | see CI | see CI | 0 | `loop` bench |
+| supply power in lock, ADC ratio 8 (mW) | 26.3 | | | at most 90 (typical) | `loop` bench, in-lock run |
 | divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
 | divider count at ratio 9 | 9 | 8 | 8 | exact | `divider_tb` |
 | ADC driver duty at 400 MHz, ten mismatch samples (%) | 49.90 to 50.20 | 49.80 to 50.20 | 49.92 to 50.14 | 49 to 51 (with the divider) | `adc_driver_tb` |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
 | reference buffer added jitter (fs rms, estimate) | 279 | 345 | 236 | 300 (budget) | `ref_buffer_tb`, from .noise and the edge slope |
 
-The `dco`, `divider_tb`, `bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures come from
-`signoff sim signoff/tobalo.toml BENCH --corner CORNER` and `python3 -m tobalo.dco`. The slow
-and fast settling runs come from `make loop CORNER=slow` and `make loop CORNER=fast`. The
-reference buffer's jitter is an estimate from simulated device noise and the simulated edge
-slope, since ngspice's devices are silent in transient. The power figure is the supply power of
-the analog blocks and the kit buffers only: the logic is not synthesised yet, so its power is
-left out.
+The DCO figures at all three corners come from `signoff sim signoff/tobalo.toml dco --corner
+CORNER` on this tree, with every transient started from the settled DCO. The small-unit ratios
+at typical, the `divider_tb`, `bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures, and the
+slow and fast settling runs come from the earlier sign-off run at commit 136b28a, which these
+changes do not touch. The loop figures at typical come from the loop bench's steps run one by
+one at typical on this machine before the sign-off run, with the code committed here except
+that its transistor deck then ran to a fixed end, had no node shunts and searched the detector
+zero in nine steps (the committed bench stops 1.2 cycles after the tenth, shunts every node by
+1 Gohm and takes seven steps). "see CI" marks figures that only the sign-off run of this commit
+gives. The reference buffer's jitter is an estimate from simulated device noise and the
+simulated edge slope, since ngspice's devices are silent in transient. The power figure is the
+supply power of the analog blocks and the kit buffers only: the logic is not synthesised yet,
+so its power is left out.
 
 The settling run uses the phase model of the DCO and divide-by-32 (`models/dco_phase.spice`),
-fitted at the corner to transistor runs of the whole DCO, with the reference buffer and the
-detector on transistors and the filter's RTL through `d_cosim`. It starts from the band that a
-binary search picks, a fine code 64 LSB off and a 2 ns phase error. The ten cycles that follow
-have every block on transistors, start at the settled codes and run in the wide gear (see
-`doc/design_notes.rst`). In them every divided period held 32 DCO periods and no correction
-had the wrong sign, but every decision was early, so no correction was shown and
-`loop.lock_faults` is 1. The rows `lock_typical` and `lock_every_corner` are therefore not met
-yet and stand in `signoff/pending` with that figure. The DCO rows and the power row are met.
+fitted at the corner to transistor runs of the whole DCO started settled, with the reference
+buffer and the detector on transistors and the filter's RTL through `d_cosim`. It starts from
+the band that a binary search picks, a fine code 64 LSB off and a 2 ns phase error.
+
+The ten cycles that follow have every block on transistors and run in the narrow gear. The
+DCO starts from its settled slow nodes, found by short probes of the DCO alone at the start
+codes, and the logic's outputs hold those codes from the operating point on. While reset is
+held, the deck reads the DCO's frequency, moves the integrator's start word by the error in
+frac units, and starts the reference so that an edge meets a divided edge at the detector's
+zero. That zero is found beforehand on the transistor divider and detector (55.4 ps after
+`ref_clk` at typical, against 50.9 ps for the phase model's lock point). At typical every
+divided period held 32 DCO periods, the decisions changed once and no correction had the wrong
+sign, so `loop.lock_faults` is 0 and `lock_typical` is met. The phase error walked late by
+about 0.08 ps a cycle, more than the narrow gear's proportional step corrects in a cycle, and
+its source (the reference edge or the divider's delay) is not found yet. `doc/design_notes.rst`
+gives each failure met on the way.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
 ![settling run at typical](doc/plots/lock_typical.png)
 
 The plots are written by `python3 -m tobalo.plots` (`make plots`) from the records of `make dco`
-and `make loop` at typical, schematic.
+and `make loop` at typical, schematic, at commit 136b28a.
 
 ### CPU time at typical
 
 | bench | CPU time | plan's budget |
 |---|---|---|
-| `dco` (18 transients and one bank deck) | 232 s | 8 min |
-| `loop`: DCO fit (9 transients and one bank deck) | 128 s | |
-| `loop`: settling run (850 cycles) | 324 s | |
-| `loop`: ten transistor cycles | 1773 s | |
-| `loop` in all | 37 min | 30 min |
+| `dco` (22 transients from 13 settling probes, one bank deck) | 641 to 803 s | 8 min |
+| `loop`: DCO fit (band search and fit, settled) | about 520 s | |
+| `loop`: settling run (850 cycles) | about 570 s | |
+| `loop`: reference start (three runs) and detector zero (nine cycles) | about 510 s | |
+| `loop`: DCO probes and ten transistor cycles | 2700 s | |
+| `loop` in all | 72 min | 30 min |
 | `bbpd_tb` | 8.2 min | |
 | `divider_tb` | 3.0 min | |
 | `filter_tb` (100 cycles with the kit buffers) | 186 s | |
 | `cml_tb`, `dco_tb`, `ref_buffer_tb`, `adc_driver_tb`, `bias_tb` | 56 s, 52 s, 27 s, 17 s, 4 s | |
 
-The `loop` bench is over the plan's budget because the transistor deck takes about 60 ms a
-time point, four fifths of it in device evaluation.
+The `dco` and `loop` times above were measured here while six to eight other ngspice runs
+shared the machine's eight cores, which made the same settling run take 570 s against 324 s
+on a quiet machine, so they overstate a quiet run by up to that ratio. The `loop` bench is over
+the plan's budget. Its transistor deck takes about 70 ms a time point, and the DCO fit now
+settles every run. The other rows come from the earlier sign-off run at 136b28a.
 
 ## Sign-off
 
