@@ -143,6 +143,19 @@ frequency over 30 cycles, moves the integrator's start word by the error in frac
 bridges from sources that the control section alters, and a spare input bit wakes d_cosim at
 1 ps so that the start codes arrive at once instead of at the first clock edge.
 
+Phase walking late over the ten cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first narrow-gear run at typical the phase error went from -0.09 ps at the aligned
+edge to +0.76 ps ten cycles later, although the DCO ran about 5 kHz above 3.2 GHz and the
+late decisions raised it further, which should have moved the divided edge early. The fast
+corner showed the same late walk of about 0.07 ps a cycle. Its source, the reference edge or
+the divider's delay, is not found yet. Since it exceeds the proportional step's 0.05 ps a
+cycle, whether any decision changes hung on the sign of the first error, which the detector
+zero (found to about 0.1 ps) cannot fix. The first aligned edge is therefore placed 0.25 ps
+early of the zero, about five proportional steps, which stays inside the narrow gear's own
+dither.
+
 Coarse branches disturbed by the codes arriving after the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

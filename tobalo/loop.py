@@ -62,6 +62,9 @@ HOLD_S = 0.5e-9
 # the new start code reaches the banks after d_cosim's delay and a kit buffer
 SWITCH_DELAY_S = 0.3e-9
 RELEASE_AFTER_S = 2e-9
+# The deck's phase walks late by about 0.07 ps a cycle, so the first aligned edge is placed this
+# far early of the zero; a zero found to about 0.1 ps would otherwise decide whether it crosses.
+ALIGN_EARLY_S = 0.25e-12
 IN_LOCK_CYCLES = 10
 ADC_RATIO = 8
 
@@ -545,7 +548,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
         "let cycles = (t_switch - fb_last) * f0",
         f"let edges = ceil(((({target_edge:.9g}) - t_switch) * {TARGET_HZ:g} + cycles) / {RATIO})",
         f"let t_ref = t_switch + ({RATIO} * edges - cycles) / {TARGET_HZ:g} "
-        f"+ {zero['clocked_shift_s']:.9g} - {zero['zero_s']:.9g}",
+        f"+ {zero['clocked_shift_s']:.9g} - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
         "alter vstart dc = $&t_start",
         f"let t_release = t_ref + {RELEASE_AFTER_S:g}",

@@ -84,9 +84,9 @@ at typical, the `divider_tb`, `bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` fig
 slow and fast settling runs come from the earlier sign-off run at commit 136b28a, which these
 changes do not touch. The loop figures at typical come from the loop bench's steps run one by
 one at typical on this machine before the sign-off run, with the code committed here except
-that its transistor deck then ran to a fixed end, had no node shunts and searched the detector
-zero in nine steps (the committed bench stops 1.2 cycles after the tenth, shunts every node by
-1 Gohm and takes seven steps). "see CI" marks figures that only the sign-off run of this commit
+that its transistor deck then ran to a fixed end, had no node shunts, searched the detector
+zero in nine steps and aligned to the zero itself (the committed bench stops 1.2 cycles after
+the tenth, shunts every node by 1 Gohm, takes seven steps and aligns 0.25 ps early). "see CI" marks figures that only the sign-off run of this commit
 gives. The reference buffer's jitter is an estimate from simulated device noise and the
 simulated edge slope, since ngspice's devices are silent in transient. The power figure is the
 supply power of the analog blocks and the kit buffers only: the logic is not synthesised yet,
@@ -101,8 +101,8 @@ The ten cycles that follow have every block on transistors and run in the narrow
 DCO starts from its settled slow nodes, found by short probes of the DCO alone at the start
 codes, and the logic's outputs hold those codes from the operating point on. While reset is
 held, the deck reads the DCO's frequency, moves the integrator's start word by the error in
-frac units, and starts the reference so that an edge meets a divided edge at the detector's
-zero. That zero is found beforehand on the transistor divider and detector (55.4 ps after
+frac units, and starts the reference so that an edge meets a divided edge 0.25 ps early of the
+detector's zero. That zero is found beforehand on the transistor divider and detector (55.4 ps after
 `ref_clk` at typical, against 50.9 ps for the phase model's lock point). At typical every
 divided period held 32 DCO periods, the decisions changed once and no correction had the wrong
 sign, so `loop.lock_faults` is 0 and `lock_typical` is met. The phase error walked late by
