@@ -179,6 +179,88 @@ fine-bank varactor), with KLU and with the default solver. With ``rshunt=1e9`` i
 75 s with KLU (104 s without), and the shunts draw about 1 nA a node, so every corner's deck
 now carries them.
 
+
+No divided rising edge before the alignment stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run at typical the transistor deck stopped at 14 ns to read the last rising
+divided edge and found none. The divider's operating point had left its output high, its first
+edge was the falling one at 9.13 ns, and the next rising edge was due at about 14.1 ns. Where
+the first edge comes after the operating point is not known in advance, so the control
+section of both the transistor deck and the detector-zero deck now goes on in 2 ns steps, at
+most six of them, until a rising edge has been seen, and every time that follows (the new start
+word, the reference start, the held-frequency window) is counted from where it stopped. A run
+that finds no edge within the search stops with an error.
+
+Fine-bank move missing the target after a start-word correction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the edge search in place, the loop bench at typical (run by hand with ``signoff sim``)
+read 3.201990 GHz at the start codes and moved the start word by -1431 frac units, about 89
+fine codes. The DCO then held 3.199933 GHz, 67 kHz low, because the fine bank's segments and
+binary bits do not add up exactly over such a move. The phase walked late by 0.25 ps a cycle,
+five times the narrow proportional step, and three of the ten corrections read the wrong sign
+(``lock_faults`` 3). The deck now reads the frequency again over 26 DCO cycles, 1 ns after the
+first move has arrived, and corrects the word once more.
+
+Reference placed by counting cycles through two code moves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second correction the DCO held 3.200036 GHz, but the first aligned edge came 1.39 ps
+early of the detector zero against the 0.25 ps aimed for. The reference had been placed by
+counting DCO cycles from the last divided edge through both code moves, at the frequencies read
+before each move, and the moves take effect over a fraction of a nanosecond that the count does
+not know. The phase then closed only to 1.24 ps in ten cycles with every decision early, and two
+cycle-to-cycle frequency changes of the repeated decisions (15.8 and 13.0 kHz) exceeded the
+tolerance with the wrong sign, so ``lock_faults`` was 3. The deck now reads the frequency once
+more at the corrected codes and waits for a divided edge after them, and places the reference
+from that edge and that frequency, a little over two divided periods ahead. The first edge then
+came 0.23 ps early of the zero against 0.25 ps aimed for, and no correction read the wrong sign.
+The phase closed only to 0.05 ps in ten cycles, walking late by 0.018 ps a cycle with every
+decision early, so the decisions did not change and ``lock_faults`` was 1. This is open.
+
+False divided edge from a balanced toggle flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a detector-zero run with a reworked divider netlist (not part of this tree) the operating
+point left both outputs of the toggle flop at 1.056 V. The flop settled at about 6 ns, so
+``fb_d`` rose through zero at 6.018 ns with no division behind it, and the first real rising
+edge came at 14.268 ns. The edge search took the false edge and placed the reference 1.7 ns
+late of every real edge, and all seven decisions were early. The search now takes a rising edge
+only when it comes at least 2.5 ns after the last falling one. With the landed divider the
+zero deck gives the same zero as before (55.33 ps at typical), and with the reworked one it
+finds 64.9 ps.
+
+Crash before the operating point of the transistor deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the second correction added, ngspice 45 stopped on a segmentation fault about 4 s into the
+transistor deck, before the operating point, with nothing in its log. Whether it crashed
+depended on the deck's text: one comment line more or less in the netlist, or a few control
+lines fewer, let it run. A breakpoint at the faulting read showed ngspice looking up the
+name ``vdd_level`` in a list whose count was garbage: the control section set that vector
+with ``let`` before its first ``run``, while the circuit was loaded and not yet run. With the
+``let`` moved after the first run, the deck and six variants of it that had crashed all ran
+on past 20 s, five times the point where they had stopped.
+A pytest case now holds that no vector is set before the transient deck's first run. The block
+benches in ``benches/`` still set vectors before their first run; none has crashed, and they
+are not part of the sign-off run.
+
+Settling tail read against an interpolated reference edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last 200 cycles of the settling run spanned 1.19 ps at typical, 4.66 ps at slow and
+1.70 ps at fast, with alternating steps of up to 2 ps that the narrow proportional step
+(0.05 ps a cycle) cannot make. Read again from the sign-off run's waveforms, the ref_clk edges
+interpolated from steps of up to 50 ps scattered by 0.97 ps (standard deviation, slow) about the
+source's own edges, and that scatter was all of the pattern. Read at the source's rising
+crossings plus ref_clk's mean delay over the tail, the same runs span 0.30, 1.63 and 0.43 ps
+with standard deviations of 0.06, 0.47 and 0.08 ps. At slow the integrator was still moving
+(fraction 13 to fine carry and fraction 1 over the tail), and the error wandered by about
+0.8 ps either side with it, each fraction unit of 1.39 kHz moving the edge by 0.004 ps a
+cycle. The settling run now reads its errors that way and prints the interpolated edge's
+scatter beside them.
+
 DCO
 ---
 

@@ -193,14 +193,17 @@ cycles read at every corner, and an independent count of the ADC divider at ever
        gear, and align them to the detector's zero as the transistor divider presents it.
      - ``lock_typical`` and ``lock_every_corner``, with the drift printed by the ``dco`` and
        ``loop`` benches.
-     - ``lock_typical`` met; open at fast (``lock_every_corner``)
+     - open: settled starts done; ``lock_typical`` not met (``lock_faults`` 1, no decision
+       change in ten cycles, W2 and W3)
    * - L3
      - medium
      - The settling run's last 200 cycles span 1.38 ps at typical with a period-4 pattern and
        4.1 ps at slow, above what the narrow proportional step can make.
      - Find whether the reference edge carries the time step or the loop is not settled.
      - ``limit_cycle`` and ``model_agreement`` rows.
-     - open
+     - found: the interpolated ``ref_clk`` edge carried the time step; read at the source's
+       edges the same runs span 0.30, 1.63 and 0.43 ps (design notes); the rows wait for the
+       model
    * - L4
      - medium
      - The planned model fault (a reference-buffer resistor ten times too small) moves no
@@ -243,7 +246,7 @@ Review of the changes to the plan
      - The drift over the ten cycles changes the frequency by under a quarter of the narrow
        step, about 30 to 40 Hz a ns.
      - ``lock_typical`` and ``lock_every_corner``, with the drift printed.
-     - open: 66 Hz a ns at typical over the ten cycles
+     - open: -112 Hz a ns at typical over the ten cycles
    * - C2
      - medium
      - A start-up bypass of the tail filter injects about 1 fC when released, a 40 kHz step
@@ -267,3 +270,85 @@ Review of the changes to the plan
        period at each, over four processes.
      - CPU table in the README and ``adc_ratio_counts``.
      - open: ratios bench
+
+Review of the whole-loop landing
+--------------------------------
+
+The landing that completes the whole loop at typical was reviewed from its loop bench, the
+transistor deck's control section, the logic added in ``rtl/`` and the runs of this landing:
+the loop bench at typical by ``signoff sim`` (four complete runs), a CPU study of the transistor deck
+over a 3 ns window with each block removed in turn, a detector-zero study with a reworked
+divider netlist that is not part of this tree, and the ratios count of that netlist at every
+corner. The slow and fast corners of the loop were not run before the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - high
+     - ngspice 45 crashed before the operating point of the transistor deck whenever the deck's
+       text gave a certain heap layout, because a vector was set with ``let`` before the first
+       run. The hand benches ``bbpd_tb``, ``cml_tb``, ``divider_tb`` and ``filter_tb`` still
+       set vectors before their first analysis.
+     - Set no vector before the first analysis in any deck.
+     - A pytest case on the transistor deck; the hand benches have none.
+     - done in the loop bench, open in the hand benches
+   * - W2
+     - high
+     - The per-cycle DCO frequency of the transistor deck moves by up to 16 kHz from cycle to
+       cycle while the decisions repeat (changes of -16.4 to +15.8 kHz at typical), against a
+       wrong-sign tolerance of 8 kHz, so noise alone can count as a wrong correction once the
+       phase stays on one side.
+     - Find whether the scatter is numerical (the XSPICE devices force ``trtol`` to 1 and a mean
+       step of 4.2 ps) or comes from the circuit, and read the frequency where it is quiet.
+     - ``lock_typical`` and ``lock_every_corner``.
+     - open
+   * - W3
+     - medium
+     - In every run at typical the phase walked late over the ten cycles: 0.25 ps a cycle with
+       the DCO read 67 kHz low, but also 0.015 to 0.018 ps a cycle with it read 32 to 36 kHz
+       high and every decision early. That points to a slow delay drift in the divider or its
+       ``dco_buffer`` rather than to the DCO.
+     - Start the divider's and buffers' bias nodes settled, as the DCO's are, and print the
+       divided edge's drift against the tank's.
+     - ``lock_every_corner``.
+     - open
+   * - W4
+     - medium
+     - The transistor deck costs about 10.4 CPU s a simulated ns, 88% of it in the PSP device
+       equations of 2115 transistors: 552 in the 138 code-line kit buffers, 465 in the ADC path,
+       440 in the feedback divider and 551 in the DCO. Solver options (``noinit``, ``interp``,
+       ``.save``) change nothing. The loop bench takes about 43 CPU minutes a corner.
+     - Measure the ADC path's supply power in a deck of its own so that the loop deck can
+       drop it, and keep the code-line buffers, which the plan requires.
+     - CI CPU time in the README.
+     - open
+   * - W5
+     - medium
+     - A reworked divider (p0 held in a kit latch, the swallow enable driven directly, an output
+       mux for 15 and 31) counts every ratio at typical and fast and every one but 31 at slow
+       (32 and 30 in successive periods), at 900 CPU s a corner over four processes. In the loop
+       its output mux adds 102 ps to the divided edge and moves the detector zero by 9.6 ps, and
+       its toggle flop can start balanced at the operating point.
+     - Take the feedback output from the toggle flop directly, fix 31 at slow, then run the
+       loop at every corner with it and bring the ratios bench into the sign-off run inside the
+       CPU budget.
+     - ``adc_ratio_counts``.
+     - open
+   * - W6
+     - low
+     - The control logic beyond the filter (sequencer, band search, gain trim, lock detection,
+       monitor, registers) is written and lints clean but no bench runs it. The filter loads its
+       start values from inputs through its asynchronous reset, which the kit's reset-only
+       flip-flops cannot build as written.
+     - The self-checking logic bench around the model's cycle mode, and the logic through the
+       flow.
+     - ``logic_bench`` and the flow rows.
+     - open

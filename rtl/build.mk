@@ -1,6 +1,11 @@
-RTL_SOURCES := rtl/pll_ctrl_pkg.sv rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv
-COSIM_DIR   := build/cosim
-COSIM_LIB   := $(COSIM_DIR)/pll_ctrl_cosim.so
+COSIM_SOURCES := rtl/pll_ctrl_pkg.sv rtl/loop_filter.sv rtl/pll_ctrl_cosim.sv
+LOGIC_SOURCES := rtl/pll_ctrl_pkg.sv rtl/synchroniser.sv rtl/reset_sync.sv rtl/edge_counter.sv \
+                 rtl/count_window.sv rtl/ref_monitor.sv rtl/seq_divider.sv rtl/adc_ratio.sv \
+                 rtl/lock_detect.sv rtl/gain_trim.sv rtl/pll_regs.sv rtl/pll_sequencer.sv \
+                 rtl/loop_filter.sv rtl/pll_ctrl.sv
+LOGIC_MODULES := $(basename $(notdir $(filter-out rtl/pll_ctrl_pkg.sv,$(LOGIC_SOURCES))))
+COSIM_DIR     := build/cosim
+COSIM_LIB     := $(COSIM_DIR)/pll_ctrl_cosim.so
 
 .PHONY: cosim rtl-lint
 
@@ -10,12 +15,12 @@ cosim: $(COSIM_LIB)
 # writes a bare .so for .sv sources, so the wrapper goes in through a .v link.
 # The check on inputs.h and outputs.h fails the build if Verilator ever
 # reorders the words that tobalo/cosim.py assumes.
-$(COSIM_LIB): $(RTL_SOURCES) rtl/build.mk
+$(COSIM_LIB): $(COSIM_SOURCES) rtl/build.mk
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	ln -s $(abspath rtl/pll_ctrl_cosim.sv) $(COSIM_DIR)/pll_ctrl_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --build-jobs 1 --top-module pll_ctrl_cosim \
-		$(abspath rtl/pll_ctrl_pkg.sv) pll_ctrl_cosim.v $(abspath rtl/pll_ctrl.sv) < /dev/null > vlnggen.log 2>&1 \
+		$(abspath rtl/pll_ctrl_pkg.sv) pll_ctrl_cosim.v $(abspath rtl/loop_filter.sv) < /dev/null > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
 	test "$$(grep -o 'in[0-9],31,0' $(COSIM_DIR)/pll_ctrl_cosim_obj_dir/inputs.h | tr '\n' ' ')" \
@@ -23,6 +28,13 @@ $(COSIM_LIB): $(RTL_SOURCES) rtl/build.mk
 	test "$$(grep -o 'out[0-9],31,0' $(COSIM_DIR)/pll_ctrl_cosim_obj_dir/outputs.h | tr '\n' ' ')" \
 		= "out4,31,0 out3,31,0 out2,31,0 out1,31,0 out0,31,0 "
 
+# every module as its own top, then both tops in Icarus
 rtl-lint:
-	verilator --lint-only -Wall --top-module pll_ctrl_cosim $(RTL_SOURCES)
-	iverilog -g2012 -Wall -o /dev/null $(RTL_SOURCES)
+	@set -e; for module in $(LOGIC_MODULES); do \
+	  echo "verilator --lint-only -Wall --top-module $$module"; \
+	  verilator --lint-only -Wall --top-module $$module $(LOGIC_SOURCES); \
+	done
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim $(COSIM_SOURCES)
+	iverilog -g2012 -Wall -s pll_ctrl -o /dev/null $(LOGIC_SOURCES)
+	iverilog -g2012 -Wall -s pll_ctrl_cosim -o /dev/null $(COSIM_SOURCES)
+

@@ -38,7 +38,7 @@ module pll_ctrl_cosim
 
     assign running[159:139] = '0;
 
-    pll_ctrl core (
+    loop_filter core (
         .clk          (inputs[0]),
         .rst_n        (inputs[1]),
         .early        (inputs[2]),

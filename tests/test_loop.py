@@ -143,3 +143,77 @@ def test_start_word_stays_inside_the_integrator():
     lines = loop.start_word_control(1000, 22.6e3, 16.0)
     names, levels = run_control(lines, loop.TARGET_HZ + 1e6)
     assert names["word"] == 0 and all(level == 0 for level in levels.values())
+
+
+def test_ideal_reference_edges_remove_step_scatter():
+    rng = np.random.default_rng(7)
+    periods = np.arange(3, 403)
+    delay = 293e-12
+    measured = periods * loop.REF_PERIOD + delay + rng.uniform(-2e-12, 2e-12, len(periods))
+    found, ideal = loop.ideal_reference_edges(measured)
+    assert found == pytest.approx(delay, abs=0.3e-12)
+    assert ideal - periods * loop.REF_PERIOD == pytest.approx(np.full(len(periods), found), abs=1e-18)
+
+
+def test_ideal_reference_edges_take_the_delay_from_the_tail():
+    periods = np.arange(3, 403)
+    # the buffer's delay settles from 350 ps to 290 ps; the tail's delay is the one kept
+    delays = 290e-12 + 60e-12 * np.exp(-(periods - 3) / 40.0)
+    _, ideal = loop.ideal_reference_edges(periods * loop.REF_PERIOD + delays)
+    assert ideal[-1] - periods[-1] * loop.REF_PERIOD == pytest.approx(290e-12, abs=0.1e-12)
+    assert ideal[0] - periods[0] * loop.REF_PERIOD == pytest.approx(290e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("edges", [np.arange(3, 50) * 1e-8, np.array([1e-8, np.nan] * 200)])
+def test_ideal_reference_edges_refuse_short_or_broken_lists(edges):
+    with pytest.raises(loop.LoopError):
+        loop.ideal_reference_edges(edges)
+
+
+def test_searched_edge_reads_the_echo():
+    log = "x\ndivided edge search stopped at 1.6e-08 s, last rising edge 1.4132e-08 s\n"
+    assert loop.searched_edge(log) == pytest.approx((1.6e-8, 1.4132e-8))
+
+
+@pytest.mark.parametrize("log", [
+    "divided edge search stopped at 2.6e-08 s, last rising edge -1 s\n",
+    "no echo at all\n",
+    "divided edge search stopped at 1e-08 s, last rising edge 9e-09 s\n" * 2,
+])
+def test_searched_edge_refuses_a_missing_edge_or_echo(log):
+    with pytest.raises(loop.LoopError):
+        loop.searched_edge(log)
+
+
+def test_last_edge_search_is_bounded_by_count():
+    lines = loop.last_edge_search(14e-9)
+    assert lines[:2] == ["stop when time > 1.4e-08", "run"]
+    assert f"  if tries ge {loop.EDGE_SEARCH_TRIES}" in lines
+    assert lines.count("  meas tran fb_last when v(fb_d)=0 rise=LAST") == 1
+
+
+def test_last_edge_search_takes_only_a_rise_well_after_a_fall():
+    # a balanced toggle flop at the operating point settles with a rise and no fall before it
+    lines = loop.last_edge_search(14e-9)
+    check = f"if fb_fall lt 0 or fb_last lt fb_fall + {loop.EDGE_AFTER_FALL_S:g}"
+    assert lines.count(check) == 1 and lines.count("  " + check) == 1
+    assert loop.EDGE_AFTER_FALL_S < loop.REF_PERIOD / 2
+
+
+def control_section(deck):
+    return deck.split(".control\n", 1)[1].split(".endc", 1)[0].splitlines()
+
+
+def test_transistor_deck_sets_no_vector_before_the_first_run():
+    # ngspice 45 crashed on a let before the first run of this deck
+    config = {field: 0 for field in cosim.CONFIG_FIELDS}
+    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
+    fit = dict(lsb_hz=22e3, kfrac=22e3 / 16)
+    reference = dict(phase=0.1, delay_s=0.3e-9)
+    zero = dict(zero_s=55e-12, clocked_shift_s=0.0)
+    deck = loop.transistor_deck("typical", config, fit, reference, zero, {"vtail": 0.6})
+    control = control_section(deck)
+    first_run = control.index("run")
+    assert not [line for line in control[:first_run] if line.strip().startswith("let ")]
+    assert "let vdd_level = 1.2" in control[first_run:]
+    assert control.count("run") == 1

@@ -51,6 +51,12 @@ ZERO_FIRST_STEP = 16e-12
 # the retimed decision is read this long after the reference edge, past the falling edge
 DECISION_READ_S = 7e-9
 
+# The divider's first rising edge after the operating point can come later than the planned
+# stop, so the control section extends that stop by EDGE_SEARCH_S at most EDGE_SEARCH_TRIES times.
+EDGE_SEARCH_S = 2e-9
+EDGE_SEARCH_TRIES = 6
+EDGE_AFTER_FALL_S = 2.5e-9
+
 # transistor run
 STEP_S = 6.25e-12
 ALIGN_S = 14e-9
@@ -62,8 +68,16 @@ HOLD_S = 0.5e-9
 # the new start code reaches the banks after d_cosim's delay and a kit buffer
 SWITCH_DELAY_S = 0.3e-9
 RELEASE_AFTER_S = 2e-9
-# The deck's phase walks late by about 0.07 ps a cycle, so the first aligned edge is placed this
-# far early of the zero; a zero found to about 0.1 ps would otherwise decide whether it crosses.
+# The fine bank's segments and binary bits do not add up exactly, so a move of tens of codes
+# misses by a few LSB; the frequency is read again after the move and corrected once more.
+RECHECK_SETTLE_S = 1e-9
+RECHECK_CYCLES = 26
+# After the corrected codes arrive the frequency is read once more, and the reference is placed
+# from a divided edge seen after that, since counting cycles through two code moves put the
+# first edge 1.1 ps off the zero.
+EDGE_WAIT_TRIES = 6
+# The deck's phase has walked late in every run at typical, so the first aligned edge is placed
+# this far early of the zero, where the early decisions' proportional step adds to that walk.
 ALIGN_EARLY_S = 0.25e-12
 IN_LOCK_CYCLES = 10
 ADC_RATIO = 8
@@ -227,7 +241,7 @@ def zero_deck(corner, fit, reference, guess):
     """
     vdd = spice.corner(corner)["vdd"]
     half = vdd / 2
-    stop = ZERO_ALIGN_S + (ZERO_STEPS + 3) * REF_PERIOD
+    stop = ZERO_ALIGN_S + EDGE_SEARCH_S * EDGE_SEARCH_TRIES + (ZERO_STEPS + 3) * REF_PERIOD
     amplitude, common = fit["amplitude_v"], fit["common_mode_v"]
     lines = [f"detector zero at {corner}", spice.prelude(corner), spice.parent("divider"),
              f"vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 dc {vdd}".replace("{vdd}", str(vdd)),
@@ -249,17 +263,17 @@ def zero_deck(corner, fit, reference, guess):
              "xb_ref_clk ref_clk_logic ref_clk vdd vss sg13g2_buf_1",
              "xb_early early_logic early vdd vss sg13g2_buf_1",
              "bfb fb_d 0 v = v(fb_p) - v(fb_n)",
-             ".option method=trap klu",
+             "* the same shunts as the transistor deck, for the operating point of the divider's latches",
+             ".option method=trap klu rshunt=1e9",
              f".tran 5p {stop:g}"]
-    lead = ZERO_ALIGN_S + START_MARGIN_S + reference["delay_s"] + REF_PERIOD + guess
+    lead = START_MARGIN_S + reference["delay_s"] + REF_PERIOD + guess
+    search = "\n".join(last_edge_search(ZERO_ALIGN_S))
     control = f"""
 .control
 set num_threads=1
 set numdgt=15
-stop when time > {ZERO_ALIGN_S:g}
-run
-meas tran fb_last when v(fb_d)=0 rise=LAST
-let edges = ceil(({lead:.9g} - fb_last) / {REF_PERIOD:g})
+{search}
+let edges = ceil((t_align + {lead:.9g} - fb_last) / {REF_PERIOD:g})
 let t_ref = fb_last + edges * {REF_PERIOD:g} - {guess:.9g}
 let t_start = t_ref - {reference['delay_s'] + REF_PERIOD:.9g}
 alter vstart dc = $&t_start
@@ -280,7 +294,9 @@ while k < {ZERO_STEPS}
   let step = step / 2
   let k = k + 1
 end
+let t_end = t_ref + {ZERO_STEPS + 1} * {REF_PERIOD:g}
 delete all
+stop when time > $&t_end
 resume
 echo "reference aligned at $&t_ref s"
 wrdata zero.txt v(fb_d) v(ref_clk) v(early_logic)
@@ -288,6 +304,54 @@ wrdata zero.txt v(fb_d) v(ref_clk) v(early_logic)
 .end
 """
     return "\n".join(lines) + control
+
+
+def last_edge_search(first_stop):
+    """Control lines that run to first_stop, and on until a rising divided edge has been seen.
+
+    They leave t_align at the time the run stopped and fb_last at the last rising edge of
+    v(fb_d), or at -1 if none came within the search.
+    """
+    # The toggle flop can start at its balanced operating point, and v(fb_d) then crosses zero
+    # as it settles. Only a rise that comes a quarter of a divided period or more after a fall
+    # is taken as an edge of the divided clock.
+    return [f"stop when time > {first_stop:g}", "run",
+            f"let t_align = {first_stop:g}",
+            "let fb_last = -1",
+            "let fb_fall = -1",
+            "meas tran fb_last when v(fb_d)=0 rise=LAST",
+            "meas tran fb_fall when v(fb_d)=0 fall=LAST",
+            f"if fb_fall lt 0 or fb_last lt fb_fall + {EDGE_AFTER_FALL_S:g}",
+            "  let fb_last = -1",
+            "end",
+            "let tries = 0",
+            "while fb_last lt 0",
+            f"  if tries ge {EDGE_SEARCH_TRIES}",
+            "    break",
+            "  end",
+            f"  let t_align = t_align + {EDGE_SEARCH_S:g}",
+            "  let tries = tries + 1",
+            "  delete all",
+            "  stop when time > $&t_align",
+            "  resume",
+            "  meas tran fb_last when v(fb_d)=0 rise=LAST",
+            "  meas tran fb_fall when v(fb_d)=0 fall=LAST",
+            f"  if fb_fall lt 0 or fb_last lt fb_fall + {EDGE_AFTER_FALL_S:g}",
+            "    let fb_last = -1",
+            "  end",
+            "end",
+            'echo "divided edge search stopped at $&t_align s, last rising edge $&fb_last s"']
+
+
+def searched_edge(log):
+    """Stop time and last rising divided edge that last_edge_search echoed."""
+    found = re.findall(r"^divided edge search stopped at (\S+) s, last rising edge (\S+) s", log, re.M)
+    if len(found) != 1:
+        raise LoopError(f"the divided edge search echoed {len(found)} times")
+    t_align, fb_last = (float(value) for value in found[0])
+    if fb_last < 0:
+        raise LoopError(f"no rising divided edge by {t_align * 1e9:.1f} ns")
+    return t_align, fb_last
 
 
 def flip_bracket(offsets, decisions):
@@ -314,7 +378,8 @@ def flip_bracket(offsets, decisions):
 def detector_zero(work, corner, fit, reference, guess):
     """Offset of the divided edge after ref_clk at which the detector flips, on transistors."""
     vdd = spice.corner(corner)["vdd"]
-    log = spice.run(zero_deck(corner, fit, reference, guess), work, "zero")
+    log = spice.run(zero_deck(corner, fit, reference, guess), work, "zero", may_fail=("fb_last", "fb_fall"))
+    _, idle = searched_edge(log)
     if "reference aligned at" not in log:
         raise LoopError("the detector-zero deck found no divided edge to align to")
     t, (fb, ref_clk, early) = measure.read_wrdata(Path(work) / "zero.txt", 3)
@@ -330,7 +395,6 @@ def detector_zero(work, corner, fit, reference, guess):
 
     # The detector's input load changes once it is clocked, which moves the divided edge from
     # where the idle run put it. The shift is taken over the last edges, nearest the zero.
-    idle = spice.measures(log, ["fb_last"])["fb_last"]
     active = fb_edges[fb_edges > ref_edges[0] - 0.5 * REF_PERIOD][-4:]
     shifts = active - idle - REF_PERIOD * np.round((active - idle) / REF_PERIOD)
     return dict(zero_s=zero, bracket_s=width, clocked_shift_s=float(np.mean(shifts)),
@@ -417,6 +481,21 @@ def divided_edge_errors(t, phase, ref_edges):
     return lead
 
 
+def ideal_reference_edges(edges, tail=SETTLE_TAIL):
+    """Reference edges at the source's rising zero crossings plus ref_clk's delay over the tail.
+
+    The source's rising crossings fall on whole reference periods, so each measured edge is
+    replaced by its period plus the mean delay of the last edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < tail or not np.all(np.isfinite(edges)):
+        raise LoopError(f"the settling run gave {len(edges)} reference edges, fewer than the tail of {tail}")
+    periods = np.round(edges / REF_PERIOD)
+    delay = float(np.mean(edges[-tail:] - periods[-tail:] * REF_PERIOD))
+    ideal = np.round((edges - delay) / REF_PERIOD) * REF_PERIOD + delay
+    return delay, ideal
+
+
 def settle(work, corner, fit):
     config = dict(gains(fit), narrow_start=0, coarse_start=fit["band"],
                   integ_start=cosim.integ_word(int(round(fit["lock_code"])) + START_FINE_OFFSET, 0.5))
@@ -429,7 +508,10 @@ def settle(work, corner, fit):
     vdd = spice.corner(corner)["vdd"]
     ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
     ref_edges = ref_edges[(ref_edges > 3 * REF_PERIOD) & (ref_edges < t[-1] - REF_PERIOD)]
-    errors = divided_edge_errors(t, phase, ref_edges)
+    # An edge interpolated from steps of up to SETTLE_MAX_STEP moves by a picosecond or two from
+    # cycle to cycle, so errors are read at the source's own edges plus the buffer's settled delay.
+    settled_delay, ideal_edges = ideal_reference_edges(ref_edges)
+    errors = divided_edge_errors(t, phase, ideal_edges)
     # the decision of reference edge j is the retimed output seen at edge j + 1
     logic_edges = measure.crossings(t, clock, vdd / 2, "rise")
     sample = [np.interp(logic_edges[np.searchsorted(logic_edges, edge) + 1], t, early) for edge in ref_edges]
@@ -442,7 +524,9 @@ def settle(work, corner, fit):
     end = t[-1] - 1e-9
     fine = int(round(np.interp(end, t, n_fine)))
     frac = int(round(np.interp(end, t, n_frac)))
-    return dict(config=config, ref_delay_s=delay, lock_point_ps=lock_point * 1e12, settled=result.settled, worst_ps=result.worst_ps,
+    return dict(config=config, ref_delay_s=delay, settled_ref_delay_s=settled_delay,
+                ref_edge_scatter_ps=float(np.std((ref_edges - ideal_edges)[-SETTLE_TAIL:]) * 1e12),
+                lock_point_ps=lock_point * 1e12, settled=result.settled, worst_ps=result.worst_ps,
                 early_share=result.early_share, settling_cycles=result.settling_cycles,
                 decision_agreement=float(agree), fine_end=fine, frac_end=frac,
                 prop_end=float(np.interp(end, t, n_prop)),
@@ -451,19 +535,19 @@ def settle(work, corner, fit):
 
 # ten reference cycles on transistors
 
-def start_word_control(word, lsb_hz, fit_ratio):
+def start_word_control(word, lsb_hz, fit_ratio, measured="f0", label="start word"):
     """Control lines that move the integrator's start word by the measured frequency error.
 
-    f0 is the DCO's frequency at the start codes, read before release. The word moves in frac
-    units (1/16 of a fine LSB, 1024 integrator counts), and every bit source of integ_start is
-    set to the new word.
+    The vector named by measured holds the DCO's frequency at the present codes, read before
+    release. The word moves in frac units (1/16 of a fine LSB, 1024 integrator counts), and
+    every bit source of integ_start is set to the new word.
     """
     top = (1 << cosim.INPUTS["integ_start"][1]) - 1
-    lines = [f"let shift = floor(({TARGET_HZ:g} - f0) / {lsb_hz:.9g} * {fit_ratio:.6g} + 0.5) * 1024",
+    lines = [f"let shift = floor(({TARGET_HZ:g} - {measured}) / {lsb_hz:.9g} * {fit_ratio:.6g} + 0.5) * 1024",
              f"let word = {word} + shift",
              "if word lt 0", "  let word = 0", "end",
              f"if word gt {top}", f"  let word = {top}", "end",
-             'echo "start word $&word, moved by $&shift"']
+             f'echo "{label} $&word, moved by $&shift"']
     for bit in range(cosim.INPUTS["integ_start"][1]):
         lines.append(f"let level = (floor(word / {1 << bit}) - 2 * floor(word / {1 << (bit + 1)})) * vdd_level")
         lines.append(f"alter vcfg_integ{bit} dc = $&level")
@@ -473,15 +557,18 @@ def start_word_control(word, lsb_hz, fit_ratio):
 def transistor_deck(corner, config, fit, reference, zero, dco_state):
     """Every block on transistors, started at the locked codes from a settled DCO.
 
-    The reference is held while the DCO runs at the settling run's codes. At ALIGN_S the control
-    section reads the DCO's frequency and the last divided edge, moves the start word by the
-    frequency error, and starts the reference so that its second edge meets a divided edge at
-    the detector's zero. The reset is released just after that edge, and ten reference cycles
-    follow in the narrow gear.
+    The reference is held while the DCO runs at the settling run's codes. From ALIGN_S on the
+    control section reads the DCO's frequency, moves the start word by the frequency error,
+    reads it again and corrects the word once more. It then reads the frequency at the corrected
+    codes and a divided edge after them, and starts the reference so that its second edge meets
+    a later divided edge just early of the detector's zero. The reset is released just after that
+    edge, and ten reference cycles follow in the narrow gear.
     """
     vdd = spice.corner(corner)["vdd"]
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
-    stop = ALIGN_S + 2 * REF_PERIOD + START_MARGIN_S + RELEASE_AFTER_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD
+    stop = (ALIGN_S + EDGE_SEARCH_S * (EDGE_SEARCH_TRIES + EDGE_WAIT_TRIES)
+            + 2 * (RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + SWITCH_DELAY_S)
+            + 2 * REF_PERIOD + START_MARGIN_S + RELEASE_AFTER_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
              spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"), spice.parent("pll"),
@@ -533,26 +620,58 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
 
     half = vdd / 2
     first_edge = reference["delay_s"] + REF_PERIOD
-    target_edge = ALIGN_S + START_MARGIN_S + first_edge + zero["zero_s"] - zero["clocked_shift_s"]
-    control = ["set num_threads=1", "set numdgt=15", f"let vdd_level = {vdd}",
-               f"stop when time > {ALIGN_S:g}", "run",
+    # ngspice 45 reads an unset structure when a vector is set before the first run of a loaded
+    # circuit, and crashed on it here, so every let follows the first run
+    control = ["set num_threads=1", "set numdgt=15",
+               *last_edge_search(ALIGN_S),
+               f"let vdd_level = {vdd}",
                f"meas tran t_first when v(tank_d)=0 rise=1 td={MEASURE_FROM_S:g}",
                f"meas tran t_last when v(tank_d)=0 rise={MEASURE_CYCLES + 1} td={MEASURE_FROM_S:g}",
                f"let f0 = {MEASURE_CYCLES} / (t_last - t_first)",
-               "meas tran fb_last when v(fb_d)=0 rise=LAST",
                'echo "dco at the start codes $&f0 Hz"']
-    control += start_word_control(config["integ_start"], fit["lsb_hz"], fit["lsb_hz"] / fit["kfrac"])
+    fit_ratio = fit["lsb_hz"] / fit["kfrac"]
+    control += start_word_control(config["integ_start"], fit["lsb_hz"], fit_ratio)
     control += [
-        "* divided edges after the new codes arrive, counted in dco cycles from the last one",
-        f"let t_switch = {ALIGN_S + SWITCH_DELAY_S:g}",
-        "let cycles = (t_switch - fb_last) * f0",
-        f"let edges = ceil(((({target_edge:.9g}) - t_switch) * {TARGET_HZ:g} + cycles) / {RATIO})",
-        f"let t_ref = t_switch + ({RATIO} * edges - cycles) / {TARGET_HZ:g} "
-        f"+ {zero['clocked_shift_s']:.9g} - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
+        f"let t_switch = t_align + {SWITCH_DELAY_S:g}",
+        f"let t_check = t_switch + {RECHECK_SETTLE_S:g}",
+        f"let t_recheck = t_check + {(RECHECK_CYCLES + 1.5) / TARGET_HZ:g}",
+        "delete all", "stop when time > $&t_recheck", "resume",
+        "meas tran t1_first when v(tank_d)=0 rise=1 td=$&t_check",
+        f"meas tran t1_last when v(tank_d)=0 rise={RECHECK_CYCLES + 1} td=$&t_check",
+        f"let f1 = {RECHECK_CYCLES} / (t1_last - t1_first)",
+        'echo "dco after the first move $&f1 Hz"']
+    control += start_word_control("word", fit["lsb_hz"], fit_ratio, measured="f1", label="corrected start word")
+    control += [
+        f"let t_switch2 = t_recheck + {SWITCH_DELAY_S:g}",
+        f"let t_check2 = t_switch2 + {RECHECK_SETTLE_S:g}",
+        f"let t_seen = t_check2 + {(RECHECK_CYCLES + 1.5) / TARGET_HZ:g}",
+        "delete all", "stop when time > $&t_seen", "resume",
+        "meas tran t2_first when v(tank_d)=0 rise=1 td=$&t_check2",
+        f"meas tran t2_last when v(tank_d)=0 rise={RECHECK_CYCLES + 1} td=$&t_check2",
+        f"let f2 = {RECHECK_CYCLES} / (t2_last - t2_first)",
+        'echo "dco at the corrected codes $&f2 Hz"',
+        "* first divided edge with the corrected codes settled",
+        "let fb_seen = -1",
+        "meas tran fb_seen when v(fb_d)=0 rise=LAST",
+        "if fb_seen lt t_check2", "  let fb_seen = -1", "end",
+        "let tries = 0",
+        "while fb_seen lt 0",
+        f"  if tries ge {EDGE_WAIT_TRIES}", "    break", "  end",
+        f"  let t_seen = t_seen + {EDGE_SEARCH_S:g}",
+        "  let tries = tries + 1",
+        "  delete all", "  stop when time > $&t_seen", "  resume",
+        "  meas tran fb_seen when v(fb_d)=0 rise=LAST",
+        "  if fb_seen lt t_check2", "    let fb_seen = -1", "  end",
+        "end",
+        'echo "divided edge at the corrected codes $&fb_seen s, seen by $&t_seen s"',
+        f"let period = {RATIO} / f2",
+        f"let edges = ceil((t_seen + {START_MARGIN_S + first_edge:.9g} - fb_seen) / period)",
+        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
         "alter vstart dc = $&t_start",
         f"let t_release = t_ref + {RELEASE_AFTER_S:g}",
-        'echo "reference starts at $&t_start s, aligned edge at $&t_ref s, release at $&t_release s"',
+        'echo "reference starts at $&t_start s, aligned edge at $&t_ref s, release at $&t_release s, '
+        'corrected codes from $&t_switch2 s"',
         "delete all", "stop when time > $&t_release", "resume",
         f"alter vrst dc = {vdd}",
         f"let t_end = t_release + {(IN_LOCK_CYCLES + 1.2) * REF_PERIOD:g}",
@@ -606,10 +725,17 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
     dco_state = dco.settled_state(start, Path(work) / "dco_state", corner)
     log = spice.run(transistor_deck(corner, config, fit, reference, zero, dco_state), Path(work) / "lock", "pll",
-                    timeout=4 * 3600)
+                    timeout=4 * 3600, may_fail=("fb_last", "fb_fall", "fb_seen"))
+    t_align, _ = searched_edge(log)
     (f_start,) = echoed(log, "dco at the start codes", 1)
-    word, shift = echoed(log, "start word", 2)
-    _, t_ref, release = echoed(log, "reference starts at", 3)
+    _, shift = echoed(log, "start word", 2)
+    (f_moved,) = echoed(log, "dco after the first move", 1)
+    word, correction = echoed(log, "corrected start word", 2)
+    (f_corrected,) = echoed(log, "dco at the corrected codes", 1)
+    fb_seen, _ = echoed(log, "divided edge at the corrected codes", 2)
+    if fb_seen < 0:
+        raise LoopError("no divided edge came after the corrected codes settled")
+    _, t_ref, release, t_switch2 = echoed(log, "reference starts at", 4)
     run = read_transistor_run(Path(work) / "lock" / "pll.txt", vdd)
 
     # every divided period of the in-lock cycles holds 32 dco periods
@@ -639,7 +765,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
 
     # drift: the codes are held between the aligned edge and release, and after release the
     # proportional step of decision k - 1 is taken out of cycle k's frequency
-    held = window_frequency(run["dco_edges"], ALIGN_S + SWITCH_DELAY_S + 2e-9, t_ref)
+    held = window_frequency(run["dco_edges"], t_switch2 + RECHECK_SETTLE_S, t_ref)
     steps = [0.0] + [step_hz if decision == 0 else -step_hz for decision in decisions[:-1]]
     drift = code_drift(times[1:], frequencies[1:], steps[1:]) if len(times) > 3 else None
 
@@ -648,6 +774,8 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     adc_edges = measure.crossings(run["t"], run["adc_clk"], vdd / 2, "rise")
     adc_edges = adc_edges[adc_edges > ALIGN_S]
     return dict(config=config, dco_state=dco_state, f_start_hz=f_start, start_word=int(word), word_shift=shift,
+                f_moved_hz=f_moved, word_correction=correction, edge_search_stop_s=t_align,
+                f_corrected_hz=f_corrected, corrected_edge_s=fb_seen,
                 f_held_hz=held, aligned_edge_s=t_ref, release_s=release,
                 counts=counts.tolist(), wrong_counts=wrong_counts,
                 cycles=len(decisions), decisions=decisions.tolist(),
@@ -696,17 +824,22 @@ def main(argv=None):
                    wall_s=time.time() - started, lock_faults=faults)
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
 
+    tail = np.array(settling["errors_ps"][-SETTLE_TAIL:]) - settling["lock_point_ps"]
     print(f"band {fit['band']}, fine LSB {fit['lsb_hz'] / 1e3:.2f} kHz, lock code {fit['lock_code']:.1f}, "
           f"prop unit {fit['kprop']:.0f} Hz, frac unit {fit['kfrac']:.0f} Hz")
     print(f"settling run: settled {settling['settled']}, from cycle {settling['settling_cycles']}, "
           f"worst {settling['worst_ps']:.2f} ps in the last {SETTLE_TAIL} cycles, "
-          f"early share {settling['early_share']:.2f}")
+          f"early share {settling['early_share']:.2f}, span {np.ptp(tail):.2f} ps and standard deviation "
+          f"{np.std(tail):.2f} ps about the lock point, interpolated ref_clk scatters "
+          f"{settling['ref_edge_scatter_ps']:.2f} ps about the source's edges")
     print(f"reference start phase {reference['phase']:.5f} rad, ref_clk drift "
           f"{reference['drift_s_per_cycle'] * 1e12:.4f} ps a cycle")
     print(f"detector zero {zero['zero_s'] * 1e12:.2f} ps after ref_clk (bracket {zero['bracket_s'] * 1e12:.2f} ps), "
           f"divided edge {zero['clocked_shift_s'] * 1e12:.2f} ps from its idle place once the detector is clocked")
     print(f"transistor dco at the start codes {lock['f_start_hz'] / 1e9:.6f} GHz, start word moved by "
-          f"{lock['word_shift'] / 1024:.0f} frac units, held codes {lock['f_held_hz'] / 1e9:.6f} GHz")
+          f"{lock['word_shift'] / 1024:.0f} frac units to {lock['f_moved_hz'] / 1e9:.6f} GHz, then by "
+          f"{lock['word_correction'] / 1024:.0f} to {lock['f_corrected_hz'] / 1e9:.6f} GHz, held codes "
+          f"{lock['f_held_hz'] / 1e9:.6f} GHz")
     drift = "not measured" if lock["drift_hz_per_ns"] is None else f"{lock['drift_hz_per_ns']:.0f} Hz a ns"
     print(f"in-lock run (narrow gear): {lock['cycles']} cycles, counts {lock['counts']}, "
           f"decisions {lock['decisions']}, {lock['proportional_flips']} decision changes, "

@@ -62,8 +62,12 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-def run(deck, folder, name="run", timeout=1800):
-    """Run one deck in its own folder; return the log text."""
+def run(deck, folder, name="run", timeout=1800, may_fail=()):
+    """Run one deck in its own folder; return the log text.
+
+    A measure named in may_fail is one that the control section searches with and checks
+    itself, so its out-of-interval error is not fatal.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -79,7 +83,11 @@ def run(deck, folder, name="run", timeout=1800):
         raise SimulationError(f"{path} timed out after {timeout} s") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = re.search(r"^.*(Error|error:|fatal|Fatal|aborted|Timestep too small).*$", log, re.M)
+    checked = log
+    for measure in may_fail:
+        checked = re.sub(rf"^Error: measure\s+{re.escape(measure)}\s+when\(WHEN\) : out of interval\s*$", "",
+                         checked, flags=re.M | re.I)
+    fatal = re.search(r"^.*(Error|error:|fatal|Fatal|aborted|Timestep too small).*$", checked, re.M)
     if done.returncode != 0 or fatal:
         line = fatal.group(0) if fatal else f"exit {done.returncode}"
         raise SimulationError(f"{path}: {line.strip()}")

@@ -1,0 +1,80 @@
+`timescale 1ns / 1ps
+
+module gain_trim (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               run,
+    input  logic               start,
+    input  logic               early,
+    output logic               plus,
+    output logic               minus,
+    output logic               busy,
+    output logic               done,
+    output logic signed [13:0] correlation
+);
+
+    localparam logic [14:0] SEED = 15'h0001;
+
+    logic [14:0] lfsr;
+    logic        pattern;
+    logic        pattern_last;
+    logic [11:0] cycle;
+    logic [12:0] agree;
+    logic [12:0] agree_next;
+
+    // A pattern bit set at one edge moves the DCO for the following cycle, the detector sees
+    // the phase at the next reference edge, and its retimed decision arrives at the edge after.
+    // The decision is therefore compared with the pattern bit of two edges before.
+    assign agree_next = agree + {12'd0, early == pattern_last};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lfsr         <= SEED;
+            pattern      <= 1'b0;
+            pattern_last <= 1'b0;
+            plus         <= 1'b0;
+            minus        <= 1'b0;
+        end else if (!run) begin
+            lfsr         <= SEED;
+            pattern      <= 1'b0;
+            pattern_last <= 1'b0;
+            plus         <= 1'b0;
+            minus        <= 1'b0;
+        end else begin
+            lfsr         <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            pattern      <= lfsr[14] ^ lfsr[13];
+            pattern_last <= pattern;
+            plus         <= lfsr[14] ^ lfsr[13];
+            minus        <= !(lfsr[14] ^ lfsr[13]);
+        end
+    end
+
+    // correlation over 4096 cycles, 2 agree - 4096
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy        <= 1'b0;
+            done        <= 1'b0;
+            cycle       <= '0;
+            agree     <= '0;
+            correlation <= '0;
+        end else begin
+            done <= 1'b0;
+            if (!run) begin
+                busy <= 1'b0;
+            end else if (start && !busy) begin
+                busy    <= 1'b1;
+                cycle   <= '0;
+                agree <= '0;
+            end else if (busy) begin
+                agree <= agree_next;
+                cycle   <= cycle + 12'd1;
+                if (cycle == '1) begin
+                    busy        <= 1'b0;
+                    done        <= 1'b1;
+                    correlation <= 14'($signed({1'b0, agree_next, 1'b0}) - 15'sd4096);
+                end
+            end
+        end
+    end
+
+endmodule

@@ -43,11 +43,16 @@ CML first cell.
 | `divider_control` | `circuits/divider_control.spice` | ratio word, half adder of S0 and the toggle, range extension |
 | `toggle_flop` | `circuits/toggle_flop.spice` | final divide-by-2 with complementary outputs |
 | `adc_clock_driver` | `circuits/adc_clock_driver.spice` | buffer chain into the ADC clock input |
-| `pll_ctrl` | `rtl/pll_ctrl.sv` | loop filter with two gears (band search, trim and lock detection are not built yet) |
+| `loop_filter` | `rtl/loop_filter.sv` | proportional-integral filter with two gears, the part of the logic that runs in the loop bench |
+| `pll_ctrl` | `rtl/pll_ctrl.sv` and the other modules in `rtl/` | whole control logic: start-up sequencer, band search by counting, fine-step measurement, gain trim, lock detection, reference monitor, registers and the ADC ratio register |
 
 The parents `circuits/dco.spice`, `circuits/divider.spice`, `circuits/code_drivers.spice` and
 `circuits/pll.spice` instantiate leaves only. The last two are written by
-`python3 -m tobalo.netlists`. The logic is described in `doc/logic.rst`.
+`python3 -m tobalo.netlists`. The logic is described in `doc/logic.rst`. Only `loop_filter`
+runs in the loop bench, through `d_cosim` and the wrapper `rtl/pll_ctrl_cosim.sv`. The rest of
+`pll_ctrl` lints clean in Verilator and compiles in Icarus, and the `logic` bench runs its
+reset test. No bench exercises the sequencer, the band search, the gain trim or lock detection
+yet, and the logic is not synthesised.
 
 ## Results
 
@@ -64,14 +69,16 @@ rows of the specification are not built yet.
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | DCO pushing by tail current (MHz/mA) | -3.33 | -2.43 | -5.16 | for the noise model | `dco` bench, band 32 |
 | DCO pushing by `vdd_dco` (MHz/V) | -21.7 | -18.8 | -28.1 | for the noise model | `dco` bench, band 32 |
-| settling run: first cycle of lock, of 850 | see CI | 396 | 400 | settled | `loop` bench, settling run |
+| settling run: first cycle of lock, of 850 | 400 | 396 | 400 | settled | `loop` bench, settling run |
+| settling run: span of the last 200 cycles about the lock point (ps) | 0.30 | 1.63 | 0.43 | | `loop` bench, settling run |
 | ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | see CI | see CI | every one | `loop` bench, in-lock run |
 | ten cycles on transistors: corrections of the wrong sign | 0 | see CI | see CI | 0 | `loop` bench, in-lock run |
-| ten cycles on transistors: decision changes | 1 | see CI | see CI | at least one | `loop` bench, in-lock run |
-| ten cycles on transistors: phase error about the detector zero (ps) | -0.09 to 0.76 | see CI | see CI | | `loop` bench, in-lock run |
-| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | 66 | see CI | see CI | 30 to 40 (design review C1) | `loop` bench, in-lock run |
-| `loop.lock_faults` | 0 | see CI | see CI | 0 | `loop` bench |
+| ten cycles on transistors: decision changes | 0 | see CI | see CI | at least one | `loop` bench, in-lock run |
+| ten cycles on transistors: phase error about the detector zero (ps) | -0.28 to -0.05 | see CI | see CI | | `loop` bench, in-lock run |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -112 | see CI | see CI | 30 to 40 (design review C1) | `loop` bench, in-lock run |
+| `loop.lock_faults` | 1 | see CI | see CI | 0 | `loop` bench |
 | supply power in lock, ADC ratio 8 (mW) | 26.3 | | | at most 90 (typical) | `loop` bench, in-lock run |
+| logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus, no corner) |
 | divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
 | divider count at ratio 9 | 9 | 8 | 8 | exact | `divider_tb` |
 | ADC driver duty at 400 MHz, ten mismatch samples (%) | 49.90 to 50.20 | 49.80 to 50.20 | 49.92 to 50.14 | 49 to 51 (with the divider) | `adc_driver_tb` |
@@ -79,14 +86,13 @@ rows of the specification are not built yet.
 | reference buffer added jitter (fs rms, estimate) | 279 | 345 | 236 | 300 (budget) | `ref_buffer_tb`, from .noise and the edge slope |
 
 The DCO figures at all three corners come from `signoff sim signoff/tobalo.toml dco --corner
-CORNER` on this tree, with every transient started from the settled DCO. The small-unit ratios
-at typical, the `divider_tb`, `bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures, and the
-slow and fast settling runs come from the earlier sign-off run at commit 136b28a, which these
-changes do not touch. The loop figures at typical come from the loop bench's steps run one by
-one at typical on this machine before the sign-off run, with the code committed here except
-that its transistor deck then ran to a fixed end, had no node shunts, searched the detector
-zero in nine steps and aligned to the zero itself (the committed bench stops 1.2 cycles after
-the tenth, shunts every node by 1 Gohm, takes seven steps and aligns 0.25 ps early). "see CI" marks figures that only the sign-off run of this commit
+CORNER` at commit 8860990, whose DCO netlists and bench this tree keeps unchanged, with every
+transient started from the settled DCO. The small-unit ratios at typical, the `divider_tb`,
+`bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures come from the earlier sign-off run at
+commit 136b28a, which these changes do not touch. The slow and fast settling runs come from the
+sign-off run of commit 8860990. The loop figures at typical come from `signoff sim
+signoff/tobalo.toml loop --corner typical` on this tree, and the logic figure from `signoff sim
+signoff/tobalo.toml logic`. "see CI" marks figures that only the sign-off run of this commit
 gives. The reference buffer's jitter is an estimate from simulated device noise and the
 simulated edge slope, since ngspice's devices are silent in transient. The power figure is the
 supply power of the analog blocks and the kit buffers only: the logic is not synthesised yet,
@@ -95,19 +101,26 @@ so its power is left out.
 The settling run uses the phase model of the DCO and divide-by-32 (`models/dco_phase.spice`),
 fitted at the corner to transistor runs of the whole DCO started settled, with the reference
 buffer and the detector on transistors and the filter's RTL through `d_cosim`. It starts from
-the band that a binary search picks, a fine code 64 LSB off and a 2 ns phase error.
+the band that a binary search picks, a fine code 64 LSB off and a 2 ns phase error. Its errors
+are read at the reference source's own edges plus the buffer's mean delay, since `ref_clk`
+interpolated between time steps scatters by 0.3 to 1 ps.
 
 The ten cycles that follow have every block on transistors and run in the narrow gear. The
 DCO starts from its settled slow nodes, found by short probes of the DCO alone at the start
 codes, and the logic's outputs hold those codes from the operating point on. While reset is
-held, the deck reads the DCO's frequency, moves the integrator's start word by the error in
-frac units, and starts the reference so that an edge meets a divided edge 0.25 ps early of the
-detector's zero. That zero is found beforehand on the transistor divider and detector (55.4 ps after
-`ref_clk` at typical, against 50.9 ps for the phase model's lock point). At typical every
-divided period held 32 DCO periods, the decisions changed once and no correction had the wrong
-sign, so `loop.lock_faults` is 0 and `lock_typical` is met. The phase error walked late by
-about 0.08 ps a cycle, more than the narrow gear's proportional step corrects in a cycle, and
-its source (the reference edge or the divider's delay) is not found yet. `doc/design_notes.rst`
+held, the deck reads the DCO's frequency over 36 cycles and moves the integrator's start word
+by the error in frac units, reads it again over 26 cycles and corrects the word once more, then
+reads the frequency at the corrected codes and waits for a divided edge. From that edge and
+that frequency it starts the reference so that an edge two divided periods later meets a
+divided edge 0.25 ps early of the detector's zero. That zero is found beforehand on the
+transistor divider and detector (55.33 ps after `ref_clk` at typical, against 51.0 ps for the
+phase model's lock point).
+
+At typical every divided period held 32 DCO periods and no correction had the wrong sign. The
+DCO held 3.200032 GHz after the two corrections, and the first edge came 0.23 ps early of the
+zero. The phase then walked late by only 0.018 ps a cycle and closed to 0.05 ps without a
+decision change, so `loop.lock_faults` is 1 and `lock_typical` stands in `signoff/pending` with
+that figure. Its three recorded attempts and their causes are in `doc/design_notes.rst`, which
 gives each failure met on the way.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
@@ -122,21 +135,25 @@ and `make loop` at typical, schematic, at commit 136b28a.
 | bench | CPU time | plan's budget |
 |---|---|---|
 | `dco` (22 transients from 13 settling probes, one bank deck) | 641 to 803 s | 8 min |
-| `loop`: DCO fit (band search and fit, settled) | about 520 s | |
-| `loop`: settling run (850 cycles) | about 570 s | |
-| `loop`: reference start (three runs) and detector zero (nine cycles) | about 510 s | |
-| `loop`: DCO probes and ten transistor cycles | 2700 s | |
-| `loop` in all | 72 min | 30 min |
+| `loop`: DCO fit (band search and fit, settled) | 208 s | |
+| `loop`: settling run (850 cycles) | 359 s | |
+| `loop`: reference start (three runs) and detector zero (seven steps) | 240 s | |
+| `loop`: DCO probes and ten transistor cycles | 1795 s | |
+| `loop` in all | 43 min | 30 min |
+| `logic` (Icarus reset test) | under 1 s | |
 | `bbpd_tb` | 8.2 min | |
 | `divider_tb` | 3.0 min | |
 | `filter_tb` (100 cycles with the kit buffers) | 186 s | |
 | `cml_tb`, `dco_tb`, `ref_buffer_tb`, `adc_driver_tb`, `bias_tb` | 56 s, 52 s, 27 s, 17 s, 4 s | |
 
-The `dco` and `loop` times above were measured here while six to eight other ngspice runs
-shared the machine's eight cores, which made the same settling run take 570 s against 324 s
-on a quiet machine, so they overstate a quiet run by up to that ratio. The `loop` bench is over
-the plan's budget. Its transistor deck takes about 70 ms a time point, and the DCO fit now
-settles every run. The other rows come from the earlier sign-off run at 136b28a.
+The `loop` times come from the run at typical on this tree named above, with two or three
+other ngspice runs sharing the machine's eight cores. The `dco` times come from commit 8860990,
+measured while six to eight other runs shared the machine, which made the same settling run
+take 570 s against 324 s on a quiet machine. The sign-off run holds the `dco` and `loop` benches
+at three corners and the `logic` bench once, about 160 to 180 CPU minutes in all by these figures. The
+`loop` bench is over the plan's budget. Its transistor deck costs about 10 CPU s a simulated
+ns, 88% of it in the PSP device equations of its 2115 transistors (design review W4). The
+other rows come from the earlier sign-off run at 136b28a.
 
 ## Sign-off
 
