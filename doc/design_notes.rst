@@ -217,7 +217,11 @@ more at the corrected codes and waits for a divided edge after them, and places 
 from that edge and that frequency, a little over two divided periods ahead. The first edge then
 came 0.23 ps early of the zero against 0.25 ps aimed for, and no correction read the wrong sign.
 The phase closed only to 0.05 ps in ten cycles, walking late by 0.018 ps a cycle with every
-decision early, so the decisions did not change and ``lock_faults`` was 1. This is open.
+decision early, so the decisions did not change and ``lock_faults`` was 1. With the first edge
+aimed 0.5 ps early it was 4 (three wrong signs), and aimed at the zero or 0.1 ps early the
+decisions changed three and two times but two and one repeated decisions read the wrong sign,
+from cycle-to-cycle frequency changes of up to 11 kHz against the 8 kHz tolerance. This is open
+(design review W2).
 
 False divided edge from a balanced toggle flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

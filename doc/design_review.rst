@@ -276,10 +276,12 @@ Review of the whole-loop landing
 
 The landing that completes the whole loop at typical was reviewed from its loop bench, the
 transistor deck's control section, the logic added in ``rtl/`` and the runs of this landing:
-the loop bench at typical by ``signoff sim`` (four complete runs), a CPU study of the transistor deck
+the loop bench at typical by ``signoff sim`` (six complete runs, three of them with the
+first edge aimed 0.5, 0.1 and 0 ps early of the zero), the sign-off run of commit 788be3f at
+every corner, a CPU study of the transistor deck
 over a 3 ns window with each block removed in turn, a detector-zero study with a reworked
 divider netlist that is not part of this tree, and the ratios count of that netlist at every
-corner. The slow and fast corners of the loop were not run before the sign-off run.
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -303,9 +305,12 @@ corner. The slow and fast corners of the loop were not run before the sign-off r
    * - W2
      - high
      - The per-cycle DCO frequency of the transistor deck moves by up to 16 kHz from cycle to
-       cycle while the decisions repeat (changes of -16.4 to +15.8 kHz at typical), against a
-       wrong-sign tolerance of 8 kHz, so noise alone can count as a wrong correction once the
-       phase stays on one side.
+       cycle while the decisions repeat (changes of -16.4 to +15.8 kHz at typical, up to
+       45 kHz at fast), against a wrong-sign tolerance of 8 kHz, so noise alone counts as a
+       wrong correction. With the first edge aimed at the zero the decisions changed three
+       times at typical and every change moved the frequency the right way by 21 to 25 kHz,
+       but two repeated decisions read the wrong sign (10.6 and 11.2 kHz). At slow the same
+       changes stay within 2 kHz.
      - Find whether the scatter is numerical (the XSPICE devices force ``trtol`` to 1 and a mean
        step of 4.2 ps) or comes from the circuit, and read the frequency where it is quiet.
      - ``lock_typical`` and ``lock_every_corner``.
@@ -351,4 +356,14 @@ corner. The slow and fast corners of the loop were not run before the sign-off r
      - The self-checking logic bench around the model's cycle mode, and the logic through the
        flow.
      - ``logic_bench`` and the flow rows.
+     - open
+   * - W7
+     - medium
+     - At slow the first aligned edge came 2.45 ps early of the detector zero against 0.25 ps
+       aimed for (0.02 ps off at typical). The zero is found on a deck that drives the divider
+       from a sine at the fitted tank amplitude, and at slow it does not hold for the whole
+       loop's divider and detector.
+     - Find the zero on the whole transistor deck itself, or check the zero deck's tank drive
+       against the DCO's waveform at slow.
+     - ``lock_every_corner``.
      - open

@@ -69,14 +69,14 @@ rows of the specification are not built yet.
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | DCO pushing by tail current (MHz/mA) | -3.33 | -2.43 | -5.16 | for the noise model | `dco` bench, band 32 |
 | DCO pushing by `vdd_dco` (MHz/V) | -21.7 | -18.8 | -28.1 | for the noise model | `dco` bench, band 32 |
-| settling run: first cycle of lock, of 850 | 400 | 396 | 400 | settled | `loop` bench, settling run |
+| settling run: first cycle of lock, of 850 | 400 | 402 | 399 | settled | `loop` bench, settling run |
 | settling run: span of the last 200 cycles about the lock point (ps) | 0.30 | 1.63 | 0.43 | | `loop` bench, settling run |
-| ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | see CI | see CI | every one | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections of the wrong sign | 0 | see CI | see CI | 0 | `loop` bench, in-lock run |
-| ten cycles on transistors: decision changes | 0 | see CI | see CI | at least one | `loop` bench, in-lock run |
-| ten cycles on transistors: phase error about the detector zero (ps) | -0.28 to -0.05 | see CI | see CI | | `loop` bench, in-lock run |
-| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -112 | see CI | see CI | 30 to 40 (design review C1) | `loop` bench, in-lock run |
-| `loop.lock_faults` | 1 | see CI | see CI | 0 | `loop` bench |
+| ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 3 | 0 | `loop` bench, in-lock run |
+| ten cycles on transistors: decision changes | 0 | 0 | 1 | at least one | `loop` bench, in-lock run |
+| ten cycles on transistors: phase error about the detector zero (ps) | -0.28 to -0.05 | -2.45 to -0.93 | -0.42 to 0.46 | | `loop` bench, in-lock run |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -112 | -54 | 214 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
+| `loop.lock_faults` | 1 | 1 | 3 | 0 | `loop` bench |
 | supply power in lock, ADC ratio 8 (mW) | 26.3 | | | at most 90 (typical) | `loop` bench, in-lock run |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus, no corner) |
 | divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
@@ -90,10 +90,11 @@ CORNER` at commit 8860990, whose DCO netlists and bench this tree keeps unchange
 transient started from the settled DCO. The small-unit ratios at typical, the `divider_tb`,
 `bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures come from the earlier sign-off run at
 commit 136b28a, which these changes do not touch. The slow and fast settling runs come from the
-sign-off run of commit 8860990. The loop figures at typical come from `signoff sim
+sign-off run of commit 788be3f. The loop figures at typical come from `signoff sim
 signoff/tobalo.toml loop --corner typical` on this tree, and the logic figure from `signoff sim
-signoff/tobalo.toml logic`. "see CI" marks figures that only the sign-off run of this commit
-gives. The reference buffer's jitter is an estimate from simulated device noise and the
+signoff/tobalo.toml logic`. The slow and fast loop figures come from the sign-off run of
+commit 788be3f, a clean clone run by `.ci/run` with an empty HOME, whose loop code and
+netlists this commit keeps; its typical figures equal those above. The reference buffer's jitter is an estimate from simulated device noise and the
 simulated edge slope, since ngspice's devices are silent in transient. The power figure is the
 supply power of the analog blocks and the kit buffers only: the logic is not synthesised yet,
 so its power is left out.
@@ -120,8 +121,10 @@ At typical every divided period held 32 DCO periods and no correction had the wr
 DCO held 3.200032 GHz after the two corrections, and the first edge came 0.23 ps early of the
 zero. The phase then walked late by only 0.018 ps a cycle and closed to 0.05 ps without a
 decision change, so `loop.lock_faults` is 1 and `lock_typical` stands in `signoff/pending` with
-that figure. Its three recorded attempts and their causes are in `doc/design_notes.rst`, which
-gives each failure met on the way.
+that figure. Its recorded attempts and their causes are in `doc/design_notes.rst`, which
+gives each failure met on the way. At slow the first edge came 2.45 ps early of the zero
+against 0.25 ps aimed for, and at fast the decisions changed once but the cycle-to-cycle
+frequency scattered by up to 45 kHz, so three corrections read the wrong sign.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
@@ -150,7 +153,10 @@ The `loop` times come from the run at typical on this tree named above, with two
 other ngspice runs sharing the machine's eight cores. The `dco` times come from commit 8860990,
 measured while six to eight other runs shared the machine, which made the same settling run
 take 570 s against 324 s on a quiet machine. The sign-off run holds the `dco` and `loop` benches
-at three corners and the `logic` bench once, about 160 to 180 CPU minutes in all by these figures. The
+at three corners and the `logic` bench once. The whole `.ci/run` of commit 788be3f on a clean
+clone took 52 minutes of wall time and 167.5 CPU minutes (user and system time of every
+process) on this machine's eight cores, with two other loop runs sharing them, so it would take
+about 85 minutes on two cores. The
 `loop` bench is over the plan's budget. Its transistor deck costs about 10 CPU s a simulated
 ns, 88% of it in the PSP device equations of its 2115 transistors (design review W4). The
 other rows come from the earlier sign-off run at 136b28a.
