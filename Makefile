@@ -21,6 +21,19 @@ loop: check-env cosim
 dco: check-env
 	$(PYTHON) -m tobalo.dco --corner $(CORNER)
 
+# every corner, or the one given as CORNER= on the command line
+MODEL_CORNERS = $(if $(filter command line,$(origin CORNER)),$(CORNER),$(CORNERS))
+
+model:
+	@for corner in $(MODEL_CORNERS); do \
+	  case " $(CORNERS) " in *" $$corner "*) ;; *) echo "error: unknown corner '$$corner'; use one of: $(CORNERS)" >&2; exit 2;; esac; \
+	done
+	@$(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST)) check-env CORNER=typical
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  echo "== model at $$corner (jitter_ps is an estimate)"; \
+	  $(PYTHON) -m tobalo.model --corner $$corner --brief; \
+	done
+
 plots:
 	$(PYTHON) -m tobalo.plots --corner $(CORNER)
 
@@ -36,7 +49,7 @@ signoff: cosim
 
 test: pytest signoff
 
-model layout datasheet:
+layout datasheet:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)" >&2; exit 2
 
 include rtl/build.mk

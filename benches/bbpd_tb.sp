@@ -34,6 +34,11 @@ xload early_buffered early vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 
+* ngspice 45 can crash on a vector set before the circuit's first analysis, so an operating
+* point comes first and the vectors of the search go back into the const plot as before
+op
+setplot const
+
 * coarse search for the flip, early below lo and late above hi
 * It runs at a 5 ps maximum step because the finer sweep that follows spans its last bracket.
 set lo = -50

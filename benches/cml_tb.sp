@@ -35,6 +35,10 @@ xclock3 next3 cmos3 vdd_logic 0 sg13g2_inv_4
 .option method=trap
 .control
 set num_threads=1
+* ngspice 45 can crash on a vector set before the circuit's first analysis, so an operating
+* point comes first and the vectors of the sweep go back into the const plot as before
+op
+setplot const
 let fmax = 0
 let found = 1
 foreach fghz 3.2 3.6 4.0 4.4 4.8 5.2 5.6 6.0

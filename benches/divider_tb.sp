@@ -45,10 +45,10 @@ xload_n detector_n out_n vdd_logic 0 sg13g2_inv_1
 .option method=trap
 .control
 set num_threads=1
-let period_in = 1/3.2e9
 
 * ratio 32
-tran 6p 38n 0 6p
+tran 6p 44n 0 6p
+let period_in = 1/3.2e9
 meas tran a1 when v(out_p)=v(half) rise=1 td=12n
 meas tran a2 when v(out_p)=v(half) rise=2 td=12n
 meas tran a3 when v(out_p)=v(half) rise=3 td=12n
@@ -83,6 +83,7 @@ alterparam bit5=0
 alterparam bit3=1
 reset
 tran 6p 24n 0 6p
+let period_in = 1/3.2e9
 meas tran b1 when v(out_p)=v(half) rise=1 td=10n
 meas tran b2 when v(out_p)=v(half) rise=2 td=10n
 meas tran b3 when v(out_p)=v(half) rise=3 td=10n
@@ -105,6 +106,7 @@ print count_8 count_8_first count_8_second count_8_third duty_8_pct duty_diff_8_
 alterparam bit0=1
 reset
 tran 6p 24n 0 6p
+let period_in = 1/3.2e9
 meas tran n1 when v(out_p)=v(half) rise=1 td=10n
 meas tran n2 when v(out_p)=v(half) rise=2 td=10n
 meas tran n3 when v(out_p)=v(half) rise=3 td=10n

@@ -484,8 +484,9 @@ actrl_narrow [ctrl_d_narrow] [drv_narrow] ctrl_out
 
 .control
 set num_threads=1
-let half = vdd_level / 2
 tran 0.5n 1010n 0 200p
+* half is set in the analysis plot, so it is set again in the plot that linearize makes
+let half = vdd_level / 2
 
 * clock to buffered code at the gear shift (edge 41)
 meas tran code_delay trig v(clk_b) val=$&half rise=42 targ v(narrow) val=$&half rise=1
@@ -493,6 +494,7 @@ let code_delay_ps = code_delay * 1e12
 echo code_delay_ps = $&code_delay_ps
 
 linearize
+let half = vdd_level / 2
 let cycles = 100
 
 * decode the buffered codes

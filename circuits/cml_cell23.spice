@@ -4,11 +4,6 @@
 * 100 ua at l=0.26u, gm/id 8 (gmid_lv_nmos): 26.8 ua/um, so one 4u finger
 xmdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* swallow enable
-* mod_in is sampled two clock edges after out rises, because the path through
-* cml_to_cmos and the second cell takes longer than one period
-xenable enable mod_in p vdd vss sg13g2_and2_1
-
 * reference at the middle of the swing
 * the nor input of the toggle latch is single-ended, so it compares against the
 * mean of out_p and out_n
@@ -27,8 +22,13 @@ xmhold_a hold_a clk_n tail_a vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.
 xmin_a_toggle d1_p out_p track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * same point as the other inputs (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_a_modulus d1_p mod_out gated_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+* mod_in drives its switch with no gate between, because at slow it reaches the cell only
+* 400 ps after out rises, against a sampling edge at 566 ps
 * cmos-driven series switch, gm/id 4 at 1 ma (gmid_lv_nmos l=0.13u): 159 ua/um, so 20u drops little
-xmswitch_a gated_a enable track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xmswitch_a gated_a mod_in programmed_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+* p is held for the whole mod_in window, so this switch never moves while mod_in is high
+* same point as xmswitch_a (gmid_lv_nmos l=0.13u, gm/id 4)
+xmprogram_a programmed_a p track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * same point as the left input (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_a_reference d1_n reference track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * gm/id 10 at 0.5 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates

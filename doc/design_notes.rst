@@ -395,6 +395,109 @@ CPU time at typical
 The ``dco`` bench took 425 s at slow and 364 s at fast, inside the plan's 8 minutes a corner, and
 runs in about 3 minutes on three processes.
 
+Frequency scatter of the transistor cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the ten transistor cycles the DCO frequency moved by up to 16 kHz at typical and 45 kHz at fast
+from one cycle to the next while the decisions repeated, against a narrow proportional step of 16
+to 25 kHz. The cause is the trapezoidal integration of the tank. It lowers an LC oscillator's
+frequency by f (omega h)^2 / 12, weighted over the steps of a window, which is 2.5 MHz at the 4.5 ps
+mean step that the error control chose with trtol forced to 1 by the XSPICE devices. The step mix
+changed by about 0.2% from one cycle to the next, which moved the frequency by 5 to 10 kHz at
+typical. Computed from the time points of each cycle, this shift follows the measured changes with
+a correlation of 0.82 to 0.96 and a slope near one in every recorded run, for example 16.0 kHz
+predicted against 18.0 kHz measured at fast in the sign-off run of commit 788be3f. The transistor
+deck now runs with a 3 ps maximum step, below every step the error control asks for, so every step
+is 3.000 ps. In a 42 ns run of the whole deck with the codes held the changes between 8.5 ns
+windows fell from +6.4, +0.7 and -2.5 kHz to -0.6, -0.8 and -0.8 kHz, which is the DCO's own drift,
+for 39% more CPU time. A 2 ps step gave the same changes for 89% more. The bench prints the mean
+step of each cycle and the predicted shift with its scatter.
+
+Divided edge moved by the clocked detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the first aligned edge came 2.45 ps early of the detector zero against 0.25 ps aimed for.
+Once the detector was clocked the divided edge moved by -6.32 ps from where the idle deck put it,
+while the detector-zero deck, which drives the divider from a fitted sine, showed -4.17 ps. ref_clk
+came within 0.11 ps of the reference probe's prediction. At fast the two shifts agreed to 0.05 ps.
+The transistor deck now starts the reference one cycle earlier, measures the divided edge against
+ref_clk at that trial edge with the detector clocked, and moves the reference start by the miss
+before the aligned edge. The detector's zero itself still comes from the detector-zero deck.
+
+ADC divider and driver outside the in-lock deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ADC divider and its clock driver take about a quarter of the transistor deck's time and play
+no part in the loop. The in-lock deck places the pll netlist without them as ``pll_lock``. The ADC's
+dco_buffer stays, since it loads the tank, with 187 fF on each output in place of the divider's first
+cell (the fundamental of that cell's input current at 3.2 GHz, typical). The divider at ratio 8, the
+driver and the ADC's buf_8 input run in a deck of their own on a separate supply, driven through a
+dco_buffer from a tank sine at the fitted amplitude, and their power over eight ADC periods is added
+to the in-lock run's. The bench prints both parts.
+
+Reference clock drifting in the transistor deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase of the ten transistor cycles walked late in every run at typical. The divided edge stays
+80.45 ps after its last tank edge to 0.01 ps over the cycles, but ref_clk comes earlier after its
+source edge by 0.072, 0.066 and 0.087 ps every cycle at typical, slow and fast. The reference probe
+gives no drift at the same start phase, and neither does a probe with the transistor deck's options
+(KLU, rshunt, trtol of 1, a 3 ps step, an XSPICE bridge on ref_clk_logic, the detector's data
+switching, a 44 ns hold). The drift is the same at 4.5, 3 and 2 ps steps. Its cause is open.
+
+Fitted band overlaps reported without their error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dco`` bench simulates bands 0, 1, 2, 4, 8, 16 and 32 at both fine ends and fits the other
+bands by adding each bit's step in 1/f^2. The fit reads high, and more so as more coarse bits are
+set: at typical band 63 read 0.09% high (3.2 MHz, 10% of its span), band 31 0.03% and bands 33 to
+35 under 0.011%. A fitted pair's overlap was reported without that error. Every pair with a fitted
+band now loses the largest error at the simulated bands outside the fit, taken at the lower band's
+top as a share of its span (10% to 15% of a band at typical, up to 22% at slow). It is taken once
+a pair, since neighbouring bands err the same way. Across the simulated pairs the fitted overlap
+differed from the simulated one by 0.5% of a band or less, and by 4.8% (typical) and 5.6% (slow)
+at the bit-5 carry from band 31 to 32. Taken at both edges of a pair, the error cut the smallest
+overlap at typical to 23.3%, which no simulated pair supports.
+
+The bands whose range covers 3.2 GHz, a fitted band widened by the fit error, are simulated with
+their neighbours at both fine ends. These are bands 33 and 34 at typical, 43 and 44 at slow and 20
+to 22 at fast. Where no band covers 3.2 GHz, the nearest band below and above are simulated, so a
+gap reads as a negative overlap. With coarse bit 3 at half its plate area the first version of
+that search stopped the bench with an error, which a fault run counts as no catch.
+
+Fine-bank carry steps
+~~~~~~~~~~~~~~~~~~~~~
+
+The step at each binary carry below 64 and at each segment boundary is read from the small-signal
+capacitance of one fine bank at the tank common mode, at both codes of every carry. The LSB is a
+64th of segment 0, which no binary bit touches, and the frequency follows from the band's two
+simulated ends with 1/f^2 linear in the capacitance. The binary carries inside a higher segment
+repeat those of segment 0, because the units add without interaction in this deck. A first deck
+placed a bank for each of its 42 codes and took 54 s at typical, while four banks took about 1 s.
+The deck now steps one bank through the codes by altering the rail behind each 2 kohm code tie
+between AC runs, which takes about 4 s and gives the same LSB within 2 ppm. Each capacitance is
+printed to 15 digits, so the differences are taken in Python.
+
+Band ends read for frequency alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With three to five more bands the bench would have taken an estimated 560 s at typical, above the plan's
+8 minutes. At typical the frequency lies within a few kHz of its settled value 2 ns after the kick, so every
+band end is now a 3 ns run read from 2 to 3 ns, except fine 0 of bands 0, 32 and 63 and the four
+pushing runs, which still run 5.5 ns and print their drift from 2.5 to 5.5 ns. On the same settled
+starts at typical the short runs read within 8 kHz of the 5.5 ns runs (band 1 fine 0 gave
+2.9087370 against 2.9087446 GHz), against band spans of about 22 MHz.
+
+Correction check blind to a dead proportional path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A correction counted as wrong only when the frequency moved the wrong way by more than half the
+narrow step, so a record with no frequency move at all, as a dead proportional path would give,
+showed no wrong sign, and one decision change brought about by the start offset and the
+``ref_clk`` drift was enough for ``lock_faults`` of 0. Every decision change must now move the
+frequency the right way by more than half the narrow step (``measure.unshown_flips``), and each
+change that does not counts as a fault.
+
 Divider and DCO buffer
 ----------------------
 
@@ -877,6 +980,71 @@ Nearly all of it is spent in the 142 kit buffers. The same deck with the output
 buffers removed and the checks read at the bridge outputs ran in 6 s at
 typical, so the co-simulation itself costs little.
 
+Wide gear released at the clamp of its start code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The scale step divided (4096 - low) by the span without the factor 1023, so the start code came
+out as 0 and was clamped to 64. Every release started some 12 MHz low at typical, and the wide
+gear, whose integrator ramps about 5 kHz a cycle, could not take it up before the narrow gear,
+which then rang for 10 000 cycles. The numerator is now 1023 (4096 - low).
+
+Wide gear too short for the start that calibration leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A count over 4096 cycles resolves 0.78 MHz of DCO frequency, so the start code can be some 100
+codes (3 MHz) off, and the phase at release lies anywhere in the divided period. With 400 wide
+updates the loop reached the narrow gear 0.4 to 1.8 ns off with its frequency still moving, and
+the narrow gear took 10 000 cycles to settle. The reset value of ``wide_cycles`` is now 1500,
+which acquires in every corner run of the cycle mode. The loop bench sets its own 400 through the
+co-simulation words and is not affected.
+
+No count window in the locked state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A change of state cancels the running count window, and a cancelled window never reported done,
+so the flag that marks a window in progress stayed set from LOCKING to LOCKED and no count window
+started again. The divided-count rule of lock detection was dead: a 6.25 MHz step in the narrow
+gear slipped cycles with balanced decisions while lock stayed asserted. The flag now clears on the
+cancel as well, and the logic bench's frequency-step case loses lock 5019 cycles after the step.
+
+Ki/Kp moved with the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim moved ``kp_narrow`` while ``ki_narrow`` kept its scaled value, so Ki/Kp went from 1/128
+to 1/75 at fast. After the last trim window ``ki_narrow`` is now scaled by the trimmed over the
+untrimmed ``kp_narrow`` in one more division of 17 cycles.
+
+Lock past 500 us after a second band's fine-step check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the check sends the sequencer to the neighbour band, both fine-step counts are made again,
+and with 4096-cycle windows that added 82 us, so the case ``neighbour_band_after_check`` locked
+after 508.8 us. The fine-step windows now count both edges of the divided clock over 2048 cycles.
+The gate is synchronised separately on the falling edge, so the sum has the units and the
+one-count resolution of a rising-edge count over 4096 cycles. Count windows also run through the
+trim, so the first lock window uses the last of them. Every lock is now 82 us shorter, and the
+case locks after 447.3 us. Every other window still counts rising edges only.
+
+Kp trim scattering by 30% a window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim compared each decision with one pattern bit of eight units, so the correlation over a
+window was about 190 counts against a noise of about 64, and the stepped update left
+``kp_narrow`` anywhere from 13 to 32 over seeds. The pattern now drives sixteen prop units at
+each end, each decision is compared with the bits set two and three edges before (both hold the
+bit's whole phase step, because the loop answers a decision one edge after it arrives), Kp is set
+after each window from the correlation summed over all windows so far, and the trim starts 2048
+cycles after the gear shift, since a window started at the shift read about 13% high. Over seeds
+1 to 10 in the cycle mode ``kp_narrow`` now lands within -14% to +15% of its target at every
+corner (relative standard deviation 5% to 8% over seeds 11 to 40).
+
+Verilator resets in the cycle mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Verilator's flops start at zero and its asynchronous resets act only on an edge, so ``adc_ratio``
+read 0 until the first ADC edge. The cycle-mode shim clocks every reset synchroniser high before
+it drops ``rst_n``.
+
 Measurements
 ------------
 
@@ -900,3 +1068,184 @@ read 220% and the minimum was 60%, so the overlap row would have passed.
 ``band_overlap_pct`` now treats a pair that does not rise at both ends as a
 reversal and reports its smaller end shift as a share of band b, which is zero
 or negative and fails the overlap row.
+
+ADC ratios 8 to 32
+------------------
+
+Failures met while every ratio from 8 to 32 was brought to count right. Figures come from the
+schematic, run with the ``ratios`` bench or a hand-run deck of the same blocks.
+
+p0 changing on the first cell's sampling edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The toggle flop is clocked by the rising edge of ``modulus1``, and the first cell samples p0
+inside the same ``modulus1`` window. At fast p0 reached the cell 490 to 500 ps after its output
+rose and the cell decided at 574 ps, and at slow p0 came after the decision on its rising edge
+only, so every odd ratio counted one short at both corners. p0 now passes a kit latch
+(sg13g2_dllrq_1) that is closed while ``modulus1`` is high, so every cell sees the same word for
+one divided period and p0 moves only outside the window.
+
+Swallow enable too slow at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow ``modulus1`` reached the first cell 401 ps after its output rose (266 ps of that in
+``cml_to_cmos``), and the kit AND gate that drove the 20 um series switch added 168 ps, so the
+enable rose at 569 ps against a decision at 566 ps and ratio 10 counted 8. ``mod_in`` now drives
+its series switch directly, and p drives a second series switch of the same size, since p is held
+for the whole window.
+
+Ratios 15 and 31
+~~~~~~~~~~~~~~~~
+
+With the half adder alone, 15 and 31 counted 11 and 23, because the adder moves the chain between
+r - 1 and r active cells. For these two ratios ``divider_control`` now holds the carry off, sets
+p3 and p4 from the word as the Solution 2 scheme does, and selects ``pulse_out`` of the last
+active cell (``pulse2`` for 15, ``pulse3`` for 31) in place of the toggle flop.
+
+Ratio 31 miscounted at slow by the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the ``ratios`` bench then counted 32 and 30 for ratio 31 in successive periods. The
+waveform of that run shows periods of 31.019 and 30.981 input periods, with the rising edge of
+``adc_clk`` 2.4 ps after and 3.6 ps before an input edge in turn, so the divider divided right.
+The bench counted the input edges between two rising output edges, and that count changes by one
+whenever an output edge lies within a few picoseconds of an input edge. The bench now measures
+the length of each period against the mean input period inside it and rounds it to whole input
+periods. A length more than a quarter of an input period from a whole number stops the bench
+with an error. No change to the divider was needed.
+
+Output select in the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The feedback divider is the same circuit at ratio 32, and the output select for 15 and 31 added
+80 ps to its divided edge (``divider_tb`` at ratio 32 and typical, 640 ps from the tank edge to
+``out_p`` through the select against 560 ps without it). ``circuits/divider.spice`` now holds two
+parents with the same ports. ``divider`` drives ``fb_p`` and ``fb_n`` straight from the toggle
+flop and leaves the select's outputs unconnected, so its toggle flop sees the same load as in
+``adc_divider``, which drives the ADC clock through the select.
+
+Results
+~~~~~~~
+
+The ``ratios`` bench loads each ratio at a period boundary, leaves the period in which the load
+came out, and counts the next two periods (``signoff sim signoff/tobalo.toml ratios``, schematic,
+four runs a corner, three at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - miscounts
+     - largest distance from a whole count
+     - CPU time
+   * - typical
+     - 0
+     - 5.1 ps
+     - 795 s
+   * - slow
+     - 0
+     - 7.6 ps
+     - 871 s
+   * - fast
+     - 0
+     - 3.6 ps
+     - 1022 s
+
+ADC clock duty
+--------------
+
+The ``duty`` bench drives dco_buffer with a 3.2 GHz differential sine through 50 ohm and reads
+one whole period of ``adc_clk`` through the ADC divider, the toggle flop and adc_clock_driver
+into a kit sg13g2_buf_8 input and 100 fF of wire, with ten mismatch seeds at every corner.
+
+Balanced toggle flop at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the supply up at the operating point, both outputs of the toggle flop sat at the same
+level (master nodes at 0.48 V at typical), and the flop took about 3 ns to resolve. The bench
+sets its four latch nodes to one state with ``.ic``.
+
+Operating point spending 10 s in gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Dynamic and true gmin stepping both failed on this deck, and source stepping then converged,
+after 4465 iterations and about 13 s in all. With ``gminsteps=0`` the operating point takes 705
+iterations (2.1 s). At slow, ratio 32, source stepping alone did not converge until
+``rshunt=1e9`` was added (about 1 nA a node).
+
+First output period counted short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At typical, ratio 32, the first ``modulus1`` edge ended a count of 8 input cycles from the
+operating point's state, so the first output period held 24 cycles. The bench now reads the
+period from the first output edge after the second ``modulus1`` rising edge, and prints no duty
+when that period is more than 0.05 input cycles from the ratio.
+
+Swallow cycles still settling at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow, ratio 9, seed 6, the first period after 2 ns read 44.97% while the next three read
+44.48 to 44.62%. The four-cycle half period was 4.0416 input cycles against 3.9792 once
+settled. Edges before 4 ns are no longer used.
+
+Output select modulating the ADC clock edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ratio 8, typical, the internal ``toggle`` edges came a constant 167.5 ps (rise) and 178.3 ps
+(fall) after ``modulus1``, but ``out_p`` after the output mux rose 251.9, 251.9 and 257.5 ps after
+it, a pattern of three output periods. The unselected mux input ``pulse`` toggles every 3.75 ns
+and moves the selected path by up to 7 ps, so the duty reads 50.18, 50.27 and 50.27% in
+successive periods. This is open. Holding ``pulse`` low while ``select`` is low would remove it.
+
+Model
+-----
+
+The ``model`` bench makes its own block runs at the corner and forms the loop's figures from
+them: the bang-bang detector linearised from the rms jitter at its input, DCO noise from an
+impulse sensitivity function and ``.noise`` at the cycle's bias points, and the cycle mode of
+the Verilated logic for the lock time and the trimmed gains.
+
+Loop bandwidth held by the Kp clamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the RTL of 20:45 (8-unit pattern, one
+decision a bit, Kp moved by halves) the model gave 0.99 to 1.25 MHz at the worst of five seeds
+against 1.5 to 2.5 MHz. A 4096-cycle window read a correlation of about 110 to 140 with a
+scatter of about 64 counts, so Kp landed between 24 and 40 depending on the seed, and a low Kp
+raised sigma_e (the DCO's tail and bias noise is then suppressed less), which lowered K_bb and
+the bandwidth further. The current RTL (16-unit pattern, two decisions a bit, windows summed)
+meets the row at typical and slow (2.09 and 1.95 MHz), but Kp sits at its clamp of 32 at every
+seed. The trim still aims the loop gain 2 K_bb dt_p at 0.126 a cycle, and the sampled loop with
+its integral path and one cycle plus 1 ns of delay closes at 2.7 to 2.9 MHz at that gain, so it
+asks for more than 32 units and the clamp, with a fine LSB near 22 kHz, sets the bandwidth. The
+model gives 2.0 MHz at a loop gain of 0.098, which is Kp near 31 at typical. At fast the
+clamp misses: sigma_e is 0.87 ps there (more tail noise through a pushing of -4.2 MHz/mA), and
+the same model with the fast block runs gives 1.29 MHz at Kp 32, 1.96 MHz at 36 and 2.72 MHz at
+40, since a larger Kp also lowers sigma_e. The clamp of 32 keeps the 16 pattern units inside the
+96-unit prop bank. This is open. The fix is to aim ``trim_gain`` at that gain, 0.098 x 16 x 4096 x (2 - 0.1) = 12200 when the pattern's step reaches
+the first compared edge 0.9 of a cycle after 1 ns of logic delay, and leave the clamp some
+headroom above the Kp that this asks at each corner (about 36 at fast), so that the trim and not
+the clamp holds the bandwidth where the LSB or sigma_e moves. That needs room in the prop bank
+(more or larger prop units, or fewer pattern units), or a lower sigma_e at fast from less tail
+noise or pushing.
+
+DCO tail and bias noise above the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail current noise carried through the measured pushing sets
+the free-running DCO at -102 to -105 dBc/Hz at 1 MHz, 12 to 15 dB above the plan's -117 dBc/Hz,
+while the tank's own white noise through the ISF gives -122 to -123 dBc/Hz. The tail current
+spectrum from ``.noise`` falls as 1/f (2.5 nA/sqrt(Hz) at 1 MHz at typical), so it is the tail
+device's flicker and the bias block's noise mirrored 35 times into the tail. The jitter row still
+holds (0.44 to 0.82 ps with the current RTL, estimate), because the loop suppresses it in band. This is open. If the budget is
+to hold, the fix is a longer tail device, a tail filter corner well below 1 MHz, or less pushing.
+
+DCO frequency read low at 6 ps steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kick transient at 200 steps a cycle runs the lock code at
+3.2038 GHz at every corner, where the band ends from 6 ps steps place 3.200 GHz. Trapezoidal
+integration lowers a simulated frequency by about (2 pi f h)^2 / 12, which is 0.12% (3.8 MHz) at
+6 ps and 0.008% at 1.56 ps, so every DCO frequency read at 6 ps is about 3.8 MHz low. Band
+overlaps, the fine LSB and the small-unit ratios are differences and move by only 0.12% of
+themselves.

@@ -183,7 +183,7 @@ cycles read at every corner, and an independent count of the ADC divider at ever
      - Move the swallow and carry timing of every cell away from its sampling edge, and build
        the output of section 3.4 for 15 and 31.
      - ``adc_ratio_counts`` row (``ratios`` bench, every ratio 8 to 32 at every corner).
-     - open: ratios bench, divider timing
+     - done: ``adc_ratio_counts`` met, 0 miscounts at every corner
    * - L2
      - high
      - The DCO is read before its tail bias settles. The tail gate recovers with about 80 ns
@@ -193,8 +193,8 @@ cycles read at every corner, and an independent count of the ADC divider at ever
        gear, and align them to the detector's zero as the transistor divider presents it.
      - ``lock_typical`` and ``lock_every_corner``, with the drift printed by the ``dco`` and
        ``loop`` benches.
-     - open: settled starts done; ``lock_typical`` not met (``lock_faults`` 1, no decision
-       change in ten cycles, W2 and W3)
+     - partly: ``lock_typical`` met (``lock_faults`` 0 at typical and slow); 1 at fast, where
+       every decision stayed late
    * - L3
      - medium
      - The settling run's last 200 cycles span 1.38 ps at typical with a period-4 pattern and
@@ -202,29 +202,30 @@ cycles read at every corner, and an independent count of the ADC divider at ever
      - Find whether the reference edge carries the time step or the loop is not settled.
      - ``limit_cycle`` and ``model_agreement`` rows.
      - found: the interpolated ``ref_clk`` edge carried the time step; read at the source's
-       edges the same runs span 0.30, 1.63 and 0.43 ps (design notes); the rows wait for the
-       model
+       edges the same runs span 0.30, 1.63 and 0.43 ps (design notes); ``limit_cycle`` met,
+       ``model_agreement`` not built
    * - L4
      - medium
      - The planned model fault (a reference-buffer resistor ten times too small) moves no
        model row, because the inverter's gain divides it.
      - Plant fine binary bit 5 drawn with 64 units instead.
      - ``[[fault]]`` on ``spec:limit_cycle``.
-     - open: model
+     - done: the fault is in the faults check
    * - L5
      - low
      - 55 of 64 bands' overlaps come from a fit whose error is not taken off the reported
        overlap.
      - Take the fit error off each fitted pair, and simulate every band that can hold the lock.
      - ``dco`` bench report and ``dco_band_overlap``.
-     - open
+     - done: fitted pairs net of the fit error, bands that cover 3.2 GHz simulated with their
+       neighbours
    * - L6
      - low
      - CI took 46 minutes, 37 of them the ``loop`` bench at each corner.
      - Start settled, use 50 steps a DCO cycle in the transistor cycles, and spread the new
        benches over the free cores.
      - CI time in the README.
-     - open: the ``loop`` bench is over its budget
+     - open: CI over its CPU budget (``ci-cpu-time`` in ``signoff/pending``)
 
 Review of the changes to the plan
 ---------------------------------
@@ -246,7 +247,7 @@ Review of the changes to the plan
      - The drift over the ten cycles changes the frequency by under a quarter of the narrow
        step, about 30 to 40 Hz a ns.
      - ``lock_typical`` and ``lock_every_corner``, with the drift printed.
-     - open: -112 Hz a ns at typical over the ten cycles
+     - partly: -30 and -25 Hz a ns at typical and slow, -42 at fast
    * - C2
      - medium
      - A start-up bypass of the tail filter injects about 1 fC when released, a 40 kHz step
@@ -262,14 +263,14 @@ Review of the changes to the plan
      - Take ``limit_cycle_pp_ps`` at the largest step magnitude over every carry of the fine
        bank, and print the code.
      - The fine-bit-5 ``[[fault]]`` on ``spec:limit_cycle``.
-     - open: model
+     - done: the model bench takes the largest carry step and prints its code
    * - C4
      - medium
      - Counting every ratio in its own run costs about 40 CPU minutes a corner.
      - Step through the ratios by the load path in one run, two periods after one settling
        period at each, over four processes.
      - CPU table in the README and ``adc_ratio_counts``.
-     - open: ratios bench
+     - done: four processes, 795 to 1022 CPU s a corner
 
 Review of the whole-loop landing
 --------------------------------
@@ -301,7 +302,7 @@ corner.
        set vectors before their first analysis.
      - Set no vector before the first analysis in any deck.
      - A pytest case on the transistor deck; the hand benches have none.
-     - done in the loop bench, open in the hand benches
+     - done: every hand bench sets its vectors after its first analysis
    * - W2
      - high
      - The per-cycle DCO frequency of the transistor deck moves by up to 16 kHz from cycle to
@@ -314,7 +315,7 @@ corner.
      - Find whether the scatter is numerical (the XSPICE devices force ``trtol`` to 1 and a mean
        step of 4.2 ps) or comes from the circuit, and read the frequency where it is quiet.
      - ``lock_typical`` and ``lock_every_corner``.
-     - open
+     - done: numerical; a 3 ps maximum step, largest change 0.8 to 1.0 kHz
    * - W3
      - medium
      - In every run at typical the phase walked late over the ten cycles: 0.25 ps a cycle with
@@ -324,7 +325,7 @@ corner.
      - Start the divider's and buffers' bias nodes settled, as the DCO's are, and print the
        divided edge's drift against the tank's.
      - ``lock_every_corner``.
-     - open
+     - open: ``ref_clk`` drifts 0.07 to 0.08 ps a cycle in the whole deck only
    * - W4
      - medium
      - The transistor deck costs about 10.4 CPU s a simulated ns, 88% of it in the PSP device
@@ -334,7 +335,7 @@ corner.
      - Measure the ADC path's supply power in a deck of its own so that the loop deck can
        drop it, and keep the code-line buffers, which the plan requires.
      - CI CPU time in the README.
-     - open
+     - partly: the ADC path runs on its own; the 3 ps step of W2 costs more than that saves
    * - W5
      - medium
      - A reworked divider (p0 held in a kit latch, the swallow enable driven directly, an output
@@ -346,7 +347,7 @@ corner.
        loop at every corner with it and bring the ratios bench into the sign-off run inside the
        CPU budget.
      - ``adc_ratio_counts``.
-     - open
+     - done: feedback straight from the toggle flop, every ratio counted right at every corner
    * - W6
      - low
      - The control logic beyond the filter (sequencer, band search, gain trim, lock detection,
@@ -356,7 +357,7 @@ corner.
      - The self-checking logic bench around the model's cycle mode, and the logic through the
        flow.
      - ``logic_bench`` and the flow rows.
-     - open
+     - partly: ``logic_bench`` met; the filter's asynchronous load waits for synthesis
    * - W7
      - medium
      - At slow the first aligned edge came 2.45 ps early of the detector zero against 0.25 ps
@@ -366,4 +367,242 @@ corner.
      - Find the zero on the whole transistor deck itself, or check the zero deck's tank drive
        against the DCO's waveform at slow.
      - ``lock_every_corner``.
+     - partly: a trial edge places the first edge within 0.22 ps of its aim; the
+       zero itself comes from the zero deck, bracketed to 0.63 ps at fast
+
+Review of the calibrated-loop landing
+-------------------------------------
+
+The landing that reworks the divider and adds the ``ratios``, ``duty`` and ``model`` benches, the
+fitted-overlap error of the ``dco`` bench, the logic's cycle mode and bench, and the loop bench's
+3 ps step was reviewed from its netlists (``cml_cell23``, ``divider``, ``adc_divider``,
+``divider_control``, ``pll``), the ``duty`` deck, the ``ratios``, ``dco``, ``loop``, ``cycle``,
+``logic`` and ``model`` scripts, the RTL, the three fault patches and the reports of the runs that
+made the landing's figures. The following were run on a copy of the landing's tree, all on the
+schematic: pytest over ``tests/``, the ``duty`` bench at typical and ratio 8 with ten mismatch
+seeds, ``divider_tb`` at typical and ``bias_tb`` at slow (each by ``signoff sim``), ``bias_tb`` at
+slow and -40 C by hand, copies of the ``duty`` deck with nominal devices over 6 to 12 ADC periods
+(ratios 8, 15, 20, 31 and 32 at typical, ratio 8 at slow and fast, ratios 8 and 32 at slow and -40
+C with the bias block's current there, and ratio 32 at fast, 125 C and 1.14 V), the logic's cycle
+mode at the corner files' parameters, at the model's detector jitter and with the narrow-sign
+fault applied, and the ``logic`` bench on a copy with that fault. The ``dco``, ``loop``,
+``ratios`` and ``model`` benches were not run, because each costs 7 to 53 CPU minutes a corner, so
+their figures below are taken from the reports of their own runs and checked against the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - X1
+     - high
+     - The ADC clock carries a fixed period pattern. At typical and ratio 8 every third rising
+       edge of ``adc_clk`` comes 4.95 ps late (periods of 8.0159, 7.9842 and 7.9999 input
+       periods), which is 2.33 ps rms of edge error. At ratio 8 slow gives 7.0 ps (3.41 ps rms)
+       and fast 3.7 ps (1.69 ps rms), and typical gives 5.2 ps at ratio 20, 8.7 ps at 15 and 4.6 ps at 31 (copies of the
+       ``duty`` deck, nominal devices). Sampled at 400 MHz, a 199.8 MHz input with the typical
+       ratio-8 pattern shows a tone at -53.7 dBc (66.4 MHz), as large as the whole noise that
+       the specification's 1.5 ps rms allows at that input (SNR 54.5 dB). A cell beyond the
+       last active one keeps its word bit as p and divides by 3, so its output toggles out of
+       step with ``adc_clk`` beside the output select, and at 15 and 31 the toggle flop keeps
+       toggling behind it. Tying the idle cell's p low removed the pattern at ratio 8 in hand
+       runs of the ``ratios`` deck. No bench can see it, because ``ratios`` rounds each period and stops only
+       at a quarter input period (78 ps), and ``duty`` reads one period.
+     - Stop every idle cell, and the toggle flop and fourth cell at 15 and 31, so that nothing
+       toggles beside the selected path. Gating p2 with (p3 or p4) and p3 with p4 removed the
+       pattern at every toggle-based ratio at all three corners in those hand runs, but left
+       31 and made 15 worse (12.9 ps). Then print the largest period error in ps.
+     - ``ratios`` bench with the period error as a figure at every corner, and a locked row
+       that bounds it.
+     - open (``review-adc-clock-pattern`` pending)
+   * - X2
+     - high
+     - Both dividers stop at the slow, -40 C crossing. There the bias block gives 63.5 uA to
+       each CML output (``bias_tb`` at ss, 1.14 V, -40 C, wcs passives, 110.8 uA at slow). With
+       63.5 uA into the divider, ``cml_cell23`` swings only -0.17 to +0.13 V differential,
+       ``cml_to_cmos`` stays between 1.12 and 1.16 V, and ``adc_clk`` never toggles (copy of
+       the ``duty`` deck at the same crossing, ratio 8, tank driven at 0.45 V). The same deck
+       divides with 72 uA and with 100 uA, and a 63.5 uA ``dco_buffer`` alone does not stop
+       it. The DCO's own bias falls to 123 uA there (211 uA at slow), so the real tank swing is
+       smaller still. Ratio 32, the feedback divider's word, stops the same way, so the loop
+       cannot lock at that crossing.
+     - Give the CML cells a bias that holds their swing over the crossings (a larger mirror
+       ratio or a current that tracks the load resistor), and check ``cml_to_cmos`` at the
+       smallest swing.
+     - The crossing runs of ``cml_tb`` and ``divider_tb`` with the bias block's current, kept as
+       a row or listed.
+     - open (``crossings`` pending)
+   * - X3
+     - high
+     - The DCO's tail and bias noise sets the loop's detector jitter. The free-running DCO is
+       -104.5, -105.4 and -102.3 dBc/Hz at 1 MHz at typical, slow and fast (``model`` bench,
+       estimate), 11.6 to 14.7 dB above the plan's -117, while the tank's white noise gives
+       -122 to -123. At typical 3.33 MHz/mA of tail pushing times 2.5 nA/sqrt(Hz) of tail current noise
+       is 8.3 Hz/sqrt(Hz), which is -104.6 dBc/Hz. The DCO adds 432 fs of the 451 fs of random
+       jitter at typical and 804 fs of 817 fs at fast against a budget of 150 fs, and it raises
+       the detector's jitter from the 264 to 376 fs of reference buffer, detector and divider to
+       0.55, 0.58 and 0.87 ps. At fast this takes ``loop_bandwidth`` to 1.29 MHz (X4). The
+       jitter row holds (0.46, 0.44 and 0.82 ps, estimate).
+     - Lower the tail noise that reaches the tank (a longer tail device, or a filter between
+       the tail and the centre tap), or the pushing, so that the detector's jitter comes back
+       near the 0.3 ps the loop was planned for.
+     - ``loop_bandwidth`` and ``jitter``, with the DCO's L(1 MHz) printed by the ``model``
+       bench.
      - open
+   * - X4
+     - high
+     - The Kp trim cannot hold the bandwidth. With the landed logic every seed at every corner
+       ends at the clamp of 32 prop units, which gives 2.09, 1.95 and 1.29 MHz at typical, slow
+       and fast (``model`` bench), so fast misses 1.5 MHz. At typical and slow the row is met
+       by the clamp, not by the trim. The cycle mode at the model's detector jitter (0.547 ps
+       at typical, 0.577 ps at slow) reads window sums of 2284 and 1776 at seeds 1 and 2 at
+       typical and 2116 at slow, so the trim asks for Kp 36, 46 and 39, and the model bench on
+       the previous trim logic put Kp 39 at 2.91 MHz at typical and Kp 40 at 2.70 MHz at slow.
+       The trim therefore aims above 2.5 MHz, and the clamp leaves no room for the Kp of about
+       50 that fast needs at its present jitter (32 times 2.0 over 1.29 MHz). The logic bench's corner files carry 0.283, 0.349 and 0.241 ps of
+       jitter, about a third to a half of the model's, so its trim lands at 20 to 25 and never
+       reaches the clamp.
+     - Aim ``trim_gain`` at the loop gain that the model closes at 2 MHz (about 12800 instead of
+       16475), leave Kp room above 32 after X3 (fewer trim units or more prop units), and take
+       the logic bench's jitter from the model's fixed point.
+     - ``loop_bandwidth`` at every corner with the trim's unclamped request printed, and a
+       logic bench case at the model's jitter.
+     - open (``loop_bandwidth`` pending)
+   * - X5
+     - high
+     - The ten transistor cycles pass with a dead proportional path. The one decision change of
+       each run is set by the start 0.25 ps early and by the ref_clk drift of 0.071 to 0.084 ps
+       a cycle (equal to a 23 to 27 kHz offset, above the 16 kHz narrow step), so it comes
+       within four cycles whatever the loop does. The phase then walked late to +0.45 ps at
+       typical and +0.54 ps at fast with every later decision late. At slow the first edge
+       came 0.07 ps early of the zero, every decision read late and no change came
+       (``lock_faults`` 1), so pass or fail turns on a placement within 0.1 ps, not on the
+       loop. ``correction_signs`` counts a change within half a step as no sign, and decisions
+       1, 0, 0, ... with a flat frequency record give 0 wrong signs and one change, so
+       ``lock_faults`` 0.
+     - Count a decision change as a fault unless its frequency change is twice the narrow step
+       within 50% and of the right sign. Find the cause of the ref_clk drift (W3) before the
+       ten cycles are taken as evidence of closure.
+     - A known-answer test with a flat record, then ``lock_typical`` and ``lock_every_corner``.
+     - done: a decision change must move the frequency the right way by more than
+       half the narrow step (``measure.unshown_flips``), and each one that does not is a fault
+   * - X6
+     - high
+     - From the recorded bench times a sign-off run costs about 355 CPU minutes against the
+       plan's 200: ``loop`` 159 (3158, 3165 and 3211 s at typical, slow and fast),
+       ``ratios`` 45, ``model`` 38, ``duty`` 27, ``dco`` 21, the coarse-bit-3 fault on ``dco``
+       27, the fine-bit-5 fault on ``model`` about 38, and the logic bench and its fault 1. The
+       in-lock run of ``loop`` alone takes 37 CPU minutes in one ngspice process after a
+       6-minute settling run, so CI cannot finish within 30 minutes on any number of cores.
+     - Cut the transistor deck's 50 ns before release and its step count, run the stretch ratio
+       9 at one seed (9 CPU minutes of ``duty`` gate nothing), and put the budget of every bench
+       and fault in the README's CPU table from one sign-off run.
+     - CPU table in the README from a ``.ci/run`` of the landing.
+     - open (``ci-cpu-time`` pending)
+   * - X7
+     - medium
+     - The lock detector accepts an unstable narrow gear. With ``narrow_sign.patch`` at typical,
+       seed 1, the phase relaxes between -1450 and +1546 ps, the window that spans the zero
+       crossing reads about 42% early, and lock is asserted at 456.9 us for 1024 cycles while the
+       divided edge is 732 to 1546 ps late and the DCO 164 to 344 kHz low. The count rule
+       passes, since 344 kHz over 4096 cycles is 0.44 counts. In a sound loop the longest run of
+       equal decisions in lock is 10 at every corner. The bench's case
+       ``frequency_step_in_narrow_gear`` passes on the faulty copy. The trim also gives Kp 32
+       with no flag when its correlation sum is zero or negative.
+     - Refuse lock when any run of equal decisions in the window exceeds 64 (or when any
+       128-cycle part of it is outside 25% to 75% early), and set ``cal_fail`` when the trim's
+       sum is at or below zero instead of taking the clamp.
+     - Logic bench case with the narrow-sign fault applied that expects no lock, and a case for
+       a trim sum of zero.
+     - open
+   * - X8
+     - medium
+     - The lock figures of this landing (``lock_faults`` 0 at typical and fast, 1 at slow) come
+       from runs on the committed divider netlists, not on the landed ones. The landed ``divider`` takes its
+       output from the toggle flop, 80 ps earlier than through the select (``divider_tb`` at
+       ratio 32, typical, 560 ps from tank edge to ``out_p``), and the ADC stand-in of 187 fF a
+       side was found on the old divider at typical only. With the ADC divider out of the deck,
+       the in-lock run can no longer show it pulling the tank.
+     - Run the ``loop`` bench on the landed tree at every corner before ``lock_typical`` and
+       ``lock_every_corner`` leave ``signoff/pending``, and find the stand-in load at slow and
+       fast.
+     - ``lock_typical`` and ``lock_every_corner``.
+     - done: the loop figures come from runs on the landed divider
+   * - X9
+     - medium
+     - At 15 and 31 the ADC clock is high for 76.1% and 76.8% of the period (typical, nominal
+       devices), because the select passes ``pulse_out``. That gives a pipelined ADC 1.1 ns for
+       its short phase at 213 MHz instead of 2.35 ns. No row or document states it.
+     - Print the duty at 15 and 31 from the ``duty`` bench and state it in the datasheet with the
+       ADC's phase requirement, or leave 15 and 31 out of the ratio register.
+     - ``duty`` bench at 15 and 31, and the datasheet.
+     - open
+   * - X10
+     - medium
+     - The ``model`` bench prints the seed whose bandwidth lies farthest from 2 MHz on a log
+       scale, but the row's window is not centred there (1.5 MHz is 0.288 below in the natural
+       log and 2.5 MHz 0.223 above). With seeds at 2.51 and 1.58 MHz, ``worst_seed`` returns
+       1.58 MHz and the row passes while one seed misses it.
+     - Take the distance from the window's geometric centre (1.936 MHz), or print the lowest
+       and highest bandwidth over the seeds as two figures.
+     - ``loop_bandwidth``, with a known-answer test on the two seeds above.
+     - done: the worst seed is the one nearest to leaving the 1.5 to 2.5 MHz window
+   * - X11
+     - low
+     - The ``dco`` bench reads the DCO unsettled at slow and says nothing. Its drift is
+       19157 Hz/ns at band 63 fine 0, 12930 at band 0 and 4062 at band 32, against the plan's
+       30 to 40 Hz/ns for every bench, while band ends are read from 2 to 3 ns. Adjacent ends
+       drift alike, so the overlap moves little, but ``drift_hz_per_ns`` has no bound.
+     - Fail the bench above a stated drift, or start every band from its own settled nodes.
+     - ``dco`` bench at slow.
+     - open
+   * - X12
+     - low
+     - The slow overlap of 21.6% at the fitted pair 15/16 is net of band 63's fit error
+       (0.122%, 20.4% of a band), while bands 42 to 46 err by 0.039% to 0.065%. The raw fitted
+       overlap is 42% and the simulated pair 31/32 reads 39.3%, so a crossing run can fail the
+       row on the fit alone.
+     - Simulate band 15 at both fine ends (band 16 is already simulated), and bands 7 and 47.
+     - ``dco_band_overlap``.
+     - open
+   * - X13
+     - low
+     - The ``duty`` bench reads one period of X1's three-period pattern. At typical and ratio 8
+       the three periods read 50.17, 50.27 and 50.27%, and the one read depends on the operating
+       point, so the figure is not the worst.
+     - Read three successive periods and report the one farthest from 50%.
+     - ``adc_duty_ratio8`` and ``adc_duty_ratio32``.
+     - open
+
+These checks were made and found to hold:
+
+- pytest over ``tests/`` passes on the landing's tree (379 passed, 41 CPU s).
+- No deck in ``benches/`` sets a vector before its first analysis, and the generated decks of
+  ``loop`` and ``ratios`` set theirs after their first ``run``.
+- ``adc_deck`` and ``pll.spice`` place ``adc_divider`` on the ADC path, and ``divider`` takes
+  ``fb_p`` and ``fb_n`` straight from the toggle flop. At ratio 32, where every cell is active,
+  the ``adc_clk`` edges stay within 0.13 ps over six periods (copy of the ``duty`` deck,
+  typical), so the feedback divider at 32 carries no pattern of the kind in X1.
+- At the fast, 125 C, 1.14 V crossing with the bias block's 157.6 uA there, ratio 32 counts 32 periods
+  every time and reads 50.05% (copy of the ``duty`` deck, nominal devices), so the TSPC cells'
+  dynamic nodes hold there.
+- The 3 ps step's trapezoidal shift, f (omega h)^2 / 12, is 0.97 MHz at 3.2 GHz, as the loop
+  bench prints.
+- The fitted-overlap margin at slow, 0.122% of 3.2 GHz over the band's span, is the 20.4% taken
+  off.
+- The model's 1 ns for the logic and drivers is longer than the 261 ps that ``filter_tb``
+  records at typical from clock to code line, so its loop delay errs on the safe side.
+- The counting echo, the OR of ``counting_rise`` and ``counting_fall``, changes once each way a
+  window and cannot glitch, since windows last at least 1024 cycles. A CDC waiver is still
+  needed for the flow.
+- Each fault patch begins by saying that it is a deliberate test bug. With the narrow-sign
+  patch on a copy, the ``logic`` bench reports ``failures = 15`` (25 CPU s), as recorded.
+- The ``duty`` bench at typical and ratio 8 gives 49.92 to 50.30% over ten seeds, as reported.
+
+.. Files created or changed: /work/handoff/review.md only. Scratch decks, copies and logs of the
+   runs above are under /work/h_review/build/review/ and are not project files.

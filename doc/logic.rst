@@ -1,8 +1,12 @@
 Control logic
 =============
 
-The control logic (top ``pll_ctrl``) runs on ``ref_clk``, apart from the divided-clock counter and the reference monitor on ``fb_clk`` and the ADC ratio load on ``adc_clk``. Every output reaches the analog blocks through a kit
-buffer cell, and every analog input passes a kit buffer before the logic.
+The control logic (top ``pll_ctrl``) runs on ``ref_clk``, apart from the divided-clock counter and
+the reference monitor on ``fb_clk`` and the ADC ratio load on ``adc_clk``. Every output reaches
+the analog blocks through a kit buffer cell, and every analog input passes a kit buffer before
+the logic. In the SPICE decks these are ``sg13g2_buf_1`` instances: one for each code line in
+``code_drivers`` and one each for ``ref_clk`` and ``early`` in ``pll``. Only ``loop_filter`` runs
+in ngspice so far, so ``fb_clk`` and ``adc_clk`` are not yet brought out of ``pll`` to the logic.
 
 Loop filter
 -----------
@@ -77,7 +81,9 @@ Sequence
 
 Every output of the top is reset asynchronously, and each clock domain releases its reset
 through two flops. While the sequencer calibrates, it holds the filter in reset and sets the DCO
-codes through the filter's start word.
+codes through the filter's start word. The wait after reset (5 us by default) is about ten times
+the 0.4 to 0.6 us that the DCO's tail filter takes to settle, so every count is made on a
+settled DCO.
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -86,7 +92,7 @@ codes through the filter's start word.
      - action
      - next
    * - startup (0)
-     - bias, DCO and both dividers enabled, fine code 512, wait of ``startup_wait`` cycles
+     - bias, DCO and both dividers enabled, band 32, fine code 512, wait of ``startup_wait`` cycles
      - search, or manual
    * - search (1)
      - binary over the six coarse bits from band 32, a bit kept while the count over 1024 cycles
@@ -97,21 +103,24 @@ codes through the filter's start word.
        with the count nearer 2048 kept
      - fine low
    * - fine low, fine high (3, 4)
-     - counts over 4096 cycles at fine codes 0 and 1023
+     - counts of both divided-clock edges over 2048 cycles at fine codes 0 and 1023
      - check
    * - check (5)
      - the target must satisfy 1023 (4096 - low) >= 64 span and 1023 (high - 4096) >= 64 span,
-       with span = high - low; otherwise the neighbour band is measured once, then ``cal_fail``
+       with span = high - low; otherwise the neighbour band on the failing side is measured
+       once, then ``cal_fail``
      - scale, fine low or fail
    * - scale (6)
      - five divisions of 17 cycles: each gain register times 64 / span, and the start code
-       1023 (4096 - low) / span
+       1023 (4096 - low) / span, clamped to 64 to 959
      - wide
    * - wide (7)
-     - filter released at the start code in the wide gear, through its gear ladder
-     - trim at the narrow gear
+     - filter released at the start code in the wide gear, through its gear ladder, then 2048
+       cycles in the narrow gear
+     - trim
    * - trim (8)
-     - pattern on the spare prop units, up to five correlation windows of 4096 cycles
+     - pattern on the spare prop units, five correlation windows of 4096 cycles, then
+       ``ki_narrow`` scaled by the trimmed over the untrimmed ``kp_narrow``
      - locking
    * - locking (9)
      - lock windows of 1024 cycles and count windows of 4096 cycles
@@ -132,27 +141,54 @@ codes through the filter's start word.
 Counts of the divided clock are made by ``edge_counter`` on ``fb_clk``, gated by a window flag
 that crosses through two flops. The count is read through two flops in the ``ref_clk`` domain
 after the echo of the gate has fallen, so a window may be one count long or short at each end.
-The target count is the window length, since the feedback ratio is 32.
+The target count is the window length, since the feedback ratio is 32. A window that a change
+of state cancels is drained and never reported, and the sequencer starts the next one after it.
 
-In the trim stage the top eight prop units are forced on when a pseudo-random bit is 1 and the
-bottom eight are forced off when it is 0. The automatic gains keep ``kp_narrow`` at 40 or below
-to leave those units free. The decision at each edge is compared with the bit set two edges
-before, and the correlation C = 2 agreements - 4096 over a window gives the measured Kp as
-``trim_gain`` / C (40 when C is not positive). Kp moves by the whole error after the first
-window, half after the second and a quarter after the rest. The trim ends after five windows, or
-earlier when the error is one unit or less.
+The fine-step windows count rising and falling edges. The gate is synchronised separately on
+each edge, so the two counts open and close half a divided period apart, and their sum over
+2048 cycles has the target, the unit and the one-count resolution of a rising-edge count over
+4096 cycles. The check and the scaling therefore work on the numbers of a 4096-cycle count,
+and the two fine-step counts of a band take 41 us instead of 82 us. The count does not depend
+on the duty of ``fb_clk``, since every period holds one edge of each kind. Every other window
+counts rising edges only, so the lock rule keeps its 4096-cycle count.
+
+A count over 4096 cycles resolves 0.78 MHz of DCO frequency, so the start code can be some 100
+codes (about 3 MHz) off and the phase at release lies anywhere in a divided period. The wide
+gear therefore runs 1500 updates before its ladder of five halvings, which acquires from
+5 ns and 3 MHz. The loop bench, which starts 2 ns and 64 codes off, sets its own 400 updates.
+
+The trim starts after 2048 cycles in the narrow gear. A window that starts at the gear shift
+still carries the wide gear's settling, and its decisions correlate with the pattern about 13%
+more than those of later windows, which would set Kp low.
+
+In the trim stage the top sixteen prop units are forced on when a pseudo-random bit is 1 and the
+bottom sixteen are forced off when it is 0. The automatic gains keep ``kp_narrow`` at 32 or
+below to leave those units free. A bit first shows in the decision that reaches the logic two
+edges after it is set, and the decision of the next edge still holds its whole phase step,
+because the loop answers a decision one edge after it arrives. Each decision is therefore
+compared with the bits set two and three edges before, and a window of 4096 cycles gives
+C = 2 agreements - 8192. Later decisions are not used, since the share of the step that they
+still hold depends on Kp. After each window Kp is set to ``trim_gain`` times the number of
+windows divided by the sum of their C, rounded, and limited to 1 to 32 (32 when the sum is not
+positive). Summing the windows averages the correlation's noise with equal weight. The trim
+always runs five windows, because a stop on a large early sum would bias Kp low. ``ki_narrow``
+is then scaled by the same factor as Kp, so Ki/Kp keeps the ratio of the two registers (1/128
+of a fine LSB with the defaults).
 
 Lock is asserted at the end of a 1024-cycle window in which the integrator (fine code and top
 four fraction bits) stayed within ``lock_window`` sixteenths of an LSB of its first value, the
 fine code stayed within 64 to 959, and 410 to 614 decisions were early, provided the last count
-over 4096 cycles was within one of 4096. Lock is lost when a count window misses by more than
-one or a lock window fails the fine-code or early-share rule. Loss of lock and a lock attempt
-that runs out of windows restart at the band search, at most twice before ``cal_fail``.
+over 4096 cycles was within one of 4096. Count windows run from the start of the trim, so the
+first lock window after the trim can use the last count made during it. Lock is lost when a
+count window misses by more than one or a lock window fails the fine-code or early-share rule.
+Loss of lock and a lock attempt that runs out of windows restart at the band search, at most
+twice before ``cal_fail``.
 
 The reference monitor divides the reference by four and synchronises it to ``fb_clk``, because
 in lock the divided edge sits on the reference edge. It sets ``ref_lost`` after 8 divided cycles
 without a change and clears it after four changes. ``lock`` is gated by that flop directly,
-since the ``ref_clk`` domain stops with its reference.
+since the ``ref_clk`` domain stops with its reference. The bias, DCO and dividers stay enabled
+while the sequencer holds, so the monitor keeps its clock and sees the reference return.
 
 The ADC ratio register accepts 8 to 32 (the whole write word is compared) and sets
 ``ratio_refused`` on any other write. An accepted word waits until the divider side has
@@ -166,7 +202,7 @@ Registers
 
 Registers are written on ``reg_write`` at word address ``reg_addr``, and ``reg_rdata`` gives the
 addressed register one cycle later. Gains are given at a span of 64 counts (a fine LSB of about
-49 kHz) and scaled by 64 / span after the fine-step measurement.
+49 kHz) and scaled by 64 / span after the fine-step measurement. Bits not listed read 0.
 
 .. list-table:: Register map
    :header-rows: 1
@@ -177,7 +213,7 @@ addressed register one cycle later. Gains are given at a span of 64 counts (a fi
      - reset
    * - 0
      - control
-     - [0] manual, [1] restart (write 1), [2] manual narrow gear
+     - [0] manual, [1] restart (write 1, reads 0), [2] manual narrow gear
      - 0
    * - 1
      - status (read)
@@ -187,10 +223,10 @@ addressed register one cycle later. Gains are given at a span of 64 counts (a fi
    * - 2
      - codes (read)
      - [5:0] band, [25:16] fine code
-     -
+     - band 32, fine 512
    * - 3
      - span (read)
-     - [11:0] measured LSB as counts over 1023 codes in 4096 cycles
+     - [11:0] counts between fine codes 0 and 1023 over 4096 cycles
      - 0
    * - 4
      - counts (read)
@@ -211,11 +247,11 @@ addressed register one cycle later. Gains are given at a span of 64 counts (a fi
    * - 10
      - gear
      - [15:0] wide_cycles, [27:16] shift_cycles, [30:28] shift_steps
-     - 400, 40, 5
+     - 1500, 40, 5
    * - 11
      - trim
      - [15:0] trim_gain
-     - 4118
+     - 16475
    * - 12
      - lock
      - [7:0] lock_window, [15:8] lock_windows
@@ -237,13 +273,209 @@ addressed register one cycle later. Gains are given at a span of 64 counts (a fi
      - [15:0] ki_wide, [31:16] ki_narrow in use
      - 0
 
-The default ``trim_gain`` is 0.1257 x 8 x 4096, the product of detector gain and proportional
-step that gives 2 MHz at 100 MHz, times the pattern's eight units and the window.
+The default ``trim_gain`` is 0.1257 x 16 x 2 x 4096, the product of detector gain and
+proportional step that gives 2 MHz at 100 MHz, times the pattern's sixteen units, the two
+compared decisions and the window.
 
 Verification
 ------------
 
-``python3 -m tobalo.logic`` runs the top in Icarus with every input driven, samples every output
-during reset and 32 cycles after it, and prints ``reset_unknowns``. A missing simulator, a
-compile error or a log that does not parse ends it with an error. ``make rtl-lint`` runs
-Verilator's lint on every module as its own top and compiles both tops in Icarus.
+Cycle mode
+~~~~~~~~~~
+
+``tobalo/cycle.py`` steps the whole Verilated top once a reference cycle around a phase-domain
+DCO, divider and detector. ``make cycle`` builds the top and the shim ``rtl/pll_ctrl_cycle.cpp``
+into ``build/cycle/libpll_ctrl_cycle.so``, which the harness loads through ctypes and rebuilds
+when a source is newer. Within each reference period the harness gives the model the falling
+reference edge and every divided and ADC edge in time order, so the counts, the synchronisers
+and the monitor see real edge counts. The DCO frequency is interpolated linearly over the fine,
+frac and prop codes between the band's ends at fine codes 0 and 1023. The detector decides on
+the time from the reference edge to the nearest divided edge plus Gaussian jitter, and its
+decision reaches ``early`` one reference edge later, the retimed path of the detector. A new
+divider phase is drawn at every count window that opens while the filter is held. The DCO and
+both dividers stop whenever their enables are low. 50 000 cycles take about 1 s of CPU.
+
+Verilator's flops start at zero and its asynchronous resets act on an edge, so the shim clocks
+every reset synchroniser high before it drops ``rst_n``. Icarus and the silicon see the level.
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 -m tobalo.logic`` runs the cases below with seed 7 and then the Icarus reset test. It
+prints every miss and the figures ``failures`` (misses over all cases) and ``reset_unknowns``.
+A build failure, a missing simulator or a log that does not parse ends it with an error and no
+figure. The corner parameters are in ``tests/cases/cycle_corner_*.txt``: the bands and small
+units of the ``dco`` bench at that corner and the reference buffer's estimated jitter with the
+detector's 0.05 ps.
+
+.. list-table:: Cases
+   :header-rows: 1
+
+   * - case
+     - stimulus
+     - passes when
+   * - ``lock_CORNER``
+     - corner parameters from reset, 55 000 cycles
+     - start-up of 500 cycles with the enables on, trim within 5 x 4096 + 200 cycles, no
+       integrator step of over 4 codes at the gear shift, lock within 500 us and held with the
+       fine code in 64 to 959 and the time error under 1 ps in mean and deviation over the last
+       2048 cycles, Ki/Kp within 1/512 to 1/128 (5% for rounding), gain registers equal to the
+       gains in use
+   * - ``fine_lsb_20khz``, ``fine_lsb_50khz``
+     - bands 9 MHz apart with that fine LSB
+     - lock as above, span register within 2 counts of 1023 x LSB x 4096 / 3.2 GHz
+   * - ``proportional_step_spread``
+     - the two trimmed proportional steps in hertz
+     - within 1.67 : 1 of each other
+   * - ``reference_below_every_band``, ``reference_above_every_band``
+     - target 20 MHz below band 0 or above band 63
+     - ``cal_fail`` asserted and held, state fail, lock never asserted
+   * - ``target_past_band_0``, ``target_past_band_63``
+     - target 1 MHz past the fine reach of band 0 or 63
+     - as above
+   * - ``target_at_top_of_band_31``
+     - target at the fine-1023 frequency of band 31
+     - lock as above
+   * - ``neighbour_band_after_check``
+     - band 32 ends 0.5 MHz below the target with a fine range of 2 MHz and is picked, band 33
+       holds the target at code 310
+     - lock as above in band 33 after two fine-step checks
+   * - ``neighbour_band_also_out``
+     - as above with band 33 starting 1 MHz above the target
+     - ``cal_fail`` after two fine-step checks, lock never asserted
+   * - ``reference_missing_and_back``
+     - reference stopped at cycle 52 000 for 200 cycles
+     - lock cleared within 12 cycles and held low, ``ref_lost`` set, DCO kept running, band
+       search after the return and lock within 500 us of it
+   * - ``loss_of_lock_and_relock``
+     - 5 ns reference phase step in lock
+     - lock lost within 2 x 1024 + 64 cycles, relock within 500 us, one restart
+   * - ``frequency_step_in_narrow_gear``
+     - 6.25 MHz DCO step in lock
+     - lock lost within 2 x (4096 + 64) + 1024 cycles, relock within 500 us
+   * - ``restart_limit``
+     - 5 ns phase steps at cycles 52 000, 104 000 and 156 000
+     - locked before each, ``cal_fail`` after the third loss, two restarts, no lock after
+   * - ``ratio_write_sweep``
+     - write of 8 and then 32 with the ADC divider at 16 phases across its period
+     - two loads, ``adc_ratio`` changes only on a load and takes no other value
+   * - ``ratio_write_out_of_range``
+     - writes of 7, 33, 0, 72 and 0xFFFFFFFF, then 16
+     - each refused, ``adc_ratio`` still 32, then 16 loaded once and the refusal cleared
+   * - ``reset_after_two_writes``
+     - writes of 8 and 16, reset, then a write of 12
+     - 32 after reset in ``adc_ratio`` and the held word, then 12
+   * - ``register_access``
+     - reads after reset, writes of all ones and of 0x5A5A5A5A
+     - reset values and read-back as in the register map, codes and state fields equal to the
+       logic's
+   * - ``manual_mode``
+     - manual band 40 and integrator 300 written during start-up
+     - manual state entered with band 40 and fine code 300
+
+The Icarus reset test runs the top with every input driven, samples every output during reset
+and 32 cycles after it, and counts the bits that are unknown. ``make rtl-lint`` runs Verilator's
+lint on every module as its own top and compiles both tops in Icarus.
+
+Results
+~~~~~~~
+
+Run: ``signoff sim signoff/tobalo.toml logic --corner typical`` on this tree, cycle mode on the
+RTL with DCO parameters from the schematic ``dco`` bench. The bench took 22.9 s of CPU (user
+and system) with the library already built, and 33.6 s when it builds the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - lock time from reset (us)
+     - 405.8
+     - 405.8
+     - 405.8
+   * - ``kp_narrow`` after the trim (prop units)
+     - 23
+     - 28
+     - 20
+   * - ``ki_narrow`` after the trim
+     - 92
+     - 112
+     - 82
+   * - band and fine code in lock
+     - 33, 628
+     - 44, 338
+     - 21, 404
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ``logic.failures``
+     - 0
+   * - ``logic.reset_unknowns``
+     - 0
+   * - lock after a second fine-step check (``neighbour_band_after_check``)
+     - 447.3 us
+   * - trimmed proportional step at fine LSB 20 and 50 kHz
+     - 14.4 and 17.2 kHz
+   * - relock after a 5 ns phase step, after a returning reference, after a 6.25 MHz step (us)
+     - 400.8, 400.9, 400.8
+
+Every lock from reset takes the same 405.8 us, since the trim always runs five windows and the
+other steps have fixed lengths.
+
+Trim spread
+~~~~~~~~~~~
+
+The target of the trim at a corner is the Kp at which the settled narrow-gear loop gives a
+mean C of ``trim_gain`` / Kp. It was measured in the cycle mode with the trim's Kp updates
+removed from a copy of the RTL, over 140 windows (seeds 1 to 20, seven windows each) at a fixed
+Kp near the target. The spread comes from the cycle mode on this tree, seeds 1 to 10 for the
+lock and seeds 11 to 40 for the deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - target Kp (prop units)
+     - 22.4
+     - 27.9
+     - 19.4
+   * - noise of C over one window (counts, mean C)
+     - 105 (735)
+     - 108 (592)
+     - 108 (851)
+   * - ``kp_narrow``, seeds 1 to 10
+     - 20 to 25
+     - 24 to 32
+     - 17 to 21
+   * - deviation from the target, seeds 1 to 10
+     - -11% to +12%
+     - -14% to +15%
+     - -12% to +9%
+   * - relative standard deviation, seeds 11 to 40
+     - 6.4%
+     - 8.3%
+     - 5.1%
+   * - runs outside +-15%, seeds 11 to 40
+     - 0 of 30
+     - 1 of 30
+     - 0 of 30
+   * - lock time, seeds 1 to 10, normal and second-band path (us)
+     - 405.8, 447.3
+     - 405.9, 447.3
+     - 405.8, 447.3
+
+The noise of C is some 15% above the 90 counts of independent decisions, because successive
+decisions share a pattern bit and correlate by about 0.1 themselves. At slow the five windows
+leave a standard deviation of about 8%, so roughly one run in thirty lands outside +-15%.
+
+The planted fault ``tests/faults/narrow_sign.patch`` swaps the proportional sign of the narrow
+gear in ``loop_filter``. With it the bench prints ``failures = 15``, and every case that must
+lock from reset misses.

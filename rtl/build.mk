@@ -38,3 +38,21 @@ rtl-lint:
 	iverilog -g2012 -Wall -s pll_ctrl -o /dev/null $(LOGIC_SOURCES)
 	iverilog -g2012 -Wall -s pll_ctrl_cosim -o /dev/null $(COSIM_SOURCES)
 
+
+CYCLE_DIR := build/cycle
+CYCLE_LIB := $(CYCLE_DIR)/libpll_ctrl_cycle.so
+
+.PHONY: cycle
+
+cycle: $(CYCLE_LIB)
+
+# the whole top as a shared library for tobalo/cycle.py, with internal signals public so the
+# shim can read the sequencer state and the gains in use
+$(CYCLE_LIB): $(LOGIC_SOURCES) rtl/pll_ctrl_cycle.cpp rtl/build.mk
+	rm -rf $(CYCLE_DIR)
+	mkdir -p $(CYCLE_DIR)
+	verilator --cc --exe --build -j 1 --public-flat-rw --top-module pll_ctrl \
+		-Mdir $(CYCLE_DIR)/obj -CFLAGS "-fPIC -O2" -LDFLAGS -shared -o $(abspath $@) \
+		$(LOGIC_SOURCES) rtl/pll_ctrl_cycle.cpp > $(CYCLE_DIR)/verilator.log 2>&1 \
+		|| { cat $(CYCLE_DIR)/verilator.log; exit 1; }
+	test -f $@ || { cat $(CYCLE_DIR)/verilator.log; exit 1; }

@@ -6,7 +6,9 @@ module count_window (
     input  logic        start,
     input  logic        cancel,
     input  logic [12:0] length,
+    input  logic        both,
     input  logic [13:0] fb_count,
+    input  logic [13:0] fb_edges,
     input  logic        fb_counting,
     output logic        gate,
     output logic        busy,
@@ -26,7 +28,9 @@ module count_window (
     logic [1:0]    quiet;
     logic          seen;
     logic          echo;
+    logic          both_edges;
     logic [13:0]   count_now;
+    logic [13:0]   edges_now;
 
     // The count is read through two flops only after the echo of the gate has fallen and the
     // bus has been still for three more cycles, so every bit is settled when it is taken.
@@ -44,6 +48,13 @@ module count_window (
         .q     (count_now)
     );
 
+    synchroniser #(.WIDTH(14)) edges_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (fb_edges),
+        .q     (edges_now)
+    );
+
     assign busy = state != IDLE;
 
     logic echo_gone;
@@ -59,6 +70,7 @@ module count_window (
             waited    <= '0;
             quiet     <= '0;
             seen      <= 1'b0;
+            both_edges <= 1'b0;
         end else begin
             done <= 1'b0;
 
@@ -77,6 +89,7 @@ module count_window (
                         gate      <= 1'b1;
                         remaining <= length - 13'd1;
                         seen      <= 1'b0;
+                        both_edges <= both;
                     end
                 end
 
@@ -102,7 +115,7 @@ module count_window (
                     end else if (echo_gone) begin
                         state  <= IDLE;
                         done   <= 1'b1;
-                        result <= seen ? count_now : '0;
+                        result <= !seen ? '0 : both_edges ? edges_now : count_now;
                     end
                 end
 

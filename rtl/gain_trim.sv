@@ -10,7 +10,7 @@ module gain_trim (
     output logic               minus,
     output logic               busy,
     output logic               done,
-    output logic signed [13:0] correlation
+    output logic signed [14:0] correlation
 );
 
     localparam logic [14:0] SEED = 15'h0001;
@@ -18,44 +18,50 @@ module gain_trim (
     logic [14:0] lfsr;
     logic        pattern;
     logic        pattern_last;
+    logic        pattern_older;
     logic [11:0] cycle;
-    logic [12:0] agree;
-    logic [12:0] agree_next;
+    logic [13:0] agree;
+    logic [13:0] agree_next;
 
     // A pattern bit set at one edge moves the DCO for the following cycle, the detector sees
     // the phase at the next reference edge, and its retimed decision arrives at the edge after.
-    // The decision is therefore compared with the pattern bit of two edges before.
-    assign agree_next = agree + {12'd0, early == pattern_last};
+    // The loop answers that decision only one edge later, so the decisions that arrive two and
+    // three edges after a bit both carry its whole phase step, and both are compared with it.
+    // Later decisions are left out because their share of the step depends on Kp.
+    assign agree_next = agree + {13'd0, early == pattern_last} + {13'd0, early == pattern_older};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lfsr         <= SEED;
-            pattern      <= 1'b0;
-            pattern_last <= 1'b0;
-            plus         <= 1'b0;
-            minus        <= 1'b0;
+            lfsr          <= SEED;
+            pattern       <= 1'b0;
+            pattern_last  <= 1'b0;
+            pattern_older <= 1'b0;
+            plus          <= 1'b0;
+            minus         <= 1'b0;
         end else if (!run) begin
-            lfsr         <= SEED;
-            pattern      <= 1'b0;
-            pattern_last <= 1'b0;
-            plus         <= 1'b0;
-            minus        <= 1'b0;
+            lfsr          <= SEED;
+            pattern       <= 1'b0;
+            pattern_last  <= 1'b0;
+            pattern_older <= 1'b0;
+            plus          <= 1'b0;
+            minus         <= 1'b0;
         end else begin
-            lfsr         <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            pattern      <= lfsr[14] ^ lfsr[13];
-            pattern_last <= pattern;
-            plus         <= lfsr[14] ^ lfsr[13];
-            minus        <= !(lfsr[14] ^ lfsr[13]);
+            lfsr          <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            pattern       <= lfsr[14] ^ lfsr[13];
+            pattern_last  <= pattern;
+            pattern_older <= pattern_last;
+            plus          <= lfsr[14] ^ lfsr[13];
+            minus         <= !(lfsr[14] ^ lfsr[13]);
         end
     end
 
-    // correlation over 4096 cycles, 2 agree - 4096
+    // correlation over 4096 cycles, 2 agree - 8192
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy        <= 1'b0;
             done        <= 1'b0;
             cycle       <= '0;
-            agree     <= '0;
+            agree       <= '0;
             correlation <= '0;
         end else begin
             done <= 1'b0;
@@ -64,14 +70,14 @@ module gain_trim (
             end else if (start && !busy) begin
                 busy    <= 1'b1;
                 cycle   <= '0;
-                agree <= '0;
+                agree   <= '0;
             end else if (busy) begin
-                agree <= agree_next;
+                agree   <= agree_next;
                 cycle   <= cycle + 12'd1;
                 if (cycle == '1) begin
                     busy        <= 1'b0;
                     done        <= 1'b1;
-                    correlation <= 14'($signed({1'b0, agree_next, 1'b0}) - 15'sd4096);
+                    correlation <= 15'($signed({1'b0, agree_next, 1'b0}) - 16'sd8192);
                 end
             end
         end

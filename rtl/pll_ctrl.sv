@@ -28,7 +28,7 @@ module pll_ctrl
     output logic        cal_fail
 );
 
-    localparam int TRIM_UNITS = 8;
+    localparam int TRIM_UNITS = 16;
 
     // resets, asserted together and released in each clock domain
     logic rst_ref_n;
@@ -65,15 +65,17 @@ module pll_ctrl
     logic               window_start;
     logic               window_abort;
     logic [12:0]        window_length;
+    logic               window_both;
     logic               window_busy;
     logic               window_done;
     logic [13:0]        window_count;
     logic               gate;
     logic [13:0]        fb_count;
+    logic [13:0]        fb_edges;
     logic               fb_counting;
     logic               divide_start;
     logic [21:0]        divide_numerator;
-    logic [11:0]        divide_denominator;
+    logic [13:0]        divide_denominator;
     logic               divide_busy;
     logic               divide_done;
     logic [15:0]        divide_quotient;
@@ -81,7 +83,7 @@ module pll_ctrl
     logic               trim_start;
     logic               trim_busy;
     logic               trim_window_done;
-    logic signed [13:0] trim_correlation;
+    logic signed [14:0] trim_correlation;
     logic               trim_plus;
     logic               trim_minus;
     logic               lock_run;
@@ -178,6 +180,7 @@ module pll_ctrl
         .window_start       (window_start),
         .window_abort       (window_abort),
         .window_length      (window_length),
+        .window_both        (window_both),
         .window_busy        (window_busy),
         .window_done        (window_done),
         .window_count       (window_count),
@@ -251,7 +254,9 @@ module pll_ctrl
         .start       (window_start),
         .cancel      (window_abort),
         .length      (window_length),
+        .both        (window_both),
         .fb_count    (fb_count),
+        .fb_edges    (fb_edges),
         .fb_counting (fb_counting),
         .gate        (gate),
         .busy        (window_busy),
@@ -264,6 +269,7 @@ module pll_ctrl
         .rst_n    (rst_fb_n),
         .gate     (gate),
         .count    (fb_count),
+        .edges    (fb_edges),
         .counting (fb_counting)
     );
 
@@ -337,7 +343,7 @@ module pll_ctrl
     );
 
     // outputs
-    // The trim pattern drives the top and bottom eight prop units, which the automatic gains
+    // The trim pattern drives the top and bottom sixteen prop units, which the automatic gains
     // never reach. The reference domain stops with its reference, so the monitor's own flop
     // clears lock without waiting for a reference edge.
     assign prop = (filter_prop | {{TRIM_UNITS{trim_plus}}, {(96 - TRIM_UNITS){1'b0}}})

@@ -64,10 +64,10 @@ module pll_regs
             ki_wide_set   <= 16'd1606;
             kp_narrow_set <= 6'd10;
             ki_narrow_set <= 16'd40;
-            wide_cycles   <= 16'd400;
+            wide_cycles   <= 16'd1500;
             shift_cycles  <= 12'd40;
             shift_steps   <= 3'd5;
-            trim_gain     <= 16'd4118;
+            trim_gain     <= 16'd16475;
             lock_window   <= 8'd64;
             lock_windows  <= 8'd16;
             manual_band   <= 6'd32;

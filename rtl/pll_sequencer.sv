@@ -23,13 +23,14 @@ module pll_sequencer
     output logic               window_start,
     output logic               window_abort,
     output logic [12:0]        window_length,
+    output logic               window_both,
     input  logic               window_busy,
     input  logic               window_done,
     input  logic [13:0]        window_count,
 
     output logic               divide_start,
     output logic [21:0]        divide_numerator,
-    output logic [11:0]        divide_denominator,
+    output logic [13:0]        divide_denominator,
     input  logic               divide_busy,
     input  logic               divide_done,
     input  logic [15:0]        divide_quotient,
@@ -38,7 +39,7 @@ module pll_sequencer
     output logic               trim_start,
     input  logic               trim_busy,
     input  logic               trim_window_done,
-    input  logic signed [13:0] trim_correlation,
+    input  logic signed [14:0] trim_correlation,
 
     output logic               lock_run,
     input  logic               lock_window_done,
@@ -70,6 +71,7 @@ module pll_sequencer
     localparam logic [4:0]  SETTLE           = 5'd16;
     localparam logic [12:0] SEARCH_CYCLES    = 13'd1024;
     localparam logic [12:0] NEIGHBOUR_CYCLES = 13'd2048;
+    localparam logic [12:0] FINE_CYCLES      = 13'd2048;
     localparam logic [12:0] LONG_CYCLES      = 13'd4096;
     localparam logic [23:0] INTEG_MID        = 24'd512 << 14;
     localparam logic [23:0] INTEG_TOP        = 24'd1023 << 14;
@@ -78,9 +80,13 @@ module pll_sequencer
     localparam logic [1:0]  RESTART_LIMIT    = 2'd2;
     localparam logic [2:0]  TRIM_WINDOWS     = 3'd5;
 
-    // Automatic gains keep kp_narrow at 40 or below, so the top and bottom eight prop units
+    // The decisions over the first 2048 cycles of the narrow gear still carry the gear shift
+    // and would raise the trim's correlation, so the trim starts after them.
+    localparam logic [15:0] NARROW_SETTLE    = 16'd2048;
+
+    // Automatic gains keep kp_narrow at 32 or below, so the top and bottom sixteen prop units
     // stay free for the trim pattern.
-    localparam logic [5:0]  KP_NARROW_LIMIT  = 6'd40;
+    localparam logic [5:0]  KP_NARROW_LIMIT  = 6'd32;
 
     seq_state_t  state_last;
     logic [15:0] timer;
@@ -98,20 +104,30 @@ module pll_sequencer
     logic        count_fresh;
     logic [7:0]  lock_tries;
     logic signed [14:0] error_first;
+    logic [5:0]  kp_untrimmed;
+    logic signed [17:0] correlation_sum;
 
     // count windows
     logic needs_window;
 
+    // Counts also run through the trim, so the first lock window can use the last of them
+    // instead of waiting 4096 cycles for a fresh count.
     assign needs_window = state == SEQ_SEARCH || state == SEQ_NEIGHBOUR || state == SEQ_FINE_LOW
-                       || state == SEQ_FINE_HIGH || state == SEQ_LOCKING || state == SEQ_LOCKED
-                       || state == SEQ_MANUAL;
+                       || state == SEQ_FINE_HIGH || state == SEQ_TRIM || state == SEQ_LOCKING
+                       || state == SEQ_LOCKED || state == SEQ_MANUAL;
     assign window_start = needs_window && settle == '0 && !measuring && !window_busy;
     assign window_abort = state != state_last;
+
+    // The fine-step counts take both edges of the divided clock over 2048 cycles. That gives
+    // the counts, units and resolution of a rising-edge count over 4096 cycles in half the time.
+    assign window_both = state == SEQ_FINE_LOW || state == SEQ_FINE_HIGH;
 
     always_comb begin
         case (state)
             SEQ_SEARCH:    window_length = SEARCH_CYCLES;
             SEQ_NEIGHBOUR: window_length = NEIGHBOUR_CYCLES;
+            SEQ_FINE_LOW,
+            SEQ_FINE_HIGH: window_length = FINE_CYCLES;
             default:       window_length = LONG_CYCLES;
         endcase
     end
@@ -146,39 +162,46 @@ module pll_sequencer
     assign high_room = (above <<< 10) - above - (span_wide <<< 6);
 
     // divider operands
-    logic [11:0] correlation_size;
+    logic [13:0] correlation_size;
+    logic [2:0]  trim_count;
     logic [5:0]  quotient_low;
 
-    assign correlation_size = trim_correlation > 14'sd4095 ? 12'd4095 : trim_correlation[11:0];
+    assign correlation_size = correlation_sum > 18'sd16383 ? 14'd16383 : correlation_sum[13:0];
+    assign trim_count       = trim_window + 3'd1;
     assign quotient_low     = divide_quotient[5:0];
 
     always_comb begin
-        divide_denominator = span;
+        divide_denominator = {2'd0, span};
         case (step)
             3'd0:    divide_numerator = {9'd0, kp_wide_set, 6'd0};
             3'd1:    divide_numerator = {ki_wide_set, 6'd0};
             3'd2:    divide_numerator = {10'd0, kp_narrow_set, 6'd0};
             3'd3:    divide_numerator = {ki_narrow_set, 6'd0};
-            default: divide_numerator = 22'(below);
+            default: divide_numerator = 22'((below <<< 10) - below);
         endcase
-        if (state == SEQ_TRIM) begin
-            divide_numerator   = {6'd0, trim_gain};
+        if (state == SEQ_TRIM && step == 3'd3) begin
+            divide_numerator   = 22'(ki_narrow) * 22'(kp_narrow);
+            divide_denominator = {8'd0, kp_untrimmed};
+        end else if (state == SEQ_TRIM) begin
+            divide_numerator   = 22'(trim_gain) * 22'(trim_count) + 22'(correlation_size >> 1);
             divide_denominator = correlation_size;
         end
     end
 
-    assign divide_start = (state == SEQ_SCALE || (state == SEQ_TRIM && step == 3'd1))
+    assign divide_start = (state == SEQ_SCALE || (state == SEQ_TRIM && (step == 3'd1 || step == 3'd3)))
                        && !waiting && !divide_busy;
 
     // trim step
-    logic [5:0]        kp_measured;
-    logic signed [6:0] trim_error;
-    logic signed [6:0] trim_move;
-    logic [5:0]        kp_trimmed;
-    logic              trim_final;
+    // Kp is set from the correlation summed over every window so far, trim_gain x windows / sum,
+    // rounded. All five windows are used, because ending early on a large sum would bias Kp low.
+    logic signed [17:0] sum_next;
+    logic [5:0]         kp_measured;
+    logic               trim_final;
+
+    assign sum_next = correlation_sum + 18'(trim_correlation);
 
     always_comb begin
-        if (trim_correlation <= 0 || divide_quotient > 16'(KP_NARROW_LIMIT))
+        if (correlation_sum <= 0 || divide_quotient > 16'(KP_NARROW_LIMIT))
             kp_measured = KP_NARROW_LIMIT;
         else if (divide_quotient == '0)
             kp_measured = 6'd1;
@@ -186,12 +209,7 @@ module pll_sequencer
             kp_measured = quotient_low;
     end
 
-    // steps of the whole error, then half, then a quarter, to average the correlation's noise
-    assign trim_error = $signed({1'b0, kp_measured}) - $signed({1'b0, kp_narrow});
-    assign trim_move  = trim_error >>> (trim_window > 3'd2 ? 3'd2 : trim_window);
-    assign kp_trimmed = 6'($signed({1'b0, kp_narrow}) + trim_move);
-    assign trim_final = trim_window == TRIM_WINDOWS - 3'd1
-                     || (trim_window != '0 && trim_error >= -7'sd1 && trim_error <= 7'sd1);
+    assign trim_final = trim_window == TRIM_WINDOWS - 3'd1;
 
     assign trim_start = state == SEQ_TRIM && step == 3'd0 && settle == '0 && !waiting && !trim_busy;
     assign lock_run   = state == SEQ_LOCKING || state == SEQ_LOCKED || state == SEQ_MANUAL;
@@ -219,6 +237,8 @@ module pll_sequencer
             count_fresh  <= 1'b0;
             lock_tries   <= '0;
             error_first  <= '0;
+            kp_untrimmed <= '0;
+            correlation_sum <= '0;
             filter_run   <= 1'b0;
             start_band   <= 6'd32;
             start_integ  <= INTEG_MID;
@@ -244,9 +264,10 @@ module pll_sequencer
             state_last <= state;
             if (settle != '0)
                 settle <= settle - 5'd1;
+            // a window cancelled by a change of state never reports done
             if (window_start)
                 measuring <= 1'b1;
-            if (window_done)
+            else if (window_done || window_abort)
                 measuring <= 1'b0;
 
             case (state)
@@ -363,13 +384,20 @@ module pll_sequencer
                         case (step)
                             3'd0: kp_wide <= divide_quotient > 16'd127 ? 7'd127 : divide_quotient[6:0];
                             3'd1: ki_wide <= divide_quotient;
-                            3'd2: kp_narrow <= divide_quotient > 16'(KP_NARROW_LIMIT)
-                                             ? KP_NARROW_LIMIT : divide_quotient[5:0];
+                            3'd2: begin
+                                kp_narrow    <= divide_quotient > 16'(KP_NARROW_LIMIT)
+                                              ? KP_NARROW_LIMIT : divide_quotient == '0 ? 6'd1
+                                              : divide_quotient[5:0];
+                                kp_untrimmed <= divide_quotient > 16'(KP_NARROW_LIMIT)
+                                              ? KP_NARROW_LIMIT : divide_quotient == '0 ? 6'd1
+                                              : divide_quotient[5:0];
+                            end
                             3'd3: ki_narrow <= divide_quotient;
                             default: ;
                         endcase
                         if (step == 3'd4) begin
                             state        <= SEQ_WIDE;
+                            timer        <= '0;
                             start_band   <= band;
                             start_narrow <= 1'b0;
                             start_integ  <= {divide_quotient < 16'(CODE_LOW) ? CODE_LOW
@@ -382,24 +410,33 @@ module pll_sequencer
                 // the filter is released a cycle after its start word is set
                 SEQ_WIDE: begin
                     filter_run <= 1'b1;
-                    if (narrow) begin
+                    if (narrow && timer < NARROW_SETTLE)
+                        timer <= timer + 16'd1;
+                    if (narrow && timer >= NARROW_SETTLE) begin
                         state       <= SEQ_TRIM;
+                        count_fresh <= 1'b0;
                         trim_run    <= 1'b1;
                         trim_window <= '0;
+                        correlation_sum <= '0;
                         step        <= '0;
                         waiting     <= 1'b0;
                         settle      <= SETTLE;
                     end
                 end
 
-                // up to five correlation windows, each followed by a division and a Kp step
+                // five correlation windows, each followed by a division and a new Kp
                 SEQ_TRIM: begin
+                    if (window_done) begin
+                        count_ok    <= window_fine;
+                        count_fresh <= 1'b1;
+                    end
                     if (step == 3'd0) begin
                         if (trim_start)
                             waiting <= 1'b1;
                         if (trim_window_done) begin
-                            waiting <= 1'b0;
-                            step    <= trim_correlation > 0 ? 3'd1 : 3'd2;
+                            waiting         <= 1'b0;
+                            correlation_sum <= sum_next;
+                            step            <= sum_next > 0 ? 3'd1 : 3'd2;
                         end
                     end else if (step == 3'd1) begin
                         if (divide_start)
@@ -408,15 +445,22 @@ module pll_sequencer
                             waiting <= 1'b0;
                             step    <= 3'd2;
                         end
-                    end else begin
-                        kp_narrow   <= kp_trimmed;
+                    end else if (step == 3'd2) begin
+                        kp_narrow   <= kp_measured;
                         trim_window <= trim_window + 3'd1;
-                        step        <= '0;
-                        if (trim_final) begin
+                        step        <= trim_final ? 3'd3 : 3'd0;
+                        if (trim_final)
+                            trim_run <= 1'b0;
+
+                    // ki_narrow follows kp_narrow, so the trim keeps the register ratio Ki / Kp
+                    end else begin
+                        if (divide_start)
+                            waiting <= 1'b1;
+                        if (divide_done) begin
+                            waiting     <= 1'b0;
+                            ki_narrow   <= divide_quotient == '0 ? 16'd1 : divide_quotient;
                             state       <= SEQ_LOCKING;
-                            trim_run    <= 1'b0;
                             trim_done   <= 1'b1;
-                            count_fresh <= 1'b0;
                             lock_tries  <= '0;
                             settle      <= SETTLE;
                         end

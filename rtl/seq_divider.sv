@@ -5,16 +5,16 @@ module seq_divider (
     input  logic        rst_n,
     input  logic        start,
     input  logic [21:0] numerator,
-    input  logic [11:0] denominator,
+    input  logic [13:0] denominator,
     output logic        busy,
     output logic        done,
     output logic [15:0] quotient
 );
 
-    logic [11:0] divisor;
-    logic [11:0] remainder;
+    logic [13:0] divisor;
+    logic [13:0] remainder;
     logic [4:0]  step;
-    logic [12:0] trial;
+    logic [14:0] trial;
     logic        fits;
 
     // restoring division, one quotient bit a cycle; the low numerator bits shift out of the
@@ -33,18 +33,18 @@ module seq_divider (
         end else begin
             done <= 1'b0;
             if (start && !busy) begin
-                if (denominator == '0 || {6'd0, numerator[21:16]} >= denominator) begin
+                if (denominator == '0 || {8'd0, numerator[21:16]} >= denominator) begin
                     quotient <= '1;
                     done     <= 1'b1;
                 end else begin
                     busy      <= 1'b1;
                     divisor   <= denominator;
-                    remainder <= {6'd0, numerator[21:16]};
+                    remainder <= {8'd0, numerator[21:16]};
                     quotient  <= numerator[15:0];
                     step      <= 5'd16;
                 end
             end else if (busy) begin
-                remainder <= fits ? 12'(trial - {1'b0, divisor}) : trial[11:0];
+                remainder <= fits ? 14'(trial - {1'b0, divisor}) : trial[13:0];
                 quotient  <= {quotient[14:0], fits};
                 step      <= step - 5'd1;
                 if (step == 5'd1) begin

@@ -1,9 +1,12 @@
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tobalo import dco, measure
+from tobalo import dco, measure, plots
 
 
 def test_overlap_known_answer():
@@ -383,3 +386,183 @@ def test_probe_summary_needs_every_slow_node():
     wave.update({f"v(xdco.{node})": np.full_like(t, 0.5) for node in dco.SLOW_NODES[:-1]})
     with pytest.raises(dco.BenchError):
         dco.probe_summary(wave, 4.0, 1.5)
+
+
+def test_fitted_overlap_takes_the_error_off_once():
+    bottoms, tops = [1.0, 1.8], [2.0, 2.6]
+    overlaps, margins = dco.fitted_overlaps(bottoms, tops, set(), 0.01)
+    assert overlaps == pytest.approx([20.0]) and margins == pytest.approx([0.0])
+    for fitted in ({0}, {1}, {0, 1}):
+        overlaps, margins = dco.fitted_overlaps(bottoms, tops, fitted, 0.01)
+        assert margins == pytest.approx([2.0])
+        assert overlaps == pytest.approx([18.0])
+
+
+def test_fitted_overlap_never_raises_the_overlap():
+    overlaps, _ = dco.fitted_overlaps([1.0, 2.1], [2.0, 3.0], {0, 1}, 0.005)
+    assert overlaps == pytest.approx([-11.0])
+
+
+def test_fitted_overlap_worst_in_both_orders():
+    bottoms, tops = [1.0, 1.7, 2.4, 3.1], [2.0, 2.7, 3.4, 4.1]
+    overlaps, _ = dco.fitted_overlaps(bottoms, tops, {3}, 0.02)
+    assert overlaps == pytest.approx([30.0, 30.0, 30.0 - 100 * 0.02 * 3.4])
+    assert int(np.argmin(overlaps)) == 2
+    overlaps, _ = dco.fitted_overlaps(bottoms, tops, {0}, 0.02)
+    assert overlaps == pytest.approx([30.0 - 100 * 0.02 * 2.0, 30.0, 30.0])
+    assert int(np.argmin(overlaps)) == 0
+
+
+@pytest.mark.parametrize("fitted, error", [({0}, None), ({0}, float("nan")), ({0}, -0.01), ({5}, 0.01)])
+def test_fitted_overlap_bad_input(fitted, error):
+    with pytest.raises(dco.BenchError):
+        dco.fitted_overlaps([1.0, 1.8], [2.0, 2.6], fitted, error)
+
+
+def test_holding_bands_widen_only_fitted_bands():
+    bottoms, tops = [3.00e9, 3.10e9, 3.201e9], [3.15e9, 3.199e9, 3.30e9]
+    assert dco.holding_bands(bottoms, tops, set(), 0.001) == []
+    assert dco.holding_bands(bottoms, tops, {1}, 0.001) == [1]
+    assert dco.holding_bands(bottoms, tops, {1, 2}, 0.001) == [1, 2]
+    assert dco.neighbourhood([1, 2], 3) == [0, 1, 2]
+    assert dco.neighbourhood([0, 63]) == [0, 1, 62, 63]
+
+
+def test_nearest_bands_around_a_gap():
+    bottoms, tops = [3.00e9, 3.21e9, 3.05e9, 3.30e9], [3.10e9, 3.25e9, 3.15e9, 3.40e9]
+    assert dco.holding_bands(bottoms, tops, set(), 0.0) == []
+    assert dco.nearest_bands(bottoms, tops) == [1, 2]
+    assert dco.nearest_bands(bottoms[:1], tops[:1]) == [0]
+
+
+def carry_bank(bit_units=(1, 2, 4, 8, 16, 32), segment_units=64, unit=50e-18):
+    removed = {}
+    for code in range(dco.FINE_TOP + 1):
+        units = (code >> 6) * segment_units + sum(weight for bit, weight in enumerate(bit_units) if code >> bit & 1)
+        removed[code] = units * unit
+    return removed
+
+
+def test_carry_steps_of_an_ideal_bank():
+    bottom, top = 3.15e9, 3.18e9
+    steps = dco.carry_steps(carry_bank(), bottom, top)
+    assert [row["code"] for row in steps["rows"]] == dco.CARRY_CODES
+    assert [row["lsb"] for row in steps["rows"]] == pytest.approx([1.0] * len(dco.CARRY_CODES))
+    assert steps["lsb_af"] == pytest.approx(50.0)
+    assert steps["span_lsb"] == pytest.approx(1023.0)
+    unit = (bottom ** -2 - top ** -2) / 1023
+
+    def f(code):
+        return (bottom ** -2 - code * unit) ** -0.5
+
+    for row in steps["rows"]:
+        assert row["hz"] == pytest.approx(f(row["code"]) - f(row["code"] - 1), rel=1e-6)
+    assert steps["rows"][-1]["hz"] == pytest.approx(0.5 * f(960) ** 3 * unit, rel=1e-2)
+
+
+def test_carry_steps_of_bit5_drawn_with_64_units():
+    steps = dco.carry_steps(carry_bank(bit_units=(1, 2, 4, 8, 16, 64)), 3.15e9, 3.18e9)
+    rows = {row["code"]: row for row in steps["rows"]}
+    assert rows[32]["lsb"] == pytest.approx(33.0)
+    assert rows[64]["lsb"] == pytest.approx(-31.0)
+    assert rows[64]["hz"] < 0 < rows[32]["hz"]
+    assert steps["worst"]["code"] == 32 and steps["worst"]["lsb"] == pytest.approx(33.0)
+
+
+def test_carry_steps_pick_a_negative_step_by_its_size():
+    steps = dco.carry_steps(carry_bank(bit_units=(1, 2, 4, 8, 40, 40)), 3.15e9, 3.18e9)
+    rows = {row["code"]: row for row in steps["rows"]}
+    assert rows[16]["lsb"] == pytest.approx(25.0)
+    assert rows[32]["lsb"] == pytest.approx(-15.0)
+    assert rows[64]["lsb"] == pytest.approx(-31.0)
+    assert rows[128]["lsb"] == pytest.approx(-31.0)
+    assert steps["worst"]["code"] == 64 and steps["worst"]["lsb"] == pytest.approx(-31.0)
+    assert steps["worst"]["hz"] < 0
+
+
+def test_carry_steps_bad_input():
+    removed = carry_bank()
+    with pytest.raises(dco.BenchError):
+        dco.carry_steps({code: value for code, value in removed.items() if code != 63}, 3.15e9, 3.18e9)
+    with pytest.raises(dco.BenchError):
+        dco.carry_steps(removed, 3.18e9, 3.15e9)
+    with pytest.raises(dco.BenchError):
+        dco.carry_steps(removed, None, 3.18e9)
+    with pytest.raises(dco.BenchError):
+        dco.carry_steps({code: -value for code, value in removed.items()}, 3.15e9, 3.18e9)
+
+
+def test_carry_capacitance_reads_the_log():
+    points = [0, 31, 32, 63, 64, 1023]
+    log = "\n".join(f"carry_c_{code} = {1e-12 - code * 5e-17:.15e}" for code in points) + "\n"
+    removed = dco.carry_capacitance(log, points)
+    assert removed[0] == 0.0
+    assert removed[64] == pytest.approx(64 * 5e-17, rel=1e-9)
+    assert removed[31] < removed[32]
+    with pytest.raises(dco.BenchError):
+        dco.carry_capacitance(log.replace("carry_c_31 ", "carry_c_30 "), points)
+    with pytest.raises(dco.BenchError):
+        dco.carry_capacitance(log.replace("carry_c_32 = ", "carry_c_32 = oops "), points)
+    with pytest.raises(dco.BenchError):
+        dco.carry_capacitance(log + "carry_c_64 = 1e-15\n", points)
+
+
+def applied(tmp_path, name):
+    root = Path(dco.ROOT)
+    shutil.copytree(root / "circuits", tmp_path / "circuits")
+    patch = root / "tests" / "faults" / name
+    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return tmp_path / "circuits"
+
+
+def plate_area(text, device):
+    line = next(line for line in text.splitlines() if line.startswith(device + " "))
+    words = dict(word.split("=") for word in line.split() if "=" in word)
+    return float(words["w"].rstrip("u")) * float(words["l"].rstrip("u"))
+
+
+def test_coarse_bit3_fault_halves_the_plates(tmp_path):
+    before = (Path(dco.ROOT) / "circuits" / "dco_coarse_bank.spice").read_text()
+    after = (applied(tmp_path, "coarse_bit3_half.patch") / "dco_coarse_bank.spice").read_text()
+    for device in ("xcp3", "xcn3"):
+        assert plate_area(after, device) / plate_area(before, device) == pytest.approx(0.5, rel=1e-3)
+    for device in ("xcp2", "xcn4", "xcp5"):
+        assert plate_area(after, device) == plate_area(before, device)
+
+
+def test_fine_bit5_fault_copies_a_segment(tmp_path):
+    after = (applied(tmp_path, "fine_bit5_64_units.patch") / "dco_fine_bank.spice").read_text()
+    lines = after.splitlines()
+    for side in "pn":
+        for part in (f"xc1{side}", f"xc2{side}", f"xv{side}", f"xb{side}"):
+            bit = next(line for line in lines if line.startswith(f"{part}_bin5 ")).split()
+            segment = next(line for line in lines if line.startswith(f"{part}_therm0 ")).split()
+            assert [word for word in bit if "=" in word] == [word for word in segment if "=" in word]
+
+
+def test_report_band_rows_stay_readable_by_the_plots():
+    bottoms = [3.0e9 + 1e7 * band for band in range(64)]
+    tops = [bottom + 2.2e7 for bottom in bottoms]
+    overlaps, margins = dco.fitted_overlaps(bottoms, tops, set(range(64)) - {0, 32, 63}, 0.0009)
+    run = {"frequency_hz": 3.2e9, "drift_hz_per_ns": 10.0, "drift_error_hz_per_ns": 1.0}
+    short = dict(run, drift_hz_per_ns=None, drift_error_hz_per_ns=None)
+    carry = {"code": 64, "lsb": 1.03, "hz": 22.8e3}
+    outcome = {
+        "transients": [("band 0 fine 0", run), ("band 0 fine 1023", short)], "notes": [],
+        "reference": {"gate_offset": 1e-6, "tau_ns": 95.0, "ctap_share": -1.0},
+        "simulated": {0: {}, 32: {}, 63: {}}, "holding": [], "around": [19, 20], "checked": [63],
+        "fit_error": 0.0009, "bottoms": bottoms, "tops": tops, "overlaps": overlaps, "margins": margins,
+        "carries": {"band": 20, "bottom_hz": 3.2e9, "top_hz": 3.222e9, "lsb_af": 34.0, "span_lsb": 1023.0,
+                    "rows": [carry], "worst": carry},
+        "middle": {"core_ma": 7.3, "amplitude_v": 0.4, "common_mode_v": 0.47},
+        "pushing": {"tail_span_ma": 0.65, "mhz_per_ma": -3.3, "mhz_per_v": -21.7},
+        "ratios": {"lsb_af": 34.0, "frac": 1 / 16, "prop": 1 / 32, "step_ratio": 1.03},
+        "stress": {"vgs": 0.9, "vgd": 0.9, "vds": 0.9}, "steps": [3.0e4],
+    }
+    lines, figures = dco.report("typical", outcome, 1.0)
+    assert len([line for line in lines if plots.BAND_ROW.match(line)]) == 64
+    assert figures["lock_bands"] == 0 and figures["drift_hz_per_ns"] == 10.0
+    assert figures["overlap_min_pct"] == pytest.approx(min(overlaps))
+    assert figures["carry_step_max_code"] == 64

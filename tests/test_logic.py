@@ -1,9 +1,11 @@
-import os
+import shutil
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tobalo import logic
+from tobalo import cycle, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -46,11 +48,122 @@ def test_unparsed_port_fails():
 
 
 def test_missing_simulator_fails(monkeypatch, capsys):
+    monkeypatch.setattr(logic, "run_cases", lambda: 0)
     monkeypatch.setenv("PATH", "/nonexistent")
     assert logic.main() == 1
     captured = capsys.readouterr()
-    assert "reset_unknowns" not in captured.out and "iverilog is not on PATH" in captured.err
+    assert "reset_unknowns" not in captured.out and "failures" not in captured.out
+    assert "iverilog is not on PATH" in captured.err
+
+
+def test_failed_build_fails(monkeypatch, capsys):
+    def broken(root=None):
+        raise cycle.CycleError("building libpll_ctrl_cycle.so failed")
+    monkeypatch.setattr(cycle, "build", broken)
+    assert logic.main() == 1
+    captured = capsys.readouterr()
+    assert "failures" not in captured.out and "building libpll_ctrl_cycle.so failed" in captured.err
 
 
 def test_reset_leaves_no_unknown(tmp_path):
     assert logic.run(tmp_path) == []
+
+
+@pytest.mark.parametrize("corner", logic.CORNERS)
+def test_corner_files(corner):
+    params = logic.corner_params(corner)
+    assert len(params.band_low_hz) == 64 and all(np.diff(params.band_low_hz) > 0)
+    assert params.band_low_hz[0] < 3.2e9 < params.band_high_hz[-1]
+    assert params.frac_unit_lsb == pytest.approx(1 / 16, rel=0.03)
+    assert params.prop_unit_lsb == pytest.approx(1 / 32, rel=0.03)
+    assert 0.2 <= params.jitter_ps <= 0.5
+
+
+def test_lock_case_at_typical():
+    case = logic.case_lock("typical")
+    assert case.misses == [] and case.notes[0].startswith("lock after ")
+
+
+def test_target_past_band_0_ends_in_cal_fail():
+    params = logic.corner_params("typical")
+    case = logic.case_no_band("past_band_0", params.band_low_hz[0] - 1e6)
+    assert case.misses == []
+
+
+def test_case_counts_a_miss():
+    case = logic.Case("example")
+    assert case.expect(True, "not kept") and not case.expect(False, "kept")
+    assert case.misses == ["kept"]
+
+
+TRIM_BENCH = """`timescale 1ns / 1ps
+module trim_tb;
+    logic clk = 1'b0, rst_n = 1'b0, run = 1'b0, start = 1'b0, plus_last = 1'b0;
+    logic plus, minus, busy, done;
+    logic signed [14:0] correlation;
+    gain_trim dut (.clk(clk), .rst_n(rst_n), .run(run), .start(start), .early(plus_last), .plus(plus),
+                   .minus(minus), .busy(busy), .done(done), .correlation(correlation));
+    always #5 clk = !clk;
+    always @(posedge clk) plus_last <= plus;
+    initial begin
+        @(negedge clk) rst_n = 1'b1;
+        @(negedge clk) run = 1'b1;
+        repeat (5) @(negedge clk);
+        start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (done);
+        @(negedge clk) $display("correlation %0d", correlation);
+        $finish;
+    end
+endmodule
+"""
+
+
+def trim_correlation_model():
+    """The bench above edge by edge: the decision is the pattern bit of two edges before."""
+    lfsr, pattern, last, older, plus, tb_last = 1, 0, 0, 0, 0, 0
+    busy, cycle_index, agree = False, 0, 0
+    for edge_time in range(15, 100000, 10):
+        run, start, early = edge_time > 20, edge_time == 75, tb_last
+        new_bit = (lfsr >> 14 ^ lfsr >> 13) & 1
+        tb_last = plus
+        if busy:
+            agree += (early == last) + (early == older)
+            cycle_index += 1
+            if cycle_index == 4096:
+                return 2 * agree - 8192
+        elif run and start:
+            busy, cycle_index, agree = True, 0, 0
+        if run:
+            lfsr, pattern, last, older, plus = (lfsr << 1 | new_bit) & 0x7FFF, new_bit, pattern, last, new_bit
+    raise AssertionError("model window never ended")
+
+
+def test_trim_correlates_two_lags(tmp_path):
+    (tmp_path / "trim_tb.sv").write_text(TRIM_BENCH)
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "trim_tb", "-o", str(tmp_path / "trim.vvp"),
+                                  str(ROOT / "rtl" / "gain_trim.sv"), str(tmp_path / "trim_tb.sv")],
+                                 capture_output=True, text=True)
+    assert compile_run.returncode == 0, compile_run.stderr
+    simulation = subprocess.run(["vvp", "-n", str(tmp_path / "trim.vvp")], capture_output=True, text=True)
+    lines = [line for line in simulation.stdout.splitlines() if line.startswith("correlation ")]
+    assert len(lines) == 1, simulation.stdout
+    expected = trim_correlation_model()
+    # the first lag always agrees, the second about half the time
+    assert 4096 - 400 < expected < 4096 + 400
+    assert int(lines[0].split()[1]) == expected
+
+
+def test_fault_patch_says_deliberate():
+    first = (ROOT / "tests" / "faults" / "narrow_sign.patch").read_text().splitlines()[0]
+    assert first.startswith("deliberate test bug")
+
+
+def test_narrow_sign_fault_fails_the_lock_case(tmp_path, monkeypatch):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "narrow_sign.patch")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    monkeypatch.setattr(logic, "LIBRARY", cycle.build(tmp_path))
+    case = logic.case_lock("typical")
+    assert any(miss == "lock: lock never asserted" or miss.startswith("lock: lock dropped") for miss in case.misses)

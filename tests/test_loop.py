@@ -217,3 +217,59 @@ def test_transistor_deck_sets_no_vector_before_the_first_run():
     assert not [line for line in control[:first_run] if line.strip().startswith("let ")]
     assert "let vdd_level = 1.2" in control[first_run:]
     assert control.count("run") == 1
+
+
+def test_transistor_deck_holds_the_step_below_the_error_control():
+    config = {field: 0 for field in cosim.CONFIG_FIELDS}
+    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
+    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
+                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, clocked_shift_s=0.0),
+                                {"vtail": 0.6})
+    tran = [line.split() for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and len(tran[0]) == 5
+    assert float(tran[0][4]) == loop.MAX_STEP_S < 3.1e-12
+
+
+def test_step_figures_of_constant_and_mixed_steps():
+    even = np.arange(0, 10e-9, 3e-12)
+    means, shifts = loop.step_figures(even, [(1e-9, 5e-9), (5e-9, 9e-9)])
+    assert means == pytest.approx([3e-12, 3e-12])
+    omega_h = 2 * np.pi * loop.TARGET_HZ * 3e-12
+    assert shifts == pytest.approx([-loop.TARGET_HZ * omega_h ** 2 / 12] * 2, rel=1e-9)
+    # a longer step in the second window lowers the frequency further
+    mixed = np.concatenate([np.arange(0, 5e-9, 3e-12), np.arange(5e-9, 10e-9, 4e-12)])
+    _, shifts = loop.step_figures(mixed, [(1e-9, 4.9e-9), (5.1e-9, 9e-9)])
+    assert shifts[1] < shifts[0] < 0
+
+
+def test_step_figures_refuse_an_empty_window():
+    with pytest.raises(loop.LoopError):
+        loop.step_figures(np.arange(0, 1e-9, 3e-12), [(2e-9, 3e-9)])
+
+
+def test_edge_delays_against_a_periodic_source():
+    edges = 4e-9 + np.arange(6) * loop.REF_PERIOD + 0.29e-9 - np.arange(6) * 0.1e-12
+    delays = loop.edge_delays(edges, 4e-9)
+    assert delays == pytest.approx(0.29e-9 - np.arange(6) * 0.1e-12, abs=1e-18)
+    assert loop.edge_drift(delays) == pytest.approx(-0.1e-12, rel=1e-6)
+
+
+def test_lock_netlist_drops_the_adc_divider_and_driver_only():
+    text = loop.lock_netlist()
+    words = [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith(("*", "+"))]
+    assert text.count(".subckt") == 1 and ".subckt pll_lock " in text
+    assert "xdiv_adc" not in words and "xdrv" not in words
+    assert {"xbuf_adc", "xdiv_fb", "xdco", "xbbpd", "cdiv_adc_p", "cdiv_adc_n"} <= set(words)
+    assert words[-1] == ".ends"
+
+
+def test_adc_deck_puts_only_the_left_out_blocks_on_their_own_supply():
+    deck = loop.adc_deck("typical", dict(amplitude_v=0.4, common_mode_v=0.47))
+    lines = deck.replace("\n+", "").splitlines()
+    divider = [line.split() for line in lines if line.startswith("xdiv_adc")]
+    assert len(divider) == 1
+    # ratio bits s5 to s0 for 8, then the load pin, outputs, bias and supplies
+    assert divider[0][3:9] == ["vss", "vss", "vdd_adc", "vss", "vss", "vss"]
+    assert divider[0][-3:] == ["vdd_adc", "vss", "adc_divider"]
+    on_adc_supply = {line.split()[0] for line in lines if line.startswith("x") and "vdd_adc" in line.split()}
+    assert on_adc_supply == {"xdiv_adc", "xdrv", "xadc"}

@@ -285,6 +285,37 @@ def test_correction_signs_of_a_right_loop():
     assert measure.correction_signs(decisions, loop_run(decisions, 20e3, 2), delay=2) == 0
 
 
+def test_unshown_flips_of_a_right_proportional_loop():
+    decisions = [1, 1, 0, 1, 0, 0, 0, 1, 0, 1]
+    frequencies = [3.2e9 + (-16e3 if decision else 16e3) for decision in [0] + decisions[:-1]]
+    assert measure.unshown_flips(decisions, frequencies, tolerance_hz=8e3) == 0
+
+
+def test_unshown_flips_of_a_dead_proportional_path():
+    decisions = [1, 1, 0, 1, 0, 0, 0, 1, 0, 1]
+    flat = [3.2e9] * len(decisions)
+    assert measure.correction_signs(decisions, flat, tolerance_hz=8e3) == 0
+    # the change after the last decision falls outside the record
+    assert measure.unshown_flips(decisions, flat, tolerance_hz=8e3) == 5
+
+
+def test_unshown_flips_of_a_swapped_or_halved_step():
+    decisions = [1, 0, 1, 1]
+    right = [3.2e9, 3.2e9 - 16e3, 3.2e9 + 16e3, 3.2e9 - 16e3]
+    assert measure.unshown_flips(decisions, right, tolerance_hz=8e3) == 0
+    swapped = [3.2e9, 3.2e9 + 16e3, 3.2e9 - 16e3, 3.2e9 + 16e3]
+    assert measure.unshown_flips(decisions, swapped, tolerance_hz=8e3) == 2
+    small = [3.2e9, 3.2e9 - 3e3, 3.2e9 + 3e3, 3.2e9 - 3e3]
+    assert measure.unshown_flips(decisions, small, tolerance_hz=8e3) == 2
+
+
+def test_unshown_flips_refuses_a_garbled_record():
+    with pytest.raises(measure.MeasureError):
+        measure.unshown_flips([1, 0, 1], [3.2e9, 3.2e9], tolerance_hz=8e3)
+    with pytest.raises(measure.MeasureError):
+        measure.unshown_flips([1, 0], [3.2e9, 3.2e9], delay=0)
+
+
 def test_correction_signs_of_a_swapped_loop():
     decisions = [1, 1, 0, 1, 0, 0, 0, 1, 0, 1]
     assert measure.correction_signs(decisions, loop_run(decisions, -20e3, 1)) == 9

@@ -101,8 +101,3 @@ def test_bad_densities_fail():
         noise.dco_spectrum(1.0, 0.0)(0.0)
     with pytest.raises(noise.NoiseError):
         noise.edge_jitter(1e-16, 0.0, 1e9)
-
-
-def test_unknown_corner_fails(capsys):
-    assert noise.main(["--corner", "nokit"]) == 1
-    assert "unknown corner" in capsys.readouterr().err

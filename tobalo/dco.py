@@ -17,9 +17,14 @@ BANDS = 64
 FINE_TOP = 1023
 FIT_CODES = [0, 1, 2, 4, 8, 16, 32]
 CHECK_CODES = [31, 63]
+LOCK_HZ = 3.2e9
+LOCK_ROUNDS = 4
 PROP_CENTRE = codes.PROP_CENTRE
 SETTLE_NS = 2.5
 WINDOW_NS = 3.0
+# runs read for frequency alone, which lies within a few kHz of its settled value by 2 ns
+FREQUENCY_SETTLE_NS = 2.0
+FREQUENCY_WINDOW_NS = 1.0
 STEP_PS = 6.0
 KICK_MA = 20.0
 KICK_PS = 100.0
@@ -304,10 +309,10 @@ def frequency_drift(t, v):
     return drift_fit(t, v)[0]
 
 
-def tank_figures(wave):
+def tank_figures(wave, settle_ns=SETTLE_NS, drift=True):
     """Frequency, amplitude, common mode and supply current over the window after settling."""
     t = wave["time"]
-    keep = t >= SETTLE_NS * 1e-9
+    keep = t >= settle_ns * 1e-9
     t = t[keep]
     differential = wave["v(tank_p)"][keep] - wave["v(tank_n)"][keep]
     edges = fine_crossings(t, differential, "rise")
@@ -321,7 +326,7 @@ def tank_figures(wave):
         "common_mode_v": float(np.mean(0.5 * (wave["v(tank_p)"][keep] + wave["v(tank_n)"][keep]))),
         "core_ma": float(-np.mean(wave["i(vcore)"][keep]) * 1e3),
     }
-    figures["drift_hz_per_ns"], figures["drift_error_hz_per_ns"] = drift_fit(t, differential)
+    figures["drift_hz_per_ns"], figures["drift_error_hz_per_ns"] = drift_fit(t, differential) if drift else (None, None)
     return figures
 
 
@@ -559,18 +564,20 @@ def settled_state(settings, folder, corner="typical", reference=None, **variant)
     return settle(settings, folder, corner, reference, **variant)[0]
 
 
-def simulate(settings, folder, corner="typical", buffers=False, state=None, reference=None, **variant):
+def simulate(settings, folder, corner="typical", buffers=False, state=None, reference=None,
+             settle_ns=SETTLE_NS, window_ns=WINDOW_NS, drift=True, **variant):
     """Tank figures and core stress of one transient of the whole DCO, from a settled start.
 
-    Without a state, settle finds one first (three probes, or one with a reference).
+    Without a state, settle finds one first (three probes, or one with a reference). Without
+    drift, the run is read for its frequency alone and its drift is None.
     """
     folder = Path(folder)
     if state is None:
         state = settled_state(settings, folder / "settle", corner, reference, **variant)
-    text, notes = deck(settings, corner, buffers, state=state, **variant)
+    text, notes = deck(settings, corner, buffers, stop_ns=settle_ns + window_ns, state=state, **variant)
     spice.run(text, folder, name="dco")
     wave = read_wave(folder / "wave.txt")
-    figures = tank_figures(wave)
+    figures = tank_figures(wave, settle_ns, drift)
     figures["stress"] = oxide_stress(wave)
     figures["notes"] = notes
     figures["state"] = state
@@ -667,6 +674,57 @@ def band_overlaps(bottoms, tops):
                          for band in range(len(bottoms) - 1)])
     except measure.MeasureError as error:
         raise BenchError(str(error)) from error
+
+
+def fitted_overlaps(bottoms, tops, fitted, fit_error):
+    """Band overlaps in percent, with the fit error taken off every pair that holds a fitted band.
+
+    The error is fit_error times the lower band's top, as a share of that band's span. It is taken
+    once for a pair, since the fit errs the same way at neighbouring bands (its error grows with
+    the number of coarse bits set). Returns the overlaps and the share taken off each pair.
+    """
+    overlaps = band_overlaps(bottoms, tops)
+    if fit_error is None or not math.isfinite(fit_error) or fit_error < 0:
+        raise BenchError(f"the fit error must be a finite share of zero or more, not {fit_error}")
+    fitted = set(fitted)
+    if any(not 0 <= band < len(overlaps) + 1 for band in fitted):
+        raise BenchError(f"a fitted band lies outside bands 0 to {len(overlaps)}")
+    margins = np.zeros(len(overlaps))
+    for band in range(len(overlaps)):
+        if band in fitted or band + 1 in fitted:
+            margins[band] = 100 * fit_error * tops[band] / (tops[band] - bottoms[band])
+    return overlaps - margins, margins
+
+
+def holding_bands(bottoms, tops, fitted, fit_error, target_hz=LOCK_HZ):
+    """Bands whose range covers the target, a fitted band widened by the fit error at each end."""
+    if len(bottoms) != len(tops) or not len(bottoms):
+        raise BenchError("band edges must be two equal lists")
+    if fit_error is None or not math.isfinite(fit_error) or fit_error < 0:
+        raise BenchError(f"the fit error must be a finite share of zero or more, not {fit_error}")
+    found = []
+    for band, (bottom, top) in enumerate(zip(bottoms, tops)):
+        widen = fit_error if band in fitted else 0.0
+        if bottom * (1 - widen) <= target_hz <= top * (1 + widen):
+            found.append(band)
+    return found
+
+
+def nearest_bands(bottoms, tops, target_hz=LOCK_HZ):
+    """Where no band covers the target, the band reaching highest below it and lowest above it."""
+    below = [band for band, top in enumerate(tops) if top < target_hz]
+    above = [band for band, bottom in enumerate(bottoms) if bottom > target_hz]
+    found = set()
+    if below:
+        found.add(max(below, key=lambda band: tops[band]))
+    if above:
+        found.add(min(above, key=lambda band: bottoms[band]))
+    return sorted(found)
+
+
+def neighbourhood(bands, count=BANDS):
+    """The given bands with the band on each side."""
+    return sorted({near for band in bands for near in (band - 1, band, band + 1) if 0 <= near < count})
 
 
 def top_fine_step(bottom, top, codes_span=FINE_TOP):
@@ -778,73 +836,255 @@ def small_unit_ratios(log):
     return {"lsb_af": lsb * 1e18, "frac": frac, "prop": prop, "step_ratio": step}
 
 
+# fine-bank carries
+# Every binary carry below 64 and every segment boundary. The binary carries inside a higher
+# segment repeat those of segment 0, because the units of the bank add without interaction.
+CARRY_CODES = [1 << bit for bit in range(1, 6)] + [64 * segment for segment in range(1, 16)]
+CARRY_SEGMENT = 64
+
+
+def carry_deck(corner, common_mode):
+    """Small-signal capacitance of one fine bank at both codes of every carry, and at its two ends.
+
+    One bank is stepped through the codes by altering the rail behind each 2 kohm tie between AC
+    runs, because a deck with a bank instance for every code took a minute.
+    """
+    points = sorted({0, FINE_TOP} | set(CARRY_CODES) | {code - 1 for code in CARRY_CODES})
+    nets = [net for net in codes.nets() if net.startswith("fine")]
+    lines = ["dco fine bank at every carry", spice.prelude(corner).rstrip(), "vsupply vdd 0 {vdd}",
+             "vground vss 0 0", f"vp bank_p vss dc {common_mode} ac 0.5", f"vn bank_n vss dc {common_mode} ac -0.5",
+             "xbank bank_p bank_n " + " ".join(nets) + " vdd vss dco_fine_bank"]
+    for net in nets:
+        lines += [f"r_{net} {net} rail_{net} {DRIVER_OHM}", f"e_{net} rail_{net} vss vdd vss 0"]
+    lines += [".control", "set num_threads=1", "set numdgt=15"]
+    previous = {net: 0 for net in nets}
+    for code in points:
+        level = codes.levels(0, code, 0, 0)
+        lines += [f"alter e_{net} gain={level[net]}" for net in nets if level[net] != previous[net]]
+        previous = {net: level[net] for net in nets}
+        lines += ["ac lin 1 3.2e9 3.2e9", f"let carry_c_{code} = imag(i(vp)) / (-2 * pi * 3.2e9)",
+                  f"print carry_c_{code}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", points
+
+
+def carry_capacitance(log, points):
+    """Capacitance taken out of the tank at each code against code 0, from the carry deck's log."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("carry_c_"):
+            continue
+        if len(words) != 3 or words[1] != "=":
+            raise BenchError(f"garbled carry line: {line.strip()}")
+        try:
+            code = int(words[0][len("carry_c_"):])
+            value = float(words[2])
+        except ValueError as error:
+            raise BenchError(f"garbled carry line: {line.strip()}") from error
+        if code in found:
+            raise BenchError(f"fine code {code} is printed twice")
+        if not math.isfinite(value):
+            raise BenchError(f"the capacitance at fine code {code} is not finite")
+        found[code] = value
+    missing = [code for code in points if code not in found]
+    if missing:
+        raise BenchError(f"the carry deck printed no capacitance at fine code {missing[0]}")
+    return {code: found[0] - value for code, value in found.items()}
+
+
+def carry_steps(removed, bottom_hz, top_hz, carries=CARRY_CODES):
+    """Signed step at each carry from code - 1 to code, in fine LSB and in Hz, at one band.
+
+    removed gives the capacitance that each code takes out of the tank against code 0, with
+    codes 0, 64 and 1023 among them. The LSB is a 64th of segment 0, which no binary bit
+    touches. The band's 1/f^2 runs linear in that capacitance between its two simulated ends.
+    """
+    needed = sorted({0, CARRY_SEGMENT, FINE_TOP} | set(carries) | {code - 1 for code in carries})
+    missing = [code for code in needed if code not in removed]
+    if missing:
+        raise BenchError(f"no capacitance is given at fine code {missing[0]}")
+    for value in (bottom_hz, top_hz):
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"band end {value} is not a frequency")
+    if top_hz <= bottom_hz:
+        raise BenchError(f"the band's top {top_hz} does not lie above its bottom {bottom_hz}")
+    lsb = (removed[CARRY_SEGMENT] - removed[0]) / CARRY_SEGMENT
+    span = removed[FINE_TOP] - removed[0]
+    if not lsb > 0 or not span > 0:
+        raise BenchError("the fine bank does not lower its capacitance as the code rises")
+
+    def hertz(code):
+        share = (removed[code] - removed[0]) / span
+        return (bottom_hz ** -2 - share * (bottom_hz ** -2 - top_hz ** -2)) ** -0.5
+
+    rows = []
+    for code in carries:
+        step = removed[code] - removed[code - 1]
+        rows.append({"code": code, "lsb": step / lsb, "hz": hertz(code) - hertz(code - 1)})
+    # equal steps (every segment boundary, say) are read to the lowest code
+    largest = max(abs(row["lsb"]) for row in rows)
+    worst = next(row for row in rows if abs(row["lsb"]) >= largest * (1 - 1e-9))
+    return {"rows": rows, "worst": worst, "lsb_af": lsb * 1e18, "span_lsb": span / lsb}
+
+
+def fine_carries(corner, folder, band=None, ends=None, jobs=1):
+    """Fine-bank step at every binary and segment carry, in LSB and Hz, at one band of the DCO.
+
+    ends gives the band's frequency at fine 0 and 1023 and its tank common mode, as
+    {"bottom_hz", "top_hz", "common_mode_v"}, when the caller has run that band in the same
+    bench. Without them, both ends of the band are simulated here from a settled start.
+    """
+    folder = Path(folder)
+    band = PUSH_SETTING[0] if band is None else band
+    if not 0 <= band < BANDS:
+        raise BenchError(f"band {band} lies outside 0 to {BANDS - 1}")
+    if ends is None:
+        state, _ = settle(setting(band, 0), folder / "settle", corner)
+        items = [setting(band, 0), setting(band, FINE_TOP)]
+        with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+            runs = list(pool.map(lambda item: simulate(item, folder / f"fine{item['fine']}", corner, state=state),
+                                 items))
+        ends = {"bottom_hz": runs[0]["frequency_hz"], "top_hz": runs[1]["frequency_hz"],
+                "common_mode_v": runs[0]["common_mode_v"]}
+    missing = [key for key in ("bottom_hz", "top_hz", "common_mode_v") if key not in ends]
+    if missing:
+        raise BenchError(f"the band ends lack {missing[0]}")
+    text, points = carry_deck(corner, round(ends["common_mode_v"], 3))
+    log = spice.run(text, folder / "carries", name="carries")
+    steps = carry_steps(carry_capacitance(log, points), ends["bottom_hz"], ends["top_hz"])
+    steps.update(band=band, bottom_hz=ends["bottom_hz"], top_hz=ends["top_hz"])
+    return steps
+
+
 PUSH_STEPS = {
     "tail_low": {"tail_ua": -TAIL_STEP_UA}, "tail_high": {"tail_ua": TAIL_STEP_UA},
     "core_low": {"core_offset_v": -CORE_STEP_V}, "core_high": {"core_offset_v": CORE_STEP_V},
 }
 
 
-def run_bench(corner, work, jobs=3):
+def band_runs(bands, work, corner, reference, workers):
+    """Both fine ends of each band, from one quick probe at fine 0 that fine 1023 reuses.
+
+    Fine 0 of the lowest and highest band is read for drift, every other end for its frequency.
+    """
+    jobs = [(band, setting(band, 0), work / f"settle_band{band:02d}") for band in bands]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        states = dict(zip(bands, pool.map(lambda job: settle(job[1], job[2], corner, reference)[0], jobs)))
+    items = [setting(band, fine) for band in bands for fine in (0, FINE_TOP)]
+
+    def one(item):
+        folder = work / f"band{item['coarse']:02d}_fine{item['fine']}"
+        if item["fine"] == 0 and item["coarse"] in (0, BANDS - 1):
+            return simulate(item, folder, corner, state=states[item["coarse"]])
+        return simulate(item, folder, corner, state=states[item["coarse"]], settle_ns=FREQUENCY_SETTLE_NS,
+                        window_ns=FREQUENCY_WINDOW_NS, drift=False)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, items))
+    return list(zip(items, results))
+
+
+def fit_error_of(simulated, bottoms, tops):
+    """Largest relative error of the fit at either end of every simulated band it did not use."""
+    checked = sorted(set(simulated) - set(FIT_CODES))
+    if not checked:
+        raise BenchError("no simulated band is left to check the fit against")
+    error = 0.0
+    for band in checked:
+        for fine, table in ((0, bottoms), (FINE_TOP, tops)):
+            error = max(error, abs(table[band] / simulated[band][fine] - 1))
+    return error, checked
+
+
+def run_bench(corner, work, jobs=1):
     work = Path(work)
-    points = []
-    for coarse in FIT_CODES + CHECK_CODES:
-        for fine in (0, FINE_TOP):
-            points.append(setting(coarse, fine))
     centre = setting(*PUSH_SETTING)
     workers = max(1, min(jobs, 3))
 
-    # settled starts: three probes at the centre, then one at fine 0 of every other band, which
-    # fine 1023 of that band reuses, and one for each upward pushing step
+    # settled starts
+    # three probes at the centre, then one at fine 0 of every other band, which fine 1023 of that
+    # band reuses, and one for each upward pushing step
     states = {}
     states[centre["coarse"]], reference = settle(centre, work / f"settle_band{centre['coarse']:02d}", corner)
-    quick = [(coarse, setting(coarse, 0), work / f"settle_band{coarse:02d}", {})
-             for coarse in FIT_CODES + CHECK_CODES if coarse != centre["coarse"]]
-    quick += [(name, centre, work / f"settle_{name}", PUSH_STEPS[name]) for name in ("tail_high", "core_high")]
+    quick = [(name, centre, work / f"settle_{name}", PUSH_STEPS[name]) for name in ("tail_high", "core_high")]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = list(pool.map(lambda job: settle(job[1], job[2], corner, reference, **job[3])[0], quick))
     states.update({job[0]: state for job, state in zip(quick, found)})
     for name in ("tail_low", "core_low"):
         states[name] = mirrored(states[centre["coarse"]], states[name.replace("low", "high")])
 
-    runs = [(item, work / f"band{index:02d}", states[item["coarse"]], {}) for index, item in enumerate(points)]
-    runs += [(centre, work / f"push_{name}", states[name], PUSH_STEPS[name]) for name in PUSH_STEPS]
+    # fit and check bands, centre fine 0 and pushing
+    first = [band for band in FIT_CODES + CHECK_CODES if band != centre["coarse"]]
+    runs = band_runs(first, work, corner, reference, workers)
+    frequency_only = {"settle_ns": FREQUENCY_SETTLE_NS, "window_ns": FREQUENCY_WINDOW_NS, "drift": False}
+    pushes = [(centre, work / f"band{centre['coarse']:02d}_fine0", states[centre["coarse"]], {}),
+              (setting(centre["coarse"], FINE_TOP), work / f"band{centre['coarse']:02d}_fine{FINE_TOP}",
+               states[centre["coarse"]], frequency_only)]
+    pushes += [(centre, work / f"push_{name}", states[name], PUSH_STEPS[name]) for name in PUSH_STEPS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda run: simulate(run[0], run[1], corner, state=run[2], **run[3]), runs))
-    push = dict(zip(PUSH_STEPS, results[len(points):]))
-    results = results[:len(points)]
+        found = list(pool.map(lambda run: simulate(run[0], run[1], corner, state=run[2], **run[3]), pushes))
+    runs += [(pushes[0][0], found[0]), (pushes[1][0], found[1])]
+    push = dict(zip(PUSH_STEPS, found[2:]))
+    middle = found[0]
 
     simulated = {}
-    for item, result in zip(points, results):
+    for item, result in runs:
         simulated.setdefault(item["coarse"], {})[item["fine"]] = result["frequency_hz"]
     fit = {code: simulated[code] for code in FIT_CODES}
-    bottoms = band_fit(fit, 0)
-    tops = band_fit(fit, FINE_TOP)
-    fit_error = 0.0
-    for code in CHECK_CODES:
-        for fine, table in ((0, bottoms), (FINE_TOP, tops)):
-            fit_error = max(fit_error, abs(table[code] / simulated[code][fine] - 1))
-    for code, ends in simulated.items():
-        bottoms[code], tops[code] = ends[0], ends[FINE_TOP]
+    fitted_bottoms = band_fit(fit, 0)
+    fitted_tops = band_fit(fit, FINE_TOP)
 
-    overlaps = band_overlaps(bottoms, tops)
+    # bands that can hold the lock
+    # Each round adds the new bands to the fit error, which widens the fitted bands that may
+    # cover the target, so a second round can follow.
+    for round_number in range(LOCK_ROUNDS + 1):
+        fit_error, _ = fit_error_of(simulated, fitted_bottoms, fitted_tops)
+        bottoms, tops = list(fitted_bottoms), list(fitted_tops)
+        for band, ends in simulated.items():
+            bottoms[band], tops[band] = ends[0], ends[FINE_TOP]
+        fitted = set(range(BANDS)) - set(simulated)
+        holding = holding_bands(bottoms, tops, fitted, fit_error)
+        around = holding or nearest_bands(bottoms, tops)
+        wanted = [band for band in neighbourhood(around) if band not in simulated]
+        if not wanted:
+            break
+        if round_number == LOCK_ROUNDS:
+            raise BenchError(f"the bands that hold {LOCK_HZ / 1e9:g} GHz still grew after {LOCK_ROUNDS} rounds")
+        for item, result in band_runs(wanted, work, corner, reference, workers):
+            runs.append((item, result))
+            simulated.setdefault(item["coarse"], {})[item["fine"]] = result["frequency_hz"]
+    if not around:
+        raise BenchError(f"no band lies near {LOCK_HZ / 1e9:g} GHz")
+    fit_error, checked = fit_error_of(simulated, fitted_bottoms, fitted_tops)
+
+    overlaps, margins = fitted_overlaps(bottoms, tops, fitted, fit_error)
     mean_steps = [top_fine_step(bottom, top) for bottom, top in zip(bottoms, tops)]
     stress = {"vgs": 0.0, "vgd": 0.0, "vds": 0.0}
-    for result in results:
+    for _, result in runs:
         for key in stress:
             stress[key] = max(stress[key], result["stress"][key])
 
-    middle = results[points.index(centre)]
     bank_log = spice.run(small_unit_deck(corner, round(middle["common_mode_v"], 3)), work / "banks", name="banks")
     ratios = small_unit_ratios(bank_log)
     steps = [step * ratios["step_ratio"] for step in mean_steps]
-    notes = sorted({note for result in results for note in result["notes"]})
-    transients = [(f"band {item['coarse']} fine {item['fine']}", result) for item, result in zip(points, results)]
+
+    # carries at the band centred nearest the target, of those that cover it or, failing that, border it
+    lock_band = min(around, key=lambda band: abs(0.5 * (bottoms[band] + tops[band]) - LOCK_HZ))
+    lock_ends = {item["fine"]: result for item, result in runs if item["coarse"] == lock_band}
+    carries = fine_carries(corner, work / "carries", lock_band,
+                           {"bottom_hz": lock_ends[0]["frequency_hz"], "top_hz": lock_ends[FINE_TOP]["frequency_hz"],
+                            "common_mode_v": lock_ends[0]["common_mode_v"]})
+
+    runs.sort(key=lambda run: (run[0]["coarse"], run[0]["fine"]))
+    notes = sorted({note for _, result in runs for note in result["notes"]})
+    transients = [(f"band {item['coarse']} fine {item['fine']}", result) for item, result in runs]
     transients += [(f"band {centre['coarse']} fine {centre['fine']} {name}", result) for name, result in push.items()]
     return {
-        "simulated": simulated, "bottoms": bottoms, "tops": tops, "overlaps": overlaps,
-        "steps": steps, "fit_error": fit_error, "stress": stress, "middle": middle,
-        "ratios": ratios, "notes": notes, "transients": transients, "reference": reference,
-        "pushing": pushing(push),
+        "simulated": simulated, "bottoms": bottoms, "tops": tops, "overlaps": overlaps, "margins": margins,
+        "steps": steps, "fit_error": fit_error, "checked": checked, "holding": holding, "stress": stress,
+        "middle": middle, "ratios": ratios, "notes": notes, "transients": transients, "reference": reference,
+        "pushing": pushing(push), "carries": carries, "around": around,
     }
 
 
@@ -858,18 +1098,48 @@ def report(corner, outcome, cpu_seconds):
                  "each other band (reused at fine 1023) and 1 for each upward pushing step")
     lines.append(f"tail gate {reference['gate_offset'] * 1e6:+.1f} uV from its operating point, "
                  f"time constant {reference['tau_ns']:.0f} ns, ctap moves {reference['ctap_share']:.3f} V/V with it")
+    simulated = sorted(outcome["simulated"])
+    if outcome["holding"]:
+        lines.append(f"bands that cover {LOCK_HZ / 1e9:g} GHz: " + " ".join(str(band) for band in outcome["holding"]))
+    else:
+        lines.append(f"no band covers {LOCK_HZ / 1e9:g} GHz. The nearest below and above are "
+                     + " and ".join(str(band) for band in outcome["around"]))
+    lines.append(f"simulated bands ({len(simulated)}): " + " ".join(str(band) for band in simulated))
+    lines.append(f"fit error against simulated bands {' '.join(str(band) for band in outcome['checked'])}: "
+                 f"{outcome['fit_error'] * 100:.3f} %")
+    margins = outcome["margins"]
+    taken = [band for band in range(BANDS - 1) if margins[band] > 0]
+    if taken:
+        low, high = min(taken, key=lambda band: margins[band]), max(taken, key=lambda band: margins[band])
+        lines.append(f"overlap_pct of the {len(taken)} pairs with a fitted band is net of the fit error as a share of "
+                     f"the band, {margins[low]:.1f} % (pair {low}/{low + 1}) to {margins[high]:.1f} % "
+                     f"(pair {high}/{high + 1})")
     lines.append("band  f_fine0_ghz  f_fine1023_ghz  overlap_pct  source")
     for band in range(BANDS):
         source = "simulated" if band in outcome["simulated"] else "fit"
         overlap = f"{outcome['overlaps'][band]:8.1f}" if band < BANDS - 1 else "       -"
         lines.append(f"{band:4d}  {outcome['bottoms'][band] / 1e9:11.5f}  {outcome['tops'][band] / 1e9:14.5f}"
                      f"  {overlap}     {source}")
-    lines.append(f"fit error against simulated bands 31 and 63: {outcome['fit_error'] * 100:.3f} %")
-    lines.append(f"drift from {SETTLE_NS} to {SETTLE_NS + WINDOW_NS} ns, with the standard error of its fit")
+    carries = outcome["carries"]
+    lines.append(f"fine carries at band {carries['band']} ({carries['bottom_hz'] / 1e9:.5f} to "
+                 f"{carries['top_hz'] / 1e9:.5f} GHz), lsb {carries['lsb_af']:.2f} aF as a 64th of segment 0, "
+                 f"full range {carries['span_lsb']:.1f} lsb")
+    lines.append("from_code  to_code  step_lsb  step_khz")
+    for row in carries["rows"]:
+        lines.append(f"{row['code'] - 1:9d}  {row['code']:7d}  {row['lsb']:8.2f}  {row['hz'] / 1e3:8.2f}")
+    worst = carries["worst"]
+    lines.append(f"largest carry step: {abs(worst['lsb']):.2f} lsb ({worst['hz'] / 1e3:+.2f} kHz) from code "
+                 f"{worst['code'] - 1} to {worst['code']}")
+    lines.append(f"drift from {SETTLE_NS} to {SETTLE_NS + WINDOW_NS} ns with the standard error of its fit, where read; "
+                 f"the other runs are read for frequency alone from {FREQUENCY_SETTLE_NS} to "
+                 f"{FREQUENCY_SETTLE_NS + FREQUENCY_WINDOW_NS} ns")
     lines.append("transient                          f_ghz   drift_hz_per_ns   error")
     for name, result in transients:
-        lines.append(f"{name:28s}  {result['frequency_hz'] / 1e9:12.7f}  {result['drift_hz_per_ns']:12.0f}"
-                     f"  {result['drift_error_hz_per_ns']:7.0f}")
+        if result["drift_hz_per_ns"] is None:
+            drift = f"{'-':>12s}  {'-':>7s}"
+        else:
+            drift = f"{result['drift_hz_per_ns']:12.0f}  {result['drift_error_hz_per_ns']:7.0f}"
+        lines.append(f"{name:28s}  {result['frequency_hz'] / 1e9:12.7f}  {drift}")
     middle = outcome["middle"]
     lines.append(f"band 32 fine 0: core supply {middle['core_ma']:.2f} mA, tank amplitude {middle['amplitude_v']:.3f} V "
                  f"single-ended, common mode {middle['common_mode_v']:.3f} V")
@@ -884,7 +1154,7 @@ def report(corner, outcome, cpu_seconds):
     lines.append(f"core stress: |vgs| {stress['vgs']:.3f} V, |vgd| {stress['vgd']:.3f} V, |vds| {stress['vds']:.3f} V "
                  f"(limits {OXIDE_LIMITS['vgs']}, {OXIDE_LIMITS['vgd']}, {OXIDE_LIMITS['vds']} V)")
     lines.append(f"cpu time {cpu_seconds:.0f} s in ngspice")
-    drifts = [result["drift_hz_per_ns"] for _, result in transients]
+    drifts = [result["drift_hz_per_ns"] for _, result in transients if result["drift_hz_per_ns"] is not None]
     figures = {
         "f_low_ghz": min(min(outcome["bottoms"]), min(outcome["tops"])) / 1e9,
         "f_high_ghz": max(max(outcome["bottoms"]), max(outcome["tops"])) / 1e9,
@@ -893,6 +1163,11 @@ def report(corner, outcome, cpu_seconds):
         "drift_hz_per_ns": max(drifts, key=abs),
         "pushing_mhz_per_ma": push["mhz_per_ma"],
         "pushing_mhz_per_v": push["mhz_per_v"],
+        "bands_simulated": len(outcome["simulated"]),
+        "lock_bands": len(outcome["holding"]),
+        "carry_step_max_lsb": abs(carries["worst"]["lsb"]),
+        "carry_step_max_code": carries["worst"]["code"],
+        "carry_step_max_khz": abs(carries["worst"]["hz"]) / 1e3,
     }
     return lines, figures
 
@@ -901,7 +1176,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--work", default=None)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "dco" / f"bench_{corner}")

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import resource
 import sys
@@ -59,6 +60,11 @@ EDGE_AFTER_FALL_S = 2.5e-9
 
 # transistor run
 STEP_S = 6.25e-12
+# Trapezoidal integration lowers the tank frequency by about (omega h)^2 / 12, 2.5 MHz at the
+# 4.5 ps mean step that the error control chose, so a step mix that changed from cycle to cycle
+# moved the DCO by 10 to 16 kHz. A ceiling below the error control's own steps holds them near
+# constant.
+MAX_STEP_S = 3e-12
 ALIGN_S = 14e-9
 MEASURE_FROM_S = 2e-9
 MEASURE_CYCLES = 36
@@ -76,11 +82,24 @@ RECHECK_CYCLES = 26
 # from a divided edge seen after that, since counting cycles through two code moves put the
 # first edge 1.1 ps off the zero.
 EDGE_WAIT_TRIES = 6
-# The deck's phase has walked late in every run at typical, so the first aligned edge is placed
-# this far early of the zero, where the early decisions' proportional step adds to that walk.
+# In this deck ref_clk comes about 0.07 ps earlier every cycle at every corner, so the phase walks
+# late. The first aligned edge is placed this far early of the zero, where the early decisions'
+# proportional step adds to that walk.
 ALIGN_EARLY_S = 0.25e-12
+# Once the detector is clocked the divided edge moves from where the idle deck put it, by 2 ps
+# more at slow than the detector-zero deck shows. The reference therefore runs one trial edge
+# first, and the start is moved by that edge's measured miss before the aligned edge.
+TRIAL_READ_S = 1e-9
 IN_LOCK_CYCLES = 10
+
+# adc path, in a run of its own
 ADC_RATIO = 8
+ADC_WAIT_S = 10e-9
+ADC_PERIODS = 8
+ADC_STEP_S = 5e-12
+# clock input of the adc divider's first cell: the fundamental of its input current at 3.2 GHz
+# behind a dco_buffer gives 187 fF with 2.8 kohm in parallel (typical)
+ADC_DIVIDER_LOAD_F = 187e-15
 
 ROOT = spice.ROOT
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
@@ -211,10 +230,10 @@ def secant_root(x0, y0, x1, y1):
     return x1 - y1 * (x1 - x0) / (y1 - y0)
 
 
-def reference_start(work, corner):
+def reference_start(work, corner, jobs=2):
     """Start phase at which ref_clk does not drift, and ref_clk's delay after the start."""
     work = Path(work)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
         first = list(pool.map(lambda item: reference_probe(item[1], work / f"probe{item[0]}", corner),
                               enumerate(START_PHASES)))
     drifts = [edge_drift(delays) for delays in first]
@@ -554,6 +573,91 @@ def start_word_control(word, lsb_hz, fit_ratio, measured="f0", label="start word
     return lines
 
 
+def lock_netlist():
+    """The pll netlist as subcircuit pll_lock, without the adc divider and its clock driver.
+
+    They cost a quarter of the transistor deck's time and play no part in the loop, so
+    adc_power measures them in a run of their own. The adc's dco_buffer stays, since it loads
+    the tank.
+    """
+    lines, skipping = [], False
+    for line in (ROOT / "circuits" / "pll.spice").read_text().splitlines():
+        if line.startswith("+"):
+            if not skipping:
+                lines.append(line)
+            continue
+        words = line.split()
+        skipping = bool(words) and words[0] in ("xdiv_adc", "xdrv")
+        if skipping:
+            continue
+        if words[:1] == [".subckt"]:
+            if words[1] != "pll":
+                raise LoopError(f"circuits/pll.spice defines {words[1]}, not pll")
+            line = line.replace(".subckt pll ", ".subckt pll_lock ", 1)
+        if words[:1] == [".ends"]:
+            lines += ["* stand-ins for the adc divider and driver",
+                      f"cdiv_adc_p adcclk_p vss {ADC_DIVIDER_LOAD_F:g}",
+                      f"cdiv_adc_n adcclk_n vss {ADC_DIVIDER_LOAD_F:g}",
+                      bias_loads()[1].replace("xdiode_cml1", "xdiode_adc"),
+                      "radc_clk adc_clk vss 1k"]
+            line = ".ends pll_lock"
+        lines.append(line)
+    if not any(line.startswith(".ends pll_lock") for line in lines):
+        raise LoopError("circuits/pll.spice has no .ends line")
+    return "\n".join(lines) + "\n"
+
+
+def adc_deck(corner, fit):
+    """The adc divider at ADC_RATIO and its clock driver on a supply of their own.
+
+    A dco_buffer on vdd drives them from a tank swing at the fitted amplitude, so that
+    i(vdd_adc) holds exactly the blocks that the in-lock deck leaves out.
+    """
+    vdd = spice.corner(corner)["vdd"]
+    adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
+    stop = ADC_WAIT_S + (ADC_PERIODS + 2) * ADC_RATIO / TARGET_HZ
+    amplitude, common = fit["amplitude_v"], fit["common_mode_v"]
+    lines = [f"adc path at {corner}", spice.prelude(corner), spice.parent("divider"),
+             f"vdd vdd 0 {vdd}", f"vdd_adc vdd_adc 0 {vdd}", "vss vss 0 0", f"ven en 0 dc {vdd}",
+             f".param vdd={vdd}",
+             f"vtank_p tank_src_p 0 sin({common:.6f} {amplitude:.6f} {TARGET_HZ:g} 0 0 0)",
+             f"vtank_n tank_src_n 0 sin({common:.6f} {amplitude:.6f} {TARGET_HZ:g} 0 0 180)",
+             "rtank_p tank_src_p tank_p 50", "rtank_n tank_src_n tank_n 50",
+             "xbias vdd vss en ibias_dco ibias_buf0 ibias_buf1 ibias_cml0 ibias_cml1 bias",
+             bias_loads()[0],
+             bias_loads()[1].replace("ibias_cml1", "ibias_cml0").replace("xdiode_cml1", "xdiode_cml0"),
+             bias_loads()[1].replace("ibias_cml1", "ibias_buf0").replace("xdiode_cml1", "xdiode_buf0"),
+             "xbuf_adc tank_p tank_n adcclk_p adcclk_n ibias_buf1 vdd vss dco_buffer",
+             spice.wrap(["adcclk_p", "adcclk_n"] + ["vdd_adc" if bit else "vss" for bit in adc]
+                        + ["vdd_adc", "adc_q", "adc_q_n", "ibias_cml1", "vdd_adc", "vss", "adc_divider"],
+                        "xdiv_adc").rstrip(),
+             "xdrv adc_q adc_q_n adc_clk vdd_adc vss adc_clock_driver",
+             "* adc clock input: a kit buf_8 and its wire",
+             "xadc adc_load_out adc_clk vdd_adc vss sg13g2_buf_8",
+             "cwire_adc adc_clk vss 100f",
+             ".option method=trap",
+             f".tran {ADC_STEP_S:g} {stop:g}",
+             ".control\nset num_threads=1\nset numdgt=15\nrun\nwrdata adc.txt v(adc_clk) i(vdd_adc)\n.endc\n.end\n"]
+    return "\n".join(lines)
+
+
+def adc_power(work, corner, fit):
+    """Supply current and power of the adc divider and driver over ADC_PERIODS whole periods."""
+    vdd = spice.corner(corner)["vdd"]
+    spice.run(adc_deck(corner, fit), work, "adc")
+    t, (adc_clk, supply) = measure.read_wrdata(Path(work) / "adc.txt", 2)
+    edges = measure.crossings(t, adc_clk, vdd / 2, "rise")
+    edges = edges[edges > ADC_WAIT_S]
+    if len(edges) < ADC_PERIODS + 1:
+        raise LoopError(f"the adc path gave {len(edges)} rising edges after {ADC_WAIT_S * 1e9:.0f} ns, "
+                        f"fewer than {ADC_PERIODS + 1}")
+    start, stop = edges[0], edges[ADC_PERIODS]
+    window = (t >= start) & (t <= stop)
+    current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
+    return dict(supply_ma=float(current * 1e3), power_mw=float(current * vdd * 1e3),
+                frequency_hz=float(ADC_PERIODS / (stop - start)))
+
+
 def transistor_deck(corner, config, fit, reference, zero, dco_state):
     """Every block on transistors, started at the locked codes from a settled DCO.
 
@@ -568,10 +672,10 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
     stop = (ALIGN_S + EDGE_SEARCH_S * (EDGE_SEARCH_TRIES + EDGE_WAIT_TRIES)
             + 2 * (RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + SWITCH_DELAY_S)
-            + 2 * REF_PERIOD + START_MARGIN_S + RELEASE_AFTER_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
+            + 3 * REF_PERIOD + START_MARGIN_S + RELEASE_AFTER_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
-             spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"), spice.parent("pll"),
+             spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"), lock_netlist(),
              "* KLU takes about 30% off this deck's time and moved no dco edge by more than 0.06 ps;",
              "* the shunts let the operating point converge at slow, where it otherwise fails",
              ".option method=trap klu rshunt=1e9",
@@ -585,9 +689,6 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
              "xb_rst rst_logic rst_src vdd 0 sg13g2_buf_1",
              "* an edge at 1 ps makes d_cosim present the start codes at once",
              f"vwake wake 0 pwl(0 0 1p {vdd})",
-             "* adc clock input: a kit buf_8 and its wire",
-             "xadc adc_load_out adc_clk vdd 0 sg13g2_buf_8",
-             "cwire_adc adc_clk 0 100f",
              "* the same differential charge kick as the dco bench starts the tank at its amplitude",
              f"ikick xpll.tank_n xpll.tank_p pulse(0 {dco.KICK_MA}m 10p 10p 10p {dco.KICK_PS}p 1)",
              "* probes",
@@ -602,7 +703,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
                                   config, "lg_", wake_node="wake", analog_fields=("integ_start",),
                                   held_levels=start, hold_s=HOLD_S)
     ports = (["ref_in", "adc_clk", "vdd", "ref_clk_logic", "early_logic"]
-             + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd_dco", "vdd", "0", "pll"])
+             + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd_dco", "vdd", "0", "pll_lock"])
     lines.append(spice.wrap(ports, "xpll"))
 
     # d_cosim drives every code at 0 at the operating point, and the open coarse branches charge
@@ -616,7 +717,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
                 level = vdd if (band >> bit) & 1 else 0.0
                 lines.append(f".ic v(xpll.xdco.{node})={level}")
     lines.append(dco.ic_line(dco_state, "xpll.xdco"))
-    lines.append(f".tran {STEP_S:g} {stop:g}")
+    lines.append(f".tran {STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}")
 
     half = vdd / 2
     first_edge = reference["delay_s"] + REF_PERIOD
@@ -669,6 +770,17 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
         f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
         "alter vstart dc = $&t_start",
+        "* trial edge with the detector clocked",
+        f"let t_trial = t_ref + {TRIAL_READ_S:g}",
+        f"let t_before = t_ref - {TRIAL_READ_S:g}",
+        "delete all", "stop when time > $&t_trial", "resume",
+        f"meas tran ref_trial when v(xpll.ref_clk)={half} rise=1 td=$&t_before",
+        "meas tran fb_trial when v(fb_d)=0 rise=1 td=$&t_before",
+        f"let miss = fb_trial - ref_trial - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
+        "let t_start = t_start + miss",
+        "alter vstart dc = $&t_start",
+        f"let t_ref = t_ref + {REF_PERIOD:g} + miss",
+        'echo "trial edge at $&ref_trial s missed by $&miss s"',
         f"let t_release = t_ref + {RELEASE_AFTER_S:g}",
         'echo "reference starts at $&t_start s, aligned edge at $&t_ref s, release at $&t_release s, '
         'corrected codes from $&t_switch2 s"',
@@ -677,14 +789,14 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
         f"let t_end = t_release + {(IN_LOCK_CYCLES + 1.2) * REF_PERIOD:g}",
         "delete all", "stop when time > $&t_end", "resume",
         "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) "
-        "i(vdd)+i(vdd_dco) v(adc_clk)"]
+        "i(vdd)+i(vdd_dco)"]
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def read_transistor_run(path, vdd):
-    t, (tank, fb, early, clock, ref_clk, supply, adc_clk) = measure.read_wrdata(path, 7)
+    t, (tank, fb, early, clock, ref_clk, supply) = measure.read_wrdata(path, 6)
     return dict(t=t, tank=tank, fb=fb, early=early, clock=clock, ref_clk=ref_clk, supply=supply,
-                adc_clk=adc_clk, dco_edges=measure.crossings(t, tank, 0.0, "rise"),
+                dco_edges=measure.crossings(t, tank, 0.0, "rise"),
                 fb_edges=measure.crossings(t, fb, 0.0, "rise"),
                 ref_edges=measure.crossings(t, ref_clk, vdd / 2, "rise"),
                 logic_edges=measure.crossings(t, clock, vdd / 2, "rise"))
@@ -707,6 +819,35 @@ def window_frequency(dco_edges, start, stop):
     if len(window) < 10:
         raise LoopError(f"too few dco edges between {start:.4e} and {stop:.4e} s")
     return 1 / np.polyfit(np.arange(len(window)), window, 1)[0]
+
+
+def step_figures(t, windows):
+    """Mean time step and the trapezoidal frequency shift of a tank at TARGET_HZ in each window.
+
+    The shift is -f (omega h)^2 / 12 weighted by step length, so a change of it from one window
+    to the next is the numerical part of the change of the DCO frequency.
+    """
+    t = np.asarray(t, dtype=float)
+    steps = np.diff(t)
+    omega = 2 * np.pi * TARGET_HZ
+    means, shifts = [], []
+    for start, stop in windows:
+        inside = steps[(t[:-1] >= start) & (t[1:] <= stop)]
+        if len(inside) < 10:
+            raise LoopError(f"too few time points between {start:.4e} and {stop:.4e} s")
+        means.append(float(np.mean(inside)))
+        shifts.append(float(-TARGET_HZ * omega ** 2 / 12 * np.sum(inside ** 3) / np.sum(inside)))
+    return means, shifts
+
+
+def edge_delays(edges, sources, period=REF_PERIOD):
+    """Delay of each edge after the latest source edge before it, with sources on a fixed period.
+
+    sources is the first source edge; later ones follow every period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    delays = edges - sources - period * np.floor((edges - sources) / period)
+    return delays
 
 
 def code_drift(times, frequencies, steps):
@@ -735,6 +876,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     fb_seen, _ = echoed(log, "divided edge at the corrected codes", 2)
     if fb_seen < 0:
         raise LoopError("no divided edge came after the corrected codes settled")
+    trial_edge, trial_miss = echoed(log, "trial edge at", 2)
     _, t_ref, release, t_switch2 = echoed(log, "reference starts at", 4)
     run = read_transistor_run(Path(work) / "lock" / "pll.txt", vdd)
 
@@ -762,6 +904,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     tolerance = 0.5 * step_hz
     wrong_signs = measure.correction_signs(decisions, frequencies, delay=1, tolerance_hz=tolerance)
     flips = int(np.count_nonzero(np.diff(decisions) != 0))
+    unshown = measure.unshown_flips(decisions, frequencies, delay=1, tolerance_hz=tolerance)
 
     # drift: the codes are held between the aligned edge and release, and after release the
     # proportional step of decision k - 1 is taken out of cycle k's frequency
@@ -769,29 +912,40 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     steps = [0.0] + [step_hz if decision == 0 else -step_hz for decision in decisions[:-1]]
     drift = code_drift(times[1:], frequencies[1:], steps[1:]) if len(times) > 3 else None
 
+    # time steps, and the edge delays that a phase walk can come from besides the tank
+    windows = [(edge + 1.5e-9, edge + REF_PERIOD) for edge in ref_edges[:len(frequencies)]]
+    mean_steps, trap_shifts = step_figures(run["t"], windows)
+    source_edges = ref_edges[:len(frequencies) + 1]
+    ref_delays = edge_delays(source_edges, t_ref - reference["delay_s"])
+    divider_delays = []
+    for edge in run["fb_edges"][(run["fb_edges"] > t_ref - 1e-9) & (run["fb_edges"] < ref_edges[-1])]:
+        divider_delays.append(edge - run["dco_edges"][run["dco_edges"] < edge][-1])
+
     window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
-    adc_edges = measure.crossings(run["t"], run["adc_clk"], vdd / 2, "rise")
-    adc_edges = adc_edges[adc_edges > ALIGN_S]
     return dict(config=config, dco_state=dco_state, f_start_hz=f_start, start_word=int(word), word_shift=shift,
                 f_moved_hz=f_moved, word_correction=correction, edge_search_stop_s=t_align,
                 f_corrected_hz=f_corrected, corrected_edge_s=fb_seen,
-                f_held_hz=held, aligned_edge_s=t_ref, release_s=release,
+                f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
+                aligned_edge_s=t_ref, release_s=release,
                 counts=counts.tolist(), wrong_counts=wrong_counts,
                 cycles=len(decisions), decisions=decisions.tolist(),
                 frequencies_hz=frequencies.tolist(), phase_errors_ps=errors,
                 step_hz=step_hz, tolerance_hz=tolerance, proportional_flips=flips, wrong_signs=wrong_signs,
+                unshown_flips=unshown,
                 drift_hz_per_ns=None if drift is None else drift * 1e-9,
-                supply_ma=current * 1e3, power_mw=current * vdd * 1e3,
-                adc_frequency_hz=float((len(adc_edges) - 1) / (adc_edges[-1] - adc_edges[0]))
-                if len(adc_edges) > 2 else None)
+                mean_steps_ps=[step * 1e12 for step in mean_steps],
+                trap_shifts_hz=trap_shifts,
+                ref_clk_drift_ps=edge_drift(ref_delays) * 1e12 if len(ref_delays) >= 3 else None,
+                divider_drift_ps=edge_drift(divider_delays) * 1e12 if len(divider_delays) >= 3 else None,
+                supply_ma=current * 1e3, power_mw=current * vdd * 1e3)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.bench_corner())
     parser.add_argument("--work", default=None)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TOBALO_LOOP_JOBS", "3")))
     args = parser.parse_args(argv)
     try:
         spice.corner(args.corner)
@@ -810,17 +964,21 @@ def main(argv=None):
     fit_cpu = child_cpu_seconds()
     settling = settle(work, args.corner, fit)
     settle_cpu = child_cpu_seconds() - fit_cpu
-    reference = reference_start(work / "reference", args.corner)
+    reference = reference_start(work / "reference", args.corner, args.jobs)
     zero = detector_zero(work / "zero", args.corner, fit, reference, settling["lock_point_ps"] * 1e-12)
     align_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
     lock = in_lock(work, args.corner, fit, settling, reference, zero)
     lock_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu
+    adc = adc_power(work / "adc", args.corner, fit)
+    adc_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu - lock_cpu
+    power = lock["power_mw"] + adc["power_mw"]
 
     # a run whose decisions never change shows no correction at all, which counts as a fault
     shown = int(lock["proportional_flips"] == 0)
-    faults = int(not settling["settled"]) + lock["wrong_counts"] + lock["wrong_signs"] + shown
+    faults = int(not settling["settled"]) + lock["wrong_counts"] + lock["wrong_signs"] + shown + lock["unshown_flips"]
     summary = dict(corner=args.corner, fit=fit, settling=settling, reference=reference, zero=zero, in_lock=lock,
-                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, alignment=align_cpu, in_lock=lock_cpu),
+                   adc=adc, power_mw=power,
+                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, alignment=align_cpu, in_lock=lock_cpu, adc=adc_cpu),
                    wall_s=time.time() - started, lock_faults=faults)
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
 
@@ -839,15 +997,29 @@ def main(argv=None):
     print(f"transistor dco at the start codes {lock['f_start_hz'] / 1e9:.6f} GHz, start word moved by "
           f"{lock['word_shift'] / 1024:.0f} frac units to {lock['f_moved_hz'] / 1e9:.6f} GHz, then by "
           f"{lock['word_correction'] / 1024:.0f} to {lock['f_corrected_hz'] / 1e9:.6f} GHz, held codes "
-          f"{lock['f_held_hz'] / 1e9:.6f} GHz")
+          f"{lock['f_held_hz'] / 1e9:.6f} GHz, trial edge {lock['trial_miss_ps']:.2f} ps off its aim")
     drift = "not measured" if lock["drift_hz_per_ns"] is None else f"{lock['drift_hz_per_ns']:.0f} Hz a ns"
     print(f"in-lock run (narrow gear): {lock['cycles']} cycles, counts {lock['counts']}, "
           f"decisions {lock['decisions']}, {lock['proportional_flips']} decision changes, "
-          f"{lock['wrong_signs']} of wrong sign, drift {drift}")
+          f"{lock['wrong_signs']} of wrong sign, {lock['unshown_flips']} changes that did not move the frequency "
+          f"the right way by more than {lock['tolerance_hz'] / 1e3:.1f} kHz, drift {drift}")
     print("phase error about the detector zero (ps): " + " ".join(f"{error:.2f}" for error in lock["phase_errors_ps"]))
-    print(f"cpu seconds: fit {fit_cpu:.0f}, settling {settle_cpu:.0f}, alignment {align_cpu:.0f}, in-lock {lock_cpu:.0f}")
+    steps = np.array(lock["mean_steps_ps"])
+    shifts = np.array(lock["trap_shifts_hz"])
+    print(f"mean time step a cycle {np.mean(steps):.3f} ps (standard deviation {np.std(steps) * 1e3:.1f} fs), "
+          f"trapezoidal frequency shift {np.mean(shifts) / 1e6:.3f} MHz, its scatter {np.std(shifts) / 1e3:.1f} kHz "
+          f"(largest change {np.max(np.abs(np.diff(shifts))) / 1e3:.1f} kHz)")
+    drifts = [("ref_clk after its source", lock["ref_clk_drift_ps"]),
+              ("divided edge after its tank edge", lock["divider_drift_ps"])]
+    print("edge drift a cycle: " + ", ".join(f"{name} {'not measured' if value is None else f'{value:.4f} ps'}"
+                                             for name, value in drifts))
+    print(f"power in lock at adc ratio {ADC_RATIO}: {lock['power_mw']:.3f} mW in the in-lock run, which leaves out the "
+          f"adc divider and driver, and {adc['power_mw']:.3f} mW for those in their own run "
+          f"({adc['frequency_hz'] / 1e6:.1f} MHz adc clock)")
+    print(f"cpu seconds: fit {fit_cpu:.0f}, settling {settle_cpu:.0f}, alignment {align_cpu:.0f}, "
+          f"in-lock {lock_cpu:.0f}, adc path {adc_cpu:.0f}")
     print(f"lock_faults = {faults}")
-    print(f"power_mw = {lock['power_mw']:.3f}")
+    print(f"power_mw = {power:.3f}")
     return 0
 
 

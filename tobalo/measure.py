@@ -233,6 +233,33 @@ def correction_signs(decisions, frequencies, delay=1, tolerance_hz=0.0):
     return int(np.count_nonzero(wrong))
 
 
+def unshown_flips(decisions, frequencies, delay=1, tolerance_hz=0.0):
+    """Number of decision changes whose frequency change does not move the right way by more
+    than tolerance_hz.
+
+    A changed decision swaps the proportional step's sign, so the frequency must move by about
+    twice the step. A flat record, as a dead proportional path gives, fails every change.
+    Changes whose frequency change falls outside the record are not checked.
+    """
+    decisions = _decisions(decisions)
+    frequencies = _sequence(frequencies, "frequencies", 2)
+    if len(decisions) != len(frequencies):
+        raise MeasureError(f"{len(decisions)} decisions against {len(frequencies)} frequencies")
+    if not isinstance(delay, (int, np.integer)) or delay < 1:
+        raise MeasureError(f"delay must be a whole number of cycles from 1, not {delay!r}")
+    if not tolerance_hz >= 0:
+        raise MeasureError(f"tolerance_hz must not be negative, not {tolerance_hz!r}")
+
+    change = np.diff(frequencies)
+    unshown = 0
+    for k in range(1, len(decisions)):
+        if decisions[k] == decisions[k - 1] or k + delay - 1 >= len(change):
+            continue
+        step = change[k + delay - 1]
+        unshown += int(not (step < -tolerance_hz if decisions[k] == 1 else step > tolerance_hz))
+    return unshown
+
+
 @dataclass(frozen=True)
 class Settling:
     settled: bool

@@ -47,7 +47,7 @@ xdiv_fb fbclk_p fbclk_n vdd vss vss vss vss vss vdd fb_p fb_n ibias_cml0 vdd vss
 
 * adc clock divider and driver
 xbuf_adc tank_p tank_n adcclk_p adcclk_n ibias_buf1 vdd vss dco_buffer
-xdiv_adc adcclk_p adcclk_n adc_s5 adc_s4 adc_s3 adc_s2 adc_s1 adc_s0 adc_load adc_q adc_q_n ibias_cml1 vdd vss divider
+xdiv_adc adcclk_p adcclk_n adc_s5 adc_s4 adc_s3 adc_s2 adc_s1 adc_s0 adc_load adc_q adc_q_n ibias_cml1 vdd vss adc_divider
 xdrv adc_q adc_q_n adc_clk vdd vss adc_clock_driver
 .ends pll
 """

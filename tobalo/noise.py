@@ -4,19 +4,12 @@ Every jitter figure here is an estimate from simulated sensitivities and device 
 ngspice has no periodic noise analysis and its devices are silent in transient.
 """
 
-import argparse
 import math
-import resource
-import sys
 
 import numpy as np
 
-from tobalo import spice
-
-F_DCO = 3.2e9
 F_REF = 1e8
 DIVIDER_JITTER_S = 0.10e-12
-OFFSET_HZ = 1e6
 JITTER_BAND_HZ = (1e4, 5e7)
 
 
@@ -206,25 +199,3 @@ def edge_floor(jitter_s, edge_hz):
 def divider_source():
     """The divider's added jitter, not simulated: the plan's budget, carried as white edge noise."""
     return {"jitter_s": DIVIDER_JITTER_S, "floor": edge_floor(DIVIDER_JITTER_S, F_REF), "simulated": False}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--plot", default=None)
-    args = parser.parse_args(argv)
-    corner = args.corner or spice.bench_corner()
-    try:
-        spice.corner(corner)
-    except spice.SimulationError as error:
-        print(f"noise failed: {error}", file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu seconds in ngspice: {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"noise failed at {corner}: the kick, .noise and buffer decks are not built yet, "
-          "so no simulated noise figure exists", file=sys.stderr)
-    return 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,120 @@
+duty_tb ADC clock duty through dco_buffer, the ADC divider and adc_clock_driver at the ratio given
+
+.param bit0={ratio-2*floor(ratio/2)}
+.param bit1={floor(ratio/2)-2*floor(ratio/4)}
+.param bit2={floor(ratio/4)-2*floor(ratio/8)}
+.param bit3={floor(ratio/8)-2*floor(ratio/16)}
+.param bit4={floor(ratio/16)-2*floor(ratio/32)}
+.param bit5={floor(ratio/32)-2*floor(ratio/64)}
+.param period={ratio/3.2g}
+.param settle=4n
+.csparam start={settle}
+.csparam first_check={settle+period/2+1n}
+.csparam span={period}
+.csparam programmed={ratio}
+.include circuits/divider.spice
+
+* tank-like drive through 50 ohm
+vtank_p src_p 0 sin(0.55 0.45 3.2g 0 0 0)
+vtank_n src_n 0 sin(0.55 0.45 3.2g 0 0 180)
+rsource_p src_p tank_p 50
+rsource_n src_n tank_n 50
+
+vsupply vdd 0 {vdd}
+ibuffer vdd ibias_buffer 100u
+idivider vdd ibias_divider 100u
+
+* ratio word through kit buffers, load held open
+vword0 word0 0 {bit0*vdd}
+vword1 word1 0 {bit1*vdd}
+vword2 word2 0 {bit2*vdd}
+vword3 word3 0 {bit3*vdd}
+vword4 word4 0 {bit4*vdd}
+vword5 word5 0 {bit5*vdd}
+xdrive0 s0 word0 vdd 0 sg13g2_buf_1
+xdrive1 s1 word1 vdd 0 sg13g2_buf_1
+xdrive2 s2 word2 vdd 0 sg13g2_buf_1
+xdrive3 s3 word3 vdd 0 sg13g2_buf_1
+xdrive4 s4 word4 vdd 0 sg13g2_buf_1
+xdrive5 s5 word5 vdd 0 sg13g2_buf_1
+xhigh load vdd 0 sg13g2_tiehi
+
+xbuffer tank_p tank_n clk_p clk_n ibias_buffer vdd 0 dco_buffer
+xdivider clk_p clk_n s5 s4 s3 s2 s1 s0 load q q_n ibias_divider vdd 0 adc_divider
+xdriver q q_n adc_clk vdd 0 adc_clock_driver
+
+* adc clock input and its wire
+xadc adc_in adc_clk vdd 0 sg13g2_buf_8
+cwire adc_clk 0 100f
+
+* The toggle flop is set to one state, since its operating point is the balanced one and takes
+* some nanoseconds to resolve. Gmin stepping always fails on this deck and costs about 10 s
+* before source stepping finds the operating point, so it is skipped. The shunts (1 nA a node)
+* let source stepping converge at slow.
+.ic v(xdivider.xtoggle.master)={vdd} v(xdivider.xtoggle.master_b)=0
++ v(xdivider.xtoggle.slave)={vdd} v(xdivider.xtoggle.slave_b)=0
+.option method=trap gminsteps=0 rshunt=1e9
+* a step of 20 ps moves the duty at ratio 32 by under 0.001% and saves a third of the run
+.param maxstep={ratio > 16 ? 20e-12 : 10e-12}
+.tran {maxstep} {settle+7*period} 0 {maxstep}
+
+.control
+set num_threads=1
+
+* The first divided edge ends a count from the operating point's arbitrary state, which can
+* take most of a period, so the run goes on in half periods until a second one is seen. Edges
+* before 4 ns are not used, because at slow the swallow cycles of ratio 9 still move by up to
+* 20 ps until about 5 ns.
+stop when time > $&first_check
+run
+let half = v(vdd)[0]/2
+let t_check = first_check
+let t_counted = 0
+let tries = 0
+while t_counted eq 0
+  meas tran t_counted when v(xdivider.modulus1)=$&half rise=2 td=$&start
+  if t_counted eq 0
+    if tries ge 8
+      break
+    end
+    let t_check = t_check + span/2
+    let tries = tries + 1
+    delete all
+    stop when time > $&t_check
+    resume
+  end
+end
+* a run with no second divided edge has no duty to report
+if t_counted eq 0
+  echo "no duty: no second divided edge after the start"
+else
+  let t_stop = t_counted + span + 1n
+  delete all
+  stop when time > $&t_stop
+  resume
+
+  meas tran t_rise when v(adc_clk)=$&half rise=1 td=$&t_counted
+  meas tran t_fall when v(adc_clk)=$&half fall=1 td=$&t_counted
+  if t_rise lt t_fall
+    meas tran t_end when v(adc_clk)=$&half rise=1 td=$&t_fall
+    let high = t_fall - t_rise
+    let whole = t_end - t_rise
+  else
+    meas tran t_end when v(adc_clk)=$&half fall=1 td=$&t_rise
+    let high = t_end - t_rise
+    let whole = t_end - t_fall
+  end
+  let period_cycles = 3.2e9 * whole
+  print period_cycles
+
+* a period that is not the programmed ratio has no duty to report
+  let miscount = abs(period_cycles - programmed)
+  if miscount lt 0.05
+    let duty_pct = 100 * high / whole
+    print duty_pct
+  else
+    echo "no duty: the measured period is not the programmed ratio"
+  end
+end
+.endc
+.end

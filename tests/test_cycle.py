@@ -1,0 +1,177 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tobalo import cycle
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TARGET_HZ = 3.2e9
+STATE_SEARCH, STATE_FINE_LOW, STATE_FINE_HIGH, STATE_WIDE, STATE_TRIM, STATE_MANUAL = 1, 3, 4, 7, 8, 13
+TRIM_GAIN = 16475
+KP_NARROW_LIMIT = 32
+
+
+def typical(**overrides):
+    return cycle.read_params(CASES / "cycle_corner_typical.txt", seed=3, **overrides)
+
+
+def fixed(offset_hz):
+    return typical(dco_hz=lambda coarse, fine, frac, prop: TARGET_HZ + offset_hz)
+
+
+def entry(trace, state):
+    return int(np.flatnonzero(trace.state == state)[0])
+
+
+def test_count_over_4096_cycles():
+    # five counts high: 5 / 4096 of 3.2 GHz
+    trace = cycle.run(fixed(5 / 4096 * TARGET_HZ), 16000)
+    count = trace.window_count[entry(trace, STATE_FINE_HIGH)]
+    assert 4100 <= count <= 4102
+
+
+def test_fine_step_count_takes_both_edges_over_2048_cycles():
+    # one count high; rising edges alone over 2048 cycles could only give even counts
+    counts = []
+    for seed in (1, 2, 3, 4):
+        params = fixed(1 / 4096 * TARGET_HZ)
+        params.seed = seed
+        trace = cycle.run(params, 16000)
+        low, high = entry(trace, STATE_FINE_LOW), entry(trace, STATE_FINE_HIGH)
+        assert 2048 < high - low <= 2048 + 64
+        counts.append(int(trace.window_count[high]))
+    assert all(4096 <= count <= 4098 for count in counts)
+    assert 4097 in counts
+
+
+def test_search_starts_after_the_startup_wait():
+    trace = cycle.run(typical(), 1000)
+    assert entry(trace, STATE_SEARCH) in (504, 505)
+
+
+def test_lock_time_and_code_at_typical():
+    params = typical()
+    trace = cycle.run(params, 50000, stop_at_lock=True)
+    calibration_us = (500 + 6 * 1024 + 2 * 2048 + 2 * 2048 + 1700 + 2048 + 5 * 4096 + 1024) / 100
+    assert calibration_us <= trace.lock_time_us <= 500
+    low, high = params.band_low_hz[33], params.band_high_hz[33]
+    code = (TARGET_HZ - low) / (high - low) * 1023 - 48 * params.prop_unit_lsb
+    assert trace.coarse[-1] == 33
+    assert abs(trace.fine[-1] + trace.frac[-1] * params.frac_unit_lsb - code) <= 3
+
+
+def window_results(trace, start):
+    changes = np.flatnonzero(np.diff(trace.correlation[start:]) != 0) + start + 1
+    return [int(trace.correlation[at]) for at in changes]
+
+
+def test_kp_from_the_summed_correlation():
+    trace = cycle.run(typical(), 50000, stop_at_lock=True)
+    trim = entry(trace, STATE_TRIM)
+    results = window_results(trace, trim)
+    assert len(results) == 5
+    total = sum(results)
+    assert trace.kp == min(KP_NARROW_LIMIT, (TRIM_GAIN * 5 + total // 2) // total)
+
+
+def test_trim_starts_after_2048_narrow_cycles():
+    trace = cycle.run(typical(), 50000, stop_at_lock=True)
+    narrow = int(np.flatnonzero(trace.gear == cycle.GEAR_NARROW)[0])
+    trim = entry(trace, STATE_TRIM)
+    assert 2048 <= trim - narrow <= 2048 + 4
+    assert (trace.state[narrow:trim] == STATE_WIDE).all()
+
+
+def manual_narrow(offset_hz, delay):
+    # released 1 ns off on the side that the offset keeps, so every decision is the same
+    params = fixed(offset_hz)
+    params.loop_delay_cycles = delay
+    params.initial_phase_ps = -1000.0 if offset_hz > 0 else 1000.0
+    return cycle.run(params, 800, events=[(10, "write", (0, 0b101))])
+
+
+def level(trace, at):
+    return trace.fine[at] + trace.frac[at] / 16
+
+
+@pytest.mark.parametrize("delay", [1, 2])
+def test_narrow_sign_and_delay(delay):
+    trace = manual_narrow(2e6, delay)
+    start = entry(trace, STATE_MANUAL) + delay + 2
+    early = trace.early[start - delay:-delay]
+    assert early.all()
+    assert np.array_equal(trace.prop[start:], np.where(early, 48 - 10, 48 + 10))
+    assert level(trace, -1) < level(trace, start)
+
+
+def test_late_decisions_raise_the_code():
+    trace = manual_narrow(-2e6, 1)
+    start = entry(trace, STATE_MANUAL) + 3
+    assert not trace.early[start:].any()
+    assert (trace.prop[start:] == 58).all() and level(trace, -1) > level(trace, start)
+
+
+def test_frequency_and_phase_events():
+    trace = cycle.run(fixed(0.0), 700, events=[(600, "frequency_step", 1e6), (650, "phase_step", 20.0)])
+    assert trace.frequency_hz[599] == TARGET_HZ and trace.frequency_hz[600] == TARGET_HZ + 1e6
+    assert trace.time_error_ps[650] - trace.time_error_ps[649] == pytest.approx(-20.0 - 3.125, abs=0.01)
+
+
+def test_same_seed_repeats_and_prefix_holds():
+    first = cycle.run(typical(), 3000)
+    second = cycle.run(typical(), 5000)
+    assert np.array_equal(first.early, second.early[:3000])
+    assert np.array_equal(first.fine, second.fine[:3000])
+
+
+def test_missing_reference_gives_no_decision():
+    trace = cycle.run(fixed(0.0), 700, events=[(600, "reference", 0)])
+    assert np.isnan(trace.time_error_ps[600:]).all() and trace.ref_lost[-1] == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(band_low_hz=[3e9] * 63), "63 values"),
+    (dict(band_high_hz=[1e9] * 64), "is not above"),
+    (dict(loop_delay_cycles=0), "loop_delay_cycles"),
+    (dict(jitter_ps=float("nan")), "jitter_ps"),
+])
+def test_bad_params_fail(change, message):
+    params = typical()
+    for name, value in change.items():
+        setattr(params, name, value)
+    with pytest.raises(cycle.CycleError, match=message):
+        cycle.run(params, 10)
+
+
+@pytest.mark.parametrize("events, message", [
+    ([(5, "refrence", 0)], "unknown event"),
+    ([(50, "reset", 1)], "outside"),
+    ([(5, "write", 15)], "address, data"),
+    ([(5, "phase_step", "x")], "a number"),
+])
+def test_bad_events_fail(events, message):
+    with pytest.raises(cycle.CycleError, match=message):
+        cycle.run(typical(), 20, events=events)
+
+
+def test_dco_callable_returning_nan_fails():
+    with pytest.raises(cycle.CycleError, match="DCO frequency nan"):
+        cycle.run(typical(dco_hz=lambda coarse, fine, frac, prop: float("nan")), 20)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    text = (CASES / "cycle_corner_typical.txt").read_text().replace("band 17 ", "band seventeen ")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text)
+    with pytest.raises(cycle.CycleError, match="unparsed: band seventeen"):
+        cycle.read_params(garbled)
+
+
+def test_missing_band_row_fails(tmp_path):
+    lines = (CASES / "cycle_corner_typical.txt").read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(line for line in lines if not line.startswith("band 63 ")) + "\n")
+    with pytest.raises(cycle.CycleError, match="63 band rows"):
+        cycle.read_params(short)

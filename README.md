@@ -49,117 +49,134 @@ CML first cell.
 The parents `circuits/dco.spice`, `circuits/divider.spice`, `circuits/code_drivers.spice` and
 `circuits/pll.spice` instantiate leaves only. The last two are written by
 `python3 -m tobalo.netlists`. The logic is described in `doc/logic.rst`. Only `loop_filter`
-runs in the loop bench, through `d_cosim` and the wrapper `rtl/pll_ctrl_cosim.sv`. The rest of
-`pll_ctrl` lints clean in Verilator and compiles in Icarus, and the `logic` bench runs its
-reset test. No bench exercises the sequencer, the band search, the gain trim or lock detection
-yet, and the logic is not synthesised.
+runs in the loop bench, through `d_cosim` and the wrapper `rtl/pll_ctrl_cosim.sv`. The whole of
+`pll_ctrl` runs in the cycle mode (`tobalo/cycle.py`), which steps the Verilated RTL once a
+reference cycle around a phase-domain DCO, divider and detector. The `logic` bench and the
+`model` bench use it. The logic is not synthesised yet.
 
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated
-wire loads). No block is drawn yet, so no figure comes from an extracted layout, and the model
-rows of the specification are not built yet.
+wire loads) or from the model built on schematic block runs, as its row says. No block is drawn
+yet, so no figure comes from an extracted layout. Jitter and phase noise are estimates from
+simulated device noise and sensitivities, since ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | 2.902 | 2.791 | 3.022 | at most 3.14 | `dco` bench, settled start |
-| highest DCO frequency (GHz) | 3.561 | 3.453 | 3.676 | at least 3.26 | `dco` bench, settled start |
-| smallest band overlap (%) | 45.5 | 39.3 | 51.6 | at least 20 | `dco` bench, settled start |
-| largest fine step (kHz) | 32.6 | 31.5 | 41.9 | at most 50 | `dco` bench, settled start |
+| lowest DCO frequency (GHz) | 2.902 | 2.791 | 3.022 | at most 3.14 | `dco` bench, schematic |
+| highest DCO frequency (GHz) | 3.561 | 3.453 | 3.676 | at least 3.26 | `dco` bench, schematic |
+| smallest band overlap, fitted pairs net of the fit error (%) | 33.8 | 21.6 | 46.9 | at least 20 | `dco` bench, schematic |
+| smallest overlap of a simulated pair (%) | 45.5 | 39.3 | 51.6 | | `dco` bench, schematic |
+| largest fine step (kHz) | 32.6 | 31.4 | 41.9 | at most 50 | `dco` bench, schematic |
+| largest fine-bank carry step (LSB, kHz) | 1.03, 22.8 (63 to 64) | 1.11, 24.6 (31 to 32) | 1.20, 26.3 (63 to 64) | for the limit cycle | `dco` bench, lock band |
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | DCO pushing by tail current (MHz/mA) | -3.33 | -2.43 | -5.16 | for the noise model | `dco` bench, band 32 |
 | DCO pushing by `vdd_dco` (MHz/V) | -21.7 | -18.8 | -28.1 | for the noise model | `dco` bench, band 32 |
-| settling run: first cycle of lock, of 850 | 400 | 402 | 399 | settled | `loop` bench, settling run |
-| settling run: span of the last 200 cycles about the lock point (ps) | 0.30 | 1.63 | 0.43 | | `loop` bench, settling run |
+| loop bandwidth after trim (MHz) | 2.09 | 1.95 | 1.29 | 1.5 to 2.5 | `model` bench, worst of five cycle-mode seeds |
+| closed-loop peaking (dB) | 0.52 | 0.56 | 0.74 | at most 1.5 | `model` bench |
+| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.46 | 0.44 | 0.82 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included |
+| limit cycle at the largest fine carry (ps pk-pk) | 0.27 | 0.27 | 0.29 | at most 1 | `model` bench, noiseless narrow gear |
+| reset to lock (us) | 405.8 | 405.9 | 405.8 | at most 500 | `model` bench, cycle mode of the RTL |
+| free-running DCO at 1 MHz (dBc/Hz, estimate) | -104.5 | -105.4 | -102.3 | plan -117 | `model` bench, ISF, `.noise` and pushing |
+| ADC clock periods counted wrong, ratios 8 to 32 | 0 | 0 | 0 | 0 | `ratios` bench, schematic |
+| ADC clock duty at ratio 8, ten mismatch seeds (%) | 49.92 to 50.30 | 49.61 to 50.20 | 49.95 to 50.19 | 49 to 51 | `duty` bench, schematic |
+| ADC clock duty at ratio 32, ten mismatch seeds (%) | 50.00 to 50.09 | 49.98 to 50.11 | 50.01 to 50.07 | 49 to 51 | `duty` bench, schematic |
+| ADC clock duty at ratio 9, ten mismatch seeds (%) | 44.34 to 44.71 | 44.29 to 44.81 | 44.54 to 44.78 | 43.94 to 44.94 (stretch) | `duty` bench, schematic |
 | ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 3 | 0 | `loop` bench, in-lock run |
-| ten cycles on transistors: decision changes | 0 | 0 | 1 | at least one | `loop` bench, in-lock run |
-| ten cycles on transistors: phase error about the detector zero (ps) | -0.28 to -0.05 | -2.45 to -0.93 | -0.42 to 0.46 | | `loop` bench, in-lock run |
-| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -112 | -54 | 214 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
-| `loop.lock_faults` | 1 | 1 | 3 | 0 | `loop` bench |
-| supply power in lock, ADC ratio 8 (mW) | 26.3 | | | at most 90 (typical) | `loop` bench, in-lock run |
-| logic outputs unknown after reset | 0 | | | 0 | `logic` bench (Icarus, no corner) |
-| divider count at ratios 32 and 8 | 32, 8 | 32, 8 | 32, 8 | exact | `divider_tb` |
-| divider count at ratio 9 | 9 | 8 | 8 | exact | `divider_tb` |
-| ADC driver duty at 400 MHz, ten mismatch samples (%) | 49.90 to 50.20 | 49.80 to 50.20 | 49.92 to 50.14 | 49 to 51 (with the divider) | `adc_driver_tb` |
+| ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run |
+| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
+| ten cycles on transistors: phase error about the detector zero (ps) | -0.15 to 0.48 | -0.25 to 0.59 | -0.12 to 0.48 | | `loop` bench, in-lock run |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -30 | -25 | -42 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
+| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.070 | -0.067 | -0.084 | | `loop` bench, in-lock run |
+| ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run |
+| `loop.lock_faults` | 0 | 0 | 1 | 0 | `loop` bench |
+| supply power in lock, ADC ratio 8 (mW) | 26.39 (20.60 in lock, 5.79 ADC divider and driver) | 25.04 | 30.20 | at most 90 (typical) | `loop` bench |
+| failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
+| logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
-| reference buffer added jitter (fs rms, estimate) | 279 | 345 | 236 | 300 (budget) | `ref_buffer_tb`, from .noise and the edge slope |
+| reference buffer added jitter (fs rms, estimate) | 279 | 345 | 236 | 300 (budget) | `ref_buffer_tb`, from `.noise` and the edge slope |
 
-The DCO figures at all three corners come from `signoff sim signoff/tobalo.toml dco --corner
-CORNER` at commit 8860990, whose DCO netlists and bench this tree keeps unchanged, with every
-transient started from the settled DCO. The small-unit ratios at typical, the `divider_tb`,
-`bbpd_tb`, `ref_buffer_tb` and `adc_driver_tb` figures come from the earlier sign-off run at
-commit 136b28a, which these changes do not touch. The slow and fast settling runs come from the
-sign-off run of commit 788be3f. The loop figures at typical come from `signoff sim
-signoff/tobalo.toml loop --corner typical` on this tree, and the logic figure from `signoff sim
-signoff/tobalo.toml logic`. The slow and fast loop figures come from the sign-off run of
-commit 788be3f, a clean clone run by `.ci/run` with an empty HOME, whose loop code and
-netlists this commit keeps; its typical figures equal those above. The reference buffer's jitter is an estimate from simulated device noise and the
-simulated edge slope, since ngspice's devices are silent in transient. The power figure is the
-supply power of the analog blocks and the kit buffers only: the logic is not synthesised yet,
-so its power is left out.
+The DCO figures come from `signoff sim signoff/tobalo.toml dco --corner CORNER`, the model
+figures from the `model` bench, the ADC clock figures from the `ratios` and `duty` benches, and
+the loop figures from the `loop` bench, each run by `signoff sim` at its corner on this tree. The
+`logic` figures come from `signoff sim signoff/tobalo.toml logic`, and the `bbpd_tb` and
+`ref_buffer_tb` figures from the earlier sign-off run at commit 136b28a, whose detector and
+reference buffer this tree keeps. The sign-off run repeats every bench at every corner with the
+same fixed seeds.
+
+The model linearises the bang-bang detector from the rms jitter at its input, which it solves
+together with the loop's output jitter and the limit cycle. The DCO's noise comes from an impulse
+sensitivity function (20 charge kicks in one transient) and `.noise` at 24 bias points of the
+cycle, with the tail and bias noise carried through the measured pushing. Bandwidth, peaking and
+lock time come from the gains that the logic's trim sets in the cycle mode of the Verilated RTL,
+at five seeds, and the figure is the worst seed. At every corner the trim stops at its clamp of
+32 prop units, so at fast, where the detector sees 0.87 ps rms, the bandwidth is 1.29 MHz and
+`loop_bandwidth` stands in `signoff/pending`. The free-running DCO's noise at 1 MHz is 12 to 15 dB
+above the plan's figure, set by tail and bias noise.
+
+The ADC divider counts every ratio from 8 to 32 at every corner. At ratios 15 and 31 the ADC
+clock is the pulse output of the last active cell, with a duty of 76.1% and 76.8% at typical, as
+the divider's scheme gives for those two ratios. The clock's edges carry a fixed pattern of 3.6
+to 7.6 ps from period to period at every ratio but 32, from the idle cell past the chain and the
+output select, which `signoff/pending` lists as open.
 
 The settling run uses the phase model of the DCO and divide-by-32 (`models/dco_phase.spice`),
 fitted at the corner to transistor runs of the whole DCO started settled, with the reference
-buffer and the detector on transistors and the filter's RTL through `d_cosim`. It starts from
-the band that a binary search picks, a fine code 64 LSB off and a 2 ns phase error. Its errors
-are read at the reference source's own edges plus the buffer's mean delay, since `ref_clk`
-interpolated between time steps scatters by 0.3 to 1 ps.
+buffer and the detector on transistors and the filter's RTL through `d_cosim`. The ten cycles
+that follow have every block on transistors and run in the narrow gear, at a 3 ps maximum time
+step, since the trapezoidal rule's frequency error follows the step and a varying step moved the
+DCO by 5 to 45 kHz from cycle to cycle. The DCO starts from its settled slow nodes. While reset
+is held the deck corrects the integrator's start word twice from the measured frequency, places
+one trial reference edge against a measured divided edge with the detector clocked, and moves
+the reference by that edge's miss so that the next edge meets the divided edge 0.25 ps early of
+the detector's zero. The ADC divider and its driver run at ratio 8 in a short run of their own,
+and their power is added to the in-lock run's. A decision change must move the DCO by more than
+half the narrow step the right way, and a repeated decision must not move it the wrong way.
 
-The ten cycles that follow have every block on transistors and run in the narrow gear. The
-DCO starts from its settled slow nodes, found by short probes of the DCO alone at the start
-codes, and the logic's outputs hold those codes from the operating point on. While reset is
-held, the deck reads the DCO's frequency over 36 cycles and moves the integrator's start word
-by the error in frac units, reads it again over 26 cycles and corrects the word once more, then
-reads the frequency at the corrected codes and waits for a divided edge. From that edge and
-that frequency it starts the reference so that an edge two divided periods later meets a
-divided edge 0.25 ps early of the detector's zero. That zero is found beforehand on the
-transistor divider and detector (55.33 ps after `ref_clk` at typical, against 51.0 ps for the
-phase model's lock point).
-
-At typical every divided period held 32 DCO periods and no correction had the wrong sign. The
-DCO held 3.200032 GHz after the two corrections, and the first edge came 0.23 ps early of the
-zero. The phase then walked late by only 0.018 ps a cycle and closed to 0.05 ps without a
-decision change, so `loop.lock_faults` is 1 and `lock_typical` stands in `signoff/pending` with
-that figure. Its recorded attempts and their causes are in `doc/design_notes.rst`, which
-gives each failure met on the way. At slow the first edge came 2.45 ps early of the zero
-against 0.25 ps aimed for, and at fast the decisions changed once but the cycle-to-cycle
-frequency scattered by up to 45 kHz, so three corrections read the wrong sign.
+At typical and slow every divided period held 32 DCO periods, the decision changed once and
+moved the DCO the right way by about twice the narrow step, and no correction had the wrong sign,
+so `lock_typical` is met. After the change the phase walks late by about 0.05 ps a cycle,
+although the DCO runs some 9 kHz above 3.2 GHz, because `ref_clk` comes about 0.07 ps earlier
+after its source edge every cycle in the whole deck (design review W3, whose cause is open). The
+loop's integral path would take this up over more cycles than the ten that are run. At fast the first
+edge, aimed 0.25 ps early of the detector's zero, read late, and every decision stayed late, so
+`lock_faults` is 1 there and `lock_every_corner` stands in `signoff/pending`. The zero deck
+brackets the zero only to 0.63 ps at fast, against 0.17 ps at typical, so the aim of 0.25 ps is
+inside its uncertainty.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
 ![settling run at typical](doc/plots/lock_typical.png)
 
-The plots are written by `python3 -m tobalo.plots` (`make plots`) from the records of `make dco`
-and `make loop` at typical, schematic, at commit 136b28a.
+![phase noise by source at typical, model, estimate](doc/plots/phase_noise_typical.png)
 
-### CPU time at typical
+The tuning and settling plots are written by `python3 -m tobalo.plots` (`make plots`) from the
+records of `make dco` and `make loop` at typical, schematic, at commit 136b28a. The phase-noise
+plots of each corner (`doc/plots/phase_noise_CORNER.png`) are written by the `model` bench run by
+hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and are estimates.
 
-| bench | CPU time | plan's budget |
-|---|---|---|
-| `dco` (22 transients from 13 settling probes, one bank deck) | 641 to 803 s | 8 min |
-| `loop`: DCO fit (band search and fit, settled) | 208 s | |
-| `loop`: settling run (850 cycles) | 359 s | |
-| `loop`: reference start (three runs) and detector zero (seven steps) | 240 s | |
-| `loop`: DCO probes and ten transistor cycles | 1795 s | |
-| `loop` in all | 43 min | 30 min |
-| `logic` (Icarus reset test) | under 1 s | |
-| `bbpd_tb` | 8.2 min | |
-| `divider_tb` | 3.0 min | |
-| `filter_tb` (100 cycles with the kit buffers) | 186 s | |
-| `cml_tb`, `dco_tb`, `ref_buffer_tb`, `adc_driver_tb`, `bias_tb` | 56 s, 52 s, 27 s, 17 s, 4 s | |
+### CPU time
 
-The `loop` times come from the run at typical on this tree named above, with two or three
-other ngspice runs sharing the machine's eight cores. The `dco` times come from commit 8860990,
-measured while six to eight other runs shared the machine, which made the same settling run
-take 570 s against 324 s on a quiet machine. The sign-off run holds the `dco` and `loop` benches
-at three corners and the `logic` bench once. The whole `.ci/run` of commit 788be3f on a clean
-clone took 52 minutes of wall time and 167.5 CPU minutes (user and system time of every
-process) on this machine's eight cores, with two other loop runs sharing them, so it would take
-about 85 minutes on two cores. The
-`loop` bench is over the plan's budget. Its transistor deck costs about 10 CPU s a simulated
-ns, 88% of it in the PSP device equations of its 2115 transistors (design review W4). The
-other rows come from the earlier sign-off run at 136b28a.
+| bench | typical | slow | fast | plan's budget a corner |
+|---|---|---|---|---|
+| `dco` (28 to 32 transients from 16 to 18 probes, a bank deck and a carry deck) | 374 s | 422 s | 455 s | 8 min |
+| `model` (DCO fit and lock band, carries, pushing, 20 kicks, `.noise` at 24 bias points, reference buffer and detector `.noise`, five cycle-mode seeds) | 759 s | 672 s | 777 s | 15 min |
+| `ratios` (25 ratios in four runs, two counted periods each) | 795 s | 871 s | 1022 s | 18 min |
+| `duty` (ten mismatch seeds at ratios 8, 32 and 9) | 13 to 24 s a run, 1608 s for all 90 runs | | | 1 min a run |
+| `loop`: DCO fit | 250 s | 249 s | 271 s | |
+| `loop`: settling run (850 cycles) | 354 s | 320 s | 373 s | |
+| `loop`: reference start and detector zero | 364 s | 350 s | 392 s | |
+| `loop`: DCO probes, trial edge and ten transistor cycles at a 3 ps step | 2716 s | 2794 s | 2851 s | |
+| `loop`: ADC divider and driver at ratio 8 | 101 s | 94 s | 114 s | |
+| `loop` in all | 63 min | 63 min | 67 min | 30 min |
+| `logic` (23 cycle-mode cases and the Icarus reset test) | 23 s, 34 s with the library build | | | |
+| fault reruns: `dco` with coarse bit 3 at half size | 387 s | 695 s | 525 s | |
+
+The times come from the runs named in the results, on this machine's eight cores shared with
+five to seven other ngspice runs, which moves a bench's CPU time by up to 40%. The `loop` bench
+is over the plan's budget, and so is the whole sign-off run, which these times put at about 380
+CPU minutes, against 200 (`ci-cpu-time` in `signoff/pending`).
 
 ## Sign-off
 
@@ -191,4 +208,6 @@ pytest and then `signoff run` on each configuration in `signoff/`, and prints th
 | `make dco` | the DCO bench: tuning range, band overlap, fine step, small-unit ratios |
 | `make cosim` | builds the d_cosim library of the logic with Verilator |
 | `make rtl-lint` | Verilator lint and an Icarus compile of the RTL |
-| `make model`, `make layout`, `make datasheet` | not built yet, and listed in `signoff/pending` |
+| `make model` | the model bench at every corner, or at `CORNER=`: bandwidth, peaking, jitter (an estimate), limit cycle and lock time |
+| `make cycle` | builds the cycle-mode library of the logic with Verilator |
+| `make layout`, `make datasheet` | not built yet, and listed in `signoff/pending` |
