@@ -498,6 +498,16 @@ showed no wrong sign, and one decision change brought about by the start offset 
 frequency the right way by more than half the narrow step (``measure.unshown_flips``), and each
 change that does not counts as a fault.
 
+Every decision late at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the landed divider the first edge at fast came 0.12 ps early of the detector's zero, as the
+zero deck placed it, yet the detector decided late on it and on every later edge, so the ten
+cycles showed no decision change (``lock_faults`` 1). The zero deck brackets the zero to 0.63 ps
+at fast against 0.17 ps at typical and 0.37 ps at slow, so an aim of 0.25 ps early lies inside
+its uncertainty there. This is open. The zero must be bracketed more tightly at fast, or found on
+the whole deck with the detector clocked, as the trial edge already does for the divided edge.
+
 Divider and DCO buffer
 ----------------------
 

@@ -176,7 +176,11 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 The times come from the runs named in the results, on this machine's eight cores shared with
 five to seven other ngspice runs, which moves a bench's CPU time by up to 40%. The `loop` bench
 is over the plan's budget, and so is the whole sign-off run, which these times put at about 380
-CPU minutes, against 200 (`ci-cpu-time` in `signoff/pending`).
+CPU minutes, against 200 (`ci-cpu-time` in `signoff/pending`). In `.ci/run` of commit e786c5c on
+a clean clone with an empty HOME, the specification check ended 83 minutes after the start on
+the eight cores (`SIGNOFF OPEN` for it, 15 of 21 rows met, every other one in
+`signoff/pending`), which is over the 60 minutes aimed for. The `loop` bench is the last to
+finish. The fault reruns had not finished when this was written.
 
 ## Sign-off
 
