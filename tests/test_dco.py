@@ -566,3 +566,25 @@ def test_report_band_rows_stay_readable_by_the_plots():
     assert figures["lock_bands"] == 0 and figures["drift_hz_per_ns"] == 10.0
     assert figures["overlap_min_pct"] == pytest.approx(min(overlaps))
     assert figures["carry_step_max_code"] == 64
+
+
+def slow_probe_wave(frequency_hz, span_ns=3.0, slope_v_per_ns=0.002):
+    t, v = chirp(0.0, f0=frequency_hz, span_ns=span_ns, start_ns=0.0, step_ps=2.0)
+    wave = {"time": t, "v(tank_p)": 0.5 + v / 2, "v(tank_n)": 0.5 - v / 2}
+    wave.update({f"v(xdco.{node})": 0.5 + slope_v_per_ns * t * 1e9 for node in dco.SLOW_NODES[1:]})
+    wave["v(xdco.ctap)"] = np.full_like(t, 0.47)
+    return wave
+
+
+def test_short_probe_of_a_low_band_fits_the_last_cycles():
+    # 3 GHz with edges on whole periods leaves four whole cycles between 1 and 3 ns
+    wave = slow_probe_wave(3.0e9)
+    summary = dco.probe_summary(wave, 3.0, 1.0)
+    assert summary["slope"]["xcore.gate"] == pytest.approx(0.002, rel=1e-3)
+    assert summary["level"]["xcoarse.p5"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_probe_with_too_few_cycles_fails():
+    wave = slow_probe_wave(2.9e9, span_ns=1.6)
+    with pytest.raises(dco.BenchError):
+        dco.probe_summary(wave, 1.6, 1.0)

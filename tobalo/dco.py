@@ -43,6 +43,7 @@ QUICK_PROBE_NS = 3.0
 FIT_FROM_NS = 1.5
 QUICK_FIT_FROM_NS = 1.0
 LATE_NS = 1.0
+FIT_CYCLES = 5
 GATE_TAU_NS = 100.0
 GATE_TAU_RANGE_NS = (10.0, 1000.0)
 CTAP_SHARE_GUESS = -0.75
@@ -382,12 +383,22 @@ def probe_summary(wave, stop_ns, fit_from_ns=None):
         return summary
 
     keep = middles_ns >= fit_from_ns
-    if np.count_nonzero(keep) < 5:
-        raise BenchError(f"the probe holds {np.count_nonzero(keep)} whole cycles after {fit_from_ns} ns")
+    fit_means = means
+    if np.count_nonzero(keep) < FIT_CYCLES:
+        # A low band at a slow corner can leave a short probe with fewer whole cycles than the
+        # fit needs after fit_from_ns, so the fit then takes the last FIT_CYCLES cycles from
+        # half that time on.
+        edges = fine_crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
+        edges = edges[edges >= 0.5 * fit_from_ns * 1e-9]
+        if len(edges) < FIT_CYCLES + 1:
+            raise BenchError(f"the probe holds {len(edges) - 1} whole cycles after {0.5 * fit_from_ns} ns")
+        middles_ns = 0.5 * (edges[1:] + edges[:-1]) * 1e9
+        fit_means = {node: cycle_means(t, wave[name], edges) for node, name in names.items()}
+        keep = np.arange(len(middles_ns)) >= len(middles_ns) - FIT_CYCLES
     time_ns = middles_ns[keep]
-    columns = np.column_stack([np.ones_like(time_ns), time_ns, means["ctap"][keep] - summary["ctap_late"]])
+    columns = np.column_stack([np.ones_like(time_ns), time_ns, fit_means["ctap"][keep] - summary["ctap_late"]])
     for node in SLOW_NODES[1:]:
-        fit = np.linalg.lstsq(columns, means[node][keep], rcond=None)[0]
+        fit = np.linalg.lstsq(columns, fit_means[node][keep], rcond=None)[0]
         summary["level"][node] = float(fit[0])
         summary["slope"][node] = float(fit[1])
         if node == "xcore.gate":

@@ -757,7 +757,10 @@ def run_blocks(corner, work, log):
     starts = kick_times(period)
     stop_ns = (starts[-1] + KICK_CYCLES * period) * 1e9 + 0.3
     text, _ = dco.deck(lock_setting, corner, stop_ns=stop_ns, state=lock_state)
-    text = transient_lines(text, stop_ns, [kick_source(starts)])
+    # At the default reltol the trapezoidal start failed to converge with a larger fine unit
+    # at some lock codes (timestep too small within a picosecond), and the kicks' phase shifts
+    # are fractions of a femtosecond, so this run is held tighter.
+    text = transient_lines(text, stop_ns, [kick_source(starts), ".option reltol=1e-4"])
     spice.run(text, work / "kicks", name="kicks")
     wave = dco.read_wave(work / "kicks" / "wave.txt")
     phases, shifts, period, spread = kick_shifts(wave, starts, period)
