@@ -198,6 +198,21 @@ def counts_between(fast_edges, slow_edges):
     return np.diff(np.searchsorted(fast, slow, side="left"))
 
 
+def _correction_record(decisions, frequencies, delay, tolerance_hz, least_delay):
+    """Checked decisions and cycle frequencies of an in-lock record."""
+    decisions = _decisions(decisions)
+    frequencies = _sequence(frequencies, "frequencies", 2)
+    if len(decisions) != len(frequencies):
+        raise MeasureError(f"{len(decisions)} decisions against {len(frequencies)} frequencies")
+    if np.any(frequencies <= 0):
+        raise MeasureError("frequencies must be positive")
+    if not isinstance(delay, (int, np.integer)) or delay < least_delay:
+        raise MeasureError(f"delay must be a whole number of cycles from {least_delay}, not {delay!r}")
+    if not tolerance_hz >= 0:
+        raise MeasureError(f"tolerance_hz must not be negative, not {tolerance_hz!r}")
+    return decisions, frequencies
+
+
 def correction_signs(decisions, frequencies, delay=1, tolerance_hz=0.0):
     """Number of corrections whose frequency change has the wrong sign.
 
@@ -211,17 +226,7 @@ def correction_signs(decisions, frequencies, delay=1, tolerance_hz=0.0):
     zero has no sign and is not counted.  Decisions whose change falls outside
     the record are not checked.
     """
-    decisions = _decisions(decisions)
-    frequencies = _sequence(frequencies, "frequencies", 2)
-    if len(decisions) != len(frequencies):
-        raise MeasureError(f"{len(decisions)} decisions against {len(frequencies)} frequencies")
-    if np.any(frequencies <= 0):
-        raise MeasureError("frequencies must be positive")
-    if not isinstance(delay, (int, np.integer)) or delay < 0:
-        raise MeasureError(f"delay must be a whole number of cycles, not {delay!r}")
-    if not tolerance_hz >= 0:
-        raise MeasureError(f"tolerance_hz must not be negative, not {tolerance_hz!r}")
-
+    decisions, frequencies = _correction_record(decisions, frequencies, delay, tolerance_hz, 0)
     change = np.diff(frequencies)
     first = max(0, 1 - delay)
     last = len(frequencies) - 1 - delay
@@ -241,15 +246,7 @@ def unshown_flips(decisions, frequencies, delay=1, tolerance_hz=0.0):
     twice the step. A flat record, as a dead proportional path gives, fails every change.
     Changes whose frequency change falls outside the record are not checked.
     """
-    decisions = _decisions(decisions)
-    frequencies = _sequence(frequencies, "frequencies", 2)
-    if len(decisions) != len(frequencies):
-        raise MeasureError(f"{len(decisions)} decisions against {len(frequencies)} frequencies")
-    if not isinstance(delay, (int, np.integer)) or delay < 1:
-        raise MeasureError(f"delay must be a whole number of cycles from 1, not {delay!r}")
-    if not tolerance_hz >= 0:
-        raise MeasureError(f"tolerance_hz must not be negative, not {tolerance_hz!r}")
-
+    decisions, frequencies = _correction_record(decisions, frequencies, delay, tolerance_hz, 1)
     change = np.diff(frequencies)
     unshown = 0
     for k in range(1, len(decisions)):
