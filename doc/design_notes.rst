@@ -1259,3 +1259,17 @@ integration lowers a simulated frequency by about (2 pi f h)^2 / 12, which is 0.
 6 ps and 0.008% at 1.56 ps, so every DCO frequency read at 6 ps is about 3.8 MHz low. Band
 overlaps, the fine LSB and the small-unit ratios are differences and move by only 0.12% of
 themselves.
+
+Model bench stopped on the planted fine-bit fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With fine bit 5 drawn at 64 units, the model bench gave no figures at typical and fast in the
+sign-off fault run, so the fault was not caught although slow read a 49.2 ps limit cycle. At
+typical the kick transient stopped 0.64 ps after its start with "timestep too small" at a
+cap_cmim node of the fine bank, at the fault's new lock code (band 35, fine 471). At fast the
+3 ns quick probe of band 0 held four whole cycles after 1 ns, one short of the slow-node fit,
+because the period there is 332 ps. Both are fragile in the clean tree too. The kick transient
+now runs at a reltol of 1e-4, which clears the start (the kicks' phase shifts are fractions of a
+femtosecond, so the tighter tolerance is wanted anyway), and a probe that holds fewer than five
+whole cycles after its fit start fits its last five cycles from half that time on. A probe that
+already held five cycles is fitted exactly as before.
