@@ -121,7 +121,7 @@ settled DCO.
    * - trim (8)
      - pattern on the spare prop units, five correlation windows of 4096 cycles, then
        ``ki_narrow`` scaled by the trimmed over the untrimmed ``kp_narrow``
-     - locking
+     - locking, or fail when the summed correlation is not positive
    * - locking (9)
      - lock windows of 1024 cycles and count windows of 4096 cycles
      - locked, or a restart after ``lock_windows`` windows
@@ -161,26 +161,43 @@ The trim starts after 2048 cycles in the narrow gear. A window that starts at th
 still carries the wide gear's settling, and its decisions correlate with the pattern about 13%
 more than those of later windows, which would set Kp low.
 
-In the trim stage the top sixteen prop units are forced on when a pseudo-random bit is 1 and the
-bottom sixteen are forced off when it is 0. The automatic gains keep ``kp_narrow`` at 32 or
-below to leave those units free. A bit first shows in the decision that reaches the logic two
+In the trim stage the top 32 prop units are forced on when a pseudo-random bit is 1 and the
+bottom 32 are forced off when it is 0. Until the trim ends ``kp_narrow`` stays at 16 or below
+(the automatic gains and the Kp set after each window but the last), so the filter never
+reaches those units. A bit first shows in the decision that reaches the logic two
 edges after it is set, and the decision of the next edge still holds its whole phase step,
 because the loop answers a decision one edge after it arrives. Each decision is therefore
 compared with the bits set two and three edges before, and a window of 4096 cycles gives
 C = 2 agreements - 8192. Later decisions are not used, since the share of the step that they
 still hold depends on Kp. After each window Kp is set to ``trim_gain`` times the number of
-windows divided by the sum of their C, rounded, and limited to 1 to 32 (32 when the sum is not
-positive). Summing the windows averages the correlation's noise with equal weight. The trim
+windows divided by the sum of their C, rounded, and limited to 1 to 16. After the fifth window
+the same quotient gives the trimmed Kp, limited to 1 to 48, the whole bank on each side of its
+centre. Summing the windows averages the correlation's noise with equal weight. The trim
 always runs five windows, because a stop on a large early sum would bias Kp low. ``ki_narrow``
 is then scaled by the same factor as Kp, so Ki/Kp keeps the ratio of the two registers (1/128
 of a fine LSB with the defaults).
 
+A sum at or below zero means that the detector did not see the pattern. Kp is then kept as it
+was, and a sum that is still not positive after the fifth window sends the sequencer to fail
+with ``cal_fail`` at once, without a restart.
+
+The pattern's step sets the signal of C, while its noise is set by the number of decisions, so
+32 units give half the relative noise of 16. This matters more than the trim's resolution,
+because in the model the bandwidth moves about 2.5 (typical) to 3.5 (fast) times as fast as
+Kp. The detector's jitter is mostly the DCO's own noise, which falls as Kp rises.
+
 Lock is asserted at the end of a 1024-cycle window in which the integrator (fine code and top
 four fraction bits) stayed within ``lock_window`` sixteenths of an LSB of its first value, the
-fine code stayed within 64 to 959, and 410 to 614 decisions were early, provided the last count
-over 4096 cycles was within one of 4096. Count windows run from the start of the trim, so the
-first lock window after the trim can use the last count made during it. Lock is lost when a
-count window misses by more than one or a lock window fails the fine-code or early-share rule.
+fine code stayed within 64 to 959, 410 to 614 decisions were early and no run of equal
+decisions was longer than 64, provided the last count over 4096 cycles was within one of 4096.
+Count windows run from the start of the trim, so the first lock window after the trim can use
+the last count made during it. Lock is lost when a count window misses by more than one or a
+lock window fails the fine-code, early-share or run-length rule.
+
+The run-length rule is needed because a narrow gear that swings by a nanosecond or more still
+reads about half early over a window, and its integrator can stay within ``lock_window``. In
+the cycle mode no run in lock was longer than 15 decisions, over seeds 1 to 10 at every corner
+and at both the corner files' jitter and the model's.
 Loss of lock and a lock attempt that runs out of windows restart at the band search, at most
 twice before ``cal_fail``.
 
@@ -251,7 +268,7 @@ addressed register one cycle later. Gains are given at a span of 64 counts (a fi
    * - 11
      - trim
      - [15:0] trim_gain
-     - 16475
+     - 22000
    * - 12
      - lock
      - [7:0] lock_window, [15:8] lock_windows
@@ -273,9 +290,12 @@ addressed register one cycle later. Gains are given at a span of 64 counts (a fi
      - [15:0] ki_wide, [31:16] ki_narrow in use
      - 0
 
-The default ``trim_gain`` is 0.1257 x 16 x 2 x 4096, the product of detector gain and
-proportional step that gives 2 MHz at 100 MHz, times the pattern's sixteen units, the two
-compared decisions and the window.
+The default ``trim_gain`` of 22000 places the bandwidth of the ``model`` bench's cycle-mode
+seeds at 1.79 to 2.25 MHz at typical and 1.72 to 2.18 MHz at slow, about the 1.94 MHz centre
+of the 1.5 to 2.5 MHz window (``signoff sim`` of the ``model`` bench at each corner, schematic
+blocks). The cycle mode
+reads C 5 to 6% below the model's expected C, so the model's own expected reading gives 1.81
+to 1.86 MHz at this gain.
 
 Verification
 ------------
@@ -301,7 +321,7 @@ every reset synchroniser high before it drops ``rst_n``. Icarus and the silicon 
 Logic bench
 ~~~~~~~~~~~
 
-``python3 -m tobalo.logic`` runs the cases below with seed 7 and then the Icarus reset test. It
+``python3 -m tobalo.logic`` runs the cases below with seed 7 (where no other seed is named) and then the Icarus reset test. It
 prints every miss and the figures ``failures`` (misses over all cases) and ``reset_unknowns``.
 A build failure, a missing simulator or a log that does not parse ends it with an error and no
 figure. The corner parameters are in ``tests/cases/cycle_corner_*.txt``: the bands and small
@@ -353,6 +373,17 @@ detector's 0.05 ps.
    * - ``frequency_step_in_narrow_gear``
      - 6.25 MHz DCO step in lock
      - lock lost within 2 x (4096 + 64) + 1024 cycles, relock within 500 us
+   * - ``lock_at_model_jitter_fast``
+     - fast corner parameters with 0.666 ps of jitter, the model bench's figure at fast
+     - lock as above, ``kp_narrow`` between 16 and 48 and equal to the trim's request rounded
+   * - ``lock_only_on_a_stable_narrow_gear``
+     - typical corner parameters with seed 1
+     - lock as above, time error within 10 ps and no run of over 64 equal decisions while
+       lock is asserted
+   * - ``trim_sum_not_positive``
+     - detector output held early from reset
+     - the trim's sum at or below zero, state fail straight after the trim with ``cal_fail``
+       held, no restart, lock never asserted
    * - ``restart_limit``
      - 5 ns phase steps at cycles 52 000, 104 000 and 156 000
      - locked before each, ``cal_fail`` after the third loss, two restarts, no lock after
@@ -381,8 +412,8 @@ Results
 ~~~~~~~
 
 Run: ``signoff sim signoff/tobalo.toml logic --corner typical`` on this tree, cycle mode on the
-RTL with DCO parameters from the schematic ``dco`` bench. The bench took 22.9 s of CPU (user
-and system) with the library already built, and 33.6 s when it builds the library.
+RTL with DCO parameters from the schematic ``dco`` bench. The bench took 22.8 s of CPU (user
+and system) with the library already built, and 35.5 s when it builds the library.
 
 .. list-table::
    :header-rows: 1
@@ -396,13 +427,13 @@ and system) with the library already built, and 33.6 s when it builds the librar
      - 405.8
      - 405.8
    * - ``kp_narrow`` after the trim (prop units)
-     - 23
-     - 28
+     - 17
      - 20
+     - 15
    * - ``ki_narrow`` after the trim
-     - 92
-     - 112
-     - 82
+     - 68
+     - 80
+     - 62
    * - band and fine code in lock
      - 33, 628
      - 44, 338
@@ -420,7 +451,11 @@ and system) with the library already built, and 33.6 s when it builds the librar
    * - lock after a second fine-step check (``neighbour_band_after_check``)
      - 447.3 us
    * - trimmed proportional step at fine LSB 20 and 50 kHz
-     - 14.4 and 17.2 kHz
+     - 10.6 and 17.2 kHz
+   * - ``kp_narrow`` at the model's jitter at fast (``lock_at_model_jitter_fast``)
+     - 34 (request 34.1)
+   * - the trim's sum with the detector held early (``trim_sum_not_positive``)
+     - -258, ``cal_fail`` at the end of the trim
    * - relock after a 5 ns phase step, after a returning reference, after a 6.25 MHz step (us)
      - 400.8, 400.9, 400.8
 
@@ -430,11 +465,9 @@ other steps have fixed lengths.
 Trim spread
 ~~~~~~~~~~~
 
-The target of the trim at a corner is the Kp at which the settled narrow-gear loop gives a
-mean C of ``trim_gain`` / Kp. It was measured in the cycle mode with the trim's Kp updates
-removed from a copy of the RTL, over 140 windows (seeds 1 to 20, seven windows each) at a fixed
-Kp near the target. The spread comes from the cycle mode on this tree, seeds 1 to 10 for the
-lock and seeds 11 to 40 for the deviation.
+The spread of the trimmed Kp comes from the cycle mode on this tree, seeds 1 to 10 for the range
+and seeds 11 to 40 for the relative standard deviation, at the corner files' jitter and at the
+white jitter that the ``model`` bench feeds the cycle mode (0.579, 0.583 and 0.666 ps).
 
 .. list-table::
    :header-rows: 1
@@ -443,39 +476,34 @@ lock and seeds 11 to 40 for the deviation.
      - typical
      - slow
      - fast
-   * - target Kp (prop units)
-     - 22.4
-     - 27.9
-     - 19.4
-   * - noise of C over one window (counts, mean C)
-     - 105 (735)
-     - 108 (592)
-     - 108 (851)
-   * - ``kp_narrow``, seeds 1 to 10
-     - 20 to 25
-     - 24 to 32
-     - 17 to 21
-   * - deviation from the target, seeds 1 to 10
-     - -11% to +12%
-     - -14% to +15%
-     - -12% to +9%
-   * - relative standard deviation, seeds 11 to 40
+   * - ``kp_narrow``, seeds 1 to 10, corner file
+     - 16 to 17
+     - 19 to 21
+     - 14 to 15
+   * - relative standard deviation, seeds 11 to 40, corner file
+     - 3.4%
+     - 4.0%
+     - 2.9%
+   * - ``kp_narrow``, seeds 1 to 10, model's jitter
+     - 27 to 32
+     - 27 to 33
+     - 29 to 39
+   * - relative standard deviation, seeds 11 to 40, model's jitter
+     - 6.0%
      - 6.4%
-     - 8.3%
-     - 5.1%
-   * - runs outside +-15%, seeds 11 to 40
-     - 0 of 30
-     - 1 of 30
-     - 0 of 30
-   * - lock time, seeds 1 to 10, normal and second-band path (us)
-     - 405.8, 447.3
-     - 405.9, 447.3
-     - 405.8, 447.3
+     - 7.1%
+   * - longest run of equal decisions in lock, seeds 1 to 10, either jitter
+     - 15
+     - 14 (corner file), 15
+     - 15
+   * - lock time, seeds 1 to 40, either jitter (us)
+     - 405.8
+     - 405.8 to 405.9
+     - 405.8 to 405.9
 
-The noise of C is some 15% above the 90 counts of independent decisions, because successive
-decisions share a pattern bit and correlate by about 0.1 themselves. At slow the five windows
-leave a standard deviation of about 8%, so roughly one run in thirty lands outside +-15%.
+At fast the ``model`` bench's bandwidth moves by about 10% for each unit of Kp near 2 MHz, so
+the window of 1.5 to 2.5 MHz holds Kp of 34 to 38 only, and a spread of 7% in Kp reaches past it.
 
 The planted fault ``tests/faults/narrow_sign.patch`` swaps the proportional sign of the narrow
-gear in ``loop_filter``. With it the bench prints ``failures = 15``, and every case that must
-lock from reset misses.
+gear in ``loop_filter``. With it the bench prints ``failures = 29``, and every case that must
+lock from reset misses, because the run-length rule refuses lock.

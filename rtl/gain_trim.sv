@@ -19,6 +19,7 @@ module gain_trim (
     logic        pattern;
     logic        pattern_last;
     logic        pattern_older;
+    logic        feedback;
     logic [11:0] cycle;
     logic [13:0] agree;
     logic [13:0] agree_next;
@@ -30,6 +31,9 @@ module gain_trim (
     // Later decisions are left out because their share of the step depends on Kp.
     assign agree_next = agree + {13'd0, early == pattern_last} + {13'd0, early == pattern_older};
 
+    assign feedback = lfsr[14] ^ lfsr[13];
+
+    // pattern, cleared while the trim is stopped
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr          <= SEED;
@@ -38,20 +42,13 @@ module gain_trim (
             pattern_older <= 1'b0;
             plus          <= 1'b0;
             minus         <= 1'b0;
-        end else if (!run) begin
-            lfsr          <= SEED;
-            pattern       <= 1'b0;
-            pattern_last  <= 1'b0;
-            pattern_older <= 1'b0;
-            plus          <= 1'b0;
-            minus         <= 1'b0;
         end else begin
-            lfsr          <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
-            pattern       <= lfsr[14] ^ lfsr[13];
-            pattern_last  <= pattern;
-            pattern_older <= pattern_last;
-            plus          <= lfsr[14] ^ lfsr[13];
-            minus         <= !(lfsr[14] ^ lfsr[13]);
+            lfsr          <= run ? {lfsr[13:0], feedback} : SEED;
+            pattern       <= run && feedback;
+            pattern_last  <= run && pattern;
+            pattern_older <= run && pattern_last;
+            plus          <= run && feedback;
+            minus         <= run && !feedback;
         end
     end
 

@@ -28,7 +28,7 @@ module pll_ctrl
     output logic        cal_fail
 );
 
-    localparam int TRIM_UNITS = 16;
+    localparam int TRIM_UNITS = 32;
 
     // resets, asserted together and released in each clock domain
     logic rst_ref_n;
@@ -343,8 +343,8 @@ module pll_ctrl
     );
 
     // outputs
-    // The trim pattern drives the top and bottom sixteen prop units, which the automatic gains
-    // never reach. The reference domain stops with its reference, so the monitor's own flop
+    // The trim pattern drives the top and bottom 32 prop units, which kp_narrow leaves free
+    // while the trim runs. The reference domain stops with its reference, so the monitor's own flop
     // clears lock without waiting for a reference edge.
     assign prop = (filter_prop | {{TRIM_UNITS{trim_plus}}, {(96 - TRIM_UNITS){1'b0}}})
                 & ~{{(96 - TRIM_UNITS){1'b0}}, {TRIM_UNITS{trim_minus}}};

@@ -67,7 +67,7 @@ module pll_regs
             wide_cycles   <= 16'd1500;
             shift_cycles  <= 12'd40;
             shift_steps   <= 3'd5;
-            trim_gain     <= 16'd16475;
+            trim_gain     <= 16'd22000;
             lock_window   <= 8'd64;
             lock_windows  <= 8'd16;
             manual_band   <= 6'd32;

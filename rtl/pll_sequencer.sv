@@ -84,9 +84,11 @@ module pll_sequencer
     // and would raise the trim's correlation, so the trim starts after them.
     localparam logic [15:0] NARROW_SETTLE    = 16'd2048;
 
-    // Automatic gains keep kp_narrow at 32 or below, so the top and bottom sixteen prop units
-    // stay free for the trim pattern.
-    localparam logic [5:0]  KP_NARROW_LIMIT  = 6'd32;
+    // Until the trim ends, kp_narrow stays at 16 or below so that the top and bottom 32 prop
+    // units are free for the pattern. The trimmed Kp may then use the whole bank of 48 units
+    // each side of the centre.
+    localparam logic [5:0]  KP_TRIM_LIMIT    = 6'd16;
+    localparam logic [5:0]  KP_NARROW_LIMIT  = 6'd48;
 
     seq_state_t  state_last;
     logic [15:0] timer;
@@ -194,19 +196,25 @@ module pll_sequencer
     // trim step
     // Kp is set from the correlation summed over every window so far, trim_gain x windows / sum,
     // rounded. All five windows are used, because ending early on a large sum would bias Kp low.
+    // A sum at or below zero means the detector never saw the pattern. Kp is then held, and
+    // after the last window the trim fails.
     logic signed [17:0] sum_next;
     logic [5:0]         kp_measured;
+    logic [5:0]         kp_trimming;
     logic               trim_final;
+    logic               trim_blind;
 
-    assign sum_next = correlation_sum + 18'(trim_correlation);
+    assign sum_next   = correlation_sum + 18'(trim_correlation);
+    assign trim_blind = correlation_sum <= 0;
 
     always_comb begin
-        if (correlation_sum <= 0 || divide_quotient > 16'(KP_NARROW_LIMIT))
+        if (divide_quotient > 16'(KP_NARROW_LIMIT))
             kp_measured = KP_NARROW_LIMIT;
         else if (divide_quotient == '0)
             kp_measured = 6'd1;
         else
             kp_measured = quotient_low;
+        kp_trimming = kp_measured > KP_TRIM_LIMIT ? KP_TRIM_LIMIT : kp_measured;
     end
 
     assign trim_final = trim_window == TRIM_WINDOWS - 3'd1;
@@ -385,8 +393,8 @@ module pll_sequencer
                             3'd0: kp_wide <= divide_quotient > 16'd127 ? 7'd127 : divide_quotient[6:0];
                             3'd1: ki_wide <= divide_quotient;
                             3'd2: begin
-                                kp_narrow    <= divide_quotient > 16'(KP_NARROW_LIMIT)
-                                              ? KP_NARROW_LIMIT : divide_quotient == '0 ? 6'd1
+                                kp_narrow    <= divide_quotient > 16'(KP_TRIM_LIMIT)
+                                              ? KP_TRIM_LIMIT : divide_quotient == '0 ? 6'd1
                                               : divide_quotient[5:0];
                                 kp_untrimmed <= divide_quotient > 16'(KP_NARROW_LIMIT)
                                               ? KP_NARROW_LIMIT : divide_quotient == '0 ? 6'd1
@@ -446,11 +454,16 @@ module pll_sequencer
                             step    <= 3'd2;
                         end
                     end else if (step == 3'd2) begin
-                        kp_narrow   <= kp_measured;
-                        trim_window <= trim_window + 3'd1;
-                        step        <= trim_final ? 3'd3 : 3'd0;
-                        if (trim_final)
-                            trim_run <= 1'b0;
+                        if (trim_final && trim_blind) begin
+                            give_up = 1'b1;
+                        end else begin
+                            if (!trim_blind)
+                                kp_narrow <= trim_final ? kp_measured : kp_trimming;
+                            trim_window <= trim_window + 3'd1;
+                            step        <= trim_final ? 3'd3 : 3'd0;
+                            if (trim_final)
+                                trim_run <= 1'b0;
+                        end
 
                     // ki_narrow follows kp_narrow, so the trim keeps the register ratio Ki / Kp
                     end else begin
@@ -516,12 +529,13 @@ module pll_sequencer
                 default: ;
             endcase
 
-            // lost lock and failed lock attempts restart at the band search, at most twice
+            // lost lock and failed lock attempts restart at the band search, at most twice, and a
+            // failed check or trim ends in cal_fail at once
             if (give_up) begin
                 lock       <= 1'b0;
                 filter_run <= 1'b0;
                 trim_run   <= 1'b0;
-                if (state == SEQ_CHECK || restarts == RESTART_LIMIT) begin
+                if (state == SEQ_CHECK || state == SEQ_TRIM || restarts == RESTART_LIMIT) begin
                     state    <= SEQ_FAIL;
                     cal_fail <= 1'b1;
                     start_integ <= INTEG_MID;

@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TARGET_HZ = 3.2e9
 STATE_SEARCH, STATE_FINE_LOW, STATE_FINE_HIGH, STATE_WIDE, STATE_TRIM, STATE_MANUAL = 1, 3, 4, 7, 8, 13
-TRIM_GAIN = 16475
-KP_NARROW_LIMIT = 32
+TRIM_GAIN = 22000
+KP_TRIM_LIMIT = 16
+KP_NARROW_LIMIT = 48
 
 
 def typical(**overrides):
@@ -76,6 +77,25 @@ def test_kp_from_the_summed_correlation():
     assert trace.kp == min(KP_NARROW_LIMIT, (TRIM_GAIN * 5 + total // 2) // total)
 
 
+def test_kp_stays_clear_of_the_pattern_until_the_trim_ends():
+    # at twice the corner's jitter the trim asks for more than the 16 units allowed while it runs
+    params = typical()
+    params.jitter_ps *= 2
+    trace = cycle.run(params, 50000, stop_at_lock=True)
+    trimming = np.flatnonzero(trace.state == STATE_TRIM)
+    over = trimming[trace.kp_narrow[trimming] > KP_TRIM_LIMIT]
+    # only the final Kp, during the Ki division that ends the trim
+    assert len(over) and over[-1] == trimming[-1] and over[-1] - over[0] < 40
+    assert KP_TRIM_LIMIT < trace.kp <= KP_NARROW_LIMIT
+    total = int(trace.trim_sum[-1])
+    assert trace.kp == min(KP_NARROW_LIMIT, (TRIM_GAIN * 5 + total // 2) // total)
+
+
+def test_stuck_detector_gives_one_decision():
+    trace = cycle.run(typical(stuck_early=1), 3000)
+    assert trace.early[10:].all()
+
+
 def test_trim_starts_after_2048_narrow_cycles():
     trace = cycle.run(typical(), 50000, stop_at_lock=True)
     narrow = int(np.flatnonzero(trace.gear == cycle.GEAR_NARROW)[0])
@@ -136,6 +156,7 @@ def test_missing_reference_gives_no_decision():
     (dict(band_high_hz=[1e9] * 64), "is not above"),
     (dict(loop_delay_cycles=0), "loop_delay_cycles"),
     (dict(jitter_ps=float("nan")), "jitter_ps"),
+    (dict(stuck_early=2), "stuck_early"),
 ])
 def test_bad_params_fail(change, message):
     params = typical()

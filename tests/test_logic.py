@@ -90,6 +90,16 @@ def test_target_past_band_0_ends_in_cal_fail():
     assert case.misses == []
 
 
+def test_longest_run_of_equal_decisions():
+    assert logic.longest_run([1, 1, 0, 0, 0, 1]) == 3
+    assert logic.longest_run([0]) == 1 and logic.longest_run([]) == 0
+
+
+def test_trim_sum_case_on_the_clean_logic():
+    case = logic.case_trim_sum_not_positive()
+    assert case.misses == [] and case.notes[0].startswith("trim sum -")
+
+
 def test_case_counts_a_miss():
     case = logic.Case("example")
     assert case.expect(True, "not kept") and not case.expect(False, "kept")
@@ -167,3 +177,5 @@ def test_narrow_sign_fault_fails_the_lock_case(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "LIBRARY", cycle.build(tmp_path))
     case = logic.case_lock("typical")
     assert any(miss == "lock: lock never asserted" or miss.startswith("lock: lock dropped") for miss in case.misses)
+    stable = logic.case_stable_narrow_gear()
+    assert any(miss == "lock: lock never asserted" or miss.startswith("time error reaches") for miss in stable.misses)

@@ -93,27 +93,34 @@ def test_fine_span_and_scaled_gains():
     gains = model.scaled_gains(64)
     assert gains == {"kp_wide": 80, "ki_wide": 1606, "kp_narrow": 10, "ki_narrow": 40}
     half = model.scaled_gains(32)
-    assert half["kp_narrow"] == 20 and half["ki_narrow"] == 80
+    assert half["kp_narrow"] == model.KP_TRIM_LIMIT == 16 and half["ki_narrow"] == 80
 
 
 def test_gains_clamp_as_the_rtl_does():
-    assert model.scaled_gains(10)["kp_narrow"] == model.KP_NARROW_LIMIT
+    assert model.scaled_gains(10)["kp_narrow"] == model.KP_TRIM_LIMIT
     assert model.scaled_gains(10)["kp_wide"] == 127
     assert model.divide(1 << 20, 4) == 0xFFFF
     assert model.divide(100, 0) == 0xFFFF
 
 
 def test_trim_reads_kp_from_the_summed_correlation():
-    # five windows summing to 5 C give trim_gain / C, rounded
+    # five windows summing to S give 5 trim_gain / S, rounded
+    assert model.TRIM_GAIN == 22000
+    assert model.trimmed_kp(5 * 1000) == 22
+    assert model.trimmed_kp(4400) == 25
+    assert model.trimmed_kp(4480) == 25
+    assert model.trimmed_kp(4490) == 24
     # the sum saturates at 16383, as its register does
-    assert model.trimmed_kp(5 * 16475) == model.trimmed_kp(16383) == 5
-    assert model.trimmed_kp(5 * 800) == 21
-    assert model.trimmed_kp(5 * 780) == 21
-    assert model.trimmed_kp(5 * 770) == 21
-    assert model.trimmed_kp(5 * 760) == 22
-    assert model.trimmed_kp(0) == model.KP_NARROW_LIMIT
-    assert model.trimmed_kp(-300) == model.KP_NARROW_LIMIT
-    assert model.trimmed_kp(5 * 100) == model.KP_NARROW_LIMIT
+    assert model.trimmed_kp(16383) == model.trimmed_kp(10**6) == 7
+    # above 32 and up to 48 the request is taken, then clamped
+    assert model.trimmed_kp(2750) == 40
+    assert model.trimmed_kp(5 * 100) == model.KP_NARROW_LIMIT == 48
+
+
+def test_trim_sum_at_or_below_zero_fails():
+    assert model.trimmed_kp(0) is None and model.trimmed_kp(-300) is None
+    assert model.trim_request(0) is None
+    assert model.trim_request(2200) == pytest.approx(50.0)
 
 
 def test_trim_keeps_the_ratio_of_ki_to_kp():

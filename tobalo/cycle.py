@@ -25,9 +25,9 @@ IN_RST_N, IN_EARLY, IN_WRITE, IN_ADDR, IN_WDATA = range(5)
 (OUT_COARSE, OUT_FINE, OUT_FRAC, OUT_PROP, OUT_LOCK, OUT_CAL_FAIL, OUT_ENABLE, OUT_RDATA,
  OUT_STATE, OUT_FILTER_RUN, OUT_NARROW, OUT_GEAR, OUT_WINDOW_OPENED, OUT_KP_WIDE, OUT_KI_WIDE,
  OUT_KP_NARROW, OUT_KI_NARROW, OUT_REF_LOST, OUT_ADC_RATIO, OUT_ADC_LOADS, OUT_ADC_BAD_CHANGES,
- OUT_TRIM_DONE, OUT_RESTARTS, OUT_CORRELATION, OUT_WINDOW_COUNT) = range(25)
+ OUT_TRIM_DONE, OUT_RESTARTS, OUT_CORRELATION, OUT_WINDOW_COUNT, OUT_TRIM_SUM) = range(26)
 INPUT_COUNT = 5
-OUTPUT_COUNT = 25
+OUTPUT_COUNT = 26
 MAX_EDGES = 256
 
 GEAR_HELD, GEAR_WIDE, GEAR_NARROW = 0, 1, 2
@@ -51,6 +51,7 @@ class CycleParams:
     initial_phase_ps: Optional[float] = None
     seed: int = 1
     adc_phase: Optional[float] = None
+    stuck_early: Optional[int] = None
 
 
 @dataclass
@@ -77,6 +78,7 @@ class CycleTrace:
     correlation: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
     kp_narrow: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
     window_count: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
+    trim_sum: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
     reads: list = field(default_factory=list)
 
 
@@ -107,6 +109,8 @@ def check(params):
             raise CycleError(f"{name} must be a number of 0 or more, not {value!r}")
     if not isinstance(params.loop_delay_cycles, int) or params.loop_delay_cycles < 1:
         raise CycleError(f"loop_delay_cycles must be an integer of 1 or more, not {params.loop_delay_cycles!r}")
+    if params.stuck_early not in (None, 0, 1):
+        raise CycleError(f"stuck_early must be 0, 1 or None, not {params.stuck_early!r}")
     for name in ("initial_phase_ps", "adc_phase"):
         value = getattr(params, name)
         if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value)):
@@ -219,7 +223,8 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
 
     columns = {name: [] for name in ("time_error_ps", "early", "coarse", "fine", "frac", "prop", "gear",
                                      "lock", "cal_fail", "state", "frequency_hz", "ref_lost", "adc_ratio",
-                                     "adc_loads", "restarts", "correlation", "kp_narrow", "window_count")}
+                                     "adc_loads", "restarts", "correlation", "kp_narrow", "window_count",
+                                     "trim_sum")}
     reads = []
     decisions = []
     offset_hz = 0.0
@@ -260,6 +265,8 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
                 divided = ratio / last_frequency
                 error_ps = -(phase - math.floor(phase + 0.5)) * divided * 1e12
                 decisions.append(1 if error_ps + jitter[cycle] < 0 else 0)
+                if params.stuck_early is not None:
+                    decisions[-1] = params.stuck_early
             else:
                 error_ps = math.nan
                 decisions.append(decisions[-1] if decisions else 0)
@@ -332,6 +339,7 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
             columns["correlation"].append(outputs[OUT_CORRELATION])
             columns["kp_narrow"].append(outputs[OUT_KP_NARROW])
             columns["window_count"].append(outputs[OUT_WINDOW_COUNT])
+            columns["trim_sum"].append(outputs[OUT_TRIM_SUM])
 
             if outputs[OUT_LOCK] and lock_cycle is None and not in_reset:
                 lock_cycle = cycle

@@ -155,6 +155,17 @@ STEP_RATIO = 1.67
 KI_OVER_KP = (1 / 512, 1.05 / 128)
 
 STATE_STARTUP, STATE_SEARCH, STATE_CHECK, STATE_TRIM, STATE_FAIL, STATE_MANUAL = 0, 1, 5, 8, 11, 13
+# longest run of equal decisions that lock_detect accepts, and the largest time error while locked
+RUN_LIMIT = 64
+LOCKED_ERROR_PS = 10.0
+STABLE_SEED = 1
+# white jitter an edge that the model bench feeds the cycle mode at fast, from its fixed point
+# on the schematic blocks, nearly three times that of the fast corner file
+MODEL_JITTER_FAST_PS = 0.666
+KP_TRIM_LIMIT = 16
+KP_NARROW_LIMIT = 48
+TRIM_GAIN = 22000
+TRIM_WINDOWS = 5
 STARTUP_CYCLES = 500
 FINE_GUARD = (64, 959)
 STATUS_LOCK, STATUS_REFUSED, STATUS_PENDING = 1 << 0, 1 << 2, 1 << 3
@@ -165,7 +176,7 @@ REG_MANUAL_BAND, REG_MANUAL_INTEG, REG_ADC_RATIO, REG_GAINS, REG_KI_GAINS = 13, 
 REGISTERS = {
     0: (0, 0x5), 1: (0, 0), 2: (512 << 16 | 32, 0), 3: (0, 0), 4: (0, 0), 5: (500, 0xFFFF),
     6: (80, 0x7F), 7: (1606, 0xFFFF), 8: (10, 0x3F), 9: (40, 0xFFFF),
-    10: (1500 | 40 << 16 | 5 << 28, 0x7FFFFFFF), 11: (16475, 0xFFFF), 12: (64 | 16 << 8, 0xFFFF),
+    10: (1500 | 40 << 16 | 5 << 28, 0x7FFFFFFF), 11: (22000, 0xFFFF), 12: (64 | 16 << 8, 0xFFFF),
     13: (32, 0x3F), 14: (512 << 14, 0xFFFFFF), 15: (32, 0), 16: (0, 0), 17: (0, 0),
 }
 
@@ -383,6 +394,72 @@ def case_relock():
     return case
 
 
+def longest_run(decisions):
+    decisions = np.asarray(decisions)
+    if not len(decisions):
+        return 0
+    edges = np.flatnonzero(np.diff(decisions) != 0)
+    bounds = np.concatenate(([-1], edges, [len(decisions) - 1]))
+    return int(np.max(np.diff(bounds)))
+
+
+def case_stable_narrow_gear():
+    # With the narrow gear's proportional sign swapped this run swings by a nanosecond and more
+    # while its window still reads half early, so lock must never be asserted there.
+    case = Case("lock_only_on_a_stable_narrow_gear")
+    params = cycle.read_params(CASES / "cycle_corner_typical.txt", seed=STABLE_SEED)
+    trace = simulate(params, LOCK_CYCLES)
+    lock_at = check_lock(case, trace)
+    if lock_at is None:
+        return case
+    locked = trace.lock == 1
+    error = np.abs(trace.time_error_ps[locked])
+    largest = float(np.nanmax(error)) if len(error) else 0.0
+    case.expect(np.all(np.isfinite(error)) and largest <= LOCKED_ERROR_PS,
+                f"time error reaches {largest:.1f} ps while lock is asserted")
+    run = longest_run(trace.early[lock_at:])
+    case.expect(run <= RUN_LIMIT, f"{run} equal decisions in a row while lock is asserted")
+    case.notes.append(f"lock after {trace.lock_time_us:.1f} us, largest time error in lock {largest:.2f} ps, "
+                      f"longest run of equal decisions {run}")
+    return case
+
+
+def case_model_jitter():
+    case = Case("lock_at_model_jitter_fast")
+    trace = simulate(corner_params("fast", jitter_ps=MODEL_JITTER_FAST_PS), LOCK_CYCLES)
+    if check_lock(case, trace) is None:
+        return case
+    total = int(trace.trim_sum[-1])
+    if case.expect(total > 0, f"the trim's sum reads {total}"):
+        request = TRIM_GAIN * TRIM_WINDOWS / total
+        case.expect(KP_TRIM_LIMIT < trace.kp < KP_NARROW_LIMIT,
+                    f"kp_narrow {trace.kp} is not between the trim's limits of {KP_TRIM_LIMIT} and {KP_NARROW_LIMIT}")
+        case.expect(trace.kp == int(request + 0.5), f"kp_narrow {trace.kp} is not the request of {request:.1f} rounded")
+        case.notes.append(f"trim sum {total}, request {request:.1f}, kp_narrow {trace.kp}, ki_narrow {trace.ki}")
+    return case
+
+
+def case_trim_sum_not_positive():
+    # A detector stuck early leaves the pattern unseen. The trim's sum then comes from the
+    # pattern's own balance, which is negative for this start of the sequence.
+    case = Case("trim_sum_not_positive")
+    trace = simulate(corner_params("typical", stuck_early=1), LOCK_CYCLES)
+    case.expect(not trace.lock.any(), "lock asserted")
+    trimmed = np.flatnonzero(trace.state == STATE_TRIM)
+    if not case.expect(len(trimmed) > 0, "the trim never ran"):
+        return case
+    end = int(trimmed[-1])
+    total = int(trace.trim_sum[end])
+    case.expect(total <= 0, f"the trim's sum reads {total}, so this case does not test a sum at or below zero")
+    after = end + 1
+    case.expect(after < len(trace.state) and trace.state[after] == STATE_FAIL,
+                "the sequencer does not go from the trim to its fail state")
+    case.expect(after < len(trace.state) and trace.cal_fail[after:].all(), "cal_fail not asserted after the trim")
+    case.expect(trace.restarts[-1] == 0, f"restarts reads {trace.restarts[-1]}, not 0")
+    case.notes.append(f"trim sum {total}, cal_fail at cycle {after}")
+    return case
+
+
 def case_narrow_frequency_step():
     case = Case("frequency_step_in_narrow_gear")
     trace = simulate(corner_params("typical"), EVENT_CYCLE + AFTER_CYCLES,
@@ -505,6 +582,7 @@ def run_cases():
                 lambda: case_no_band("target_past_band_0", low[0] - 1e6),
                 lambda: case_no_band("target_past_band_63", high[-1] + 1e6),
                 case_band_edge, case_neighbour_after_check, case_neighbour_also_out]
+    planned += [case_model_jitter, case_stable_narrow_gear, case_trim_sum_not_positive]
     planned += [case_reference, case_relock, case_narrow_frequency_step, case_restart_limit,
                 case_ratio_sweep, case_ratio_refused, case_reset_after_writes, case_registers, case_manual]
     misses = 0

@@ -28,11 +28,12 @@ KP_WIDE_SET = 80
 KI_WIDE_SET = 1606
 KP_NARROW_SET = 10
 KI_NARROW_SET = 40
-TRIM_GAIN = 16475
-TRIM_UNITS = 16
+TRIM_GAIN = 22000
+TRIM_UNITS = 32
 TRIM_WINDOW = 4096
 TRIM_WINDOWS = 5
-KP_NARROW_LIMIT = 32
+KP_TRIM_LIMIT = 16
+KP_NARROW_LIMIT = 48
 COUNT_CYCLES = 4096
 GAIN_SPAN = 64
 INTEG_FRACTION_BITS = 14
@@ -206,16 +207,26 @@ def scaled_gains(span):
     return {
         "kp_wide": min(127, divide(KP_WIDE_SET * GAIN_SPAN, span)),
         "ki_wide": divide(KI_WIDE_SET * GAIN_SPAN, span),
-        "kp_narrow": min(KP_NARROW_LIMIT, max(1, kp_narrow)),
+        "kp_narrow": min(KP_TRIM_LIMIT, max(1, kp_narrow)),
         "ki_narrow": divide(KI_NARROW_SET * GAIN_SPAN, span),
     }
 
 
+def trim_request(correlation_sum, windows=TRIM_WINDOWS):
+    """Kp that the trim asks for before rounding and clamping, or None for a sum at or below zero."""
+    if correlation_sum <= 0:
+        return None
+    return TRIM_GAIN * windows / min(correlation_sum, 16383)
+
+
 def trimmed_kp(correlation_sum, windows=TRIM_WINDOWS):
-    """Kp that the trim reads from the correlation summed over its windows, rounded as pll_sequencer does."""
+    """Kp that the trim reads from the correlation summed over its windows, rounded as pll_sequencer does.
+
+    A sum at or below zero sets cal_fail in the logic, so it gives None here.
+    """
     correlation_sum = int(correlation_sum)
     if correlation_sum <= 0:
-        return KP_NARROW_LIMIT
+        return None
     size = min(correlation_sum, 16383)
     quotient = divide(TRIM_GAIN * windows + size // 2, size)
     if quotient > KP_NARROW_LIMIT:
@@ -231,7 +242,7 @@ def trimmed_ki(ki, kp, kp_untrimmed):
 def expected_correlation(k_bb, prop_unit_hz, delay_share=LOGIC_DELAY_S * F_REF, f_dco=F_TARGET):
     """Mean correlation of one trim window: the pattern's phase steps at the two edges it compares, times 2 K_bb.
 
-    The pattern moves sixteen prop units up or down for a cycle. The next edge sees 1 - a of that
+    The pattern moves TRIM_UNITS prop units up or down for a cycle. The next edge sees 1 - a of that
     step and the edge after sees all of it, before the loop answers.
     """
     step_s = TRIM_UNITS * prop_unit_hz / (F_REF * f_dco)
@@ -423,12 +434,16 @@ def solve(parameters, kp=None, ki=None):
             kp_real = float(np.clip(TRIM_GAIN / expected_correlation(k_bb, prop_hz), 1, KP_NARROW_LIMIT))
             return kp_real, gains["ki_narrow"] * kp_real / gains["kp_narrow"]
         sigma, *_ = settle_sigma(parameters, reading)
-        kp = trimmed_kp(round(TRIM_WINDOWS * expected_correlation(detector_gain(sigma), prop_hz)))
+        expected_sum = round(TRIM_WINDOWS * expected_correlation(detector_gain(sigma), prop_hz))
+        kp = trimmed_kp(expected_sum)
         ki = trimmed_ki(gains["ki_narrow"], kp, gains["kp_narrow"])
+        request = trim_request(expected_sum)
+    else:
+        request = None
     sigma, loop, output_psd, (lc_pp, lc_rms) = settle_sigma(parameters, lambda k_bb: (kp, ki))
     bandwidth, peaking = bandwidth_and_peaking(loop)
     return {
-        "sigma_e": sigma, "k_bb": loop.k_bb, "kp": kp, "ki": ki, "gains": gains, "loop": loop,
+        "sigma_e": sigma, "k_bb": loop.k_bb, "kp": kp, "ki": ki, "gains": gains, "loop": loop, "request": request,
         "bandwidth_hz": bandwidth, "peaking_db": peaking, "lc_pp": lc_pp, "lc_rms": lc_rms,
         "jitter_s": jitter(output_psd, BAND_HZ, lc_rms), "random_s": jitter(output_psd, BAND_HZ),
         "output_psd": output_psd,
@@ -926,18 +941,22 @@ def report(corner, blocks, parameters, solved, traces, traces_jitter, finals, fi
     gains = solved["gains"]
     lines.append(f"fine-step span {fine_span(blocks['lsb_hz'])} counts: kp_wide {gains['kp_wide']}, ki_wide "
                  f"{gains['ki_wide']}, kp_narrow {gains['kp_narrow']}, ki_narrow {gains['ki_narrow']}")
-    lines.append(f"fixed point, expected trim: sigma_e {solved['sigma_e'] * 1e12:.3f} ps, kp {solved['kp']}, "
-                 f"bandwidth {solved['bandwidth_hz'] / 1e6:.3f} MHz, peaking {solved['peaking_db']:.2f} dB")
+    lines.append(f"fixed point, expected trim: sigma_e {solved['sigma_e'] * 1e12:.3f} ps, kp {solved['kp']} "
+                 f"(request {solved['request']:.1f}, clamp {KP_NARROW_LIMIT}), bandwidth {solved['bandwidth_hz'] / 1e6:.3f} MHz, "
+                 f"peaking {solved['peaking_db']:.2f} dB")
     lines.append(f"cycle mode, reset to lock with white jitter of {traces_jitter * 1e12:.3f} ps an edge, "
                  f"delay 1 cycle; figures with each seed's trimmed gains and logic delay share {LOGIC_DELAY_S * F_REF:.2f}")
-    lines.append("seed  kp  ki  lock_us  band  fine  sigma_e_ps  bandwidth_mhz  peaking_db  jitter_ps  lc_pp_ps")
+    lines.append("seed  trim_sum  request  kp  ki  lock_us  band  fine  sigma_e_ps  bandwidth_mhz  peaking_db  jitter_ps  lc_pp_ps")
     for seed, trace in traces.items():
         lock = f"{trace.lock_time_us:7.1f}" if trace.lock_time_us is not None else "   none"
+        total = int(trace.trim_sum[-1]) if len(trace.trim_sum) else 0
+        request = trim_request(total)
+        asked = f"{total:8d}  {request:7.1f}" if request is not None else f"{total:8d}     none"
         final = finals.get(seed)
         if final is None:
-            lines.append(f"{seed:4d}  {trace.kp:2d}  {trace.ki:3d}  {lock}  no lock, so no loop figures")
+            lines.append(f"{seed:4d}  {asked}  {trace.kp:2d}  {trace.ki:3d}  {lock}  no lock, so no loop figures")
             continue
-        lines.append(f"{seed:4d}  {trace.kp:2d}  {trace.ki:3d}  {lock}  {int(trace.coarse[-1]):4d}  {int(trace.fine[-1]):4d}"
+        lines.append(f"{seed:4d}  {asked}  {trace.kp:2d}  {trace.ki:3d}  {lock}  {int(trace.coarse[-1]):4d}  {int(trace.fine[-1]):4d}"
                      f"  {final['sigma_e'] * 1e12:10.3f}  {final['bandwidth_hz'] / 1e6:13.3f}  {final['peaking_db']:10.2f}"
                      f"  {final['jitter_s'] * 1e12:9.3f}  {final['lc_pp'] * 1e12:8.3f}")
     final = finals[min(finals)]
