@@ -131,11 +131,38 @@ def test_missing_reference_gives_no_decision():
     assert np.isnan(trace.time_error_ps[600:]).all() and trace.ref_lost[-1] == 1
 
 
+def test_given_jitter_sequence_repeats_the_seeded_draw():
+    params = typical()
+    drawn = cycle.run(params, 3000)
+    sequence = np.random.default_rng([params.seed, 0]).standard_normal(3000) * params.jitter_ps
+    given = cycle.run(typical(jitter_sequence_ps=sequence), 3000)
+    assert np.array_equal(drawn.early, given.early)
+    assert np.array_equal(drawn.fine, given.fine)
+
+
+def test_given_jitter_moves_the_decision_against_the_error():
+    # the phase sits 1 ps late of the zero, so jitter of -2 ps at cycle 600 alone turns that decision early
+    sequence = np.zeros(700)
+    sequence[600] = -2.0
+    params = fixed(0.0)
+    params.initial_phase_ps = 1.0
+    params.jitter_sequence_ps = sequence
+    trace = cycle.run(params, 700, events=[(10, "write", (0, 0b101))])
+    start = entry(trace, STATE_MANUAL) + 2
+    assert start < 590
+    assert trace.time_error_ps[start:690] == pytest.approx(np.full(690 - start, 1.0))
+    assert trace.early[600] == 1 and not trace.early[start:600].any() and not trace.early[601:690].any()
+
+
 @pytest.mark.parametrize("change, message", [
     (dict(band_low_hz=[3e9] * 63), "63 values"),
     (dict(band_high_hz=[1e9] * 64), "is not above"),
     (dict(loop_delay_cycles=0), "loop_delay_cycles"),
     (dict(jitter_ps=float("nan")), "jitter_ps"),
+    (dict(jitter_sequence_ps=[0.1] * 9), "9 values for 10 cycles"),
+    (dict(jitter_sequence_ps=[0.1, float("nan")] * 5), "finite"),
+    (dict(jitter_sequence_ps=[[0.1]] * 10), "flat"),
+    (dict(jitter_sequence_ps=["a"] * 10), "sequence of numbers"),
 ])
 def test_bad_params_fail(change, message):
     params = typical()

@@ -273,3 +273,62 @@ def test_adc_deck_puts_only_the_left_out_blocks_on_their_own_supply():
     assert divider[0][-3:] == ["vdd_adc", "vss", "adc_divider"]
     on_adc_supply = {line.split()[0] for line in lines if line.startswith("x") and "vdd_adc" in line.split()}
     assert on_adc_supply == {"xdiv_adc", "xdrv", "xadc"}
+
+
+# step response
+
+def pwl_points(lines):
+    text = " ".join(line.lstrip("+") for line in lines if line.startswith(("vref_delay", "+")))
+    words = text.split("pwl(")[1].replace(")", " ").split()
+    values = np.array(words, dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_shifted_reference_holds_each_delay_over_its_own_edge():
+    delays = [0.3, -0.4, 20.2, 19.6, 20.5]
+    phase, start = -0.05, 1e-9
+    times, values = pwl_points(loop.shifted_reference(phase, start, delays))
+    for k, delay in enumerate(delays):
+        edge = start + (k - phase / (2 * np.pi)) * loop.REF_PERIOD
+        # flat for a quarter period either side of the rising crossing
+        for at in (edge - 0.2 * loop.REF_PERIOD, edge, edge + 0.2 * loop.REF_PERIOD):
+            assert np.interp(at, times, values) == pytest.approx(delay, abs=1e-9)
+
+
+def test_shifted_reference_source_delays_the_edge():
+    lines = loop.shifted_reference(0.0, 0.0, [0.0, 20.0])
+    assert "- 2*pi*1e+08*1e-12*v(ref_delay))" in lines[0]
+    # a rising crossing where 2 pi f t - 2 pi f d is whole lies d after the undelayed one
+    d = 20e-12
+    t = loop.REF_PERIOD + d
+    assert np.sin(2 * np.pi * loop.REF_HZ * t - 2 * np.pi * loop.REF_HZ * d) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_reference_delays_repeat_and_step_once():
+    jitter, step = loop.reference_delays(600, 51)
+    again, _ = loop.reference_delays(600, 51)
+    assert np.array_equal(jitter, again)
+    assert 0.45 < np.std(jitter) < 0.55
+    assert not step[:51].any() and (step[51:] == loop.AGREE_STEP_PS).all()
+
+
+def test_fitted_dco_matches_the_phase_model():
+    fit = dict(c0=3.18e9, c1=22e3, c2=0.25, kfrac=1.4e3, kprop=700.0)
+    frequency = loop.fitted_dco(fit)
+    assert frequency(33, 512, 6, 48) == pytest.approx(3.18e9 + 512 * 22e3 + 0.25 * 512 ** 2 + 6 * 1.4e3)
+    assert frequency(33, 512, 6, 71) - frequency(33, 512, 6, 25) == pytest.approx(46 * 700.0)
+
+
+def test_cycle_step_run_places_the_step_after_the_lead():
+    fit = dict(c0=3.2e9 - 637.25 * 22e3, c1=22e3, c2=0.0, kfrac=1.4e3, kprop=700.0)
+    config = dict(kp_narrow=23, ki_narrow=92, coarse_start=33, integ_start=cosim.integ_word(637, 0.25))
+    trace, first = loop.cycle_step_run(fit, config, np.zeros(200), loop.AGREE_FIRST_UPDATE + 48)
+    record = trace.time_error_ps[first:]
+    assert len(record) == 200 - loop.AGREE_FIRST_UPDATE
+    assert np.all(np.abs(record[:48]) < 1.0)
+    assert record[48] - record[47] == pytest.approx(-loop.AGREE_STEP_PS, abs=0.5)
+
+
+def test_centred_mean_known_values_and_short_ends():
+    values = [0.0, 0.0, 3.0, 0.0, 6.0]
+    assert loop.centred_mean(values, 3) == pytest.approx([0.0, 1.0, 1.0, 3.0, 3.0])

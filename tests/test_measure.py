@@ -500,3 +500,69 @@ def test_phase_errors_refuse_a_slip_past_half_a_period():
 def test_phase_errors_refuse_garbled_edges(ref, fb, message):
     with pytest.raises(MeasureError, match=message):
         measure.phase_errors(ref, fb)
+
+
+# settling after a phase step
+
+def ramp_record(lock_ps=50.0, step=40, size_ps=-20.0, slope_ps=0.2, length=300):
+    # flat at the lock point, then a step of size_ps that returns along a straight line
+    errors = np.full(length, lock_ps)
+    cycles = np.arange(length - step)
+    errors[step:] = lock_ps + np.sign(size_ps) * np.maximum(abs(size_ps) - slope_ps * cycles, 0.0)
+    return errors
+
+
+@pytest.mark.parametrize("size", [-20.0, 20.0])
+def test_step_settling_of_a_ramp_in_both_directions(size):
+    # the 16-cycle mean of the ramp comes within 1 ps once it starts 88 cycles after the step
+    cycles, lock_point = measure.step_settling(ramp_record(size_ps=size), 40, 16, 1.0, 64)
+    assert cycles == 88
+    assert lock_point == pytest.approx(50.0)
+
+
+def test_step_settling_scales_with_the_slope():
+    cycles, _ = measure.step_settling(ramp_record(slope_ps=0.1, length=400), 40, 16, 1.0, 64)
+    assert 180 <= cycles <= 184
+
+
+def test_step_settling_waits_for_a_late_excursion():
+    errors = ramp_record()
+    errors[200:210] += 3.0
+    # a window that holds six of the raised cycles has a mean 1.1 ps high, one with five does not
+    cycles, _ = measure.step_settling(errors, 40, 16, 1.0, 64)
+    assert cycles == 205 - 40
+
+
+def test_step_settling_judges_the_mean_and_not_single_cycles():
+    errors = ramp_record()
+    errors[150:] += np.where(np.arange(150) % 2 == 0, 2.0, -2.0)
+    cycles, _ = measure.step_settling(errors, 40, 16, 1.0, 64)
+    assert cycles == 88
+
+
+def test_step_settling_refuses_a_record_that_never_settles():
+    # still on its ramp at the end, the last mean lies 1.2 ps above the tail's median
+    errors = ramp_record(slope_ps=0.05)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.step_settling(errors, 40, 16, 1.0, 64)
+
+
+def test_step_settling_refuses_a_record_that_ends_too_soon():
+    errors = ramp_record(length=200)
+    with pytest.raises(MeasureError, match="too late"):
+        measure.step_settling(errors, 40, 16, 1.0, 64)
+
+
+@pytest.mark.parametrize("errors, step, window, band, tail, message", [
+    ([1.0, np.nan] * 100, 10, 16, 1.0, 64, "not finite"),
+    (np.zeros((10, 20)), 1, 16, 1.0, 64, "one-dimensional"),
+    (["a"] * 200, 10, 16, 1.0, 64, "numbers"),
+    (np.zeros(60), 10, 16, 1.0, 64, "fewer than"),
+    (np.zeros(200), -1, 16, 1.0, 64, "cycle index"),
+    (np.zeros(200), 10, 0, 1.0, 64, "window"),
+    (np.zeros(200), 10, 16, 0.0, 64, "band_ps"),
+    (np.zeros(200), 10, 16, 1.0, 2.5, "tail"),
+])
+def test_step_settling_refuses_garbled_input(errors, step, window, band, tail, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.step_settling(errors, step, window, band, tail)

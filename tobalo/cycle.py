@@ -47,6 +47,8 @@ class CycleParams:
     frac_unit_lsb: float = 1 / 16
     prop_unit_lsb: float = 1 / 32
     jitter_ps: float = 0.3
+    # jitter of each cycle's decision in ps, in place of the seeded draw
+    jitter_sequence_ps: Optional[Sequence[float]] = None
     loop_delay_cycles: int = 1
     initial_phase_ps: Optional[float] = None
     seed: int = 1
@@ -107,6 +109,13 @@ def check(params):
             raise CycleError(f"{name} must be a number of 0 or more, not {value!r}")
     if not isinstance(params.loop_delay_cycles, int) or params.loop_delay_cycles < 1:
         raise CycleError(f"loop_delay_cycles must be an integer of 1 or more, not {params.loop_delay_cycles!r}")
+    if params.jitter_sequence_ps is not None:
+        try:
+            sequence = np.asarray(params.jitter_sequence_ps, dtype=float)
+        except (TypeError, ValueError):
+            raise CycleError("jitter_sequence_ps must be a sequence of numbers") from None
+        if sequence.ndim != 1 or not np.all(np.isfinite(sequence)):
+            raise CycleError("jitter_sequence_ps must be a flat sequence of finite numbers")
     for name in ("initial_phase_ps", "adc_phase"):
         value = getattr(params, name)
         if value is not None and not (isinstance(value, (int, float)) and math.isfinite(value)):
@@ -206,6 +215,10 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
     delay = params.loop_delay_cycles
     # separate streams, so a longer run repeats a shorter one over their common cycles
     jitter = (np.random.default_rng([params.seed, 0]).standard_normal(cycles) * params.jitter_ps).tolist()
+    if params.jitter_sequence_ps is not None:
+        if len(params.jitter_sequence_ps) < cycles:
+            raise CycleError(f"jitter_sequence_ps holds {len(params.jitter_sequence_ps)} values for {cycles} cycles")
+        jitter = [float(value) for value in params.jitter_sequence_ps[:cycles]]
     phase_stream = np.random.default_rng([params.seed, 1])
     phase = float(phase_stream.random())
     adc_phase = float(phase_stream.random())

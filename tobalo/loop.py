@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobalo import codes, cosim, dco, measure, spice
+from tobalo import codes, cosim, cycle, dco, measure, spice
 
 TARGET_HZ = 3.2e9
 REF_HZ = 1e8
@@ -91,6 +91,26 @@ ALIGN_EARLY_S = 0.25e-12
 # first, and the start is moved by that edge's measured miss before the aligned edge.
 TRIAL_READ_S = 1e-9
 IN_LOCK_CYCLES = 10
+
+# step response against the cycle mode
+AGREE_LEAD_CYCLES = 48
+AGREE_AFTER_CYCLES = 520
+AGREE_STEP_PS = 20.0
+AGREE_JITTER_PS = 0.5
+AGREE_SEED = 7
+AGREE_START_S = 1e-9
+AGREE_WINDOW = 16
+# settled within a tenth of the step; half that band is given as well, since the overshoot
+# of about 1 ps sits at its edge and moves its settling time by a hundred cycles
+AGREE_BAND_PS = 2.0
+AGREE_NARROW_BAND_PS = 1.0
+AGREE_TAIL = 64
+# ref_clk's own slow drift is read as a centred mean of this many edges
+AGREE_DRIFT_WINDOW = 17
+# the first loop update comes at this reference edge, the first after the reset's release
+AGREE_FIRST_UPDATE = 3
+# the reference phase moves to its next value over this time at each negative peak of the sine
+AGREE_RAMP_S = 0.5e-9
 
 # adc path, in a run of its own
 ADC_RATIO = 8
@@ -941,6 +961,178 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
                 supply_ma=current * 1e3, power_mw=current * vdd * 1e3)
 
 
+# step response against the cycle mode
+
+def shifted_reference(phase, start_s, delays_ps):
+    """Held reference whose rising edge k comes delays_ps[k] late, started at start_s.
+
+    Each delay is set over AGREE_RAMP_S about the negative peak before its edge, where the sine
+    is flat, so the change moves that edge alone and leaves no step in the waveform.
+    """
+    points = [f"0 {delays_ps[0]:.6f}"]
+    for k in range(1, len(delays_ps)):
+        middle = start_s + (k - 0.25 - phase / (2 * np.pi)) * REF_PERIOD
+        points.append(f"{middle - 0.5 * AGREE_RAMP_S:.12g} {delays_ps[k - 1]:.6f}")
+        points.append(f"{middle + 0.5 * AGREE_RAMP_S:.12g} {delays_ps[k]:.6f}")
+    return ([f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*pi*{REF_HZ:g}*max(time - {start_s:g}, 0) {phase:+.9f}"
+             f" - 2*pi*{REF_HZ:g}*1e-12*v(ref_delay))"]
+            + spice.wrap(points, "vref_delay ref_delay 0 pwl(").rstrip("\n").split("\n")
+            + ["+ )", "rref ref_src ref_in 50", "cpad ref_in 0 300f"])
+
+
+def step_deck(corner, fit, config, reference, phase0, delays_ps, stop):
+    vdd = spice.corner(corner)["vdd"]
+    lines = [f"step response at {corner}, phase model of the dco and divider",
+             spice.prelude(corner),
+             f".include {ROOT / 'models' / 'dco_phase.spice'}",
+             ".option method=trap",
+             f"vdd vdd 0 {vdd}",
+             f".param vdd={vdd}",
+             *shifted_reference(reference["phase"], AGREE_START_S, delays_ps),
+             "xref ref_in ref_clk vdd 0 ref_buffer",
+             "xbbpd ref_clk fb_p fb_n early vdd 0 bbpd",
+             "xb_ref_clk ref_clk_logic ref_clk vdd 0 sg13g2_buf_1",
+             "xb_early early_logic early vdd 0 sg13g2_buf_1",
+             f"vrst rst_src 0 pwl(0 0 {2 * REF_PERIOD + 3e-9:g} 0 {2 * REF_PERIOD + 3.1e-9:g} {vdd})",
+             "xb_rst rst_logic rst_src vdd 0 sg13g2_buf_1"]
+    lines += cosim.instance_lines(str(COSIM_LIBRARY), "ref_clk_logic", "rst_logic", "early_logic",
+                                  config, "lg_", output_delay=cosim.OUTPUT_DELAY + DRIVER_DELAY)
+    lines.append(spice.wrap(codes.nets("lg_") + ["fb_p", "fb_n", "vdd", "0", "dco_phase"], "xdco"))
+    lines.append(f"+ c0={fit['c0']:.9g} c1={fit['c1']:.9g} c2={fit['c2']:.9g} "
+                 f"kfrac={fit['kfrac']:.9g} kprop={fit['kprop']:.9g} fref={REF_HZ:g} ratio={RATIO}")
+    lines.append(f".ic v(xdco.phase)={phase0:.9g}")
+    lines.append(f".tran 1n {stop:g} 0 {SETTLE_MAX_STEP:g}")
+    lines.append(".control\nset num_threads=1\nset numdgt=15\nrun\n"
+                 "wrdata step.txt v(ref_clk) v(xdco.phase) v(early_logic) v(ref_clk_logic) "
+                 "v(xdco.n_fine) v(xdco.n_frac) v(xdco.n_prop)\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def reference_delays(count, step_at):
+    """Seeded white jitter of each reference edge, with the step from edge step_at on, in ps."""
+    jitter = np.random.default_rng(AGREE_SEED).standard_normal(count) * AGREE_JITTER_PS
+    step = np.where(np.arange(count) >= step_at, AGREE_STEP_PS, 0.0)
+    return jitter, step
+
+
+def fitted_dco(fit):
+    """Frequency of the phase model's band at a setting, as models/dco_phase.spice forms it."""
+    def frequency(coarse, fine, frac, prop):
+        return (fit["c0"] + fit["c1"] * fine + fit["c2"] * fine * fine + fit["kfrac"] * frac
+                + fit["kprop"] * (prop - codes.PROP_CENTRE))
+    return frequency
+
+
+# register writes that start the cycle mode's filter in the narrow gear at given codes
+REG_CONTROL, REG_STARTUP, REG_KP_NARROW, REG_KI_NARROW, REG_MANUAL_BAND, REG_MANUAL_INTEG = 0, 5, 8, 9, 13, 14
+MANUAL_NARROW = 0b101
+CYCLE_WRITE_FROM = 10
+CYCLE_STARTUP_WAIT = 30
+
+
+def cycle_step_run(fit, config, offsets_ps, step_at):
+    """The cycle mode with the same codes, gains, reference edges and step, aligned on the first
+    loop update.
+
+    offsets_ps holds how late each reference edge of the deck comes, the step left out. Its
+    sign is turned for the detector, since a late reference edge makes the divided edge early.
+    Returns the trace and the cycle of the first update.
+    """
+    writes = [(REG_STARTUP, CYCLE_STARTUP_WAIT), (REG_KP_NARROW, config["kp_narrow"]),
+              (REG_KI_NARROW, config["ki_narrow"]), (REG_MANUAL_BAND, config["coarse_start"]),
+              (REG_MANUAL_INTEG, config["integ_start"]), (REG_CONTROL, MANUAL_NARROW)]
+    events = [(CYCLE_WRITE_FROM + k, "write", write) for k, write in enumerate(writes)]
+    params = dict(dco_hz=fitted_dco(fit), f_ref_hz=REF_HZ, ratio=RATIO, jitter_ps=AGREE_JITTER_PS,
+                  loop_delay_cycles=1, initial_phase_ps=0.0, seed=AGREE_SEED)
+
+    # a first run finds the cycle at which the filter starts
+    probe = cycle.run(cycle.CycleParams(**params, jitter_sequence_ps=np.zeros(100)), 100, events=events)
+    running = np.flatnonzero(probe.gear == cycle.GEAR_NARROW)
+    if len(running) == 0:
+        raise LoopError("the cycle mode's filter did not start in the narrow gear")
+    shift = int(running[0]) + 1 - AGREE_FIRST_UPDATE
+    count = shift + len(offsets_ps)
+    sequence = np.zeros(count)
+    sequence[shift:] = -np.asarray(offsets_ps)
+    events.append((shift + step_at, "phase_step", AGREE_STEP_PS))
+    trace = cycle.run(cycle.CycleParams(**params, jitter_sequence_ps=sequence), count, events=events)
+    return trace, shift + AGREE_FIRST_UPDATE
+
+
+def centred_mean(values, window):
+    """Mean of each value's neighbourhood of window values, shortened at the ends."""
+    values = np.asarray(values, dtype=float)
+    kernel = np.ones(window)
+    return np.convolve(values, kernel, "same") / np.convolve(np.ones(len(values)), kernel, "same")
+
+
+def step_agreement(work, corner, fit, settling, reference):
+    """Settling after a 20 ps reference phase step, on the settling deck's blocks and in the cycle mode."""
+    work = Path(work)
+    vdd = spice.corner(corner)["vdd"]
+    config = dict(settling["config"], narrow_start=1,
+                  integ_start=cosim.integ_word(settling["fine_end"], settling["frac_end"] / 16 + 1 / 32))
+    step_at = AGREE_FIRST_UPDATE + AGREE_LEAD_CYCLES
+    edges = step_at + AGREE_AFTER_CYCLES + 1
+    jitter, step = reference_delays(edges + 1, step_at)
+    # the divided edge starts at the first run's lock point after ref_clk
+    phase0 = -(AGREE_START_S + reference["delay_s"] + settling["lock_point_ps"] * 1e-12) * REF_HZ
+    stop = AGREE_START_S + edges * REF_PERIOD + 2e-9
+    spice.run(step_deck(corner, fit, config, reference, phase0, jitter + step, stop), work, "step",
+              timeout=3600)
+    t, (ref_clk, phase, early, clock, n_fine, n_frac, n_prop) = measure.read_wrdata(work / "step.txt", 7)
+
+    # After the held start ref_clk comes earlier by about 6 ps over its first 200 edges. That
+    # drift is read from the measured edges, less the jitter and step put into the source, and
+    # both loops are given it as part of their reference, so the errors are judged against the
+    # reference that the detector sees.
+    ideal = AGREE_START_S + reference["delay_s"] + np.arange(edges) * REF_PERIOD
+    measured = measure.crossings(t, ref_clk, vdd / 2, "rise")
+    measured = measured[measured > AGREE_START_S + 0.5 * REF_PERIOD]
+    index = np.round((measured - AGREE_START_S - reference["delay_s"]) / REF_PERIOD).astype(int)
+    measured, index = measured[index < edges], index[index < edges]
+    if not np.array_equal(index, np.arange(1, edges)):
+        raise LoopError(f"ref_clk gave {len(index)} rising edges where {edges - 1} were due, or out of order")
+    residual = (measured - ideal[index]) * 1e12 - jitter[index] - step[index]
+    drift = centred_mean(residual, AGREE_DRIFT_WINDOW)
+    drift = np.concatenate([drift[:1], drift])
+    errors = divided_edge_errors(t, phase, ideal + (step[:edges] + drift) * 1e-12) * 1e12
+
+    record = errors[AGREE_FIRST_UPDATE:]
+    trace, first = cycle_step_run(fit, config, jitter[:edges] + drift, step_at)
+    model_record = trace.time_error_ps[first:] - drift[AGREE_FIRST_UPDATE:]
+    spice_cycles, spice_point = measure.step_settling(record, AGREE_LEAD_CYCLES, AGREE_WINDOW,
+                                                      AGREE_BAND_PS, AGREE_TAIL)
+    cycle_cycles, cycle_point = measure.step_settling(model_record, AGREE_LEAD_CYCLES, AGREE_WINDOW,
+                                                      AGREE_BAND_PS, AGREE_TAIL)
+    if spice_cycles == 0:
+        raise LoopError("the settling deck's running mean never left the band, so the step was not seen")
+    error_pct = 100 * abs(cycle_cycles - spice_cycles) / spice_cycles
+    narrow = {}
+    try:
+        for name, values in (("spice", record), ("cycle", model_record)):
+            narrow[name] = measure.step_settling(values, AGREE_LEAD_CYCLES, AGREE_WINDOW,
+                                                 AGREE_NARROW_BAND_PS, AGREE_TAIL)[0]
+        narrow["error_pct"] = 100 * abs(narrow["cycle"] - narrow["spice"]) / narrow["spice"]
+    except (measure.MeasureError, ZeroDivisionError) as error:
+        narrow["failed"] = str(error)
+    lead = slice(AGREE_LEAD_CYCLES // 2, AGREE_LEAD_CYCLES)
+    return dict(config=config, step_ps=AGREE_STEP_PS, jitter_ps=AGREE_JITTER_PS, seed=AGREE_SEED,
+                step_edge=step_at, band_ps=AGREE_BAND_PS, window=AGREE_WINDOW, tail=AGREE_TAIL,
+                jitter_rms_ps=float(np.std(jitter[:edges])),
+                spice_cycles=spice_cycles, cycle_cycles=cycle_cycles,
+                spice_us=spice_cycles * REF_PERIOD * 1e6, cycle_us=cycle_cycles * REF_PERIOD * 1e6,
+                settle_error_pct=error_pct, narrow_band_ps=AGREE_NARROW_BAND_PS, narrow_band=narrow,
+                spice_lock_point_ps=spice_point, cycle_lock_point_ps=cycle_point,
+                spice_lead_ps=float(np.mean(record[lead]) - spice_point),
+                cycle_lead_ps=float(np.mean(model_record[lead]) - cycle_point),
+                ref_clk_drift_ps=float(drift[-1] - drift[1]),
+                ref_clk_scatter_ps=float(np.std(residual - drift[1:])),
+                errors_ps=record.round(3).tolist(), cycle_errors_ps=model_record.round(3).tolist(),
+                fine_end=int(round(np.interp(t[-1] - 1e-9, t, n_fine))),
+                frac_end=int(round(np.interp(t[-1] - 1e-9, t, n_frac))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.bench_corner())
@@ -1020,7 +1212,39 @@ def main(argv=None):
           f"in-lock {lock_cpu:.0f}, adc path {adc_cpu:.0f}")
     print(f"lock_faults = {faults}")
     print(f"power_mw = {power:.3f}")
+    sys.stdout.flush()
+
+    # the step response stands apart from the lock figures above, which are already printed
+    try:
+        agreement = step_agreement(work / "agreement", args.corner, fit, settling, reference)
+    except (LoopError, measure.MeasureError, cycle.CycleError, spice.SimulationError) as error:
+        print(f"error: step response: {error}", file=sys.stderr)
+        return 1
+    agree_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu - lock_cpu - adc_cpu
+    summary["agreement"] = agreement
+    summary["cpu_s"]["agreement"] = agree_cpu
+    (work / "loop.json").write_text(json.dumps(summary, indent=1))
+    print_agreement(agreement, agree_cpu)
     return 0
+
+
+def print_agreement(agreement, cpu):
+    print(f"step response (settling deck blocks and phase-model dco, against the cycle mode): "
+          f"{agreement['step_ps']:.0f} ps reference step at edge {agreement['step_edge']}, white reference jitter "
+          f"{agreement['jitter_ps']} ps rms (seed {agreement['seed']}, {agreement['jitter_rms_ps']:.3f} ps drawn), "
+          f"settled when the {agreement['window']}-cycle mean stays within {agreement['band_ps']} ps of the "
+          f"median of the last {agreement['tail']} cycles")
+    print(f"settling after the step: settling deck {agreement['spice_cycles']} cycles "
+          f"({agreement['spice_us']:.2f} us), cycle mode {agreement['cycle_cycles']} cycles "
+          f"({agreement['cycle_us']:.2f} us), ref_clk drift {agreement['ref_clk_drift_ps']:.2f} ps over the run "
+          f"(given to both loops), {agreement['ref_clk_scatter_ps']:.3f} ps scatter about it, {cpu:.0f} cpu seconds")
+    narrow = agreement["narrow_band"]
+    if "failed" in narrow:
+        print(f"within {agreement['narrow_band_ps']} ps: not measured ({narrow['failed']})")
+    else:
+        print(f"within {agreement['narrow_band_ps']} ps: settling deck {narrow['spice']} cycles, cycle mode "
+              f"{narrow['cycle']} cycles, {narrow['error_pct']:.1f} % apart")
+    print(f"settle_error_pct = {agreement['settle_error_pct']:.2f}")
 
 
 if __name__ == "__main__":

@@ -333,3 +333,37 @@ def phase_errors(ref_edges, fb_edges):
         raise MeasureError(
             f"divided edge {spare[0]} at {fb[spare[0]]:.9e} s has no reference edge within half a period")
     return errors
+
+
+def step_settling(errors_ps, step, window, band_ps, tail):
+    """Cycles after a phase step until the running mean of the error settles.
+
+    errors_ps holds one phase error a reference cycle and errors_ps[step] is the first
+    one after the step. The lock point is the median of the last tail errors. Returns the
+    count of cycles from step to the first cycle from which the mean of every later window
+    of window cycles lies within band_ps of the lock point, and the lock point. A record
+    that is still outside the band at its end, or that settles so late that fewer than
+    tail running means follow before the end, fails.
+    """
+    errors = _sequence(errors_ps, "phase errors", 1)
+    for name, value in (("window", window), ("tail", tail)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
+            raise MeasureError(f"{name} must be a positive count, not {value!r}")
+    if not (isinstance(band_ps, (int, float)) and np.isfinite(band_ps) and band_ps > 0):
+        raise MeasureError(f"band_ps must be a positive number, not {band_ps!r}")
+    if isinstance(step, bool) or not isinstance(step, (int, np.integer)) or step < 0:
+        raise MeasureError(f"step must be a cycle index, not {step!r}")
+    if len(errors) < step + window + tail:
+        raise MeasureError(f"{len(errors)} errors leave fewer than {window + tail} after the step at {step}")
+
+    lock_point = float(np.median(errors[-tail:]))
+    means = np.convolve(errors, np.ones(window) / window, mode="valid")
+    outside = np.nonzero(np.abs(means[step:] - lock_point) > band_ps)[0]
+    if len(outside) and outside[-1] == len(means) - step - 1:
+        raise MeasureError(f"the running mean ends {means[-1] - lock_point:+.3f} ps from the lock point, "
+                           f"outside the {band_ps} ps band, so the record never settles")
+    cycles = 0 if len(outside) == 0 else int(outside[-1]) + 1
+    if len(means) - step - cycles < tail:
+        raise MeasureError(f"the record settles {cycles} cycles after the step, fewer than {tail} cycles "
+                           "before its end, which is too late to tell")
+    return cycles, lock_point
