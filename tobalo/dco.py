@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobalo import codes, measure, spice
+from tobalo import codes, fold as folding, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,6 +33,11 @@ TANK_LOAD_FF = 15.0
 BUFFER_BIAS_UA = 100.0
 BIAS_UA = 200.0
 OXIDE_LIMITS = {"vgs": 1.65, "vgd": 1.65, "vds": 1.8}
+FOLDED_BANKS = ("dco_small_bank", "dco_fine_bank")
+# The dco and model benches fold the banks, which cuts their CPU time sevenfold. A folded deck
+# takes other 6 ps time steps, so a band end can move by up to 4e-5 (tobalo.fold_check at fast),
+# as the whole deck's own does when a start voltage moves by 1 nV.
+BENCH_FOLD = True
 
 # slow nodes inside the dco instance, and the probes that settle them
 SLOW_NODES = ["ctap", "xcore.gate"] + [f"xcoarse.{side}{bit}" for bit in range(6) for side in "pn"]
@@ -67,27 +72,43 @@ def setting(coarse, fine, frac=0, prop=PROP_CENTRE):
     return {"coarse": coarse, "fine": fine, "frac": frac, "prop": prop}
 
 
-def deck_lines(settings, prefix="", buffers=True):
+def deck_lines(settings, prefix="", buffers=True, fold=False):
     """Lines that set every code net of the DCO for one setting.
 
     With buffers, each net is driven by its own sg13g2_buf_1 with its input tied to vdd or vss, as
     the logic drives it. Without, each net is tied to its rail through 2 kohm, a little above the
     buffer's own 1.0 to 1.7 kohm at DC, which saves 552 devices in a deck that holds its codes still.
+    With fold, the net that carries a folded group of bank units is tied by that many 2 kohm
+    resistors in parallel (m=), so it sees the same voltage as each net it stands for.
     """
+    if fold and buffers:
+        raise BenchError("the banks fold only where their code nets are tied to a rail, not buffered")
     level = codes.levels(settings["coarse"], settings["fine"], settings["frac"], settings["prop"])
+    ties = folding.ties(level, FOLDED_BANKS) if fold else {}
     lines = []
     for net in codes.nets():
         rail = "vdd" if level[net] else "vss"
         if buffers:
             lines.append(f"xdrv_{prefix}{net} {prefix}{net} {rail} vdd vss sg13g2_buf_1")
+        elif net in ties:
+            lines.append(f"r_{prefix}{net} {prefix}{net} {rail} {DRIVER_OHM} m={ties[net]}")
         else:
             lines.append(f"r_{prefix}{net} {prefix}{net} {rail} {DRIVER_OHM}")
     return lines
 
 
-def instance_line(prefix="", supply="vdd"):
+def folded_lines(settings, parent=True):
+    """Folded banks, and the dco parent that places them, for one setting."""
+    level = codes.levels(settings["coarse"], settings["fine"], settings["frac"], settings["prop"])
+    try:
+        return folding.definitions(level, parent, FOLDED_BANKS)
+    except (folding.FoldError, OSError) as error:
+        raise BenchError(f"the banks cannot fold: {error}") from error
+
+
+def instance_line(prefix="", supply="vdd", master="dco"):
     words = [f"{prefix}tank_p", f"{prefix}tank_n", f"{prefix}en", f"{prefix}ibias"]
-    words += [prefix + net for net in codes.nets()] + [supply, "vss", "dco"]
+    words += [prefix + net for net in codes.nets()] + [supply, "vss", master]
     return spice.wrap(words, f"x{prefix}dco").rstrip("\n").split("\n")
 
 
@@ -124,11 +145,12 @@ def bias_lines():
 
 
 def deck(settings, corner="typical", buffers=False, stop_ns=None, state=None, slow=False,
-         tail_ua=0.0, core_offset_v=0.0, operating_point=False):
+         tail_ua=0.0, core_offset_v=0.0, operating_point=False, fold=False):
     """A transient deck of the whole DCO at one setting, started from a tank kick.
 
     state gives the slow nodes their initial values (see settled_state). tail_ua sinks that much
-    more from ibias and core_offset_v moves vdd_core, both for the pushing runs.
+    more from ibias and core_offset_v moves vdd_core, both for the pushing runs. fold places the
+    small bank and the fine segments with each group of equal units folded into one (tobalo.fold).
     """
     bias, bias_note, bias_block = bias_lines()
     loads, load_note = load_lines(bias_block)
@@ -137,6 +159,8 @@ def deck(settings, corner="typical", buffers=False, stop_ns=None, state=None, sl
              f"frac {settings['frac']} prop {settings['prop']}"]
     lines.append(spice.prelude(corner).rstrip())
     lines.append(spice.parent("dco").rstrip())
+    if fold:
+        lines += folded_lines(settings)
     core = "{vdd}" if core_offset_v == 0 else f"{{vdd{core_offset_v:+.6g}}}"
     # the dco has a supply source of its own, since on a vdd shared with the buffers the operating
     # point has settled with the core unpowered
@@ -145,8 +169,8 @@ def deck(settings, corner="typical", buffers=False, stop_ns=None, state=None, sl
     lines += bias + loads
     if tail_ua:
         lines.append(f"ipush ibias vss {tail_ua:.6g}u")
-    lines += instance_line(supply="vdd_core")
-    lines += deck_lines(settings, buffers=buffers)
+    lines += instance_line(supply="vdd_core", master=folding.FOLDED_PARENT if fold else "dco")
+    lines += deck_lines(settings, buffers=buffers, fold=fold)
     lines += ["", f"ikick tank_n tank_p pulse(0 {KICK_MA}m 10p 10p 10p {KICK_PS}p 1)"]
     if state:
         lines.append(ic_line(state))
@@ -608,7 +632,7 @@ def oxide_stress(wave):
     return worst
 
 
-def frequency(settings, work, corner="typical", jobs=1, reference=None):
+def frequency(settings, work, corner="typical", jobs=1, reference=None, fold=False):
     """Simulated frequency in Hz of the whole DCO at each setting, in order.
 
     The first setting is settled by three probes unless a reference is given, and the others by
@@ -619,11 +643,12 @@ def frequency(settings, work, corner="typical", jobs=1, reference=None):
         codes.levels(item["coarse"], item["fine"], item["frac"], item["prop"])
     results = {}
     if reference is None:
-        state, reference = settle(settings[0], work / "point000" / "settle", corner)
-        results[0] = simulate(settings[0], work / "point000", corner, state=state)["frequency_hz"]
+        state, reference = settle(settings[0], work / "point000" / "settle", corner, fold=fold)
+        results[0] = simulate(settings[0], work / "point000", corner, state=state, fold=fold)["frequency_hz"]
 
     def one(index):
-        return simulate(settings[index], work / f"point{index:03d}", corner, reference=reference)["frequency_hz"]
+        return simulate(settings[index], work / f"point{index:03d}", corner, reference=reference,
+                        fold=fold)["frequency_hz"]
 
     rest = [index for index in range(len(settings)) if index not in results]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
@@ -939,7 +964,7 @@ def carry_steps(removed, bottom_hz, top_hz, carries=CARRY_CODES):
     return {"rows": rows, "worst": worst, "lsb_af": lsb * 1e18, "span_lsb": span / lsb}
 
 
-def fine_carries(corner, folder, band=None, ends=None, jobs=1):
+def fine_carries(corner, folder, band=None, ends=None, jobs=1, fold=False):
     """Fine-bank step at every binary and segment carry, in LSB and Hz, at one band of the DCO.
 
     ends gives the band's frequency at fine 0 and 1023 and its tank common mode, as
@@ -951,10 +976,11 @@ def fine_carries(corner, folder, band=None, ends=None, jobs=1):
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} lies outside 0 to {BANDS - 1}")
     if ends is None:
-        state, _ = settle(setting(band, 0), folder / "settle", corner)
+        state, _ = settle(setting(band, 0), folder / "settle", corner, fold=fold)
         items = [setting(band, 0), setting(band, FINE_TOP)]
         with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
-            runs = list(pool.map(lambda item: simulate(item, folder / f"fine{item['fine']}", corner, state=state),
+            runs = list(pool.map(lambda item: simulate(item, folder / f"fine{item['fine']}", corner, state=state,
+                                                       fold=fold),
                                  items))
         ends = {"bottom_hz": runs[0]["frequency_hz"], "top_hz": runs[1]["frequency_hz"],
                 "common_mode_v": runs[0]["common_mode_v"]}
@@ -974,21 +1000,21 @@ PUSH_STEPS = {
 }
 
 
-def band_runs(bands, work, corner, reference, workers):
+def band_runs(bands, work, corner, reference, workers, fold=False):
     """Both fine ends of each band, from one quick probe at fine 0 that fine 1023 reuses.
 
     Fine 0 of the lowest and highest band is read for drift, every other end for its frequency.
     """
     jobs = [(band, setting(band, 0), work / f"settle_band{band:02d}") for band in bands]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        states = dict(zip(bands, pool.map(lambda job: settle(job[1], job[2], corner, reference)[0], jobs)))
+        states = dict(zip(bands, pool.map(lambda job: settle(job[1], job[2], corner, reference, fold=fold)[0], jobs)))
     items = [setting(band, fine) for band in bands for fine in (0, FINE_TOP)]
 
     def one(item):
         folder = work / f"band{item['coarse']:02d}_fine{item['fine']}"
         if item["fine"] == 0 and item["coarse"] in (0, BANDS - 1):
-            return simulate(item, folder, corner, state=states[item["coarse"]])
-        return simulate(item, folder, corner, state=states[item["coarse"]], settle_ns=FREQUENCY_SETTLE_NS,
+            return simulate(item, folder, corner, state=states[item["coarse"]], fold=fold)
+        return simulate(item, folder, corner, state=states[item["coarse"]], fold=fold, settle_ns=FREQUENCY_SETTLE_NS,
                         window_ns=FREQUENCY_WINDOW_NS, drift=False)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -1008,7 +1034,7 @@ def fit_error_of(simulated, bottoms, tops):
     return error, checked
 
 
-def run_bench(corner, work, jobs=1):
+def run_bench(corner, work, jobs=1, fold=False):
     work = Path(work)
     centre = setting(*PUSH_SETTING)
     workers = max(1, min(jobs, 3))
@@ -1017,24 +1043,24 @@ def run_bench(corner, work, jobs=1):
     # three probes at the centre, then one at fine 0 of every other band, which fine 1023 of that
     # band reuses, and one for each upward pushing step
     states = {}
-    states[centre["coarse"]], reference = settle(centre, work / f"settle_band{centre['coarse']:02d}", corner)
+    states[centre["coarse"]], reference = settle(centre, work / f"settle_band{centre['coarse']:02d}", corner, fold=fold)
     quick = [(name, centre, work / f"settle_{name}", PUSH_STEPS[name]) for name in ("tail_high", "core_high")]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda job: settle(job[1], job[2], corner, reference, **job[3])[0], quick))
+        found = list(pool.map(lambda job: settle(job[1], job[2], corner, reference, fold=fold, **job[3])[0], quick))
     states.update({job[0]: state for job, state in zip(quick, found)})
     for name in ("tail_low", "core_low"):
         states[name] = mirrored(states[centre["coarse"]], states[name.replace("low", "high")])
 
     # fit and check bands, centre fine 0 and pushing
     first = [band for band in FIT_CODES + CHECK_CODES if band != centre["coarse"]]
-    runs = band_runs(first, work, corner, reference, workers)
+    runs = band_runs(first, work, corner, reference, workers, fold)
     frequency_only = {"settle_ns": FREQUENCY_SETTLE_NS, "window_ns": FREQUENCY_WINDOW_NS, "drift": False}
     pushes = [(centre, work / f"band{centre['coarse']:02d}_fine0", states[centre["coarse"]], {}),
               (setting(centre["coarse"], FINE_TOP), work / f"band{centre['coarse']:02d}_fine{FINE_TOP}",
                states[centre["coarse"]], frequency_only)]
     pushes += [(centre, work / f"push_{name}", states[name], PUSH_STEPS[name]) for name in PUSH_STEPS]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda run: simulate(run[0], run[1], corner, state=run[2], **run[3]), pushes))
+        found = list(pool.map(lambda run: simulate(run[0], run[1], corner, state=run[2], fold=fold, **run[3]), pushes))
     runs += [(pushes[0][0], found[0]), (pushes[1][0], found[1])]
     push = dict(zip(PUSH_STEPS, found[2:]))
     middle = found[0]
@@ -1062,7 +1088,7 @@ def run_bench(corner, work, jobs=1):
             break
         if round_number == LOCK_ROUNDS:
             raise BenchError(f"the bands that hold {LOCK_HZ / 1e9:g} GHz still grew after {LOCK_ROUNDS} rounds")
-        for item, result in band_runs(wanted, work, corner, reference, workers):
+        for item, result in band_runs(wanted, work, corner, reference, workers, fold):
             runs.append((item, result))
             simulated.setdefault(item["coarse"], {})[item["fine"]] = result["frequency_hz"]
     if not around:
@@ -1095,7 +1121,7 @@ def run_bench(corner, work, jobs=1):
         "simulated": simulated, "bottoms": bottoms, "tops": tops, "overlaps": overlaps, "margins": margins,
         "steps": steps, "fit_error": fit_error, "checked": checked, "holding": holding, "stress": stress,
         "middle": middle, "ratios": ratios, "notes": notes, "transients": transients, "reference": reference,
-        "pushing": pushing(push), "carries": carries, "around": around,
+        "pushing": pushing(push), "carries": carries, "around": around, "fold": fold,
     }
 
 
@@ -1104,6 +1130,9 @@ def report(corner, outcome, cpu_seconds):
     lines = [f"dco bench at {corner}, schematic, {len(transients)} transients from a settled start"]
     lines += outcome["notes"]
     lines.append(f"note: code lines are tied to their rail through {DRIVER_OHM} ohm in place of sg13g2_buf_1")
+    if outcome.get("fold"):
+        lines.append("note: the transients fold each group of equal small-bank units and fine segments into one "
+                     "unit with m=")
     reference = outcome["reference"]
     lines.append(f"settled start: 3 probes at band {PUSH_SETTING[0]} fine {PUSH_SETTING[1]}, then 1 probe at fine 0 of "
                  "each other band (reused at fine 1023) and 1 for each upward pushing step")
@@ -1192,7 +1221,7 @@ def main(argv=None):
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "dco" / f"bench_{corner}")
     try:
-        outcome = run_bench(corner, work, args.jobs)
+        outcome = run_bench(corner, work, args.jobs, fold=BENCH_FOLD)
     except (spice.SimulationError, measure.MeasureError, BenchError, ValueError) as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1

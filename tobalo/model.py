@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from tobalo import codes, cycle, dco, noise, spice
+from tobalo import codes, cycle, dco, fold as folding, noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -547,7 +547,7 @@ def bias_points(wave, period_s, count=BIAS_POINTS):
                     for node, name in (("tank_p", "tank_p"), ("tank_n", "tank_n"), ("ctap", "xdco.ctap"))}
 
 
-def noise_deck(settings, corner, points):
+def noise_deck(settings, corner, points, fold=False):
     """.noise of the DCO's leaves with the tank and centre tap held at each bias point.
 
     The coil cannot carry a forced differential voltage, so it sits on its own held nodes at the
@@ -565,9 +565,13 @@ def noise_deck(settings, corner, points):
     lines += bias + loads
     lines.append("xcore tank_p tank_n ctap en ibias vdd vss dco_core")
     lines.append(spice.wrap(["tank_p", "tank_n"] + coarse + ["vdd", "vss", "dco_coarse_bank"], "xcoarse").rstrip())
-    lines.append(spice.wrap(["tank_p", "tank_n"] + fine + ["vdd", "vss", "dco_fine_bank"], "xfine").rstrip())
-    lines.append(spice.wrap(["tank_p", "tank_n"] + small + ["vdd", "vss", "dco_small_bank"], "xsmall").rstrip())
-    lines += dco.deck_lines(settings, buffers=False)
+    if fold:
+        lines += dco.folded_lines(settings, parent=False)
+    cells = {cell: folding.folded_name(cell) if fold and cell in dco.FOLDED_BANKS else cell
+             for cell in ("dco_fine_bank", "dco_small_bank")}
+    lines.append(spice.wrap(["tank_p", "tank_n"] + fine + ["vdd", "vss", cells["dco_fine_bank"]], "xfine").rstrip())
+    lines.append(spice.wrap(["tank_p", "tank_n"] + small + ["vdd", "vss", cells["dco_small_bank"]], "xsmall").rstrip())
+    lines += dco.deck_lines(settings, buffers=False, fold=fold)
     lines += [
         "xcoil coil_p coil_n coil_c coil",
         f"vhold_p tank_p 0 dc {points['tank_p'][0]:.6f}",
@@ -699,16 +703,17 @@ def run_blocks(corner, work, log):
 
     # settled start and the bands of the fit
     centre = dco.setting(32, 0)
-    state, reference = dco.settle(centre, work / "settle_band32", corner)
+    state, reference = dco.settle(centre, work / "settle_band32", corner, fold=dco.BENCH_FOLD)
     states = {32: state}
     for band in dco.FIT_CODES:
         if band not in states:
-            states[band] = dco.settled_state(dco.setting(band, 0), work / f"settle_band{band:02d}", corner, reference)
+            states[band] = dco.settled_state(dco.setting(band, 0), work / f"settle_band{band:02d}", corner, reference,
+                                             fold=dco.BENCH_FOLD)
     simulated = {}
     for band in dco.FIT_CODES:
         for fine in (0, FINE_TOP):
             result = dco.simulate(dco.setting(band, fine), work / f"band{band:02d}_fine{fine}", corner,
-                                  state=states[band])
+                                  state=states[band], fold=dco.BENCH_FOLD)
             simulated.setdefault(band, {})[fine] = result
     fit = {band: {fine: simulated[band][fine]["frequency_hz"] for fine in (0, FINE_TOP)} for band in dco.FIT_CODES}
     bottoms = dco.band_fit(fit, 0)
@@ -718,9 +723,10 @@ def run_blocks(corner, work, log):
     # lock band at both fine ends, which set the fine LSB
     band = lock_band(bottoms, tops)
     if band not in simulated:
-        states[band] = dco.settled_state(dco.setting(band, 0), work / f"settle_band{band:02d}", corner, reference)
+        states[band] = dco.settled_state(dco.setting(band, 0), work / f"settle_band{band:02d}", corner, reference,
+                                         fold=dco.BENCH_FOLD)
         simulated[band] = {fine: dco.simulate(dco.setting(band, fine), work / f"band{band:02d}_fine{fine}", corner,
-                                              state=states[band]) for fine in (0, FINE_TOP)}
+                                              state=states[band], fold=dco.BENCH_FOLD) for fine in (0, FINE_TOP)}
     for fitted in simulated:
         bottoms[fitted] = simulated[fitted][0]["frequency_hz"]
         tops[fitted] = simulated[fitted][FINE_TOP]["frequency_hz"]
@@ -739,13 +745,14 @@ def run_blocks(corner, work, log):
 
     # pushing by the tail current at the lock setting
     lock_setting = dco.setting(band, code)
-    lock_state = dco.settled_state(lock_setting, work / "settle_lock", corner, reference)
-    high_state = dco.settled_state(lock_setting, work / "settle_tail_high", corner, reference, tail_ua=dco.TAIL_STEP_UA)
+    lock_state = dco.settled_state(lock_setting, work / "settle_lock", corner, reference, fold=dco.BENCH_FOLD)
+    high_state = dco.settled_state(lock_setting, work / "settle_tail_high", corner, reference, tail_ua=dco.TAIL_STEP_UA,
+                                   fold=dco.BENCH_FOLD)
     low_state = dco.mirrored(lock_state, high_state)
     pushes = {}
     for name, sign, push_state in (("tail_low", -1, low_state), ("tail_high", 1, high_state)):
         pushes[name] = dco.simulate(lock_setting, work / f"push_{name}", corner, state=push_state,
-                                    tail_ua=sign * dco.TAIL_STEP_UA)
+                                    tail_ua=sign * dco.TAIL_STEP_UA, fold=dco.BENCH_FOLD)
     tail_ma = {name: pushes[name]["core_ma"] - sign * dco.TAIL_STEP_UA / 1e3
                for name, sign in (("tail_low", -1), ("tail_high", 1))}
     pushing_hz_per_a = dco.sensitivity((tail_ma["tail_low"] * 1e-3, pushes["tail_low"]["frequency_hz"]),
@@ -756,7 +763,7 @@ def run_blocks(corner, work, log):
     period = 1.0 / code_frequency(bottom, top, code)
     starts = kick_times(period)
     stop_ns = (starts[-1] + KICK_CYCLES * period) * 1e9 + 0.3
-    text, _ = dco.deck(lock_setting, corner, stop_ns=stop_ns, state=lock_state)
+    text, _ = dco.deck(lock_setting, corner, stop_ns=stop_ns, state=lock_state, fold=dco.BENCH_FOLD)
     # At the default reltol the trapezoidal start failed to converge with a larger fine unit
     # at some lock codes (timestep too small within a picosecond), and the kicks' phase shifts
     # are fractions of a femtosecond, so this run is held tighter.
@@ -769,7 +776,7 @@ def run_blocks(corner, work, log):
     note(f"{KICKS} kicks")
 
     # noise at the bias points
-    spice.run(noise_deck(lock_setting, corner, points), work / "noise", name="noise")
+    spice.run(noise_deck(lock_setting, corner, points, fold=dco.BENCH_FOLD), work / "noise", name="noise")
     flicker, white, tail_frequency, tail_density = noise_at_points(work / "noise", BIAS_POINTS)
     note(f".noise at {BIAS_POINTS} bias points")
 
@@ -908,6 +915,9 @@ def report(corner, blocks, parameters, solved, traces, traces_jitter, finals, fi
                  f"fine lsb {blocks['lsb_hz'] / 1e3:.2f} kHz from the band's two ends")
     ratios = blocks["ratios"]
     lines.append(f"frac unit 1/{1 / ratios['frac']:.2f} lsb, prop unit 1/{1 / ratios['prop']:.2f} lsb")
+    if dco.BENCH_FOLD:
+        lines.append("note: the dco transients and .noise fold each group of equal small-bank units and fine segments "
+                     "into one unit with m=")
     worst = blocks["carries"]["worst"]
     lines.append("carry steps (lsb): " + ", ".join(f"{row['code']}: {row['lsb']:.3f}" for row in blocks["carries"]["rows"]))
     lines.append(f"largest carry step {worst['lsb']:.3f} lsb into code {worst['code']}")
