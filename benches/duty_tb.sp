@@ -56,7 +56,7 @@ cwire adc_clk 0 100f
 .option method=trap gminsteps=0 rshunt=1e9
 * a step of 20 ps moves the duty at ratio 32 by under 0.001% and saves a third of the run
 .param maxstep={ratio > 16 ? 20e-12 : 10e-12}
-.tran {maxstep} {settle+7*period} 0 {maxstep}
+.tran {maxstep} {settle+10*period} 0 {maxstep}
 
 .control
 set num_threads=1
@@ -88,32 +88,48 @@ end
 if t_counted eq 0
   echo "no duty: no second divided edge after the start"
 else
-  let t_stop = t_counted + span + 1n
+* Three periods are read, because a stage running out of step with the output gives a pattern
+* of two or three periods, and the one farthest from 50% is reported.
+  let t_stop = t_counted + 4*span + 1n
   delete all
   stop when time > $&t_stop
   resume
 
-  meas tran t_rise when v(adc_clk)=$&half rise=1 td=$&t_counted
-  meas tran t_fall when v(adc_clk)=$&half fall=1 td=$&t_counted
-  if t_rise lt t_fall
-    meas tran t_end when v(adc_clk)=$&half rise=1 td=$&t_fall
-    let high = t_fall - t_rise
-    let whole = t_end - t_rise
-  else
-    meas tran t_end when v(adc_clk)=$&half fall=1 td=$&t_rise
-    let high = t_end - t_rise
-    let whole = t_end - t_fall
-  end
-  let period_cycles = 3.2e9 * whole
-  print period_cycles
+  meas tran rise1 when v(adc_clk)=$&half rise=1 td=$&t_counted
+  meas tran rise2 when v(adc_clk)=$&half rise=2 td=$&t_counted
+  meas tran rise3 when v(adc_clk)=$&half rise=3 td=$&t_counted
+  meas tran rise4 when v(adc_clk)=$&half rise=4 td=$&t_counted
+  meas tran fall1 when v(adc_clk)=$&half fall=1 td=$&rise1
+  meas tran fall2 when v(adc_clk)=$&half fall=1 td=$&rise2
+  meas tran fall3 when v(adc_clk)=$&half fall=1 td=$&rise3
+  let first_cycles = 3.2e9 * (rise2 - rise1)
+  let second_cycles = 3.2e9 * (rise3 - rise2)
+  let third_cycles = 3.2e9 * (rise4 - rise3)
+  print first_cycles second_cycles third_cycles
 
 * a period that is not the programmed ratio has no duty to report
-  let miscount = abs(period_cycles - programmed)
+  let miscount = abs(first_cycles - programmed)
+  if abs(second_cycles - programmed) gt miscount
+    let miscount = abs(second_cycles - programmed)
+  end
+  if abs(third_cycles - programmed) gt miscount
+    let miscount = abs(third_cycles - programmed)
+  end
   if miscount lt 0.05
-    let duty_pct = 100 * high / whole
+    let duty_first_pct = 100 * (fall1 - rise1) / (rise2 - rise1)
+    let duty_second_pct = 100 * (fall2 - rise2) / (rise3 - rise2)
+    let duty_third_pct = 100 * (fall3 - rise3) / (rise4 - rise3)
+    print duty_first_pct duty_second_pct duty_third_pct
+    let duty_pct = duty_first_pct
+    if abs(duty_second_pct - 50) gt abs(duty_pct - 50)
+      let duty_pct = duty_second_pct
+    end
+    if abs(duty_third_pct - 50) gt abs(duty_pct - 50)
+      let duty_pct = duty_third_pct
+    end
     print duty_pct
   else
-    echo "no duty: the measured period is not the programmed ratio"
+    echo "no duty: a measured period is not the programmed ratio"
   end
 end
 .endc

@@ -25,9 +25,16 @@ STEP_PS = 6.0
 # the start-up periods, which run longer than the ratio
 LOAD_RELEASE_S = 2e-9
 START_S = 8e-9
-COUNTED = 2
-# after a load the period in which it came is left out, then COUNTED periods are counted
-EDGES_PER_RATIO = 1 + COUNTED
+# After a load two periods are left out and COUNTED periods are counted. At a change into 15
+# or 31 the first edge of the pulse output can come while the load is still held (6.1 input
+# periods after it, 18 to 15 at slow), and the period after that edge still mixed the old word
+# with the new one (11 input periods).
+LEFT_OUT = 2
+COUNTED = 3
+EDGES_PER_RATIO = LEFT_OUT + COUNTED
+# The period error leaves out the first counted period too. After a load the periods settle
+# over a few nanoseconds (at slow, ratio 8 ran 7.4, 0.8 and 0.2 ps short in turn).
+SETTLING = 1
 SEARCH_LEAD_S = 0.2e-9
 SEARCH_STEP_S = 0.05e-9
 SEARCH_TRIES = 400
@@ -183,8 +190,8 @@ def loads(log):
 def period_lengths(input_edges, output_edges, loaded):
     """Length in input periods of each counted output period, for every (ratio, boundary) loaded.
 
-    The boundary is the output edge at which the load came. The period that it opens is left out
-    and the next COUNTED periods are measured, each against the mean input period inside it.
+    The boundary is the output edge at which the load came. The LEFT_OUT periods from it are left
+    out and the next COUNTED periods are measured, each against the mean input period inside it.
     """
     inputs = np.asarray(input_edges, dtype=float)
     outputs = np.asarray(output_edges, dtype=float)
@@ -198,9 +205,9 @@ def period_lengths(input_edges, output_edges, loaded):
         start = int(np.argmin(np.abs(outputs - boundary)))
         if abs(outputs[start] - boundary) > INPUT_PERIOD:
             raise RatioError(f"no output edge at the load of ratio {ratio} ({boundary:.6e} s)")
-        edges = outputs[start + 1:start + 2 + COUNTED]
+        edges = outputs[start + LEFT_OUT:start + LEFT_OUT + 1 + COUNTED]
         if len(edges) < COUNTED + 1 or edges[-1] > limit + INPUT_PERIOD:
-            raise RatioError(f"ratio {ratio}: fewer than {COUNTED} periods after the settling period")
+            raise RatioError(f"ratio {ratio}: fewer than {COUNTED} periods after the settling periods")
         if edges[0] < inputs[0] or edges[-1] > inputs[-1] + INPUT_PERIOD:
             raise RatioError(f"ratio {ratio}: the input record does not cover the counted periods")
         lengths = []
@@ -255,9 +262,31 @@ def run_part(ratios, corner, folder):
     return read_part(folder, log, ratios, supply(corner))
 
 
-def largest_offset(measured):
-    """Largest distance, in input periods, of a measured length from its nearest whole number."""
-    return max(abs(length - round(length)) for _, lengths in measured for length in lengths)
+def period_errors(measured, settling=SETTLING):
+    """(ratio, error in ps) from (ratio, lengths): the largest distance of a settled period from the ratio.
+
+    A fixed delay through the divider moves every edge alike and leaves no error. A pattern from
+    period to period shows as a period longer or shorter than the ratio. The first settling
+    lengths of each ratio are left out, and at least two must remain, so that a pattern of two or
+    three periods cannot hide.
+    """
+    results = []
+    for ratio, lengths in measured:
+        settled = list(lengths)[settling:]
+        if len(settled) < 2:
+            raise RatioError(f"ratio {ratio}: fewer than two settled periods")
+        errors = [abs(length - ratio) * INPUT_PERIOD * 1e12 for length in settled]
+        if not np.all(np.isfinite(errors)):
+            raise RatioError(f"ratio {ratio}: a measured period is not a number")
+        results.append((ratio, max(errors)))
+    if not results:
+        raise RatioError("no ratio was measured")
+    return results
+
+
+def worst_error(errors):
+    """(ratio, error in ps) of the ratio with the largest period error; the first one on a tie."""
+    return max(errors, key=lambda item: item[1])
 
 
 def main(argv=None):
@@ -281,6 +310,7 @@ def main(argv=None):
                        for index, group in enumerate(groups)]
             measured = sorted(item for future in futures for item in future.result())
         results = whole_periods(measured)
+        errors = period_errors(measured)
     except (spice.SimulationError, measure.MeasureError, RatioError, ValueError) as error:
         print(f"ratios bench failed: {error}", file=sys.stderr)
         return 1
@@ -288,16 +318,20 @@ def main(argv=None):
         print("ratios bench failed: a ratio is missing from the results", file=sys.stderr)
         return 1
 
-    print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {COUNTED} periods a ratio after one left out")
-    for (ratio, counts), (_, lengths) in zip(results, measured):
+    print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {COUNTED} periods a ratio after {LEFT_OUT} left out, "
+          f"period error over the last {COUNTED - SETTLING}")
+    for (ratio, counts), (_, lengths), (_, error) in zip(results, measured, errors):
         flag = "" if all(count == ratio for count in counts) else "  wrong"
         print(f"ratio {ratio:2d}: {' '.join(str(count) for count in counts)} input periods "
-              f"(measured {' '.join(f'{length:.3f}' for length in lengths)}){flag}")
-    print(f"largest distance from a whole count {largest_offset(measured) * INPUT_PERIOD * 1e12:.1f} ps "
+              f"(measured {' '.join(f'{length:.4f}' for length in lengths)}), "
+              f"period error {error:.2f} ps{flag}")
+    worst_ratio, worst = worst_error(errors)
+    print(f"largest period error {worst:.2f} ps at ratio {worst_ratio} "
           f"(counting stops at {COUNT_MARGIN * INPUT_PERIOD * 1e12:.0f} ps)")
     print(f"wall time {time.monotonic() - started:.0f} s")
     print(f"cpu_seconds = {child_cpu_seconds():.0f}")
     print(f"miscounts = {miscounts(results)}")
+    print(f"period_error_ps = {worst:.2f}")
     return 0
 
 

@@ -1,0 +1,88 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from tobalo import spice
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "duty_tb.sp"
+RATIO = 8
+PERIOD = RATIO / 3.2e9
+EDGE = 20e-12
+VDD = 1.2
+
+
+def clock(duties, start=4.3e-9, periods=9):
+    """PWL text of adc_clk with the duties given in percent, repeated period after period."""
+    points, time = ["0 0"], start
+    for index in range(periods):
+        high = duties[index % len(duties)] / 100 * PERIOD
+        points += [f"{time:.6e} 0", f"{time + EDGE:.6e} {VDD}",
+                   f"{time + high:.6e} {VDD}", f"{time + high + EDGE:.6e} 0"]
+        time += PERIOD
+    return " ".join(points)
+
+
+def bench(tmp_path, adc_clk):
+    """The duty deck's parameters and control section around stand-in sources.
+
+    modulus1 rises every half period, as the chain does at a toggle ratio, and adc_clk comes from
+    a PWL source, so the duties that the control section reads are known.
+    """
+    text = DECK.read_text()
+    header = [line for line in text.splitlines() if line.startswith((".param bit", ".param period", ".param settle", ".csparam"))]
+    control = text[text.index(".control"):]
+    lines = ["duty deck on stand-in sources", f".param ratio={RATIO}", f".param vdd={VDD}", *header,
+             f"vsupply vdd 0 {VDD}",
+             ".subckt stand_in out",
+             f"vmodulus modulus1 0 pulse(0 {VDD} 0.1n {EDGE} {EDGE} {PERIOD / 4:.6e} {PERIOD / 2:.6e})",
+             "rout modulus1 out 1k",
+             ".ends",
+             "xdivider modulus_out stand_in",
+             "rload modulus_out 0 1meg",
+             f"vclock adc_clk 0 pwl({adc_clk})",
+             ".tran 10p 40n 0 10p",
+             control]
+    return spice.run("\n".join(lines) + "\n", tmp_path, "duty", may_fail=("t_counted",))
+
+
+def printed(log, name):
+    return [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)]
+
+
+@pytest.mark.parametrize("duties, worst", [
+    ([50.2, 49.0, 50.4], 49.0),
+    ([49.0, 50.2, 50.4], 49.0),
+    ([50.2, 50.4, 49.0], 49.0),
+    ([51.0, 48.9, 50.0], 48.9),
+    ([48.9, 51.0, 50.0], 48.9),
+    ([49.2, 50.5, 50.0], 49.2),
+    ([50.0, 50.5, 49.2], 49.2),
+])
+def test_duty_farthest_from_half_is_reported(tmp_path, duties, worst):
+    log = bench(tmp_path, clock(duties))
+    assert printed(log, "duty_pct") == [pytest.approx(worst, abs=0.01)]
+    read = printed(log, "duty_first_pct") + printed(log, "duty_second_pct") + printed(log, "duty_third_pct")
+    assert sorted(read) == pytest.approx(sorted(duties), abs=0.01)
+
+
+def test_steady_duty_is_reported(tmp_path):
+    log = bench(tmp_path, clock([50.3]))
+    assert printed(log, "duty_pct") == [pytest.approx(50.3, abs=0.01)]
+
+
+def test_period_off_the_ratio_gives_no_duty(tmp_path):
+    text = clock([50.0])
+    # every edge after 9 ns comes one input period late, so one period reads 9 cycles
+    late = []
+    for point in re.findall(r"(\S+) (\S+)", text):
+        time, level = float(point[0]), point[1]
+        late.append(f"{time + 1 / 3.2e9 if time > 9e-9 else time:.6e} {level}")
+    log = bench(tmp_path, " ".join(late))
+    assert printed(log, "duty_pct") == []
+    assert "no duty: a measured period is not the programmed ratio" in log
+
+
+def test_clock_that_stops_fails_the_run(tmp_path):
+    with pytest.raises(spice.SimulationError, match="rise"):
+        bench(tmp_path, clock([50.0], periods=3))
