@@ -2,7 +2,7 @@ CORNER ?= typical
 PYTHON ?= python3
 CORNERS := typical slow fast
 
-.PHONY: setup tables loop dco plots cosim test pytest signoff model layout datasheet check-env
+.PHONY: setup tables loop loop-step dco plots cosim test pytest signoff model layout datasheet check-env
 
 setup:
 	bash .ci/setup
@@ -17,6 +17,9 @@ tables: check-env
 
 loop: check-env cosim
 	$(PYTHON) -m tobalo.loop --corner $(CORNER)
+
+loop-step: check-env cosim
+	$(PYTHON) -m tobalo.loop_step --corner $(CORNER)
 
 dco: check-env
 	$(PYTHON) -m tobalo.dco --corner $(CORNER)

@@ -419,7 +419,9 @@ their figures below are taken from the reports of their own runs and checked aga
        31 and made 15 worse (12.9 ps). Then print the largest period error in ps.
      - ``ratios`` bench with the period error as a figure at every corner, and a locked row
        that bounds it.
-     - open (``review-adc-clock-pattern`` pending)
+     - done: every stage off the selected path has its clock held low, the ``ratios`` bench
+       prints ``period_error_ps`` (0.23 ps at most over the corners), and a project row
+       holds it to 1 ps
    * - X2
      - high
      - Both dividers stop at the slow, -40 C crossing. There the bias block gives 63.5 uA to
@@ -472,7 +474,11 @@ their figures below are taken from the reports of their own runs and checked aga
        the logic bench's jitter from the model's fixed point.
      - ``loop_bandwidth`` at every corner with the trim's unclamped request printed, and a
        logic bench case at the model's jitter.
-     - open (``loop_bandwidth`` pending)
+     - partly: the trim aims at about 2 MHz (``trim_gain`` 22000 with a 32-unit pattern),
+       Kp may reach 48 after the trim, the ``model`` bench prints each seed's sum and
+       unclamped request, and the logic bench runs a case at the model's jitter at fast;
+       ``loop_bandwidth`` is met at typical and slow and missed at fast (1.44 MHz), from the
+       trim's noise and X3 (``loop_bandwidth`` pending)
    * - X5
      - high
      - The ten transistor cycles pass with a dead proportional path. The one decision change of
@@ -503,7 +509,9 @@ their figures below are taken from the reports of their own runs and checked aga
        9 at one seed (9 CPU minutes of ``duty`` gate nothing), and put the budget of every bench
        and fault in the README's CPU table from one sign-off run.
      - CPU table in the README from a ``.ci/run`` of the landing.
-     - open (``ci-cpu-time`` pending)
+     - partly: the ``dco`` and ``model`` benches fold identical bank units (about seven
+       times less CPU), but the ``loop`` and ``ratios`` benches keep the run over 200 CPU
+       minutes (``ci-cpu-time`` pending)
    * - X7
      - medium
      - The lock detector accepts an unstable narrow gear. With ``narrow_sign.patch`` at typical,
@@ -519,7 +527,8 @@ their figures below are taken from the reports of their own runs and checked aga
        sum is at or below zero instead of taking the clamp.
      - Logic bench case with the narrow-sign fault applied that expects no lock, and a case for
        a trim sum of zero.
-     - open
+     - done: lock needs no run of over 64 equal decisions in the window, a trim sum at or
+       below zero ends in ``cal_fail``, and the narrow-sign fault now fails every lock case
    * - X8
      - medium
      - The lock figures of this landing (``lock_faults`` 0 at typical and fast, 1 at slow) come
@@ -577,7 +586,8 @@ their figures below are taken from the reports of their own runs and checked aga
        point, so the figure is not the worst.
      - Read three successive periods and report the one farthest from 50%.
      - ``adc_duty_ratio8`` and ``adc_duty_ratio32``.
-     - open
+     - done: the ``duty`` bench reads three successive periods and reports the one
+       farthest from 50%
 
 These checks were made and found to hold:
 

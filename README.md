@@ -66,23 +66,25 @@ devices are silent in transient.
 |---|---|---|---|---|---|
 | lowest DCO frequency (GHz) | 2.902 | 2.791 | 3.022 | at most 3.14 | `dco` bench, schematic |
 | highest DCO frequency (GHz) | 3.561 | 3.453 | 3.676 | at least 3.26 | `dco` bench, schematic |
-| smallest band overlap, fitted pairs net of the fit error (%) | 33.8 | 21.6 | 46.9 | at least 20 | `dco` bench, schematic |
+| smallest band overlap, fitted pairs net of the fit error (%) | 33.8 | 21.6 | 47.1 | at least 20 | `dco` bench, schematic |
 | smallest overlap of a simulated pair (%) | 45.5 | 39.3 | 51.6 | | `dco` bench, schematic |
-| largest fine step (kHz) | 32.6 | 31.4 | 41.9 | at most 50 | `dco` bench, schematic |
+| largest fine step (kHz) | 32.6 | 31.4 | 41.8 | at most 50 | `dco` bench, schematic |
 | largest fine-bank carry step (LSB, kHz) | 1.03, 22.8 (63 to 64) | 1.11, 24.6 (31 to 32) | 1.20, 26.3 (63 to 64) | for the limit cycle | `dco` bench, lock band |
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | DCO pushing by tail current (MHz/mA) | -3.33 | -2.43 | -5.16 | for the noise model | `dco` bench, band 32 |
 | DCO pushing by `vdd_dco` (MHz/V) | -21.7 | -18.8 | -28.1 | for the noise model | `dco` bench, band 32 |
-| loop bandwidth after trim (MHz) | 2.09 | 1.95 | 1.29 | 1.5 to 2.5 | `model` bench, worst of five cycle-mode seeds |
-| closed-loop peaking (dB) | 0.52 | 0.56 | 0.74 | at most 1.5 | `model` bench |
-| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.46 | 0.44 | 0.82 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included |
-| limit cycle at the largest fine carry (ps pk-pk) | 0.27 | 0.27 | 0.29 | at most 1 | `model` bench, noiseless narrow gear |
+| loop bandwidth after trim (MHz) | 2.25 | 2.18 | 1.44 | 1.5 to 2.5 | `model` bench, worst of five cycle-mode seeds |
+| loop bandwidth over the five seeds (MHz) | 1.79 to 2.25 | 1.72 to 2.18 | 1.44 to 2.52 | | `model` bench |
+| closed-loop peaking (dB) | 0.58 | 0.61 | 0.67 | at most 1.5 | `model` bench |
+| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.51 | 0.48 | 0.76 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included |
+| limit cycle at the largest fine carry (ps pk-pk) | 0.28 | 0.29 | 0.35 | at most 1 | `model` bench, noiseless narrow gear |
 | reset to lock (us) | 405.8 | 405.9 | 405.8 | at most 500 | `model` bench, cycle mode of the RTL |
 | free-running DCO at 1 MHz (dBc/Hz, estimate) | -104.5 | -105.4 | -102.3 | plan -117 | `model` bench, ISF, `.noise` and pushing |
 | ADC clock periods counted wrong, ratios 8 to 32 | 0 | 0 | 0 | 0 | `ratios` bench, schematic |
-| ADC clock duty at ratio 8, ten mismatch seeds (%) | 49.92 to 50.30 | 49.61 to 50.20 | 49.95 to 50.19 | 49 to 51 | `duty` bench, schematic |
-| ADC clock duty at ratio 32, ten mismatch seeds (%) | 50.00 to 50.09 | 49.98 to 50.11 | 50.01 to 50.07 | 49 to 51 | `duty` bench, schematic |
-| ADC clock duty at ratio 9, ten mismatch seeds (%) | 44.34 to 44.71 | 44.29 to 44.81 | 44.54 to 44.78 | 43.94 to 44.94 (stretch) | `duty` bench, schematic |
+| largest ADC clock period error, ratios 8 to 32 (ps) | 0.04 | 0.23 | 0.05 | at most 1 (project row) | `ratios` bench, schematic |
+| ADC clock duty at ratio 8, ten mismatch seeds, worst of three periods (%) | 50.08 to 50.44 | 50.01 to 50.53 | 50.05 to 50.30 | 49 to 51 | `duty` bench, schematic |
+| ADC clock duty at ratio 32, ten mismatch seeds, worst of three periods (%) | 50.02 to 50.11 | 50.00 to 50.13 | 50.01 to 50.08 | 49 to 51 | `duty` bench, schematic |
+| ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.56 to 44.88 | 44.56 to 45.06 (two seeds miss) | 44.68 to 44.89 | 43.94 to 44.94 (stretch) | `duty` bench, schematic |
 | ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run |
 | ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run |
 | ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
@@ -91,6 +93,9 @@ devices are silent in transient.
 | ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.070 | -0.067 | -0.084 | | `loop` bench, in-lock run |
 | ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run |
 | `loop.lock_faults` | 0 | 0 | 1 | 0 | `loop` bench |
+| settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 189, 184 | 169, 161 | 181, 184 | | `loop` bench, step stage (schematic blocks, phase-model DCO) |
+| `loop.settle_error_pct` | 2.65 | 4.73 | 1.66 | at most 20 | `loop` bench, step stage |
+| the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 198, 288, 45.5 | 178, 233, 30.9 | 192, 193, 0.5 | | `loop` bench, step stage |
 | supply power in lock, ADC ratio 8 (mW) | 26.39 (20.60 in lock, 5.79 ADC divider and driver) | 25.04 | 30.20 | at most 90 (typical) | `loop` bench |
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
@@ -110,16 +115,34 @@ together with the loop's output jitter and the limit cycle. The DCO's noise come
 sensitivity function (20 charge kicks in one transient) and `.noise` at 24 bias points of the
 cycle, with the tail and bias noise carried through the measured pushing. Bandwidth, peaking and
 lock time come from the gains that the logic's trim sets in the cycle mode of the Verilated RTL,
-at five seeds, and the figure is the worst seed. At every corner the trim stops at its clamp of
-32 prop units, so at fast, where the detector sees 0.87 ps rms, the bandwidth is 1.29 MHz and
-`loop_bandwidth` stands in `signoff/pending`. The free-running DCO's noise at 1 MHz is 12 to 15 dB
+at five seeds, and the figure is the seed nearest to leaving the window. The trim sets Kp from
+its own reading at every corner, between 30 and 39 prop units over the seeds. At typical and
+slow every seed lands inside the window. At fast the bandwidth moves by about 10% for each unit
+of Kp, because the detector's jitter there is mostly the DCO's tail noise, which falls as Kp
+rises. The trim's spread over seeds (Kp 33 to 39) then reaches past both ends of the window,
+the worst seed gives 1.44 MHz, and `loop_bandwidth` stands in `signoff/pending`. The `dco` and
+`model` benches fold the identical units of the small bank and the fine segments into one
+instance a control level (`tobalo/fold.py`, from the hand-written cells), which cuts their CPU
+time about sevenfold and moves their figures by the step control's own noise (up to 4e-5 of a
+band end at fast). The free-running DCO's noise at 1 MHz is 12 to 15 dB
 above the plan's figure, set by tail and bias noise.
 
 The ADC divider counts every ratio from 8 to 32 at every corner. At ratios 15 and 31 the ADC
-clock is the pulse output of the last active cell, with a duty of 76.1% and 76.8% at typical, as
-the divider's scheme gives for those two ratios. The clock's edges carry a fixed pattern of 3.6
-to 7.6 ps from period to period at every ratio but 32, from the idle cell past the chain and the
-output select, which `signoff/pending` lists as open.
+clock is the pulse output of the last active cell, with a duty of about 76% at typical, as the
+divider's scheme gives for those two ratios. Every stage off the selected path (the cells past
+the chain, and the toggle flop at 15 and 31) has its clock held low, so the clock's periods stay
+within a quarter of a picosecond of the ratio at every ratio and corner once two periods after a
+load have passed. A project row in `signoff/tobalo.toml` holds that period error to 1 ps, the
+deterministic jitter that the specification allows the limit cycle. The duty bench reads three
+successive periods and reports the one farthest from 50%.
+
+The step stage of the loop bench repeats the settling deck's blocks in the narrow gear, started
+at the settled codes, with 0.5 ps rms of white jitter (seed 7) and a 20 ps step put into the
+reference source, and runs the cycle mode of the RTL with the same fitted DCO, reference edges
+and step. Both records are judged by one rule: the settling time is the first cycle after the
+step from which every 16-cycle mean of the error stays within 2 ps (a tenth of the step) of the
+median of the last 64 cycles. The same figure within 1 ps is printed beside it, where the
+overshoot of about 1 ps lies at the band's edge and the two records part by up to 45%.
 
 The settling run uses the phase model of the DCO and divide-by-32 (`models/dco_phase.spice`),
 fitted at the corner to transistor runs of the whole DCO started settled, with the reference
@@ -160,27 +183,30 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 
 | bench | typical | slow | fast | plan's budget a corner |
 |---|---|---|---|---|
-| `dco` (28 to 32 transients from 16 to 18 probes, a bank deck and a carry deck) | 374 s | 422 s | 455 s | 8 min |
-| `model` (DCO fit and lock band, carries, pushing, 20 kicks, `.noise` at 24 bias points, reference buffer and detector `.noise`, five cycle-mode seeds) | 759 s | 672 s | 777 s | 15 min |
-| `ratios` (25 ratios in four runs, two counted periods each) | 795 s | 871 s | 1022 s | 18 min |
-| `duty` (ten mismatch seeds at ratios 8, 32 and 9) | 13 to 24 s a run, 1608 s for all 90 runs | | | 1 min a run |
-| `loop`: DCO fit | 250 s | 249 s | 271 s | |
-| `loop`: settling run (850 cycles) | 354 s | 320 s | 373 s | |
-| `loop`: reference start and detector zero | 364 s | 350 s | 392 s | |
-| `loop`: DCO probes, trial edge and ten transistor cycles at a 3 ps step | 2716 s | 2794 s | 2851 s | |
-| `loop`: ADC divider and driver at ratio 8 | 101 s | 94 s | 114 s | |
-| `loop` in all | 63 min | 63 min | 67 min | 30 min |
-| `logic` (23 cycle-mode cases and the Icarus reset test) | 23 s, 34 s with the library build | | | |
-| fault reruns: `dco` with coarse bit 3 at half size | 387 s | 695 s | 525 s | |
+| `dco` (28 to 32 transients from 16 to 18 probes with the banks folded, a bank deck and a carry deck) | 94 s | 93 s | 100 s | 8 min |
+| `model` (DCO fit and lock band, carries, pushing, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 189 s | 182 s | 173 s | 15 min |
+| `ratios` (25 ratios in four runs, two periods left out and three counted each) | 1799 s | 2033 s | 2092 s | 18 min |
+| `duty` (ten mismatch seeds at ratios 8, 32 and 9, three periods read) | about 40 s a run with two at a time, about 11 min of wall time a corner | | | 1 min a run |
+| `loop`: DCO fit | 194 s | 231 s | 272 s | |
+| `loop`: settling run (850 cycles) | 327 s | 340 s | 394 s | |
+| `loop`: reference start and detector zero | 258 s | 326 s | 341 s | |
+| `loop`: DCO probes, trial edge and ten transistor cycles at a 3 ps step | 2308 s | 2075 s | 2087 s | |
+| `loop`: ADC divider and driver at ratio 8 | 101 s | 80 s | 89 s | |
+| `loop`: step response against the cycle mode (572 reference edges) | 267 s | 252 s | 248 s | |
+| `loop` in all | 58 min | 55 min | 57 min | 30 min |
+| `logic` (25 cycle-mode cases and the Icarus reset test) | 23 s, 36 s with the library build | | | |
+| fault reruns: `dco` with coarse bit 3 at half size | 83 s | 98 s | 85 s | |
+| fault reruns: `model` with fine bit 5 drawn with 64 units | 185 s | 183 s | 173 s | |
 
-The times come from the runs named in the results, on this machine's eight cores shared with
-five to seven other ngspice runs, which moves a bench's CPU time by up to 40%. The `loop` bench
-is over the plan's budget, and so is the whole sign-off run, which these times put at about 380
-CPU minutes, against 200 (`ci-cpu-time` in `signoff/pending`). In `.ci/run` of commit e786c5c on
-a clean clone with an empty HOME, the specification check ended 83 minutes after the start on
-the eight cores (`SIGNOFF OPEN` for it, 15 of 21 rows met, every other one in
-`signoff/pending`), which is over the 60 minutes aimed for. The `loop` bench is the last to
-finish. The fault reruns had not finished when this was written.
+The times come from `signoff sim` runs of this tree at each corner, on this machine's eight
+cores shared with five to seven other ngspice runs, which moves a bench's CPU time by up to 40%.
+The `loop` typical times come from a whole run with one job and the slow and fast times from
+runs with two, on the divider netlist before the ADC path's clock gating, which the loop's
+transistor cycles do not place. The `loop`, `ratios` and `duty` benches are over the plan's
+budget, and so is the whole sign-off run, which these times put at about 360 CPU minutes,
+against 200 (`ci-cpu-time` in `signoff/pending`). In `.ci/run` of commit e786c5c the whole run
+took 5170 s on the eight cores and ended in `SIGNOFF FAIL`, because the model bench stopped
+on the planted fine-bit fault at typical and fast (see the design notes).
 
 ## Sign-off
 
@@ -209,6 +235,7 @@ pytest and then `signoff run` on each configuration in `signoff/`, and prints th
 |---|---|
 | `make tables` | sweeps sg13_lv_nmos and sg13_lv_pmos and writes the gm/ID and gate-delay tables to `tables/` |
 | `make loop` | settling run on the fitted phase model, then ten reference cycles on transistors |
+| `make loop-step` | the loop bench's DCO fit, settling run and step response against the cycle mode, without the transistor cycles |
 | `make dco` | the DCO bench: tuning range, band overlap, fine step, small-unit ratios |
 | `make cosim` | builds the d_cosim library of the logic with Verilator |
 | `make rtl-lint` | Verilator lint and an Icarus compile of the RTL |
