@@ -1238,8 +1238,9 @@ cell below 31, and the toggle flop at 15 and 31. The enables are decoded from th
 held in kit latches opened by ``load``, and each cell clock passes a kit AND gate and a buf_8.
 Every node that still switches then repeats once an output period. The feedback ``divider``
 keeps its netlist, since at 32 every cell is active and the loop's lock figures depend on it.
-A stopped TSPC cell holds q and its flop outputs only as charge, and only gates whose other
-input forces their output read those nodes.
+A stopped TSPC cell holds q and its flop outputs only as charge. Those nodes drift to about
+half the supply over hundreds of microseconds, the cell's own inverters then draw up to 0.23 mA
+at typical, and a restart from that state miscounted once (design review Y3, open).
 
 Ratio 15 miscounted at slow after a load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1250,6 +1251,16 @@ only 6.12 input periods later, while the load was still held (it is held for hal
 ratio). The bench left out that short period, and the next one ran 11.05 input periods because
 the chain still mixed the old word with the new one. The bench now leaves out two periods after
 every load and counts the next three.
+
+Ratios bench over its allowance in the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With two periods left out and three counted, the bench simulates about 1.7 times the periods it
+did, and in ``.ci/run`` of commit 8860850 it shared the eight cores with the loop bench's three
+corners. Typical and slow took 1194 and 1168 s of wall time, and fast had not finished when its
+allowance of 20 minutes ran out, so the run gave no figure there and the sign-off run failed.
+The allowance is now 60 minutes (``minutes`` of the bench in ``signoff/tobalo.toml``). Its four
+runs a corner still run side by side.
 
 Results
 ~~~~~~~

@@ -616,3 +616,217 @@ These checks were made and found to hold:
 
 .. Files created or changed: /work/handoff/review.md only. Scratch decks, copies and logs of the
    runs above are under /work/h_review/build/review/ and are not project files.
+
+Review of the step-response landing
+-----------------------------------
+
+The landing that folds the DCO banks in the ``dco`` and ``model`` benches, runs the model
+bench's kick transient at a reltol of 1e-4 with a short-probe fallback, moves the Kp trim to a
+32-unit pattern with a run-length rule for lock, adds the loop bench's step stage and stops the
+ADC divider's idle stages was reviewed from ``tobalo.fold``, ``tobalo.fold_check``, the ``dco``,
+``model``, ``loop``, ``loop_step``, ``measure``, ``ratios``, ``cycle`` and ``logic`` scripts,
+the RTL, the ``divider``, ``divider_control`` and ``tspc_cell23`` netlists, the ``duty`` deck,
+the three fault patches, the sign-off configuration, the pending list, the README and the design
+notes. The following were run on a copy of the tree: pytest over the changed test files (400
+passed), the ``logic`` bench at typical by ``signoff sim`` (no failure), ``tobalo.fold_check``
+at typical, the ``dco`` bench with the coarse-bit-3 fault and the ``model`` bench with the
+fine-bit-5 fault at typical by ``signoff sim``, the logic's cycle mode with phase and frequency
+steps in lock on this tree and on the previous landing and with a stuck detector, the step
+stage's cycle-mode run and settling rule with a made-up DCO fit (fine LSB 30 kHz, Kp 17, Ki 68),
+a hand deck of one ``tspc_cell23`` with its clock held low at typical and slow, and the
+``ratios`` deck loading 8, 16, 8 and 32 at every corner, with and without the stopped cells'
+floating nodes pulled to half the supply. The ``loop``, ``ratios`` and ``duty`` benches were not
+run, so their figures below are taken from the README and the design notes.
+
+These checks were made and hold:
+
+- The fold is exact as a circuit where it is used. Every unit of a kind is compared with unit 0
+  device by device before it folds, the binary fine bits stay as drawn, ``m=`` goes on kit
+  devices only, and the tie of the net that carries a group has the same ``m=``. At typical five
+  fresh settings agree to 4.1e-10 in frequency and 5.9e-8 in core current. The one settled start
+  that differs (band 63, fine 1023, 6.9e-6) differs less than the whole deck with ``ctap``
+  started 1 nV higher (8.4e-6), and the total flicker noise agrees exactly.
+- The step stage compares its records on equal terms. The cycle mode adds its jitter sequence to
+  the divided edge's error, so the turned sign makes a late reference edge in both. The step
+  falls on the same reference edge, which is record index 48 in both. The ``ref_clk`` drift is
+  given to both loops as reference and removed from both records, and both are judged by one
+  window, band and tail. The deck's code path adds 260 ps to each 10 ns update against the cycle
+  mode's one-cycle delay.
+- The trim pattern never drives a unit that the filter drives. While it runs Kp is at most 16,
+  so the filter uses units 32 to 63, and the pattern sets 64 to 95 and clears 0 to 31. The final
+  Kp is written on the edge on which ``trim_run`` falls, and the pattern clears on the next edge,
+  on which the filter's registered ``prop`` takes the new Kp. The filter clamps Kp to 48, so its
+  count stays within 0 to 96.
+- The stage enables and the control word are latched by the same ``load``, and the word is held
+  still from the toggle to the acknowledge, so a ratio's enables agree with its word once
+  ``load`` falls. A stopped cell's modulus output reaches the chain only through gates that
+  ``upper_b`` and ``p4_b`` force (``p4`` is 0 at 16 to 30, since ``carry0`` needs ``select_b``),
+  and a 2/3 cell is set again on every clock, so no path holds a stuck state across a change.
+- The planted faults still plant real slips and are caught at typical. Coarse bit 3 at half size
+  gives an overlap of -166.46% in the ``dco`` bench. Fine bit 5 at 64 units now gives the
+  ``model`` bench's figures, with a 35.51 ps limit cycle. The narrow-sign fault fails the logic
+  bench's lock cases (pytest).
+- A trim sum at or below zero ends in ``cal_fail``. A detector stuck early gives a sum of -258
+  and ``cal_fail`` at 394.5 us with no restart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - Y1
+     - high
+     - A small disturbance in lock restarts the whole calibration. In the cycle mode at the
+       typical and fast corner files (seed 7, Kp 17 and 15), a reference phase step of 5, 10 or
+       20 ps of either sign and a DCO frequency step of 20 to 200 kHz each drop lock at the end
+       of the lock window, 874 cycles later, and restart at the band search (restarts 1), and
+       lock returns 400.8 us after the loss (5 ps at typical). At the model's jitter at fast
+       (0.666 ps, Kp 34) steps of 5 to 20 ps and 50 kHz do the same, and 20 kHz holds. A 20 kHz
+       step is 0.9 mV on ``vdd_dco`` at the typical pushing of -21.7 MHz/V. A bang-bang loop
+       slews through a step at one sign, so the lock window's early count falls outside 410 to
+       614, or the longest run of equal decisions (47 to 333 here) passes the new limit of 64.
+       The early-count rule did this before this landing too (the previous landing restarts on
+       the same phase steps at the model's jitter at fast, on +5 to +20 ps at the typical corner
+       file, and from 50 kHz on at both corner files), and the run-length rule, which also
+       applies in lock, adds the cases that the early count let pass: at the fast corner file
+       the previous landing held lock through every phase step and 20 kHz. The step stage of the
+       ``loop`` bench runs in the manual mode, where a lost lock only clears the flag, so no
+       bench shows the restart.
+     - Keep the run-length and early-count rules for asserting lock. In lock, restart only on a
+       slipped count, or when the rules fail in several successive windows, so that a step the
+       loop corrects within a few windows does not restart the calibration.
+     - Logic bench cases at every corner file and at the model's jitter with a 20 ps phase step
+       and a 50 kHz frequency step in lock that expect lock held and no restart, beside the
+       narrow-sign case, which must still fail.
+     - open
+   * - Y2
+     - high
+     - A change to a higher ratio miscounts at slow, and the ``ratios`` bench cannot see it,
+       because its four runs only ever load a lower ratio than the one running (32, 25, 24, 17,
+       16, 9, 8 and the like), so no stopped stage is ever restarted. In the ``ratios`` deck at
+       slow loading 8, 16, 8 and 32, the periods from the load of 32 on were 7.979, 16.003,
+       24.001 and then 32.000 input periods, so the bench's first counted period read 24.0012, a
+       miscount by its own rule. At typical the same deck counted right, but with the stopped
+       cells' floating nodes at half the supply, as a long stop leaves them (Y3), it read
+       24.0007. At fast both versions counted right. The bench now also leaves two periods out
+       of the counts and a third out of the period error. In the runs that set those numbers
+       (design notes, "Ratio 15 miscounted at slow after a load") the first edge came 6.12 input
+       periods after a load from 18 into 15, the next period ran 11.05, and the third period
+       after a load was 11.7 ps short at 15 and 7.4 ps short at 8. A 6.12-period interval is 1.9
+       ns, under the ADC's 2.5 ns period at 400 MHz. The README says the periods hold within a
+       quarter of a picosecond once two periods after a load have passed, which the third period
+       contradicts. The stage enables switch at the rise of ``load``, with no relation to
+       ``clock2`` and ``clock3``, so a cell that starts or stops can also receive a short clock
+       pulse.
+     - Change a stage enable only while its gated clock is low (a latch opened by the inverted
+       cell clock after the ``load`` latch, as in a clock-gating cell), start a cell that
+       rejoins the chain from a known state (Y3), and load each ratio from both a lower and a
+       higher one in the ``ratios`` bench. Count from the first period after every load, and
+       report the periods that are wrong after a change as a figure with a limit.
+     - ``ratios`` bench with upward and downward changes, counting from the first period after
+       every load at every corner (``adc_ratio_counts``).
+     - open
+   * - Y3
+     - medium
+     - A stopped TSPC cell leaves ``q``, ``retimed_b`` and ``modulus_b`` floating, and its own
+       inverters read them, against the design notes' statement that only gates forced by their
+       other input read those nodes. In a hand deck of one ``tspc_cell23`` clocked eight times
+       and then held low, ``q`` rose from 0.13 V to 0.32 V after 40 us and 0.61 V after 400 us
+       at typical, where the cell drew 228 uA, and at slow it reached 0.57 V after 40 us with a
+       peak of 175 uA at 46 us. At ratios 8 to 14 the third and fourth cells are both stopped,
+       and the third cell's ``pulse2`` is then the selected input of ``xpulse`` (``word4`` is
+       0), so ``pulse`` and ``pulse_b`` follow a drifting node as well. A restart from that
+       state miscounts (Y2). The ``ratios`` and ``duty`` benches read a stage at most tens of
+       nanoseconds after it stops, so they cannot see the current.
+     - Give a stopped cell a static state, for example a device on each floating node that the
+       stage enable turns on to a rail, and repeat the restart runs with those nodes started at
+       half the supply.
+     - A block bench of a held ``tspc_cell23`` with its supply current after 400 us as a figure,
+       and ``ratios`` runs with the stopped nodes started at half the supply, counted by
+       ``adc_ratio_counts``.
+     - open
+   * - Y4
+     - medium
+     - ``loop.settle_error_pct`` meets its 20% only with a band chosen after the results. Within
+       1 ps the step stage gives 45.5% at typical and 30.9% at slow (README). The settling time
+       is the last exit from a band, so it jumps by the length of the overshoot whenever the
+       overshoot crosses the band, and it measures where the overshoot sits against the band
+       more than how far apart the records are. Through the step stage's own cycle-mode run and
+       settling rule (made-up fit, Kp 17, Ki 68), doubling Ki moves the 2 ps settling time from
+       194 to 361 cycles (+86%) and leaves the 1 ps one at 375, and a cycle-mode loop delay of
+       two cycles moves them by +65.5% and +0.8%. The design notes say the two records agree
+       within 1 ps at every cycle, but the bench prints no figure for it.
+     - Print the records' own agreement, the largest difference of their 16-cycle means after
+       the step as a share of the step, and hold it to a limit fixed before it is run, beside
+       ``settle_error_pct``.
+     - ``loop`` bench step stage at every corner.
+     - open
+   * - Y5
+     - low
+     - ``tobalo.fold_check``, the run behind the fold's exactness, exits 1 at typical. The
+       settled start at band 63, fine 1023 differs by 6.878e-6 in frequency and 5.818e-4 in core
+       current, over its tolerances of 1e-6 and 1e-4, while the whole deck with ``ctap`` started
+       1 nV higher differs by 8.389e-6 and 6.355e-4. The ``.noise`` lines ``flicker_small``
+       (4.234e-5) and ``flicker_fine`` (1.180e-5) fail a tolerance of 1e-6 on bank flicker that
+       is 6.7e-30 and 3.7e-29 of the total. The check fails whenever it is run, so it cannot
+       tell a fold fault from the step control's own noise.
+     - Judge each folded difference against the nudged whole run's difference at the same
+       setting (for example at most three times it, with a floor of 1e-9), and judge bank
+       flicker as a share of the total flicker only.
+     - ``tobalo.fold_check`` passing at every corner, with its output recorded.
+     - open
+   * - Y6
+     - low
+     - The fold reads the hand-written cells, not the netlist that sign-off simulates, and
+       ``BENCH_FOLD`` is a constant. The two netlists are equal today, but once a bank has
+       parasitics or a layout, the ``dco`` and ``model`` benches will still place its schematic
+       units while their rows name the drawn cell. A planted fault in one unit or segment makes
+       the fold refuse and the bench stop, which a fault run counts as no catch. A folded group
+       also draws one mismatch sample, and the kit's ``cap_cmim`` scales its area mismatch by
+       1/sqrt(l w) without ``m``, so a group of N units would spread as one unit, sqrt(N) too
+       much (6.9 times for 48 prop units), with no spread inside the group.
+     - Build the folded view from the netlist that sign-off gives, and leave a cell whole, with
+       the reason printed, when it has parasitics, a layout, a mismatch corner or units that
+       differ.
+     - A pytest case that folds a bank whose units differ and expects it left whole with a
+       reason, not a bench error.
+     - open
+   * - Y7
+     - low
+     - The ``duty`` bench reports the period farthest from 50%. At ratio 9 every period lies
+       below 50%, so that is the lowest one, while the stretch row ``adc_duty_ratio9`` (44.4%
+       within 0.5%) is missed on the high side at slow (45.06%). Periods of 44.30, 45.10 and
+       44.50% would be reported as 44.30%, inside the window. With the stages stopped the three
+       periods agree within 0.001% at typical and ratio 8, so no run has shown it yet.
+     - Report the period farthest from the ratio's own target ((N - 1)/(2N) at odd ratios, 50%
+       at even ones), or both the lowest and the highest of the three.
+     - ``duty`` bench.
+     - open
+   * - Y8
+     - low
+     - The rule for a trim without a reading catches a stuck detector in one sense only. Stuck
+       late, the detector gives the trim a sum of +280 and Kp 48 with no flag, and ``cal_fail``
+       comes at 1668.3 us after two restarts, against 394.5 us with no restart when it is stuck
+       early (sum -258) (cycle mode, typical). A constant detector's sum is the pattern's own
+       imbalance over the windows, so the correlation also carries a bias of that size scaled by
+       the imbalance of the decisions.
+     - Remove the pattern's imbalance from the correlation in each window, so that a stuck
+       detector reads about zero in either sense and the trim fails at once.
+     - Logic bench case with the detector stuck late that expects ``cal_fail`` from the trim.
+     - open
+   * - Y9
+     - low
+     - The README's power in lock (26.39 mW at typical, 5.79 mW in the ADC divider and driver)
+       comes from ``loop`` runs on the divider netlist before the stages were stopped, which the
+       README states for the CPU times only. The gated ``adc_divider`` adds three latches, eight
+       gates and two buf_8 clock drivers, and stops up to two cells, each of which can draw 0.23
+       mA at typical once it has been stopped for 400 us (Y3).
+     - Rerun the ``loop`` bench's ADC path on this tree, and name the netlist of the power
+       figure in the results table until then.
+     - ``power`` row, ``loop`` bench.
+     - open

@@ -96,7 +96,7 @@ devices are silent in transient.
 | settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 189, 184 | 169, 161 | 181, 184 | | `loop` bench, step stage (schematic blocks, phase-model DCO) |
 | `loop.settle_error_pct` | 2.65 | 4.73 | 1.66 | at most 20 | `loop` bench, step stage |
 | the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 198, 288, 45.5 | 178, 233, 30.9 | 192, 193, 0.5 | | `loop` bench, step stage |
-| supply power in lock, ADC ratio 8 (mW) | 26.39 (20.60 in lock, 5.79 ADC divider and driver) | 25.04 | 30.20 | at most 90 (typical) | `loop` bench |
+| supply power in lock, ADC ratio 8 (mW) | 26.45 (20.60 in lock, 5.85 ADC divider and driver) | 24.86 | 30.44 | at most 90 (typical) | `loop` bench, `.ci/run` of 8860850 |
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
@@ -206,7 +206,14 @@ transistor cycles do not place. The `loop`, `ratios` and `duty` benches are over
 budget, and so is the whole sign-off run, which these times put at about 360 CPU minutes,
 against 200 (`ci-cpu-time` in `signoff/pending`). In `.ci/run` of commit e786c5c the whole run
 took 5170 s on the eight cores and ended in `SIGNOFF FAIL`, because the model bench stopped
-on the planted fine-bit fault at typical and fast (see the design notes).
+on the planted fine-bit fault at typical and fast (see the design notes). In `.ci/run` of
+commit 8860850 on a clean clone with an empty HOME the whole run took 94 minutes on the eight
+cores and 373 CPU minutes (22215 s user, 162 s system), and ended in `SIGNOFF FAIL`. Every
+planted fault was caught (`PASS faults`, 332 s) and every row but the pending ones held, but the `ratios`
+bench at fast had not finished after its allowance of 20 minutes of wall time while the loop
+bench's three corners shared the machine (typical and slow took 1194 and 1168 s). Its
+allowance is now 60 minutes. The `loop` bench took 3816, 3862 and 4045 CPU s at typical, slow
+and fast in that run, and the loop bench is the last to finish.
 
 ## Sign-off
 
