@@ -388,9 +388,9 @@ def probe_summary(wave, stop_ns, fit_from_ns=None):
     missing = [name for name in names.values() if name not in wave]
     if missing:
         raise BenchError(f"the probe did not record {missing[0]}")
-    edges = fine_crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
+    every_edge = fine_crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
     first_ns = stop_ns - LATE_NS if fit_from_ns is None else min(stop_ns - LATE_NS, fit_from_ns)
-    edges = edges[edges >= first_ns * 1e-9]
+    edges = every_edge[every_edge >= first_ns * 1e-9]
     if len(edges) < 3:
         raise BenchError(f"the probe holds fewer than two whole cycles in its last {LATE_NS} ns")
     middles_ns = 0.5 * (edges[1:] + edges[:-1]) * 1e9
@@ -412,8 +412,7 @@ def probe_summary(wave, stop_ns, fit_from_ns=None):
         # A low band at a slow corner can leave a short probe with fewer whole cycles than the
         # fit needs after fit_from_ns, so the fit then takes the last FIT_CYCLES cycles from
         # half that time on.
-        edges = fine_crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
-        edges = edges[edges >= 0.5 * fit_from_ns * 1e-9]
+        edges = every_edge[every_edge >= 0.5 * fit_from_ns * 1e-9]
         if len(edges) < FIT_CYCLES + 1:
             raise BenchError(f"the probe holds {len(edges) - 1} whole cycles after {0.5 * fit_from_ns} ns")
         middles_ns = 0.5 * (edges[1:] + edges[:-1]) * 1e9

@@ -454,19 +454,26 @@ def gains(fit):
 
 
 def settling_deck(corner, fit, config, phase0, stop):
-    lines = [f"settling run at {corner}, phase model of the dco and divider",
+    return phase_model_deck(f"settling run at {corner}, phase model of the dco and divider", corner, fit,
+                            config, phase0, stop, [reference_source()], "settle.txt")
+
+
+def phase_model_deck(title, corner, fit, config, phase0, stop, reference_lines, record):
+    """The reference buffer and detector on transistors, the filter's RTL through d_cosim and the
+    phase model of the dco and divider, recording the loop's state in the file named by record."""
+    vdd = spice.corner(corner)["vdd"]
+    lines = [title,
              spice.prelude(corner),
              f".include {ROOT / 'models' / 'dco_phase.spice'}",
              ".option method=trap",
-             f"vdd vdd 0 {spice.corner(corner)['vdd']}",
-             f".param vdd={spice.corner(corner)['vdd']}",
-             reference_source(),
+             f"vdd vdd 0 {vdd}",
+             f".param vdd={vdd}",
+             *reference_lines,
              "xref ref_in ref_clk vdd 0 ref_buffer",
              "xbbpd ref_clk fb_p fb_n early vdd 0 bbpd",
              "xb_ref_clk ref_clk_logic ref_clk vdd 0 sg13g2_buf_1",
              "xb_early early_logic early vdd 0 sg13g2_buf_1",
-             f"vrst rst_src 0 pwl(0 0 {2 * REF_PERIOD + 3e-9:g} 0 {2 * REF_PERIOD + 3.1e-9:g} "
-             f"{spice.corner(corner)['vdd']})",
+             f"vrst rst_src 0 pwl(0 0 {2 * REF_PERIOD + 3e-9:g} 0 {2 * REF_PERIOD + 3.1e-9:g} {vdd})",
              "xb_rst rst_logic rst_src vdd 0 sg13g2_buf_1"]
     # The bank drivers are folded into the bridges' delay here, because the phase model reads
     # only the control levels and 552 more transistors would slow the run tenfold.
@@ -478,7 +485,7 @@ def settling_deck(corner, fit, config, phase0, stop):
     lines.append(f".ic v(xdco.phase)={phase0:.9g}")
     lines.append(f".tran 1n {stop:g} 0 {SETTLE_MAX_STEP:g}")
     lines.append(".control\nset num_threads=1\nset numdgt=15\nrun\n"
-                 "wrdata settle.txt v(ref_clk) v(xdco.phase) v(early_logic) v(ref_clk_logic) "
+                 f"wrdata {record} v(ref_clk) v(xdco.phase) v(early_logic) v(ref_clk_logic) "
                  "v(xdco.n_fine) v(xdco.n_frac) v(xdco.n_prop)\n.endc\n.end\n")
     return "\n".join(lines)
 
@@ -981,31 +988,9 @@ def shifted_reference(phase, start_s, delays_ps):
 
 
 def step_deck(corner, fit, config, reference, phase0, delays_ps, stop):
-    vdd = spice.corner(corner)["vdd"]
-    lines = [f"step response at {corner}, phase model of the dco and divider",
-             spice.prelude(corner),
-             f".include {ROOT / 'models' / 'dco_phase.spice'}",
-             ".option method=trap",
-             f"vdd vdd 0 {vdd}",
-             f".param vdd={vdd}",
-             *shifted_reference(reference["phase"], AGREE_START_S, delays_ps),
-             "xref ref_in ref_clk vdd 0 ref_buffer",
-             "xbbpd ref_clk fb_p fb_n early vdd 0 bbpd",
-             "xb_ref_clk ref_clk_logic ref_clk vdd 0 sg13g2_buf_1",
-             "xb_early early_logic early vdd 0 sg13g2_buf_1",
-             f"vrst rst_src 0 pwl(0 0 {2 * REF_PERIOD + 3e-9:g} 0 {2 * REF_PERIOD + 3.1e-9:g} {vdd})",
-             "xb_rst rst_logic rst_src vdd 0 sg13g2_buf_1"]
-    lines += cosim.instance_lines(str(COSIM_LIBRARY), "ref_clk_logic", "rst_logic", "early_logic",
-                                  config, "lg_", output_delay=cosim.OUTPUT_DELAY + DRIVER_DELAY)
-    lines.append(spice.wrap(codes.nets("lg_") + ["fb_p", "fb_n", "vdd", "0", "dco_phase"], "xdco"))
-    lines.append(f"+ c0={fit['c0']:.9g} c1={fit['c1']:.9g} c2={fit['c2']:.9g} "
-                 f"kfrac={fit['kfrac']:.9g} kprop={fit['kprop']:.9g} fref={REF_HZ:g} ratio={RATIO}")
-    lines.append(f".ic v(xdco.phase)={phase0:.9g}")
-    lines.append(f".tran 1n {stop:g} 0 {SETTLE_MAX_STEP:g}")
-    lines.append(".control\nset num_threads=1\nset numdgt=15\nrun\n"
-                 "wrdata step.txt v(ref_clk) v(xdco.phase) v(early_logic) v(ref_clk_logic) "
-                 "v(xdco.n_fine) v(xdco.n_frac) v(xdco.n_prop)\n.endc\n.end\n")
-    return "\n".join(lines)
+    return phase_model_deck(f"step response at {corner}, phase model of the dco and divider", corner, fit,
+                            config, phase0, stop, shifted_reference(reference["phase"], AGREE_START_S, delays_ps),
+                            "step.txt")
 
 
 def reference_delays(count, step_at):
@@ -1133,23 +1118,31 @@ def step_agreement(work, corner, fit, settling, reference):
                 frac_end=int(round(np.interp(t[-1] - 1e-9, t, n_frac))))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def bench_start(argv, description, folder, jobs):
+    """Arguments, checks and work folder of a loop bench command; None when it cannot start."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=spice.bench_corner())
     parser.add_argument("--work", default=None)
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TOBALO_LOOP_JOBS", "3")))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TOBALO_LOOP_JOBS", str(jobs))))
     args = parser.parse_args(argv)
     try:
         spice.corner(args.corner)
         spice.kit_root()
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 2
+        return None, None
     if not COSIM_LIBRARY.is_file():
         print(f"error: {COSIM_LIBRARY} is missing; run make cosim", file=sys.stderr)
-        return 2
-    work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "loop" / args.corner)
+        return None, None
+    work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / folder / args.corner)
     work.mkdir(parents=True, exist_ok=True)
+    return args, work
+
+
+def main(argv=None):
+    args, work = bench_start(argv, __doc__, "loop", 3)
+    if args is None:
+        return 2
 
     started = time.time()
     fit = fit_dco(work / "dco", args.corner, args.jobs)
