@@ -55,8 +55,8 @@ xrun_fourth run_fourth select word4 word5 vdd vss sg13g2_a21o_1
 xrun_toggle run_toggle select vdd vss sg13g2_inv_1
 
 * clock gates
-* A stopped tspc cell holds q and its flop outputs only as charge. Only gates whose other
-* input forces them read those nodes (the clock gate, the extension or, the unselected mux leg).
+* A stopped tspc cell holds q and its flop outputs only as charge, which drifts to about half
+* the supply over hundreds of us and then draws current in the cell's own inverters.
 * and2_1 output stage is an inv_1 into one buf_8 input, three inv_1 loads (gate_delay sg13g2_inv_1, typical, fan-out 4)
 xgate_third gate_third clock2 run_third vdd vss sg13g2_and2_1
 * 26u of tspc clock gates, about five buf_8 inputs (gate_delay sg13g2_buf_8, typical, fan-out 4)
