@@ -27,7 +27,8 @@ Plan review
        neighbour on the target's side over 2048 cycles each.
      - ``lock_time`` row (model cycle mode, random divider phase at every window) and a logic
        bench case with the target at a band edge.
-     - open: band search, model
+     - covered: ``lock_time`` met at every corner (model bench) and the logic bench's
+       ``target_at_top_of_band_31`` and neighbour-band cases pass
    * - R2
      - high
      - The spread of the detector's input jitter (0.2 to 0.5 ps) alone moves the bandwidth by
@@ -35,7 +36,8 @@ Plan review
      - Proportional units of 1/32 fine LSB and a background refinement of Kp in narrow gear.
      - ``loop_bandwidth`` and ``loop_peaking`` rows at every corner, and logic bench cases at
        fine LSB of 20 and 50 kHz.
-     - open: model, gain trim
+     - partly: ``loop_peaking`` met at every corner and ``loop_bandwidth`` at typical and
+       slow; fast is pending (``loop_bandwidth``); the fine-LSB cases pass
    * - R3
      - high
      - With a 10 kHz proportional step and a 50 kHz fine LSB the integrator's rounding toggles
@@ -43,7 +45,7 @@ Plan review
      - The top four fraction bits of the integrator drive 15 units of 1/16 fine LSB.
      - The small bank and the filter's frac output are built and run in the ``loop`` bench.
        The ``limit_cycle`` row and the ratio report at every corner follow with the model.
-     - built (bank and filter); row open
+     - covered: ``limit_cycle`` met at every corner (model bench)
    * - R4
      - high
      - A target just past band 0 or band 63 drives the fine code to its end, lock pulses every
@@ -51,13 +53,14 @@ Plan review
      - Lock also needs the fine code 64 codes from either end and 40% to 60% early decisions,
        the fine-step counts must bracket the target, and at most two restarts are allowed.
      - Logic bench cases with the reference outside every band and just past band 0 and 63.
-     - open: logic
+     - covered: the logic bench's cases with the reference outside every band, past band 0 and
+       63, and ``restart_limit`` pass
    * - R5
      - high
      - A reference lost in lock freezes the logic with lock asserted.
      - A monitor on the divided clock clears lock after 8 divided cycles with no reference edge.
      - Logic bench case with a missing and a returning reference.
-     - open: logic
+     - covered: ``reference_missing_and_back`` passes in the logic bench
    * - R6
      - medium
      - At the fast corner the detector's latch changes 0.1 to 0.2 ns after the reference edge,
@@ -66,7 +69,9 @@ Plan review
      - Built in ``bbpd``. The ten transistor cycles of the ``loop`` bench check each correction
        one cycle after its decision, but they show no correction yet (``lock_typical`` is
        pending). Flow hold and setup rows and the fast corner follow.
-     - built; run open
+     - partly: in the ten transistor cycles every correction comes one cycle after its decision
+       with the right sign at every corner (no decision changes at fast, ``lock_every_corner``);
+       the flow's hold and setup rows are pending
    * - R7
      - medium
      - At ratios 15 and 31 the half adder changes the number of active cells and the added
@@ -75,7 +80,7 @@ Plan review
        3.5.
      - A count check at every ratio 8 to 32 on the divider's transistors, with the duty at 15
        and 31 in the datasheet.
-     - open: ratio sweep
+     - covered: ``adc_ratio_counts`` (``ratios`` bench at every corner)
    * - R8
      - medium
      - A ratio write while locked can load half old and half new bits through skew.
@@ -83,7 +88,7 @@ Plan review
        toggle synchronised on the divider's output. Writes outside 8 to 32 are refused.
      - Logic bench case sweeping the write instant across a divider period, and a write out of
        range.
-     - open: logic
+     - covered: ``ratio_write_sweep`` and ``ratio_write_out_of_range`` pass in the logic bench
    * - R9
      - medium
      - A behavioural 3.2 GHz oscillator behind XSPICE bridges adds up to 6.25 ps to every
@@ -92,13 +97,13 @@ Plan review
        the divided edge, with no bridge on it.
      - Built: ``models/dco_phase.spice`` in the settling run of the ``loop`` bench, whose CPU
        time is recorded. The ``model_agreement`` row follows with the model.
-     - built; row open
+     - covered: ``model_agreement`` met at every corner (``loop`` bench)
    * - R10
      - medium
      - A fault planted on coarse bit 0 or 1 can leave the overlap row passing.
      - The planted fault halves coarse bit 3, whose halved step leaves a gap at every corner.
      - The ``[[fault]]`` entry that fails ``spec:dco_band_overlap``.
-     - open: fault
+     - covered: the faults check catches it at every sign-off run
 
 Second review
 -------------
@@ -126,21 +131,21 @@ its part and its bench case exist.
      - The bias, DCO and feedback divider stay enabled while the monitor holds the sequencer,
        which restarts at the band search. The logic bench stops its divided clock whenever the
        bias is disabled.
-     - Logic bench case with a returning reference (open).
+     - Logic bench case ``reference_missing_and_back`` (passes).
    * - S2
      - high
      - A loop 6.25 MHz off in narrow gear slips one cycle in 512, so every lock condition still
        holds while the ADC clock is 0.2% off for tens of milliseconds.
      - Lock also needs the divided count over 4096 reference cycles to match the reference
        count within one, both to assert lock and to keep it.
-     - Logic bench case with a frequency step in narrow gear (open).
+     - Logic bench case ``frequency_step_in_narrow_gear`` (passes).
    * - S3
      - medium
      - The share of equal successive decisions depends on the mix of white and accumulated
        jitter, so a fixed target cannot hold the bandwidth in 1.5 to 2.5 MHz.
      - Measure the detector gain directly: a small known pattern on spare proportional units
        is correlated with the decisions, and Kp is set from the result.
-     - ``loop_bandwidth`` row at every corner (open).
+     - ``loop_bandwidth`` row at every corner (met at typical and slow, pending at fast).
    * - S4
      - high
      - The ADC divider loads its word only on a toggle made by a new write, so a reset after
@@ -149,7 +154,7 @@ its part and its bench case exist.
      - The held word resets asynchronously to the register's reset value, and both ends of the
        toggle reset together. The feedback divider's word is hard-wired to 32.
      - The feedback word is tied to 32 in ``pll``. Logic bench case with writes then reset
-       (open).
+       (``reset_after_two_writes`` passes).
    * - S5
      - medium
      - The lock-time budget has no time for the second gain-trim stage, and lock does not wait
@@ -157,7 +162,7 @@ its part and its bench case exist.
      - Lock is asserted only after the second trim stage, whose steps are sized from the
        measured error so that it ends within five 4096-cycle windows, and the budget grows by
        that time.
-     - ``lock_time`` row (open).
+     - ``lock_time`` row (met at every corner).
 
 Review of the first loop
 ------------------------
