@@ -126,8 +126,8 @@ settled DCO.
      - lock windows of 1024 cycles and count windows of 4096 cycles
      - locked, or a restart after ``lock_windows`` windows
    * - locked (10)
-     - ``lock`` asserted
-     - search on loss of lock
+     - ``lock`` asserted, count windows of 4096 cycles and lock windows of 1024 cycles
+     - search on a slipped count, or after ten failed lock windows in a row
    * - fail (11)
      - ``cal_fail`` asserted, filter held at the last band and fine code 512
      - restart bit or reset
@@ -163,23 +163,30 @@ more than those of later windows, which would set Kp low.
 
 In the trim stage the top 32 prop units are forced on when a pseudo-random bit is 1 and the
 bottom 32 are forced off when it is 0. Until the trim ends ``kp_narrow`` stays at 16 or below
-(the automatic gains and the Kp set after each window but the last), so the filter never
-reaches those units. A bit first shows in the decision that reaches the logic two
-edges after it is set, and the decision of the next edge still holds its whole phase step,
-because the loop answers a decision one edge after it arrives. Each decision is therefore
-compared with the bits set two and three edges before, and a window of 4096 cycles gives
-C = 2 agreements - 8192. Later decisions are not used, since the share of the step that they
-still hold depends on Kp. After each window Kp is set to ``trim_gain`` times the number of
-windows divided by the sum of their C, rounded, and limited to 1 to 16. After the fifth window
-the same quotient gives the trimmed Kp, limited to 1 to 48, the whole bank on each side of its
-centre. Summing the windows averages the correlation's noise with equal weight. The trim
-always runs five windows, because a stop on a large early sum would bias Kp low. ``ki_narrow``
-is then scaled by the same factor as Kp, so Ki/Kp keeps the ratio of the two registers (1/128
-of a fine LSB with the defaults).
+(the automatic gains and the Kp set after each window but the last), so the filter never reaches
+those units. A bit first shows in the decision that reaches the logic two edges after it is set,
+and the decision of the next edge still holds its whole phase step, because the loop answers a
+decision one edge after it arrives. Each decision is therefore compared with the bits set two
+and three edges before. Later decisions are not used, since the share of the step that they
+still hold depends on Kp. Over a window of 4096 cycles the trim counts the agreements A, the
+early decisions E and the pattern bits P that were compared (two a cycle), and reads
+C = 2 A - 8192 - (E - 2048) (P - 4096) / 1024, rounded to the nearest count. The last term
+is the product of the decisions' own imbalance and the pattern's, which the agreements hold as
+well. Without it a detector stuck in one sense read the pattern's balance over the windows as a
+correlation (+280 stuck late, -258 stuck early at typical), so a stuck-late detector passed the
+trim with Kp 48. With it a constant decision reads exactly zero. In a working loop the term is
+small. Over seeds 1 to 10 at every corner file, with the files' jitter and the model's, the
+summed C moved by at most one count and no trimmed Kp changed. After each window Kp is set to
+``trim_gain`` times the number of windows divided by the sum of their C, rounded, and limited to
+1 to 16. After the fifth window the same quotient gives the trimmed Kp, limited to 1 to 48, the
+whole bank on each side of its centre. Summing the windows averages the correlation's noise with
+equal weight. The trim always runs five windows, because a stop on a large early sum would bias
+Kp low. ``ki_narrow`` is then scaled by the same factor as Kp, so Ki/Kp keeps the ratio of the
+two registers (1/128 of a fine LSB with the defaults).
 
 A sum at or below zero means that the detector did not see the pattern. Kp is then kept as it
 was, and a sum that is still not positive after the fifth window sends the sequencer to fail
-with ``cal_fail`` at once, without a restart.
+with ``cal_fail`` at once, without a restart. A detector stuck in either sense ends this way.
 
 The pattern's step sets the signal of C, while its noise is set by the number of decisions, so
 32 units give half the relative noise of 16. This matters more than the trim's resolution,
@@ -191,8 +198,19 @@ four fraction bits) stayed within ``lock_window`` sixteenths of an LSB of its fi
 fine code stayed within 64 to 959, 410 to 614 decisions were early and no run of equal
 decisions was longer than 64, provided the last count over 4096 cycles was within one of 4096.
 Count windows run from the start of the trim, so the first lock window after the trim can use
-the last count made during it. Lock is lost when a count window misses by more than one or a
-lock window fails the fine-code, early-share or run-length rule.
+the last count made during it.
+
+Once lock is asserted, a count window that misses by more than one restarts the calibration at
+once. The lock windows go on with the fine-code, early-share and run-length rules, but a failed
+window only counts towards a restart, which follows after ten failed windows in a row. A
+bang-bang loop slews through a small step with one sign, so the window or two after a step
+fails the early-share or run-length rule although the loop is pulling the step in. At the
+model's jitter and every corner file (seeds 1 to 10, either sign), a 20 ps reference step
+failed one window and a 200 kHz DCO step up to eight in a row. ``lock`` stays asserted while
+windows fail. A 5 ns phase step, which the count does not see, therefore restarts about ten
+windows after it. With the corner files' lower jitter the trim sets Kp of only 15 to 20, and
+there a 200 kHz step was not pulled in within ten windows at any corner (seeds 1, 2 and 7), so
+it restarts 10 090 cycles after the step. A 50 kHz step fails at most two windows there.
 
 The run-length rule is needed because a narrow gear that swings by a nanosecond or more still
 reads about half early over a window, and its integrator can stay within ``lock_window``. In
@@ -311,7 +329,9 @@ reference edge and every divided and ADC edge in time order, so the counts, the 
 and the monitor see real edge counts. The DCO frequency is interpolated linearly over the fine,
 frac and prop codes between the band's ends at fine codes 0 and 1023. The detector decides on
 the time from the reference edge to the nearest divided edge plus Gaussian jitter, and its
-decision reaches ``early`` one reference edge later, the retimed path of the detector. A new
+decision reaches ``early`` one reference edge later, the retimed path of the detector. A
+reference phase step lengthens or shortens the reference period before it, so no divided edge
+is lost or counted twice when the step moves the reference edge past one. A new
 divider phase is drawn at every count window that opens while the filter is held. The DCO and
 both dividers stop whenever their enables are low. 50 000 cycles take about 1 s of CPU.
 
@@ -369,7 +389,7 @@ detector's 0.05 ps.
        search after the return and lock within 500 us of it
    * - ``loss_of_lock_and_relock``
      - 5 ns reference phase step in lock
-     - lock lost within 2 x 1024 + 64 cycles, relock within 500 us, one restart
+     - lock lost within 11 x 1024 + 64 cycles, relock within 500 us, one restart
    * - ``frequency_step_in_narrow_gear``
      - 6.25 MHz DCO step in lock
      - lock lost within 2 x (4096 + 64) + 1024 cycles, relock within 500 us
@@ -380,13 +400,19 @@ detector's 0.05 ps.
      - typical corner parameters with seed 1
      - lock as above, time error within 10 ps and no run of over 64 equal decisions while
        lock is asserted
-   * - ``trim_sum_not_positive``
-     - detector output held early from reset
+   * - ``trim_sum_not_positive``, ``trim_detector_stuck_late``
+     - detector output held early, or late, from reset
      - the trim's sum at or below zero, state fail straight after the trim with ``cal_fail``
        held, no restart, lock never asserted
    * - ``restart_limit``
      - 5 ns phase steps at cycles 52 000, 104 000 and 156 000
      - locked before each, ``cal_fail`` after the third loss, two restarts, no lock after
+   * - ``small_steps_CORNER``, ``small_steps_CORNER_model_jitter``
+     - corner parameters, with the corner file's jitter or the model bench's (0.579, 0.583 and
+       0.666 ps at typical, slow and fast), a 20 ps reference phase step at cycle 52 000 and a
+       50 kHz DCO step at cycle 62 000
+     - lock held and no restart through both steps, sequencer locked throughout, time error
+       under 1 ps in mean and deviation over the last 2048 cycles
    * - ``ratio_write_sweep``
      - write of 8 and then 32 with the ADC divider at 16 phases across its period
      - two loads, ``adc_ratio`` changes only on a load and takes no other value
@@ -412,8 +438,8 @@ Results
 ~~~~~~~
 
 Run: ``signoff sim signoff/tobalo.toml logic --corner typical`` on this tree, cycle mode on the
-RTL with DCO parameters from the schematic ``dco`` bench. The bench took 22.8 s of CPU (user
-and system) with the library already built, and 35.5 s when it builds the library.
+RTL with DCO parameters from the schematic ``dco`` bench. The bench took 27.4 s of CPU (user
+and system) with the library already built, and 40.8 s when it builds the library.
 
 .. list-table::
    :header-rows: 1
@@ -454,8 +480,13 @@ and system) with the library already built, and 35.5 s when it builds the librar
      - 10.6 and 17.2 kHz
    * - ``kp_narrow`` at the model's jitter at fast (``lock_at_model_jitter_fast``)
      - 34 (request 34.1)
-   * - the trim's sum with the detector held early (``trim_sum_not_positive``)
-     - -258, ``cal_fail`` at the end of the trim
+   * - the trim's sum with the detector held early or late (``trim_sum_not_positive``,
+       ``trim_detector_stuck_late``)
+     - 0 and 0, ``cal_fail`` at the end of the trim (394.5 us) in both
+   * - lock held through a 20 ps phase step and a 50 kHz DCO step (``small_steps_*``)
+     - at every corner file, with its jitter and with the model's, no restart
+   * - loss of lock after a 5 ns phase step, after a 6.25 MHz step (cycles)
+     - 10 090, 5 020
    * - relock after a 5 ns phase step, after a returning reference, after a 6.25 MHz step (us)
      - 400.8, 400.9, 400.8
 
@@ -481,7 +512,7 @@ white jitter that the ``model`` bench feeds the cycle mode (0.579, 0.583 and 0.6
      - 19 to 21
      - 14 to 15
    * - relative standard deviation, seeds 11 to 40, corner file
-     - 3.4%
+     - 3.5%
      - 4.0%
      - 2.9%
    * - ``kp_narrow``, seeds 1 to 10, model's jitter
@@ -489,15 +520,15 @@ white jitter that the ``model`` bench feeds the cycle mode (0.579, 0.583 and 0.6
      - 27 to 33
      - 29 to 39
    * - relative standard deviation, seeds 11 to 40, model's jitter
-     - 6.0%
-     - 6.4%
-     - 7.1%
+     - 6.1%
+     - 6.5%
+     - 7.2%
    * - longest run of equal decisions in lock, seeds 1 to 10, either jitter
      - 15
      - 14 (corner file), 15
      - 15
    * - lock time, seeds 1 to 40, either jitter (us)
-     - 405.8
+     - 405.8 to 405.9
      - 405.8 to 405.9
      - 405.8 to 405.9
 
@@ -505,5 +536,5 @@ At fast the ``model`` bench's bandwidth moves by about 10% for each unit of Kp n
 the window of 1.5 to 2.5 MHz holds Kp of 34 to 38 only, and a spread of 7% in Kp reaches past it.
 
 The planted fault ``tests/faults/narrow_sign.patch`` swaps the proportional sign of the narrow
-gear in ``loop_filter``. With it the bench prints ``failures = 29``, and every case that must
+gear in ``loop_filter``. With it the bench prints ``failures = 59``, and every case that must
 lock from reset misses, because the run-length rule refuses lock.

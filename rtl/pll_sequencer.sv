@@ -80,6 +80,11 @@ module pll_sequencer
     localparam logic [1:0]  RESTART_LIMIT    = 2'd2;
     localparam logic [2:0]  TRIM_WINDOWS     = 3'd5;
 
+    // In lock a slipped count restarts at once, failed lock windows only after ten in a row. At
+    // the model's jitter a 200 kHz DCO step failed up to eight windows in a row before the loop
+    // pulled it in, and a 20 ps reference step one.
+    localparam logic [3:0]  LOSS_WINDOWS     = 4'd10;
+
     // The decisions over the first 2048 cycles of the narrow gear still carry the gear shift
     // and would raise the trim's correlation, so the trim starts after them.
     localparam logic [15:0] NARROW_SETTLE    = 16'd2048;
@@ -105,6 +110,7 @@ module pll_sequencer
     logic        count_ok;
     logic        count_fresh;
     logic [7:0]  lock_tries;
+    logic [3:0]  lock_misses;
     logic signed [14:0] error_first;
     logic [5:0]  kp_untrimmed;
     logic signed [17:0] correlation_sum;
@@ -244,6 +250,7 @@ module pll_sequencer
             count_ok     <= 1'b0;
             count_fresh  <= 1'b0;
             lock_tries   <= '0;
+            lock_misses  <= '0;
             error_first  <= '0;
             kp_untrimmed <= '0;
             correlation_sum <= '0;
@@ -487,8 +494,9 @@ module pll_sequencer
                     end
                     if (lock_window_done) begin
                         if (settled && centred && balanced && count_fresh && count_ok) begin
-                            lock  <= 1'b1;
-                            state <= SEQ_LOCKED;
+                            lock        <= 1'b1;
+                            lock_misses <= '0;
+                            state       <= SEQ_LOCKED;
                         end else if (lock_tries + 8'd1 >= lock_windows) begin
                             give_up = 1'b1;
                         end else begin
@@ -497,9 +505,13 @@ module pll_sequencer
                     end
                 end
 
-                // loss of lock: a slipped count, a fine code near an end or lopsided decisions
+                // loss of lock, on a slipped count or on LOSS_WINDOWS failed lock windows in a row
                 SEQ_LOCKED: begin
-                    if ((window_done && !window_fine) || (lock_window_done && !(centred && balanced)))
+                    if (lock_window_done)
+                        lock_misses <= centred && balanced ? 4'd0 : lock_misses + 4'd1;
+                    if (window_done && !window_fine)
+                        give_up = 1'b1;
+                    else if (lock_window_done && !(centred && balanced) && lock_misses + 4'd1 >= LOSS_WINDOWS)
                         give_up = 1'b1;
                 end
 

@@ -223,3 +223,19 @@ def test_missing_band_row_fails(tmp_path):
     short.write_text("\n".join(line for line in lines if not line.startswith("band 63 ")) + "\n")
     with pytest.raises(cycle.CycleError, match="63 band rows"):
         cycle.read_params(short)
+
+
+def test_phase_step_keeps_every_divided_edge():
+    # the divided edge sits 1 ps after the reference edge and 19 ps before it after the step, so
+    # the window over the step takes one edge more and the next one is back to 4096
+    params = fixed(0.0)
+    params.initial_phase_ps = 1.0
+    trace = cycle.run(params, 20000, events=[(10, "write", (0, 0b101)), (10000, "phase_step", 20.0)])
+    changes = np.flatnonzero(np.diff(trace.window_count) != 0) + 1
+    assert [int(trace.window_count[at]) for at in changes] == [4096, 4097, 4096]
+    assert trace.time_error_ps[10000] == pytest.approx(-19.0)
+
+
+def test_phase_step_past_the_reference_period_fails():
+    with pytest.raises(cycle.CycleError, match="reaches past the reference period"):
+        cycle.run(fixed(0.0), 20, events=[(10, "phase_step", -10000.0)])

@@ -84,6 +84,11 @@ def test_lock_case_at_typical():
     assert case.misses == [] and case.notes[0].startswith("lock after ")
 
 
+def test_small_steps_keep_lock_at_typical():
+    case = logic.case_small_steps("typical", model_jitter=True)
+    assert case.misses == [] and "jitter 0.579 ps" in case.notes[0]
+
+
 def test_target_past_band_0_ends_in_cal_fail():
     params = logic.corner_params("typical")
     case = logic.case_no_band("past_band_0", params.band_low_hz[0] - 1e6)
@@ -95,9 +100,10 @@ def test_longest_run_of_equal_decisions():
     assert logic.longest_run([0]) == 1 and logic.longest_run([]) == 0
 
 
-def test_trim_sum_case_on_the_clean_logic():
-    case = logic.case_trim_sum_not_positive()
-    assert case.misses == [] and case.notes[0].startswith("trim sum -")
+@pytest.mark.parametrize("stuck", [1, 0])
+def test_stuck_detector_reads_zero_and_fails_the_trim(stuck):
+    case = logic.case_trim_sum_not_positive(stuck=stuck)
+    assert case.misses == [] and case.notes[0].startswith("trim sum 0,")
 
 
 def test_case_counts_a_miss():
@@ -132,18 +138,21 @@ endmodule
 def trim_correlation_model():
     """The bench above edge by edge: the decision is the pattern bit of two edges before."""
     lfsr, pattern, last, older, plus, tb_last = 1, 0, 0, 0, 0, 0
-    busy, cycle_index, agree = False, 0, 0
+    busy, cycle_index, agree, early_ones, pattern_ones = False, 0, 0, 0, 0
     for edge_time in range(15, 100000, 10):
         run, start, early = edge_time > 20, edge_time == 75, tb_last
         new_bit = (lfsr >> 14 ^ lfsr >> 13) & 1
         tb_last = plus
         if busy:
             agree += (early == last) + (early == older)
+            early_ones += early
+            pattern_ones += last + older
             cycle_index += 1
             if cycle_index == 4096:
-                return 2 * agree - 8192
+                bias = ((early_ones - 2048) * (pattern_ones - 4096) + 512) >> 10
+                return 2 * agree - 8192 - bias
         elif run and start:
-            busy, cycle_index, agree = True, 0, 0
+            busy, cycle_index, agree, early_ones, pattern_ones = True, 0, 0, 0, 0
         if run:
             lfsr, pattern, last, older, plus = (lfsr << 1 | new_bit) & 0x7FFF, new_bit, pattern, last, new_bit
     raise AssertionError("model window never ended")
@@ -162,6 +171,17 @@ def test_trim_correlates_two_lags(tmp_path):
     # the first lag always agrees, the second about half the time
     assert 4096 - 400 < expected < 4096 + 400
     assert int(lines[0].split()[1]) == expected
+
+
+@pytest.mark.parametrize("level", ["1'b0", "1'b1"])
+def test_trim_reads_zero_on_a_constant_decision(tmp_path, level):
+    (tmp_path / "trim_tb.sv").write_text(TRIM_BENCH.replace(".early(plus_last)", f".early({level})"))
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "trim_tb", "-o", str(tmp_path / "trim.vvp"),
+                                  str(ROOT / "rtl" / "gain_trim.sv"), str(tmp_path / "trim_tb.sv")],
+                                 capture_output=True, text=True)
+    assert compile_run.returncode == 0, compile_run.stderr
+    simulation = subprocess.run(["vvp", "-n", str(tmp_path / "trim.vvp")], capture_output=True, text=True)
+    assert [line for line in simulation.stdout.splitlines() if line.startswith("correlation ")] == ["correlation 0"]
 
 
 def test_fault_patch_says_deliberate():

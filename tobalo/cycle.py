@@ -258,8 +258,6 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
                     reference = bool(value)
                 elif name == "frequency_step":
                     offset_hz += value
-                elif name == "phase_step":
-                    phase += value * 1e-12 * last_frequency / ratio
                 elif name == "write":
                     write = 1
                     address, data = value
@@ -315,7 +313,12 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
             edges = []
             if reference:
                 edges.append((0.5, REF_FALL))
-            end = phase + frequency * period / ratio
+            # A reference phase step stretches or shortens the period before it. Moving the divided
+            # phase at the step instead would drop or repeat an edge that lies near the reference edge.
+            stretch_ps = sum(value for name, value in planned.get(cycle + 1, ()) if name == "phase_step")
+            if period + stretch_ps * 1e-12 <= 0:
+                raise CycleError(f"cycle {cycle + 1}: a phase step of {stretch_ps} ps reaches past the reference period")
+            end = phase + frequency * (period + stretch_ps * 1e-12) / ratio
             if enable & 4 and frequency > 0:
                 crossings(phase, end, 0.0, FB_RISE, edges)
                 crossings(phase, end, 0.5, FB_FALL, edges)

@@ -146,7 +146,12 @@ TRIM_LIMIT_CYCLES = 5 * 4096 + 200
 GEAR_STEP_CODES = 4
 HELD_ERROR_PS = 1.0
 MONITOR_CYCLES = 12
-UNLOCK_CYCLES = 2 * 1024 + 64
+# lock windows that must fail in a row before a locked loop restarts (pll_sequencer LOSS_WINDOWS)
+LOSS_WINDOWS = 10
+UNLOCK_CYCLES = (LOSS_WINDOWS + 1) * 1024 + 64
+SMALL_PHASE_STEP_PS = 20.0
+SMALL_FREQUENCY_STEP_HZ = 50e3
+STEP_GAP_CYCLES = 10000
 SLIP_CYCLES = 2 * (4096 + 64) + 1024
 RATIO_PHASES = 16
 SPAN_TOLERANCE = 2
@@ -159,9 +164,10 @@ STATE_STARTUP, STATE_SEARCH, STATE_CHECK, STATE_TRIM, STATE_FAIL, STATE_MANUAL =
 RUN_LIMIT = 64
 LOCKED_ERROR_PS = 10.0
 STABLE_SEED = 1
-# white jitter an edge that the model bench feeds the cycle mode at fast, from its fixed point
-# on the schematic blocks, nearly three times that of the fast corner file
-MODEL_JITTER_FAST_PS = 0.666
+# white jitter an edge that the model bench feeds the cycle mode, from its fixed point on the
+# schematic blocks, two to three times that of the corner files
+MODEL_JITTER_PS = {"typical": 0.579, "slow": 0.583, "fast": 0.666}
+STATE_LOCKED = 10
 KP_TRIM_LIMIT = 16
 KP_NARROW_LIMIT = 48
 TRIM_GAIN = 22000
@@ -426,7 +432,7 @@ def case_stable_narrow_gear():
 
 def case_model_jitter():
     case = Case("lock_at_model_jitter_fast")
-    trace = simulate(corner_params("fast", jitter_ps=MODEL_JITTER_FAST_PS), LOCK_CYCLES)
+    trace = simulate(corner_params("fast", jitter_ps=MODEL_JITTER_PS["fast"]), LOCK_CYCLES)
     if check_lock(case, trace) is None:
         return case
     total = int(trace.trim_sum[-1])
@@ -439,11 +445,11 @@ def case_model_jitter():
     return case
 
 
-def case_trim_sum_not_positive():
-    # A detector stuck early leaves the pattern unseen. The trim's sum then comes from the
-    # pattern's own balance, which is negative for this start of the sequence.
-    case = Case("trim_sum_not_positive")
-    trace = simulate(corner_params("typical", stuck_early=1), LOCK_CYCLES)
+def case_trim_sum_not_positive(stuck=1):
+    # A stuck detector leaves the pattern unseen, and the trim takes the pattern's own balance
+    # out of each window, so the sum must read zero in either sense.
+    case = Case("trim_sum_not_positive" if stuck else "trim_detector_stuck_late")
+    trace = simulate(corner_params("typical", stuck_early=stuck), LOCK_CYCLES)
     case.expect(not trace.lock.any(), "lock asserted")
     trimmed = np.flatnonzero(trace.state == STATE_TRIM)
     if not case.expect(len(trimmed) > 0, "the trim never ran"):
@@ -460,6 +466,34 @@ def case_trim_sum_not_positive():
     return case
 
 
+def case_small_steps(corner, model_jitter):
+    # Both steps are pulled in within a few lock windows, so neither may restart the calibration.
+    name = f"small_steps_{corner}" + ("_model_jitter" if model_jitter else "")
+    case = Case(name)
+    params = corner_params(corner, jitter_ps=MODEL_JITTER_PS[corner]) if model_jitter else corner_params(corner)
+    phase_at = EVENT_CYCLE
+    frequency_at = EVENT_CYCLE + STEP_GAP_CYCLES
+    trace = simulate(params, frequency_at + STEP_GAP_CYCLES,
+                     events=[(phase_at, "phase_step", SMALL_PHASE_STEP_PS),
+                             (frequency_at, "frequency_step", SMALL_FREQUENCY_STEP_HZ)])
+    for label, start, end in ((f"{SMALL_PHASE_STEP_PS:g} ps phase step", phase_at, frequency_at),
+                              (f"{SMALL_FREQUENCY_STEP_HZ / 1e3:g} kHz frequency step", frequency_at, len(trace.lock))):
+        if not case.expect(trace.lock[start - 1], f"{label}: not locked before it"):
+            continue
+        dropped = first(trace.lock[:end] == 0, start)
+        case.expect(dropped is None, f"{label}: lock dropped {None if dropped is None else dropped - start} cycles after it")
+        restarted = first(trace.restarts[:end] != 0, start)
+        case.expect(restarted is None, f"{label}: restart {None if restarted is None else restarted - start} cycles after it")
+    case.expect(np.all(trace.state[phase_at:] == STATE_LOCKED), "sequencer left the locked state")
+    case.expect(not trace.cal_fail.any(), "cal_fail asserted")
+    held = trace.time_error_ps[-2048:]
+    case.expect(abs(np.mean(held)) < HELD_ERROR_PS and np.std(held) < HELD_ERROR_PS,
+                f"time error over the last 2048 cycles is {np.mean(held):.2f} +- {np.std(held):.2f} ps")
+    case.notes.append(f"kp_narrow {trace.kp}, jitter {params.jitter_ps:.3f} ps, longest run of equal decisions "
+                      f"after the steps {longest_run(trace.early[phase_at:])}")
+    return case
+
+
 def case_narrow_frequency_step():
     case = Case("frequency_step_in_narrow_gear")
     trace = simulate(corner_params("typical"), EVENT_CYCLE + AFTER_CYCLES,
@@ -472,7 +506,8 @@ def case_narrow_frequency_step():
 def case_restart_limit():
     case = Case("restart_limit")
     steps = [EVENT_CYCLE * (index + 1) for index in range(3)]
-    trace = simulate(corner_params("typical"), steps[-1] + 8000, events=[(at, "phase_step", 5000.0) for at in steps])
+    trace = simulate(corner_params("typical"), steps[-1] + UNLOCK_CYCLES + 2000,
+                     events=[(at, "phase_step", 5000.0) for at in steps])
     for index, at in enumerate(steps):
         case.expect(trace.lock[at - 1], f"not locked before phase step {index + 1}")
     fail_at = first(trace.cal_fail)
@@ -582,7 +617,10 @@ def run_cases():
                 lambda: case_no_band("target_past_band_0", low[0] - 1e6),
                 lambda: case_no_band("target_past_band_63", high[-1] + 1e6),
                 case_band_edge, case_neighbour_after_check, case_neighbour_also_out]
-    planned += [case_model_jitter, case_stable_narrow_gear, case_trim_sum_not_positive]
+    planned += [case_model_jitter, case_stable_narrow_gear, case_trim_sum_not_positive,
+                lambda: case_trim_sum_not_positive(stuck=0)]
+    planned += [lambda corner=corner, model=model: case_small_steps(corner, model)
+                for corner in CORNERS for model in (False, True)]
     planned += [case_reference, case_relock, case_narrow_frequency_step, case_restart_limit,
                 case_ratio_sweep, case_ratio_refused, case_reset_after_writes, case_registers, case_manual]
     misses = 0
