@@ -1144,7 +1144,40 @@ Trim without a reading
 A correlation sum at or below zero gave Kp 32 with no flag. Kp is now held through such a
 window, and a sum still not positive after the fifth window sends the sequencer to fail with
 ``cal_fail``. A detector stuck late gives a positive sum (+280 in the cycle mode) and a Kp of
-48 with no flag, so only the run-length rule of lock detection stops that case.
+48 with no flag. That case is mended below.
+
+Small steps in lock restarted the calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The early-share and run-length rules of the lock window also applied in lock, and one failed
+window restarted at the band search. A bang-bang loop slews through a step with one sign, so a
+20 ps reference step or a 50 kHz DCO step failed the next window and cost 400 us without lock,
+although the loop pulled the step in within one or two windows (design review Y1). In lock a
+slipped count still restarts at once, but failed lock windows restart only after ten in a row,
+and ``lock`` stays asserted meanwhile. At the model's jitter at every corner file (cycle mode,
+seeds 1 to 10, both signs) a 20 ps step failed one window and a 200 kHz step up to eight. A 5 ns
+phase step, which the count does not see, now restarts 10090 cycles after it instead of 874.
+
+Cycle mode lost a divided edge at a reference phase step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cycle mode applied a phase step by moving the divided clock's phase. A divided edge just
+after the reference edge was then passed over for a positive step and never reached the counter,
+so the count window over a 20 ps step read 4094 and restarted the loop through the count rule.
+The step now lengthens or shortens the reference period before it, so every edge is delivered.
+The detector's record is unchanged.
+
+Trim passed a detector stuck late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The correlation counted agreements between each decision and the pattern bits of two and three
+edges before. A constant decision agrees with every bit of its own sense, so the summed
+correlation read the pattern's own balance: stuck late gave +280, Kp 48 and no flag, with
+``cal_fail`` only after two restarts at 1668 us, and stuck early gave -258 (design review Y8).
+Each window now takes off the product of the decisions' and the pattern's imbalances,
+(E - 2048)(P - 4096)/1024, so a constant decision reads exactly zero and the trim fails at once
+(394.5 us) in either sense. In a working loop the term moves the summed correlation by at most
+one count, and no trimmed Kp changed over seeds 1 to 10 at any corner file.
 
 Measurements
 ------------

@@ -708,7 +708,10 @@ These checks were made and hold:
      - Logic bench cases at every corner file and at the model's jitter with a 20 ps phase step
        and a 50 kHz frequency step in lock that expect lock held and no restart, beside the
        narrow-sign case, which must still fail.
-     - open
+     - fixed: in lock a slipped count restarts at once and failed lock
+       windows only after ten in a row; the ``small_steps`` cases of the ``logic`` bench pass
+       at every corner file and at the model's jitter, and the narrow-sign fault gives 59
+       failures
    * - Y2
      - high
      - A change to a higher ratio miscounts at slow, and the ``ratios`` bench cannot see it,
@@ -823,7 +826,9 @@ These checks were made and hold:
      - Remove the pattern's imbalance from the correlation in each window, so that a stuck
        detector reads about zero in either sense and the trim fails at once.
      - Logic bench case with the detector stuck late that expects ``cal_fail`` from the trim.
-     - open
+     - fixed: each window takes off the product of the decisions' and the
+       pattern's imbalances, so a stuck detector reads zero in either sense;
+       ``trim_detector_stuck_late`` passes
    * - Y9
      - low
      - The README's power in lock (26.39 mW at typical, 5.79 mW in the ADC divider and driver)
