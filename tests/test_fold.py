@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tobalo import codes, dco, fold
+from tobalo import codes, dco, fold, fold_check, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL_TEXT = fold.cell_text(fold.CELL)
@@ -191,3 +192,151 @@ def test_folded_parent_swaps_only_the_small_bank():
     _, body = fold.cell_lines("\n".join(fold.folded_parent(fold.cell_text("dco"), fold.BANKS)), fold.FOLDED_PARENT)
     masters = [line.split()[-1] for line in body if line.startswith("x")]
     assert masters == ["coil", "dco_core", "dco_coarse_bank", "dco_fine_bank_folded", fold.FOLDED_CELL]
+
+
+def netlist(edit=None):
+    """The leaf cells as one netlist, written as sign-off writes it: a comment line and joined lines a cell."""
+    parts = []
+    for leaf in ("dco_core", "dco_coarse_bank", "dco_fine_bank", "dco_small_bank"):
+        ports, body = fold.cell_lines(fold.cell_text(leaf), leaf)
+        parts += [f"* {leaf}", " ".join([".subckt", leaf, *ports]), *body, f".ends {leaf}", ""]
+    text = "\n".join(parts)
+    return edit(text) if edit else text
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """Sign-off's header and netlist for a deck, written to files; returns a function that sets them."""
+    monkeypatch.setattr(dco, "told_whole", set())
+
+    def place(text, mismatch=False):
+        corner = "mos_tt_mismatch" if mismatch else "mos_tt"
+        header = tmp_path / "header.spice"
+        header.write_text(f"* typical\n.lib /kit/models/cornerMOSlv.lib {corner}\n.temp 27\n.param vdd=1.2\n")
+        cells = tmp_path / "cells.spice"
+        cells.write_text(text)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return place
+
+
+def odd_segment(text):
+    line = next(line for line in text.splitlines() if line.startswith("xc1p_therm9 "))
+    return text.replace(line, line.replace("w=", "w=1", 1))
+
+
+def test_present_cells_fold_whole_nowhere():
+    assert fold.whole_reasons(dco.FOLDED_BANKS) == {}
+
+
+def test_fold_reads_the_signoff_netlist(signoff_run):
+    level = levels(7, 48, coarse=20, fine=512)
+    hand = fold.definitions(level, True, dco.FOLDED_BANKS)
+    signoff_run(netlist())
+    assert fold.definitions(level, True, dco.FOLDED_BANKS) == hand
+    signoff_run(netlist(lambda text: text.replace("w=0.525u", "w=0.5251u")))
+    changed = fold.definitions(level, True, dco.FOLDED_BANKS)
+    assert any("w=0.5251u" in line for line in changed)
+    assert not any("w=0.5251u" in line for line in hand)
+
+
+def test_bank_with_odd_units_is_left_whole(signoff_run, capsys):
+    signoff_run(netlist(odd_segment))
+    item = dco.setting(32, 700, 5, 48)
+    text, _ = dco.deck(item, stop_ns=2.0, fold=True)
+    out = capsys.readouterr().out
+    assert "note: dco_fine_bank is simulated whole" in out and "therm9 differs" in out
+    _, body = fold.cell_lines(text, "dco_fine_bank_folded")
+    assert len(body) == 21 * 8 and not any(" m=" in line for line in body)
+    assert any(line.startswith("xc1p_therm9 ") and "w=110.705u" in line for line in body)
+    _, body = fold.cell_lines(text, fold.FOLDED_CELL)
+    assert sum(" m=" in line for line in body) == 4 * 8
+    lines = dco.deck_lines(item, buffers=False, fold=True)
+    assert "r_fine_therm0 fine_therm0 vdd 2000" in lines
+    assert "r_prop0 prop0 vdd 2000 m=48" in lines
+    assert "with dco_small_bank folded and dco_fine_bank whole" in text
+    assert out.count("note:") == 1
+
+
+def test_noise_deck_places_a_whole_bank_under_its_folded_name(signoff_run):
+    signoff_run(netlist(odd_segment))
+    points = {name: np.full(model.BIAS_POINTS, 0.6) for name in ("tank_p", "tank_n", "ctap")}
+    text = model.noise_deck(dco.setting(20, 512, 7, 48), "typical", points, fold=True)
+    _, body = fold.cell_lines(text, "dco_fine_bank_folded")
+    assert len(body) == 21 * 8
+    assert "r_fine_therm0 fine_therm0 vdd 2000\n" in text
+
+
+def test_mismatch_corner_leaves_every_bank_whole(signoff_run):
+    signoff_run(netlist(), mismatch=True)
+    reasons = fold.whole_reasons(dco.FOLDED_BANKS)
+    assert set(reasons) == set(dco.FOLDED_BANKS)
+    assert all("mismatch" in reason for reason in reasons.values())
+    assert not any(" m=" in line for line in dco.deck_lines(dco.setting(32, 700, 5, 48), buffers=False, fold=True))
+
+
+def test_parasitic_element_leaves_its_bank_whole(signoff_run):
+    signoff_run(netlist(lambda text: text.replace(".ends dco_small_bank", "c_wire1 tank_p vss 0.2f\n.ends dco_small_bank")))
+    reasons = fold.whole_reasons(dco.FOLDED_BANKS)
+    assert list(reasons) == ["dco_small_bank"]
+    assert "not a subcircuit call" in reasons["dco_small_bank"]
+
+
+@pytest.mark.parametrize("table, key", [
+    ('[[cell]]\nname = "dco_fine_bank"\nlayout = "gds/dco_fine_bank.gds"\n', "layout"),
+    ('[library]\ncells = ["dco_fine_bank"]\nparasitics = "c"\n', "parasitics"),
+    ('[[cell]]\nname = "dco_fine_bank"\nnetlist = "build/{corner}/dco_fine_bank.sp"\n', "netlist"),
+])
+def test_drawn_bank_stays_whole(tmp_path, table, key):
+    config = tmp_path / "config.toml"
+    config.write_text(table)
+    reasons = fold.whole_reasons(dco.FOLDED_BANKS, config)
+    assert list(reasons) == ["dco_fine_bank"]
+    assert f"its {key} key" in reasons["dco_fine_bank"]
+
+
+def test_drawn_bank_with_an_empty_layout_folds(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "dco_fine_bank"\nlayout = ""\n')
+    assert fold.whole_reasons(dco.FOLDED_BANKS, config) == {}
+
+
+def test_missing_netlist_stops_the_bench(signoff_run, monkeypatch):
+    signoff_run(netlist())
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(dco.BenchError, match="SIGNOFF_NETLIST"):
+        dco.whole_banks()
+    with pytest.raises(dco.BenchError, match="SIGNOFF_NETLIST"):
+        dco.folded_lines(dco.setting(32, 0))
+
+
+@pytest.mark.parametrize("folded, nudged, passes", [
+    (6.878e-6, 8.389e-6, True),
+    (5e-10, 1e-12, True),
+    (3e-7, 1e-12, False),
+    (2.6e-5, 8.389e-6, False),
+    (float("nan"), 1e-12, False),
+])
+def test_fold_check_bounds_frequency_by_the_nudged_run(folded, nudged, passes):
+    row = {"f_folded": folded, "f_nudged": nudged, "i_folded": 0.0, "i_nudged": 0.0}
+    assert fold_check.outside(row) is not passes
+
+
+def test_fold_check_nudges_one_kick():
+    text, _ = dco.deck(dco.setting(32, 0), stop_ns=2.0, fold=True)
+    nudged = fold_check.nudged_kick(text, -1e-6)
+    assert "pulse(0 19.999999000m " in nudged and nudged.count("\n") == text.count("\n")
+    with pytest.raises(dco.BenchError):
+        fold_check.nudged_kick(text + text, 1e-6)
+
+
+def test_fold_check_takes_the_largest_nudge():
+    whole = {"frequency_hz": 3.2e9, "core_ma": 8.0}
+    folded = {"frequency_hz": 3.2e9 * (1 + 2e-6), "core_ma": 8.0}
+    nudged = [{"frequency_hz": 3.2e9 * (1 + 1e-12), "core_ma": 8.0},
+              {"frequency_hz": 3.2e9 * (1 - 1e-6), "core_ma": 8.0 * (1 + 1e-9)}]
+    row = fold_check.compared(whole, folded, nudged)
+    assert row["f_nudged"] == pytest.approx(-1e-6, rel=1e-6)
+    assert row["i_nudged"] == pytest.approx(1e-9, rel=1e-5)
+    assert not fold_check.outside(row)
+    assert fold_check.outside(fold_check.compared(whole, folded, nudged[:1]))

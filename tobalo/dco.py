@@ -4,6 +4,7 @@ import argparse
 import math
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -36,7 +37,8 @@ OXIDE_LIMITS = {"vgs": 1.65, "vgd": 1.65, "vds": 1.8}
 FOLDED_BANKS = ("dco_small_bank", "dco_fine_bank")
 # The dco and model benches fold the banks, which cuts their CPU time sevenfold. A folded deck
 # takes other 6 ps time steps, so a band end can move by up to 4e-5 (tobalo.fold_check at fast),
-# as the whole deck's own does when a start voltage moves by 1 nV.
+# as the whole deck's own does when a start voltage moves by 1 nV. A bank whose netlist cannot
+# fold (tobalo.fold.whole_reasons) stays whole, and the bench output says why.
 BENCH_FOLD = True
 
 # slow nodes inside the dco instance, and the probes that settle them
@@ -84,7 +86,11 @@ def deck_lines(settings, prefix="", buffers=True, fold=False):
     if fold and buffers:
         raise BenchError("the banks fold only where their code nets are tied to a rail, not buffered")
     level = codes.levels(settings["coarse"], settings["fine"], settings["frac"], settings["prop"])
-    ties = folding.ties(level, FOLDED_BANKS) if fold else {}
+    if fold:
+        whole = whole_banks()
+        ties = folding.ties(level, [cell for cell in FOLDED_BANKS if cell not in whole])
+    else:
+        ties = {}
     lines = []
     for net in codes.nets():
         rail = "vdd" if level[net] else "vss"
@@ -97,11 +103,30 @@ def deck_lines(settings, prefix="", buffers=True, fold=False):
     return lines
 
 
+told_whole = set()
+told_lock = threading.Lock()
+
+
+def whole_banks():
+    """Banks that the folded decks keep whole, with the reason. Each reason is printed once."""
+    try:
+        whole = folding.whole_reasons(FOLDED_BANKS)
+    except (folding.FoldError, OSError) as error:
+        raise BenchError(f"the banks cannot fold: {error}") from error
+    with told_lock:
+        for cell, reason in whole.items():
+            if (cell, reason) not in told_whole:
+                told_whole.add((cell, reason))
+                print(f"note: {cell} is simulated whole in the folded decks, since {reason}", flush=True)
+    return whole
+
+
 def folded_lines(settings, parent=True):
     """Folded banks, and the dco parent that places them, for one setting."""
     level = codes.levels(settings["coarse"], settings["fine"], settings["frac"], settings["prop"])
+    whole = whole_banks()
     try:
-        return folding.definitions(level, parent, FOLDED_BANKS)
+        return folding.definitions(level, parent, FOLDED_BANKS, whole)
     except (folding.FoldError, OSError) as error:
         raise BenchError(f"the banks cannot fold: {error}") from error
 
@@ -1121,6 +1146,7 @@ def run_bench(corner, work, jobs=1, fold=False):
         "steps": steps, "fit_error": fit_error, "checked": checked, "holding": holding, "stress": stress,
         "middle": middle, "ratios": ratios, "notes": notes, "transients": transients, "reference": reference,
         "pushing": pushing(push), "carries": carries, "around": around, "fold": fold,
+        "whole": whole_banks() if fold else {},
     }
 
 
@@ -1129,9 +1155,16 @@ def report(corner, outcome, cpu_seconds):
     lines = [f"dco bench at {corner}, schematic, {len(transients)} transients from a settled start"]
     lines += outcome["notes"]
     lines.append(f"note: code lines are tied to their rail through {DRIVER_OHM} ohm in place of sg13g2_buf_1")
-    if outcome.get("fold"):
+    whole = outcome.get("whole", {})
+    if outcome.get("fold") and not whole:
         lines.append("note: the transients fold each group of equal small-bank units and fine segments into one "
                      "unit with m=")
+    elif outcome.get("fold"):
+        folded = [cell for cell in FOLDED_BANKS if cell not in whole]
+        if folded:
+            lines.append(f"note: the transients fold each group of equal units of {' and '.join(folded)} into one "
+                         "unit with m=")
+        lines += [f"note: {cell} is simulated whole, since {reason}" for cell, reason in whole.items()]
     reference = outcome["reference"]
     lines.append(f"settled start: 3 probes at band {PUSH_SETTING[0]} fine {PUSH_SETTING[1]}, then 1 probe at fine 0 of "
                  "each other band (reused at fine 1023) and 1 for each upward pushing step")
