@@ -538,7 +538,7 @@ A sign-off run took about 436 CPU minutes against 200, and the small bank (96 pr
 frac units, 444 MOSFETs) took about 70% of every DCO transient. The ``dco`` and ``model``
 benches hold the codes still and tie every code net to its rail, so every unit of a kind at
 one control level sees the same voltages. These decks now place a folded view, written by
-``tobalo.fold`` from the hand-written cells at run time, with one unit for each kind and level
+``tobalo.fold`` from the netlist that the deck simulates, with one unit for each kind and level
 and ``m=`` equal to the number of units on each kit device. The fine bank's fifteen segments
 fold in the same way, and its binary bits stay as drawn. The tie of the net that carries a
 folded group gets the same ``m=``, because the varactor current of N units would otherwise flow
@@ -551,10 +551,34 @@ most runs agree to 1e-9, but in some the step control takes other steps, because
 each device's charge a tolerance floor (``chgtol``) that does not scale with ``m``. Those runs
 differ by up to 4e-5 in frequency and 6e-4 in core current (``python3 -m tobalo.fold_check``),
 which is about what a change of 1 nV to 0.1 uV in one start value does to the whole deck at
-the same settings. The fold reads the hand-written cells, so once a bank is drawn and
-extracted its units are no longer equal, and the fold must then be dropped for that bank or
-rebuilt from the extracted netlist. A planted fault in one unit or segment makes the fold
-refuse and the bench stop, so such a fault must run unfolded.
+the same settings.
+
+The fold reads each bank from the netlist that the deck simulates, which under a sign-off run
+is the one that sign-off gives the command bench (``$SIGNOFF_NETLIST``) and otherwise the
+hand-written cell. A bank is left whole, under the name of its folded view and with its code
+ties unmultiplied, when the sign-off header loads a mismatch corner, because a folded group
+would draw one mismatch sample for all its units. It is also left whole when its entry in the
+sign-off configuration gives it a layout, parasitics or an extracted netlist, and when its
+units differ or it holds a line that is no kit-device call. The bench prints the reason once.
+The planted coarse-bit and fine-bit faults touch no folded unit, so their decks are unchanged.
+
+Fold check that could not pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tobalo.fold_check`` failed wherever it was run, because it held folded decks to fixed
+tolerances (1e-6 in frequency, 1e-4 in core current) that the step control's own noise exceeds,
+for example at band 63, fine 1023 at typical (6.878e-6 and 5.818e-4), and it held each bank's
+flicker to 1e-6 of the bank's own, where the difference is rounding on terms some 1e-29 of the
+total (design review Y5). Each folded difference is now judged against the whole deck started
+three ways that carry no physics (``ctap`` 1 nV higher and lower and the kick 1 nA stronger for
+a settled start, the kick 1 nA weaker and 1 and 2 nA stronger for a start from the operating
+point). It must stay within three times the largest of those differences, or within 1e-9 in
+frequency and 1e-7 in core current, which are 1e-4 of the 22.8 kHz carry step and of the 10 uA
+tail step of the pushing runs. A bank's flicker is judged only as a share of the total flicker.
+The check passes at typical and slow. At fast it misses one line, band 20, fine 512, where the
+folded core current differs by 6.6e-7 against three times 9.3e-8. The same two decks at a 2 ps
+step agree to 6e-14 in frequency and 1.3e-10 in core current, so this is the 6 ps step control
+and not the fold.
 
 Divider and DCO buffer
 ----------------------

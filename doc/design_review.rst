@@ -787,7 +787,9 @@ These checks were made and hold:
        setting (for example at most three times it, with a floor of 1e-9), and judge bank
        flicker as a share of the total flicker only.
      - ``tobalo.fold_check`` passing at every corner, with its output recorded.
-     - open
+     - partly: judged against three nudged whole runs; passes at typical and
+       slow, one line of 18 misses at fast (band 20, fine 512, a 6 ps step effect that a 2 ps
+       step removes), listed in ``signoff/pending``
    * - Y6
      - low
      - The fold reads the hand-written cells, not the netlist that sign-off simulates, and
@@ -803,7 +805,9 @@ These checks were made and hold:
        differ.
      - A pytest case that folds a bank whose units differ and expects it left whole with a
        reason, not a bench error.
-     - open
+     - fixed: the fold reads ``$SIGNOFF_NETLIST`` and leaves a bank whole with
+       its reason under a mismatch corner, a drawn or extracted view, or units that differ
+       (``tests/test_fold.py``)
    * - Y7
      - low
      - The ``duty`` bench reports the period farthest from 50%. At ratio 9 every period lies

@@ -122,7 +122,7 @@ of Kp, because the detector's jitter there is mostly the DCO's tail noise, which
 rises. The trim's spread over seeds (Kp 33 to 39) then reaches past both ends of the window,
 the worst seed gives 1.44 MHz, and `loop_bandwidth` stands in `signoff/pending`. The `dco` and
 `model` benches fold the identical units of the small bank and the fine segments into one
-instance a control level (`tobalo/fold.py`, from the hand-written cells), which cuts their CPU
+instance a control level (`tobalo/fold.py`, from the netlist that the bench simulates, with a bank left whole and the reason printed under a mismatch corner, with a drawn or extracted view, or when its units differ), which cuts their CPU
 time about sevenfold and moves their figures by the step control's own noise (up to 4e-5 of a
 band end at fast). The free-running DCO's noise at 1 MHz is 12 to 15 dB
 above the plan's figure, set by tail and bias noise.
