@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tobalo import cosim, loop
+from tobalo import cosim, loop, spice
 
 
 def phase_state(lead_s, drift_hz=0.0):
@@ -332,3 +332,52 @@ def test_cycle_step_run_places_the_step_after_the_lead():
 def test_centred_mean_known_values_and_short_ends():
     values = [0.0, 0.0, 3.0, 0.0, 6.0]
     assert loop.centred_mean(values, 3) == pytest.approx([0.0, 1.0, 1.0, 3.0, 3.0])
+
+
+def test_record_gap_known_answer():
+    lead, window = 48, 16
+    first = np.zeros(lead + 300)
+    second = np.zeros(lead + 300)
+    # sixteen cycles 4 ps off put one running mean 4 ps apart, a fifth of a 20 ps step
+    second[lead + 40:lead + 40 + window] = 4.0
+    assert loop.record_gap(first, second, lead, window, 20.0) == pytest.approx(20.0)
+    # each record is taken about its own lock point, so a constant offset does not count
+    assert loop.record_gap(first + 50.0, second, lead, window, 20.0) == pytest.approx(20.0)
+    # a difference before the step is left out
+    early = np.zeros(lead + 300)
+    early[:lead - window] = 9.0
+    assert loop.record_gap(early, first, lead, window, 20.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [
+    (np.zeros(100), np.zeros(100)),
+    (np.zeros(400), np.zeros(401)),
+    (np.full(400, np.nan), np.zeros(400)),
+])
+def test_record_gap_refuses_short_unequal_or_broken_records(first, second):
+    with pytest.raises(loop.LoopError):
+        loop.record_gap(first, second, 48, 16, 20.0)
+
+
+def test_run_phase_model_repeats_a_collapsed_step_once(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_run(deck, folder, name, timeout=1800, may_fail=()):
+        steps.append(deck)
+        if len(steps) == 1:
+            raise spice.SimulationError(f"{folder}/{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 8e-06")
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    reason = loop.run_phase_model(lambda max_step: max_step, tmp_path, "settle", 60)
+    assert steps == [loop.SETTLE_MAX_STEP, loop.RETRY_MAX_STEP]
+    assert "Timestep too small" in reason
+
+
+def test_run_phase_model_passes_other_failures_on(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name, timeout=1800, may_fail=()):
+        raise spice.SimulationError("settle.sp: exit 1")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        loop.run_phase_model(lambda max_step: max_step, tmp_path, "settle", 60)

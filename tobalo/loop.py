@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobalo import codes, cosim, cycle, dco, measure, spice
+from tobalo import codes, cosim, cycle, dco, lock_fold, measure, spice
 
 TARGET_HZ = 3.2e9
 REF_HZ = 1e8
@@ -36,6 +36,10 @@ KP_WIDE_MIN = 80
 NARROW_STEP_HZ = 16e3
 KI_OVER_KP = 1 / 128
 SETTLE_MAX_STEP = 50e-12
+# A phase-model deck can stop on "Timestep too small" with no cause that ngspice records, as the
+# settling run at fast did at 8.2 us once the fit moved by 2e-9. Such a run is repeated once with
+# this ceiling, and the repeat is reported.
+RETRY_MAX_STEP = 40e-12
 # sg13g2_buf_1 at a fan-out of one to four, typical (gate_delay)
 DRIVER_DELAY = 60e-12
 
@@ -65,9 +69,10 @@ STEP_S = 6.25e-12
 # moved the DCO by 10 to 16 kHz. A ceiling below the error control's own steps holds them near
 # constant.
 MAX_STEP_S = 3e-12
-ALIGN_S = 14e-9
+# the start codes are read over 26 cycles from 2 ns, and first moved at ALIGN_S
+ALIGN_S = 11e-9
 MEASURE_FROM_S = 2e-9
-MEASURE_CYCLES = 36
+MEASURE_CYCLES = 26
 START_MARGIN_S = 0.3e-9
 # the logic's outputs are held at the reset state until the woken model drives it
 HOLD_S = 0.5e-9
@@ -78,9 +83,9 @@ RELEASE_AFTER_S = 2e-9
 # misses by a few LSB; the frequency is read again after the move and corrected once more.
 RECHECK_SETTLE_S = 1e-9
 RECHECK_CYCLES = 26
-# After the corrected codes arrive the frequency is read once more, and the reference is placed
-# from a divided edge seen after that, since counting cycles through two code moves put the
-# first edge 1.1 ps off the zero.
+# The reference is placed from the last divided edge after the first move, on the frequency that
+# the second move aims at. The trial edge below takes up what that misses, so the corrected codes
+# need no read of their own.
 EDGE_WAIT_TRIES = 6
 # In this deck ref_clk comes about 0.07 ps earlier every cycle at every corner, so the phase walks
 # late. The first aligned edge is placed this far early of the zero, where the early decisions'
@@ -114,8 +119,8 @@ AGREE_RAMP_S = 0.5e-9
 
 # adc path, in a run of its own
 ADC_RATIO = 8
-ADC_WAIT_S = 10e-9
-ADC_PERIODS = 8
+ADC_WAIT_S = 5e-9
+ADC_PERIODS = 4
 ADC_STEP_S = 5e-12
 # clock input of the adc divider's first cell: the fundamental of its input current at 3.2 GHz
 # behind a dco_buffer gives 187 fF with 2.8 kohm in parallel (typical)
@@ -166,6 +171,11 @@ def fit_dco(work, corner, jobs):
     comes from transient runs at fine codes 0, 512 and 1023. The small units are too fine for a
     transient's frequency, so their weights come from the dco bench's bank deck, which gives
     each as a share of the fine LSB.
+
+    The banks are not folded here, although the fold cuts the fit's CPU time sevenfold. It moves
+    the fit by 2e-9 to 8e-9, and the settling run's verdict follows the fit at that level: the
+    early share of its tail fell from 0.415 to 0.275 at slow (0.40 to 0.60 is settled), and at
+    fast its time step collapsed at 8.2 us.
     """
     _, reference = dco.settle(dco.setting(32, 512), work / "settle", corner)
     band, searched = search_band(work, corner, reference)
@@ -453,12 +463,12 @@ def gains(fit):
                 wide_cycles=WIDE_CYCLES, shift_cycles=SHIFT_CYCLES, shift_steps=SHIFT_STEPS)
 
 
-def settling_deck(corner, fit, config, phase0, stop):
+def settling_deck(corner, fit, config, phase0, stop, max_step=SETTLE_MAX_STEP):
     return phase_model_deck(f"settling run at {corner}, phase model of the dco and divider", corner, fit,
-                            config, phase0, stop, [reference_source()], "settle.txt")
+                            config, phase0, stop, [reference_source()], "settle.txt", max_step)
 
 
-def phase_model_deck(title, corner, fit, config, phase0, stop, reference_lines, record):
+def phase_model_deck(title, corner, fit, config, phase0, stop, reference_lines, record, max_step=SETTLE_MAX_STEP):
     """The reference buffer and detector on transistors, the filter's RTL through d_cosim and the
     phase model of the dco and divider, recording the loop's state in the file named by record."""
     vdd = spice.corner(corner)["vdd"]
@@ -483,11 +493,25 @@ def phase_model_deck(title, corner, fit, config, phase0, stop, reference_lines, 
     lines.append(f"+ c0={fit['c0']:.9g} c1={fit['c1']:.9g} c2={fit['c2']:.9g} "
                  f"kfrac={fit['kfrac']:.9g} kprop={fit['kprop']:.9g} fref={REF_HZ:g} ratio={RATIO}")
     lines.append(f".ic v(xdco.phase)={phase0:.9g}")
-    lines.append(f".tran 1n {stop:g} 0 {SETTLE_MAX_STEP:g}")
+    lines.append(f".tran 1n {stop:g} 0 {max_step:g}")
     lines.append(".control\nset num_threads=1\nset numdgt=15\nrun\n"
                  f"wrdata {record} v(ref_clk) v(xdco.phase) v(early_logic) v(ref_clk_logic) "
                  "v(xdco.n_fine) v(xdco.n_frac) v(xdco.n_prop)\n.endc\n.end\n")
     return "\n".join(lines)
+
+
+def run_phase_model(deck, folder, name, timeout):
+    """Run a phase-model deck built by deck(max_step), once more at RETRY_MAX_STEP if its time step
+    collapsed. Returns the reason of the repeat, or None."""
+    try:
+        spice.run(deck(SETTLE_MAX_STEP), folder, name, timeout=timeout)
+        return None
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        reason = str(error).split(": ", 1)[-1]
+    spice.run(deck(RETRY_MAX_STEP), folder, name, timeout=timeout)
+    return reason
 
 
 def ref_buffer_phase(work, corner):
@@ -549,7 +573,8 @@ def settle(work, corner, fit):
     # the divided edge is due when fref t + phase is whole; start it 2 ns early of ref_clk
     phase0 = -(delay + START_PHASE_ERROR) * REF_HZ
     stop = SETTLE_CYCLES * REF_PERIOD + 2e-9
-    spice.run(settling_deck(corner, fit, config, phase0, stop), work / "settle", "settle", timeout=3 * 3600)
+    retried = run_phase_model(lambda max_step: settling_deck(corner, fit, config, phase0, stop, max_step),
+                              work / "settle", "settle", 3 * 3600)
     t, (ref_clk, phase, early, clock, n_fine, n_frac, n_prop) = measure.read_wrdata(work / "settle" / "settle.txt", 7)
     vdd = spice.corner(corner)["vdd"]
     ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
@@ -570,7 +595,7 @@ def settle(work, corner, fit):
     end = t[-1] - 1e-9
     fine = int(round(np.interp(end, t, n_fine)))
     frac = int(round(np.interp(end, t, n_frac)))
-    return dict(config=config, ref_delay_s=delay, settled_ref_delay_s=settled_delay,
+    return dict(config=config, ref_delay_s=delay, settled_ref_delay_s=settled_delay, repeated=retried,
                 ref_edge_scatter_ps=float(np.std((ref_edges - ideal_edges)[-SETTLE_TAIL:]) * 1e12),
                 lock_point_ps=lock_point * 1e12, settled=result.settled, worst_ps=result.worst_ps,
                 early_share=result.early_share, settling_cycles=result.settling_cycles,
@@ -600,15 +625,20 @@ def start_word_control(word, lsb_hz, fit_ratio, measured="f0", label="start word
     return lines
 
 
-def lock_netlist():
+def lock_netlist(masters=None):
     """The pll netlist as subcircuit pll_lock, without the adc divider and its clock driver.
 
     They cost a quarter of the transistor deck's time and play no part in the loop, so
     adc_power measures them in a run of their own. The adc's dco_buffer stays, since it loads
-    the tank.
+    the tank. masters renames the subcircuits that the pll places, for the folded deck.
     """
+    masters = masters or {}
+    placed = dict.fromkeys(masters, 0)
     lines, skipping = [], False
     for line in (ROOT / "circuits" / "pll.spice").read_text().splitlines():
+        for master, renamed in masters.items():
+            line, found = re.subn(rf" {master}$", f" {renamed}", line)
+            placed[master] += found
         if line.startswith("+"):
             if not skipping:
                 lines.append(line)
@@ -631,6 +661,9 @@ def lock_netlist():
         lines.append(line)
     if not any(line.startswith(".ends pll_lock") for line in lines):
         raise LoopError("circuits/pll.spice has no .ends line")
+    for master, count in placed.items():
+        if count != 1:
+            raise LoopError(f"circuits/pll.spice places {master} {count} times, not once")
     return "\n".join(lines) + "\n"
 
 
@@ -685,24 +718,29 @@ def adc_power(work, corner, fit):
                 frequency_hz=float(ADC_PERIODS / (stop - start)))
 
 
-def transistor_deck(corner, config, fit, reference, zero, dco_state):
+def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     """Every block on transistors, started at the locked codes from a settled DCO.
 
-    The reference is held while the DCO runs at the settling run's codes. From ALIGN_S on the
-    control section reads the DCO's frequency, moves the start word by the frequency error,
-    reads it again and corrects the word once more. It then reads the frequency at the corrected
-    codes and a divided edge after them, and starts the reference so that its second edge meets
-    a later divided edge just early of the detector's zero. The reset is released just after that
-    edge, and ten reference cycles follow in the narrow gear.
+    The reference is held while the DCO runs at the settling run's codes. At ALIGN_S the
+    control section moves the start word by the frequency error read so far, reads the
+    frequency again and corrects the word once more. It then starts the reference from the last
+    divided edge, so that its second edge, a trial, meets a later divided edge just early of the
+    detector's zero, and moves the start by the trial's miss. The reset is released just after
+    the next edge, and ten reference cycles follow in the narrow gear.
+
+    Each of groups is a list of prop nets whose units and drivers are folded into one
+    (tobalo.lock_fold), and the control section echoes how far their logic bits moved apart.
     """
     vdd = spice.corner(corner)["vdd"]
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
-    stop = (ALIGN_S + EDGE_SEARCH_S * (EDGE_SEARCH_TRIES + EDGE_WAIT_TRIES)
-            + 2 * (RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + SWITCH_DELAY_S)
-            + 3 * REF_PERIOD + START_MARGIN_S + RELEASE_AFTER_S + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
+    stop = (ALIGN_S + RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + 2 * SWITCH_DELAY_S
+            + EDGE_SEARCH_S * EDGE_WAIT_TRIES + START_MARGIN_S + 4 * REF_PERIOD + RELEASE_AFTER_S
+            + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
-             spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"), lock_netlist(),
+             spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"),
+             *(lock_fold.definitions(groups) if groups else []),
+             lock_netlist(lock_fold.masters() if groups else None),
              "* KLU takes about 30% off this deck's time and moved no dco edge by more than 0.06 ps;",
              "* the shunts let the operating point converge at slow, where it otherwise fails",
              ".option method=trap klu rshunt=1e9",
@@ -751,7 +789,8 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
     # ngspice 45 reads an unset structure when a vector is set before the first run of a loaded
     # circuit, and crashed on it here, so every let follows the first run
     control = ["set num_threads=1", "set numdgt=15",
-               *last_edge_search(ALIGN_S),
+               f"stop when time > {ALIGN_S:g}", "run",
+               f"let t_align = {ALIGN_S:g}",
                f"let vdd_level = {vdd}",
                f"meas tran t_first when v(tank_d)=0 rise=1 td={MEASURE_FROM_S:g}",
                f"meas tran t_last when v(tank_d)=0 rise={MEASURE_CYCLES + 1} td={MEASURE_FROM_S:g}",
@@ -771,17 +810,12 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
     control += start_word_control("word", fit["lsb_hz"], fit_ratio, measured="f1", label="corrected start word")
     control += [
         f"let t_switch2 = t_recheck + {SWITCH_DELAY_S:g}",
-        f"let t_check2 = t_switch2 + {RECHECK_SETTLE_S:g}",
-        f"let t_seen = t_check2 + {(RECHECK_CYCLES + 1.5) / TARGET_HZ:g}",
-        "delete all", "stop when time > $&t_seen", "resume",
-        "meas tran t2_first when v(tank_d)=0 rise=1 td=$&t_check2",
-        f"meas tran t2_last when v(tank_d)=0 rise={RECHECK_CYCLES + 1} td=$&t_check2",
-        f"let f2 = {RECHECK_CYCLES} / (t2_last - t2_first)",
-        'echo "dco at the corrected codes $&f2 Hz"',
-        "* first divided edge with the corrected codes settled",
+        f"let f_aim = f1 + shift / 1024 * {fit['kfrac']:.9g}",
+        "* last divided edge with the first move settled",
+        "let t_seen = t_recheck",
         "let fb_seen = -1",
         "meas tran fb_seen when v(fb_d)=0 rise=LAST",
-        "if fb_seen lt t_check2", "  let fb_seen = -1", "end",
+        "if fb_seen lt t_check", "  let fb_seen = -1", "end",
         "let tries = 0",
         "while fb_seen lt 0",
         f"  if tries ge {EDGE_WAIT_TRIES}", "    break", "  end",
@@ -789,10 +823,10 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
         "  let tries = tries + 1",
         "  delete all", "  stop when time > $&t_seen", "  resume",
         "  meas tran fb_seen when v(fb_d)=0 rise=LAST",
-        "  if fb_seen lt t_check2", "    let fb_seen = -1", "  end",
+        "  if fb_seen lt t_check", "    let fb_seen = -1", "  end",
         "end",
-        'echo "divided edge at the corrected codes $&fb_seen s, seen by $&t_seen s"',
-        f"let period = {RATIO} / f2",
+        'echo "divided edge after the first move $&fb_seen s, seen by $&t_seen s, aim $&f_aim Hz"',
+        f"let period = {RATIO} / f_aim",
         f"let edges = ceil((t_seen + {START_MARGIN_S + first_edge:.9g} - fb_seen) / period)",
         f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
@@ -817,6 +851,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state):
         "delete all", "stop when time > $&t_end", "resume",
         "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) "
         "i(vdd)+i(vdd_dco)"]
+    control += lock_fold.check_lines(groups)
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
@@ -891,20 +926,25 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
-    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner)
-    log = spice.run(transistor_deck(corner, config, fit, reference, zero, dco_state), Path(work) / "lock", "pll",
-                    timeout=4 * 3600, may_fail=("fb_last", "fb_fall", "fb_seen"))
-    t_align, _ = searched_edge(log)
+    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, fold=dco.BENCH_FOLD)
+    groups = lock_fold.prop_groups(config["kp_narrow"])
+    log = spice.run(transistor_deck(corner, config, fit, reference, zero, dco_state, groups), Path(work) / "lock",
+                    "pll", timeout=4 * 3600, may_fail=("fb_seen",))
     (f_start,) = echoed(log, "dco at the start codes", 1)
     _, shift = echoed(log, "start word", 2)
     (f_moved,) = echoed(log, "dco after the first move", 1)
     word, correction = echoed(log, "corrected start word", 2)
-    (f_corrected,) = echoed(log, "dco at the corrected codes", 1)
-    fb_seen, _ = echoed(log, "divided edge at the corrected codes", 2)
+    fb_seen, _, f_aim = echoed(log, "divided edge after the first move", 3)
     if fb_seen < 0:
-        raise LoopError("no divided edge came after the corrected codes settled")
+        raise LoopError("no divided edge came after the first move settled")
     trial_edge, trial_miss = echoed(log, "trial edge at", 2)
     _, t_ref, release, t_switch2 = echoed(log, "reference starts at", 4)
+    try:
+        apart = lock_fold.checked(log, groups, vdd)
+    except lock_fold.LockFoldError as error:
+        raise LoopError(str(error)) from error
+    if apart:
+        raise LoopError(f"prop bits {', '.join(apart)} moved apart from the bit that drives their folded group")
     run = read_transistor_run(Path(work) / "lock" / "pll.txt", vdd)
 
     # every divided period of the in-lock cycles holds 32 dco periods
@@ -951,8 +991,8 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
     return dict(config=config, dco_state=dco_state, f_start_hz=f_start, start_word=int(word), word_shift=shift,
-                f_moved_hz=f_moved, word_correction=correction, edge_search_stop_s=t_align,
-                f_corrected_hz=f_corrected, corrected_edge_s=fb_seen,
+                f_moved_hz=f_moved, word_correction=correction, f_aim_hz=f_aim, placing_edge_s=fb_seen,
+                folded_groups=[[nets[0], len(nets)] for nets in groups],
                 f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
                 aligned_edge_s=t_ref, release_s=release,
                 counts=counts.tolist(), wrong_counts=wrong_counts,
@@ -987,10 +1027,10 @@ def shifted_reference(phase, start_s, delays_ps):
             + ["+ )", "rref ref_src ref_in 50", "cpad ref_in 0 300f"])
 
 
-def step_deck(corner, fit, config, reference, phase0, delays_ps, stop):
+def step_deck(corner, fit, config, reference, phase0, delays_ps, stop, max_step=SETTLE_MAX_STEP):
     return phase_model_deck(f"step response at {corner}, phase model of the dco and divider", corner, fit,
                             config, phase0, stop, shifted_reference(reference["phase"], AGREE_START_S, delays_ps),
-                            "step.txt")
+                            "step.txt", max_step)
 
 
 def reference_delays(count, step_at):
@@ -1051,6 +1091,25 @@ def centred_mean(values, window):
     return np.convolve(values, kernel, "same") / np.convolve(np.ones(len(values)), kernel, "same")
 
 
+def record_gap(first, second, step, window, step_ps):
+    """Largest distance between two records' running means after a step, as a share of the step.
+
+    Each record is taken about its own lock point, the median of its last AGREE_TAIL errors, as
+    the settling rule takes it, and the means are those of every window cycles from step on.
+    """
+    means = []
+    for values in (first, second):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or len(values) < step + window + AGREE_TAIL or not np.all(np.isfinite(values)):
+            raise LoopError(f"a record of {len(values)} errors is too short or not finite for a gap "
+                            f"after cycle {step}")
+        running = np.convolve(values, np.ones(window) / window, mode="valid")
+        means.append(running[step:] - np.median(values[-AGREE_TAIL:]))
+    if len(means[0]) != len(means[1]):
+        raise LoopError(f"the records hold {len(first)} and {len(second)} errors, not the same count")
+    return float(100 * np.max(np.abs(means[0] - means[1])) / step_ps)
+
+
 def step_agreement(work, corner, fit, settling, reference):
     """Settling after a 20 ps reference phase step, on the settling deck's blocks and in the cycle mode."""
     work = Path(work)
@@ -1063,8 +1122,8 @@ def step_agreement(work, corner, fit, settling, reference):
     # the divided edge starts at the first run's lock point after ref_clk
     phase0 = -(AGREE_START_S + reference["delay_s"] + settling["lock_point_ps"] * 1e-12) * REF_HZ
     stop = AGREE_START_S + edges * REF_PERIOD + 2e-9
-    spice.run(step_deck(corner, fit, config, reference, phase0, jitter + step, stop), work, "step",
-              timeout=3600)
+    retried = run_phase_model(lambda max_step: step_deck(corner, fit, config, reference, phase0, jitter + step,
+                                                         stop, max_step), work, "step", 3600)
     t, (ref_clk, phase, early, clock, n_fine, n_frac, n_prop) = measure.read_wrdata(work / "step.txt", 7)
 
     # After the held start ref_clk comes earlier by about 6 ps over its first 200 edges. That
@@ -1093,6 +1152,7 @@ def step_agreement(work, corner, fit, settling, reference):
     if spice_cycles == 0:
         raise LoopError("the settling deck's running mean never left the band, so the step was not seen")
     error_pct = 100 * abs(cycle_cycles - spice_cycles) / spice_cycles
+    gap_pct = record_gap(record, model_record, AGREE_LEAD_CYCLES, AGREE_WINDOW, AGREE_STEP_PS)
     narrow = {}
     try:
         for name, values in (("spice", record), ("cycle", model_record)):
@@ -1102,12 +1162,13 @@ def step_agreement(work, corner, fit, settling, reference):
     except (measure.MeasureError, ZeroDivisionError) as error:
         narrow["failed"] = str(error)
     lead = slice(AGREE_LEAD_CYCLES // 2, AGREE_LEAD_CYCLES)
-    return dict(config=config, step_ps=AGREE_STEP_PS, jitter_ps=AGREE_JITTER_PS, seed=AGREE_SEED,
+    return dict(config=config, step_ps=AGREE_STEP_PS, jitter_ps=AGREE_JITTER_PS, seed=AGREE_SEED, repeated=retried,
                 step_edge=step_at, band_ps=AGREE_BAND_PS, window=AGREE_WINDOW, tail=AGREE_TAIL,
                 jitter_rms_ps=float(np.std(jitter[:edges])),
                 spice_cycles=spice_cycles, cycle_cycles=cycle_cycles,
                 spice_us=spice_cycles * REF_PERIOD * 1e6, cycle_us=cycle_cycles * REF_PERIOD * 1e6,
-                settle_error_pct=error_pct, narrow_band_ps=AGREE_NARROW_BAND_PS, narrow_band=narrow,
+                settle_error_pct=error_pct, record_gap_pct=gap_pct,
+                narrow_band_ps=AGREE_NARROW_BAND_PS, narrow_band=narrow,
                 spice_lock_point_ps=spice_point, cycle_lock_point_ps=cycle_point,
                 spice_lead_ps=float(np.mean(record[lead]) - spice_point),
                 cycle_lead_ps=float(np.mean(model_record[lead]) - cycle_point),
@@ -1175,14 +1236,19 @@ def main(argv=None):
           f"early share {settling['early_share']:.2f}, span {np.ptp(tail):.2f} ps and standard deviation "
           f"{np.std(tail):.2f} ps about the lock point, interpolated ref_clk scatters "
           f"{settling['ref_edge_scatter_ps']:.2f} ps about the source's edges")
+    if settling["repeated"]:
+        print(f"note: the settling run was repeated at a {RETRY_MAX_STEP * 1e12:.0f} ps step ceiling after: "
+              f"{settling['repeated']}")
     print(f"reference start phase {reference['phase']:.5f} rad, ref_clk drift "
           f"{reference['drift_s_per_cycle'] * 1e12:.4f} ps a cycle")
     print(f"detector zero {zero['zero_s'] * 1e12:.2f} ps after ref_clk (bracket {zero['bracket_s'] * 1e12:.2f} ps), "
           f"divided edge {zero['clocked_shift_s'] * 1e12:.2f} ps from its idle place once the detector is clocked")
     print(f"transistor dco at the start codes {lock['f_start_hz'] / 1e9:.6f} GHz, start word moved by "
           f"{lock['word_shift'] / 1024:.0f} frac units to {lock['f_moved_hz'] / 1e9:.6f} GHz, then by "
-          f"{lock['word_correction'] / 1024:.0f} to {lock['f_corrected_hz'] / 1e9:.6f} GHz, held codes "
-          f"{lock['f_held_hz'] / 1e9:.6f} GHz, trial edge {lock['trial_miss_ps']:.2f} ps off its aim")
+          f"{lock['word_correction'] / 1024:.0f}, held codes {lock['f_held_hz'] / 1e9:.6f} GHz, "
+          f"trial edge {lock['trial_miss_ps']:.2f} ps off its aim")
+    print("prop units folded for the in-lock run (first net, units): "
+          + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
     drift = "not measured" if lock["drift_hz_per_ns"] is None else f"{lock['drift_hz_per_ns']:.0f} Hz a ns"
     print(f"in-lock run (narrow gear): {lock['cycles']} cycles, counts {lock['counts']}, "
           f"decisions {lock['decisions']}, {lock['proportional_flips']} decision changes, "
@@ -1231,13 +1297,19 @@ def print_agreement(agreement, cpu):
           f"({agreement['spice_us']:.2f} us), cycle mode {agreement['cycle_cycles']} cycles "
           f"({agreement['cycle_us']:.2f} us), ref_clk drift {agreement['ref_clk_drift_ps']:.2f} ps over the run "
           f"(given to both loops), {agreement['ref_clk_scatter_ps']:.3f} ps scatter about it, {cpu:.0f} cpu seconds")
+    if agreement["repeated"]:
+        print(f"note: the step deck was repeated at a {RETRY_MAX_STEP * 1e12:.0f} ps step ceiling after: "
+              f"{agreement['repeated']}")
     narrow = agreement["narrow_band"]
     if "failed" in narrow:
         print(f"within {agreement['narrow_band_ps']} ps: not measured ({narrow['failed']})")
     else:
         print(f"within {agreement['narrow_band_ps']} ps: settling deck {narrow['spice']} cycles, cycle mode "
               f"{narrow['cycle']} cycles, {narrow['error_pct']:.1f} % apart")
+    print(f"largest distance of the two records' {agreement['window']}-cycle means after the step, each about "
+          f"its own lock point: {agreement['record_gap_pct'] * agreement['step_ps'] / 100:.2f} ps")
     print(f"settle_error_pct = {agreement['settle_error_pct']:.2f}")
+    print(f"step_record_gap_pct = {agreement['record_gap_pct']:.2f}")
 
 
 if __name__ == "__main__":
