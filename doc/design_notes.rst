@@ -288,6 +288,41 @@ The rate of this start drift equals the 0.067 to 0.084 ps a cycle of design revi
 ten transistor cycles, which also start from a held reference, so W3 is likely the same start
 transient. Nothing has been run yet to show it.
 
+In-lock deck over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ten transistor cycles took 2459 to 2648 CPU s a corner in the sign-off run of 8860850, most
+of the loop bench's 3816 to 4045 s. In the narrow gear the proportional path sets the prop count
+to 48 in reset and to 48 - Kp or 48 + Kp after each decision, so every prop unit lies in one of
+four runs: on throughout, toggled together below 48, toggled together from 48 up, and off
+throughout. The in-lock deck now places each run as one small-bank unit with ``m=`` on its kit
+devices, driven by one kit buffer of the same multiplicity (``tobalo/lock_fold.py``), and ties
+the group's other logic bits to its net through 1 Mohm. After the run the deck echoes, for
+every folded bit, its largest distance from the bit that drives its group, and the bench stops
+if any strays by more than half the supply. The frac units and the fine and coarse banks stay
+as drawn, since the start-word moves change them during the run. The deck fell from 1733 to 997
+MOSFET instances and from 553 to 185 ``cap_cmim`` instances. The time before release was also
+cut from 66 to 46 ns at typical: a 26-cycle first read, the move at 11 ns, and the reference
+placed from the divided edge after the first move, with the trial edge taking up the rest. The
+ADC power run reads 4 periods after 5 ns instead of 8 after 10 ns (within 0.001 mW). The
+in-lock stage now takes 972 to 1069 CPU s and the whole bench 2078 to 2261 s (``signoff sim``
+at each corner), with every lock figure as before except the fitted drift (-37, -30 and -57
+Hz a ns against -30, -25 and -42).
+
+Settling verdict moved by a folded fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DCO banks folded in the loop bench's fit as well, the fit moved by 2e-9 to 8e-9 (7 Hz
+of the band's centre at fast), and the settling run then failed at typical and slow: the early
+share of its last 200 cycles was 0.39 and 0.275 against 0.40 to 0.60 (0.49 and 0.415 with the
+whole fit), so ``lock_faults`` read 1 at both. At fast the phase-model deck's time step
+collapsed at 8.2 us. The narrow gear's tail holds only a few periods of the integrator's slow
+hunt, so its early share depends on where that hunt stands when the run ends, and any change of
+the fit moves it. The fit stays whole, which keeps the settling and step decks those of the
+sign-off run, and a phase-model deck whose time step collapses is run once more at a 40 ps
+ceiling. The settling verdict itself needs a tail that spans whole periods of the hunt before
+the fit can be folded.
+
 DCO
 ---
 
@@ -543,8 +578,9 @@ and ``m=`` equal to the number of units on each kit device. The fine bank's fift
 fold in the same way, and its binary bits stay as drawn. The tie of the net that carries a
 folded group gets the same ``m=``, because the varactor current of N units would otherwise flow
 through one 2 kohm tie. A 2 ns transient of the whole DCO at typical took 5.2 CPU s, 1.8 s with
-the small bank folded and 1.05 s with both banks folded. The ``loop`` bench keeps the whole
-banks, since its code lines are driven by the logic.
+the small bank folded and 1.05 s with both banks folded. The ``loop`` bench folds only its
+in-lock proportional units, by the groups that the logic drives alike (see "In-lock deck over its
+CPU budget").
 
 Whole and folded decks agree to 3e-12 in frequency at a 2 ps step. At the benches' 6 ps step
 most runs agree to 1e-9, but in some the step control takes other steps, because ngspice gives

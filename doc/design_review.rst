@@ -773,7 +773,9 @@ These checks were made and hold:
        the step as a share of the step, and hold it to a limit fixed before it is run, beside
        ``settle_error_pct``.
      - ``loop`` bench step stage at every corner.
-     - open
+     - partly: ``step_record_agreement`` (project row, at most 10%, fixed
+       before its first run) reads 2.61, 4.69 and 2.76%; ``settle_error_pct`` still rests on
+       the 2 ps band
    * - Y5
      - low
      - ``tobalo.fold_check``, the run behind the fold's exactness, exits 1 at typical. The

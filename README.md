@@ -89,12 +89,13 @@ devices are silent in transient.
 | ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run |
 | ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
 | ten cycles on transistors: phase error about the detector zero (ps) | -0.15 to 0.48 | -0.25 to 0.59 | -0.12 to 0.48 | | `loop` bench, in-lock run |
-| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -30 | -25 | -42 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
-| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.070 | -0.067 | -0.084 | | `loop` bench, in-lock run |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -37 | -30 | -57 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
+| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.071 | -0.067 | -0.082 | | `loop` bench, in-lock run |
 | ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run |
 | `loop.lock_faults` | 0 | 0 | 1 | 0 | `loop` bench |
 | settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 189, 184 | 169, 161 | 181, 184 | | `loop` bench, step stage (schematic blocks, phase-model DCO) |
 | `loop.settle_error_pct` | 2.65 | 4.73 | 1.66 | at most 20 | `loop` bench, step stage |
+| `loop.step_record_gap_pct`: largest gap of the two records' 16-cycle means after the step, each about its own lock point | 2.61 | 4.69 | 2.76 | at most 10 (project row) | `loop` bench, step stage |
 | the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 198, 288, 45.5 | 178, 233, 30.9 | 192, 193, 0.5 | | `loop` bench, step stage |
 | supply power in lock, ADC ratio 8 (mW) | 26.45 (20.60 in lock, 5.85 ADC divider and driver) | 24.86 | 30.44 | at most 90 (typical) | `loop` bench, `.ci/run` of 8860850 |
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
@@ -187,22 +188,20 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 | `model` (DCO fit and lock band, carries, pushing, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 189 s | 182 s | 173 s | 15 min |
 | `ratios` (25 ratios in four runs, two periods left out and three counted each) | 1799 s | 2033 s | 2092 s | 18 min |
 | `duty` (ten mismatch seeds at ratios 8, 32 and 9, three periods read) | about 40 s a run with two at a time, about 11 min of wall time a corner | | | 1 min a run |
-| `loop`: DCO fit | 194 s | 231 s | 272 s | |
-| `loop`: settling run (850 cycles) | 327 s | 340 s | 394 s | |
-| `loop`: reference start and detector zero | 258 s | 326 s | 341 s | |
-| `loop`: DCO probes, trial edge and ten transistor cycles at a 3 ps step | 2308 s | 2075 s | 2087 s | |
-| `loop`: ADC divider and driver at ratio 8 | 101 s | 80 s | 89 s | |
-| `loop`: step response against the cycle mode (572 reference edges) | 267 s | 252 s | 248 s | |
-| `loop` in all | 58 min | 55 min | 57 min | 30 min |
+| `loop`: DCO fit | 223 s | 220 s | 241 s | |
+| `loop`: settling run (850 cycles) | 336 s | 321 s | 371 s | |
+| `loop`: reference start and detector zero | 274 s | 272 s | 274 s | |
+| `loop`: DCO probes, trial edge and ten transistor cycles at a 3 ps step, proportional units folded | 1029 s | 972 s | 1069 s | |
+| `loop`: ADC divider and driver at ratio 8 | 71 s | 65 s | 72 s | |
+| `loop`: step response against the cycle mode (572 reference edges) | 228 s | 228 s | 234 s | |
+| `loop` in all | 36 min | 35 min | 38 min | 30 min |
 | `logic` (25 cycle-mode cases and the Icarus reset test) | 23 s, 36 s with the library build | | | |
 | fault reruns: `dco` with coarse bit 3 at half size | 83 s | 98 s | 85 s | |
 | fault reruns: `model` with fine bit 5 drawn with 64 units | 185 s | 183 s | 173 s | |
 
 The times come from `signoff sim` runs of this tree at each corner, on this machine's eight
 cores shared with five to seven other ngspice runs, which moves a bench's CPU time by up to 40%.
-The `loop` typical times come from a whole run with one job and the slow and fast times from
-runs with two, on the divider netlist before the ADC path's clock gating, which the loop's
-transistor cycles do not place. The `loop`, `ratios` and `duty` benches are over the plan's
+The `loop` times come from `signoff sim` runs of this tree at each corner, three at a time. The `loop`, `ratios` and `duty` benches are over the plan's
 budget, and so is the whole sign-off run, which these times put at about 360 CPU minutes,
 against 200 (`ci-cpu-time` in `signoff/pending`). In `.ci/run` of commit e786c5c the whole run
 took 5170 s on the eight cores and ended in `SIGNOFF FAIL`, because the model bench stopped
