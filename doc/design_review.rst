@@ -69,9 +69,9 @@ Plan review
      - Built in ``bbpd``. The ten transistor cycles of the ``loop`` bench check each correction
        one cycle after its decision, but they show no correction yet (``lock_typical`` is
        pending). Flow hold and setup rows and the fast corner follow.
-     - partly: in the ten transistor cycles every correction comes one cycle after its decision
-       with the right sign at every corner (no decision changes at fast, ``lock_every_corner``);
-       the flow's hold and setup rows are pending
+     - partly: in the ten transistor cycles at typical and slow a decision change moves the DCO
+       the right way one cycle later; at fast no decision changes (``lock_every_corner``
+       pending); the flow's hold and setup rows are pending
    * - R7
      - medium
      - At ratios 15 and 31 the half adder changes the number of active cells and the added
@@ -252,7 +252,7 @@ Review of the changes to the plan
      - The drift over the ten cycles changes the frequency by under a quarter of the narrow
        step, about 30 to 40 Hz a ns.
      - ``lock_typical`` and ``lock_every_corner``, with the drift printed.
-     - partly: -30 and -25 Hz a ns at typical and slow, -42 at fast
+     - partly: -37 and -30 Hz a ns at typical and slow, -57 at fast (in-lock deck folded, shorter schedule)
    * - C2
      - medium
      - A start-up bypass of the tail filter injects about 1 fC when released, a 40 kHz step
@@ -846,3 +846,165 @@ These checks were made and hold:
        figure in the results table until then.
      - ``power`` row, ``loop`` bench.
      - open
+
+Review of the lock-repair landing
+---------------------------------
+
+The landing that keeps lock through failed lock windows, takes the imbalance product out of the
+trim's correlation, folds the in-lock deck's proportional units and judges the fold check
+against nudged whole runs was reviewed from its RTL, scripts, documents and recorded runs. The
+``logic`` bench was run by ``signoff sim`` (0 failures in 32 cases), and the cycle mode of the
+RTL was run at the typical and fast corner files with phase steps of 20 ps to 5 ns and DCO steps
+of 50 kHz to 9 MHz in lock, at the files' jitter and the model's. The fold groups were checked
+against the filter's proportional mapping for every Kp. The ``loop``, ``ratios``, ``duty``,
+``dco`` and ``model`` benches and ``tobalo.fold_check`` were not run, and their figures below
+are the ones recorded for the landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - Z1
+     - high
+     - Lock stays asserted through ten failed lock windows while the loop is far from lock. In
+       the cycle mode of the RTL at the typical corner file (seed 1), a 5 ns reference phase step keeps ``lock``
+       for 10 090 cycles (100.9 us) before the restart. Meanwhile the DCO's 1024-cycle mean is
+       up to 510 kHz (160 ppm) low and the divided edge swings from -5000 to +4338 ps, which is
+       1.7 periods of a 400 MHz ADC clock. Steps of 500 ps, 1 ns and 2 ns do the same with 43,
+       65 and 97 ppm. The count rule cannot see these, since one count in 4096 is 244 ppm. The
+       ``logic`` bench passes the design because ``loss_of_lock_and_relock`` accepts a loss up
+       to 11 x 1024 + 64 cycles after the step, and no case checks the frequency or the phase
+       while ``lock`` is asserted.
+     - Keep the calibration through ten failed windows, but clear ``lock`` on the third failed
+       window in a row and assert it again on the next window that passes with a fresh count.
+       The landing's own records show at most one failed window after a 20 ps step and two
+       after a 50 kHz step. The logic document must then say that ``lock`` can drop for some
+       windows without a restart.
+     - Logic bench case with a 5 ns phase step that expects ``lock`` cleared within
+       3 x 1024 + 64 cycles of the step. A check added to every step case that fails when
+       ``lock`` is asserted in a 1024-cycle stretch whose mean DCO error exceeds 10 ppm. The
+       20 ps and 50 kHz steps give 1.9 to 2.9 ppm at the typical and fast corner files.
+     - open
+   * - Z2
+     - medium
+     - Whether a step restarts the calibration depends on the detector's jitter, and the ten
+       windows were chosen after the results. A 500 ps step is pulled in at the model's jitter
+       (longest run 2304 at typical, 2121 at fast) but restarts at the corner files' jitter
+       (3223 and 3427). A 200 kHz step holds at the model's jitter and restarts at the files'
+       (``logic-lock-200khz-low-jitter`` in pending). The comment beside ``LOSS_WINDOWS`` cites
+       a worst case of eight failed windows, so the margin is two windows at one jitter.
+     - State the largest phase and frequency step that lock must ride through as a
+       requirement, and size the rule from the narrow gear's slew rate at the lowest Kp the
+       trim can set (15 at fast in the logic bench) rather than from observed runs.
+     - Logic bench cases at that step size at every corner file and at the model's jitter,
+       with seeds 1 to 10.
+     - open
+   * - Z3
+     - medium
+     - The fold check's bound, three times the largest of three nudged whole runs, hides a fold
+       fault of about one fine LSB at 6 of its 39 frequency lines (``python3 -m
+       tobalo.fold_check`` at each corner on this landing's code). At fast the bounds are 2.5e-4
+       at the settled start of band 63, fine 1023 (920 kHz), 4.4e-5 and 4.0e-5 at the fresh
+       starts 20/512 and 45/700, and 3.2e-5 and 2.1e-5 at the settled 45/700 and 32/1023. At
+       typical the settled 63/1023 gets 2.5e-5. A 28-unit proportional group whose ``m=`` is
+       lost moves the DCO by about 19 kHz (6e-6), and one unit by about 3e-7, so
+       neither fails at those lines. Taking the largest of three nudges widens the bound
+       further. The same decks at a 2 ps step agree to 3e-12 in frequency, so the fold itself
+       can be judged far more tightly.
+     - Run the fold check at a 2 ps step ceiling with fixed bounds (1e-8 in frequency), where
+       the step control no longer moves the result, and keep the nudged runs only as a
+       printed reference.
+     - A planted fold fault (one folded group with ``m=`` one unit short) that the fold check
+       must fail at every corner.
+     - open
+   * - Z4
+     - medium
+     - The analog side of the in-lock fold is checked by nothing. The post-run check compares
+       the logic's bits (``lg_prop*``), which the filter derives from one count and which are
+       therefore equal by construction. It fails only if the deck's Kp differs from the
+       groups' Kp. A folded buffer or unit with a wrong ``m=``, a lost wire load or a wrong
+       tie is not seen. No whole-against-folded run of the in-lock deck is recorded, and the
+       fitted drift moved from -30, -25 and -42 to -37, -30 and -57 Hz/ns at typical, slow and
+       fast when the fold and the shorter schedule landed together, which leaves the cause
+       unknown and fast outside the 30 to 40 Hz/ns of C1.
+     - Run the in-lock deck whole and folded once at each corner with the same schedule, and
+       compare the divided edges, the code-step frequencies and the drift.
+     - A recorded whole-against-folded in-lock run at each corner, with its differences in the
+       design notes.
+     - open
+   * - Z5
+     - medium
+     - ``tobalo.lock_fold`` folds the hand-written ``dco_small_bank`` (``fold.cell_text``) and
+       never asks ``fold.whole_reasons``. Under a sign-off run the in-lock deck therefore
+       places schematic units in place of the small bank in ``$SIGNOFF_NETLIST``, and it would
+       still fold a small bank that has a layout or extracted netlist, or a mismatch corner,
+       which the ``dco`` and ``model`` decks now leave whole.
+     - Read the bank through ``fold.netlist_text`` and leave it whole, with the reason
+       printed, wherever ``fold.whole_reasons`` names it.
+     - Tests of ``lock_fold.definitions`` with a netlist in place of the cell, with a layout
+       key, and with a mismatch header.
+     - open
+   * - Z6
+     - medium
+     - Status cells claim more than the runs show. R6 says every correction comes one cycle
+       after its decision with the right sign at every corner, but the fast run had no decision
+       change, fast is the corner R6 is about, and ``lock_every_corner`` is pending there with
+       ``lock_faults`` 1. R9 is marked covered by ``model_agreement``, whose 20% is met only in
+       the 2 ps band chosen after the results (Y4 pending, 45.5% and 30.9% apart within 1 ps
+       at typical and slow). S2 is marked covered, but Z1 shows a held lock with the ADC clock
+       160 ppm off. The README still counts 25 logic cases where the bench now runs 32.
+     - Set R6 and R9 to partly, naming the fast corner and Y4, set S2 to partly with a
+       reference to Z1, and correct the case count.
+     - This review.
+     - open
+   * - Z7
+     - low
+     - In the cycle mode a reference phase step now stretches the feedback divider's period
+       but not the ADC divider's (``adc_end`` uses ``period`` without ``stretch_ps``). After
+       each step the ADC clock edges slip against the DCO by the step, for example 5 ns after
+       the 5 ns step. No present case reads the ADC clock after a phase step, so nothing
+       fails yet.
+     - Advance the ADC divider over the same stretched period.
+     - Cycle-mode test with a phase step at ratio 9 that checks the ADC edge count against
+       the DCO cycles.
+     - open
+
+These checks were made and hold:
+
+- The imbalance term is right in sign and scale. With the decisions and pattern bits as plus or
+  minus one, 2 A - 8192 is the sum of the decision times the two compared bits, and the
+  subtracted (E - 2048) (P - 4096) / 1024 is the product of their sums over the 4096 cycles, so
+  the correlation becomes 4096 times their covariance. A constant decision reads exactly zero,
+  and every width holds its range (the product reaches 2048 x 4096, and the result stays
+  inside 15 bits because a covariance of such values is at most 8192 counts).
+- The term cannot bias the trim by more than rounding. Its expected value is the sum of the
+  loop's response over all lags, of order one count, against several hundred counts a window.
+  The pattern restarts from seed 1, and in its first window the compared bits hold 3892 ones of 8192, 204 short of half (the
+  other windows within 40), so that window's term is at most a fifth of the decisions' own imbalance.
+  The logic document records at most one count of change in the summed correlation and no
+  change of Kp over seeds 1 to 10 at every corner file.
+- The fold groups match the filter's proportional mapping for every Kp from 0 to 48, which is
+  every Kp the trim can set (``KP_NARROW_LIMIT``). Above 48 the filter clamps and
+  ``prop_groups`` stops the bench, which fails rather than passes. The idle code nets carry no
+  device in the folded bank, the folded buffer's devices and the wire load scale with the
+  group, and the 1 Mohm ties carry no current at equal levels.
+- The bit check can fail. A Kp one above or below the groups' value splits a group at the
+  first decision of either sign, and the split lasts a whole cycle at full swing, so half the
+  supply is a sound threshold. A missing echo or an unreadable value stops the bench.
+- ``record_gap`` compares the records on equal terms. Both are relative to the same jitter-free
+  reference with the measured ``ref_clk`` drift removed, the step falls on index 48 of both,
+  both use 16-cycle means from the step on, each is taken about its own lock point, and
+  unequal lengths or a non-finite value stop the bench. Taking each record about its own lock
+  point leaves a static offset between deck and model outside the row, as its description
+  says.
+- The ``logic`` bench passes at this commit (0 failures in 32 cases), including the stuck-early
+  and stuck-late trim cases (sum 0, ``cal_fail`` at cycle 39 453) and the six small-step
+  cases.
+- The R1, R3 and S5 cells rest on model-bench runs of this RTL (``lock_time`` 405.8 us and
+  ``limit_cycle`` 0.28 to 0.35 ps at every corner).

@@ -195,7 +195,7 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 | `loop`: ADC divider and driver at ratio 8 | 71 s | 65 s | 72 s | |
 | `loop`: step response against the cycle mode (572 reference edges) | 228 s | 228 s | 234 s | |
 | `loop` in all | 36 min | 35 min | 38 min | 30 min |
-| `logic` (25 cycle-mode cases and the Icarus reset test) | 23 s, 36 s with the library build | | | |
+| `logic` (32 cycle-mode cases and the Icarus reset test) | 23 s, 36 s with the library build | | | |
 | fault reruns: `dco` with coarse bit 3 at half size | 83 s | 98 s | 85 s | |
 | fault reruns: `model` with fine bit 5 drawn with 64 units | 185 s | 183 s | 173 s | |
 
@@ -212,7 +212,11 @@ planted fault was caught (`PASS faults`, 332 s) and every row but the pending on
 bench at fast had not finished after its allowance of 20 minutes of wall time while the loop
 bench's three corners shared the machine (typical and slow took 1194 and 1168 s). Its
 allowance is now 60 minutes. The `loop` bench took 3816, 3862 and 4045 CPU s at typical, slow
-and fast in that run, and the loop bench is the last to finish.
+and fast in that run, and the loop bench is the last to finish. In `.ci/run` of commit eeea3de on a clean clone with an empty HOME,
+with the in-lock deck's proportional units folded, the whole run took 55 minutes on the eight
+cores and 248 CPU minutes (14737 s user, 118 s system) and ended in `SIGNOFF OPEN`, with only
+the pending rows open and every planted fault caught (`PASS faults`, 266 s). That is still over
+the 200 CPU minutes that keep a two-core machine inside its 120 minutes.
 
 ## Sign-off
 
