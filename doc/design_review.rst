@@ -845,7 +845,9 @@ These checks were made and hold:
      - Rerun the ``loop`` bench's ADC path on this tree, and name the netlist of the power
        figure in the results table until then.
      - ``power`` row, ``loop`` bench.
-     - open
+     - partly: the ``loop`` bench's ADC path in ``.ci/run`` of eeea3de ran on
+       the gated divider (26.45, 24.86 and 30.44 mW); the current of cells stopped for 400 us
+       waits for Y3
 
 Review of the lock-repair landing
 ---------------------------------

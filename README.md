@@ -97,7 +97,7 @@ devices are silent in transient.
 | `loop.settle_error_pct` | 2.65 | 4.73 | 1.66 | at most 20 | `loop` bench, step stage |
 | `loop.step_record_gap_pct`: largest gap of the two records' 16-cycle means after the step, each about its own lock point | 2.61 | 4.69 | 2.76 | at most 10 (project row) | `loop` bench, step stage |
 | the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 198, 288, 45.5 | 178, 233, 30.9 | 192, 193, 0.5 | | `loop` bench, step stage |
-| supply power in lock, ADC ratio 8 (mW) | 26.45 (20.60 in lock, 5.85 ADC divider and driver) | 24.86 | 30.44 | at most 90 (typical) | `loop` bench, `.ci/run` of 8860850 |
+| supply power in lock, ADC ratio 8 (mW) | 26.45 (20.60 in lock, 5.85 ADC divider and driver with the idle stages' clocks held) | 24.86 | 30.44 | at most 90 (typical) | `loop` bench, `.ci/run` of eeea3de |
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
