@@ -16,6 +16,7 @@ module pll_ctrl
 
     output logic        bias_en,
     output logic        dco_en,
+    output logic        tail_bypass,
     output logic        div_en,
     output logic [5:0]  coarse,
     output logic [5:0]  fine_bin,
@@ -210,6 +211,7 @@ module pll_ctrl
         .kp_narrow          (kp_narrow),
         .ki_narrow          (ki_narrow),
         .enabled            (enabled),
+        .tail_bypass        (tail_bypass),
         .lock               (seq_lock),
         .cal_fail           (cal_fail),
         .trim_done          (trim_done),

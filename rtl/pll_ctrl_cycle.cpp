@@ -14,7 +14,8 @@ enum Output {
     OUT_COARSE, OUT_FINE, OUT_FRAC, OUT_PROP, OUT_LOCK, OUT_CAL_FAIL, OUT_ENABLE, OUT_RDATA,
     OUT_STATE, OUT_FILTER_RUN, OUT_NARROW, OUT_GEAR, OUT_WINDOW_OPENED, OUT_KP_WIDE, OUT_KI_WIDE,
     OUT_KP_NARROW, OUT_KI_NARROW, OUT_REF_LOST, OUT_ADC_RATIO, OUT_ADC_LOADS, OUT_ADC_BAD_CHANGES,
-    OUT_TRIM_DONE, OUT_RESTARTS, OUT_CORRELATION, OUT_WINDOW_COUNT, OUT_TRIM_SUM, OUT_COUNT
+    OUT_TRIM_DONE, OUT_RESTARTS, OUT_CORRELATION, OUT_WINDOW_COUNT, OUT_TRIM_SUM, OUT_TAIL_BYPASS,
+    OUT_COUNT
 };
 
 struct Model {
@@ -70,6 +71,7 @@ void read_outputs(Model* model, int32_t* out) {
     out[OUT_WINDOW_COUNT] = root->pll_ctrl__DOT__window_count;
     int sum = root->pll_ctrl__DOT__sequencer__DOT__correlation_sum & 0x3ffff;
     out[OUT_TRIM_SUM] = sum >= 0x20000 ? sum - 0x40000 : sum;
+    out[OUT_TAIL_BYPASS] = top->tail_bypass;
 }
 
 }  // namespace

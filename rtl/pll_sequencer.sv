@@ -58,6 +58,7 @@ module pll_sequencer
     output logic [15:0]        ki_narrow,
 
     output logic               enabled,
+    output logic               tail_bypass,
     output logic               lock,
     output logic               cal_fail,
     output logic               trim_done,
@@ -264,6 +265,7 @@ module pll_sequencer
             ki_narrow    <= '0;
             trim_run     <= 1'b0;
             enabled      <= 1'b0;
+            tail_bypass  <= 1'b1;
             lock         <= 1'b0;
             cal_fail     <= 1'b0;
             trim_done    <= 1'b0;
@@ -286,10 +288,15 @@ module pll_sequencer
                 measuring <= 1'b0;
 
             case (state)
+                // The tail filter's bypass opens as the wait ends, and the first count opens
+                // SETTLE cycles later. Its release step of some 10 kHz is a few thousandths of a
+                // search count, so no longer gap is needed.
                 SEQ_STARTUP: begin
-                    enabled <= 1'b1;
-                    timer   <= timer + 16'd1;
+                    enabled     <= 1'b1;
+                    tail_bypass <= 1'b1;
+                    timer       <= timer + 16'd1;
                     if (timer >= startup_wait) begin
+                        tail_bypass  <= 1'b0;
                         enter_search = !manual;
                         enter_manual = manual;
                     end

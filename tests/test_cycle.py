@@ -239,3 +239,60 @@ def test_phase_step_keeps_every_divided_edge():
 def test_phase_step_past_the_reference_period_fails():
     with pytest.raises(cycle.CycleError, match="reaches past the reference period"):
         cycle.run(fixed(0.0), 20, events=[(10, "phase_step", -10000.0)])
+
+
+def released(trace, start=0):
+    return int(np.flatnonzero(trace.tail_bypass[start:] == 0)[0]) + start
+
+
+@pytest.mark.parametrize("step_hz", [100e3, -40e3])
+def test_release_step_relaxes_from_the_bypass_release(step_hz):
+    params = fixed(0.0)
+    params.release_step_hz, params.tail_tau_s = step_hz, 1e-6
+    trace = cycle.run(params, 800)
+    release = released(trace)
+    assert release == entry(trace, STATE_SEARCH) and trace.tail_bypass[:release].all()
+    assert trace.frequency_hz[release - 1] == TARGET_HZ
+    # 100 cycles of 10 ns are one time constant; each cycle takes the offset at its middle
+    assert trace.frequency_hz[release] - TARGET_HZ == pytest.approx(step_hz * np.exp(-0.005), rel=1e-6)
+    assert trace.frequency_hz[release + 100] - TARGET_HZ == pytest.approx(step_hz * np.exp(-1.005), rel=1e-6)
+
+
+def test_reset_closes_the_bypass_and_steps_again():
+    params = fixed(0.0)
+    params.release_step_hz, params.tail_tau_s = 100e3, 1e-6
+    trace = cycle.run(params, 1400, events=[(700, "reset", 3)])
+    first = released(trace)
+    assert not trace.tail_bypass[first:700].any()
+    assert (trace.frequency_hz[700:703] == 0).all()
+    again = released(trace, 700)
+    assert trace.tail_bypass[700:again].all() and again - 703 == first - cycle.RESET_CYCLES
+    assert trace.frequency_hz[again] - trace.frequency_hz[again - 1] == pytest.approx(100e3 * np.exp(-0.005), rel=1e-6)
+
+
+def test_no_release_step_by_default():
+    trace = cycle.run(fixed(0.0), 800)
+    running = trace.frequency_hz[10:]
+    assert typical().release_step_hz == 0 and (running == TARGET_HZ).all()
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(release_step_hz=float("nan"), tail_tau_s=1e-6), "release_step_hz must be a finite number"),
+    (dict(tail_tau_s=-1e-6), "tail_tau_s must be a number of 0 or more"),
+    (dict(release_step_hz=14e3), "needs a tail_tau_s above 0"),
+])
+def test_bad_release_params_fail(change, message):
+    with pytest.raises(cycle.CycleError, match=message):
+        cycle.run(typical(**change), 10)
+
+
+def test_parameter_file_gives_the_release(tmp_path):
+    text = (CASES / "cycle_corner_typical.txt").read_text()
+    given = tmp_path / "release.txt"
+    given.write_text(text + "release_step_hz -14000\ntail_tau_s 11e-6\n")
+    params = cycle.read_params(given)
+    assert params.release_step_hz == -14e3 and params.tail_tau_s == 11e-6
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text + "tail_tau_s eleven\n")
+    with pytest.raises(cycle.CycleError, match="unparsed: tail_tau_s eleven"):
+        cycle.read_params(garbled)

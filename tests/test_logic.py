@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,7 +19,7 @@ def port_list():
 def test_ports_of_the_top():
     ports = port_list()
     assert ("input", "ref_clk", 1) in ports and ("output", "prop", 96) in ports
-    assert sum(width for direction, _, width in ports if direction == "output") == 32 + 3 + 6 + 6 + 15 + 15 + 96 + 6 + 3
+    assert sum(width for direction, _, width in ports if direction == "output") == 32 + 4 + 6 + 6 + 15 + 15 + 96 + 6 + 3
 
 
 def test_known_count():
@@ -67,6 +68,10 @@ def test_failed_build_fails(monkeypatch, capsys):
 
 def test_reset_leaves_no_unknown(tmp_path):
     assert logic.run(tmp_path) == []
+    # the bench samples 32 cycles after reset, inside the start-up wait
+    log = (tmp_path / "reset_tb.log").read_text().splitlines()
+    assert "sample during tail_bypass 1" in log and "sample after tail_bypass 1" in log
+    assert "sample during dco_en 0" in log and "sample after dco_en 1" in log
 
 
 @pytest.mark.parametrize("corner", logic.CORNERS)
@@ -93,6 +98,60 @@ def test_target_past_band_0_ends_in_cal_fail():
     params = logic.corner_params("typical")
     case = logic.case_no_band("past_band_0", params.band_low_hz[0] - 1e6)
     assert case.misses == []
+
+
+def bypass_trace(release, count, reclose=None, wait_end=None, length=700):
+    cycles = np.arange(length)
+    tail = (cycles < release).astype(int)
+    if reclose is not None:
+        tail[reclose:] = 1
+    ended = release if wait_end is None else wait_end
+    state = np.where(cycles < ended, logic.STATE_STARTUP, logic.STATE_SEARCH)
+    frequency = np.where(cycles < cycle.RESET_CYCLES, 0.0, 3.2e9)
+    opened = (cycles == count).astype(int)
+    return SimpleNamespace(tail_bypass=tail, state=state, frequency_hz=frequency, window_opened=opened)
+
+
+def bypass_misses(trace):
+    case = logic.Case("bypass")
+    return logic.check_bypass(case, trace, 0, "start"), case.misses
+
+
+def test_bypass_released_as_the_wait_ends_and_before_the_count():
+    assert bypass_misses(bypass_trace(504, 521)) == (504, [])
+
+
+@pytest.mark.parametrize("trace, expected", [
+    (bypass_trace(504, 500), "start: first count opened at cycle 500, tail_bypass released at 504"),
+    (bypass_trace(504, 504), "start: first count opened at cycle 504, tail_bypass released at 504"),
+    (bypass_trace(504, 521, reclose=600), "start: tail_bypass closed again at cycle 600 with the DCO running"),
+    (bypass_trace(300, 521, wait_end=504), "start: tail_bypass released at cycle 300, the wait ended at 504"),
+    (bypass_trace(520, 521, wait_end=504), "start: tail_bypass released at cycle 520, the wait ended at 504"),
+])
+def test_bypass_misses(trace, expected):
+    assert expected in bypass_misses(trace)[1]
+
+
+def test_bypass_never_released():
+    assert bypass_misses(bypass_trace(700, 521)) == (None, ["start: tail_bypass never released"])
+
+
+def test_bypass_closed_with_the_dco_off():
+    trace = bypass_trace(504, 521)
+    trace.frequency_hz[100] = 0.0
+    assert bypass_misses(trace)[1] == ["start: DCO not running while the bypass is closed"]
+
+
+def test_bypass_cases_at_typical():
+    startup = logic.case_bypass_startup()
+    assert startup.misses == [] and startup.notes[0].startswith("released at cycle 504, first count 17 cycles later")
+    after_reset = logic.case_bypass_after_reset()
+    assert after_reset.misses == [] and after_reset.notes[0].startswith("released 505 cycles after the reset")
+
+
+def test_release_step_case_runs_both_signs():
+    case = logic.case_release_step("slow")
+    assert case.misses == [] and "at +14 kHz" in case.notes[0] and "at -14 kHz" in case.notes[0]
 
 
 def test_longest_run_of_equal_decisions():

@@ -25,9 +25,9 @@ IN_RST_N, IN_EARLY, IN_WRITE, IN_ADDR, IN_WDATA = range(5)
 (OUT_COARSE, OUT_FINE, OUT_FRAC, OUT_PROP, OUT_LOCK, OUT_CAL_FAIL, OUT_ENABLE, OUT_RDATA,
  OUT_STATE, OUT_FILTER_RUN, OUT_NARROW, OUT_GEAR, OUT_WINDOW_OPENED, OUT_KP_WIDE, OUT_KI_WIDE,
  OUT_KP_NARROW, OUT_KI_NARROW, OUT_REF_LOST, OUT_ADC_RATIO, OUT_ADC_LOADS, OUT_ADC_BAD_CHANGES,
- OUT_TRIM_DONE, OUT_RESTARTS, OUT_CORRELATION, OUT_WINDOW_COUNT, OUT_TRIM_SUM) = range(26)
+ OUT_TRIM_DONE, OUT_RESTARTS, OUT_CORRELATION, OUT_WINDOW_COUNT, OUT_TRIM_SUM, OUT_TAIL_BYPASS) = range(27)
 INPUT_COUNT = 5
-OUTPUT_COUNT = 26
+OUTPUT_COUNT = 27
 MAX_EDGES = 256
 
 GEAR_HELD, GEAR_WIDE, GEAR_NARROW = 0, 1, 2
@@ -54,6 +54,9 @@ class CycleParams:
     seed: int = 1
     adc_phase: Optional[float] = None
     stuck_early: Optional[int] = None
+    # DCO offset when the tail filter's bypass opens, relaxing as exp(-t / tail_tau_s)
+    release_step_hz: float = 0.0
+    tail_tau_s: float = 0.0
 
 
 @dataclass
@@ -81,6 +84,8 @@ class CycleTrace:
     kp_narrow: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
     window_count: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
     trim_sum: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
+    tail_bypass: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
+    window_opened: np.ndarray = field(default_factory=lambda: np.zeros(0, int))
     reads: list = field(default_factory=list)
 
 
@@ -109,6 +114,13 @@ def check(params):
         value = getattr(params, name)
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise CycleError(f"{name} must be a number of 0 or more, not {value!r}")
+    step, tau = params.release_step_hz, params.tail_tau_s
+    if not (isinstance(step, (int, float)) and math.isfinite(step)):
+        raise CycleError(f"release_step_hz must be a finite number, not {step!r}")
+    if not (isinstance(tau, (int, float)) and math.isfinite(tau) and tau >= 0):
+        raise CycleError(f"tail_tau_s must be a number of 0 or more, not {tau!r}")
+    if step and not tau:
+        raise CycleError(f"a release step of {step} Hz needs a tail_tau_s above 0")
     if not isinstance(params.loop_delay_cycles, int) or params.loop_delay_cycles < 1:
         raise CycleError(f"loop_delay_cycles must be an integer of 1 or more, not {params.loop_delay_cycles!r}")
     if params.stuck_early not in (None, 0, 1):
@@ -237,7 +249,7 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
     columns = {name: [] for name in ("time_error_ps", "early", "coarse", "fine", "frac", "prop", "gear",
                                      "lock", "cal_fail", "state", "frequency_hz", "ref_lost", "adc_ratio",
                                      "adc_loads", "restarts", "correlation", "kp_narrow", "window_count",
-                                     "trim_sum")}
+                                     "trim_sum", "tail_bypass", "window_opened")}
     reads = []
     decisions = []
     offset_hz = 0.0
@@ -248,6 +260,8 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
     filter_was_running = False
     phase_set = False
     last_frequency = 0.0
+    bypass_closed = True
+    release_cycle = None
 
     handle = lib.pll_cycle_new()
     try:
@@ -297,11 +311,23 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
             running = outputs[OUT_FILTER_RUN] == 1
             if outputs[OUT_WINDOW_OPENED] and not running:
                 phase = phase_draws[cycle]
+
+            # tail filter, settled while the bypass is closed
+            if outputs[OUT_TAIL_BYPASS]:
+                release_cycle = None
+            elif bypass_closed:
+                release_cycle = cycle
+            bypass_closed = outputs[OUT_TAIL_BYPASS] == 1
+            tail_hz = 0.0
+            if release_cycle is not None and params.release_step_hz:
+                since = (cycle - release_cycle + 0.5) * period
+                tail_hz = params.release_step_hz * math.exp(-since / params.tail_tau_s)
+
             enable = outputs[OUT_ENABLE]
             frequency = 0.0
             if enable & 2:
                 frequency = frequency_of(outputs[OUT_COARSE], outputs[OUT_FINE], outputs[OUT_FRAC],
-                                         outputs[OUT_PROP]) + offset_hz
+                                         outputs[OUT_PROP]) + offset_hz + tail_hz
                 if not (math.isfinite(frequency) and frequency > 0):
                     raise CycleError(f"cycle {cycle}: DCO frequency {frequency!r} Hz")
             if running and not filter_was_running and not phase_set and params.initial_phase_ps is not None:
@@ -356,6 +382,8 @@ def run(params, cycles, events=(), stop_at_lock=False, library_path=None):
             columns["kp_narrow"].append(outputs[OUT_KP_NARROW])
             columns["window_count"].append(outputs[OUT_WINDOW_COUNT])
             columns["trim_sum"].append(outputs[OUT_TRIM_SUM])
+            columns["tail_bypass"].append(outputs[OUT_TAIL_BYPASS])
+            columns["window_opened"].append(outputs[OUT_WINDOW_OPENED])
 
             if outputs[OUT_LOCK] and lock_cycle is None and not in_reset:
                 lock_cycle = cycle
@@ -390,7 +418,8 @@ def read_params(path, **overrides):
                 if band in bands or not 0 <= band < BANDS:
                     raise ValueError
                 bands[band] = (float(words[2]) * 1e9, float(words[3]) * 1e9)
-            elif words[0] in ("frac_unit_lsb", "prop_unit_lsb", "jitter_ps") and len(words) == 2:
+            elif words[0] in ("frac_unit_lsb", "prop_unit_lsb", "jitter_ps", "release_step_hz", "tail_tau_s") \
+                    and len(words) == 2:
                 values[words[0]] = float(words[1])
             else:
                 raise ValueError

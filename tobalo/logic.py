@@ -18,7 +18,7 @@ SOURCES = ["pll_ctrl_pkg", "synchroniser", "reset_sync", "edge_counter", "count_
 RUN_DIR = ROOT / "build" / "logic"
 CLOCKS = {"ref_clk": 5.0, "fb_clk": 5.2, "adc_clk": 1.25}
 RESET_CYCLES = 8
-AFTER_CYCLES = 32
+SAMPLE_CYCLES = 32
 SIMULATION_SECONDS = 300
 
 _PORT = re.compile(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*,?\s*$")
@@ -71,7 +71,7 @@ def bench(port_list):
     lines.append(f"        repeat ({RESET_CYCLES}) @(posedge ref_clk);")
     lines.append('        #1 show("during");')
     lines.append("        rst_n = 1'b1;")
-    lines.append(f"        repeat ({AFTER_CYCLES}) @(posedge ref_clk);")
+    lines.append(f"        repeat ({SAMPLE_CYCLES}) @(posedge ref_clk);")
     lines.append('        #1 show("after");')
     lines.append('        $display("end");')
     lines.append("        $finish;")
@@ -173,6 +173,10 @@ KP_NARROW_LIMIT = 48
 TRIM_GAIN = 22000
 TRIM_WINDOWS = 5
 STARTUP_CYCLES = 500
+# the largest release step of the tail filter's bypass and the slowest filter expected (ss at -40 C)
+RELEASE_STEP_HZ = 14e3
+TAIL_TAU_S = 11e-6
+RESET_HOLD_CYCLES = 3
 FINE_GUARD = (64, 959)
 STATUS_LOCK, STATUS_REFUSED, STATUS_PENDING = 1 << 0, 1 << 2, 1 << 3
 REG_CONTROL, REG_STATUS, REG_CODES, REG_SPAN = 0, 1, 2, 3
@@ -375,6 +379,7 @@ def case_reference():
         case.notes.append(f"lock cleared {cleared - stop} cycles after the reference stopped, "
                           f"relock {relock_us:.1f} us after it returned")
     case.expect(not trace.cal_fail.any(), "cal_fail asserted")
+    check_bypass(case, trace, 0, "reference lost with the DCO running")
     return case
 
 
@@ -397,6 +402,7 @@ def case_relock():
     relock(case, trace, EVENT_CYCLE, UNLOCK_CYCLES, "5 ns reference phase step")
     case.expect(trace.restarts[-1] == 1, f"restarts reads {trace.restarts[-1]}, not 1")
     case.expect(not trace.cal_fail.any(), "cal_fail asserted")
+    check_bypass(case, trace, 0, "restart with the DCO running")
     return case
 
 
@@ -552,6 +558,73 @@ def case_ratio_refused():
     return case
 
 
+def check_bypass(case, trace, start, label):
+    """Bypass closed from a reset at cycle start through the wait, opened as the search starts and
+    before its first count, then left open; the cycle of the release or None."""
+    release = first(trace.tail_bypass == 0, start)
+    if not case.expect(release is not None, f"{label}: tail_bypass never released"):
+        return None
+    case.expect(trace.tail_bypass[start:release].all(), f"{label}: tail_bypass open before cycle {release}")
+    search = first(trace.state != STATE_STARTUP, start + RESET_HOLD_CYCLES)
+    case.expect(search == release, f"{label}: tail_bypass released at cycle {release}, the wait ended at {search}")
+    case.expect(release - start >= STARTUP_CYCLES, f"{label}: tail_bypass released {release - start} cycles after reset")
+    running = trace.frequency_hz[start + cycle.RESET_CYCLES + 4:release] > 0
+    case.expect(running.all(), f"{label}: DCO not running while the bypass is closed")
+    count = first(trace.window_opened, start)
+    case.expect(count is not None and count > release,
+                f"{label}: first count opened at cycle {count}, tail_bypass released at {release}")
+    reclosed = first(trace.tail_bypass, release)
+    case.expect(reclosed is None, f"{label}: tail_bypass closed again at cycle {reclosed} with the DCO running")
+    return release
+
+
+def bypass_params(corner="typical", sign=1):
+    return corner_params(corner, release_step_hz=sign * RELEASE_STEP_HZ, tail_tau_s=TAIL_TAU_S)
+
+
+def case_bypass_startup():
+    case = Case("tail_bypass_startup")
+    trace = simulate(bypass_params(), LOCK_CYCLES)
+    release = check_bypass(case, trace, 0, "from reset")
+    if check_lock(case, trace) is not None and release is not None:
+        count = first(trace.window_opened, release)
+        case.notes.append(f"released at cycle {release}, first count {count - release} cycles later, "
+                          f"lock after {trace.lock_time_us:.1f} us")
+    return case
+
+
+def case_bypass_after_reset():
+    # a reset in lock turns the DCO off, so the tail starts again from the bypass
+    case = Case("tail_bypass_after_reset")
+    trace = simulate(bypass_params(), EVENT_CYCLE + LOCK_CYCLES, events=[(EVENT_CYCLE, "reset", RESET_HOLD_CYCLES)])
+    case.expect(trace.lock[EVENT_CYCLE - 1], "not locked before the reset")
+    off = trace.frequency_hz[EVENT_CYCLE:EVENT_CYCLE + RESET_HOLD_CYCLES]
+    case.expect(not off.any(), "DCO still running while reset is held")
+    release = check_bypass(case, trace, EVENT_CYCLE, "after the reset")
+    again = lock_cycle_after(trace, EVENT_CYCLE + RESET_HOLD_CYCLES)
+    if case.expect(again is not None, "no lock after the reset"):
+        case.expect(trace.lock_time_us <= LOCK_LIMIT_US, f"lock {trace.lock_time_us:.1f} us after the reset")
+        case.expect(trace.lock[again:].all(), "lock dropped after the relock")
+        if release is not None:
+            case.notes.append(f"released {release - EVENT_CYCLE} cycles after the reset, "
+                              f"lock {trace.lock_time_us:.1f} us after it")
+    return case
+
+
+def case_release_step(corner):
+    # the release step moves every count before the trim, so both signs are run
+    case = Case(f"release_step_{corner}")
+    times = []
+    for sign in (1, -1):
+        trace = simulate(bypass_params(corner, sign), LOCK_CYCLES)
+        label = f"{sign * RELEASE_STEP_HZ / 1e3:+g} kHz"
+        if check_lock(case, trace, label) is not None:
+            times.append(f"{trace.lock_time_us:.1f} us at {label}")
+    if times:
+        case.notes.append(f"lock after {', '.join(times)}, tau {TAIL_TAU_S * 1e6:g} us")
+    return case
+
+
 def case_reset_after_writes():
     case = Case("reset_after_two_writes")
     trace = ratio_run([(600, "write", (REG_ADC_RATIO, 8)), (602, "write", (REG_ADC_RATIO, 16)),
@@ -621,6 +694,8 @@ def run_cases():
                 lambda: case_trim_sum_not_positive(stuck=0)]
     planned += [lambda corner=corner, model=model: case_small_steps(corner, model)
                 for corner in CORNERS for model in (False, True)]
+    planned += [case_bypass_startup, case_bypass_after_reset]
+    planned += [lambda corner=corner: case_release_step(corner) for corner in CORNERS]
     planned += [case_reference, case_relock, case_narrow_frequency_step, case_restart_limit,
                 case_ratio_sweep, case_ratio_refused, case_reset_after_writes, case_registers, case_manual]
     misses = 0
