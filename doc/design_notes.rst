@@ -1508,3 +1508,26 @@ now runs at a reltol of 1e-4, which clears the start (the kicks' phase shifts ar
 femtosecond, so the tighter tolerance is wanted anyway), and a probe that holds fewer than five
 whole cycles after its fit start fits its last five cycles from half that time on. A probe that
 already held five cycles is fitted exactly as before.
+
+Tail filter slower than the start-up wait
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DCO's tail-gate filter moved to 330 kohm into 20 pF for its noise, its time constant of
+5.6 to 11 us over the corners is longer than the sequencer's 5 us wait. From a cold start the gate
+covers only about half its swing in the wait, so the first search count would be made on a DCO
+that is not yet running and the search would end in the wrong band (design review F1). The
+sequencer now drives ``tail_bypass``, which closes a switch across the filter resistor from reset
+to the end of the wait and opens it on the edge that enters the search, 16 cycles before the
+first count can open. The cycle mode models the release as a frequency step relaxing with the
+filter's time constant. With 14 kHz and 11 us, of either sign, the lock time stays 405.8 us at
+every corner file (cycle mode of the RTL, seed 7), because the step is far below a count's
+resolution and has decayed long before the fine-step counts.
+
+Reset test sampled 600 us after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Icarus reset bench took its sample point from a constant of ``tobalo/logic.py`` that the
+cycle-mode cases defined a second time further down, so it sampled the outputs 60 000 cycles
+after reset, not the 32 cycles that the logic document gives. It passed either way. The bench now
+has a constant of its own, samples at 32 cycles, inside the start-up wait, and its pytest also
+checks that ``tail_bypass`` reads 1 there and during reset.

@@ -81,9 +81,9 @@ Sequence
 
 Every output of the top is reset asynchronously, and each clock domain releases its reset
 through two flops. While the sequencer calibrates, it holds the filter in reset and sets the DCO
-codes through the filter's start word. The wait after reset (5 us by default) is about ten times
-the 0.4 to 0.6 us that the DCO's tail filter takes to settle, so every count is made on a
-settled DCO.
+codes through the filter's start word. The DCO starts during the wait after reset (5 us by
+default) with its tail filter bypassed, so every count is made on a settled DCO (see the tail
+filter bypass below).
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -225,12 +225,64 @@ without a change and clears it after four changes. ``lock`` is gated by that flo
 since the ``ref_clk`` domain stops with its reference. The bias, DCO and dividers stay enabled
 while the sequencer holds, so the monitor keeps its clock and sees the reference return.
 
+Tail filter bypass
+------------------
+
+The DCO's tail-gate filter (330 kohm of rhigh into 20 pF) has a time constant of about 7 us at
+typical, 5.6 us at fast and 11 us at ss and -40 C. From a cold start it would cover only half its
+swing in the 5 us wait, and the first search count would be made on a DCO that is not yet
+running. A switch across the filter resistor, closed while ``tail_bypass`` is high, lets the gate
+settle within the wait. Six time constants of waiting instead would take 43 to 63 us of the lock
+time.
+
+``tail_bypass`` is driven directly by a flop of ``pll_sequencer`` that reset sets to 1, so it
+cannot glitch.
+
+.. list-table:: Bypass timing
+   :header-rows: 1
+
+   * - event
+     - ``tail_bypass``
+   * - ``rst_n`` low
+     - 1 at once (asynchronous reset), with the bias, DCO and dividers off
+   * - start-up wait of ``startup_wait`` cycles
+     - 1, with the bias, DCO and dividers enabled from the first cycle
+   * - end of the wait
+     - 0 on the ``ref_clk`` edge that enters the search (or the manual state)
+   * - first search count
+     - opens 16 cycles after the release at the earliest (17 in the cycle mode)
+   * - restart bit, loss of lock, failed lock attempt, lost reference, ``cal_fail``
+     - stays 0, since the DCO keeps running
+   * - any later return to start-up, which is entered only from reset
+     - 1 again through the wait
+
+Opening the switch is estimated to couple some 50 uV onto the 20 pF, which moves the DCO by 9 to 14 kHz
+and relaxes with the filter's time constant at under 3 Hz a ns. A search count over 1024 cycles
+resolves 3.1 MHz and a count over 4096 cycles 0.78 MHz, and the step has fallen below 0.1 kHz by
+the first fine-step count, so no gap beyond the 16 cycles is needed. In the cycle mode a step of
+14 kHz with an 11 us time constant, of either sign, leaves the lock time and the locked codes
+unchanged at every corner file.
+
+ADC ratio
+---------
+
 The ADC ratio register accepts 8 to 32 (the whole write word is compared) and sets
 ``ratio_refused`` on any other write. An accepted word waits until the divider side has
 acknowledged the last one, then becomes the held word and flips the request toggle. The divider
 side loads the held word into ``adc_ratio`` and pulses ``adc_load`` on the ``adc_clk`` edge after
 its two-flop synchroniser sees the toggle. Reset sets the held word and ``adc_ratio`` to 32 and
 clears both ends of the toggle.
+
+``adc_clk`` is the ADC divider's own output, and both ``adc_ratio`` and ``adc_load`` are flops on
+its rising edge. ``adc_load`` therefore rises one clock-to-output delay after a rising ``adc_clk``
+edge and falls the same delay after the next one, so it is high for exactly one ADC clock period.
+``adc_ratio`` changes on the edge that raises ``adc_load`` and is stable for the whole pulse.
+
+The ADC divider must apply a load by the following rule, as the ADC sees its clock. The period
+that starts at the rising edge which raises ``adc_load`` may be irregular, but it is never shorter
+than the shorter of the old and new ratios (in DCO periods). Every period from the next rising
+edge on holds the new ratio. A change from 8 to 32 may therefore give one period of 8 to 32 DCO
+periods, and then 32 in every period.
 
 Registers
 ---------
@@ -333,7 +385,13 @@ decision reaches ``early`` one reference edge later, the retimed path of the det
 reference phase step lengthens or shortens the reference period before it, so no divided edge
 is lost or counted twice when the step moves the reference edge past one. A new
 divider phase is drawn at every count window that opens while the filter is held. The DCO and
-both dividers stop whenever their enables are low. 50 000 cycles take about 1 s of CPU.
+both dividers stop whenever their enables are low.
+
+The tail filter is taken as settled while ``tail_bypass`` is high. When it falls, the DCO's
+frequency steps by ``release_step_hz`` and relaxes as exp(-t / ``tail_tau_s``), evaluated at the
+middle of each reference period. Both default to 0, which leaves the DCO as it was, and a corner
+file may give them as ``release_step_hz`` and ``tail_tau_s`` lines. A step with no time constant
+is refused. 50 000 cycles take about 1 s of CPU.
 
 Verilator's flops start at zero and its asynchronous resets act on an edge, so the shim clocks
 every reset synchroniser high before it drops ``rst_n``. Icarus and the silicon see the level.
@@ -383,13 +441,26 @@ detector's 0.05 ps.
    * - ``neighbour_band_also_out``
      - as above with band 33 starting 1 MHz above the target
      - ``cal_fail`` after two fine-step checks, lock never asserted
+   * - ``tail_bypass_startup``
+     - typical corner parameters with a release step of 14 kHz and a time constant of 11 us
+     - ``tail_bypass`` high from reset to the end of the wait with the DCO running, released on
+       the cycle that leaves start-up and before the first count opens, never closed again, lock
+       as above
+   * - ``tail_bypass_after_reset``
+     - as above, with reset held for 3 cycles at cycle 52 000
+     - DCO off during reset, ``tail_bypass`` as above from the reset on, lock within 500 us of
+       the reset and held
+   * - ``release_step_CORNER``
+     - corner parameters with a release step of +14 and -14 kHz and a time constant of 11 us
+     - lock as above at both signs
    * - ``reference_missing_and_back``
      - reference stopped at cycle 52 000 for 200 cycles
      - lock cleared within 12 cycles and held low, ``ref_lost`` set, DCO kept running, band
-       search after the return and lock within 500 us of it
+       search after the return and lock within 500 us of it, ``tail_bypass`` never closed again
    * - ``loss_of_lock_and_relock``
      - 5 ns reference phase step in lock
-     - lock lost within 11 x 1024 + 64 cycles, relock within 500 us, one restart
+     - lock lost within 11 x 1024 + 64 cycles, relock within 500 us, one restart,
+       ``tail_bypass`` never closed again
    * - ``frequency_step_in_narrow_gear``
      - 6.25 MHz DCO step in lock
      - lock lost within 2 x (4096 + 64) + 1024 cycles, relock within 500 us
@@ -437,9 +508,10 @@ lint on every module as its own top and compiles both tops in Icarus.
 Results
 ~~~~~~~
 
-Run: ``signoff sim signoff/tobalo.toml logic --corner typical`` on this tree, cycle mode on the
-RTL with DCO parameters from the schematic ``dco`` bench. The bench took 27.4 s of CPU (user
-and system) with the library already built, and 40.8 s when it builds the library.
+Run: ``signoff sim signoff/tobalo.toml logic`` on this tree (37 cases and the reset test), cycle
+mode on the RTL with DCO parameters from the schematic ``dco`` bench. The bench took 34.8 s of
+CPU (user and system) with the library already built, and 47.8 s when it builds the library, on
+a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +561,12 @@ and system) with the library already built, and 40.8 s when it builds the librar
      - 10 090, 5 020
    * - relock after a 5 ns phase step, after a returning reference, after a 6.25 MHz step (us)
      - 400.8, 400.9, 400.8
+   * - ``tail_bypass`` released after reset, first count after the release (cycles)
+     - 504 (502 after the reset synchroniser releases), 17
+   * - ``tail_bypass`` released after a reset in lock, lock after that reset
+     - 505 cycles (reset held 3 cycles), 405.8 us
+   * - lock time with a release step of +14 or -14 kHz and 11 us (``release_step_*``)
+     - 405.8 us at both signs and every corner file, the same as without the step
 
 Every lock from reset takes the same 405.8 us, since the trim always runs five windows and the
 other steps have fixed lengths.
@@ -536,5 +614,6 @@ At fast the ``model`` bench's bandwidth moves by about 10% for each unit of Kp n
 the window of 1.5 to 2.5 MHz holds Kp of 34 to 38 only, and a spread of 7% in Kp reaches past it.
 
 The planted fault ``tests/faults/narrow_sign.patch`` swaps the proportional sign of the narrow
-gear in ``loop_filter``. With it the bench prints ``failures = 59``, and every case that must
-lock from reset misses, because the run-length rule refuses lock.
+gear in ``loop_filter``. With it the bench prints ``failures = 68`` (``python3 -m tobalo.logic``
+on a patched copy built by ``make cycle``), and every case that must lock from reset misses,
+because the run-length rule refuses lock.
