@@ -612,7 +612,7 @@ def case_bypass_after_reset():
 
 
 def case_release_step(corner):
-    # the release step moves every count before the trim, so both signs are run
+    # either sign of the step could be the slower to lock, so both are run
     case = Case(f"release_step_{corner}")
     times = []
     for sign in (1, -1):
