@@ -1,4 +1,4 @@
-cml_tb dco_buffer into cml_cell23 dividing by 2 and 3
+cml_tb dco_buffer into cml_cell23 dividing by 2 and 3, fed by the bias block
 
 .param freq=3.2g
 
@@ -11,10 +11,11 @@ rsource_n src_n tank_n 50
 vsupply_buffer vdd_buffer 0 {vdd}
 vsupply_cell vdd_cell 0 {vdd}
 vsupply_logic vdd_logic 0 {vdd}
-ibuffer2 vdd_buffer ibias_buffer2 100u
-ibuffer3 vdd_buffer ibias_buffer3 100u
-icell2 vdd_cell ibias_two 100u
-icell3 vdd_cell ibias_three 100u
+
+* bias block on a supply of its own, with the dco core's diode on its dco output
+vsupply_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 vdd_bias ibias_dco ibias_buffer2 ibias_buffer3 ibias_two ibias_three bias
+xdco_diode ibias_dco ibias_dco vdd_bias vdd_bias sg13_lv_pmos w=24u l=0.26u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xhigh high vdd_logic 0 sg13g2_tiehi
 xlow low vdd_logic 0 sg13g2_tielo
 rhalf_top vdd_logic half 10k
