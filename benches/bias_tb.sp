@@ -13,7 +13,7 @@ xdut vdd 0 en ibias_dco ibias_buf0 ibias_buf1 ibias_cml0 ibias_cml1 bias
 * dco core diode, 200 ua near vdd - 0.6 v
 vdco ibias_dco dco_load 0
 xdco dco_load dco_load vdd vdd sg13_lv_pmos w=24u l=0.26u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-* local mirror diodes, 100 ua near 0.55 v
+* local mirror diodes, 115 ua near 0.55 v
 vbuf0 ibias_buf0 buf0_load 0
 xbuf0 buf0_load buf0_load 0 0 sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vbuf1 ibias_buf1 buf1_load 0
