@@ -55,24 +55,31 @@ foreach fghz 3.2 3.6 4.0 4.4 4.8 5.2 5.6 6.0
   meas tran out2_low min v(out2_p) from=$&start to=$&stop
   meas tran out3_high max v(out3_p) from=$&start to=$&stop
   meas tran out3_low min v(out3_p) from=$&start to=$&stop
+  meas tran cmos2_high max v(cmos2) from=$&start to=$&stop
+  meas tran cmos2_low min v(cmos2) from=$&start to=$&stop
   meas tran cmos3_high max v(cmos3) from=$&start to=$&stop
   meas tran cmos3_low min v(cmos3) from=$&start to=$&stop
   let count_2 = 0
   let count_3 = 0
+  let count_cmos_2 = 0
   let count_cmos_3 = 0
-  * a stage that stopped switching is scored as a miss, because a crossing search on it would fail
-  if out2_high-out2_low > 0.1 & out3_high-out3_low > 0.1 & cmos3_high-cmos3_low > 0.8
+  * A stage that stopped switching is scored as a miss, because a crossing search on it would fail.
+  * Both level shifters are checked, since a small divide-by-2 swing can still cross its mean.
+  if out2_high-out2_low > 0.1 & out3_high-out3_low > 0.1 & cmos2_high-cmos2_low > 0.8 & cmos3_high-cmos3_low > 0.8
     meas tran ta1 when v(out2_p)=v(out2_n) rise=1 td=$&start
     meas tran ta2 when v(out2_p)=v(out2_n) rise=5 td=$&start
     meas tran tb1 when v(out3_p)=v(out3_n) rise=1 td=$&start
     meas tran tb2 when v(out3_p)=v(out3_n) rise=5 td=$&start
+    meas tran td1 when v(cmos2)=v(half) rise=1 td=$&start
+    meas tran td2 when v(cmos2)=v(half) rise=5 td=$&start
     meas tran tc1 when v(cmos3)=v(half) rise=1 td=$&start
     meas tran tc2 when v(cmos3)=v(half) rise=5 td=$&start
     let count_2 = (ta2-ta1)/(4*period_in)
     let count_3 = (tb2-tb1)/(4*period_in)
+    let count_cmos_2 = (td2-td1)/(4*period_in)
     let count_cmos_3 = (tc2-tc1)/(4*period_in)
   end
-  if abs(count_2-2) < 0.02 & abs(count_3-3) < 0.02 & abs(count_cmos_3-3) < 0.02 & found = 1
+  if abs(count_2-2) < 0.02 & abs(count_3-3) < 0.02 & abs(count_cmos_2-2) < 0.02 & abs(count_cmos_3-3) < 0.02 & found = 1
     let fmax = $fghz
   else
     let found = 0
@@ -80,6 +87,8 @@ foreach fghz 3.2 3.6 4.0 4.4 4.8 5.2 5.6 6.0
   if $fghz = 3.2
     echo "count_2 = $&count_2"
     echo "count_3 = $&count_3"
+    echo "count_cmos_2 = $&count_cmos_2"
+    echo "count_cmos_3 = $&count_cmos_3"
     meas tran swing_high max v(out2_p) from=$&start to=$&stop
     meas tran swing_low min v(out2_p) from=$&start to=$&stop
     let swing_mv = 1000*(swing_high-swing_low)

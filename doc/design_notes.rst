@@ -1686,8 +1686,8 @@ About 42% of the source resistance is now rsil, whose +3100 ppm/K partly offsets
 fall with temperature, and the outputs are 2.4 times the core device instead of 2.1. The cell
 then gets 80.3 uA at ss, -40 C and 108.8 uA at slow, and divides at every point above.
 
-A first attempt ran the core in weak inversion (xn1 12 um and xn2 96 um at 20 uA a branch) on
-rsil alone, which holds the current within 2% from -40 to 125 C at tt. It failed because the
+A first attempt ran the core in weak inversion (xn1 12 um and xn2 96 um at about 26 uA a branch) on
+rsil alone, which holds the current within 3% from -40 to 125 C at tt. It failed because the
 process and the rsil corner remain: ss with wcs passives gave 80% of typical at 125 C, below
 what the cell needs there.
 
@@ -1696,7 +1696,7 @@ Reference buffer over its current and jitter budgets
 
 The self-biased input inverter drew 640 uA at fast (budget 0.5 mA) and added an estimated 345 fs
 at slow (budget 0.3 ps), because its current follows VDD - Vtn - abs(Vtp). Starving it from a
-PMOS header mirrored from a new 54 uA bias output failed twice. With the header at 26 times the
+PMOS header mirrored from a new bias output of about 50 uA failed twice. With the header at 26 times the
 mirror (1.4 mA at the trip point) and the inverter 1.5 times wider, the estimate rose to 384,
 387 and 405 fs at typical, slow and fast and the current at fast stayed at 650 uA. With 40 times
 the mirror it gave 309 and 339 fs at typical and slow. The header's own noise reaches the output,
