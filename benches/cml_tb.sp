@@ -66,6 +66,16 @@ foreach fghz 3.2 3.6 4.0 4.4 4.8 5.2 5.6 6.0
   * A stage that stopped switching is scored as a miss, because a crossing search on it would fail.
   * Both level shifters are checked, since a small divide-by-2 swing can still cross its mean.
   if out2_high-out2_low > 0.1 & out3_high-out3_low > 0.1 & cmos2_high-cmos2_low > 0.8 & cmos3_high-cmos3_low > 0.8
+    * A stage that drops out inside the window has fewer than five edges, and a failed measure keeps
+    * the value it had, so every edge time starts at zero and such a count scores as a miss.
+    let ta1 = 0
+    let ta2 = 0
+    let tb1 = 0
+    let tb2 = 0
+    let tc1 = 0
+    let tc2 = 0
+    let td1 = 0
+    let td2 = 0
     meas tran ta1 when v(out2_p)=v(out2_n) rise=1 td=$&start
     meas tran ta2 when v(out2_p)=v(out2_n) rise=5 td=$&start
     meas tran tb1 when v(out3_p)=v(out3_n) rise=1 td=$&start

@@ -11,8 +11,8 @@ xfeedback stage1 gate vss rhigh w=0.5u l=68u
 
 * supply of the input inverter
 * The inverter draws its trip current from a reservoir capacitor fed through about 400 ohm of rppd,
-* so a stage that would draw more drops its own supply. This holds the average current to 195 to
-* 330 ua from slow to fast where the bare stage drew 249 to 640 ua. The RC of about 1 ns refills the
+* so a stage that would draw more drops its own supply. This holds the average current to 214 to
+* 355 ua from slow to fast where the bare stage drew 249 to 640 ua. The RC of about 1 ns refills the
 * reservoir between the two crossings of a cycle.
 xrsupply vdd supply vss rppd w=2u l=2.8u
 xreservoir supply vss cap_cmim w=40u l=40u
@@ -20,10 +20,10 @@ xreservoir supply vss cap_cmim w=40u l=40u
 * self-biased input inverter
 * The input stage is sized by noise. Its rms timing noise goes as 1/sqrt(gm), and it draws its
 * full current only while the sine passes the trip point, so the average stays near a quarter of it.
-* 1.25 times the bare stage's 48u, since the reservoir runs it about 0.1 V below vdd (gmid_lv_nmos, l=0.26u, gm/id 8: 26.8 ua/um)
-xn1 stage1 gate vss vss sg13_lv_nmos w=60u l=0.26u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+* 1.5 times the bare stage's 48u, since the reservoir runs it about 0.1 V below vdd (gmid_lv_nmos, l=0.26u, gm/id 8: 26.8 ua/um)
+xn1 stage1 gate vss vss sg13_lv_nmos w=72u l=0.26u ng=12 as=15.6p ad=13.68p ps=89.64u pd=76.56u
 * three times xn1 for the same current (gmid_lv_pmos, l=0.26u, gm/id 8: 8.5 ua/um), gm/gds 43 keeps the gain
-xp1 stage1 gate supply vdd sg13_lv_pmos w=180u l=0.26u ng=30 as=36p ad=34.2p ps=204u pd=191.4u
+xp1 stage1 gate supply vdd sg13_lv_pmos w=216u l=0.26u ng=36 as=42.84p ad=41.04p ps=241.8u pd=229.68u
 
 * second stage
 * two unit inverters (gate_delay inv_unit_wn1_wp2, typical): small enough that its crowbar current stays low on the slow stage1 edge

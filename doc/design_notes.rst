@@ -1514,23 +1514,23 @@ Bias, CML cell and reference buffer over the operating range
 
 The bias block is still a constant-gm reference with its start-up branch and enable switches, but
 about 42% of its source resistance is now rsil in series with rppd, and its four CML and buffer
-outputs give 115 uA at typical. The DCO output stays at 200 uA. The reference buffer's input
-inverter now runs from a reservoir capacitor (2.4 pF of cap_cmim) fed through about 400 ohm of
-rppd, and the inverter is 1.25 times wider. ``cml_cell23`` and ``cml_to_cmos`` are unchanged, and
-``cml_tb`` now feeds its buffers and cells from the bias block (on a supply of its own, with the
-DCO core's diode on the DCO output) in place of ideal 100 uA sources.
+outputs give 115 uA at typical. The DCO output stays at 200 uA at typical, and the port list is
+unchanged. The reference buffer's input inverter now runs from a reservoir capacitor (2.4 pF of
+cap_cmim) fed through about 400 ohm of rppd, and the inverter is 1.5 times wider. ``cml_cell23``
+and ``cml_to_cmos`` keep their circuits. ``cml_tb`` now feeds its buffers and cells from the bias
+block (on a supply of its own, with the DCO core's diode on the DCO output) in place of ideal
+100 uA sources, and it checks both level shifters.
 
 Results
 ~~~~~~~
 
 Every figure comes from the schematic, run with ``signoff sim signoff/tobalo.toml BENCH --corner
 CORNER``. The crossings add ``--at temp=-40`` at slow and ``--at vdd=1.14 --at temp=125`` at
-fast. ``--at`` cannot set the passives' corner, since it only sets deck parameters, so the rows
-with ss and bcs or ff and wcs passives come from hand-run decks of the same netlists with the
-kit's corner libraries named directly (ss with bcs at -40 C, ff with wcs at 125 C, both at
-1.14 V).
+fast. ``--at`` cannot set the passives' corner, since it only sets deck parameters, so the points
+with ss and bcs or ff and wcs passives come from hand-run copies of the same benches with the
+kit's corner libraries named directly, all at 1.14 V.
 
-.. list-table:: ``bias_tb``, old block and new block (``i_dco_ua`` and ``i_buf0_ua``)
+.. list-table:: ``bias_tb``, old block and new block
    :header-rows: 1
 
    * - point
@@ -1538,81 +1538,146 @@ kit's corner libraries named directly (ss with bcs at -40 C, ff with wcs at 125 
      - old ``i_buf0_ua``
      - new ``i_dco_ua``
      - new ``i_buf0_ua``
+     - new ``i_supply_ua``
    * - typical
      - 200.1
      - 100.0
      - 201.0
      - 115.1
+     - 559
    * - slow
      - 211.4
      - 110.8
      - 183.9
      - 108.8
+     - 528
    * - fast
      - 211.8
      - 100.5
      - 238.5
      - 131.4
+     - 639
    * - slow at -40 C
      - 123.0
      - 63.5
      - 134.8
      - 80.3
+     - 391
    * - fast at 125 C and 1.14 V
      - 309.7
      - 157.6
      - 280.8
      - 161.9
+     - 785
+   * - ss, bcs, -40 C (hand run)
+     - 156.1
+     - 82.2
+     - 177.1
+     - 107.7
+     - 524
+   * - ss, bcs, 125 C (hand run)
+     - 266.7
+     - 142.8
+     - 241.4
+     - 146.5
+     - 711
+   * - ff, wcs, 125 C (hand run)
+     - 246.7
+     - 122.4
+     - 215.4
+     - 120.5
+     - 584
+   * - ff, wcs, -40 C (hand run)
+     - 151.2
+     - 72.3
+     - 165.0
+     - 91.4
+     - 444
 
-Over these five points the DCO output spans 2.52 to 1 in the old block and 2.08 to 1 in the new
-one, and the CML output spans 0.63 to 1.58 of its typical value in the old block and 0.70 to
-1.41 in the new one. The new block draws 559 uA at typical (498 before), 528 at slow and 639 at
-fast, without the DCO's 200 uA. The hand-run decks give the old block's CML output as 82.2 uA
-(ss, bcs, -40 C) and 122.4 uA (ff, wcs, 125 C).
+Over these nine points the DCO output spans 123 to 310 uA in the old block (2.52 to 1) and 135 to
+281 uA in the new one (2.08 to 1). The CML and buffer outputs span 0.63 to 1.58 of their typical
+value in the old block and 0.70 to 1.41 in the new one. ``i_supply_ua`` leaves out the DCO's
+current, and the old block drew 498 uA at typical. The largest output current with ``en`` low
+(``i_off_ua``) and the start-up times are as before (0.68 uA at fast with 125 C, 14.3 ns from
+``en`` at slow).
 
-.. list-table:: ``cml_tb`` with the bias block (divide by 2 and 3 at 3.2 GHz)
+.. list-table:: ``cml_tb`` with the bias block (3.2 GHz, divide by 2 and 3, both level shifters)
    :header-rows: 1
 
    * - point
-     - ``count_2``, ``count_3``
+     - counts
      - ``swing_mv``
      - ``fmax_ghz``
      - ``cell_ma``
    * - typical
-     - 2.000, 3.000
+     - 2, 3, 2, 3
      - 371
      - 6.0 (the sweep's top)
      - 3.96
    * - slow
-     - 2.000, 3.000
+     - 2, 3, 2, 3
      - 312
      - 4.4
      - 3.48
    * - fast
-     - 2.000, 3.000
+     - 2, 3, 2, 3
      - 417
      - 6.0
      - 4.70
    * - slow at -40 C
-     - 2.000, 3.000
+     - 2, 3, 2, 3
      - 260
-     - 4.8
+     - 4.4
      - 2.66
    * - fast at 125 C and 1.14 V
-     - 2.000, 3.000
+     - 2, 3, 2, 3
      - 363
      - 5.6
      - 5.01
+   * - ss, bcs, -40 C (hand run)
+     - 2, 3, 2, 3
+     - 284
+     - 4.8
+     - 3.44
+   * - ss, bcs, 125 C (hand run)
+     - 2, 3, 2, 3
+     - 271
+     - 4.4
+     - 4.24
+   * - ff, wcs, 125 C (hand run)
+     - 2, 3, 2, 3
+     - 393
+     - 5.2
+     - 4.14
+   * - ff, wcs, -40 C (hand run)
+     - 2, 3, 2, 3
+     - 336
+     - 5.6
+     - 3.25
 
-With the old bench's ideal 100 uA sources the cell gave 312 mV and 5.2 GHz at typical, 273 mV and
-4.0 GHz at slow, and counted nothing at fast with 125 C and 1.14 V (``fmax_ghz = 0``), where the
-cell needs more than 100 uA.
+The counts are ``count_2``, ``count_3``, ``count_cmos_2`` and ``count_cmos_3``, each within 0.001
+of its ratio. The same bench with the old bias block counts nothing at slow with -40 C (156 mV
+of swing) and at ss, bcs, -40 C (162 mV). With the old bench's ideal 100 uA sources the cell gave
+312 mV and 5.2 GHz at typical and 273 mV and 4.0 GHz at slow, and counted nothing at fast with
+125 C and 1.14 V.
 
-The ADC clock counts through ``dco_buffer``, ``adc_divider`` and ``adc_clock_driver`` fed by the
-new bias block in a hand-run copy of the ``duty`` deck whose two ideal sources were replaced by
-the bias block. Its three periods read 8.000 and 32.000 input periods at both crossings, with a
-duty of 50.48% (ratio 8) at slow and -40 C, and 50.23% (ratio 8) and 50.06% (ratio 32) at fast
-with 125 C and 1.14 V.
+The ADC clock was also run through ``dco_buffer``, ``adc_divider`` and ``adc_clock_driver`` fed by
+the new bias block, in a hand-run copy of the ``duty`` deck whose two ideal sources were replaced
+by the bias block (tank drive unchanged). Its three periods read 8.000 and 32.000 input periods
+at both crossings.
+
+.. list-table:: ADC clock duty, hand-run ``duty`` deck with the bias block (worst of three periods)
+   :header-rows: 1
+
+   * - point
+     - ratio 8
+     - ratio 32
+   * - slow at -40 C
+     - 50.48%
+     - 50.13%
+   * - fast at 125 C and 1.14 V
+     - 50.23%
+     - 50.06%
 
 .. list-table:: ``ref_buffer_tb``, old stage and new stage
    :header-rows: 1
@@ -1621,53 +1686,78 @@ with 125 C and 1.14 V.
      - old ``jitter_est_fs``
      - old ``i_supply_ua``
      - new ``jitter_est_fs``
+     - new, supply held
      - new ``i_supply_ua``
      - new ``delay_ps``
      - new ``duty_pct``
    * - typical
      - 279
      - 352
-     - 201
-     - 227
-     - 445
-     - 48.6
+     - 186
+     - 204
+     - 254
+     - 448
+     - 48.8
    * - slow
      - 345
      - 249
-     - 259
-     - 190
-     - 547
-     - 48.1
+     - 238
+     - 264
+     - 214
+     - 555
+     - 48.2
    * - fast
      - 236
      - 640
-     - 158
-     - 320
-     - 350
-     - 49.3
+     - 145
+     - 155
+     - 355
+     - 344
+     - 49.5
    * - slow at -40 C
      - 255
      - 103
-     - 197
-     - 96
-     - 530
-     - 48.4
+     - 182
+     - 199
+     - 109
+     - 541
+     - 48.5
    * - fast at 125 C and 1.14 V
      - 341
      - 630
+     - 206
      - 223
-     - 362
+     - 404
+     - 371
+     - 49.9
+   * - ss, bcs, 125 C (hand run)
+     -
+     -
+     - 241
+     - 267
+     - 225
+     -
+     -
+   * - ff, wcs, 125 C (hand run)
+     -
+     -
+     - 200
+     - 218
      - 374
-     - 49.6
+     -
+     -
 
-The jitter figures are estimates from ``.noise`` at the operating point and the simulated edge
-slope, since the transient runs are noiseless. At the operating point the series rppd carries the
-inverter's whole trip current, so the stage sits lower there than it does while running on the
-reservoir, and the estimate is taken at that lower supply. The rise and fall times of
-``ref_clk`` are unchanged (64 and 52 ps at typical), because the output drivers are. The delay
-grows by about 230 ps and moves the loop's static phase, which the loop bench measures at each
-corner. ``bbpd_tb`` drives the detector from its own 40 ps source through 100 ohm, so its flip
-point does not depend on the reference buffer.
+The jitter figures are estimates from ``.noise`` and the simulated edge slope, since the transient
+runs are noiseless. At the bench's operating point the series rppd carries the inverter's whole
+trip current, so the stage sits 0.12 to 0.16 V lower there than its running mean. The column
+"supply held" repeats the ``.noise`` with the resistor replaced by a source at that running mean
+(a hand run, same slope), and reads about 10% higher than the bench. Both stay under 300 fs at
+every point. With no reference the stage rests at its trip point and draws 591 uA at typical and
+799 uA at fast (1540 and 2611 uA before). The rise and fall times of ``ref_clk`` are unchanged
+(64 and 52 ps at typical), because the output drivers are. The delay grows by about 230 ps and
+moves the loop's static phase, which the loop bench measures at each corner. ``bbpd_tb`` drives
+the detector from its own 40 ps source through 100 ohm, so its flip point does not depend on the
+reference buffer, and it reads 47.55 ps at typical before and after.
 
 CML cell stopped at ss, 1.14 V and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1676,34 +1766,48 @@ With the old bias block the ADC clock stopped at ss, 1.14 V and -40 C with wcs p
 constant-gm reference holds the gm of its own device at 1/R, so its current goes as 1/(mu R^2).
 Cold raises the mobility and wcs raises R, and the outputs fell to 63.5 uA. The CML cell's swing
 is its tail current times its rppd load, and at that current the divide-by-2 output swung about
-0.16 V and ``cml_to_cmos`` no longer converted it. Hand runs of the cell from ideal sources at
-that point divide from about 70 uA, and the buffer's current hardly matters. At the other end the
-cell needs its current to rise with temperature: at ss, 125 C it fails at 80 uA and divides at
-90 uA, and at ff, 125 C, 1.14 V it fails at 100 uA. A pure constant-gm on rppd has the right
-trend but too much of it.
+0.16 V and its ``cml_to_cmos`` stayed high. Hand runs of the cell from ideal sources at that
+point divide from about 70 uA, and the buffer's current hardly matters. At the hot end the cell
+needs its current to rise with temperature: at ss, 125 C it fails at 80 uA and divides at 90 uA,
+and at ff, 125 C, 1.14 V it fails at 100 uA. A constant-gm on rppd alone has the right trend but
+too much of it.
 
 About 42% of the source resistance is now rsil, whose +3100 ppm/K partly offsets the mobility's
 fall with temperature, and the outputs are 2.4 times the core device instead of 2.1. The cell
-then gets 80.3 uA at ss, -40 C and 108.8 uA at slow, and divides at every point above.
+then gets 80.3 uA at ss, -40 C and 108.8 uA at slow, and divides at every point in the tables.
 
-A first attempt ran the core in weak inversion (xn1 12 um and xn2 96 um at about 26 uA a branch) on
-rsil alone, which holds the current within 3% from -40 to 125 C at tt. It failed because the
-process and the rsil corner remain: ss with wcs passives gave 80% of typical at 125 C, below
-what the cell needs there.
+A first attempt ran the core in weak inversion (xn1 12 um and xn2 96 um at about 26 uA a branch)
+on rsil alone, which holds the current within 3% from -40 to 125 C at tt. It failed because the
+process and the rsil corner remain: ss with wcs passives gave 80% of typical at 125 C, below what
+the cell needs there.
+
+CML bench blind to a stopped divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cml_tb`` fed the cells from ideal 100 uA sources, so it could not see the bias block's low
+current at the crossings, and it counted the divide-by-2 chain on the CML outputs alone. With the
+bias block placed and the old bias, the divide-by-2 latch still crossed its mean at 156 mV and
+``count_2`` read 2.0001 at slow with -40 C, while its level shifter stayed high. The bench now
+also counts both level shifters' outputs (``count_cmos_2``, ``count_cmos_3``), and the old bias
+then reads zero there. A stage that drops out inside the window used to void the run through a
+failed edge measure (seen at ss, bcs, 125 C at 6 GHz), so every edge time starts at zero and such
+a frequency scores as a miss.
 
 Reference buffer over its current and jitter budgets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The self-biased input inverter drew 640 uA at fast (budget 0.5 mA) and added an estimated 345 fs
 at slow (budget 0.3 ps), because its current follows VDD - Vtn - abs(Vtp). Starving it from a
-PMOS header mirrored from a new bias output of about 50 uA failed twice. With the header at 26 times the
-mirror (1.4 mA at the trip point) and the inverter 1.5 times wider, the estimate rose to 384,
-387 and 405 fs at typical, slow and fast and the current at fast stayed at 650 uA. With 40 times
-the mirror it gave 309 and 339 fs at typical and slow. The header's own noise reaches the output,
-the PMOS of the inverter loses its gm to the header's output resistance, and a slew-limited stage
-spends longer at its limit, so its average current barely falls.
+PMOS header mirrored from a new bias output of about 50 uA failed twice. With the header at 26
+times the mirror (1.4 mA at the trip point) and the inverter 1.5 times wider, the estimate rose to
+384, 387 and 405 fs at typical, slow and fast, and the current at fast stayed at 650 uA. With 40
+times the mirror it gave 309 and 339 fs at typical and slow. The header's own noise reaches the
+output, the inverter's PMOS loses its gm to the header's output resistance, and a slew-limited
+stage spends longer at its limit, so its average current barely falls.
 
-A resistor in the supply works instead. The inverter now draws its trip current from a reservoir
+A resistor in the supply works instead. The inverter draws its trip current from a reservoir
 capacitor fed through about 400 ohm of rppd, so a corner that would draw more drops its own
-supply, and the capacitor supplies the current while the sine passes the trip point. Both budgets
-hold at every point in the table above, and no bias output is needed.
+supply, and the capacitor supplies the current while the sine passes the trip point. The first
+such stage, 1.25 times the bare one, gave 259 fs at slow in the bench and 286 fs with the supply
+held, too close to the budget, so the stage is now 1.5 times the bare one. The current is limited
+by the resistor, not referenced to the bias block, and no bias output is needed.
