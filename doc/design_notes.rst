@@ -1598,8 +1598,8 @@ Over these nine points the DCO output spans 123 to 310 uA in the old block (2.52
 281 uA in the new one (2.08 to 1). The CML and buffer outputs span 0.63 to 1.58 of their typical
 value in the old block and 0.70 to 1.41 in the new one. ``i_supply_ua`` leaves out the DCO's
 current, and the old block drew 498 uA at typical. The largest output current with ``en`` low
-(``i_off_ua``) and the start-up times are as before (0.68 uA at fast with 125 C, 14.3 ns from
-``en`` at slow).
+(``i_off_ua``) is unchanged (0.68 uA at fast with 125 C), and the start from ``en`` takes 14.3 ns
+at slow (15.2 ns before).
 
 .. list-table:: ``cml_tb`` with the bias block (3.2 GHz, divide by 2 and 3, both level shifters)
    :header-rows: 1
