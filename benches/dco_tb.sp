@@ -11,6 +11,7 @@ vground vss 0 0
 vcore vdd_core 0 {vdd}
 ibias ibias vss 200u
 xdrv_en en vdd vdd vss sg13g2_buf_1
+xdrv_bypass tail_bypass vss vdd vss sg13g2_buf_1
 
 * tank loads, two dco_buffer inputs
 xbuf0 tank_p tank_n out_p0 out_n0 ibias_buf0 vdd vss dco_buffer
@@ -22,7 +23,7 @@ cout_n0 out_n0 vss 10f
 cout_p1 out_p1 vss 10f
 cout_n1 out_n1 vss 10f
 
-xdco tank_p tank_n en ibias coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine_bin5 fine_bin4
+xdco tank_p tank_n en tail_bypass ibias coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine_bin5 fine_bin4
 + fine_bin3 fine_bin2 fine_bin1 fine_bin0 fine_therm14 fine_therm13 fine_therm12 fine_therm11
 + fine_therm10 fine_therm9 fine_therm8 fine_therm7 fine_therm6 fine_therm5 fine_therm4
 + fine_therm3 fine_therm2 fine_therm1 fine_therm0 frac14 frac13 frac12 frac11 frac10 frac9

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 import threading
@@ -51,9 +52,15 @@ FIT_FROM_NS = 1.5
 QUICK_FIT_FROM_NS = 1.0
 LATE_NS = 1.0
 FIT_CYCLES = 5
-GATE_TAU_NS = 100.0
-GATE_TAU_RANGE_NS = (10.0, 1000.0)
 CTAP_SHARE_GUESS = -0.75
+
+# start-up bypass released in a short run, and the filter's corner from a small-signal sweep
+RELEASE_NS = 2.5
+RELEASE_STOP_NS = 4.5
+RELEASE_EDGE_PS = 50.0
+RELEASE_BEFORE_NS = (1.3, 2.45)
+RELEASE_AFTER_NS = (2.8, 4.5)
+FILTER_SWEEP_HZ = (10.0, 1e8)
 
 # pushing steps at band 32, fine 0
 PUSH_SETTING = (32, 0)
@@ -132,7 +139,7 @@ def folded_lines(settings, parent=True):
 
 
 def instance_line(prefix="", supply="vdd", master="dco"):
-    words = [f"{prefix}tank_p", f"{prefix}tank_n", f"{prefix}en", f"{prefix}ibias"]
+    words = [f"{prefix}tank_p", f"{prefix}tank_n", f"{prefix}en", f"{prefix}tail_bypass", f"{prefix}ibias"]
     words += [prefix + net for net in codes.nets()] + [supply, "vss", master]
     return spice.wrap(words, f"x{prefix}dco").rstrip("\n").split("\n")
 
@@ -170,12 +177,13 @@ def bias_lines():
 
 
 def deck(settings, corner="typical", buffers=False, stop_ns=None, state=None, slow=False,
-         tail_ua=0.0, core_offset_v=0.0, operating_point=False, fold=False):
+         tail_ua=0.0, core_offset_v=0.0, operating_point=False, fold=False, release_ns=None):
     """A transient deck of the whole DCO at one setting, started from a tank kick.
 
     state gives the slow nodes their initial values (see settled_state). tail_ua sinks that much
     more from ibias and core_offset_v moves vdd_core, both for the pushing runs. fold places the
     small bank and the fine segments with each group of equal units folded into one (tobalo.fold).
+    tail_bypass is tied low, or with release_ns held high by a kit buffer that lets it fall then.
     """
     bias, bias_note, bias_block = bias_lines()
     loads, load_note = load_lines(bias_block)
@@ -191,6 +199,12 @@ def deck(settings, corner="typical", buffers=False, stop_ns=None, state=None, sl
     # point has settled with the core unpowered
     lines += ["vsupply vdd 0 {vdd}", f"vcore vdd_core 0 {core}", "vground vss 0 0",
               f"r_en en vdd {DRIVER_OHM}"]
+    if release_ns is None:
+        lines.append(f"r_bypass tail_bypass vss {DRIVER_OHM}")
+    else:
+        fall = f"{release_ns * 1e3 + RELEASE_EDGE_PS:.1f}p"
+        lines += [f"vbypass bypass_in 0 pwl(0 {{vdd}} {release_ns * 1e3:.1f}p {{vdd}} {fall} 0)",
+                  "xdrv_bypass tail_bypass bypass_in vdd vss sg13g2_buf_1"]
     lines += bias + loads
     if tail_ua:
         lines.append(f"ipush ibias vss {tail_ua:.6g}u")
@@ -376,16 +390,22 @@ def tank_figures(wave, settle_ns=SETTLE_NS, drift=True):
         "common_mode_v": float(np.mean(0.5 * (wave["v(tank_p)"][keep] + wave["v(tank_n)"][keep]))),
         "core_ma": float(-np.mean(wave["i(vcore)"][keep]) * 1e3),
     }
+    if "v(xdco.xcore.gate)" in wave:
+        figures["gate_v"] = float(np.mean(wave["v(xdco.xcore.gate)"][keep]))
     figures["drift_hz_per_ns"], figures["drift_error_hz_per_ns"] = drift_fit(t, differential) if drift else (None, None)
     return figures
 
 
 # settled start
 # The swing pulls ctap about 120 mV below its operating point within a ns, and Cgd of the tail
-# couples that step onto the tail gate, which then settles through 18.5 kohm in about 100 ns.
-# The coarse branch nodes behind 180 kohm shift by about 2 mV as the swing builds up and settle
-# in 10 to 300 ns. Every transient therefore starts these nodes from .ic values that put them at
-# their settled levels once the swing is up, and short probes find those values.
+# couples that step onto the tail gate. The coarse branch nodes behind 180 kohm shift by about
+# 2 mV as the swing builds up and settle in 10 to 300 ns. The tail gate's filter settles in
+# about 7 us, far too long for a transient, but it carries no current but leakage, so the gate
+# settles at its operating point with ctap held at its oscillating mean. In the part the start-up
+# bypass holds the gate there until its release, which moves the gate by the switch's charge and
+# by the leakage's drop across the filter resistor, and the gate then relaxes with the filter's
+# time constant. Every transient therefore starts these nodes from .ic values that put them at
+# that state once the swing is up, and short probes find those values.
 
 def probe(settings, folder, corner, state, stop_ns, fit_from_ns, operating_point=False, **variant):
     """One short transient of the slow nodes, summed up by probe_summary."""
@@ -498,18 +518,126 @@ def secant_root(first, second):
     return x1 - y1 * (x1 - x0) / (y1 - y0)
 
 
-def gate_target(first, second, tau_ns=GATE_TAU_NS):
-    """Settled tail gate and its time constant, from the fitted start level and slope of two probes.
+def line_at(times_ns, values, at_ns):
+    """Value at at_ns of the straight line fitted to values against times_ns."""
+    times_ns = np.asarray(times_ns, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times_ns.shape != values.shape or len(times_ns) < 3:
+        raise BenchError(f"a line needs at least three points, not {len(times_ns)}")
+    slope, offset = np.polyfit(times_ns, values, 1)
+    return float(offset + slope * at_ns)
 
-    The gate settles as slope = (target - level) / tau, so the secant on slope against level
-    finds the target. Where the two probes are too close to fix tau, tau_ns stands in.
+
+def release_shift(wave, release_ns=RELEASE_NS, before_ns=RELEASE_BEFORE_NS, after_ns=RELEASE_AFTER_NS):
+    """Step of the tail gate's cycle mean at the bypass's release, in volts.
+
+    A line is fitted to the gate's cycle means on each side of the release, clear of the edge,
+    and the step is the difference of the two lines at the release.
     """
-    (level0, slope0), (level1, slope1) = first, second
-    if slope1 != slope0:
-        tau = -(level1 - level0) / (slope1 - slope0)
-        if GATE_TAU_RANGE_NS[0] <= tau <= GATE_TAU_RANGE_NS[1]:
-            return secant_root(first, second), tau
-    return level1 + slope1 * tau_ns, tau_ns
+    t = wave["time"]
+    name = "v(xdco.xcore.gate)"
+    if name not in wave:
+        raise BenchError(f"the release run did not record {name}")
+    edges = fine_crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
+    if len(edges) < 3:
+        raise BenchError("the release run holds fewer than two whole cycles")
+    middles_ns = 0.5 * (edges[1:] + edges[:-1]) * 1e9
+    means = cycle_means(t, wave[name], edges)
+    sides = []
+    for low, high in (before_ns, after_ns):
+        keep = (middles_ns >= low) & (middles_ns <= high)
+        if np.count_nonzero(keep) < 3:
+            raise BenchError(f"the release run holds {np.count_nonzero(keep)} whole cycles from {low} to {high} ns")
+        sides.append(line_at(middles_ns[keep], means[keep], release_ns))
+    return sides[1] - sides[0]
+
+
+def release_run(settings, folder, corner, state, **variant):
+    """The gate's move at the bypass's release from its settled level with the bypass open.
+
+    The run starts with the bypass closed and the gate free, so the operating point puts it at
+    its closed level, and releases the bypass at RELEASE_NS.
+    """
+    start = {node: volts for node, volts in state.items() if node != "xcore.gate"}
+    text, _ = deck(settings, corner, stop_ns=RELEASE_STOP_NS, state=start, operating_point=True,
+                   release_ns=RELEASE_NS, **variant)
+    folder = Path(folder)
+    spice.run(text, folder, name="release")
+    closed = read_operating_point(folder / "op.txt")["xcore.gate"]
+    charge = release_shift(read_wave(folder / "wave.txt"))
+    return {"closed_v": closed, "charge_v": charge}
+
+
+def filter_deck(corner, ctap_v):
+    """Small-signal deck of the tail gate against the diode node, with the bypass open and the
+    tank and ctap held at ctap's oscillating mean."""
+    bias, _, _ = bias_lines()
+    low, high = FILTER_SWEEP_HZ
+    lines = ["dco tail gate filter", spice.prelude(corner).rstrip(), "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f"r_en en vdd {DRIVER_OHM}", f"r_bypass tail_bypass vss {DRIVER_OHM}", *bias,
+             "xcore tank_p tank_n ctap en tail_bypass ibias vdd vss dco_core",
+             f"vhold_p tank_p 0 dc {ctap_v:.4f}", f"vhold_n tank_n 0 dc {ctap_v:.4f}",
+             f"vhold_c ctap 0 dc {ctap_v:.4f}", "iprobe vss ibias dc 0 ac 1u",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"ac dec 20 {low:g} {high:g}",
+             "let gain = mag(v(xcore.gate)) / mag(v(ibias))",
+             "wrdata filter.txt gain", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_tau(frequency, gain):
+    """Time constant in s of a first-order low pass from its gain over frequency.
+
+    The corner is where the gain falls to 1/sqrt(2) of its value at the lowest frequency, read by
+    interpolation in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 3:
+        raise BenchError("the filter sweep needs frequencies and gains of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))) or np.any(np.diff(frequency) <= 0):
+        raise BenchError("the filter sweep holds a value that is not finite or a frequency out of order")
+    if not gain[0] > 0:
+        raise BenchError("the filter passes nothing at its lowest frequency")
+    level = gain / gain[0]
+    below = np.nonzero(level < 1 / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError("the filter's gain does not fall 3 dB inside the sweep")
+    index = below[0]
+    share = (level[index - 1] - 1 / math.sqrt(2)) / (level[index - 1] - level[index])
+    corner = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    return 1 / (2 * math.pi * corner)
+
+
+def measure_filter(corner, folder, ctap_v):
+    folder = Path(folder)
+    spice.run(filter_deck(corner, ctap_v), folder, name="filter")
+    wave = read_wave(folder / "filter.txt")
+    names = [name for name in wave if name != "frequency"]
+    if "frequency" not in wave or names != ["gain"]:
+        raise BenchError(f"{folder / 'filter.txt'} holds no gain against frequency")
+    return filter_tau(wave["frequency"], wave["gain"])
+
+
+def release_settling(reference, pushes):
+    """Frequency step at the bypass's release and its drift, from the gate's pull on frequency.
+
+    pushes holds the tank figures of tail_low and tail_high, whose ibias steps move the tail gate
+    as the release does. The step relaxes with the filter's time constant.
+    """
+    try:
+        low, high = pushes["tail_low"], pushes["tail_high"]
+        points = ((float(low["gate_v"]), float(low["frequency_hz"])),
+                  (float(high["gate_v"]), float(high["frequency_hz"])))
+        move = float(reference["gate_offset"])
+        tau_s = float(reference["tau_ns"]) * 1e-9
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the release settling lacks a figure: {error}") from error
+    per_volt = sensitivity(*points)
+    if not (math.isfinite(move) and tau_s > 0):
+        raise BenchError(f"the gate's release move {move} or time constant {tau_s} s is not usable")
+    step = per_volt * move
+    return {"hz_per_v": per_volt, "step_hz": step, "tau_s": tau_s, "drift_hz_per_ns": -step / tau_s * 1e-9}
 
 
 def ctap_share(first, second, fallback):
@@ -535,13 +663,14 @@ def settled_from(summary, op, gate, share, coupling, ctap_offset=0.0):
 
 
 def settle(settings, folder, corner="typical", reference=None, **variant):
-    """Settled slow-node state of one setting, and what it teaches about the others.
+    """Settled slow-node state of one setting just after the bypass's release, and what it teaches
+    about the others.
 
-    Without a reference, three probes run. The first starts from the operating point and gives
-    the operating point and a first ctap mean. The second starts ctap there and the coarse nodes
-    at their operating points, and the two give the coarse nodes' coupling to ctap. The third
-    starts from the state that the second predicts with a 100 ns gate, and the secant of the two
-    on the gate's slope gives the final state.
+    Without a reference, two probes, a release run and a small-signal run of the filter are made.
+    The first probe starts from the operating point and gives the operating point and a first
+    ctap mean. The second starts ctap there and the coarse nodes at their operating points, and
+    the two give the coarse nodes' coupling to ctap. The second's operating point, with ctap held
+    at its mean, places the settled gate, and the release run gives the gate's move from it.
     With a reference from another setting, one probe runs from its state, and the gate's offset
     from its operating point, ctap's movement with the gate and the couplings are reused.
     """
@@ -554,26 +683,27 @@ def settle(settings, folder, corner="typical", reference=None, **variant):
 
     state = {"ctap": first["ctap_late"]}
     state.update({node: op[node] for node in COARSE_NODES})
-    second = probe(settings, folder / "probe2", corner, state, PROBE_NS, FIT_FROM_NS, **variant)
+    second = probe(settings, folder / "probe2", corner, state, PROBE_NS, FIT_FROM_NS, operating_point=True,
+                   **variant)
     coupling = coarse_coupling(first, second)
-    far = ctap_share((first["gate_late"], first["ctap_late"]), (second["gate_late"], second["ctap_late"]),
-                      CTAP_SHARE_GUESS)
-    guess = second["level"]["xcore.gate"] + second["slope"]["xcore.gate"] * GATE_TAU_NS
+    share = ctap_share((first["gate_late"], first["ctap_late"]), (second["gate_late"], second["ctap_late"]),
+                       CTAP_SHARE_GUESS)
+    held = second["op"]["xcore.gate"]
 
-    state = settled_from(second, op, guess, far, coupling)
-    third = probe(settings, folder / "probe3", corner, state, PROBE_NS, FIT_FROM_NS, **variant)
-    gate, tau = gate_target((second["level"]["xcore.gate"], second["slope"]["xcore.gate"]),
-                            (third["level"]["xcore.gate"], third["slope"]["xcore.gate"]))
-    near = ctap_share((second["gate_late"], second["ctap_late"]), (third["gate_late"], third["ctap_late"]), far)
-    state = settled_from(third, op, gate, near, coupling)
+    release = release_run(settings, folder / "release", corner, settled_from(second, op, held, share, coupling),
+                          **variant)
+    move = release["closed_v"] + release["charge_v"] - held
+    state = settled_from(second, op, held + move, share, coupling)
+    tau = measure_filter(corner, folder / "filter", state["ctap"])
 
-    # a quick probe reads ctap a ns earlier than the third, while its build-up tail still lingers
-    quick_late = window_mean(third, "ctap", QUICK_PROBE_NS - LATE_NS, QUICK_PROBE_NS)
+    # a quick probe reads ctap a ns earlier than the second, while its build-up tail still lingers
+    quick_late = window_mean(second, "ctap", QUICK_PROBE_NS - LATE_NS, QUICK_PROBE_NS)
     reference = {
-        "gate_offset": gate - op["xcore.gate"],
-        "ctap_share": near,
-        "ctap_tail": third["ctap_late"] - quick_late,
-        "tau_ns": tau,
+        "gate_offset": move,
+        "release": dict(release, held_v=held),
+        "ctap_share": share,
+        "ctap_tail": second["ctap_late"] - quick_late,
+        "tau_ns": tau * 1e9,
         "coupling": coupling,
         "state": dict(state),
         "coarse": settings["coarse"],
@@ -1058,6 +1188,54 @@ def fit_error_of(simulated, bottoms, tops):
     return error, checked
 
 
+# tail current noise by part
+NOISE_PARTS = {"xbias": "bias block", "xcore.xdiode": "mirror diode", "xcore.xrf": "filter resistor",
+               "xcore.xtail": "tail device", "xcore.xbypass": "bypass switch"}
+TAIL_NOISE_HZ = 1e6
+
+
+def tail_noise_deck(corner, ctap_v, offset_hz=TAIL_NOISE_HZ):
+    """.noise of the current that the tail drives into ctap, held at its oscillating mean with the tank."""
+    bias, _, _ = bias_lines()
+    lines = ["dco tail current noise", spice.prelude(corner).rstrip(), "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f"r_en en vdd {DRIVER_OHM}", f"r_bypass tail_bypass vss {DRIVER_OHM}", *bias,
+             "xcore tank_p tank_n ctap en tail_bypass ibias vdd vss dco_core",
+             f"vhold_p tank_p 0 dc {ctap_v:.4f}", f"vhold_n tank_n 0 dc {ctap_v:.4f}", f"vhold_c ctap 0 dc {ctap_v:.4f}",
+             "vsense sense 0 dc 0 ac 1", "rsense sense 0 1k", "htail tail_noise 0 vhold_c 1",
+             ".control", "set num_threads=1", "set numdgt=8",
+             f"noise v(tail_noise) vsense lin 1 {offset_hz:g} {offset_hz:g} 1", "setplot noise1", "print all",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_parts(log, parts=NOISE_PARTS):
+    """Tail current noise density (A/sqrt(Hz)) in all and by part, from a .noise print of every source.
+
+    A device's own line (the model name or the resistor's body after its instance path) carries its
+    total. Devices under one of parts' instance paths add in power, and the rest form "other".
+    """
+    totals = {}
+    device = re.compile(r"^\s*onoise_[a-z]\.(\S+)\.(nsg13_lv_[np]mos|nr1|r1)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+    for path, _, value in device.findall(log):
+        totals[path] = float(value)
+    found = re.findall(r"^\s*onoise_spectrum\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if len(found) != 1 or not totals:
+        raise BenchError("the noise run printed no total or no device")
+    power = {name: 0.0 for name in list(parts.values()) + ["other"]}
+    for path, value in totals.items():
+        part = next((name for prefix, name in parts.items() if path == prefix or path.startswith(prefix)), "other")
+        power[part] += value ** 2
+    total = float(found[0])
+    if abs(math.sqrt(sum(power.values())) - total) > 0.01 * total:
+        raise BenchError("the parts do not add up to the printed total")
+    return total, {name: math.sqrt(value) for name, value in power.items()}
+
+
+def tail_noise(corner, folder, ctap_v):
+    log = spice.run(tail_noise_deck(corner, ctap_v), Path(folder), name="tail_noise")
+    return noise_parts(log)
+
+
 def run_bench(corner, work, jobs=1, fold=False):
     work = Path(work)
     centre = setting(*PUSH_SETTING)
@@ -1088,6 +1266,7 @@ def run_bench(corner, work, jobs=1, fold=False):
     runs += [(pushes[0][0], found[0]), (pushes[1][0], found[1])]
     push = dict(zip(PUSH_STEPS, found[2:]))
     middle = found[0]
+    release = release_settling(reference, push)
 
     simulated = {}
     for item, result in runs:
@@ -1145,7 +1324,7 @@ def run_bench(corner, work, jobs=1, fold=False):
         "simulated": simulated, "bottoms": bottoms, "tops": tops, "overlaps": overlaps, "margins": margins,
         "steps": steps, "fit_error": fit_error, "checked": checked, "holding": holding, "stress": stress,
         "middle": middle, "ratios": ratios, "notes": notes, "transients": transients, "reference": reference,
-        "pushing": pushing(push), "carries": carries, "around": around, "fold": fold,
+        "pushing": pushing(push), "release": release, "carries": carries, "around": around, "fold": fold,
         "whole": whole_banks() if fold else {},
     }
 
@@ -1166,10 +1345,20 @@ def report(corner, outcome, cpu_seconds):
                          "unit with m=")
         lines += [f"note: {cell} is simulated whole, since {reason}" for cell, reason in whole.items()]
     reference = outcome["reference"]
-    lines.append(f"settled start: 3 probes at band {PUSH_SETTING[0]} fine {PUSH_SETTING[1]}, then 1 probe at fine 0 of "
-                 "each other band (reused at fine 1023) and 1 for each upward pushing step")
-    lines.append(f"tail gate {reference['gate_offset'] * 1e6:+.1f} uV from its operating point, "
-                 f"time constant {reference['tau_ns']:.0f} ns, ctap moves {reference['ctap_share']:.3f} V/V with it")
+    lines.append(f"settled start: 2 probes, a release run and a sweep of the tail filter at band {PUSH_SETTING[0]} fine "
+                 f"{PUSH_SETTING[1]}, then 1 probe at fine 0 of each other band (reused at fine 1023) and 1 for each "
+                 "upward pushing step")
+    release = outcome["release"]
+    opened = reference["release"]
+    lines.append(f"tail filter time constant {reference['tau_ns'] / 1e3:.2f} us from its small-signal corner; ctap moves "
+                 f"{reference['ctap_share']:.3f} V/V with the gate")
+    lines.append(f"bypass release: the gate starts {reference['gate_offset'] * 1e6:+.1f} uV from its settled level "
+                 f"({opened['charge_v'] * 1e6:+.1f} uV of switch charge and coupling, "
+                 f"{(opened['closed_v'] - opened['held_v']) * 1e6:+.1f} uV of leakage across the filter resistor), "
+                 f"{release['hz_per_v'] / 1e6:.1f} MHz/V on the gate from the tail pushing runs")
+    lines.append(f"every transient starts {release['step_hz'] / 1e3:+.2f} kHz from its settled frequency, which it "
+                 f"approaches with the filter's time constant, a residual drift of {release['drift_hz_per_ns']:+.2f} Hz/ns "
+                 "in the bench's window")
     simulated = sorted(outcome["simulated"])
     if outcome["holding"]:
         lines.append(f"bands that cover {LOCK_HZ / 1e9:g} GHz: " + " ".join(str(band) for band in outcome["holding"]))
@@ -1235,6 +1424,9 @@ def report(corner, outcome, cpu_seconds):
         "drift_hz_per_ns": max(drifts, key=abs),
         "pushing_mhz_per_ma": push["mhz_per_ma"],
         "pushing_mhz_per_v": push["mhz_per_v"],
+        "release_step_khz": outcome["release"]["step_hz"] / 1e3,
+        "release_drift_hz_per_ns": outcome["release"]["drift_hz_per_ns"],
+        "tail_tau_us": outcome["reference"]["tau_ns"] / 1e3,
         "bands_simulated": len(outcome["simulated"]),
         "lock_bands": len(outcome["holding"]),
         "carry_step_max_lsb": abs(carries["worst"]["lsb"]),

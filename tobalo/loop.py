@@ -767,7 +767,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     lines += cosim.instance_lines(str(COSIM_LIBRARY), "ref_clk_logic", "rst_logic", "early_logic",
                                   config, "lg_", wake_node="wake", analog_fields=("integ_start",),
                                   held_levels=start, hold_s=HOLD_S)
-    ports = (["ref_in", "adc_clk", "vdd", "ref_clk_logic", "early_logic"]
+    ports = (["ref_in", "adc_clk", "vdd", "0", "ref_clk_logic", "early_logic"]
              + ["vdd" if bit else "0" for bit in adc] + ["vdd"] + codes.nets("lg_") + ["vdd_dco", "vdd", "0", "pll_lock"])
     lines.append(spice.wrap(ports, "xpll"))
 

@@ -1,6 +1,7 @@
 """Phase-domain model of the loop: bandwidth, peaking, jitter (estimate), limit cycle and lock time."""
 
 import argparse
+import dataclasses
 import math
 import re
 import resource
@@ -38,6 +39,9 @@ COUNT_CYCLES = 4096
 GAIN_SPAN = 64
 INTEG_FRACTION_BITS = 14
 FRAC_SHIFT = 10
+
+# start-up wait, in reference cycles, that closes the tail filter's bypass (pll_regs reset value)
+STARTUP_WAIT_CYCLES = 500
 
 # the logic's clock-to-output and the code drivers, taken as 1 ns since no bench measures it yet
 LOGIC_DELAY_S = 1e-9
@@ -562,7 +566,7 @@ def bias_points(wave, period_s, count=BIAS_POINTS):
                     for node, name in (("tank_p", "tank_p"), ("tank_n", "tank_n"), ("ctap", "xdco.ctap"))}
 
 
-def noise_deck(settings, corner, points, fold=False):
+def noise_deck(settings, corner, points, fold=False, tail_ua=0.0):
     """.noise of the DCO's leaves with the tank and centre tap held at each bias point.
 
     The coil cannot carry a forced differential voltage, so it sits on its own held nodes at the
@@ -576,9 +580,12 @@ def noise_deck(settings, corner, points, fold=False):
     small = [net for net in nets if net.startswith(("frac", "prop"))]
     common = float(np.mean(0.5 * (points["tank_p"] + points["tank_n"])))
     lines = ["dco noise at the bias points of its cycle", spice.prelude(corner).rstrip(),
-             "vsupply vdd 0 {vdd}", "vground vss 0 0", f"r_en en vdd {dco.DRIVER_OHM}"]
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", f"r_en en vdd {dco.DRIVER_OHM}",
+             f"r_bypass tail_bypass vss {dco.DRIVER_OHM}"]
     lines += bias + loads
-    lines.append("xcore tank_p tank_n ctap en ibias vdd vss dco_core")
+    if tail_ua:
+        lines.append(f"ipush ibias vss {tail_ua:.6g}u")
+    lines.append("xcore tank_p tank_n ctap en tail_bypass ibias vdd vss dco_core")
     lines.append(spice.wrap(["tank_p", "tank_n"] + coarse + ["vdd", "vss", "dco_coarse_bank"], "xcoarse").rstrip())
     if fold:
         lines += dco.folded_lines(settings, parent=False)
@@ -707,6 +714,29 @@ def detector_jitter(corner, folder):
     return volts / slew
 
 
+def dco_noise(settings, state, corner, work, period, note=lambda text: None, tail_ua=0.0):
+    """ISF from kicks and .noise at its bias points, for one setting from a settled state."""
+    work = Path(work)
+    starts = kick_times(period)
+    stop_ns = (starts[-1] + KICK_CYCLES * period) * 1e9 + 0.3
+    text, _ = dco.deck(settings, corner, stop_ns=stop_ns, state=state, fold=dco.BENCH_FOLD, tail_ua=tail_ua)
+    # At the default reltol the trapezoidal start failed to converge with a larger fine unit
+    # at some lock codes (timestep too small within a picosecond), and the kicks' phase shifts
+    # are fractions of a femtosecond, so this run is held tighter.
+    text = transient_lines(text, stop_ns, [kick_source(starts), ".option reltol=1e-4"])
+    spice.run(text, work / "kicks", name="kicks")
+    wave = dco.read_wave(work / "kicks" / "wave.txt")
+    phases, shifts, period, spread = kick_shifts(wave, starts, period)
+    table = noise.isf(phases, shifts, KICK_CHARGE_C)
+    bias_phases, points = bias_points(wave, period)
+    note(f"{KICKS} kicks")
+
+    spice.run(noise_deck(settings, corner, points, fold=dco.BENCH_FOLD, tail_ua=tail_ua), work / "noise", name="noise")
+    flicker, white, tail_frequency, tail_density = noise_at_points(work / "noise", BIAS_POINTS)
+    note(f".noise at {BIAS_POINTS} bias points")
+    return table, spread, bias_phases, white, flicker, tail_frequency, tail_density, period
+
+
 def run_blocks(corner, work, log):
     """Every block run of the bench at one corner, in one process and one ngspice at a time."""
     work = Path(work)
@@ -772,28 +802,12 @@ def run_blocks(corner, work, log):
                for name, sign in (("tail_low", -1), ("tail_high", 1))}
     pushing_hz_per_a = dco.sensitivity((tail_ma["tail_low"] * 1e-3, pushes["tail_low"]["frequency_hz"]),
                                        (tail_ma["tail_high"] * 1e-3, pushes["tail_high"]["frequency_hz"]))
+    release = dco.release_settling(reference, pushes)
     note("pushing")
 
-    # kicks at the lock setting
-    period = 1.0 / code_frequency(bottom, top, code)
-    starts = kick_times(period)
-    stop_ns = (starts[-1] + KICK_CYCLES * period) * 1e9 + 0.3
-    text, _ = dco.deck(lock_setting, corner, stop_ns=stop_ns, state=lock_state, fold=dco.BENCH_FOLD)
-    # At the default reltol the trapezoidal start failed to converge with a larger fine unit
-    # at some lock codes (timestep too small within a picosecond), and the kicks' phase shifts
-    # are fractions of a femtosecond, so this run is held tighter.
-    text = transient_lines(text, stop_ns, [kick_source(starts), ".option reltol=1e-4"])
-    spice.run(text, work / "kicks", name="kicks")
-    wave = dco.read_wave(work / "kicks" / "wave.txt")
-    phases, shifts, period, spread = kick_shifts(wave, starts, period)
-    table = noise.isf(phases, shifts, KICK_CHARGE_C)
-    bias_phases, points = bias_points(wave, period)
-    note(f"{KICKS} kicks")
-
-    # noise at the bias points
-    spice.run(noise_deck(lock_setting, corner, points, fold=dco.BENCH_FOLD), work / "noise", name="noise")
-    flicker, white, tail_frequency, tail_density = noise_at_points(work / "noise", BIAS_POINTS)
-    note(f".noise at {BIAS_POINTS} bias points")
+    # kicks and noise at the lock setting
+    table, spread, bias_phases, white, flicker, tail_frequency, tail_density, period = dco_noise(
+        lock_setting, lock_state, corner, work, 1.0 / code_frequency(bottom, top, code), note)
 
     ref_jitter = ref_buffer_jitter(corner, work / "ref_buffer")
     det_jitter = detector_jitter(corner, work / "bbpd")
@@ -802,6 +816,7 @@ def run_blocks(corner, work, log):
     return {
         "band": band, "code": code, "lsb_hz": lsb_hz, "bottoms": bottoms, "tops": tops,
         "f_lock_hz": 1.0 / period, "ratios": ratios, "carries": carries, "pushing_hz_per_a": pushing_hz_per_a,
+        "release": release,
         "isf": table, "kick_spread_s": spread, "bias_phases": bias_phases, "white": white, "flicker": flicker,
         "tail": (tail_frequency, tail_density), "ref_jitter_s": ref_jitter, "det_jitter_s": det_jitter,
         "cpu_s": time.process_time() - started,
@@ -846,12 +861,43 @@ def model_parameters(blocks):
     }
 
 
+def released(frequency_of, step_hz, tau_s, wait_cycles=STARTUP_WAIT_CYCLES, f_ref=F_REF):
+    """A DCO that sits step_hz off its settled frequency until the bypass's release and then
+    relaxes as step_hz exp(-t / tau_s).
+
+    The cycle mode asks for the frequency once a reference cycle while the DCO is enabled, so the
+    calls are counted from the enable, and the release comes wait_cycles later, at the end of the
+    start-up wait.
+    """
+    _positive(tau_s, "tail filter time constant")
+    if not math.isfinite(step_hz):
+        raise ModelError(f"the release step must be a finite number, not {step_hz!r}")
+    calls = [0]
+
+    def frequency(coarse, fine, frac, prop):
+        since = max(0, calls[0] - wait_cycles) / f_ref
+        calls[0] += 1
+        return frequency_of(coarse, fine, frac, prop) + step_hz * math.exp(-since / tau_s)
+
+    return frequency
+
+
 def cycle_params(blocks, jitter_s, seed):
-    return cycle.CycleParams(
+    """Cycle-mode parameters at the corner, with the tail filter's settling after the release.
+
+    Where CycleParams takes tail_tau_s and release_step_hz, they are passed. Otherwise the DCO's
+    frequency is given as a function that applies the same relaxation.
+    """
+    release = blocks["release"]
+    params = cycle.CycleParams(
         f_ref_hz=F_REF, ratio=RATIO, band_low_hz=[float(v) for v in blocks["bottoms"]],
         band_high_hz=[float(v) for v in blocks["tops"]], frac_unit_lsb=float(blocks["ratios"]["frac"]),
         prop_unit_lsb=float(blocks["ratios"]["prop"]), jitter_ps=jitter_s * 1e12, loop_delay_cycles=1,
         initial_phase_ps=None, seed=seed)
+    if {"tail_tau_s", "release_step_hz"} <= {item.name for item in dataclasses.fields(cycle.CycleParams)}:
+        return dataclasses.replace(params, tail_tau_s=release["tau_s"], release_step_hz=release["step_hz"])
+    params.dco_hz = released(cycle.dco_frequency(params), release["step_hz"], release["tau_s"])
+    return params
 
 
 def lock_runs(blocks, jitter_s, seeds=CYCLE_SEEDS):
@@ -937,6 +983,10 @@ def report(corner, blocks, parameters, solved, traces, traces_jitter, finals, fi
     lines.append("carry steps (lsb): " + ", ".join(f"{row['code']}: {row['lsb']:.3f}" for row in blocks["carries"]["rows"]))
     lines.append(f"largest carry step {worst['lsb']:.3f} lsb into code {worst['code']}")
     lines.append(f"pushing by tail current {blocks['pushing_hz_per_a'] / 1e9:.3f} MHz/mA at the lock setting")
+    release = blocks["release"]
+    lines.append(f"tail filter {release['tau_s'] * 1e6:.2f} us, bypass release {release['step_hz'] / 1e3:+.2f} kHz "
+                 f"from the settled frequency ({release['drift_hz_per_ns']:+.2f} Hz/ns at first), relaxing in the "
+                 "cycle mode from the end of the start-up wait")
     table = blocks["isf"]
     lines.append(f"isf from {KICKS} kicks of {KICK_CHARGE_C * 1e15:g} fC: rms {table['rms'] * 1e-12:.4f} rad/pC, "
                  f"dc {table['dc'] * 1e-12:+.4f} rad/pC, crossing fit residual {blocks['kick_spread_s'] * 1e15:.2f} fs")

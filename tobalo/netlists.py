@@ -24,7 +24,7 @@ def code_drivers():
 
 def pll():
     logic = codes.nets("lg_")
-    ports = (["ref_in", "adc_clk", "en", "ref_clk_logic", "early_logic"]
+    ports = (["ref_in", "adc_clk", "en", "tail_bypass", "ref_clk_logic", "early_logic"]
              + [f"adc_s{bit}" for bit in range(5, -1, -1)] + ["adc_load"] + logic + ["vdd_dco", "vdd", "vss"])
     text = NOTE + wrap(ports, ".subckt pll")
     text += f"""
@@ -38,7 +38,9 @@ xb_early early_logic early vdd vss sg13g2_buf_1
 xbias vdd vss en ibias_dco ibias_buf0 ibias_buf1 ibias_cml0 ibias_cml1 bias
 """
     text += "\n* the oscillator core has a supply pin of its own\n"
-    text += wrap(["tank_p", "tank_n", "en", "ibias_dco"] + codes.nets() + ["vdd_dco", "vss", "dco"], "xdco")
+    text += "xb_tail_bypass tail_bypass_dco tail_bypass vdd vss sg13g2_buf_1\n"
+    text += wrap(["tank_p", "tank_n", "en", "tail_bypass_dco", "ibias_dco"] + codes.nets() + ["vdd_dco", "vss", "dco"],
+                 "xdco")
     text += wrap(logic + codes.nets() + ["vdd", "vss", "code_drivers"], "xcodes")
     text += """
 * feedback divider, ratio 32
