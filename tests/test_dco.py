@@ -8,6 +8,8 @@ import pytest
 
 from tobalo import dco, measure, plots
 
+CASES = Path(__file__).parent / "cases"
+
 
 def test_overlap_known_answer():
     overlaps = dco.band_overlaps([1.0, 1.8], [2.0, 2.6])
@@ -244,16 +246,87 @@ def test_secant_on_a_linear_gate():
     target, tau = 0.58489, 95.0
     points = [(level, (target - level) / tau) for level in (0.5844, 0.58512)]
     assert dco.secant_root(*points) == pytest.approx(target, abs=1e-12)
-    gate, found_tau = dco.gate_target(*points)
-    assert gate == pytest.approx(target, abs=1e-12)
-    assert found_tau == pytest.approx(tau)
 
 
-def test_gate_target_falls_back_to_the_guess():
-    first, second = (0.5850, -1e-6), (0.5851, -1e-6)
-    gate, tau = dco.gate_target(first, second, tau_ns=100.0)
-    assert tau == 100.0
-    assert gate == pytest.approx(0.5851 - 1e-4)
+def low_pass(tau_s, points=120):
+    frequency = np.geomspace(10.0, 1e8, points)
+    return frequency, 0.98 / np.sqrt(1 + (2 * math.pi * frequency * tau_s) ** 2)
+
+
+@pytest.mark.parametrize("tau_s", [7.8e-6, 0.4e-6])
+def test_filter_tau_of_a_first_order_low_pass(tau_s):
+    assert dco.filter_tau(*low_pass(tau_s)) == pytest.approx(tau_s, rel=0.01)
+
+
+def test_filter_tau_needs_its_corner_inside_the_sweep():
+    frequency, gain = low_pass(1e-9)
+    with pytest.raises(dco.BenchError):
+        dco.filter_tau(frequency, gain)
+    with pytest.raises(dco.BenchError):
+        dco.filter_tau(frequency[::-1], gain[::-1])
+    with pytest.raises(dco.BenchError):
+        dco.filter_tau(frequency, np.where(frequency > 1e5, np.nan, gain))
+
+
+def release_wave(step_v, release_ns=dco.RELEASE_NS, before_slope=-4e-6, after_slope=1e-8):
+    t, v = chirp(0.0, f0=3.2e9, span_ns=dco.RELEASE_STOP_NS, start_ns=0.0, step_ps=2.0)
+    t_ns = t * 1e9
+    gate = 0.585 + np.where(t_ns < release_ns, before_slope * (t_ns - release_ns),
+                            step_v + after_slope * (t_ns - release_ns))
+    return {"time": t, "v(tank_p)": 0.5 + v / 2, "v(tank_n)": 0.5 - v / 2, "v(xdco.xcore.gate)": gate}
+
+
+@pytest.mark.parametrize("step_v", [9e-6, -20e-6])
+def test_release_shift_reads_the_step_across_a_drifting_gate(step_v):
+    assert dco.release_shift(release_wave(step_v)) == pytest.approx(step_v, abs=1e-7)
+
+
+def test_release_shift_needs_the_gate_and_cycles_on_both_sides():
+    wave = release_wave(1e-5)
+    with pytest.raises(dco.BenchError):
+        dco.release_shift({key: value for key, value in wave.items() if key != "v(xdco.xcore.gate)"})
+    with pytest.raises(dco.BenchError):
+        dco.release_shift(wave, release_ns=4.4, after_ns=(4.45, 4.5))
+
+
+def test_release_settling_known_answer():
+    pushes = {"tail_low": {"gate_v": 0.5855, "frequency_hz": 3.2001e9},
+              "tail_high": {"gate_v": 0.5845, "frequency_hz": 3.1999e9}}
+    reference = {"gate_offset": -300e-6, "tau_ns": 7500.0}
+    release = dco.release_settling(reference, pushes)
+    assert release["hz_per_v"] == pytest.approx(200e6)
+    assert release["step_hz"] == pytest.approx(-60e3)
+    assert release["tau_s"] == pytest.approx(7.5e-6)
+    assert release["drift_hz_per_ns"] == pytest.approx(8.0)
+    swapped = dco.release_settling(reference, {"tail_low": pushes["tail_high"], "tail_high": pushes["tail_low"]})
+    assert swapped["step_hz"] == pytest.approx(release["step_hz"])
+
+
+def test_release_settling_needs_the_gate_of_both_runs():
+    pushes = {"tail_low": {"frequency_hz": 3.2001e9}, "tail_high": {"gate_v": 0.5845, "frequency_hz": 3.1999e9}}
+    with pytest.raises(dco.BenchError):
+        dco.release_settling({"gate_offset": 1e-4, "tau_ns": 7500.0}, pushes)
+    pushes["tail_low"]["gate_v"] = 0.5855
+    with pytest.raises(dco.BenchError):
+        dco.release_settling({"gate_offset": 1e-4, "tau_ns": 0.0}, pushes)
+
+
+def test_noise_parts_of_a_printed_noise_run():
+    total, parts = dco.noise_parts((CASES / "tail_noise_print.log").read_text())
+    assert total == pytest.approx(2.5e-9)
+    assert parts["bias block"] == pytest.approx(math.hypot(2.0e-9, 1.0e-9))
+    assert parts["mirror diode"] == pytest.approx(0.5e-9)
+    assert parts["filter resistor"] == pytest.approx(1.0e-9)
+    assert parts["tail device"] == pytest.approx(0.1e-9)
+    assert parts["other"] == pytest.approx(0.2e-9)
+
+
+def test_noise_parts_that_do_not_add_up_fail():
+    text = (CASES / "tail_noise_print.log").read_text().replace("onoise_spectrum = 2.5", "onoise_spectrum = 5.0")
+    with pytest.raises(dco.BenchError):
+        dco.noise_parts(text)
+    with pytest.raises(dco.BenchError):
+        dco.noise_parts("onoise_spectrum = 2.5e-09\n")
 
 
 def test_secant_needs_two_slopes():
@@ -551,7 +624,9 @@ def test_report_band_rows_stay_readable_by_the_plots():
     carry = {"code": 64, "lsb": 1.03, "hz": 22.8e3}
     outcome = {
         "transients": [("band 0 fine 0", run), ("band 0 fine 1023", short)], "notes": [],
-        "reference": {"gate_offset": 1e-6, "tau_ns": 95.0, "ctap_share": -1.0},
+        "reference": {"gate_offset": -2.6e-4, "tau_ns": 7800.0, "ctap_share": -1.0,
+                      "release": {"closed_v": 0.58488, "charge_v": 1e-5, "held_v": 0.58515}},
+        "release": {"hz_per_v": 8e7, "step_hz": -2.1e4, "tau_s": 7.8e-6, "drift_hz_per_ns": 2.7},
         "simulated": {0: {}, 32: {}, 63: {}}, "holding": [], "around": [19, 20], "checked": [63],
         "fit_error": 0.0009, "bottoms": bottoms, "tops": tops, "overlaps": overlaps, "margins": margins,
         "carries": {"band": 20, "bottom_hz": 3.2e9, "top_hz": 3.222e9, "lsb_af": 34.0, "span_lsb": 1023.0,
@@ -588,3 +663,24 @@ def test_probe_with_too_few_cycles_fails():
     wave = slow_probe_wave(2.9e9, span_ns=1.6)
     with pytest.raises(dco.BenchError):
         dco.probe_summary(wave, 1.6, 1.0)
+
+
+def start_up_wave(grow_ns=20.0, final=0.8, gate_offset=-2e-4):
+    t = np.arange(0, 100e-9, 5e-12)
+    envelope = final * (1 - np.exp(-t / (grow_ns * 1e-9)))
+    v = envelope * np.sin(2 * math.pi * 3.0e9 * t)
+    return {"time": t, "v(tank_p)": 0.47 + v / 2, "v(tank_n)": 0.47 - v / 2,
+            "v(xdco.xcore.gate)": np.full_like(t, 0.585 + gate_offset), "v(ibias)": np.full_like(t, 0.585)}
+
+
+@pytest.mark.parametrize("grow_ns", [10.0, 20.0])
+def test_start_up_time_of_a_growing_swing(grow_ns):
+    found = dco.start_up_figures(start_up_wave(grow_ns))
+    assert found["start_ns"] == pytest.approx(grow_ns * math.log(10), rel=0.03)
+    assert found["swing_v"] == pytest.approx(0.8, rel=0.01)
+    assert found["gate_offset_v"] == pytest.approx(-2e-4)
+
+
+def test_start_up_of_a_dead_oscillator_fails():
+    with pytest.raises(dco.BenchError):
+        dco.start_up_figures(start_up_wave(final=0.01))

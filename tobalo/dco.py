@@ -1436,14 +1436,125 @@ def report(corner, outcome, cpu_seconds):
     return lines, figures
 
 
+# tail current sweep, run by hand
+SWEEP_BANDS = FIT_CODES + [BANDS - 1]
+
+
+def sweep_point(corner, work, tail_ua):
+    """Core current, swing, pushing, band-63 fit error and phase noise at 1 MHz with ibias moved by tail_ua.
+
+    The mirror keeps its ratio, so the tail follows ibias. The phase noise is the model's estimate
+    from kicks, .noise at the cycle's bias points and the tail noise through the pushing.
+    """
+    from tobalo import model
+
+    work = Path(work)
+    centre = setting(*PUSH_SETTING)
+    state, reference = settle(centre, work / "settle", corner, fold=BENCH_FOLD, tail_ua=tail_ua)
+    middle = simulate(centre, work / "centre", corner, state=state, fold=BENCH_FOLD, tail_ua=tail_ua)
+    pushes = {}
+    for name, sign in (("tail_low", -1), ("tail_high", 1)):
+        step = tail_ua + sign * TAIL_STEP_UA
+        start = settled_state(centre, work / f"settle_{name}", corner, reference, fold=BENCH_FOLD, tail_ua=step)
+        pushes[name] = simulate(centre, work / name, corner, state=start, fold=BENCH_FOLD, tail_ua=step,
+                                settle_ns=FREQUENCY_SETTLE_NS, window_ns=FREQUENCY_WINDOW_NS, drift=False)
+    tail_ma = {name: pushes[name]["core_ma"] - sign * TAIL_STEP_UA / 1e3 for name, sign in (("tail_low", -1),
+                                                                                            ("tail_high", 1))}
+    per_amp = sensitivity((tail_ma["tail_low"] * 1e-3, pushes["tail_low"]["frequency_hz"]),
+                          (tail_ma["tail_high"] * 1e-3, pushes["tail_high"]["frequency_hz"]))
+
+    ends = {}
+    for band in SWEEP_BANDS:
+        start = state if band == centre["coarse"] else settled_state(setting(band, 0), work / f"settle_band{band:02d}",
+                                                                     corner, reference, fold=BENCH_FOLD,
+                                                                     tail_ua=tail_ua)
+        ends[band] = {fine: simulate(setting(band, fine), work / f"band{band:02d}_fine{fine}", corner, state=start,
+                                     fold=BENCH_FOLD, tail_ua=tail_ua, settle_ns=FREQUENCY_SETTLE_NS,
+                                     window_ns=FREQUENCY_WINDOW_NS, drift=False)["frequency_hz"]
+                      for fine in (0, FINE_TOP)}
+    fit = {band: ends[band] for band in FIT_CODES}
+    top = BANDS - 1
+    error = max(abs(band_fit(fit, fine)[top] / ends[top][fine] - 1) for fine in (0, FINE_TOP))
+
+    table, _, phases, white, flicker, frequency, density, _ = model.dco_noise(
+        centre, state, corner, work / "noise", 1.0 / middle["frequency_hz"], tail_ua=tail_ua)
+    sources, _, _ = model.dco_sources({"isf": table, "bias_phases": phases, "white": white, "flicker": flicker,
+                                       "tail": (frequency, density), "pushing_hz_per_a": per_amp})
+    spectrum = {name: float(source(1e6)) for name, source in sources.items()}
+    return {"tail_ua": tail_ua, "core_ma": middle["core_ma"], "amplitude_v": middle["amplitude_v"],
+            "common_mode_v": middle["common_mode_v"], "frequency_hz": middle["frequency_hz"],
+            "mhz_per_ma": per_amp / 1e9, "fit_error": error, "stress": middle["stress"],
+            "dbc": {name: 10 * math.log10(value) for name, value in spectrum.items()},
+            "total_dbc": 10 * math.log10(sum(spectrum.values()))}
+
+
+def sweep_lines(corner, points):
+    lines = [f"tail current sweep at {corner}, schematic, band {PUSH_SETTING[0]} fine {PUSH_SETTING[1]}, ibias stepped "
+             "with the mirror ratio kept; phase noise is an estimate from simulated device noise",
+             "ibias_step_ua  core_ma  swing_v  common_mode_v  f_ghz  pushing_mhz_per_ma  band63_fit_error_pct  "
+             "white_dbc  flicker_dbc  tail_dbc  total_dbc_1mhz  vgs_max_v"]
+    for point in points:
+        dbc = point["dbc"]
+        lines.append(f"{point['tail_ua']:13.0f}  {point['core_ma']:7.2f}  {point['amplitude_v']:7.3f}  "
+                     f"{point['common_mode_v']:13.3f}  {point['frequency_hz'] / 1e9:.5f}  {point['mhz_per_ma']:18.2f}  "
+                     f"{point['fit_error'] * 100:20.3f}  {dbc['white']:9.1f}  {dbc['flicker']:11.1f}  "
+                     f"{dbc['tail and bias']:8.1f}  {point['total_dbc']:14.1f}  {point['stress']['vgs']:9.3f}")
+    return lines
+
+
+# start-up with the bypass closed, run by hand
+START_UP_NS = 300.0
+START_KICK_FC = 20.0
+
+
+def start_up_deck(settings, corner, temp_c, stop_ns=START_UP_NS):
+    """The whole DCO enabled at 1 ns with the bypass closed, kicked by 20 fC only to break its symmetry."""
+    bias, _, bias_block = bias_lines()
+    loads, _ = load_lines(bias_block)
+    lines = [f"dco start-up at {corner} and {temp_c:g} C", spice.prelude(corner).rstrip(), f".temp {temp_c:g}",
+             spice.parent("dco").rstrip(), *folded_lines(settings),
+             "vsupply vdd 0 {vdd}", "vcore vdd_core 0 {vdd}", "vground vss 0 0",
+             "ven en_in 0 pwl(0 0 1n 0 1.05n {vdd})", "xdrv_en en en_in vdd vss sg13g2_buf_1",
+             f"r_bypass tail_bypass vdd {DRIVER_OHM}", *bias, *loads,
+             *instance_line(supply="vdd_core", master=folding.FOLDED_PARENT),
+             *deck_lines(settings, buffers=False, fold=True),
+             f"ikick tank_n tank_p pulse(0 {START_KICK_FC / 100:g}m 2n 10p 10p 100p 1)",
+             ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p",
+             "wrdata wave.txt v(tank_p) v(tank_n) v(xdco.ctap) v(xdco.xcore.gate) v(ibias)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_up_figures(wave, share=0.9):
+    """Time at which the swing first reaches share of its final value, and the gate's distance from
+    the diode node over the last 10 ns."""
+    t = wave["time"]
+    swing = np.abs(wave["v(tank_p)"] - wave["v(tank_n)"])
+    late = t >= t[-1] - 10e-9
+    final = float(np.max(swing[late]))
+    if not final > 0.05:
+        raise BenchError(f"the dco did not start: {final:.3f} V of swing at the end")
+    reached = t[np.nonzero(swing >= share * final)[0][0]]
+    offset = float(np.mean(wave["v(xdco.xcore.gate)"][late] - wave["v(ibias)"][late]))
+    return {"start_ns": reached * 1e9, "swing_v": final, "gate_offset_v": offset}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--work", default=None)
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--tail-noise", action="store_true",
+                        help="print the tail current's noise at 1 MHz by part, and nothing else")
+    parser.add_argument("--sweep-tail", default=None, metavar="UA,UA,...",
+                        help="steps of ibias in uA for a sweep of the core current, run alone")
+    parser.add_argument("--start-up", type=float, default=None, metavar="CELSIUS",
+                        help="start the lowest band from an enable edge with the bypass closed, at this temperature")
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "dco" / f"bench_{corner}")
+    if args.tail_noise or args.sweep_tail or args.start_up is not None:
+        return hand_run(args, corner, work)
     try:
         outcome = run_bench(corner, work, args.jobs, fold=BENCH_FOLD)
     except (spice.SimulationError, measure.MeasureError, BenchError, ValueError) as error:
@@ -1456,6 +1567,32 @@ def main(argv=None):
         print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def hand_run(args, corner, work):
+    try:
+        if args.tail_noise:
+            state, _ = settle(setting(*PUSH_SETTING), work / "settle", corner, fold=BENCH_FOLD)
+            total, parts = tail_noise(corner, work / "tail_noise", state["ctap"])
+            lines = [f"tail current noise at {TAIL_NOISE_HZ / 1e6:g} MHz at {corner}, schematic, ctap held at "
+                     f"{state['ctap']:.4f} V: {total * 1e9:.3f} nA/sqrt(Hz)"]
+            lines += [f"{name:16s} {value * 1e9:7.3f} nA/sqrt(Hz)" for name, value in parts.items()]
+        elif args.start_up is not None:
+            item = setting(0, 0)
+            spice.run(start_up_deck(item, corner, args.start_up), work / "start_up", name="start_up")
+            found = start_up_figures(read_wave(work / "start_up" / "wave.txt"))
+            lines = [f"dco start-up at {corner} and {args.start_up:g} C, band 0 fine 0, bypass closed: 90% of the "
+                     f"final swing at {found['start_ns']:.1f} ns, {found['swing_v']:.3f} V differential peak, gate "
+                     f"{found['gate_offset_v'] * 1e6:+.1f} uV from the diode node over the last 10 ns"]
+        else:
+            steps = [float(word) for word in args.sweep_tail.split(",")]
+            lines = sweep_lines(corner, [sweep_point(corner, work / f"sweep{step:+.0f}", step) for step in steps])
+    except (spice.SimulationError, BenchError, ValueError) as error:
+        print(f"dco hand run failed: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
     return 0
 
 
