@@ -25,13 +25,14 @@ xcf2 gate vdd cap_cmim w=66.7u l=66.7u
 
 * start-up bypass across xrf
 * The filter takes about 7 us to settle, longer than the start-up wait, so the logic closes
-* this switch for the wait. At the gate's 0.58 V each side of the pair conducts near
-* gm/id 10 (gmid_lv_nmos 20.5 ua/um, gmid_lv_pmos 10.4 ua/um at l=0.13u), about 10 kohm
-* each at minimum width, which settles the 20 pF in about 0.1 us and keeps the channel
-* charge left on the gate at release to tenths of a fC.
-xbypass_n ibias tail_bypass gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* this switch for the wait. At the gate's 0.5 to 0.7 V each side conducts near gm/id 10
+* (gmid_lv_nmos 20.5 ua/um, gmid_lv_pmos 10.4 ua/um at l=0.13u), but at ss and -40 c both sides
+* sit near threshold there, and a minimum-width pair left the gate 0.2 V above the diode 300 ns
+* after the enable. Four times that width settles the 20 pF well inside the wait and leaves a few
+* fC of channel charge on the gate at release.
+xbypass_n ibias tail_bypass gate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * twice xbypass_n, for the pmos's lower current density at the same overdrive
-xbypass_p ibias bypass_n gate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbypass_p ibias bypass_n gate vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbypass_inv bypass_n tail_bypass vdd vss sg13g2_inv_1
 
 * enable

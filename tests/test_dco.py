@@ -665,12 +665,13 @@ def test_probe_with_too_few_cycles_fails():
         dco.probe_summary(wave, 1.6, 1.0)
 
 
-def start_up_wave(grow_ns=20.0, final=0.8, gate_offset=-2e-4):
-    t = np.arange(0, 100e-9, 5e-12)
+def start_up_wave(grow_ns=20.0, final=0.8, gate_offset=2e-2, gate_tau_ns=300.0):
+    t = np.arange(0, 200e-9, 5e-12)
     envelope = final * (1 - np.exp(-t / (grow_ns * 1e-9)))
     v = envelope * np.sin(2 * math.pi * 3.0e9 * t)
     return {"time": t, "v(tank_p)": 0.47 + v / 2, "v(tank_n)": 0.47 - v / 2,
-            "v(xdco.xcore.gate)": np.full_like(t, 0.585 + gate_offset), "v(ibias)": np.full_like(t, 0.585)}
+            "v(xdco.xcore.gate)": 0.585 + gate_offset * np.exp(-t / (gate_tau_ns * 1e-9)),
+            "v(ibias)": np.full_like(t, 0.585)}
 
 
 @pytest.mark.parametrize("grow_ns", [10.0, 20.0])
@@ -678,7 +679,8 @@ def test_start_up_time_of_a_growing_swing(grow_ns):
     found = dco.start_up_figures(start_up_wave(grow_ns))
     assert found["start_ns"] == pytest.approx(grow_ns * math.log(10), rel=0.03)
     assert found["swing_v"] == pytest.approx(0.8, rel=0.01)
-    assert found["gate_offset_v"] == pytest.approx(-2e-4)
+    assert found["gate_offset_v"] == pytest.approx(2e-2 * math.exp(-195 / 300), rel=0.01)
+    assert found["gate_tau_ns"] == pytest.approx(300.0, rel=0.01)
 
 
 def test_start_up_of_a_dead_oscillator_fails():

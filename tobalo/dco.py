@@ -1503,12 +1503,19 @@ def sweep_lines(corner, points):
 
 
 # start-up with the bypass closed, run by hand
-START_UP_NS = 300.0
+START_UP_NS = 500.0
 START_KICK_FC = 20.0
+START_KICK_NS = 50.0
+START_LATE_NS = 10.0
+START_SPAN_NS = 100.0
 
 
 def start_up_deck(settings, corner, temp_c, stop_ns=START_UP_NS):
-    """The whole DCO enabled at 1 ns with the bypass closed, kicked by 20 fC only to break its symmetry."""
+    """The whole DCO enabled at 1 ns with the bypass closed.
+
+    A balanced deck never starts by itself, since its devices are silent in transient, so a 20 fC
+    kick every 50 ns stands in for the noise that starts the part.
+    """
     bias, _, bias_block = bias_lines()
     loads, _ = load_lines(bias_block)
     lines = [f"dco start-up at {corner} and {temp_c:g} C", spice.prelude(corner).rstrip(), f".temp {temp_c:g}",
@@ -1518,25 +1525,30 @@ def start_up_deck(settings, corner, temp_c, stop_ns=START_UP_NS):
              f"r_bypass tail_bypass vdd {DRIVER_OHM}", *bias, *loads,
              *instance_line(supply="vdd_core", master=folding.FOLDED_PARENT),
              *deck_lines(settings, buffers=False, fold=True),
-             f"ikick tank_n tank_p pulse(0 {START_KICK_FC / 100:g}m 2n 10p 10p 100p 1)",
-             ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"ikick tank_n tank_p pulse(0 {START_KICK_FC / 100:g}m 2n 10p 10p 100p {START_KICK_NS:g}n)",
+             "* as in the model's kick run, the default reltol stopped the start within a picosecond",
+             ".option method=trap reltol=1e-4", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p",
              "wrdata wave.txt v(tank_p) v(tank_n) v(xdco.ctap) v(xdco.xcore.gate) v(ibias)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def start_up_figures(wave, share=0.9):
-    """Time at which the swing first reaches share of its final value, and the gate's distance from
-    the diode node over the last 10 ns."""
+    """Time at which the swing first reaches share of its final value, the gate's distance from
+    the diode node over the last 10 ns, and the time constant of that distance over the last 100 ns."""
     t = wave["time"]
     swing = np.abs(wave["v(tank_p)"] - wave["v(tank_n)"])
-    late = t >= t[-1] - 10e-9
+    late = t >= t[-1] - START_LATE_NS * 1e-9
     final = float(np.max(swing[late]))
     if not final > 0.05:
         raise BenchError(f"the dco did not start: {final:.3f} V of swing at the end")
     reached = t[np.nonzero(swing >= share * final)[0][0]]
-    offset = float(np.mean(wave["v(xdco.xcore.gate)"][late] - wave["v(ibias)"][late]))
-    return {"start_ns": reached * 1e9, "swing_v": final, "gate_offset_v": offset}
+    gap = wave["v(xdco.xcore.gate)"] - wave["v(ibias)"]
+    offset = float(np.mean(gap[late]))
+    early = (t >= t[-1] - (START_SPAN_NS + START_LATE_NS) * 1e-9) & (t <= t[-1] - START_SPAN_NS * 1e-9)
+    before = float(np.mean(gap[early]))
+    tau = START_SPAN_NS / math.log(before / offset) if before > offset > 0 else math.nan
+    return {"start_ns": reached * 1e9, "swing_v": final, "gate_offset_v": offset, "gate_tau_ns": tau}
 
 
 def main(argv=None):
@@ -1584,7 +1596,8 @@ def hand_run(args, corner, work):
             found = start_up_figures(read_wave(work / "start_up" / "wave.txt"))
             lines = [f"dco start-up at {corner} and {args.start_up:g} C, band 0 fine 0, bypass closed: 90% of the "
                      f"final swing at {found['start_ns']:.1f} ns, {found['swing_v']:.3f} V differential peak, gate "
-                     f"{found['gate_offset_v'] * 1e6:+.1f} uV from the diode node over the last 10 ns"]
+                     f"{found['gate_offset_v'] * 1e6:+.1f} uV from the diode node over the last 10 ns, closing with "
+                     f"a time constant of {found['gate_tau_ns']:.0f} ns"]
         else:
             steps = [float(word) for word in args.sweep_tail.split(",")]
             lines = sweep_lines(corner, [sweep_point(corner, work / f"sweep{step:+.0f}", step) for step in steps])
