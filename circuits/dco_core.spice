@@ -31,7 +31,7 @@ xcf2 gate vdd cap_cmim w=66.7u l=66.7u
 * after the enable. Four times that width settles the 20 pF well inside the wait and leaves a few
 * fC of channel charge on the gate at release.
 xbypass_n ibias tail_bypass gate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* twice xbypass_n, for the pmos's lower current density at the same overdrive
+* twice xbypass_n (gmid_lv_pmos, l=0.13u, gm/id 10), for the pmos's lower current density
 xbypass_p ibias bypass_n gate vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbypass_inv bypass_n tail_bypass vdd vss sg13g2_inv_1
 

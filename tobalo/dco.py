@@ -1503,7 +1503,7 @@ def sweep_lines(corner, points):
 
 
 # start-up with the bypass closed, run by hand
-START_UP_NS = 500.0
+START_UP_NS = 1500.0
 START_KICK_FC = 20.0
 START_KICK_NS = 50.0
 START_LATE_NS = 10.0
