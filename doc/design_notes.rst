@@ -1586,10 +1586,11 @@ It is built from three short runs made in each bench's first settled start:
   gate as the release does, and give the frequency's pull by the gate in MHz/V.
 
 The filter carries no current but leakage into the gate, so the gate settles at its operating
-point with the bypass open and ``ctap`` held at its oscillating mean. That leakage (about 1 to 1.5 nA
-into the gate node) lifts the open gate 0.35 to 0.52 mV above the diode node, while the closed bypass holds the gate at the diode node. At the release the gate
-therefore starts below its settled level by that drop, less the switch's charge, and relaxes
-up with the filter's time constant. Every DCO transient of the ``dco`` and ``model`` benches,
+point with the bypass open and ``ctap`` held at its oscillating mean. That leakage (about 1 to
+1.5 nA into the gate node) lifts the open gate 0.35 to 0.52 mV above the diode node, while the
+closed bypass holds the gate at the diode node. At the release the gate therefore starts below
+its settled level by that drop, less the switch's charge, and relaxes up with the filter's time
+constant. Every DCO transient of the ``dco`` and ``model`` benches,
 and every start from ``settled_state``, begins from that state, just after the release.
 
 .. list-table::
@@ -1660,30 +1661,31 @@ Loop figures with the new filter
    * - free-running DCO at 1 MHz (dBc/Hz, estimate)
      - -121.9
      - -121.6
-     - MODEL_F_PN
+     - -121.5
    * - loop bandwidth, worst of five seeds (MHz)
      - 2.13
      - 1.82
-     - MODEL_F_BW
+     - 2.17
    * - peaking (dB)
      - 0.57
      - 0.58
-     - MODEL_F_PK
+     - 0.53
    * - integrated jitter, 10 kHz to 50 MHz (ps rms, estimate)
      - 0.14
      - 0.15
-     - MODEL_F_J
+     - 0.15
    * - limit cycle (ps pk-pk)
      - 0.17
      - 0.20
-     - MODEL_F_LC
+     - 0.19
    * - reset to lock (us), with the release
      - 405.9
      - 405.9
-     - MODEL_F_LT
+     - 405.9
 
 Every corner now meets the plan's -117 dBc/Hz. With the DCO's noise some 17 dB lower the
-detector's jitter falls, and the trim sets Kp to 19 to 23 where it set 30 to 39.
+detector's jitter falls, and the trim sets Kp to 17 to 23 over the corners and seeds where it set
+30 to 39, and every seed at every corner lands inside the bandwidth window (1.82 to 2.17 MHz).
 
 Core current
 ~~~~~~~~~~~~
