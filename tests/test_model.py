@@ -337,29 +337,10 @@ def test_a_seed_without_lock_leaves_lock_time_unmeasured():
 
 # tail filter settling after the bypass's release
 
-def test_released_dco_relaxes_from_the_end_of_the_wait():
-    frequency = model.released(lambda coarse, fine, frac, prop: 3.2e9 + fine, step_hz=-2e4, tau_s=1e-6, wait_cycles=3)
-    values = [frequency(32, 10, 0, 48) for _ in range(6)]
-    assert values[:4] == [3.2e9 + 10 - 2e4] * 4
-    assert values[4] == pytest.approx(3.2e9 + 10 - 2e4 * math.exp(-0.01), abs=1e-3)
-    assert values[5] == pytest.approx(3.2e9 + 10 - 2e4 * math.exp(-0.02), abs=1e-3)
-
-
-@pytest.mark.parametrize("step_hz, tau_s", [(1e4, 0.0), (float("nan"), 1e-6), (1e4, -1e-6)])
-def test_released_dco_refuses_a_bad_settling(step_hz, tau_s):
-    with pytest.raises(model.ModelError):
-        model.released(lambda *codes: 3.2e9, step_hz, tau_s)
-
-
 def test_cycle_params_carry_the_release():
     blocks = {"bottoms": [3.0e9 + 1e7 * band for band in range(64)],
               "tops": [3.02e9 + 1e7 * band for band in range(64)],
               "ratios": {"frac": 1 / 16, "prop": 1 / 32},
               "release": {"step_hz": -3e4, "tau_s": 7e-6}}
     params = model.cycle_params(blocks, 0.5e-12, 1)
-    fields = {item.name for item in model.dataclasses.fields(params)}
-    if "release_step_hz" in fields:
-        assert params.release_step_hz == -3e4 and params.tail_tau_s == 7e-6
-    else:
-        first = params.dco_hz(32, 0, 0, 0)
-        assert first == pytest.approx(3.32e9 - 3e4)
+    assert params.release_step_hz == -3e4 and params.tail_tau_s == 7e-6

@@ -40,9 +40,6 @@ GAIN_SPAN = 64
 INTEG_FRACTION_BITS = 14
 FRAC_SHIFT = 10
 
-# start-up wait, in reference cycles, that closes the tail filter's bypass (pll_regs reset value)
-STARTUP_WAIT_CYCLES = 500
-
 # the logic's clock-to-output and the code drivers, taken as 1 ns since no bench measures it yet
 LOGIC_DELAY_S = 1e-9
 
@@ -861,43 +858,15 @@ def model_parameters(blocks):
     }
 
 
-def released(frequency_of, step_hz, tau_s, wait_cycles=STARTUP_WAIT_CYCLES, f_ref=F_REF):
-    """A DCO that sits step_hz off its settled frequency until the bypass's release and then
-    relaxes as step_hz exp(-t / tau_s).
-
-    The cycle mode asks for the frequency once a reference cycle while the DCO is enabled, so the
-    calls are counted from the enable, and the release comes wait_cycles later, at the end of the
-    start-up wait.
-    """
-    _positive(tau_s, "tail filter time constant")
-    if not math.isfinite(step_hz):
-        raise ModelError(f"the release step must be a finite number, not {step_hz!r}")
-    calls = [0]
-
-    def frequency(coarse, fine, frac, prop):
-        since = max(0, calls[0] - wait_cycles) / f_ref
-        calls[0] += 1
-        return frequency_of(coarse, fine, frac, prop) + step_hz * math.exp(-since / tau_s)
-
-    return frequency
-
-
 def cycle_params(blocks, jitter_s, seed):
-    """Cycle-mode parameters at the corner, with the tail filter's settling after the release.
-
-    Where CycleParams takes tail_tau_s and release_step_hz, they are passed. Otherwise the DCO's
-    frequency is given as a function that applies the same relaxation.
-    """
+    """Cycle-mode parameters at the corner, with the tail filter's settling after the release."""
     release = blocks["release"]
     params = cycle.CycleParams(
         f_ref_hz=F_REF, ratio=RATIO, band_low_hz=[float(v) for v in blocks["bottoms"]],
         band_high_hz=[float(v) for v in blocks["tops"]], frac_unit_lsb=float(blocks["ratios"]["frac"]),
         prop_unit_lsb=float(blocks["ratios"]["prop"]), jitter_ps=jitter_s * 1e12, loop_delay_cycles=1,
         initial_phase_ps=None, seed=seed)
-    if {"tail_tau_s", "release_step_hz"} <= {item.name for item in dataclasses.fields(cycle.CycleParams)}:
-        return dataclasses.replace(params, tail_tau_s=release["tau_s"], release_step_hz=release["step_hz"])
-    params.dco_hz = released(cycle.dco_frequency(params), release["step_hz"], release["tau_s"])
-    return params
+    return dataclasses.replace(params, tail_tau_s=release["tau_s"], release_step_hz=release["step_hz"])
 
 
 def lock_runs(blocks, jitter_s, seeds=CYCLE_SEEDS):
