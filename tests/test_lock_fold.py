@@ -117,3 +117,63 @@ def test_lock_netlist_places_the_folded_masters_once():
 def test_lock_netlist_refuses_a_master_it_does_not_place():
     with pytest.raises(loop.LoopError):
         loop.lock_netlist({"no_such_cell": "other"})
+
+
+@pytest.fixture
+def signoff_netlist(tmp_path, monkeypatch):
+    """Writes a sign-off header and netlist for the deck and points the environment at them."""
+    def place(text, mismatch=False):
+        corner = "mos_tt_mismatch" if mismatch else "mos_tt"
+        header = tmp_path / "header.spice"
+        header.write_text(f".lib /kit/models/cornerMOSlv.lib {corner}\n.temp 27\n")
+        cells = tmp_path / "cells.spice"
+        cells.write_text(text)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return place
+
+
+def small_bank_text(edit=lambda text: text):
+    return edit(fold.cell_text(lock_fold.SMALL_BANK))
+
+
+@needs_kit
+def test_definitions_read_the_signoff_netlist(signoff_netlist):
+    groups = lock_fold.prop_groups(23)
+    hand = lock_fold.definitions(groups)
+    signoff_netlist(small_bank_text(lambda text: text.replace("w=0.525u", "w=0.5251u")))
+    changed = lock_fold.definitions(groups)
+    assert any("w=0.5251u" in line and line.split()[0].endswith("_group") for line in changed)
+    assert not any("w=0.5251u" in line for line in hand)
+    assert lock_fold.lock_groups(23) == (groups, None)
+
+
+def test_mismatch_corner_keeps_the_small_bank_whole(signoff_netlist):
+    signoff_netlist(small_bank_text(), mismatch=True)
+    groups, reason = lock_fold.lock_groups(23)
+    assert groups == [] and "mismatch" in reason
+    with pytest.raises(lock_fold.LockFoldError, match="mismatch"):
+        lock_fold.definitions(lock_fold.prop_groups(23))
+
+
+def test_layout_key_keeps_the_small_bank_whole(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "dco_small_bank"\nlayout = "gds/dco_small_bank.gds"\n')
+    groups, reason = lock_fold.lock_groups(23, config)
+    assert groups == [] and "layout key" in reason
+    with pytest.raises(lock_fold.LockFoldError, match="layout key"):
+        lock_fold.definitions(lock_fold.prop_groups(23), config)
+
+
+def test_odd_unit_in_the_netlist_keeps_the_small_bank_whole(signoff_netlist):
+    line = next(line for line in fold.cell_text(lock_fold.SMALL_BANK).splitlines() if line.startswith("xc1p_prop7 "))
+    signoff_netlist(small_bank_text(lambda text: text.replace(line, line.replace("w=", "w=1", 1))))
+    groups, reason = lock_fold.lock_groups(23)
+    assert groups == [] and "prop7 differs" in reason
+
+
+def test_missing_signoff_netlist_stops_the_fold(signoff_netlist, monkeypatch):
+    signoff_netlist(small_bank_text())
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(lock_fold.LockFoldError, match="SIGNOFF_NETLIST"):
+        lock_fold.lock_groups(23)

@@ -210,7 +210,7 @@ def test_transistor_deck_sets_no_vector_before_the_first_run():
     config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
     fit = dict(lsb_hz=22e3, kfrac=22e3 / 16)
     reference = dict(phase=0.1, delay_s=0.3e-9)
-    zero = dict(zero_s=55e-12, clocked_shift_s=0.0)
+    zero = dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0)
     deck = loop.transistor_deck("typical", config, fit, reference, zero, {"vtail": 0.6})
     control = control_section(deck)
     first_run = control.index("run")
@@ -223,7 +223,7 @@ def test_transistor_deck_holds_the_step_below_the_error_control():
     config = {field: 0 for field in cosim.CONFIG_FIELDS}
     config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
     deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
-                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, clocked_shift_s=0.0),
+                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0),
                                 {"vtail": 0.6})
     tran = [line.split() for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and len(tran[0]) == 5
@@ -254,25 +254,49 @@ def test_edge_delays_against_a_periodic_source():
     assert loop.edge_drift(delays) == pytest.approx(-0.1e-12, rel=1e-6)
 
 
-def test_lock_netlist_drops_the_adc_divider_and_driver_only():
+def test_lock_netlist_keeps_every_block():
     text = loop.lock_netlist()
     words = [line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith(("*", "+"))]
+    placed = [line.split()[0] for line in (loop.ROOT / "circuits" / "pll.spice").read_text().splitlines()
+              if line.startswith("x")]
     assert text.count(".subckt") == 1 and ".subckt pll_lock " in text
-    assert "xdiv_adc" not in words and "xdrv" not in words
-    assert {"xbuf_adc", "xdiv_fb", "xdco", "xbbpd", "cdiv_adc_p", "cdiv_adc_n"} <= set(words)
+    assert {"xdiv_adc", "xdrv", "xbuf_adc", "xdiv_fb", "xdco"} <= set(words)
+    assert [word for word in words if word.startswith("x")] == placed
     assert words[-1] == ".ends"
 
 
-def test_adc_deck_puts_only_the_left_out_blocks_on_their_own_supply():
-    deck = loop.adc_deck("typical", dict(amplitude_v=0.4, common_mode_v=0.47))
-    lines = deck.replace("\n+", "").splitlines()
-    divider = [line.split() for line in lines if line.startswith("xdiv_adc")]
-    assert len(divider) == 1
-    # ratio bits s5 to s0 for 8, then the load pin, outputs, bias and supplies
-    assert divider[0][3:9] == ["vss", "vss", "vdd_adc", "vss", "vss", "vss"]
-    assert divider[0][-3:] == ["vdd_adc", "vss", "adc_divider"]
-    on_adc_supply = {line.split()[0] for line in lines if line.startswith("x") and "vdd_adc" in line.split()}
-    assert on_adc_supply == {"xdiv_adc", "xdrv", "xadc"}
+def test_transistor_deck_loads_the_adc_clock_with_the_adc_input():
+    config = {field: 0 for field in cosim.CONFIG_FIELDS}
+    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
+    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
+                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0),
+                                {"vtail": 0.6})
+    lines, inside = [], False
+    for line in deck.replace("\n+", "").splitlines():
+        inside = (inside or line.startswith(".subckt")) and not line.startswith(".ends")
+        if not inside and not line.startswith(".ends"):
+            lines.append(line)
+    on_clock = [line.split() for line in lines if "adc_clk" in line.split()[1:-1] and not line.startswith("wrdata")]
+    assert sorted(words[0] for words in on_clock) == ["cwire_adc", "xadc", "xpll"]
+    assert [words for words in on_clock if words[0] == "xadc"][0][-1] == "sg13g2_buf_8"
+    # ratio 8 on the pll's adc_s5 to adc_s0, then its load pin held high
+    pll = [words for words in on_clock if words[0] == "xpll"][0]
+    first = pll.index("early_logic") + 1
+    assert pll[first:first + 7] == ["0", "0", "vdd", "0", "0", "0", "vdd"]
+    assert not [line for line in lines if line.startswith(("cdiv_adc", "radc_clk"))]
+
+
+@pytest.mark.parametrize("changes, faults", [
+    (dict(), 0),
+    (dict(proportional_flips=0), 1),
+    (dict(wrong_counts=2), 2),
+    (dict(wrong_signs=1, unshown_flips=1), 2),
+    (dict(proportional_flips=0, wrong_counts=1), 2),
+])
+def test_in_lock_fault_count(changes, faults):
+    lock = dict(wrong_counts=0, wrong_signs=0, unshown_flips=0, proportional_flips=1)
+    lock.update(changes)
+    assert loop.in_lock_fault_count(lock) == faults
 
 
 # step response

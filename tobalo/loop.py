@@ -88,8 +88,9 @@ RECHECK_CYCLES = 26
 # need no read of their own.
 EDGE_WAIT_TRIES = 6
 # In this deck ref_clk comes about 0.07 ps earlier every cycle at every corner, so the phase walks
-# late. The first aligned edge is placed this far early of the zero, where the early decisions'
-# proportional step adds to that walk.
+# late. The first aligned edge is placed this far early of the early end of the zero's bracket,
+# where the early decisions' proportional step adds to that walk. A late start never crosses,
+# since the late decisions' step is smaller than the walk.
 ALIGN_EARLY_S = 0.25e-12
 # Once the detector is clocked the divided edge moves from where the idle deck put it, by 2 ps
 # more at slow than the detector-zero deck shows. The reference therefore runs one trial edge
@@ -117,14 +118,9 @@ AGREE_FIRST_UPDATE = 3
 # the reference phase moves to its next value over this time at each negative peak of the sine
 AGREE_RAMP_S = 0.5e-9
 
-# adc path, in a run of its own
+# adc divider ratio in the in-lock run, and the adc's clock input: a kit buf_8 and its wire
 ADC_RATIO = 8
-ADC_WAIT_S = 5e-9
-ADC_PERIODS = 4
-ADC_STEP_S = 5e-12
-# clock input of the adc divider's first cell: the fundamental of its input current at 3.2 GHz
-# behind a dco_buffer gives 187 fF with 2.8 kohm in parallel (typical)
-ADC_DIVIDER_LOAD_F = 187e-15
+ADC_WIRE_F = 100e-15
 
 ROOT = spice.ROOT
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
@@ -626,37 +622,21 @@ def start_word_control(word, lsb_hz, fit_ratio, measured="f0", label="start word
 
 
 def lock_netlist(masters=None):
-    """The pll netlist as subcircuit pll_lock, without the adc divider and its clock driver.
-
-    They cost a quarter of the transistor deck's time and play no part in the loop, so
-    adc_power measures them in a run of their own. The adc's dco_buffer stays, since it loads
-    the tank. masters renames the subcircuits that the pll places, for the folded deck.
-    """
+    """The pll netlist as subcircuit pll_lock, with the subcircuits it places renamed by masters
+    for the folded deck."""
     masters = masters or {}
     placed = dict.fromkeys(masters, 0)
-    lines, skipping = [], False
+    lines = []
     for line in (ROOT / "circuits" / "pll.spice").read_text().splitlines():
         for master, renamed in masters.items():
             line, found = re.subn(rf" {master}$", f" {renamed}", line)
             placed[master] += found
-        if line.startswith("+"):
-            if not skipping:
-                lines.append(line)
-            continue
         words = line.split()
-        skipping = bool(words) and words[0] in ("xdiv_adc", "xdrv")
-        if skipping:
-            continue
         if words[:1] == [".subckt"]:
             if words[1] != "pll":
                 raise LoopError(f"circuits/pll.spice defines {words[1]}, not pll")
             line = line.replace(".subckt pll ", ".subckt pll_lock ", 1)
         if words[:1] == [".ends"]:
-            lines += ["* stand-ins for the adc divider and driver",
-                      f"cdiv_adc_p adcclk_p vss {ADC_DIVIDER_LOAD_F:g}",
-                      f"cdiv_adc_n adcclk_n vss {ADC_DIVIDER_LOAD_F:g}",
-                      bias_loads()[1].replace("xdiode_cml1", "xdiode_adc"),
-                      "radc_clk adc_clk vss 1k"]
             line = ".ends pll_lock"
         lines.append(line)
     if not any(line.startswith(".ends pll_lock") for line in lines):
@@ -667,59 +647,9 @@ def lock_netlist(masters=None):
     return "\n".join(lines) + "\n"
 
 
-def adc_deck(corner, fit):
-    """The adc divider at ADC_RATIO and its clock driver on a supply of their own.
-
-    A dco_buffer on vdd drives them from a tank swing at the fitted amplitude, so that
-    i(vdd_adc) holds exactly the blocks that the in-lock deck leaves out.
-    """
-    vdd = spice.corner(corner)["vdd"]
-    adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
-    stop = ADC_WAIT_S + (ADC_PERIODS + 2) * ADC_RATIO / TARGET_HZ
-    amplitude, common = fit["amplitude_v"], fit["common_mode_v"]
-    lines = [f"adc path at {corner}", spice.prelude(corner), spice.parent("divider"),
-             f"vdd vdd 0 {vdd}", f"vdd_adc vdd_adc 0 {vdd}", "vss vss 0 0", f"ven en 0 dc {vdd}",
-             f".param vdd={vdd}",
-             f"vtank_p tank_src_p 0 sin({common:.6f} {amplitude:.6f} {TARGET_HZ:g} 0 0 0)",
-             f"vtank_n tank_src_n 0 sin({common:.6f} {amplitude:.6f} {TARGET_HZ:g} 0 0 180)",
-             "rtank_p tank_src_p tank_p 50", "rtank_n tank_src_n tank_n 50",
-             "xbias vdd vss en ibias_dco ibias_buf0 ibias_buf1 ibias_cml0 ibias_cml1 bias",
-             bias_loads()[0],
-             bias_loads()[1].replace("ibias_cml1", "ibias_cml0").replace("xdiode_cml1", "xdiode_cml0"),
-             bias_loads()[1].replace("ibias_cml1", "ibias_buf0").replace("xdiode_cml1", "xdiode_buf0"),
-             "xbuf_adc tank_p tank_n adcclk_p adcclk_n ibias_buf1 vdd vss dco_buffer",
-             spice.wrap(["adcclk_p", "adcclk_n"] + ["vdd_adc" if bit else "vss" for bit in adc]
-                        + ["vdd_adc", "adc_q", "adc_q_n", "ibias_cml1", "vdd_adc", "vss", "adc_divider"],
-                        "xdiv_adc").rstrip(),
-             "xdrv adc_q adc_q_n adc_clk vdd_adc vss adc_clock_driver",
-             "* adc clock input: a kit buf_8 and its wire",
-             "xadc adc_load_out adc_clk vdd_adc vss sg13g2_buf_8",
-             "cwire_adc adc_clk vss 100f",
-             ".option method=trap",
-             f".tran {ADC_STEP_S:g} {stop:g}",
-             ".control\nset num_threads=1\nset numdgt=15\nrun\nwrdata adc.txt v(adc_clk) i(vdd_adc)\n.endc\n.end\n"]
-    return "\n".join(lines)
-
-
-def adc_power(work, corner, fit):
-    """Supply current and power of the adc divider and driver over ADC_PERIODS whole periods."""
-    vdd = spice.corner(corner)["vdd"]
-    spice.run(adc_deck(corner, fit), work, "adc")
-    t, (adc_clk, supply) = measure.read_wrdata(Path(work) / "adc.txt", 2)
-    edges = measure.crossings(t, adc_clk, vdd / 2, "rise")
-    edges = edges[edges > ADC_WAIT_S]
-    if len(edges) < ADC_PERIODS + 1:
-        raise LoopError(f"the adc path gave {len(edges)} rising edges after {ADC_WAIT_S * 1e9:.0f} ns, "
-                        f"fewer than {ADC_PERIODS + 1}")
-    start, stop = edges[0], edges[ADC_PERIODS]
-    window = (t >= start) & (t <= stop)
-    current = -np.trapezoid(supply[window], t[window]) / (t[window][-1] - t[window][0])
-    return dict(supply_ma=float(current * 1e3), power_mw=float(current * vdd * 1e3),
-                frequency_hz=float(ADC_PERIODS / (stop - start)))
-
-
 def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
-    """Every block on transistors, started at the locked codes from a settled DCO.
+    """Every block on transistors, started at the locked codes from a settled DCO, with the adc
+    divider at ADC_RATIO driving the adc's clock input.
 
     The reference is held while the DCO runs at the settling run's codes. At ALIGN_S the
     control section moves the start word by the frequency error read so far, reads the
@@ -758,7 +688,10 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
              f"ikick xpll.tank_n xpll.tank_p pulse(0 {dco.KICK_MA}m 10p 10p 10p {dco.KICK_PS}p 1)",
              "* probes",
              "btank tank_d 0 v = v(xpll.tank_p) - v(xpll.tank_n)",
-             "bfb fb_d 0 v = v(xpll.fb_p) - v(xpll.fb_n)"]
+             "bfb fb_d 0 v = v(xpll.fb_p) - v(xpll.fb_n)",
+             "* adc clock input",
+             "xadc adc_load_out adc_clk vdd 0 sg13g2_buf_8",
+             f"cwire_adc adc_clk 0 {ADC_WIRE_F:g}"]
     for bit in range(cosim.INPUTS["integ_start"][1]):
         level = vdd if (config["integ_start"] >> bit) & 1 else 0.0
         lines.append(f"vcfg_integ{bit} {cosim.config_node('integ_start', bit)} 0 dc {level}")
@@ -786,6 +719,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
 
     half = vdd / 2
     first_edge = reference["delay_s"] + REF_PERIOD
+    aim = aligned_offset(zero)
     # ngspice 45 reads an unset structure when a vector is set before the first run of a loaded
     # circuit, and crashed on it here, so every let follows the first run
     control = ["set num_threads=1", "set numdgt=15",
@@ -828,7 +762,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
         'echo "divided edge after the first move $&fb_seen s, seen by $&t_seen s, aim $&f_aim Hz"',
         f"let period = {RATIO} / f_aim",
         f"let edges = ceil((t_seen + {START_MARGIN_S + first_edge:.9g} - fb_seen) / period)",
-        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
+        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {aim:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
         "alter vstart dc = $&t_start",
         "* trial edge with the detector clocked",
@@ -837,7 +771,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
         "delete all", "stop when time > $&t_trial", "resume",
         f"meas tran ref_trial when v(xpll.ref_clk)={half} rise=1 td=$&t_before",
         "meas tran fb_trial when v(fb_d)=0 rise=1 td=$&t_before",
-        f"let miss = fb_trial - ref_trial - {zero['zero_s'] - ALIGN_EARLY_S:.9g}",
+        f"let miss = fb_trial - ref_trial - {aim:.9g}",
         "let t_start = t_start + miss",
         "alter vstart dc = $&t_start",
         f"let t_ref = t_ref + {REF_PERIOD:g} + miss",
@@ -849,16 +783,24 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
         f"alter vrst dc = {vdd}",
         f"let t_end = t_release + {(IN_LOCK_CYCLES + 1.2) * REF_PERIOD:g}",
         "delete all", "stop when time > $&t_end", "resume",
-        "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) "
+        "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) v(adc_clk) "
         "i(vdd)+i(vdd_dco)"]
     control += lock_fold.check_lines(groups)
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
+def aligned_offset(zero):
+    """Offset of the divided edge after ref_clk that the first aligned edge aims at."""
+    if not zero["bracket_s"] >= 0:
+        raise LoopError(f"the detector zero's bracket is {zero['bracket_s']} s")
+    return zero["zero_s"] - 0.5 * zero["bracket_s"] - ALIGN_EARLY_S
+
+
 def read_transistor_run(path, vdd):
-    t, (tank, fb, early, clock, ref_clk, supply) = measure.read_wrdata(path, 6)
+    t, (tank, fb, early, clock, ref_clk, adc_clk, supply) = measure.read_wrdata(path, 7)
     return dict(t=t, tank=tank, fb=fb, early=early, clock=clock, ref_clk=ref_clk, supply=supply,
                 dco_edges=measure.crossings(t, tank, 0.0, "rise"),
+                adc_edges=measure.crossings(t, adc_clk, vdd / 2, "rise"),
                 fb_edges=measure.crossings(t, fb, 0.0, "rise"),
                 ref_edges=measure.crossings(t, ref_clk, vdd / 2, "rise"),
                 logic_edges=measure.crossings(t, clock, vdd / 2, "rise"))
@@ -927,7 +869,12 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
     dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, fold=dco.BENCH_FOLD)
-    groups = lock_fold.prop_groups(config["kp_narrow"])
+    try:
+        groups, whole = lock_fold.lock_groups(config["kp_narrow"])
+    except lock_fold.LockFoldError as error:
+        raise LoopError(str(error)) from error
+    if whole:
+        print(f"note: the in-lock run places {lock_fold.SMALL_BANK} whole, since {whole}", flush=True)
     log = spice.run(transistor_deck(corner, config, fit, reference, zero, dco_state, groups), Path(work) / "lock",
                     "pll", timeout=4 * 3600, may_fail=("fb_seen",))
     (f_start,) = echoed(log, "dco at the start codes", 1)
@@ -988,11 +935,16 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
     for edge in run["fb_edges"][(run["fb_edges"] > t_ref - 1e-9) & (run["fb_edges"] < ref_edges[-1])]:
         divider_delays.append(edge - run["dco_edges"][run["dco_edges"] < edge][-1])
 
+    # adc clock periods and supply power over the in-lock cycles
     window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
+    adc_edges = run["adc_edges"][(run["adc_edges"] >= release) & (run["adc_edges"] <= release + IN_LOCK_CYCLES * REF_PERIOD)]
+    if len(adc_edges) < 2:
+        raise LoopError(f"the adc clock gave {len(adc_edges)} rising edges over the in-lock cycles")
+    adc_counts = measure.counts_between(run["dco_edges"], adc_edges)
     return dict(config=config, dco_state=dco_state, f_start_hz=f_start, start_word=int(word), word_shift=shift,
                 f_moved_hz=f_moved, word_correction=correction, f_aim_hz=f_aim, placing_edge_s=fb_seen,
-                folded_groups=[[nets[0], len(nets)] for nets in groups],
+                folded_groups=[[nets[0], len(nets)] for nets in groups], whole_reason=whole,
                 f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
                 aligned_edge_s=t_ref, release_s=release,
                 counts=counts.tolist(), wrong_counts=wrong_counts,
@@ -1005,6 +957,8 @@ def in_lock(work, corner, fit, settled_run, reference, zero):
                 trap_shifts_hz=trap_shifts,
                 ref_clk_drift_ps=edge_drift(ref_delays) * 1e12 if len(ref_delays) >= 3 else None,
                 divider_drift_ps=edge_drift(divider_delays) * 1e12 if len(divider_delays) >= 3 else None,
+                adc_periods=len(adc_counts), adc_wrong_counts=int(np.count_nonzero(adc_counts != ADC_RATIO)),
+                adc_hz=float((len(adc_edges) - 1) / (adc_edges[-1] - adc_edges[0])),
                 supply_ma=current * 1e3, power_mw=current * vdd * 1e3)
 
 
@@ -1179,6 +1133,13 @@ def step_agreement(work, corner, fit, settling, reference):
                 frac_end=int(round(np.interp(t[-1] - 1e-9, t, n_frac))))
 
 
+def in_lock_fault_count(lock):
+    """Wrong divided counts, wrong-sign corrections and unshown decision changes of the in-lock
+    run, and one more when its decisions never change, since such a run shows no correction."""
+    return (lock["wrong_counts"] + lock["wrong_signs"] + lock["unshown_flips"]
+            + int(lock["proportional_flips"] == 0))
+
+
 def bench_start(argv, description, folder, jobs):
     """Arguments, checks and work folder of a loop bench command; None when it cannot start."""
     parser = argparse.ArgumentParser(description=description)
@@ -1215,17 +1176,16 @@ def main(argv=None):
     align_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
     lock = in_lock(work, args.corner, fit, settling, reference, zero)
     lock_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu
-    adc = adc_power(work / "adc", args.corner, fit)
-    adc_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu - lock_cpu
-    power = lock["power_mw"] + adc["power_mw"]
+    power = lock["power_mw"]
 
-    # a run whose decisions never change shows no correction at all, which counts as a fault
-    shown = int(lock["proportional_flips"] == 0)
-    faults = int(not settling["settled"]) + lock["wrong_counts"] + lock["wrong_signs"] + shown + lock["unshown_flips"]
+    settle_faults = int(not settling["settled"])
+    in_lock_faults = in_lock_fault_count(lock)
+    faults = settle_faults + in_lock_faults
     summary = dict(corner=args.corner, fit=fit, settling=settling, reference=reference, zero=zero, in_lock=lock,
-                   adc=adc, power_mw=power,
-                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, alignment=align_cpu, in_lock=lock_cpu, adc=adc_cpu),
-                   wall_s=time.time() - started, lock_faults=faults)
+                   power_mw=power,
+                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, alignment=align_cpu, in_lock=lock_cpu),
+                   wall_s=time.time() - started, settle_faults=settle_faults, in_lock_faults=in_lock_faults,
+                   lock_faults=faults)
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
 
     tail = np.array(settling["errors_ps"][-SETTLE_TAIL:]) - settling["lock_point_ps"]
@@ -1247,8 +1207,9 @@ def main(argv=None):
           f"{lock['word_shift'] / 1024:.0f} frac units to {lock['f_moved_hz'] / 1e9:.6f} GHz, then by "
           f"{lock['word_correction'] / 1024:.0f}, held codes {lock['f_held_hz'] / 1e9:.6f} GHz, "
           f"trial edge {lock['trial_miss_ps']:.2f} ps off its aim")
-    print("prop units folded for the in-lock run (first net, units): "
-          + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
+    if lock["folded_groups"]:
+        print("prop units folded for the in-lock run (first net, units): "
+              + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
     drift = "not measured" if lock["drift_hz_per_ns"] is None else f"{lock['drift_hz_per_ns']:.0f} Hz a ns"
     print(f"in-lock run (narrow gear): {lock['cycles']} cycles, counts {lock['counts']}, "
           f"decisions {lock['decisions']}, {lock['proportional_flips']} decision changes, "
@@ -1264,11 +1225,15 @@ def main(argv=None):
               ("divided edge after its tank edge", lock["divider_drift_ps"])]
     print("edge drift a cycle: " + ", ".join(f"{name} {'not measured' if value is None else f'{value:.4f} ps'}"
                                              for name, value in drifts))
-    print(f"power in lock at adc ratio {ADC_RATIO}: {lock['power_mw']:.3f} mW in the in-lock run, which leaves out the "
-          f"adc divider and driver, and {adc['power_mw']:.3f} mW for those in their own run "
-          f"({adc['frequency_hz'] / 1e6:.1f} MHz adc clock)")
+    print(f"adc clock at ratio {ADC_RATIO} in the in-lock run: {lock['adc_hz'] / 1e6:.3f} MHz, "
+          f"{lock['adc_periods']} periods, {lock['adc_wrong_counts']} not of {ADC_RATIO} dco periods")
+    print(f"power in lock at adc ratio {ADC_RATIO}, every block in the in-lock run: {lock['power_mw']:.3f} mW")
     print(f"cpu seconds: fit {fit_cpu:.0f}, settling {settle_cpu:.0f}, alignment {align_cpu:.0f}, "
-          f"in-lock {lock_cpu:.0f}, adc path {adc_cpu:.0f}")
+          f"in-lock {lock_cpu:.0f}")
+    print("settle_faults (settling run, phase-model dco) and in_lock_faults (in-lock run, every block on "
+          "transistors) add up to lock_faults")
+    print(f"settle_faults = {settle_faults}")
+    print(f"in_lock_faults = {in_lock_faults}")
     print(f"lock_faults = {faults}")
     print(f"power_mw = {power:.3f}")
     sys.stdout.flush()
@@ -1279,7 +1244,7 @@ def main(argv=None):
     except (LoopError, measure.MeasureError, cycle.CycleError, spice.SimulationError) as error:
         print(f"error: step response: {error}", file=sys.stderr)
         return 1
-    agree_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu - lock_cpu - adc_cpu
+    agree_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu - lock_cpu
     summary["agreement"] = agreement
     summary["cpu_s"]["agreement"] = agree_cpu
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
