@@ -405,3 +405,59 @@ def test_run_phase_model_passes_other_failures_on(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError):
         loop.run_phase_model(lambda max_step: max_step, tmp_path, "settle", 60)
+
+
+def test_aligned_offset_lies_early_of_the_bracket():
+    narrow = loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=0.2e-12))
+    wide = loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=0.6e-12))
+    assert narrow == pytest.approx(40.56e-12 - 0.1e-12 - loop.ALIGN_EARLY_S, abs=1e-18)
+    assert wide == pytest.approx(narrow - 0.2e-12, abs=1e-18)
+    with pytest.raises(loop.LoopError):
+        loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=float("nan")))
+    with pytest.raises(loop.LoopError):
+        loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=-0.1e-12))
+
+
+def lock_record(errors, frequencies, decisions=(1, 1, 0, 0), **changes):
+    record = dict(phase_errors_ps=list(errors), frequencies_hz=list(frequencies), decisions=list(decisions),
+                  f_start_hz=3.2001e9, f_held_hz=3.20002e9, trial_miss_ps=0.4, aligned_edge_s=50e-9,
+                  drift_hz_per_ns=-30.0, power_mw=26.0, counts=[32] * 4, wrong_counts=0, wrong_signs=0,
+                  unshown_flips=0, proportional_flips=1)
+    record.update(changes)
+    return record
+
+
+def test_fold_comparison_of_known_runs(monkeypatch, tmp_path):
+    folded = lock_record([-0.3, -0.2, 0.1, 0.0], [3.2e9, 3.20001e9, 3.20002e9, 3.20001e9])
+    whole = lock_record([-0.3, -0.25, 0.1, 0.05], [3.2e9, 3.200013e9, 3.20002e9, 3.20001e9],
+                        f_held_hz=3.200021e9, drift_hz_per_ns=-35.0, aligned_edge_s=50.0001e-9)
+    asked = {}
+
+    def fake_in_lock(work, corner, fit, settling, reference, zero, fold=True):
+        asked.update(corner=corner, fit=fit, fold=fold)
+        return whole
+
+    monkeypatch.setattr(loop, "in_lock", fake_in_lock)
+    summary = dict(fit="fit", settling="settling", reference="reference", zero="zero", in_lock=folded)
+    result = loop.fold_comparison(tmp_path, "slow", summary)
+    assert asked == dict(corner="slow", fit="fit", fold=False)
+    assert result["same_decisions"] and result["cycles"] == 4
+    assert result["phase_error_apart_ps"] == pytest.approx(0.05)
+    assert result["frequency_apart_hz"] == pytest.approx(3e3, rel=1e-6)
+    assert result["held_apart_hz"] == pytest.approx(1e3, rel=1e-3)
+    assert result["aligned_edge_apart_ps"] == pytest.approx(0.1, rel=1e-3)
+    assert result["drift_hz_per_ns"] == [-35.0, -30.0]
+    # the comparison is whole less folded, so swapping the runs turns every sign
+    monkeypatch.setattr(loop, "in_lock", lambda *args, **kwargs: folded)
+    swapped = loop.fold_comparison(tmp_path, "slow", dict(summary, in_lock=whole))
+    assert swapped["held_apart_hz"] == pytest.approx(-1e3, rel=1e-3)
+    assert swapped["phase_error_apart_ps"] == pytest.approx(0.05)
+
+
+def test_fold_comparison_refuses_a_broken_summary(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "in_lock", lambda *args, **kwargs: lock_record([0.1], [3.2e9], decisions=[1]))
+    with pytest.raises(loop.LoopError, match="no 'zero'"):
+        loop.fold_comparison(tmp_path, "typical", dict(fit=1, settling=1, reference=1, in_lock={}))
+    summary = dict(fit=1, settling=1, reference=1, zero=1, in_lock=lock_record([0.1], [3.2e9], decisions=[1]))
+    with pytest.raises(loop.LoopError, match="too few"):
+        loop.fold_comparison(tmp_path, "typical", summary)

@@ -863,14 +863,14 @@ def code_drift(times, frequencies, steps):
     return float(np.polyfit(times, residual, 1)[0])
 
 
-def in_lock(work, corner, fit, settled_run, reference, zero):
+def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     vdd = spice.corner(corner)["vdd"]
     config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
     dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, fold=dco.BENCH_FOLD)
     try:
-        groups, whole = lock_fold.lock_groups(config["kp_narrow"])
+        groups, whole = lock_fold.lock_groups(config["kp_narrow"]) if fold else ([], "the run was asked for whole")
     except lock_fold.LockFoldError as error:
         raise LoopError(str(error)) from error
     if whole:
@@ -1133,6 +1133,36 @@ def step_agreement(work, corner, fit, settling, reference):
                 frac_end=int(round(np.interp(t[-1] - 1e-9, t, n_frac))))
 
 
+def fold_comparison(work, corner, summary):
+    """The in-lock run with every prop unit whole, from the inputs that a bench run recorded in its
+    summary, against that run's folded in-lock run."""
+    try:
+        inputs = [summary[key] for key in ("fit", "settling", "reference", "zero")]
+        folded = summary["in_lock"]
+    except KeyError as error:
+        raise LoopError(f"the bench summary holds no {error}") from error
+    whole = in_lock(work, corner, *inputs, fold=False)
+    cycles = min(len(whole["phase_errors_ps"]), len(folded["phase_errors_ps"]))
+    if cycles < 3:
+        raise LoopError(f"the runs hold {cycles} in-lock cycles in common, too few to compare")
+
+    def apart(key, scale=1.0):
+        return float(np.max(np.abs(np.subtract(whole[key][:cycles], folded[key][:cycles]))) * scale)
+
+    def gap(key, scale=1.0):
+        if whole[key] is None or folded[key] is None:
+            return None
+        return float((whole[key] - folded[key]) * scale)
+
+    return dict(cycles=cycles, whole=whole,
+                same_decisions=whole["decisions"][:cycles] == folded["decisions"][:cycles],
+                phase_error_apart_ps=apart("phase_errors_ps"), frequency_apart_hz=apart("frequencies_hz"),
+                start_apart_hz=gap("f_start_hz"), held_apart_hz=gap("f_held_hz"),
+                trial_miss_apart_ps=gap("trial_miss_ps"), aligned_edge_apart_ps=gap("aligned_edge_s", 1e12),
+                drift_hz_per_ns=[whole["drift_hz_per_ns"], folded["drift_hz_per_ns"]],
+                power_apart_mw=gap("power_mw"))
+
+
 def in_lock_fault_count(lock):
     """Wrong divided counts, wrong-sign corrections and unshown decision changes of the in-lock
     run, and one more when its decisions never change, since such a run shows no correction."""
@@ -1140,12 +1170,16 @@ def in_lock_fault_count(lock):
             + int(lock["proportional_flips"] == 0))
 
 
-def bench_start(argv, description, folder, jobs):
+def bench_start(argv, description, folder, jobs, comparison=False):
     """Arguments, checks and work folder of a loop bench command; None when it cannot start."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=spice.bench_corner())
     parser.add_argument("--work", default=None)
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("TOBALO_LOOP_JOBS", str(jobs))))
+    if comparison:
+        parser.add_argument("--whole-against", metavar="LOOP_JSON", default=None,
+                            help="run only the in-lock deck, whole, from the inputs of the bench run that "
+                                 "wrote LOOP_JSON at the same corner, and compare it with that run's folded deck")
     args = parser.parse_args(argv)
     try:
         spice.corner(args.corner)
@@ -1162,9 +1196,12 @@ def bench_start(argv, description, folder, jobs):
 
 
 def main(argv=None):
-    args, work = bench_start(argv, __doc__, "loop", 3)
+    args, work = bench_start(argv, __doc__, "loop", 3, comparison=True)
     if args is None:
         return 2
+
+    if args.whole_against:
+        return compare_main(args, work)
 
     started = time.time()
     fit = fit_dco(work / "dco", args.corner, args.jobs)
@@ -1249,6 +1286,35 @@ def main(argv=None):
     summary["cpu_s"]["agreement"] = agree_cpu
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
     print_agreement(agreement, agree_cpu)
+    return 0
+
+
+def compare_main(args, work):
+    try:
+        summary = json.loads(Path(args.whole_against).read_text())
+        if summary.get("corner") != args.corner:
+            raise LoopError(f"{args.whole_against} holds a run at {summary.get('corner')}, not at {args.corner}")
+        before = child_cpu_seconds()
+        comparison = fold_comparison(work / "whole", args.corner, summary)
+    except (OSError, ValueError, LoopError, measure.MeasureError, spice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    comparison["cpu_s"] = child_cpu_seconds() - before
+    (work / "fold_comparison.json").write_text(json.dumps(comparison, indent=1))
+    whole = comparison["whole"]
+    print(f"in-lock run with the prop units whole against the folded run of {args.whole_against} "
+          f"at {args.corner}, over {comparison['cycles']} cycles")
+    print(f"whole run: decisions {whole['decisions']}, counts {whole['counts']}, "
+          f"faults {in_lock_fault_count(whole)}, {comparison['cpu_s']:.0f} cpu seconds")
+    print(f"same decisions: {comparison['same_decisions']}")
+    print(f"largest distance of the phase errors {comparison['phase_error_apart_ps']:.3f} ps, of the cycle "
+          f"frequencies {comparison['frequency_apart_hz'] / 1e3:.3f} kHz")
+    print(f"whole less folded: start codes {comparison['start_apart_hz'] / 1e3:.3f} kHz, held codes "
+          f"{comparison['held_apart_hz'] / 1e3:.3f} kHz, trial miss {comparison['trial_miss_apart_ps']:.3f} ps, "
+          f"aligned edge {comparison['aligned_edge_apart_ps']:.3f} ps, power {comparison['power_apart_mw']:.3f} mW")
+    drifts = ", ".join("not measured" if value is None else f"{value:.1f} Hz a ns"
+                       for value in comparison["drift_hz_per_ns"])
+    print(f"drift with the code steps taken out, whole and folded: {drifts}")
     return 0
 
 
