@@ -1508,3 +1508,88 @@ now runs at a reltol of 1e-4, which clears the start (the kicks' phase shifts ar
 femtosecond, so the tighter tolerance is wanted anyway), and a probe that holds fewer than five
 whole cycles after its fit start fits its last five cycles from half that time on. A probe that
 already held five cycles is fitted exactly as before.
+
+Loop bench with every block on transistors
+------------------------------------------
+
+ADC divider replaced by a fitted load in the in-lock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The in-lock run placed two 187 fF capacitors and 1 kohm where the ADC divider and its clock
+driver belong. The load had been fitted at typical on an earlier divider and was used at every
+corner, and the locked power added a separate run of the divider and driver. The in-lock run now
+places the whole ``pll`` netlist, with ``adc_divider`` at ratio 8 and ``adc_clock_driver`` on
+transistors, loaded by a kit buf_8 and 100 fF of wire as the ADC's clock input. The locked power
+is the supply current of that run over the ten in-lock cycles, which span 40 ADC clock periods,
+and the separate ADC run is gone. The bench prints the ADC clock's frequency and how many of its
+periods do not hold 8 DCO periods.
+
+The ADC path adds about 650 MOSFETs to the 997 of the folded deck. In the in-lock stage run
+alone at fast (from the bench's fit, reference start and zero) the mean time step stayed at
+3.00 ps, and the stage took 2269 CPU s against 1069 s without the ADC path, so the cost is the
+device count itself. This is about five times the estimate of 3 to 4 CPU minutes a corner, and
+it puts the loop bench over its share of the CI time (see the bench CPU table below).
+
+First aligned edge inside the zero's bracket at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first edge was aimed 0.25 ps early of the middle of the detector zero's bracket. At fast the
+bracket was 0.63 ps wide, and the first edge read late. Once late, the decisions never changed,
+because the late decisions' proportional step (0.05 ps a cycle) is smaller than the late walk
+from the ``ref_clk`` drift (0.08 ps a cycle). The detector-zero deck was run alone at fast with a
+50 ps guess (``tobalo.loop.detector_zero``). Its offsets followed the asked steps only to within
+about 0.1 ps, since each edge crossing is interpolated between 5 ps steps, and three more halving
+steps narrowed the bracket from 0.28 to 0.23 ps only. The search keeps its seven steps, and the
+first edge is now aimed 0.25 ps early of the bracket's early end. In the same in-lock run at
+fast the first edge came 0.376 ps early of the zero (aim 0.39 ps), the decision changed at the
+fourth cycle, between errors of -0.157 and -0.018 ps, and ``in_lock_faults`` was 0.
+
+In-lock fold blind to the sign-off netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tobalo.lock_fold`` folded the hand-written small bank, so a sign-off run placed schematic units
+in place of the bank in ``$SIGNOFF_NETLIST``. It would also have folded a bank with a drawn or
+extracted view, or under a mismatch corner. The fold now reads the bank through
+``fold.netlist_text``. Where ``fold.whole_reasons`` names the bank, the in-lock run places the
+pll netlist whole, with one driver a code net, and prints the reason.
+
+Settling and in-lock verdicts in one figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop.lock_faults`` added the settling run's verdict (phase-model DCO) to the in-lock run's
+faults (every block on transistors), so a fault did not say which run made it. The bench now
+prints ``loop.settle_faults`` and ``loop.in_lock_faults`` beside it, and ``lock_faults`` stays
+their sum, which the locked rows read.
+
+Loop bench CPU time
+~~~~~~~~~~~~~~~~~~~
+
+CPU seconds of each stage, from ``signoff sim signoff/tobalo.toml loop --corner CORNER`` of this
+tree with ``TOBALO_LOOP_JOBS=1``, three corners at once on a machine loaded to about nine runs on
+eight cores. The stages that did not change took 25% to 55% more than in the earlier quiet runs
+(fit 223 s, settling 336 s and alignment 274 s at typical), so part of the rise is the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - typical
+     - slow
+   * - DCO fit
+     - 277
+     - 282
+   * - settling run
+     - 454
+     - 405
+   * - reference start and detector zero
+     - 421
+     - 432
+   * - DCO probes, trial edge and ten cycles with the ADC path
+     - 2122
+     - 2131
+   * - step response
+     - 248
+     - 238
+   * - whole bench
+     - 3523
+     - 3488

@@ -939,7 +939,8 @@ are the ones recorded for the landing.
        compare the divided edges, the code-step frequencies and the drift.
      - A recorded whole-against-folded in-lock run at each corner, with its differences in the
        design notes.
-     - open
+     - partly: ``python3 -m tobalo.loop --whole-against LOOP_JSON`` runs the in-lock deck whole
+       from a bench run's inputs and prints the differences, but no such run is recorded yet
    * - Z5
      - medium
      - ``tobalo.lock_fold`` folds the hand-written ``dco_small_bank`` (``fold.cell_text``) and
@@ -951,7 +952,8 @@ are the ones recorded for the landing.
        printed, wherever ``fold.whole_reasons`` names it.
      - Tests of ``lock_fold.definitions`` with a netlist in place of the cell, with a layout
        key, and with a mismatch header.
-     - open
+     - done: the bank is read from the sign-off netlist, and the deck stays whole with the
+       reason printed where ``fold.whole_reasons`` names it
    * - Z6
      - medium
      - Status cells claim more than the runs show. R6 says every correction comes one cycle
