@@ -1542,7 +1542,12 @@ about 0.1 ps, since each edge crossing is interpolated between 5 ps steps, and t
 steps narrowed the bracket from 0.28 to 0.23 ps only. The search keeps its seven steps, and the
 first edge is now aimed 0.25 ps early of the bracket's early end. In the same in-lock run at
 fast the first edge came 0.376 ps early of the zero (aim 0.39 ps), the decision changed at the
-fourth cycle, between errors of -0.157 and -0.018 ps, and ``in_lock_faults`` was 0.
+fourth cycle, between errors of -0.157 and -0.018 ps, and ``in_lock_faults`` was 0. In the loop
+bench at fast (``signoff sim``) the zero deck again gave a 0.63 ps bracket, the first edge came
+0.50 ps early of its middle, the decision changed at the third cycle, between -0.39 and -0.25 ps,
+and ``lock_faults`` was 0. Typical (bracket 0.17 ps, first edge -0.26 ps) and slow (0.37 ps,
+-0.37 ps) changed once each and read 0 as well. So the detector's zero in the whole deck lies in
+the early half of the bracket at fast.
 
 In-lock fold blind to the sign-off netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1575,21 +1580,28 @@ eight cores. The stages that did not change took 25% to 55% more than in the ear
    * - stage
      - typical
      - slow
+     - fast
    * - DCO fit
      - 277
      - 282
+     - 289
    * - settling run
      - 454
      - 405
+     - 367
    * - reference start and detector zero
      - 421
      - 432
+     - 336
    * - DCO probes, trial edge and ten cycles with the ADC path
      - 2122
      - 2131
+     - 2161
    * - step response
      - 248
      - 238
+     - 291
    * - whole bench
      - 3523
      - 3488
+     - 3444
