@@ -12,17 +12,12 @@ duty_tb ADC clock duty through dco_buffer, the ADC divider and adc_clock_driver 
 .csparam first_check={settle+period/2+1n}
 .csparam span={period}
 .csparam programmed={ratio}
-.include circuits/divider.spice
 
-* tank-like drive through 50 ohm
-vtank_p src_p 0 sin(0.55 0.45 3.2g 0 0 0)
-vtank_n src_n 0 sin(0.55 0.45 3.2g 0 0 180)
-rsource_p src_p tank_p 50
-rsource_n src_n tank_n 50
+* tank swing and bias block, written by the bench's command
+.include adc_drive.spice
 
 vsupply vdd 0 {vdd}
-ibuffer vdd ibias_buffer 100u
-idivider vdd ibias_divider 100u
+vground vss 0 0
 
 * ratio word through kit buffers, load held open
 vword0 word0 0 {bit0*vdd}

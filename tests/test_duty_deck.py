@@ -7,41 +7,42 @@ from tobalo import spice
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "duty_tb.sp"
 RATIO = 8
-PERIOD = RATIO / 3.2e9
 EDGE = 20e-12
 VDD = 1.2
 
 
-def clock(duties, start=4.3e-9, periods=9):
+def clock(duties, start=4.3e-9, periods=9, ratio=RATIO):
     """PWL text of adc_clk with the duties given in percent, repeated period after period."""
+    period = ratio / 3.2e9
     points, time = ["0 0"], start
     for index in range(periods):
-        high = duties[index % len(duties)] / 100 * PERIOD
+        high = duties[index % len(duties)] / 100 * period
         points += [f"{time:.6e} 0", f"{time + EDGE:.6e} {VDD}",
                    f"{time + high:.6e} {VDD}", f"{time + high + EDGE:.6e} 0"]
-        time += PERIOD
+        time += period
     return " ".join(points)
 
 
-def bench(tmp_path, adc_clk):
+def bench(tmp_path, adc_clk, ratio=RATIO):
     """The duty deck's parameters and control section around stand-in sources.
 
     modulus1 rises every half period, as the chain does at a toggle ratio, and adc_clk comes from
     a PWL source, so the duties that the control section reads are known.
     """
+    period = ratio / 3.2e9
     text = DECK.read_text()
     header = [line for line in text.splitlines() if line.startswith((".param bit", ".param period", ".param settle", ".csparam"))]
     control = text[text.index(".control"):]
-    lines = ["duty deck on stand-in sources", f".param ratio={RATIO}", f".param vdd={VDD}", *header,
+    lines = ["duty deck on stand-in sources", f".param ratio={ratio}", f".param vdd={VDD}", *header,
              f"vsupply vdd 0 {VDD}",
              ".subckt stand_in out",
-             f"vmodulus modulus1 0 pulse(0 {VDD} 0.1n {EDGE} {EDGE} {PERIOD / 4:.6e} {PERIOD / 2:.6e})",
+             f"vmodulus modulus1 0 pulse(0 {VDD} 0.1n {EDGE} {EDGE} {period / 4:.6e} {period / 2:.6e})",
              "rout modulus1 out 1k",
              ".ends",
              "xdivider modulus_out stand_in",
              "rload modulus_out 0 1meg",
              f"vclock adc_clk 0 pwl({adc_clk})",
-             ".tran 10p 40n 0 10p",
+             f".tran 10p {4e-9 + 12 * period:.6e} 0 10p",
              control]
     return spice.run("\n".join(lines) + "\n", tmp_path, "duty", may_fail=("t_counted",))
 
@@ -86,3 +87,40 @@ def test_period_off_the_ratio_gives_no_duty(tmp_path):
 def test_clock_that_stops_fails_the_run(tmp_path):
     with pytest.raises(spice.SimulationError, match="rise"):
         bench(tmp_path, clock([50.0], periods=3))
+
+
+# ratios 15 and 31, where the on-edge cell gives k/(2k+1)
+
+@pytest.mark.parametrize("ratio, duty", [(15, 7 / 15 * 100), (31, 15 / 31 * 100)])
+def test_duty_of_the_on_edge_cell_is_read(tmp_path, ratio, duty):
+    log = bench(tmp_path, clock([duty], ratio=ratio), ratio)
+    assert printed(log, "first_cycles") == [pytest.approx(ratio, abs=0.01)]
+    assert printed(log, "duty_pct") == [pytest.approx(duty, abs=0.01)]
+
+
+@pytest.mark.parametrize("ratio", [15, 31])
+def test_duty_of_the_or_pulse_is_read_high(tmp_path, ratio):
+    # the pulse output that ORs out with mod_out is high for 11 of 15 and 23 of 31 input periods
+    duty = {15: 11 / 15, 31: 23 / 31}[ratio] * 100
+    log = bench(tmp_path, clock([duty], ratio=ratio), ratio)
+    assert printed(log, "duty_pct") == [pytest.approx(duty, abs=0.01)]
+
+
+def test_ratio_15_read_against_31_gives_no_duty(tmp_path):
+    log = bench(tmp_path, clock([46.7], ratio=15), 31)
+    assert printed(log, "duty_pct") == []
+    assert "no duty: a measured period is not the programmed ratio" in log
+
+
+@pytest.mark.parametrize("ratio, word", [(15, "bit0=1 bit1=1 bit2=1 bit3=1 bit4=0 bit5=0"),
+                                         (31, "bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=0")])
+def test_word_bits_of_15_and_31(tmp_path, ratio, word):
+    lines = [line for line in DECK.read_text().splitlines() if line.startswith(".param bit")]
+    control = [".control", *[f"print {name.split('=')[0]}" for name in word.split()], ".endc"]
+    deck = ["word bits", f".param ratio={ratio}", *lines, "v1 a 0 1", "r1 a 0 1",
+            *[f".csparam {name.split('=')[0]}={{{name.split('=')[0]}}}" for name in word.split()],
+            ".op", *control, ".end"]
+    log = spice.run("\n".join(deck) + "\n", tmp_path, "bits")
+    for pair in word.split():
+        name, value = pair.split("=")
+        assert printed(log, name) == [pytest.approx(float(value))]

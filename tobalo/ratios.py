@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobalo import measure, spice
+from tobalo import adc_drive, measure, spice
 from tobalo.loop import child_cpu_seconds
 
 ROOT = spice.ROOT
@@ -111,17 +111,11 @@ def deck(ratios, corner="typical"):
              spice.parent("divider").rstrip()]
     lines += [
         "",
-        "* tank-like drive through 50 ohm",
-        f"vtank_p src_p 0 sin(0.55 0.45 {INPUT_HZ:g} 0 0 0)",
-        f"vtank_n src_n 0 sin(0.55 0.45 {INPUT_HZ:g} 0 0 180)",
-        "rsource_p src_p tank_p 50",
-        "rsource_n src_n tank_n 50",
+        *adc_drive.bench_drive(corner),
         "",
         "* supplies ramp from zero, since the divider has no operating point at slow otherwise",
         "vsupply vdd 0 pwl(0 0 1n {vdd})",
         "vground vss 0 0",
-        f"ibuffer vdd ibias_buffer {BIAS_UA:g}u",
-        f"idivider vdd ibias_divider {BIAS_UA:g}u",
         "",
         "* ratio word and load through kit buffers",
     ]
