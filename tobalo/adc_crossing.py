@@ -17,9 +17,10 @@ INPUT_PERIOD = 1 / adc_drive.TANK_HZ
 RATIOS = (32, 31, 15, 8)
 STEP_PS = 6.0
 WIRE_FF = 100.0
-# the word is loaded during the supply ramp, and counting starts after the start-up periods
+# The word is loaded during the supply ramp. Counting starts late, since from a supply ramp the
+# bias block took 14 ns at slow before the ADC clock ran (a gap from 1.3 to 15.2 ns at ratio 8).
 LOAD_RELEASE_S = 2e-9
-START_S = 8e-9
+START_S = 20e-9
 LEFT_OUT = 2
 COUNTED = 3
 # a period further than this from a whole number of input periods is counted wrong

@@ -51,8 +51,8 @@ def tank_swing(folder, corner):
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
-        print(f"note: the dco start stopped ({error}), so it runs again at a reltol of {TIGHT_RELTOL:g}",
-              flush=True)
+        print(f"note: the dco start from its operating point stopped at the default reltol, so it runs again "
+              f"at a reltol of {TIGHT_RELTOL:g}", flush=True)
     with tight_tolerance():
         return settled_swing(folder / "tight", corner)
 
