@@ -1508,3 +1508,112 @@ now runs at a reltol of 1e-4, which clears the start (the kicks' phase shifts ar
 femtosecond, so the tighter tolerance is wanted anyway), and a probe that holds fewer than five
 whole cycles after its fit start fits its last five cycles from half that time on. A probe that
 already held five cycles is fitted exactly as before.
+
+ADC clock benches on the bias block and the tank's swing
+--------------------------------------------------------
+
+The ``ratios``, ``duty`` and ``adc_crossing`` benches place the ``bias`` block as the pll does.
+``ibias_buf1`` feeds the ADC's dco_buffer and ``ibias_cml1`` the ADC divider, and the DCO's and
+the feedback path's outputs go into stand-ins of their mirror diodes. Each bench run first settles
+the whole DCO at band 32, fine code 512, with the DCO bench's three probes (banks folded, or
+whole where the corner draws mismatch), runs it for 3 ns and reads the differential amplitude and
+the common mode over the whole cycles after 1.5 ns. Two antiphase 3.2 GHz sines at that amplitude
+and common mode then drive the tank nodes, each through the parallel loss of one coil half at
+3.2 GHz (101.5 ohm, from the coil model's 0.5 nH at a Q of 10). The buffer's input loads that
+source by under 0.1% at 3.2 GHz.
+
+.. list-table:: Tank swing that drives the ADC benches (schematic, no mismatch)
+   :header-rows: 1
+
+   * - point
+     - differential amplitude (V)
+     - common mode (V)
+     - band 32 frequency (GHz)
+   * - typical
+     - 0.801
+     - 0.467
+     - 3.190
+   * - slow (ss, 1.14 V, 125 C, wcs)
+     - 0.806
+     - 0.491
+     - 3.076
+   * - fast (ff, 1.26 V, -40 C, bcs)
+     - 0.830
+     - 0.460
+     - 3.306
+   * - ss, 1.14 V, -40 C, wcs
+     - 0.477
+     - 0.530
+     - 3.075
+   * - ff, 1.14 V, 125 C, bcs
+     - 1.003
+     - 0.510
+     - 3.291
+
+The earlier fixed drive (0.55 V plus or minus 0.45 V a side, 0.90 V differential) was above the
+tank at typical, slow and fast, below it at ff, 1.14 V, 125 C, and nearly twice the tank at the
+cold end of the slow corner. The typical row comes from a ``duty`` run, the others from
+``adc_crossing`` runs by ``signoff sim`` at the slow and fast corners, whose rows set the
+temperature and supply.
+
+.. list-table:: ADC clock at the crossings and corners (``adc_crossing``, schematic, three periods a ratio)
+   :header-rows: 1
+
+   * - point
+     - wrong or missing periods of 12
+     - duty at 32, 31, 15, 8 (%)
+     - CPU (s)
+   * - slow
+     - 0
+     - 50.10, 75.81, 76.95, 50.43
+     - 638
+   * - ss, 1.14 V, -40 C, wcs
+     - 10
+     - 8 only: 50.55, 50.73
+     - 725
+   * - fast
+     - 0
+     - 50.06, 75.07, 75.18, 50.25
+     - 692
+   * - ff, 1.14 V, 125 C, bcs
+     - 0
+     - 50.05, 75.22, 75.50, 50.23
+     - 700
+
+The duty at 15 and 31 is that of the present pulse output, which ORs the on-edge cell's output
+with ``mod_out``.
+
+The ``duty`` bench is a command bench (``python3 -m tobalo.adc_drive``). It writes the drive and
+the bias block beside ``benches/duty_tb.sp``, which includes them, and reads the duty with the
+deck's own control section. A run that prints no ``duty_pct`` exits with an error. The
+``adc_crossing`` bench loads each of ratios 32, 31, 15 and 8 during a supply ramp, leaves two
+periods out after 20 ns and counts three, in input periods. A missing period counts as wrong, so
+a stopped clock gives three wrong periods a ratio.
+
+ADC clock stops at ss, 1.14 V, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the cold end of the slow corner (``adc_crossing`` by ``signoff sim --corner slow``, row
+``adc_clock_slow_cold``, schematic) 10 of the 12 counted periods are missing or wrong. At ratios 32,
+31 and 15 only one to three rising edges come after 20 ns, and ratio 8 gives 8.00 and 7.90 input
+periods and then stops. In a run that counted from 8 ns, ratio 15 gave 15 and then 16 input
+periods before it stopped at about 31 ns. The bias block gives about 63.5 uA there and the CML cell swings too little to clock the
+next stage, so the divider stops once the bias has settled. The fix belongs to the bias block and
+the CML cell. At the slow corner's own 125 C the same bench counts every period right.
+
+DCO start stopped at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling probe of the DCO at ss, 1.14 V, -40 C stopped 1.2 ps after its start with
+"timestep too small" at a cap_cmim node of the fine bank, with the banks folded and whole alike.
+At a reltol of 1e-4 the same probe runs. The ADC benches therefore repeat the swing reading at
+that tolerance when the DCO's start stops, and print a note that they did.
+
+ADC clock started late from a supply ramp at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the supply ramped from zero in 1 ns, the ADC clock at slow, ratio 8, gave one edge at 1.3 ns
+and then none until 15.2 ns, while the bias block started and its gate filters charged. With the
+count from 8 ns the crossing bench missed two periods at the slow corner. It now counts from
+20 ns. The ``ratios`` bench searches for its first edge after 8 ns for up to 20 ns and so waits
+for that start.
