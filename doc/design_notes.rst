@@ -1580,7 +1580,13 @@ temperature and supply.
      - 50.05, 75.22, 75.50, 50.23
      - 700
 
-The duty at 15 and 31 is that of the present pulse output, which ORs the on-edge cell's output
+At typical the ``duty`` bench (two mismatch samples a ratio, by ``signoff sim --samples 2``) read
+50.10 to 50.17% at ratio 8, 50.02 to 50.04% at 32, 44.59 to 44.63% at 9, 75.45 to 75.85% at 15 and
+75.36 to 75.48% at 31. A run took 92 to 142 CPU s, against about 40 s with the ideal drive,
+because the DCO's settled start runs with whole banks where the corner draws mismatch (about 35 s
+of it at typical). The ``ratios`` bench at typical with the same drive and bias counted every period right, with a
+largest period error of 0.58 ps at ratio 32 (0.04 ps with the ideal drive) in 2360 CPU s. The duty
+at 15 and 31 is that of the present pulse output, which ORs the on-edge cell's output
 with ``mod_out``.
 
 The ``duty`` bench is a command bench (``python3 -m tobalo.adc_drive``). It writes the drive and
