@@ -1519,8 +1519,7 @@ the whole DCO at band 32, fine code 512, with the DCO bench's three probes (bank
 whole where the corner draws mismatch), runs it for 3 ns and reads the differential amplitude and
 the common mode over the whole cycles after 1.5 ns. Two antiphase 3.2 GHz sines at that amplitude
 and common mode then drive the tank nodes, each through the parallel loss of one coil half at
-3.2 GHz (101.5 ohm, from the coil model's 0.5 nH at a Q of 10). The buffer's input loads that
-source by under 0.1% at 3.2 GHz.
+3.2 GHz (101.5 ohm, from the coil model's 0.5 nH at a Q of 10).
 
 .. list-table:: Tank swing that drives the ADC benches (schematic, no mismatch)
    :header-rows: 1
@@ -1603,8 +1602,9 @@ At the cold end of the slow corner (``adc_crossing`` by ``signoff sim --corner s
 ``adc_clock_slow_cold``, schematic) 10 of the 12 counted periods are missing or wrong. At ratios 32,
 31 and 15 only one to three rising edges come after 20 ns, and ratio 8 gives 8.00 and 7.90 input
 periods and then stops. In a run that counted from 8 ns, ratio 15 gave 15 and then 16 input
-periods before it stopped at about 31 ns. The bias block gives about 63.5 uA there and the CML cell swings too little to clock the
-next stage, so the divider stops once the bias has settled. The fix belongs to the bias block and
+periods before it stopped at about 31 ns. The design review of the calibrated loop (row M9) found the bias block giving 63.5 uA there and
+``cml_cell23`` swinging only -0.17 to +0.13 V, which fits a divider that stops once the bias has
+settled. This bench did not probe the bias current. The fix belongs to the bias block and
 the CML cell. At the slow corner's own 125 C the same bench counts every period right.
 
 DCO start stopped at ss and -40 C
