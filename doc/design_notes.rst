@@ -1581,7 +1581,8 @@ temperature and supply.
 
 At typical the ``duty`` bench (two mismatch samples a ratio, by ``signoff sim --samples 2``) read
 50.10 to 50.17% at ratio 8, 50.02 to 50.04% at 32, 44.59 to 44.63% at 9, 75.45 to 75.85% at 15 and
-75.36 to 75.48% at 31. A run took 92 to 142 CPU s, against about 40 s with the ideal drive,
+75.36 to 75.48% at 31. At slow the same runs read 50.08 to 50.14%, 50.01 to 50.03%, 44.71 to
+44.75%, 76.35 to 76.97% and 75.75 to 75.92%. A run took 80 to 142 CPU s, against about 40 s with the ideal drive,
 because the DCO's settled start runs with whole banks where the corner draws mismatch (about 35 s
 of it at typical). The ``ratios`` bench at typical with the same drive and bias counted every period right, with a
 largest period error of 0.58 ps at ratio 32 (0.04 ps with the ideal drive) in 2360 CPU s. The duty
