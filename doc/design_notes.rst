@@ -1508,3 +1508,131 @@ now runs at a reltol of 1e-4, which clears the start (the kicks' phase shifts ar
 femtosecond, so the tighter tolerance is wanted anyway), and a probe that holds fewer than five
 whole cycles after its fit start fits its last five cycles from half that time on. A probe that
 already held five cycles is fitted exactly as before.
+
+ADC ratio changes
+-----------------
+
+The ``ratios`` bench walks through the ratios so that every ratio is loaded once from a lower and
+once from a higher one (8, 32, 31, 8, 9, 31, 30, 9, 10 and so on to 20, 48 loads in four runs).
+``load`` and the word come from kit flops (sg13g2_dfrbp_1) clocked by ``adc_clk``, as the logic's
+ADC ratio register launches them, so ``load`` is high for one ADC clock period from just after a
+rising edge. The period that holds the load may mix the two words but must not be shorter than
+the shorter ratio, and the two periods after it must hold the new ratio. Each break of that rule
+counts in ``ratios.miscounts``.
+
+The divider takes the word in kit latches while ``load`` is high and passes it to the chain in
+kit flops at the next rising edge of ``modulus1``, which ends a count. A cell that joins the chain
+starts from its stopped state with its first clock edge, together with the cells below it. The
+toggle flop skips the ``modulus1`` edge at which the word arrives, and a change into 15 or 31 moves
+the output select one count later than the chain. A zero-delay model of the chain with these
+rules, run over every pair of ratios from 8 to 32, broke the rule at none of the 600 changes.
+
+Upward loads miscounted
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``load`` pulsed as the logic pulses it, 8 to 32 at typical gave 7.99, 20.00 and then 32.00
+input periods, and 32 to 31 and 31 to 15 gave load periods of 5.96 and 6.87 (``ratios`` deck of
+this walk, typical, the divider before this change). The word latches were open for the whole load
+period, so each cell took the new p bit at whatever point of its count it had reached, and the
+stopped cells restarted from the charge left on their nodes whenever their enable latch opened.
+The first count after the load then mixed the two words, and where it was short it ended the load
+period early. In a zero-delay model of the chain, applying the word on the rise of ``load`` broke
+the rule at 124 to 229 of the 600 changes, whatever state the stopped cells were held in.
+Applying it at the next rising edge of ``modulus1`` left 19, all of them changes that stop a cell,
+where the first count of the shorter chain runs short (32 to 25 gave 24). The toggle flop now skips
+that edge, which moves the short count into the load period, and the output select for 15 and 31
+moves one count after the chain, which holds the toggle output high until the pulse output is.
+In the same model the stopped state must hold ``retimed`` low to count right into every ratio,
+15 and 31 included. With ``retimed`` held high, 15 to 31 gave a load period of 7, and with
+``modulus`` high as well 8 to 32 gave 24 after the load period. With ``retimed`` low the held
+``q`` and ``modulus`` made no difference, and the cell holds both low, so a stopped cell sends no
+swallow request.
+
+Stopped TSPC cells floating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A ``tspc_cell23`` whose clock is held low leaves ``q``, ``retimed_b`` and ``modulus_b`` undriven,
+and they drift to about half the supply over hundreds of microseconds while the cell's own
+inverters draw current (design review Y3). The cell now has a ``stop`` input that holds ``q``
+low and ``retimed_b`` and ``modulus_b`` high through 0.5 um devices, and ``adc_divider`` drives it
+from a kit latch (sg13g2_dllrq_1) open while the cell's ungated clock is low, the phase in which
+the clock gate takes its enable.
+
+Clock gates able to cut a pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage clocks passed kit AND gates whose enables came from latches open while ``load`` was
+high, so an enable that changed while the clock was high cut a short clock pulse. Each gated
+clock now passes the kit's clock gate (sg13g2_lgcp_1), which takes its enable only while the
+clock is low.
+
+Duty of 74 to 76% at ratios 15 and 31
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse output of the on-edge cell was the OR of its ``out`` and ``mod_out``. Over one output
+period that cell's three input periods were 4, 4 and 7 input cycles at 15, and the OR was high in
+the first and the last, 11 of 15. Section 3.4 of *A Programmable Frequency Divider Having a Wide
+Division Ratio Range, and Close-to-50% Output Duty-Cycle* (Zhang, 2007) takes the output while the
+cell's modulus is high, which is the one input period holding every lower cell's swallow, k of
+2k + 1 cycles (7 of 15, 15 of 31). The flop-based cell's ``mod_out`` is high for exactly that
+period, so the output select now takes ``mod_out`` of the on-edge cell, as section 3.5 combines
+it with the toggle output.
+
+Feedback divider edge
+~~~~~~~~~~~~~~~~~~~~~
+
+The feedback ``divider`` shares ``tspc_cell23`` and ``divider_control``, so its cells carry the
+stop devices (held off) and ``modulus1`` carries the select delay flop. ``divider_tb`` at typical
+gives 562.24 ps from the tank edge to ``out_p`` at ratio 32, against 560.29 ps before the
+change, and still counts 32.
+
+Load late for the word at ratio 15
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ratios 15 and 31 the output edge is the rise of the on-edge cell's ``mod_out``, which comes
+before ``modulus1`` rises in the same count, about 4 input periods before it at 15 and 12 at 31.
+``load`` must reach the word latches in that time to be taken at that ``modulus1`` edge. In the
+``ratios`` bench at typical it did at 31 but not at 15: 15 to 25 and 15 to 16 gave a load period
+of 15.000 input periods, and the word then arrived one count into the next period, which ran
+31.43 and 26.43 while the output select moved away from an input edge. This is open. The word
+must be taken at a ``modulus1`` edge that ``load`` cannot miss at 15, or the output edge must come
+after that edge.
+
+Ratios bench CPU time
+~~~~~~~~~~~~~~~~~~~~~
+
+The walk of 48 loads with the logic's flops in the deck took 6488 CPU s at typical, against about
+2000 s for the bench that loaded each ratio once from above. Each load period runs about half the
+old ratio and the new ratio, since the word arrives one count into it and the toggle flop skips
+that count.
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - run
+   * - loads that break the rule (of 48)
+     - 2 (15 to 25, 15 to 16)
+     - ``ratios`` bench, schematic, waveforms read again
+   * - ``ratios.miscounts``
+     - 2
+     - same
+   * - largest period error without those two loads
+     - 0.18 ps (ratio 8)
+     - same
+   * - CPU time
+     - 6488 s
+     - same
+
+The slow and fast corners were not run on this divider. The ``ratios`` bench run by ``signoff
+sim`` at typical stopped at the load period of 31 to 8 (21.26 input periods), which it could not
+round, and its waveforms were read again with the rule that a load period is only rounded down.
+
+``tspc_hold_tb`` at slow (125 C) starts the cell's nodes at half the supply with the cell stopped.
+The cell then draws 60.3 nA, ``q`` sits at 2 uV and ``retimed_b`` and ``modulus_b`` at the supply,
+and after the restart the first output edge comes 0.34 clock periods after the first gated clock
+edge, followed by counts of 2.99 and 3.00 clock periods.

@@ -87,11 +87,27 @@ def test_falling_edges_in_place_of_rising_are_caught():
     assert ratios.miscounts(results) == 2
 
 
-def test_half_period_cannot_be_counted():
-    inputs, outputs, loaded = record(8, [(9, [9, 9, 9])])
-    outputs[5:] += 0.5 * PERIOD
-    with pytest.raises(ratios.RatioError, match="cannot be counted"):
-        ratios.counted_periods(inputs, outputs, loaded)
+def test_half_period_after_the_load_is_a_miscount():
+    # 15 to 25 at typical: the output select moved inside the period after the load
+    inputs, outputs, loaded = record(15, [(25, [15, 31.429, 25])])
+    results = ratios.counted_periods(inputs, outputs, loaded)
+    assert results == [(15, 25, [15, 0, 25])]
+    assert ratios.miscounts(results) == 1
+
+
+def test_load_period_off_the_input_edges_is_rounded_down():
+    # 31 to 8 at typical: the load period ran 21.261 input periods
+    assert ratios.whole_periods([(31, 8, [21.261, 8.0, 8.0])]) == [(31, 8, [21, 8, 8])]
+    assert ratios.whole_periods([(31, 8, [7.9, 8.0, 8.0])]) == [(31, 8, [8, 8, 8])]
+    assert ratios.whole_periods([(31, 8, [7.6, 8.0, 8.0])]) == [(31, 8, [7, 8, 8])]
+    assert ratios.miscounts(ratios.whole_periods([(31, 8, [7.6, 8.0, 8.0])])) == 1
+
+
+def test_missing_lengths_fail():
+    with pytest.raises(ratios.RatioError, match="missing or not a number"):
+        ratios.whole_periods([(8, 9, [])])
+    with pytest.raises(ratios.RatioError, match="missing or not a number"):
+        ratios.whole_periods([(8, 9, [9.0, float("nan"), 9.0])])
 
 
 def test_fixed_delay_is_no_period_error():
@@ -240,10 +256,10 @@ def fake_run(lengths):
     return run
 
 
-def test_uncountable_period_exits_non_zero(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(ratios, "run_part", fake_run(lambda old, new: [old, new + 0.5, new, new]))
+def test_garbled_period_exits_non_zero(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(ratios, "run_part", fake_run(lambda old, new: [old, float("nan"), new]))
     assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,9,8"]) == 1
-    assert "cannot be counted" in capsys.readouterr().err
+    assert "not a number" in capsys.readouterr().err
 
 
 def test_counts_and_errors_are_printed(monkeypatch, tmp_path, capsys):

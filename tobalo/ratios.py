@@ -275,14 +275,18 @@ def whole_periods(measured):
 
     An output edge can sit within a few picoseconds of an input edge, where a count of the input
     edges between two output edges flips by one with any small shift. The length is rounded
-    instead, and a length too far from a whole number to round is an error.
+    instead. The load period may switch the output between two sources away from an input edge,
+    so it is only rounded down. A later period too far from a whole number to round comes from
+    an edge that no input edge made, and is counted as 0 so that it is a miscount.
     """
     results = []
     for old, new, lengths in measured:
-        counts = [int(round(length)) for length in lengths]
-        for length, count in zip(lengths, counts):
-            if abs(length - count) > COUNT_MARGIN:
-                raise RatioError(f"{old} to {new}: a period of {length:.3f} input periods cannot be counted")
+        if not lengths or not np.all(np.isfinite(lengths)):
+            raise RatioError(f"{old} to {new}: a measured period is missing or not a number")
+        counts = [int(np.floor(lengths[0] + COUNT_MARGIN))]
+        for length in lengths[1:]:
+            count = int(round(length))
+            counts.append(count if abs(length - count) <= COUNT_MARGIN else 0)
         results.append((old, new, counts))
     return results
 
