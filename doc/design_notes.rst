@@ -1638,5 +1638,5 @@ and after the restart the first output edge comes 0.34 clock periods after the f
 edge, followed by counts of 2.99 and 3.00 clock periods.
 
 The ``duty`` bench at typical (ten mismatch seeds, worst of three periods) read 47.72 to 48.31% at
-ratio 15 over all ten seeds and 49.07 to 49.17% at ratio 31 over six, against section 3.4's 46.7 and
+ratio 15 over all ten seeds and 49.06 to 49.18% at ratio 31 over nine, against section 3.4's 46.7 and
 48.4%. The remaining seeds and ratios 8, 9 and 32 were not run on this divider.
