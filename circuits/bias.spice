@@ -6,10 +6,7 @@
 xn1 gate_n gate_n vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * four times xn1 (gmid_lv_nmos, l=0.5u), so the source resistor sets gm of xn1 near 1/r
 xn2 gate_p gate_n source vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* About 42% of the source resistance is rsil, whose +3100 ppm/K against rppd's +170 ppm/K offsets
-* part of the mobility's fall with temperature, so the outputs no longer drop by a third at -40 C.
-xresistor source middle vss rppd w=1u l=4.9u
-xrsil middle vss vss rsil w=0.5u l=64.8u
+xresistor source vss vss rppd w=1u l=8.4u
 * gm/id 8 at l=0.5u (gmid_lv_pmos): 4.78 ua/um, so 10u for 50 ua
 xp1 gate_p gate_p vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * same as xp1 (gmid_lv_pmos, l=0.5u)
@@ -40,13 +37,12 @@ xoff_n gate_n en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * outputs
 * four times xn1 (gmid_lv_nmos, l=0.5u) for 200 ua into the dco
 xsink ibias_dco gate_n vss vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-* 2.4 times xp1 (gmid_lv_pmos, l=0.5u) for 115 ua each, which leaves the cml cell 79 ua at ss, 1.14 V,
-* -40 C with wcs passives, against about 70 ua at which its divide-by-2 output stops converting
-xbuf0 ibias_buf0 gate_p vdd vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
+* 2.1 times xp1 (gmid_lv_pmos, l=0.5u) for 100 ua each, since the outputs sit at lower vsd than xp1
+xbuf0 ibias_buf0 gate_p vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 * as xbuf0 (gmid_lv_pmos, l=0.5u)
-xbuf1 ibias_buf1 gate_p vdd vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
+xbuf1 ibias_buf1 gate_p vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 * as xbuf0 (gmid_lv_pmos, l=0.5u)
-xcml0 ibias_cml0 gate_p vdd vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
+xcml0 ibias_cml0 gate_p vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 * as xbuf0 (gmid_lv_pmos, l=0.5u)
-xcml1 ibias_cml1 gate_p vdd vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u
+xcml1 ibias_cml1 gate_p vdd vdd sg13_lv_pmos w=21u l=0.5u ng=4 as=5.565p ad=3.99p ps=33.62u pd=22.52u
 .ends

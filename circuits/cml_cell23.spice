@@ -1,7 +1,7 @@
 .subckt cml_cell23 clk_p clk_n mod_in p out_p out_n mod_out ibias vdd vss
 
 * bias mirror
-* 115 ua from the bias block at l=0.26u, 28.8 ua/um is near gm/id 8 (gmid_lv_nmos), so one 4u finger
+* 100 ua at l=0.26u, gm/id 8 (gmid_lv_nmos): 26.8 ua/um, so one 4u finger
 xmdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference at the middle of the swing
@@ -12,15 +12,15 @@ xrmean_n out_n reference vss rhigh w=0.5u l=10u
 xcreference reference vss cap_cmim w=8u l=8u
 
 * toggle master, nor of out and mod_out.mod_in.p
-* 1.15 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
+* 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
 xmtail_a tail_a ibias vss vss sg13_lv_nmos w=40u l=0.26u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* 1.15 ma when on, 38 ua/um is gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
+* 1 ma when on, 33 ua/um is near gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
 xmtrack_a track_a clk_p tail_a vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
 * same point as the track switch (gmid_lv_nmos l=0.13u, gm/id 8)
 xmhold_a hold_a clk_n tail_a vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
-* 0.58 ma at balance, 29 ua/um is near gm/id 9 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.37 v swing
+* 0.5 ma at balance, 25 ua/um is near gm/id 10 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.4 v swing
 xmin_a_toggle d1_p out_p track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as the other inputs (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as the other inputs (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_a_modulus d1_p mod_out gated_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * mod_in drives its switch with no gate between, because at slow it reaches the cell only
 * 400 ps after out rises, against a sampling edge at 566 ps
@@ -29,11 +29,11 @@ xmswitch_a gated_a mod_in programmed_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.
 * p is held for the whole mod_in window, so this switch never moves while mod_in is high
 * same point as xmswitch_a (gmid_lv_nmos l=0.13u, gm/id 4)
 xmprogram_a programmed_a p track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_a_reference d1_n reference track_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* gm/id 9 at 0.58 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
+* gm/id 10 at 0.5 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
 xmkeep_a_n d1_p d1_n hold_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as xmkeep_a_n (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as xmkeep_a_n (gmid_lv_nmos l=0.13u, gm/id 10)
 xmkeep_a_p d1_n d1_p hold_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_d1_n vdd d1_n vss rppd w=2u l=2.8u
 xrload_d1_p vdd d1_p vss rppd w=2u l=2.8u
@@ -43,19 +43,19 @@ cwire_d1_n d1_n vss 3f
 cwire_d1_p d1_p vss 3f
 
 * toggle slave
-* 1.15 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
+* 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
 xmtail_b tail_b ibias vss vss sg13_lv_nmos w=40u l=0.26u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* 1.15 ma when on, 38 ua/um is gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
+* 1 ma when on, 33 ua/um is near gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
 xmtrack_b track_b clk_n tail_b vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
 * same point as the track switch (gmid_lv_nmos l=0.13u, gm/id 8)
 xmhold_b hold_b clk_p tail_b vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
-* 0.58 ma at balance, 29 ua/um is near gm/id 9 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.37 v swing
+* 0.5 ma at balance, 25 ua/um is near gm/id 10 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.4 v swing
 xmin_b_true out_n d1_p track_b vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_b_complement out_p d1_n track_b vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* gm/id 9 at 0.58 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
+* gm/id 10 at 0.5 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
 xmkeep_b_n out_n out_p hold_b vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as xmkeep_b_n (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as xmkeep_b_n (gmid_lv_nmos l=0.13u, gm/id 10)
 xmkeep_b_p out_p out_n hold_b vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_out_p vdd out_p vss rppd w=2u l=2.8u
 xrload_out_n vdd out_n vss rppd w=2u l=2.8u
@@ -65,19 +65,19 @@ cwire_out_p out_p vss 3f
 cwire_out_n out_n vss 3f
 
 * retiming master
-* 1.15 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
+* 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
 xmtail_c tail_c ibias vss vss sg13_lv_nmos w=40u l=0.26u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* 1.15 ma when on, 38 ua/um is gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
+* 1 ma when on, 33 ua/um is near gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
 xmtrack_c track_c clk_p tail_c vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
 * same point as the track switch (gmid_lv_nmos l=0.13u, gm/id 8)
 xmhold_c hold_c clk_n tail_c vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
-* 0.58 ma at balance, 29 ua/um is near gm/id 9 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.37 v swing
+* 0.5 ma at balance, 25 ua/um is near gm/id 10 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.4 v swing
 xmin_c_toggle dm_n out_p track_c vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_c_complement dm_p out_n track_c vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* gm/id 9 at 0.58 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
+* gm/id 10 at 0.5 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
 xmkeep_c_n dm_n dm_p hold_c vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as xmkeep_c_n (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as xmkeep_c_n (gmid_lv_nmos l=0.13u, gm/id 10)
 xmkeep_c_p dm_p dm_n hold_c vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_dm_p vdd dm_p vss rppd w=2u l=2.8u
 xrload_dm_n vdd dm_n vss rppd w=2u l=2.8u
@@ -87,19 +87,19 @@ cwire_dm_p dm_p vss 3f
 cwire_dm_n dm_n vss 3f
 
 * retiming slave
-* 1.15 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
+* 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
 xmtail_d tail_d ibias vss vss sg13_lv_nmos w=40u l=0.26u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-* 1.15 ma when on, 38 ua/um is gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
+* 1 ma when on, 33 ua/um is near gm/id 8 at l=0.13u (gmid_lv_nmos), so 30u
 xmtrack_d track_d clk_n tail_d vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
 * same point as the track switch (gmid_lv_nmos l=0.13u, gm/id 8)
 xmhold_d hold_d clk_p tail_d vss sg13_lv_nmos w=30u l=0.13u ng=8 as=6.825p ad=5.7p ps=41.14u pd=33.04u
-* 0.58 ma at balance, 29 ua/um is near gm/id 9 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.37 v swing
+* 0.5 ma at balance, 25 ua/um is near gm/id 10 at l=0.13u (gmid_lv_nmos), a gain of 2 on a 0.4 v swing
 xmin_d_true mod_out_n dm_p track_d vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as the left input (gmid_lv_nmos l=0.13u, gm/id 10)
 xmin_d_complement mod_out dm_n track_d vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* gm/id 9 at 0.58 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
+* gm/id 10 at 0.5 ma (gmid_lv_nmos l=0.13u) gives a loop gain of 2, so the pair regenerates
 xmkeep_d_n mod_out_n mod_out hold_d vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as xmkeep_d_n (gmid_lv_nmos l=0.13u, gm/id 9)
+* same point as xmkeep_d_n (gmid_lv_nmos l=0.13u, gm/id 10)
 xmkeep_d_p mod_out mod_out_n hold_d vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_mod_out vdd mod_out vss rppd w=2u l=2.8u
 xrload_mod_out_n vdd mod_out_n vss rppd w=2u l=2.8u

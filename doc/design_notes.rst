@@ -2432,3 +2432,19 @@ edge, followed by counts of 2.99 and 3.00 clock periods.
 The ``duty`` bench at typical (ten mismatch seeds, worst of three periods) read 47.72 to 48.31% at
 ratio 15 over all ten seeds and 49.06 to 49.18% at ratio 31 over nine, against section 3.4's 46.7 and
 48.4%. The remaining seeds and ratios 8, 9 and 32 were not run on this divider.
+
+Bias block with rsil taken back out
+-----------------------------------
+
+The bias block with about 42% of its source resistor in rsil keeps the CML cell swinging at ss,
+1.14 V and -40 C, but it moves the DCO's tail current over the sign-off corners from 211, 200
+and 212 uA (slow, typical, fast) to 184, 201 and 238 uA. With that current the ``dco`` bench
+at slow gave a smallest band overlap of 6.2% (``signoff sim`` at slow, schematic), against the
+specification's 20%. A DCO mirror 15% wider (18.4 um) brought slow back to 23.8% and typical
+to 32.5%, but the fast corner then fell to -21.9% with a release step of -274 kHz, so the DCO's
+overlap row holds only in a narrow window of tail current at each end. The DCO wants a current
+that is flat over the sign-off corners, which the constant-gm core gives there, while the CML
+cell wants more current when hot. The landed bias block is therefore the constant-gm core
+without rsil, and the slow-and-cold crossing stays open (``adc_clock_slow_cold`` in
+``signoff/pending``). The fix is a second reference for the CML cells and buffers, with the
+DCO left on the constant-gm core.

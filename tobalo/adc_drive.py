@@ -1,7 +1,6 @@
-"""Tank drive and bias of the ADC clock benches, from the settled DCO and the bias block."""
+"""Tank drive and bias of the ADC clock benches, from the DCO and the bias block."""
 
 import argparse
-import contextlib
 import math
 import os
 import re
@@ -19,9 +18,11 @@ ROOT = spice.ROOT
 TANK_HZ = 3.2e9
 COIL = ROOT / "models" / "coil.spice"
 # The swing is read at the middle band, within about ten bands of the lock band at every
-# corner. The window is shorter than the dco bench's, since a settled start needs no more.
+# corner, from one run started at the operating point. From 2.5 ns on it reads 0.8095 V
+# differential at typical against 0.7998 V from the settled start, 1.2% high, while a settled
+# start costs four runs, each with whole banks where a sample draws mismatch.
 SWING_SETTING = dco.setting(32, 512)
-SWING_SETTLE_NS = 1.5
+SWING_SETTLE_NS = 2.5
 SWING_WINDOW_NS = 1.5
 DRIVE_FILE = "adc_drive.spice"
 TIGHT_RELTOL = 1e-4
@@ -41,49 +42,26 @@ def supply(corner):
 # tank swing
 
 def tank_swing(folder, corner):
-    """Swing and common mode of the DCO at SWING_SETTING, from a run that starts settled.
+    """Swing and common mode of the DCO at SWING_SETTING, from a run started at its operating point.
 
-    This is the one call into the DCO's settled start, so a change of that start is made here.
+    At ss and -40 C the start stops within 2 ps at a fine-bank cap_cmim node at the default
+    reltol, so a run that stops so is repeated at TIGHT_RELTOL.
     """
     folder = Path(folder)
+    text, _ = dco.deck(SWING_SETTING, corner, stop_ns=SWING_SETTLE_NS + SWING_WINDOW_NS, fold=True)
     try:
-        return settled_swing(folder, corner)
+        spice.run(text, folder, name="dco")
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
         print(f"note: the dco start from its operating point stopped at the default reltol, so it runs again "
               f"at a reltol of {TIGHT_RELTOL:g}", flush=True)
-    with tight_tolerance():
-        return settled_swing(folder / "tight", corner)
-
-
-def settled_swing(folder, corner):
-    state = dco.settled_state(SWING_SETTING, folder / "settle", corner, fold=True)
-    dco.simulate(SWING_SETTING, folder, corner, state=state, fold=True, drift=False,
-                 settle_ns=SWING_SETTLE_NS, window_ns=SWING_WINDOW_NS)
-    return swing_figures(dco.read_wave(folder / "wave.txt"), SWING_SETTLE_NS * 1e-9)
-
-
-@contextlib.contextmanager
-def tight_tolerance():
-    """The dco decks at TIGHT_RELTOL while inside.
-
-    At ss and -40 C the dco's start from its operating point stops within 2 ps at a fine-bank
-    cap_cmim node at the default reltol, as the model bench's kick transient once did.
-    """
-    plain = dco.deck
-
-    def deck(*args, **kwargs):
-        text, notes = plain(*args, **kwargs)
         if ".option method=trap\n" not in text:
-            raise DriveError("the dco deck has no '.option method=trap' line to tighten")
-        return text.replace(".option method=trap\n", f".option method=trap reltol={TIGHT_RELTOL:g}\n", 1), notes
-
-    dco.deck = deck
-    try:
-        yield
-    finally:
-        dco.deck = plain
+            raise DriveError("the dco deck has no '.option method=trap' line to tighten") from error
+        text = text.replace(".option method=trap\n", f".option method=trap reltol={TIGHT_RELTOL:g}\n", 1)
+        folder = folder / "tight"
+        spice.run(text, folder, name="dco")
+    return swing_figures(dco.read_wave(folder / "wave.txt"), SWING_SETTLE_NS * 1e-9)
 
 
 def swing_figures(wave, start_s):
@@ -175,7 +153,7 @@ def drive_lines(swing, resistance):
         raise DriveError(f"no drive from an amplitude of {amplitude} V, a common mode of {common} V "
                          f"and {resistance} ohm")
     return [
-        f"* tank swing from the settled dco: {swing['differential_v']:.4f} V differential, "
+        f"* tank swing from the dco: {swing['differential_v']:.4f} V differential, "
         f"common mode {common:.4f} V, {swing['frequency_hz'] / 1e9:.4f} GHz at band "
         f"{SWING_SETTING['coarse']} fine {SWING_SETTING['fine']}",
         "* each node through the parallel loss of its coil half",
@@ -269,7 +247,7 @@ def main(argv=None):
         print(f"{name} failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"{name} at {corner}, schematic, tank swing from the settled dco at band "
+    print(f"{name} at {corner}, schematic, tank swing from the dco started at its operating point, band "
           f"{SWING_SETTING['coarse']} fine {SWING_SETTING['fine']} through {resistance:.1f} ohm a side")
     print(f"tank_differential_v = {swing['differential_v']:.4f}")
     print(f"tank_common_mode_v = {swing['common_mode_v']:.4f}")
