@@ -1531,113 +1531,18 @@ cycle-mode cases defined a second time further down, so it sampled the outputs 6
 after reset, not the 32 cycles that the logic document gives. It passed either way. The bench now
 has a constant of its own, samples at 32 cycles, inside the start-up wait, and its pytest also
 checks that ``tail_bypass`` reads 1 there and during reset.
+
 Bias, CML cell and reference buffer over the operating range
 ------------------------------------------------------------
 
-The bias block is still a constant-gm reference with its start-up branch and enable switches, but
-about 42% of its source resistance is now rsil in series with rppd, and its four CML and buffer
-outputs give 115 uA at typical. The DCO output stays at 200 uA at typical, and the port list is
-unchanged. The reference buffer's input inverter now runs from a reservoir capacitor (2.4 pF of
+A bias block with about 42% of its constant-gm source resistance in rsil, in series with rppd,
+and its four CML and buffer outputs at 115 uA at typical was built and run at the points below.
+It was taken back out, because it moved the DCO's current (see "Bias block with rsil taken back
+out"), and the tables keep its figures as the record of that attempt. The reference buffer's input inverter now runs from a reservoir capacitor (2.4 pF of
 cap_cmim) fed through about 400 ohm of rppd, and the inverter is 1.5 times wider. ``cml_cell23``
 and ``cml_to_cmos`` keep their circuits. ``cml_tb`` now feeds its buffers and cells from the bias
 block (on a supply of its own, with the DCO core's diode on the DCO output) in place of ideal
 100 uA sources, and it checks both level shifters.
-ADC ratio changes
------------------
-
-The ``ratios`` bench walks through the ratios so that every ratio is loaded once from a lower and
-once from a higher one (8, 32, 31, 8, 9, 31, 30, 9, 10 and so on to 20, 48 loads in four runs).
-``load`` and the word come from kit flops (sg13g2_dfrbp_1) clocked by ``adc_clk``, as the logic's
-ADC ratio register launches them, so ``load`` is high for one ADC clock period from just after a
-rising edge. The period that holds the load may mix the two words but must not be shorter than
-the shorter ratio, and the two periods after it must hold the new ratio. Each break of that rule
-counts in ``ratios.miscounts``.
-
-The divider takes the word in kit latches while ``load`` is high and passes it to the chain in
-kit flops at the next rising edge of ``modulus1``, which ends a count. A cell that joins the chain
-starts from its stopped state with its first clock edge, together with the cells below it. The
-toggle flop skips the ``modulus1`` edge at which the word arrives, and a change into 15 or 31 moves
-the output select one count later than the chain. A zero-delay model of the chain with these
-rules, run over every pair of ratios from 8 to 32, broke the rule at none of the 600 changes.
-
-Upward loads miscounted
-~~~~~~~~~~~~~~~~~~~~~~~
-
-With ``load`` pulsed as the logic pulses it, 8 to 32 at typical gave 7.99, 20.00 and then 32.00
-input periods, and 32 to 31 and 31 to 15 gave load periods of 5.96 and 6.87 (``ratios`` deck of
-this walk, typical, the divider before this change). The word latches were open for the whole load
-period, so each cell took the new p bit at whatever point of its count it had reached, and the
-stopped cells restarted from the charge left on their nodes whenever their enable latch opened.
-The first count after the load then mixed the two words, and where it was short it ended the load
-period early. In a zero-delay model of the chain, applying the word on the rise of ``load`` broke
-the rule at 124 to 229 of the 600 changes, whatever state the stopped cells were held in.
-Applying it at the next rising edge of ``modulus1`` left 19, all of them changes that stop a cell,
-where the first count of the shorter chain runs short (32 to 25 gave 24). The toggle flop now skips
-that edge, which moves the short count into the load period, and the output select for 15 and 31
-moves one count after the chain, which holds the toggle output high until the pulse output is.
-In the same model the stopped state must hold ``retimed`` low to count right into every ratio,
-15 and 31 included. With ``retimed`` held high, 15 to 31 gave a load period of 7, and with
-``modulus`` high as well 8 to 32 gave 24 after the load period. With ``retimed`` low the held
-``q`` and ``modulus`` made no difference, and the cell holds both low, so a stopped cell sends no
-swallow request.
-
-Stopped TSPC cells floating
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A ``tspc_cell23`` whose clock is held low leaves ``q``, ``retimed_b`` and ``modulus_b`` undriven,
-and they drift to about half the supply over hundreds of microseconds while the cell's own
-inverters draw current (design review Y3). The cell now has a ``stop`` input that holds ``q``
-low and ``retimed_b`` and ``modulus_b`` high through 0.5 um devices, and ``adc_divider`` drives it
-from a kit latch (sg13g2_dllrq_1) open while the cell's ungated clock is low, the phase in which
-the clock gate takes its enable.
-
-Clock gates able to cut a pulse
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The stage clocks passed kit AND gates whose enables came from latches open while ``load`` was
-high, so an enable that changed while the clock was high cut a short clock pulse. Each gated
-clock now passes the kit's clock gate (sg13g2_lgcp_1), which takes its enable only while the
-clock is low.
-
-Duty of 74 to 76% at ratios 15 and 31
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The pulse output of the on-edge cell was the OR of its ``out`` and ``mod_out``. Over one output
-period that cell's three input periods were 4, 4 and 7 input cycles at 15, and the OR was high in
-the first and the last, 11 of 15. Section 3.4 of *A Programmable Frequency Divider Having a Wide
-Division Ratio Range, and Close-to-50% Output Duty-Cycle* (Zhang, 2007) takes the output while the
-cell's modulus is high, which is the one input period holding every lower cell's swallow, k of
-2k + 1 cycles (7 of 15, 15 of 31). The flop-based cell's ``mod_out`` is high for exactly that
-period, so the output select now takes ``mod_out`` of the on-edge cell, as section 3.5 combines
-it with the toggle output.
-
-Feedback divider edge
-~~~~~~~~~~~~~~~~~~~~~
-
-The feedback ``divider`` shares ``tspc_cell23`` and ``divider_control``, so its cells carry the
-stop devices (held off) and ``modulus1`` carries the select delay flop. ``divider_tb`` at typical
-gives 562.24 ps from the tank edge to ``out_p`` at ratio 32, against 560.29 ps before the
-change, and still counts 32.
-
-Load late for the word at ratio 15
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At ratios 15 and 31 the output edge is the rise of the on-edge cell's ``mod_out``, which comes
-before ``modulus1`` rises in the same count, about 4 input periods before it at 15 and 12 at 31.
-``load`` must reach the word latches in that time to be taken at that ``modulus1`` edge. In the
-``ratios`` bench at typical it did at 31 but not at 15: 15 to 25 and 15 to 16 gave a load period
-of 15.000 input periods, and the word then arrived one count into the next period, which ran
-31.43 and 26.43 while the output select moved away from an input edge. This is open. The word
-must be taken at a ``modulus1`` edge that ``load`` cannot miss at 15, or the output edge must come
-after that edge.
-
-Ratios bench CPU time
-~~~~~~~~~~~~~~~~~~~~~
-
-The walk of 48 loads with the logic's flops in the deck took 6488 CPU s at typical, against about
-2000 s for the bench that loaded each ratio once from above. Each load period runs about half the
-old ratio and the new ratio, since the word arrives one count into it and the toggle flop skips
-that count.
 
 Results
 ~~~~~~~
@@ -1648,7 +1553,7 @@ fast. ``--at`` cannot set the passives' corner, since it only sets deck paramete
 with ss and bcs or ff and wcs passives come from hand-run copies of the same benches with the
 kit's corner libraries named directly, all at 1.14 V.
 
-.. list-table:: ``bias_tb``, old block and new block
+.. list-table:: ``bias_tb``, constant-gm block and rsil block
    :header-rows: 1
 
    * - point
@@ -1890,9 +1795,10 @@ needs its current to rise with temperature: at ss, 125 C it fails at 80 uA and d
 and at ff, 125 C, 1.14 V it fails at 100 uA. A constant-gm on rppd alone has the right trend but
 too much of it.
 
-About 42% of the source resistance is now rsil, whose +3100 ppm/K partly offsets the mobility's
-fall with temperature, and the outputs are 2.4 times the core device instead of 2.1. The cell
-then gets 80.3 uA at ss, -40 C and 108.8 uA at slow, and divides at every point in the tables.
+With about 42% of the source resistance in rsil, whose +3100 ppm/K partly offsets the mobility's
+fall with temperature, and outputs of 2.4 times the core device instead of 2.1, the cell got
+80.3 uA at ss, -40 C and 108.8 uA at slow, and divided at every point in the tables. That block
+is not landed (see "Bias block with rsil taken back out").
 
 A first attempt ran the core in weak inversion (xn1 12 um and xn2 96 um at about 26 uA a branch)
 on rsil alone, which holds the current within 3% from -40 to 125 C at tt. It failed because the
@@ -1929,6 +1835,7 @@ supply, and the capacitor supplies the current while the sine passes the trip po
 such stage, 1.25 times the bare one, gave 259 fs at slow in the bench and 286 fs with the supply
 held, too close to the budget, so the stage is now 1.5 times the bare one. The current is limited
 by the resistor, not referenced to the bias block, and no bias output is needed.
+
 DCO tail filter, start-up bypass and core current
 -------------------------------------------------
 
@@ -1958,70 +1865,6 @@ The tail current's noise at 1 MHz was taken apart by ``.noise`` with the tank an
 at ``ctap``'s oscillating mean, at typical, schematic. The figures after the change come from
 ``python3 -m tobalo.dco --tail-noise --corner typical``. The figures before come from the same
 deck run on the ``dco_core`` of the previous commit (18.5 kohm into 2 pF, no bypass port).
-Loop bench with every block on transistors
-------------------------------------------
-
-ADC divider replaced by a fitted load in the in-lock run
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The in-lock run placed two 187 fF capacitors and 1 kohm where the ADC divider and its clock
-driver belong. The load had been fitted at typical on an earlier divider and was used at every
-corner, and the locked power added a separate run of the divider and driver. The in-lock run now
-places the whole ``pll`` netlist, with ``adc_divider`` at ratio 8 and ``adc_clock_driver`` on
-transistors, loaded by a kit buf_8 and 100 fF of wire as the ADC's clock input. The locked power
-is the supply current of that run over the ten in-lock cycles, which span 40 ADC clock periods,
-and the separate ADC run is gone. The bench prints the ADC clock's frequency and how many of its
-periods do not hold 8 DCO periods.
-
-The ADC path adds about 650 MOSFETs to the 997 of the folded deck. In the in-lock stage run
-alone at fast (from the bench's fit, reference start and zero) the mean time step stayed at
-3.00 ps, and the stage took 2269 CPU s against 1069 s without the ADC path, so the cost is the
-device count itself. This is about five times the estimate of 3 to 4 CPU minutes a corner, and
-it puts the loop bench over its share of the CI time (see the bench CPU table below).
-
-First aligned edge inside the zero's bracket at fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first edge was aimed 0.25 ps early of the middle of the detector zero's bracket. At fast the
-bracket was 0.63 ps wide, and the first edge read late. Once late, the decisions never changed,
-because the late decisions' proportional step (0.05 ps a cycle) is smaller than the late walk
-from the ``ref_clk`` drift (0.08 ps a cycle). The detector-zero deck was run alone at fast with a
-50 ps guess (``tobalo.loop.detector_zero``). Its offsets followed the asked steps only to within
-about 0.1 ps, since each edge crossing is interpolated between 5 ps steps, and three more halving
-steps narrowed the bracket from 0.28 to 0.23 ps only. The search keeps its seven steps, and the
-first edge is now aimed 0.25 ps early of the bracket's early end. In the same in-lock run at
-fast the first edge came 0.376 ps early of the zero (aim 0.39 ps), the decision changed at the
-fourth cycle, between errors of -0.157 and -0.018 ps, and ``in_lock_faults`` was 0. In the loop
-bench at fast (``signoff sim``) the zero deck again gave a 0.63 ps bracket, the first edge came
-0.50 ps early of its middle, the decision changed at the third cycle, between -0.39 and -0.25 ps,
-and ``lock_faults`` was 0. Typical (bracket 0.17 ps, first edge -0.26 ps) and slow (0.37 ps,
--0.37 ps) changed once each and read 0 as well. So the detector's zero in the whole deck lies in
-the early half of the bracket at fast.
-
-In-lock fold blind to the sign-off netlist
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``tobalo.lock_fold`` folded the hand-written small bank, so a sign-off run placed schematic units
-in place of the bank in ``$SIGNOFF_NETLIST``. It would also have folded a bank with a drawn or
-extracted view, or under a mismatch corner. The fold now reads the bank through
-``fold.netlist_text``. Where ``fold.whole_reasons`` names the bank, the in-lock run places the
-pll netlist whole, with one driver a code net, and prints the reason.
-
-Settling and in-lock verdicts in one figure
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``loop.lock_faults`` added the settling run's verdict (phase-model DCO) to the in-lock run's
-faults (every block on transistors), so a fault did not say which run made it. The bench now
-prints ``loop.settle_faults`` and ``loop.in_lock_faults`` beside it, and ``lock_faults`` stays
-their sum, which the locked rows read.
-
-Loop bench CPU time
-~~~~~~~~~~~~~~~~~~~
-
-CPU seconds of each stage, from ``signoff sim signoff/tobalo.toml loop --corner CORNER`` of this
-tree with ``TOBALO_LOOP_JOBS=1``, three corners at once on a machine loaded to about nine runs on
-eight cores. The stages that did not change took 25% to 55% more than in the earlier quiet runs
-(fit 223 s, settling 336 s and alignment 274 s at typical), so part of the rise is the load.
 
 .. list-table::
    :header-rows: 1
@@ -2258,6 +2101,75 @@ Kicks in the start-up run
 A single 20 fC kick 1 ns after the enable, while the tail was still off, left the balanced deck
 at rest for the whole run, since the devices are silent in transient. The start-up run now kicks
 the tank by 20 fC every 50 ns, which stands in for the noise that starts the part.
+
+Loop bench with every block on transistors
+------------------------------------------
+
+ADC divider replaced by a fitted load in the in-lock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The in-lock run placed two 187 fF capacitors and 1 kohm where the ADC divider and its clock
+driver belong. The load had been fitted at typical on an earlier divider and was used at every
+corner, and the locked power added a separate run of the divider and driver. The in-lock run now
+places the whole ``pll`` netlist, with ``adc_divider`` at ratio 8 and ``adc_clock_driver`` on
+transistors, loaded by a kit buf_8 and 100 fF of wire as the ADC's clock input. The locked power
+is the supply current of that run over the ten in-lock cycles, which span 40 ADC clock periods,
+and the separate ADC run is gone. The bench prints the ADC clock's frequency and how many of its
+periods do not hold 8 DCO periods.
+
+The ADC path adds about 650 MOSFETs to the 997 of the folded deck. In the in-lock stage run
+alone at fast (from the bench's fit, reference start and zero) the mean time step stayed at
+3.00 ps, and the stage took 2269 CPU s against 1069 s without the ADC path, so the cost is the
+device count itself. This is about five times the estimate of 3 to 4 CPU minutes a corner, and
+it puts the loop bench over its share of the CI time (see the bench CPU table below).
+
+First aligned edge inside the zero's bracket at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first edge was aimed 0.25 ps early of the middle of the detector zero's bracket. At fast the
+bracket was 0.63 ps wide, and the first edge read late. Once late, the decisions never changed,
+because the late decisions' proportional step (0.05 ps a cycle) is smaller than the late walk
+from the ``ref_clk`` drift (0.08 ps a cycle). The detector-zero deck was run alone at fast with a
+50 ps guess (``tobalo.loop.detector_zero``). Its offsets followed the asked steps only to within
+about 0.1 ps, since each edge crossing is interpolated between 5 ps steps, and three more halving
+steps narrowed the bracket from 0.28 to 0.23 ps only. The search keeps its seven steps, and the
+first edge is now aimed 0.25 ps early of the bracket's early end. In the same in-lock run at
+fast the first edge came 0.376 ps early of the zero (aim 0.39 ps), the decision changed at the
+fourth cycle, between errors of -0.157 and -0.018 ps, and ``in_lock_faults`` was 0. In the loop
+bench at fast (``signoff sim``) the zero deck again gave a 0.63 ps bracket, the first edge came
+0.50 ps early of its middle, the decision changed at the third cycle, between -0.39 and -0.25 ps,
+and ``lock_faults`` was 0. Typical (bracket 0.17 ps, first edge -0.26 ps) and slow (0.37 ps,
+-0.37 ps) changed once each and read 0 as well. So the detector's zero in the whole deck lies in
+the early half of the bracket at fast.
+
+In-lock fold blind to the sign-off netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tobalo.lock_fold`` folded the hand-written small bank, so a sign-off run placed schematic units
+in place of the bank in ``$SIGNOFF_NETLIST``. It would also have folded a bank with a drawn or
+extracted view, or under a mismatch corner. The fold now reads the bank through
+``fold.netlist_text``. Where ``fold.whole_reasons`` names the bank, the in-lock run places the
+pll netlist whole, with one driver a code net, and prints the reason.
+
+Settling and in-lock verdicts in one figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop.lock_faults`` added the settling run's verdict (phase-model DCO) to the in-lock run's
+faults (every block on transistors), so a fault did not say which run made it. The bench now
+prints ``loop.settle_faults`` and ``loop.in_lock_faults`` beside it, and ``lock_faults`` stays
+their sum, which the locked rows read.
+
+Loop bench CPU time
+~~~~~~~~~~~~~~~~~~~
+
+CPU seconds of each stage, from ``signoff sim signoff/tobalo.toml loop --corner CORNER`` of this
+tree with ``TOBALO_LOOP_JOBS=1``, three corners at once on a machine loaded to about nine runs on
+eight cores. The stages that did not change took 25% to 55% more than in the earlier quiet runs
+(fit 223 s, settling 336 s and alignment 274 s at typical), so part of the rise is the load.
+
+.. list-table::
+   :header-rows: 1
+
    * - stage
      - typical
      - slow
@@ -2286,6 +2198,7 @@ the tank by 20 fC every 50 ns, which stands in for the noise that starts the par
      - 3523
      - 3488
      - 3444
+
 ADC clock benches on the bias block and the tank's swing
 --------------------------------------------------------
 
@@ -2401,6 +2314,107 @@ and then none until 15.2 ns, while the bias block started and its gate filters c
 count from 8 ns the crossing bench missed two periods at the slow corner. It now counts from
 20 ns. The ``ratios`` bench searches for its first edge after 8 ns for up to 20 ns and so waits
 for that start.
+
+ADC ratio changes
+-----------------
+
+The ``ratios`` bench walks through the ratios so that every ratio is loaded once from a lower and
+once from a higher one (8, 32, 31, 8, 9, 31, 30, 9, 10 and so on to 20, 48 loads in four runs).
+``load`` and the word come from kit flops (sg13g2_dfrbp_1) clocked by ``adc_clk``, as the logic's
+ADC ratio register launches them, so ``load`` is high for one ADC clock period from just after a
+rising edge. The period that holds the load may mix the two words but must not be shorter than
+the shorter ratio, and the two periods after it must hold the new ratio. Each break of that rule
+counts in ``ratios.miscounts``.
+
+The divider takes the word in kit latches while ``load`` is high and passes it to the chain in
+kit flops at the next rising edge of ``modulus1``, which ends a count. A cell that joins the chain
+starts from its stopped state with its first clock edge, together with the cells below it. The
+toggle flop skips the ``modulus1`` edge at which the word arrives, and a change into 15 or 31 moves
+the output select one count later than the chain. A zero-delay model of the chain with these
+rules, run over every pair of ratios from 8 to 32, broke the rule at none of the 600 changes.
+
+Upward loads miscounted
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``load`` pulsed as the logic pulses it, 8 to 32 at typical gave 7.99, 20.00 and then 32.00
+input periods, and 32 to 31 and 31 to 15 gave load periods of 5.96 and 6.87 (``ratios`` deck of
+this walk, typical, the divider before this change). The word latches were open for the whole load
+period, so each cell took the new p bit at whatever point of its count it had reached, and the
+stopped cells restarted from the charge left on their nodes whenever their enable latch opened.
+The first count after the load then mixed the two words, and where it was short it ended the load
+period early. In a zero-delay model of the chain, applying the word on the rise of ``load`` broke
+the rule at 124 to 229 of the 600 changes, whatever state the stopped cells were held in.
+Applying it at the next rising edge of ``modulus1`` left 19, all of them changes that stop a cell,
+where the first count of the shorter chain runs short (32 to 25 gave 24). The toggle flop now skips
+that edge, which moves the short count into the load period, and the output select for 15 and 31
+moves one count after the chain, which holds the toggle output high until the pulse output is.
+In the same model the stopped state must hold ``retimed`` low to count right into every ratio,
+15 and 31 included. With ``retimed`` held high, 15 to 31 gave a load period of 7, and with
+``modulus`` high as well 8 to 32 gave 24 after the load period. With ``retimed`` low the held
+``q`` and ``modulus`` made no difference, and the cell holds both low, so a stopped cell sends no
+swallow request.
+
+Stopped TSPC cells floating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A ``tspc_cell23`` whose clock is held low leaves ``q``, ``retimed_b`` and ``modulus_b`` undriven,
+and they drift to about half the supply over hundreds of microseconds while the cell's own
+inverters draw current (design review Y3). The cell now has a ``stop`` input that holds ``q``
+low and ``retimed_b`` and ``modulus_b`` high through 0.5 um devices, and ``adc_divider`` drives it
+from a kit latch (sg13g2_dllrq_1) open while the cell's ungated clock is low, the phase in which
+the clock gate takes its enable.
+
+Clock gates able to cut a pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage clocks passed kit AND gates whose enables came from latches open while ``load`` was
+high, so an enable that changed while the clock was high cut a short clock pulse. Each gated
+clock now passes the kit's clock gate (sg13g2_lgcp_1), which takes its enable only while the
+clock is low.
+
+Duty of 74 to 76% at ratios 15 and 31
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse output of the on-edge cell was the OR of its ``out`` and ``mod_out``. Over one output
+period that cell's three input periods were 4, 4 and 7 input cycles at 15, and the OR was high in
+the first and the last, 11 of 15. Section 3.4 of *A Programmable Frequency Divider Having a Wide
+Division Ratio Range, and Close-to-50% Output Duty-Cycle* (Zhang, 2007) takes the output while the
+cell's modulus is high, which is the one input period holding every lower cell's swallow, k of
+2k + 1 cycles (7 of 15, 15 of 31). The flop-based cell's ``mod_out`` is high for exactly that
+period, so the output select now takes ``mod_out`` of the on-edge cell, as section 3.5 combines
+it with the toggle output.
+
+Feedback divider edge
+~~~~~~~~~~~~~~~~~~~~~
+
+The feedback ``divider`` shares ``tspc_cell23`` and ``divider_control``, so its cells carry the
+stop devices (held off) and ``modulus1`` carries the select delay flop. ``divider_tb`` at typical
+gives 562.24 ps from the tank edge to ``out_p`` at ratio 32, against 560.29 ps before the
+change, and still counts 32.
+
+Load late for the word at ratio 15
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ratios 15 and 31 the output edge is the rise of the on-edge cell's ``mod_out``, which comes
+before ``modulus1`` rises in the same count, about 4 input periods before it at 15 and 12 at 31.
+``load`` must reach the word latches in that time to be taken at that ``modulus1`` edge. In the
+``ratios`` bench at typical it did at 31 but not at 15: 15 to 25 and 15 to 16 gave a load period
+of 15.000 input periods, and the word then arrived one count into the next period, which ran
+31.43 and 26.43 while the output select moved away from an input edge. This is open. The word
+must be taken at a ``modulus1`` edge that ``load`` cannot miss at 15, or the output edge must come
+after that edge.
+
+Ratios bench CPU time
+~~~~~~~~~~~~~~~~~~~~~
+
+The walk of 48 loads with the logic's flops in the deck took 6488 CPU s at typical, against about
+2000 s for the bench that loaded each ratio once from above. Each load period runs about half the
+old ratio and the new ratio, since the word arrives one count into it and the toggle flop skips
+that count.
+
+Results
+~~~~~~~
+
 .. list-table::
    :header-rows: 1
 

@@ -738,7 +738,9 @@ These checks were made and hold:
        report the periods that are wrong after a change as a figure with a limit.
      - ``ratios`` bench with upward and downward changes, counting from the first period after
        every load at every corner (``adc_ratio_counts``).
-     - open
+     - partly: stage clocks pass ``sg13g2_lgcp_1``, the word reaches the chain at a count's
+       end, and the bench loads every ratio from below and from above; 2 of 48 loads miss at
+       typical (see M10)
    * - Y3
      - medium
      - A stopped TSPC cell leaves ``q``, ``retimed_b`` and ``modulus_b`` floating, and its own
@@ -757,7 +759,8 @@ These checks were made and hold:
      - A block bench of a held ``tspc_cell23`` with its supply current after 400 us as a figure,
        and ``ratios`` runs with the stopped nodes started at half the supply, counted by
        ``adc_ratio_counts``.
-     - open
+     - fixed: a ``stop`` port drives the floating nodes; ``tspc_hold_tb`` at slow draws 60 nA
+       with the nodes started at half the supply and counts 3 after restart
    * - Y4
      - medium
      - ``loop.settle_error_pct`` meets its 20% only with a band chosen after the results. Within
@@ -1012,3 +1015,204 @@ These checks were made and hold:
   cases.
 - The R1, R3 and S5 cells rest on model-bench runs of this RTL (``lock_time`` 405.8 us and
   ``limit_cycle`` 0.28 to 0.35 ps at every corner).
+
+Review of the calibrated loop
+-----------------------------
+
+The landing of the lock repairs was reviewed from every netlist in ``circuits/``, the
+``ref_buffer``, ``bbpd`` and ``dco`` benches, the RTL and ``doc/logic.rst``, the cycle mode, the
+``logic``, ``model``, ``ratios``, ``duty`` and ``loop`` benches, the sign-off configuration, the
+fault patches, the pending list and this document. The sign-off run was repeated on a clean
+clone of 48fcb92. The DCO's tail noise was taken apart by part with ``.noise`` at typical, three
+logic modules were synthesised with the kit's slow Liberty and timed with OpenSTA, and the cycle
+mode of the RTL was run with reference steps, a lost reference, a reference outside every band
+and a reset in lock at every corner file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - high
+     - The DCO's noise at 1 MHz (-104.5 dBc/Hz at typical) lies some 20 dB above its tank. The
+       tail-gate filter's corner sat near 2.4 MHz, so the bias block's noise and the mirror
+       diode's flicker, mirrored 35 times, reached the tail unfiltered.
+     - 330 kohm of rhigh into 20 pF of cap_cmim to ``vdd`` (a time constant of 6.3 to 8.6 us),
+       with a start-up bypass across the resistor.
+     - ``model`` bench: free-running DCO at 1 MHz and jitter at every corner.
+     - fixed: -121.9, -121.6 and -121.5 dBc/Hz at typical, slow and fast (estimate, ``model``
+       bench by ``signoff sim``); the tail current's noise at
+       1 MHz fell from 2.51 to 0.15 nA/rtHz at typical
+   * - M2
+     - high
+     - At ratios 15 and 31 the ADC clock had about 75% duty, because the pulse output ORed the
+       on-edge cell's ``out`` with its ``mod_out``.
+     - The ADC clock at 15 and 31 is the on-edge cell's ``mod_out``, as section 3.4 of the
+       divider's source gives it, and the output select changes one count after the chain.
+     - Project rows ``adc_duty_ratio15`` and ``adc_duty_ratio31`` (45% to 55%, ten mismatch
+       seeds).
+     - fixed at typical: 47.7 to 48.3% at 15 and 49.1 to 49.2% at 31 (``duty`` bench by
+       ``signoff sim``); slow and fast are judged by the sign-off run
+   * - M3
+     - medium
+     - The core current was taken to be voltage-limited, with about half of it buying no
+       amplitude.
+     - Sweep the tail current and set the core at the edge of the current-limited regime.
+     - ``python3 -m tobalo.dco --sweep-tail`` at typical, recorded in the design notes.
+     - open: the swing still grows by 0.037 V a mA at 7.3 mA and the noise is flat from 5.3 to
+       8.4 mA, but a lower current raises the band fit's error and takes the slow corner's
+       overlap below 20% (``dco-core-current`` in pending)
+   * - M4
+     - high
+     - ``lock`` stays asserted for 94 to 103 us after a 200 ppm step or a 5 ns phase step, and
+       three disturbances months apart end in ``cal_fail``.
+     - Clear lock within a few us of an error a locked loop cannot have, relock without a new
+       search, and clear the restart count after a long lock (thresholds in F2).
+     - Logic bench cases of the lock rules.
+     - open: the logic's lock rules are not changed yet (``review-z1-lock-held-off-frequency``)
+   * - M5
+     - high
+     - A reset does not load the ADC divider, so the register reads 32 while the divider keeps
+       the last word written.
+     - Reset ``load`` to 1 or the held word to 32, and model the divider's latches in the
+       cycle mode.
+     - Logic bench case with a random start word.
+     - open
+   * - M6
+     - high
+     - The gain trim reads the loop at a Kp it never runs at, and the model bench's cycle mode
+       carries the DCO's noise as white detector jitter.
+     - Trim windows at the converging Kp with pattern units of their own, and the DCO's noise
+       in its frequency in the cycle mode.
+     - ``loop_bandwidth`` and ``loop_peaking`` at every corner from five seeds.
+     - open: with M1 the worst seed gives 2.13, 1.82 and 2.17 MHz at typical, slow and fast
+       (``model`` bench by ``signoff sim``), but the trim is
+       unchanged
+   * - M7
+     - high
+     - The half-cycle paths from ``early`` miss timing at slow by up to 4.8 ns, and the filter's
+       variable start word leaves unmapped flops.
+     - Register the trim's terms, let ``early`` drive only the filter's last select, and load
+       the start word synchronously.
+     - ``flow_setup_slack``.
+     - open: the flow is not built
+   * - M8
+     - medium
+     - Status reads freeze while the reference is missing, and nothing records why lock was
+       lost.
+     - Sticky ``ref_lost`` and ``lock_lost`` bits on a synchronised read path that runs without
+       the reference.
+     - Logic bench case after a 200-cycle outage.
+     - open
+   * - M9
+     - high
+     - At ss, 1.14 V and -40 C with wcs passives the bias block gave 63.5 uA, ``cml_cell23``
+       barely swung and the ADC clock stopped, while the ADC benches fed ideal 100 uA sources
+       and a fixed sine.
+     - The ``ratios``, ``duty`` and ``adc_crossing`` benches place the bias block and drive
+       the buffer with the tank's swing at the corner. A second reference for the CML cells and
+       buffers, with more current when hot, and the DCO left on the constant-gm core.
+     - The project rows ``adc_clock_slow_cold`` and ``adc_clock_fast_hot_low_supply`` on the
+       ``adc_crossing`` bench.
+     - open: the bias core with rsil kept the ADC clock counting at every crossing run, but
+       moved the DCO's tail current out of its band-overlap window at slow and fast, so it was
+       taken back out (design notes); ``adc_clock_slow_cold`` stays in pending
+   * - M10
+     - high
+     - ``adc_ratio_counts`` passed only because every load came from a higher ratio. 8 to 32
+       gave 24 input periods after the load, 31 to 15 a runt, idle TSPC cells floated, and the
+       stage gates could cut a runt pulse.
+     - The word reaches the chain at a count's end, the toggle flop skips that edge, stopped
+       cells are held by a ``stop`` port, and stage clocks pass ``sg13g2_lgcp_1``. The
+       ``ratios`` bench loads each ratio from below and from above as the logic pulses
+       ``load``.
+     - ``adc_ratio_counts`` with loads both ways, and ``tspc_hold_tb`` at slow.
+     - partly: 46 of 48 loads keep the rule at typical, and 15 to 25 and 15 to 16 take the word
+       one count late (``adc_ratio_counts`` in pending); a stopped cell draws 60 nA at slow
+       and restarts counting 3
+   * - M11
+     - medium
+     - The in-lock deck replaced the ADC divider and its driver by fitted capacitors and a
+       resistor.
+     - The in-lock deck keeps ``adc_divider`` at ratio 8 and ``adc_clock_driver`` on
+       transistors, and the locked power comes from that run.
+     - ``lock_typical``, ``lock_every_corner`` and ``power``.
+     - fixed in the ``loop`` bench: the in-lock run holds the ADC path at ratio 8 and every ADC
+       period held 8 DCO periods at every corner; the in-lock stage costs about twice its
+       former CPU (``loop-bench-cpu``)
+   * - M12
+     - medium
+     - The loop delay, the feedback divider's jitter and the detector's data edge are fixed
+       numbers in the model.
+     - Measure each in the model bench at each corner.
+     - ``jitter``, ``limit_cycle`` and ``loop_bandwidth`` with the inputs printed.
+     - open
+   * - M13
+     - medium
+     - The reference buffer's current followed its supply: 640 uA at fast and 345 fs at slow.
+     - The input inverter runs from a 2.4 pF reservoir fed through about 400 ohm of rppd, which
+       sets its current, and is 1.5 times wider. Starving it from the bias block was tried twice
+       and missed the jitter budget.
+     - ``ref_buffer_tb`` at every corner against both budgets.
+     - fixed: 254, 214 and 355 uA and 186, 238 and 145 fs (estimate) at typical, slow and fast,
+       and within both budgets at the four crossing points run (``ref_buffer_tb`` by ``signoff
+       sim`` and hand runs); the current is limited by the resistor, not referenced
+
+Review of the changes for M1 to M13
+-----------------------------------
+
+The changes that the plan took for M1 to M13 were worked through from the specification, the
+plan, the netlists and the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - high
+     - With a 7 us tail filter the DCO is not running at the band search's first count, and a
+       wait of six time constants leaves the lock time no room.
+     - A bypass across the filter resistor, closed from reset through the 5 us wait by the
+       sequencer's ``tail_bypass`` flop and released at the wait's end. The cycle mode applies
+       the measured release step and relaxes it with the measured time constant.
+     - ``lock_time`` at every corner with the release, and logic bench cases of the bypass.
+     - fixed: 405.85 us at every corner with release steps of -56, -44 and -122 kHz (``model``
+       bench by ``signoff sim``); the logic bench's five bypass
+       cases pass
+   * - F2
+     - medium
+     - The lock-loss rules first written for M4 false-trigger on a 20 ps step and on the
+       count's random plus or minus one.
+     - A run limit near 512 cycles, a slip of two counts from the value at lock entry, and
+       the restart count cleared after 1 ms of lock.
+     - Logic bench cases of the lock rules.
+     - open
+   * - F3
+     - high
+     - Trim windows at the converging Kp with the pattern on the proportional units have no
+       fixed point above a Kp of about 25.
+     - Pattern units of their own in ``dco_small_bank``.
+     - ``loop_bandwidth`` from five seeds with each seed's Kp.
+     - open
+   * - F4
+     - medium
+     - Six time constants of the new filter on transistors cost 5 to 8 CPU hours a corner, and
+       the settled-start fit rejected a time constant above 1 us.
+     - The gate's settled level from its operating point, the time constant from a small-signal
+       sweep of the filter, and the release step from a 4.5 ns run that opens the bypass.
+       Benches start just after the release.
+     - The ``dco`` bench's drift figures and CPU time.
+     - fixed: the ``dco`` bench prints a residual drift of +7, +4 and +24 Hz/ns at typical,
+       slow and fast and takes 92 to 110 CPU s a corner
