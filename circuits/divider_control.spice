@@ -42,14 +42,10 @@ xupper upper_b p4 p3 vdd vss sg13g2_nor2_1
 xextend1 mod_in1 mod_out2 upper_b vdd vss sg13g2_or2_1
 
 * output select, pulse_out of the last active cell for 15 and 31
-* A change into 15 or 31 moves the select one count after the chain takes the word, while the
-* held toggle output is still high, so that the first pulse_out edge cannot come early.
 xpulse pulse pulse2 pulse3 word4 vdd vss sg13g2_mux2_1
 xpulse_b pulse_b pulse vdd vss sg13g2_inv_1
-xselect_before select_before select_before_n window select vdd vdd vss sg13g2_dfrbp_1
-xshow show select select_before vdd vss sg13g2_and2_1
-xout_p out_p toggle pulse show vdd vss sg13g2_mux2_1
-xout_n out_n toggle_n pulse_b show vdd vss sg13g2_mux2_1
+xout_p out_p toggle pulse select vdd vss sg13g2_mux2_1
+xout_n out_n toggle_n pulse_b select vdd vss sg13g2_mux2_1
 
 * toggle_n gets the same gate load as the carry input on toggle, to keep the two edges matched
 xbalance balance vss toggle_n vss vdd vss sg13g2_and3_1

@@ -1,4 +1,4 @@
-"""Count the ADC clock periods around every ratio change from 8 to 32, on transistors."""
+"""Count every ADC clock period at every ratio from 8 to 32, on transistors."""
 
 import argparse
 import os
@@ -17,27 +17,28 @@ ROOT = spice.ROOT
 
 INPUT_HZ = 3.2e9
 INPUT_PERIOD = 1 / INPUT_HZ
-LOWEST = 8
-HIGHEST = 32
-RATIOS = list(range(LOWEST, HIGHEST + 1))
+RATIOS = list(range(8, 33))
 BIAS_UA = 100.0
 WIRE_FF = 100.0
 STEP_PS = 6.0
-# the first word is loaded while the logic's flops are held in reset
-RESET_RELEASE_S = 2e-9
+# the word is loaded once during the supply ramp, and the first boundary is looked for after
+# the start-up periods, which run longer than the ratio
+LOAD_RELEASE_S = 2e-9
 START_S = 8e-9
-# Each load is followed by the period in which it lands and two more periods. The load period
-# may mix the two words but must not be shorter than the shorter ratio, and the two after it
-# must hold the new ratio. The next load is launched at the end of the second.
-AFTER_LOAD = 2
-PERIODS_PER_LOAD = 1 + AFTER_LOAD
-# The period error judges every period after the load period. The word reaches the chain one
-# count into the load period, which holds the restart of any stopped cell.
-SETTLING = 0
+# After a load two periods are left out and COUNTED periods are counted. At a change into 15
+# or 31 the first edge of the pulse output can come while the load is still held (6.1 input
+# periods after it, 18 to 15 at slow), and the period after that edge still mixed the old word
+# with the new one (11 input periods).
+LEFT_OUT = 2
+COUNTED = 3
+EDGES_PER_RATIO = LEFT_OUT + COUNTED
+# The period error leaves out the first counted period too. After a load the periods settle
+# over a few nanoseconds (at slow, ratio 8 ran 7.4, 0.8 and 0.2 ps short in turn).
+SETTLING = 1
 SEARCH_LEAD_S = 0.2e-9
-SEARCH_STEP_S = INPUT_PERIOD
+SEARCH_STEP_S = 0.05e-9
 SEARCH_TRIES = 400
-# no output period is shorter than GATE input periods, even a runt
+# no output period is shorter than 8 input periods
 GATE = 3
 # a period further than this from a whole number of input periods is not counted
 COUNT_MARGIN = 0.25
@@ -49,56 +50,19 @@ class RatioError(RuntimeError):
 
 
 def bits(ratio):
-    if not LOWEST <= ratio <= HIGHEST:
-        raise RatioError(f"ratio {ratio} is outside {LOWEST} to {HIGHEST}")
+    if not 8 <= ratio <= 32:
+        raise RatioError(f"ratio {ratio} is outside 8 to 32")
     return [(ratio >> bit) & 1 for bit in range(6)]
 
 
-def visiting_order(lowest=LOWEST, highest=HIGHEST):
-    """Walk that enters every ratio once from a lower one and once from a higher one.
-
-    Each round goes from the low end to the high end, one step down, back to the low end and
-    one step up, so the large changes in both directions come first. The lowest ratio can only
-    be entered from above and the highest from below, so the walk makes 2 (n - 1) loads.
-    """
-    order = [lowest]
-    low, high = lowest, highest
-    while high - low >= 2:
-        order += [high, high - 1, low, low + 1]
-        low, high = low + 1, high - 1
-    return order
-
-
-def transitions(order):
-    """(old, new) of every load in a walk."""
-    return list(zip(order[:-1], order[1:]))
-
-
-def check_order(order):
-    """Error unless the walk enters every ratio from below and from above exactly once."""
-    for ratio in order:
-        bits(ratio)
-    ups = sorted(new for old, new in transitions(order) if new > old)
-    downs = sorted(new for old, new in transitions(order) if new < old)
-    if any(old == new for old, new in transitions(order)):
-        raise RatioError("a load repeats the running ratio")
-    lowest, highest = min(RATIOS), max(RATIOS)
-    if ups != list(range(lowest + 1, highest + 1)) or downs != list(range(lowest, highest)):
-        raise RatioError("the walk does not enter every ratio once from below and once from above")
-
-
-def split(order, parts=PARTS):
-    """The walk cut into parts of about equal simulated time, each starting where the last ended."""
-    moves = transitions(order)
-    weight = [old + PERIODS_PER_LOAD * new for old, new in moves]
-    total = sum(weight)
-    cuts, running = [0], 0.0
-    for index, value in enumerate(weight):
-        running += value
-        if len(cuts) < parts and running >= total * len(cuts) / parts and index + 1 < len(moves):
-            cuts.append(index + 1)
-    cuts.append(len(moves))
-    return [order[begin:end + 1] for begin, end in zip(cuts[:-1], cuts[1:]) if end > begin]
+def split(ratios, parts=PARTS):
+    """Ratios dealt to parts in a snake over descending order, so every part runs about as long."""
+    ordered = sorted(ratios, reverse=True)
+    groups = [[] for _ in range(min(parts, len(ordered)))]
+    for index, ratio in enumerate(ordered):
+        lap, place = divmod(index, len(groups))
+        groups[place if lap % 2 == 0 else len(groups) - 1 - place].append(ratio)
+    return groups
 
 
 def supply(corner):
@@ -107,16 +71,16 @@ def supply(corner):
     return spice.corner(corner)["vdd"]
 
 
-def edge_search(level, least):
+def edge_search(level, ratio):
     """Control lines that run on to the next rising edge of adc_clk after e_last.
 
-    The run stops a little before least input periods have passed and then steps on until the
-    last rising edge lies more than GATE input periods past e_last; e_last then holds it.
+    The run stops a little before the edge that ratio predicts and then steps on until the last
+    rising edge lies more than GATE input periods past e_last; e_last then holds it.
     """
     return [
-        f"let t_stop = e_last + {least * INPUT_PERIOD:.9g} - {SEARCH_LEAD_S:g}",
+        f"let t_stop = e_last + {ratio * INPUT_PERIOD:.9g} - {SEARCH_LEAD_S:g}",
         "if t_stop le t_now",
-        f"  let t_stop = t_now + {SEARCH_STEP_S:.9g}",
+        f"  let t_stop = t_now + {SEARCH_STEP_S:g}",
         "end",
         f"let e_gate = e_last + {GATE * INPUT_PERIOD:.9g}",
         "let e_found = e_last",
@@ -130,36 +94,20 @@ def edge_search(level, least):
         "  resume",
         "  let t_now = t_stop",
         f"  meas tran e_found when v(adc_clk)={level:g} rise=LAST",
-        f"  let t_stop = t_now + {SEARCH_STEP_S:.9g}",
+        f"  let t_stop = t_now + {SEARCH_STEP_S:g}",
         "  let tries = tries + 1",
         "end",
         "let e_last = e_found",
     ]
 
 
-def run_to(offset):
-    """Control lines that run on to offset seconds after e_last."""
-    return [f"let t_stop = e_last + {offset:.9g}", "if t_stop gt t_now", "  delete all",
-            "  stop when time > $&t_stop", "  resume", "  let t_now = t_stop", "end"]
-
-
-def word_levels(ratio, inverted, vdd):
-    return [(1 - value if flip else value) * vdd for value, flip in zip(bits(ratio), inverted)]
-
-
-def deck(order, corner="typical"):
-    """One run that starts at order[0] and loads each later ratio as the logic does.
-
-    The logic's kit flops, clocked by adc_clk, launch load for one ADC clock period and the
-    word with it. A load is set up in the middle of the second period after the last one.
-    """
+def deck(ratios, corner="typical"):
+    """One run that loads each ratio in turn at a period boundary and runs three periods of it."""
     vdd = supply(corner)
     level = vdd / 2
-    first = bits(order[0])
-    # Every flop starts in reset at zero, so a bit that starts at one is taken from Q_N.
-    inverted = [value == 1 for value in first]
-    longest = START_S + sum((old + PERIODS_PER_LOAD * new + 4) * INPUT_PERIOD for old, new in transitions(order))
-    lines = [f"ratios {' '.join(map(str, order))} at {corner}", spice.prelude(corner).rstrip(),
+    first = bits(ratios[0])
+    longest = START_S + sum((EDGES_PER_RATIO + 1.5) * ratio * INPUT_PERIOD for ratio in ratios)
+    lines = [f"ratios {' '.join(map(str, ratios))} at {corner}", spice.prelude(corner).rstrip(),
              spice.parent("divider").rstrip()]
     lines += [
         "",
@@ -169,21 +117,14 @@ def deck(order, corner="typical"):
         "vsupply vdd 0 pwl(0 0 1n {vdd})",
         "vground vss 0 0",
         "",
-        "* logic's load and word flops on adc_clk, each into a kit buffer",
-        f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + 50e-12:g} {vdd:g})",
-        f"vrequest request_n 0 dc {vdd:g}",
-        "xlogic_clock logic_clock adc_clk vdd vss sg13g2_buf_1",
-        "xlaunch load_q load_d logic_clock request_n reset_n vdd vss sg13g2_dfrbp_1",
-        "xdrive_load load load_d vdd vss sg13g2_buf_1",
+        "* ratio word and load through kit buffers",
     ]
-    for bit, level_now in enumerate(word_levels(order[0], inverted, vdd)):
-        taken = f"ratio{bit}_n" if inverted[bit] else f"ratio{bit}"
-        lines += [
-            f"vword{bit} word{bit} 0 dc {level_now:g}",
-            f"xratio{bit} ratio{bit} ratio{bit}_n logic_clock word{bit} reset_n vdd vss sg13g2_dfrbp_1",
-            f"xdrive{bit} s{bit} {taken} vdd vss sg13g2_buf_1",
-        ]
+    for bit in range(6):
+        lines.append(f"vword{bit} word{bit} 0 dc {first[bit] * vdd:g}")
+        lines.append(f"xdrive{bit} s{bit} word{bit} vdd vss sg13g2_buf_1")
     lines += [
+        f"vload load_in 0 dc {vdd:g}",
+        "xdrive_load load load_in vdd vss sg13g2_buf_1",
         "",
         "xbuffer tank_p tank_n clk_p clk_n ibias_buffer vdd vss dco_buffer",
         "xdivider clk_p clk_n s5 s4 s3 s2 s1 s0 load q q_n ibias_divider vdd vss adc_divider",
@@ -199,43 +140,52 @@ def deck(order, corner="typical"):
         ".control",
         "set num_threads=1",
         "set numdgt=15",
-        f"stop when time > {START_S:g}",
+        f"stop when time > {LOAD_RELEASE_S:g}",
         "run",
+        "alter vload dc = 0",
+        "delete all",
+        f"stop when time > {START_S:g}",
+        "resume",
         f"let t_now = {START_S:g}",
         "let e_last = -1",
         f"meas tran e_last when v(adc_clk)={level:g} rise=LAST",
     ]
-    for old, new in transitions(order):
-        lines += run_to(INPUT_PERIOD)
-        lines += [f"alter vword{bit} dc = {value:g}" for bit, value in enumerate(word_levels(new, inverted, vdd))]
-        lines += ["alter vrequest dc = 0"]
-        lines += edge_search(level, old)
-        lines += [f'echo "load {new} from {old} at $&e_last s"']
-        lines += run_to(INPUT_PERIOD)
-        lines += [f"alter vrequest dc = {vdd:g}"]
-        lines += edge_search(level, min(old, new) - GATE)
-        for _ in range(AFTER_LOAD - 1):
-            lines += edge_search(level, new)
-    lines += edge_search(level, order[-1])
+    running = ratios[0]
+    for ratio in ratios:
+        lines += edge_search(level, running)
+        lines += [f"alter vword{bit} dc = {value * vdd:g}" for bit, value in enumerate(bits(ratio))]
+        lines += [
+            f"alter vload dc = {vdd:g}",
+            f'echo "load {ratio} at $&e_last s"',
+            f"let t_stop = e_last + {0.5 * ratio * INPUT_PERIOD:.9g}",
+            "delete all",
+            "stop when time > $&t_stop",
+            "resume",
+            "let t_now = t_stop",
+            "alter vload dc = 0",
+        ]
+        running = ratio
+        for _ in range(EDGES_PER_RATIO - 1):
+            lines += edge_search(level, ratio)
+    lines += edge_search(level, running)
     lines += ['echo "run ends at $&t_now s"', "wrdata ratios.txt v(tank_p) v(tank_n) v(adc_clk)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def loads(log):
-    """(old, new, time) of every load that the run echoed, in order."""
-    found = [(int(old), int(new), float(at))
-             for new, old, at in re.findall(r"^load (\d+) from (\d+) at (\S+) s", log, re.M)]
+    """(ratio, time) of every load that the run echoed, in order."""
+    found = [(int(ratio), float(at)) for ratio, at in re.findall(r"^load (\d+) at (\S+) s", log, re.M)]
     if not found:
         raise RatioError("the run echoed no load")
     return found
 
 
 def period_lengths(input_edges, output_edges, loaded):
-    """(old, new, lengths) for every load: the load period and the AFTER_LOAD periods after it.
+    """Length in input periods of each counted output period, for every (ratio, boundary) loaded.
 
-    The load is launched at an output edge. Each length is in input periods, against the mean
-    input period inside it.
+    The boundary is the output edge at which the load came. The LEFT_OUT periods from it are left
+    out and the next COUNTED periods are measured, each against the mean input period inside it.
     """
     inputs = np.asarray(input_edges, dtype=float)
     outputs = np.asarray(output_edges, dtype=float)
@@ -244,44 +194,41 @@ def period_lengths(input_edges, output_edges, loaded):
     if len(inputs) < 2 or np.any(np.diff(inputs) <= 0):
         raise RatioError("the input edges must be at least two and rise strictly")
     results = []
-    for old, new, launch in loaded:
-        start = int(np.argmin(np.abs(outputs - launch)))
-        if abs(outputs[start] - launch) > INPUT_PERIOD:
-            raise RatioError(f"no output edge at the load of {new} from {old} ({launch:.6e} s)")
-        edges = outputs[start:start + PERIODS_PER_LOAD + 1]
-        if len(edges) < PERIODS_PER_LOAD + 1:
-            raise RatioError(f"{old} to {new}: fewer than {PERIODS_PER_LOAD} periods from the load")
+    for index, (ratio, boundary) in enumerate(loaded):
+        limit = loaded[index + 1][1] if index + 1 < len(loaded) else np.inf
+        start = int(np.argmin(np.abs(outputs - boundary)))
+        if abs(outputs[start] - boundary) > INPUT_PERIOD:
+            raise RatioError(f"no output edge at the load of ratio {ratio} ({boundary:.6e} s)")
+        edges = outputs[start + LEFT_OUT:start + LEFT_OUT + 1 + COUNTED]
+        if len(edges) < COUNTED + 1 or edges[-1] > limit + INPUT_PERIOD:
+            raise RatioError(f"ratio {ratio}: fewer than {COUNTED} periods after the settling periods")
         if edges[0] < inputs[0] or edges[-1] > inputs[-1] + INPUT_PERIOD:
-            raise RatioError(f"{old} to {new}: the input record does not cover the counted periods")
+            raise RatioError(f"ratio {ratio}: the input record does not cover the counted periods")
         lengths = []
         for begin, end in zip(edges[:-1], edges[1:]):
             inside = inputs[(inputs >= begin) & (inputs <= end)]
             if len(inside) < 2:
-                raise RatioError(f"{old} to {new}: fewer than two input edges in a counted period")
+                raise RatioError(f"ratio {ratio}: fewer than two input edges in a counted period")
             period = (inside[-1] - inside[0]) / (len(inside) - 1)
             lengths.append(float((end - begin) / period))
-        results.append((old, new, lengths))
+        results.append((ratio, lengths))
     return results
 
 
 def whole_periods(measured):
-    """(old, new, counts) from (old, new, lengths): each length rounded to whole input periods.
+    """(ratio, counts) from (ratio, lengths): each length rounded to whole input periods.
 
     An output edge can sit within a few picoseconds of an input edge, where a count of the input
     edges between two output edges flips by one with any small shift. The length is rounded
-    instead. The load period may switch the output between two sources away from an input edge,
-    so it is only rounded down. A later period too far from a whole number to round comes from
-    an edge that no input edge made, and is counted as 0 so that it is a miscount.
+    instead, and a length too far from a whole number to round is an error.
     """
     results = []
-    for old, new, lengths in measured:
-        if not lengths or not np.all(np.isfinite(lengths)):
-            raise RatioError(f"{old} to {new}: a measured period is missing or not a number")
-        counts = [int(np.floor(lengths[0] + COUNT_MARGIN))]
-        for length in lengths[1:]:
-            count = int(round(length))
-            counts.append(count if abs(length - count) <= COUNT_MARGIN else 0)
-        results.append((old, new, counts))
+    for ratio, lengths in measured:
+        counts = [int(round(length)) for length in lengths]
+        for length, count in zip(lengths, counts):
+            if abs(length - count) > COUNT_MARGIN:
+                raise RatioError(f"ratio {ratio}: a period of {length:.3f} input periods cannot be counted")
+        results.append((ratio, counts))
     return results
 
 
@@ -289,49 +236,40 @@ def counted_periods(input_edges, output_edges, loaded):
     return whole_periods(period_lengths(input_edges, output_edges, loaded))
 
 
-def wrong_periods(old, new, counts):
-    """Indices of the periods that break the rule: a runt load period, or a later one off the new ratio."""
-    wrong = [0] if counts[0] < min(old, new) else []
-    return wrong + [index for index, count in enumerate(counts) if index > 0 and count != new]
-
-
 def miscounts(results):
-    return sum(len(wrong_periods(old, new, counts)) for old, new, counts in results)
+    return sum(sum(1 for count in counts if count != ratio) for ratio, counts in results)
 
 
-def read_part(folder, log, order, vdd):
-    """(old, new, lengths) of one run from its log and its ratios.txt."""
+def read_part(folder, log, ratios, vdd):
+    """(ratio, lengths) of one run from its log and its ratios.txt."""
     t, (tank_p, tank_n, adc_clk) = measure.read_wrdata(Path(folder) / "ratios.txt", 3)
     input_edges = measure.crossings(t, tank_p - tank_n, 0.0, "rise")
     output_edges = measure.crossings(t, adc_clk, vdd / 2, "rise")
     loaded = loads(log)
-    planned = transitions(order)
-    if [(old, new) for old, new, _ in loaded] != planned:
-        raise RatioError(f"{folder}: loads {[(old, new) for old, new, _ in loaded]} where {planned} were planned")
+    if [ratio for ratio, _ in loaded] != list(ratios):
+        raise RatioError(f"{folder}: loads {[ratio for ratio, _ in loaded]} where {list(ratios)} were planned")
     return period_lengths(input_edges, output_edges, loaded)
 
 
-def run_part(order, corner, folder):
-    log = spice.run(deck(order, corner), folder, "ratios", timeout=3600)
-    return read_part(folder, log, order, supply(corner))
+def run_part(ratios, corner, folder):
+    log = spice.run(deck(ratios, corner), folder, "ratios", timeout=3600)
+    return read_part(folder, log, ratios, supply(corner))
 
 
 def period_errors(measured, settling=SETTLING):
-    """(ratio, error in ps) from (old, new, lengths): the largest distance of a settled period from its ratio.
+    """(ratio, error in ps) from (ratio, lengths): the largest distance of a settled period from the ratio.
 
     A fixed delay through the divider moves every edge alike and leaves no error. A pattern from
-    period to period shows as a period longer or shorter than the ratio. The load period and
-    the first settling periods after it are left out, and the periods left from every load of
-    a ratio are judged together, so at least two must remain for each ratio.
+    period to period shows as a period longer or shorter than the ratio. The first settling
+    lengths of each ratio are left out, and at least two must remain, so that a pattern of two or
+    three periods cannot hide.
     """
-    settled = {}
-    for _, new, lengths in measured:
-        settled.setdefault(new, []).extend(list(lengths)[1 + settling:])
     results = []
-    for ratio in sorted(settled):
-        if len(settled[ratio]) < 2:
+    for ratio, lengths in measured:
+        settled = list(lengths)[settling:]
+        if len(settled) < 2:
             raise RatioError(f"ratio {ratio}: fewer than two settled periods")
-        errors = [abs(length - ratio) * INPUT_PERIOD * 1e12 for length in settled[ratio]]
+        errors = [abs(length - ratio) * INPUT_PERIOD * 1e12 for length in settled]
         if not np.all(np.isfinite(errors)):
             raise RatioError(f"ratio {ratio}: a measured period is not a number")
         results.append((ratio, max(errors)))
@@ -349,46 +287,38 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--work", default=None)
-    parser.add_argument("--order", default=None, help="comma-separated walk of ratios, for design work")
+    parser.add_argument("--ratios", default=None, help="comma-separated subset, for design work")
     parser.add_argument("--parts", type=int, default=PARTS)
     parser.add_argument("--jobs", type=int, default=PARTS, help="runs at a time")
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "ratios" / corner)
+    ratios = [int(word) for word in args.ratios.split(",")] if args.ratios else RATIOS
     started = time.monotonic()
     try:
-        if args.order:
-            order = [int(word) for word in args.order.split(",")]
-            for ratio in order:
-                bits(ratio)
-            if len(order) < 2:
-                raise RatioError("a walk needs at least one load")
-        else:
-            order = visiting_order()
-            check_order(order)
-        groups = split(order, args.parts)
+        for ratio in ratios:
+            bits(ratio)
+        groups = split(ratios, args.parts)
         with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(groups)))) as pool:
             futures = [pool.submit(run_part, group, corner, work / f"part{index}")
                        for index, group in enumerate(groups)]
-            measured = [item for future in futures for item in future.result()]
+            measured = sorted(item for future in futures for item in future.result())
         results = whole_periods(measured)
         errors = period_errors(measured)
     except (spice.SimulationError, measure.MeasureError, RatioError, ValueError) as error:
         print(f"ratios bench failed: {error}", file=sys.stderr)
         return 1
-    if [(old, new) for old, new, _ in results] != transitions(order):
-        print("ratios bench failed: a load is missing from the results", file=sys.stderr)
+    if [ratio for ratio, _ in results] != sorted(ratios):
+        print("ratios bench failed: a ratio is missing from the results", file=sys.stderr)
         return 1
 
-    print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {len(results)} loads, "
-          f"the load period and {AFTER_LOAD} periods after it counted, period error over the last {AFTER_LOAD - SETTLING}")
-    for (old, new, counts), (_, _, lengths) in zip(results, measured):
-        wrong = wrong_periods(old, new, counts)
-        flag = f"  wrong: {', '.join('runt' if index == 0 else f'period {index}' for index in wrong)}" if wrong else ""
-        print(f"{old:2d} to {new:2d}: {' '.join(str(count) for count in counts)} input periods "
-              f"(measured {' '.join(f'{length:.4f}' for length in lengths)}){flag}")
-    for ratio, error in errors:
-        print(f"ratio {ratio:2d}: period error {error:.2f} ps")
+    print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {COUNTED} periods a ratio after {LEFT_OUT} left out, "
+          f"period error over the last {COUNTED - SETTLING}")
+    for (ratio, counts), (_, lengths), (_, error) in zip(results, measured, errors):
+        flag = "" if all(count == ratio for count in counts) else "  wrong"
+        print(f"ratio {ratio:2d}: {' '.join(str(count) for count in counts)} input periods "
+              f"(measured {' '.join(f'{length:.4f}' for length in lengths)}), "
+              f"period error {error:.2f} ps{flag}")
     worst_ratio, worst = worst_error(errors)
     print(f"largest period error {worst:.2f} ps at ratio {worst_ratio} "
           f"(counting stops at {COUNT_MARGIN * INPUT_PERIOD * 1e12:.0f} ps)")

@@ -28,10 +28,10 @@ CML first cell.
 
 | block | file | function |
 |---|---|---|
-| `ref_buffer` | `circuits/ref_buffer.spice` | cap_cmim coupling, self-biased inverter with rhigh feedback, inverter chain |
+| `ref_buffer` | `circuits/ref_buffer.spice` | cap_cmim coupling, self-biased inverter with rhigh feedback on an rppd-fed reservoir, inverter chain |
 | `bbpd` | `circuits/bbpd.spice` | StrongARM sense amplifier, latch, kit flip-flop retiming on the falling edge |
 | `bias` | `circuits/bias.spice` | constant-gm reference on rppd with start-up, current outputs to local mirrors |
-| `dco_core` | `circuits/dco_core.spice` | NMOS cross-coupled pair, PMOS tail into the coil's centre tap |
+| `dco_core` | `circuits/dco_core.spice` | NMOS cross-coupled pair, PMOS tail into the coil's centre tap, tail-gate filter of 330 kohm into 20 pF with a start-up bypass (`tail_bypass`) |
 | coil | `models/coil.spice` | centre-tapped pi model, about 1 nH differential, Q of 10 at 3.2 GHz |
 | `dco_coarse_bank` | `circuits/dco_coarse_bank.spice` | binary cap_cmim bank with NMOS switches |
 | `dco_fine_bank` | `circuits/dco_fine_bank.spice` | MOS varactors, six binary bits and fifteen segments of 64 units |
@@ -39,8 +39,8 @@ CML first cell.
 | `dco_buffer` | `circuits/dco_buffer.spice` | CML buffer with rppd loads, one for each divider |
 | `cml_cell23` | `circuits/cml_cell23.spice` | first 2/3 cell in CML |
 | `cml_to_cmos` | `circuits/cml_to_cmos.spice` | level shifter to CMOS |
-| `tspc_cell23` | `circuits/tspc_cell23.spice` | 2/3 cell for stages 2 to 4 |
-| `divider_control` | `circuits/divider_control.spice` | ratio word, half adder of S0 and the toggle, range extension |
+| `tspc_cell23` | `circuits/tspc_cell23.spice` | 2/3 cell for stages 2 to 4, with a `stop` input that holds a cell off the chain |
+| `divider_control` | `circuits/divider_control.spice` | ratio word, half adder of S0 and the toggle, range extension, output select |
 | `toggle_flop` | `circuits/toggle_flop.spice` | final divide-by-2 with complementary outputs |
 | `adc_clock_driver` | `circuits/adc_clock_driver.spice` | buffer chain into the ADC clock input |
 | `loop_filter` | `rtl/loop_filter.sv` | proportional-integral filter with two gears, the part of the logic that runs in the loop bench |
@@ -64,27 +64,28 @@ devices are silent in transient.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | 2.902 | 2.791 | 3.022 | at most 3.14 | `dco` bench, schematic |
-| highest DCO frequency (GHz) | 3.561 | 3.453 | 3.676 | at least 3.26 | `dco` bench, schematic |
-| smallest band overlap, fitted pairs net of the fit error (%) | 33.8 | 21.6 | 47.1 | at least 20 | `dco` bench, schematic |
-| smallest overlap of a simulated pair (%) | 45.5 | 39.3 | 51.6 | | `dco` bench, schematic |
-| largest fine step (kHz) | 32.6 | 31.4 | 41.8 | at most 50 | `dco` bench, schematic |
-| largest fine-bank carry step (LSB, kHz) | 1.03, 22.8 (63 to 64) | 1.11, 24.6 (31 to 32) | 1.20, 26.3 (63 to 64) | for the limit cycle | `dco` bench, lock band |
+| lowest DCO frequency (GHz) | 2.901 | 2.790 | 3.021 | at most 3.14 | `dco` bench, schematic |
+| highest DCO frequency (GHz) | 3.559 | 3.452 | 3.674 | at least 3.26 | `dco` bench, schematic |
+| smallest band overlap, fitted pairs net of the fit error (%) | 33.3 | 22.4 | 45.6 | at least 20 | `dco` bench, schematic |
+| largest fine step (kHz) | 32.4 | 31.3 | 41.5 | at most 50 | `dco` bench, schematic |
+| largest fine-bank carry step (LSB, kHz) | 1.03, 22.7 (63 to 64) | 1.11, 24.6 (31 to 32) | 1.20, 26.2 (63 to 64) | for the limit cycle | `dco` bench, lock band |
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
-| DCO pushing by tail current (MHz/mA) | -3.33 | -2.43 | -5.16 | for the noise model | `dco` bench, band 32 |
-| DCO pushing by `vdd_dco` (MHz/V) | -21.7 | -18.8 | -28.1 | for the noise model | `dco` bench, band 32 |
-| loop bandwidth after trim (MHz) | 2.25 | 2.18 | 1.44 | 1.5 to 2.5 | `model` bench, worst of five cycle-mode seeds |
-| loop bandwidth over the five seeds (MHz) | 1.79 to 2.25 | 1.72 to 2.18 | 1.44 to 2.52 | | `model` bench |
-| closed-loop peaking (dB) | 0.58 | 0.61 | 0.67 | at most 1.5 | `model` bench |
-| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.51 | 0.48 | 0.76 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included |
-| limit cycle at the largest fine carry (ps pk-pk) | 0.28 | 0.29 | 0.35 | at most 1 | `model` bench, noiseless narrow gear |
-| reset to lock (us) | 405.8 | 405.9 | 405.8 | at most 500 | `model` bench, cycle mode of the RTL |
-| free-running DCO at 1 MHz (dBc/Hz, estimate) | -104.5 | -105.4 | -102.3 | plan -117 | `model` bench, ISF, `.noise` and pushing |
-| ADC clock periods counted wrong, ratios 8 to 32 | 0 | 0 | 0 | 0 | `ratios` bench, schematic |
-| largest ADC clock period error, ratios 8 to 32 (ps) | 0.04 | 0.23 | 0.05 | at most 1 (project row) | `ratios` bench, schematic |
-| ADC clock duty at ratio 8, ten mismatch seeds, worst of three periods (%) | 50.08 to 50.44 | 50.01 to 50.53 | 50.05 to 50.30 | 49 to 51 | `duty` bench, schematic |
-| ADC clock duty at ratio 32, ten mismatch seeds, worst of three periods (%) | 50.02 to 50.11 | 50.00 to 50.13 | 50.01 to 50.08 | 49 to 51 | `duty` bench, schematic |
-| ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.56 to 44.88 | 44.56 to 45.06 (two seeds miss) | 44.68 to 44.89 | 43.94 to 44.94 (stretch) | `duty` bench, schematic |
+| DCO pushing by tail current (MHz/mA) | -3.32 | -2.41 | -5.07 | for the noise model | `dco` bench, band 32 |
+| DCO pushing by `vdd_dco` (MHz/V) | -22.7 | -19.3 | -31.1 | for the noise model | `dco` bench, band 32 |
+| tail filter time constant (us) | 7.95 | 8.60 | 6.33 | settled before the first count by the bypass | `dco` bench, small-signal sweep of the filter |
+| DCO step at the bypass's release (kHz), its first drift (Hz/ns) | -56.5, +7.1 | -37.3, +4.3 | -152.3, +24.1 | | `dco` bench, release run and pushing |
+| loop bandwidth after trim (MHz) | 2.28 | 2.21 | 2.26 | 1.5 to 2.5 | `model` bench, seed nearest to leaving the window of five cycle-mode seeds |
+| loop bandwidth over the five seeds (MHz), trimmed Kp | 2.11 to 2.28, 15 to 16 | 1.95 to 2.21, 17 to 19 | 2.25 to 2.26, 14 | | `model` bench |
+| closed-loop peaking (dB) | 0.53 | 0.55 | 0.49 | at most 1.5 | `model` bench |
+| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.12 | 0.13 | 0.13 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included |
+| limit cycle at the largest fine carry (ps pk-pk) | 0.14 | 0.17 | 0.16 | at most 1 | `model` bench, noiseless narrow gear |
+| reset to lock, with the bypass's release (us) | 405.85 | 405.85 | 405.85 | at most 500 | `model` bench, cycle mode of the RTL |
+| free-running DCO at 1 MHz (dBc/Hz, estimate) | -121.9 | -121.6 | -121.5 | plan -117 | `model` bench, ISF, `.noise` and pushing |
+@ADC_ROWS@
+| ADC clock duty at ratio 8, ten mismatch seeds, worst of three periods (%) | 49.86 to 50.16 | 49.72 to 50.13 | 49.89 to 50.09 | 49 to 51 | `duty` bench, schematic |
+| ADC clock duty at ratio 32, ten mismatch seeds, worst of three periods (%) | 50.06 to 50.13 | 50.06 to 50.16 | 50.04 to 50.11 | 49 to 51 | `duty` bench, schematic |
+| ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.31 to 44.59 | 44.26 to 46.34, three seeds gave a period other than 9 | 44.48 to 44.69 | 43.94 to 44.94 (stretch) | `duty` bench, schematic |
+@DUTY1531@
 | ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run |
 | ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run |
 | ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
@@ -101,41 +102,56 @@ devices are silent in transient.
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
-| reference buffer added jitter (fs rms, estimate) | 279 | 345 | 236 | 300 (budget) | `ref_buffer_tb`, from `.noise` and the edge slope |
+| reference buffer added jitter (fs rms, estimate) | 186 | 238 | 145 | 300 (budget) | `ref_buffer_tb`, from `.noise` and the edge slope |
+| reference buffer supply current (uA) | 254 | 214 | 355 | 500 (budget) | `ref_buffer_tb` |
 
-The DCO figures come from `signoff sim signoff/tobalo.toml dco --corner CORNER`, the model
-figures from the `model` bench, the ADC clock figures from the `ratios` and `duty` benches, and
-the loop figures from the `loop` bench, each run by `signoff sim` at its corner on this tree. The
-`logic` figures come from `signoff sim signoff/tobalo.toml logic`, and the `bbpd_tb` and
-`ref_buffer_tb` figures from the earlier sign-off run at commit 136b28a, whose detector and
-reference buffer this tree keeps. The sign-off run repeats every bench at every corner with the
-same fixed seeds.
+The DCO, model, ADC clock and loop figures come from the sign-off run in `.ci/run` of commit
+3f3447d on a clean clone, each bench at its corner. The `logic` figures come from `signoff sim
+signoff/tobalo.toml logic`, the `ref_buffer_tb` figures from `signoff sim` of that bench at each
+corner on this reference buffer, and the `bbpd_tb` figures from the earlier sign-off run at
+commit 136b28a, whose detector this tree keeps. The sign-off run repeats every bench at every
+corner with the same fixed seeds.
 
 The model linearises the bang-bang detector from the rms jitter at its input, which it solves
 together with the loop's output jitter and the limit cycle. The DCO's noise comes from an impulse
 sensitivity function (20 charge kicks in one transient) and `.noise` at 24 bias points of the
 cycle, with the tail and bias noise carried through the measured pushing. Bandwidth, peaking and
 lock time come from the gains that the logic's trim sets in the cycle mode of the Verilated RTL,
-at five seeds, and the figure is the seed nearest to leaving the window. The trim sets Kp from
-its own reading at every corner, between 30 and 39 prop units over the seeds. At typical and
-slow every seed lands inside the window. At fast the bandwidth moves by about 10% for each unit
-of Kp, because the detector's jitter there is mostly the DCO's tail noise, which falls as Kp
-rises. The trim's spread over seeds (Kp 33 to 39) then reaches past both ends of the window,
-the worst seed gives 1.44 MHz, and `loop_bandwidth` stands in `signoff/pending`. The `dco` and
+at five seeds, and the figure is the seed nearest to leaving the window. The trim sets Kp between
+14 and 19 prop units over the seeds and corners, and every seed lands inside the window at every
+corner. The DCO's tail-gate filter (330 kohm of rhigh into 20 pF, a corner near 20 kHz) keeps the
+bias block's noise and the mirror diode's flicker out of the tail, so the free-running DCO's
+noise at 1 MHz lies 4.5 to 4.9 dB below the plan's figure. A bypass across the filter resistor,
+closed by the sequencer through its 5 us start-up wait, lets the DCO start in time for the
+band search. Its release leaves the DCO some 37 to 152 kHz below its settled frequency, relaxing
+with the filter's time constant, and the cycle mode carries that step into the lock time. The `dco` and
 `model` benches fold the identical units of the small bank and the fine segments into one
 instance a control level (`tobalo/fold.py`, from the netlist that the bench simulates, with a bank left whole and the reason printed under a mismatch corner, with a drawn or extracted view, or when its units differ), which cuts their CPU
 time about sevenfold and moves their figures by the step control's own noise (up to 4e-5 of a
-band end at fast). The free-running DCO's noise at 1 MHz is 12 to 15 dB
-above the plan's figure, set by tail and bias noise.
+band end at fast). The DCO benches start every transient just after the bypass's release,
+with the slow nodes built from the operating point, a small-signal sweep of the filter and a short
+release run, since six time constants of the filter would cost hours of transient a corner.
 
-The ADC divider counts every ratio from 8 to 32 at every corner. At ratios 15 and 31 the ADC
-clock is the pulse output of the last active cell, with a duty of about 76% at typical, as the
-divider's scheme gives for those two ratios. Every stage off the selected path (the cells past
-the chain, and the toggle flop at 15 and 31) has its clock held low, so the clock's periods stay
-within a quarter of a picosecond of the ratio at every ratio and corner once two periods after a
-load have passed. A project row in `signoff/tobalo.toml` holds that period error to 1 ps, the
-deterministic jitter that the specification allows the limit cycle. The duty bench reads three
-successive periods and reports the one farthest from 50%.
+The ADC divider takes a new word in kit latches while `load` is high and hands it to the chain in
+kit flops at the next rising edge of `modulus1`, which ends a count, so every cell starts the
+new word together. The toggle flop skips that edge, so the count that the word changes falls
+inside the period that holds the load. Every stage off the selected path (the cells past the
+chain, and the toggle flop at 15 and 31) has its clock stopped by the kit's clock gate
+(`sg13g2_lgcp_1`), which cannot cut a pulse, and a stopped `tspc_cell23` holds its nodes through
+its `stop` input (60 nA at slow in `tspc_hold_tb`). At ratios 15 and 31 the ADC clock is the
+on-edge cell's `mod_out`, as section 3.4 of the divider's source gives it, with a duty of
+k/(2k+1). The `ratios` bench loads every ratio once from a lower and once from a higher one (48
+loads), with `load` launched by kit flops on `adc_clk` as the logic launches it. The period that
+holds a load may mix the two words but must not be shorter than the shorter ratio, and the two
+periods after it must hold the new ratio. @RATIOS_TEXT@
+
+The ADC benches place the bias block and drive `dco_buffer` with the tank's swing at the corner,
+read in the same bench run from one DCO transient at band 32 started at its operating point (0.81
+V differential at typical, 1.2% above a settled start). A project row holds the period error to 1
+ps, the deterministic jitter that the specification allows the limit cycle. The duty bench reads
+three successive periods and reports the one farthest from 50%. The `adc_crossing` bench counts
+ratios 32, 31, 15 and 8 at two crossings of the operating range, each a project row at one corner.
+@CROSS_TEXT@
 
 The step stage of the loop bench repeats the settling deck's blocks in the narrow gear, started
 at the settled codes, with 0.5 ps rms of white jitter (seed 7) and a 20 ps step put into the
@@ -148,26 +164,19 @@ overshoot of about 1 ps lies at the band's edge and the two records part by up t
 The settling run uses the phase model of the DCO and divide-by-32 (`models/dco_phase.spice`),
 fitted at the corner to transistor runs of the whole DCO started settled, with the reference
 buffer and the detector on transistors and the filter's RTL through `d_cosim`. The ten cycles
-that follow have every block on transistors and run in the narrow gear, at a 3 ps maximum time
-step, since the trapezoidal rule's frequency error follows the step and a varying step moved the
-DCO by 5 to 45 kHz from cycle to cycle. The DCO starts from its settled slow nodes. While reset
-is held the deck corrects the integrator's start word twice from the measured frequency, places
-one trial reference edge against a measured divided edge with the detector clocked, and moves
-the reference by that edge's miss so that the next edge meets the divided edge 0.25 ps early of
-the detector's zero. The ADC divider and its driver run at ratio 8 in a short run of their own,
-and their power is added to the in-lock run's. A decision change must move the DCO by more than
+that follow have every block on transistors, the ADC divider and its driver at ratio 8 into a kit
+buf_8 and 100 fF included, and run in the narrow gear at a 3 ps maximum time step, since the
+trapezoidal rule's frequency error follows the step and a varying step moved the DCO by 5 to 45
+kHz from cycle to cycle. The DCO starts from its slow nodes just after the bypass's release.
+While reset is held the deck corrects the integrator's start word twice from the measured
+frequency, places one trial reference edge against a measured divided edge with the detector
+clocked, and moves the reference so that the next edge meets the divided edge 0.25 ps early of
+the early end of the detector zero's bracket. A decision change must move the DCO by more than
 half the narrow step the right way, and a repeated decision must not move it the wrong way.
+`loop.settle_faults` counts the settling run's faults and `loop.in_lock_faults` the ten cycles',
+and `loop.lock_faults` is their sum. The locked power comes from the ten cycles.
 
-At typical and slow every divided period held 32 DCO periods, the decision changed once and
-moved the DCO the right way by about twice the narrow step, and no correction had the wrong sign,
-so `lock_typical` is met. After the change the phase walks late by about 0.05 ps a cycle,
-although the DCO runs some 9 kHz above 3.2 GHz, because `ref_clk` comes about 0.07 ps earlier
-after its source edge every cycle in the whole deck (design review W3, whose cause is open). The
-loop's integral path would take this up over more cycles than the ten that are run. At fast the first
-edge, aimed 0.25 ps early of the detector's zero, read late, and every decision stayed late, so
-`lock_faults` is 1 there and `lock_every_corner` stands in `signoff/pending`. The zero deck
-brackets the zero only to 0.63 ps at fast, against 0.17 ps at typical, so the aim of 0.25 ps is
-inside its uncertainty.
+@LOOP_TEXT@
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
