@@ -2318,6 +2318,11 @@ for that start.
 ADC ratio changes
 -----------------
 
+The divider rework in this section was built and run, then taken back out of the tree, because
+its ``ratios`` bench took 6488 CPU s a corner against about 2000 and the whole sign-off run of
+commit 3f3447d was on course to pass its time limit. It stays in the history at commit 1e9dcbf.
+The section describes the rework as it stood there.
+
 The ``ratios`` bench walks through the ratios so that every ratio is loaded once from a lower and
 once from a higher one (8, 32, 31, 8, 9, 31, 30, 9, 10 and so on to 20, 48 loads in four runs).
 ``load`` and the word come from kit flops (sg13g2_dfrbp_1) clocked by ``adc_clk``, as the logic's

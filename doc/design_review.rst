@@ -738,9 +738,7 @@ These checks were made and hold:
        report the periods that are wrong after a change as a figure with a limit.
      - ``ratios`` bench with upward and downward changes, counting from the first period after
        every load at every corner (``adc_ratio_counts``).
-     - partly: stage clocks pass ``sg13g2_lgcp_1``, the word reaches the chain at a count's
-       end, and the bench loads every ratio from below and from above; 2 of 48 loads miss at
-       typical (see M10)
+     - open: a rework kept 46 of 48 loads at typical but is not in this tree (see M10)
    * - Y3
      - medium
      - A stopped TSPC cell leaves ``q``, ``retimed_b`` and ``modulus_b`` floating, and its own
@@ -759,8 +757,8 @@ These checks were made and hold:
      - A block bench of a held ``tspc_cell23`` with its supply current after 400 us as a figure,
        and ``ratios`` runs with the stopped nodes started at half the supply, counted by
        ``adc_ratio_counts``.
-     - fixed: a ``stop`` port drives the floating nodes; ``tspc_hold_tb`` at slow draws 60 nA
-       with the nodes started at half the supply and counts 3 after restart
+     - open: a ``stop`` input that drives the floating nodes drew 60 nA at slow in a hold bench,
+       but it is part of the divider rework that is not in this tree (see M10)
    * - Y4
      - medium
      - ``loop.settle_error_pct`` meets its 20% only with a band chosen after the results. Within
@@ -1055,10 +1053,11 @@ and a reset in lock at every corner file.
        on-edge cell's ``out`` with its ``mod_out``.
      - The ADC clock at 15 and 31 is the on-edge cell's ``mod_out``, as section 3.4 of the
        divider's source gives it, and the output select changes one count after the chain.
-     - Project rows ``adc_duty_ratio15`` and ``adc_duty_ratio31`` (45% to 55%, ten mismatch
-       seeds).
-     - fixed at typical: 47.7 to 48.3% at 15 and 49.1 to 49.2% at 31 (``duty`` bench by
-       ``signoff sim``); slow and fast are judged by the sign-off run
+     - Project rows ``adc_duty_ratio15`` and ``adc_duty_ratio31`` (45% to 55%), which the
+       ``duty`` bench runs at every corner.
+     - open: that output gave 47.6 to 48.0% at 15 and 49.1 to 50.3% at 31 in the sign-off run of
+       3f3447d, but it came with the divider rework that is not in this tree (see M10), so both
+       rows stand in pending at about 76%
    * - M3
      - medium
      - The core current was taken to be voltage-limited, with about half of it buying no
@@ -1133,9 +1132,11 @@ and a reset in lock at every corner file.
        ``ratios`` bench loads each ratio from below and from above as the logic pulses
        ``load``.
      - ``adc_ratio_counts`` with loads both ways, and ``tspc_hold_tb`` at slow.
-     - partly: 46 of 48 loads keep the rule at typical, and 15 to 25 and 15 to 16 take the word
-       one count late (``adc_ratio_counts`` in pending); a stopped cell draws 60 nA at slow
-       and restarts counting 3
+     - open: the rework kept the rule at 46 of 48 loads at typical (15 to 25 and 15 to 16 took
+       the word one count late), and a stopped cell drew 60 nA at slow and restarted counting 3,
+       but its ``ratios`` bench took 6488 CPU s a corner against about 2000 and the whole
+       sign-off run no longer fitted its time, so the rework is in the history at 1e9dcbf and not
+       in this tree (``adc-divider-rework``)
    * - M11
      - medium
      - The in-lock deck replaced the ADC divider and its driver by fitted capacitors and a

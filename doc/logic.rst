@@ -283,6 +283,8 @@ that starts at the rising edge which raises ``adc_load`` may be irregular, but i
 than the shorter of the old and new ratios (in DCO periods). Every period from the next rising
 edge on holds the new ratio. A change from 8 to 32 may therefore give one period of 8 to 32 DCO
 periods, and then 32 in every period.
+The divider in this tree does not keep the rule yet: loaded from 8, 32 gives 20 or 24 DCO
+periods in the period after the load, and 31 to 15 gives a runt (design review M10).
 
 Registers
 ---------
