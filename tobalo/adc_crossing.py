@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tobalo import adc_drive, dco, measure, spice
+from tobalo import adc_drive, dco, measure, ratios, spice
 from tobalo.loop import child_cpu_seconds
 
 ROOT = spice.ROOT
@@ -33,9 +33,10 @@ class CrossingError(RuntimeError):
 
 
 def bits(ratio):
-    if not 8 <= ratio <= 32:
-        raise CrossingError(f"ratio {ratio} is outside 8 to 32")
-    return [(ratio >> bit) & 1 for bit in range(6)]
+    try:
+        return ratios.bits(ratio)
+    except ratios.RatioError as error:
+        raise CrossingError(str(error)) from error
 
 
 def deck(ratio, corner, drive):

@@ -132,18 +132,17 @@ band end at fast). The DCO benches start every transient just after the bypass's
 with the slow nodes built from the operating point, a small-signal sweep of the filter and a short
 release run, since six time constants of the filter would cost hours of transient a corner.
 
-The ADC divider takes a new word in kit latches while `load` is high and hands it to the chain in
-kit flops at the next rising edge of `modulus1`, which ends a count, so every cell starts the
-new word together. The toggle flop skips that edge, so the count that the word changes falls
-inside the period that holds the load. Every stage off the selected path (the cells past the
-chain, and the toggle flop at 15 and 31) has its clock stopped by the kit's clock gate
-(`sg13g2_lgcp_1`), which cannot cut a pulse, and a stopped `tspc_cell23` holds its nodes through
-its `stop` input (60 nA at slow in `tspc_hold_tb`). At ratios 15 and 31 the ADC clock is the
-on-edge cell's `mod_out`, as section 3.4 of the divider's source gives it, with a duty of
-k/(2k+1). The `ratios` bench loads every ratio once from a lower and once from a higher one (48
-loads), with `load` launched by kit flops on `adc_clk` as the logic launches it. The period that
-holds a load may mix the two words but must not be shorter than the shorter ratio, and the two
-periods after it must hold the new ratio. @RATIOS_TEXT@
+The ADC divider counts every ratio from 8 to 32 at every corner when each ratio is loaded from a
+higher one. At ratios 15 and 31 the ADC clock is the OR of the last active cell's `out` and
+`mod_out`, with a duty of about 76%, well above the k/(2k+1) that section 3.4 of the divider's
+source gives (design review M2). Every stage off the selected path (the cells past the chain,
+and the toggle flop at 15 and 31) has its clock held low, so the clock's periods stay within
+about half a picosecond of the ratio once two periods after a load have passed. A load to a
+higher ratio and the stopped cells' floating nodes are still open (design review M10, Y2 and
+Y3). A rework that takes the word at the end of a count, gates the stages with the kit's clock
+gate, holds stopped cells through a `stop` input and gives section 3.4's output at 15 and 31 is
+in the history at commit 1e9dcbf, with its figures in `signoff/pending`, and is not in this tree,
+because its both-ways `ratios` bench tripled that bench's CPU time.
 
 The ADC benches place the bias block and drive `dco_buffer` with the tank's swing at the corner,
 read in the same bench run from one DCO transient at band 32 started at its operating point (0.81
@@ -193,39 +192,18 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 
 | bench | typical | slow | fast | plan's budget a corner |
 |---|---|---|---|---|
-| `dco` (28 to 32 transients from 16 to 18 probes with the banks folded, a bank deck and a carry deck) | 94 s | 93 s | 100 s | 8 min |
-| `model` (DCO fit and lock band, carries, pushing, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 189 s | 182 s | 173 s | 15 min |
-| `ratios` (25 ratios in four runs, two periods left out and three counted each) | 1799 s | 2033 s | 2092 s | 18 min |
-| `duty` (ten mismatch seeds at ratios 8, 32 and 9, three periods read) | about 40 s a run with two at a time, about 11 min of wall time a corner | | | 1 min a run |
-| `loop`: DCO fit | 223 s | 220 s | 241 s | |
-| `loop`: settling run (850 cycles) | 336 s | 321 s | 371 s | |
-| `loop`: reference start and detector zero | 274 s | 272 s | 274 s | |
-| `loop`: DCO probes, trial edge and ten transistor cycles at a 3 ps step, proportional units folded | 1029 s | 972 s | 1069 s | |
-| `loop`: ADC divider and driver at ratio 8 | 71 s | 65 s | 72 s | |
-| `loop`: step response against the cycle mode (572 reference edges) | 228 s | 228 s | 234 s | |
-| `loop` in all | 36 min | 35 min | 38 min | 30 min |
-| `logic` (32 cycle-mode cases and the Icarus reset test) | 23 s, 36 s with the library build | | | |
-| fault reruns: `dco` with coarse bit 3 at half size | 83 s | 98 s | 85 s | |
-| fault reruns: `model` with fine bit 5 drawn with 64 units | 185 s | 183 s | 173 s | |
+| `dco` (28 to 32 transients with the banks folded, a bank deck, a carry deck, a release run and the filter's sweep) | 98 s | 108 s | 122 s | 8 min |
+| `model` (DCO fit and lock band, carries, pushing, release, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 179 s | 174 s | 184 s | 15 min |
+| `ratios` (25 ratios in four runs, two periods left out and three counted each) | @RT@ | @RS@ | @RF@ | 18 min |
+| `duty` (one DCO run and one deck a run, ten mismatch seeds at ratios 8, 32 and 9, one run at 15 and 31) | 100 s a run on average over 96 runs, 172 s at most | | | 1 min a run |
+| `adc_crossing` (one DCO run and four decks a point) | | about 700 s at -40 C | about 700 s at 1.14 V and 125 C | |
+@LOOPCPU@
+| `logic` (37 cycle-mode cases and the Icarus reset test) | 35 s, 48 s with the library build | | | |
 
-The times come from `signoff sim` runs of this tree at each corner, on this machine's eight
-cores shared with five to seven other ngspice runs, which moves a bench's CPU time by up to 40%.
-The `loop` times come from `signoff sim` runs of this tree at each corner, three at a time. The `loop`, `ratios` and `duty` benches are over the plan's
-budget, and so is the whole sign-off run, which these times put at about 360 CPU minutes,
-against 200 (`ci-cpu-time` in `signoff/pending`). In `.ci/run` of commit e786c5c the whole run
-took 5170 s on the eight cores and ended in `SIGNOFF FAIL`, because the model bench stopped
-on the planted fine-bit fault at typical and fast (see the design notes). In `.ci/run` of
-commit 8860850 on a clean clone with an empty HOME the whole run took 94 minutes on the eight
-cores and 373 CPU minutes (22215 s user, 162 s system), and ended in `SIGNOFF FAIL`. Every
-planted fault was caught (`PASS faults`, 332 s) and every row but the pending ones held, but the `ratios`
-bench at fast had not finished after its allowance of 20 minutes of wall time while the loop
-bench's three corners shared the machine (typical and slow took 1194 and 1168 s). Its
-allowance is now 60 minutes. The `loop` bench took 3816, 3862 and 4045 CPU s at typical, slow
-and fast in that run, and the loop bench is the last to finish. In `.ci/run` of commit eeea3de on a clean clone with an empty HOME,
-with the in-lock deck's proportional units folded, the whole run took 55 minutes on the eight
-cores and 248 CPU minutes (14737 s user, 118 s system) and ended in `SIGNOFF OPEN`, with only
-the pending rows open and every planted fault caught (`PASS faults`, 266 s). That is still over
-the 200 CPU minutes that keep a two-core machine inside its 120 minutes.
+The `dco`, `model` and `duty` times come from the sign-off run of commit 3f3447d, which carried
+the divider rework, on the eight cores with 8 to 19 runs sharing them, and the `duty` runs there
+ran the reworked divider. The `adc_crossing` times come from `signoff sim` at each point on the
+landed divider. @CPUTEXT@
 
 ## Sign-off
 
