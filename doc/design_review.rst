@@ -1217,3 +1217,59 @@ plan, the netlists and the RTL.
      - The ``dco`` bench's drift figures and CPU time.
      - fixed: the ``dco`` bench prints a residual drift of +7, +4 and +24 Hz/ns at typical,
        slow and fast and takes 92 to 110 CPU s a corner
+
+Reading of the quiet-DCO landing
+--------------------------------
+
+This landing's change was read once before it was submitted: the netlists of the DCO core, bias
+block and reference buffer, ``tobalo.adc_drive``, the loop bench's in-lock netlist and aim, the
+model's release wiring, the cycle mode's release, the pending list and the sign-off run of commit
+3f3447d, which was stopped after 41 minutes with its ``dco``, ``model`` and ``duty`` benches done.
+The tree as submitted has had no whole sign-off run. These findings stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - high
+     - The DCO's band overlap holds only in a narrow window of tail current. With the bias
+       block's DCO output 13% lower at slow the ``dco`` bench gave 6.2% at slow, and with the
+       mirror 15% wider it gave -21.9% at fast (design notes, "Bias block with rsil taken back
+       out"). The crossings move that current far more (123 uA at ss, -40 C, 310 uA at ff,
+       125 C, 1.14 V), and no DCO bench runs there.
+     - Find what limits the overlap at both ends (the band fit at a low swing, the settled start
+       at a high current), and run the ``dco`` bench at the crossings.
+     - The ``dco`` bench at the four crossing points.
+     - open
+   * - N2
+     - high
+     - The whole sign-off run outgrew its time. The in-lock stage with the ADC path doubled to
+       about 2100 CPU s a corner, the ``duty`` runs each carry a DCO run and take about 100 s,
+       and the loop bench starts only after the ``duty`` and ``ratios`` rows, so it ran at under
+       half a core for most of its time.
+     - Cut the in-lock deck's and the ``duty`` deck's cost, and keep the loop bench's own CPU
+       under about 40 minutes a corner.
+     - The CPU table in the README and ``ci-cpu-time``.
+     - open
+   * - N3
+     - medium
+     - In the ``duty`` bench at slow three of ten seeds at ratio 9 gave a period other than 9 with
+       the reworked divider (sign-off run of 3f3447d), and one gave 46.3%. The landed divider
+       was not run at slow with the new drive at ratio 9.
+     - Count ratio 9 at slow with the settled drive on the landed divider and on the rework.
+     - ``adc_duty_ratio9`` (stretch) and ``adc_ratio_counts``.
+     - open
+   * - N4
+     - low
+     - The ADC benches read the tank's swing at band 32 from a start at the operating point,
+       1.2% above a settled start at typical, not at the corner's lock band.
+     - Read it at the lock band from a settled start once the bench's CPU allows.
+     - The ``duty`` and ``ratios`` benches' printed swing.
+     - open
