@@ -81,11 +81,13 @@ devices are silent in transient.
 | limit cycle at the largest fine carry (ps pk-pk) | 0.14 | 0.17 | 0.16 | at most 1 | `model` bench, noiseless narrow gear |
 | reset to lock, with the bypass's release (us) | 405.85 | 405.85 | 405.85 | at most 500 | `model` bench, cycle mode of the RTL |
 | free-running DCO at 1 MHz (dBc/Hz, estimate) | -121.9 | -121.6 | -121.5 | plan -117 | `model` bench, ISF, `.noise` and pushing |
-@ADC_ROWS@
-| ADC clock duty at ratio 8, ten mismatch seeds, worst of three periods (%) | 49.86 to 50.16 | 49.72 to 50.13 | 49.89 to 50.09 | 49 to 51 | `duty` bench, schematic |
-| ADC clock duty at ratio 32, ten mismatch seeds, worst of three periods (%) | 50.06 to 50.13 | 50.06 to 50.16 | 50.04 to 50.11 | 49 to 51 | `duty` bench, schematic |
-| ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.31 to 44.59 | 44.26 to 46.34, three seeds gave a period other than 9 | 44.48 to 44.69 | 43.94 to 44.94 (stretch) | `duty` bench, schematic |
-@DUTY1531@
+| ADC clock periods counted wrong, ratios 8 to 32, each loaded from a higher one | 0 | 0 | 0 | 0 | `ratios` bench, schematic |
+| largest ADC clock period error, ratios 8 to 32 (ps) | 0.58 | 0.15 | 0.30 | at most 1 (project row) | `ratios` bench, schematic |
+| ADC clock duty at ratio 8, two mismatch seeds, worst of three periods (%) | 50.10 to 50.17 | 50.08 to 50.14 | 50.05 to 50.11 | 49 to 51 | `duty` bench, schematic, settled-DCO drive |
+| ADC clock duty at ratio 32, two mismatch seeds, worst of three periods (%) | 50.02 to 50.04 | 50.01 to 50.03 | 50.01 to 50.05 | 49 to 51 | `duty` bench, schematic, settled-DCO drive |
+| ADC clock duty at ratio 9, two mismatch seeds, worst of three periods (%) | 44.59 to 44.63 | 44.71 to 44.75 | 44.66 to 44.74 | 43.94 to 44.94 (stretch) | `duty` bench, schematic, settled-DCO drive |
+| ADC clock duty at ratio 15, two mismatch seeds, worst of three periods (%) | 75.45 to 75.85 | 76.35 to 76.97 | 74.75 to 75.04 | 45 to 55 (project row, not met) | `duty` bench, schematic, settled-DCO drive |
+| ADC clock duty at ratio 31, two mismatch seeds, worst of three periods (%) | 75.36 to 75.48 | 75.75 to 75.92 | | 45 to 55 (project row, not met) | `duty` bench, schematic, settled-DCO drive |
 | ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run |
 | ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run |
 | ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
@@ -105,12 +107,16 @@ devices are silent in transient.
 | reference buffer added jitter (fs rms, estimate) | 186 | 238 | 145 | 300 (budget) | `ref_buffer_tb`, from `.noise` and the edge slope |
 | reference buffer supply current (uA) | 254 | 214 | 355 | 500 (budget) | `ref_buffer_tb` |
 
-The DCO, model, ADC clock and loop figures come from the sign-off run in `.ci/run` of commit
-3f3447d on a clean clone, each bench at its corner. The `logic` figures come from `signoff sim
-signoff/tobalo.toml logic`, the `ref_buffer_tb` figures from `signoff sim` of that bench at each
-corner on this reference buffer, and the `bbpd_tb` figures from the earlier sign-off run at
-commit 136b28a, whose detector this tree keeps. The sign-off run repeats every bench at every
-corner with the same fixed seeds.
+The DCO and model figures come from the sign-off run of commit 3f3447d, whose `dco` and `model`
+benches finished before that run was stopped and which this tree keeps. The duty figures come
+from `signoff sim` of the `duty` bench with two mismatch seeds a ratio and the DCO's swing read
+from a settled start, on this divider; the sign-off run draws ten seeds and reads the swing from
+a start at the operating point. The `ratios` figures come from `signoff sim` of this tree at slow
+and fast and with the settled-DCO drive at typical, and the loop figures from `signoff sim` of
+this tree at each corner. The `logic` figures come from `signoff sim signoff/tobalo.toml logic`,
+the `ref_buffer_tb` figures from `signoff sim` of that bench at each corner on this reference
+buffer, and the `bbpd_tb` figures from the earlier sign-off run at commit 136b28a, whose detector
+this tree keeps. The sign-off run repeats every bench at every corner with the same fixed seeds.
 
 The model linearises the bang-bang detector from the rms jitter at its input, which it solves
 together with the loop's output jitter and the limit cycle. The DCO's noise comes from an impulse
@@ -150,7 +156,12 @@ V differential at typical, 1.2% above a settled start). A project row holds the 
 ps, the deterministic jitter that the specification allows the limit cycle. The duty bench reads
 three successive periods and reports the one farthest from 50%. The `adc_crossing` bench counts
 ratios 32, 31, 15 and 8 at two crossings of the operating range, each a project row at one corner.
-@CROSS_TEXT@
+At ss, 1.14 V and -40 C with wcs passives the ADC clock stops (10 of 12 periods missing or
+wrong), because the bias block gives 63.5 uA there and `cml_cell23` barely swings (design review
+M9, `adc_clock_slow_cold` in `signoff/pending`). At ff, 1.14 V and 125 C with bcs passives every
+period counts right. Both come from `signoff sim` of the `adc_crossing` bench with a settled-DCO
+drive on this divider, and the duty figures at 15 and 31 from `signoff sim` of the `duty` bench
+with two mismatch seeds.
 
 The step stage of the loop bench repeats the settling deck's blocks in the narrow gear, started
 at the settled codes, with 0.5 ps rms of white jitter (seed 7) and a 20 ps step put into the
@@ -194,16 +205,21 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 |---|---|---|---|---|
 | `dco` (28 to 32 transients with the banks folded, a bank deck, a carry deck, a release run and the filter's sweep) | 98 s | 108 s | 122 s | 8 min |
 | `model` (DCO fit and lock band, carries, pushing, release, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 179 s | 174 s | 184 s | 15 min |
-| `ratios` (25 ratios in four runs, two periods left out and three counted each) | @RT@ | @RS@ | @RF@ | 18 min |
-| `duty` (one DCO run and one deck a run, ten mismatch seeds at ratios 8, 32 and 9, one run at 15 and 31) | 100 s a run on average over 96 runs, 172 s at most | | | 1 min a run |
+| `ratios` (25 ratios in four runs, two periods left out and three counted each) | 2360 s | 2932 s | 3042 s | 18 min |
+| `duty` (one DCO run and one deck a run, ten mismatch seeds at ratios 8, 32 and 9, one run at 15 and 31) | 100 s a run on average over 96 runs with the divider rework, 172 s at most; 80 to 167 s a run on this divider | | | 1 min a run |
 | `adc_crossing` (one DCO run and four decks a point) | | about 700 s at -40 C | about 700 s at 1.14 V and 125 C | |
 @LOOPCPU@
 | `logic` (37 cycle-mode cases and the Icarus reset test) | 35 s, 48 s with the library build | | | |
 
-The `dco`, `model` and `duty` times come from the sign-off run of commit 3f3447d, which carried
-the divider rework, on the eight cores with 8 to 19 runs sharing them, and the `duty` runs there
-ran the reworked divider. The `adc_crossing` times come from `signoff sim` at each point on the
-landed divider. @CPUTEXT@
+The `dco`, `model` and first `duty` times come from the sign-off run of commit 3f3447d on the
+eight cores with 8 to 19 runs sharing them, and the `duty` runs there ran the divider rework.
+The second `duty` times come from `signoff sim` on this divider, two runs at a time. The `ratios` and `adc_crossing` times come from `signoff sim` on this
+divider, the `ratios` bench at slow and fast two at a time beside three loop benches. The tree as it stands has had no whole sign-off run. The sign-off run of
+3f3447d, with the divider rework, was stopped after 41 minutes: its loop bench had started 22
+minutes in, behind the `duty` and `ratios` rows, and ran at under half a core beside the
+reworked `ratios` bench, so the run was on course for about 120 minutes. Taking the rework out
+returns the `ratios` bench to its former cost. The whole run stays over the plan's 200 CPU
+minutes and over 75 minutes of wall time (`ci-cpu-time` in `signoff/pending`).
 
 ## Sign-off
 
