@@ -95,7 +95,7 @@ devices are silent in transient.
 | ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -37 | -30 | -57 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
 | ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.071 | -0.067 | -0.082 | | `loop` bench, in-lock run |
 | ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run |
-| `loop.lock_faults` | 0 | 0 | 1 | 0 | `loop` bench |
+| `loop.lock_faults` (settling run, ten cycles) | 0 (0, 0) | 0 (0, 0) | 1 (0, 1) | 0 | `loop` bench, `signoff sim` of this tree |
 | settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 189, 184 | 169, 161 | 181, 184 | | `loop` bench, step stage (schematic blocks, phase-model DCO) |
 | `loop.settle_error_pct` | 2.65 | 4.73 | 1.66 | at most 20 | `loop` bench, step stage |
 | `loop.step_record_gap_pct`: largest gap of the two records' 16-cycle means after the step, each about its own lock point | 2.61 | 4.69 | 2.76 | at most 10 (project row) | `loop` bench, step stage |
@@ -186,7 +186,13 @@ half the narrow step the right way, and a repeated decision must not move it the
 `loop.settle_faults` counts the settling run's faults and `loop.in_lock_faults` the ten cycles',
 and `loop.lock_faults` is their sum. The locked power comes from the ten cycles.
 
-@LOOP_TEXT@
+In `signoff sim` of this tree the settling run and the ten cycles gave no fault at typical and
+slow, so `lock_typical` is met, with 26.04 and 24.80 mW locked at ADC ratio 8. At fast the
+settling run held and the ten cycles gave one fault (`in_lock_faults` 1, 29.54 mW), so
+`lock_every_corner` stands in `signoff/pending`; the DCO there starts just after the bypass's
+release, whose drift of +24 Hz/ns at fast is the likely cause and is not yet taken out.
+`loop.settle_error_pct` reads 2.45, 2.39 and 0.56% and `loop.step_record_gap_pct` 3.18, 2.68
+and 5.93% at typical, slow and fast.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
@@ -208,7 +214,8 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 | `ratios` (25 ratios in four runs, two periods left out and three counted each) | 2360 s | 2932 s | 3042 s | 18 min |
 | `duty` (one DCO run and one deck a run, ten mismatch seeds at ratios 8, 32 and 9, one run at 15 and 31) | 100 s a run on average over 96 runs with the divider rework, 172 s at most; 80 to 167 s a run on this divider | | | 1 min a run |
 | `adc_crossing` (one DCO run and four decks a point) | | about 700 s at -40 C | about 700 s at 1.14 V and 125 C | |
-@LOOPCPU@
+| `loop`: DCO fit, settling run, reference start and zero, ten transistor cycles with the ADC path | 377, 463, 304, 2123 s | 380, 433, 315, 2030 s | 449, 456, 311, 2146 s | |
+| `loop`: step response against the cycle mode | 226 s | 217 s | 252 s | |
 | `logic` (37 cycle-mode cases and the Icarus reset test) | 35 s, 48 s with the library build | | | |
 
 The `dco`, `model` and first `duty` times come from the sign-off run of commit 3f3447d on the
