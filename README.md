@@ -88,19 +88,19 @@ devices are silent in transient.
 | ADC clock duty at ratio 9, two mismatch seeds, worst of three periods (%) | 44.59 to 44.63 | 44.71 to 44.75 | 44.66 to 44.74 | 43.94 to 44.94 (stretch) | `duty` bench, schematic, settled-DCO drive |
 | ADC clock duty at ratio 15, two mismatch seeds, worst of three periods (%) | 75.45 to 75.85 | 76.35 to 76.97 | 74.75 to 75.04 | 45 to 55 (project row, not met) | `duty` bench, schematic, settled-DCO drive |
 | ADC clock duty at ratio 31, two mismatch seeds, worst of three periods (%) | 75.36 to 75.48 | 75.75 to 75.92 | | 45 to 55 (project row, not met) | `duty` bench, schematic, settled-DCO drive |
-| ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run |
-| ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run |
-| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run |
-| ten cycles on transistors: phase error about the detector zero (ps) | -0.15 to 0.48 | -0.25 to 0.59 | -0.12 to 0.48 | | `loop` bench, in-lock run |
-| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -37 | -30 | -57 | 30 to 40 (design review C1) | `loop` bench, in-lock run |
-| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.071 | -0.067 | -0.082 | | `loop` bench, in-lock run |
-| ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run |
+| ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
+| ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
+| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
+| ten cycles on transistors: phase error about the detector zero (ps) | -0.15 to 0.48 | -0.25 to 0.59 | -0.12 to 0.48 | | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -37 | -30 | -57 | 30 to 40 (design review C1) | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
+| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.071 | -0.067 | -0.082 | | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
+| ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
 | `loop.lock_faults` (settling run, ten cycles) | 0 (0, 0) | 0 (0, 0) | 1 (0, 1) | 0 | `loop` bench, `signoff sim` of this tree |
 | settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 189, 184 | 169, 161 | 181, 184 | | `loop` bench, step stage (schematic blocks, phase-model DCO) |
 | `loop.settle_error_pct` | 2.65 | 4.73 | 1.66 | at most 20 | `loop` bench, step stage |
 | `loop.step_record_gap_pct`: largest gap of the two records' 16-cycle means after the step, each about its own lock point | 2.61 | 4.69 | 2.76 | at most 10 (project row) | `loop` bench, step stage |
 | the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 198, 288, 45.5 | 178, 233, 30.9 | 192, 193, 0.5 | | `loop` bench, step stage |
-| supply power in lock, ADC ratio 8 (mW) | 26.45 (20.60 in lock, 5.85 ADC divider and driver with the idle stages' clocks held) | 24.86 | 30.44 | at most 90 (typical) | `loop` bench, `.ci/run` of eeea3de |
+| supply power in lock, ADC ratio 8 (mW) | 26.04 | 24.80 | 29.54 | at most 90 (typical) | `loop` bench, ten cycles with the ADC path on transistors, `signoff sim` of this tree |
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
