@@ -48,9 +48,10 @@ cwire adc_clk 0 100f
 * let source stepping converge at slow.
 .ic v(xdivider.xtoggle.master)={vdd} v(xdivider.xtoggle.master_b)=0
 + v(xdivider.xtoggle.slave)={vdd} v(xdivider.xtoggle.slave_b)=0
-.option method=trap gminsteps=0 rshunt=1e9
-* a step of 20 ps moves the duty at ratio 32 by under 0.001% and saves a third of the run
-.param maxstep={ratio > 16 ? 20e-12 : 10e-12}
+.option method=trap gminsteps=0 rshunt=1e9 klu
+* The run is held to this step nearly everywhere. Against 10 ps it moved the duty at typical by
+* 0.02% at ratio 8, 0.04% at ratio 9 and under 0.001% at 32, and it halves the runs at 8 and 9.
+.param maxstep=20e-12
 .tran {maxstep} {settle+10*period} 0 {maxstep}
 
 .control
@@ -85,10 +86,22 @@ if t_counted eq 0
 else
 * Three periods are read, because a stage running out of step with the output gives a pattern
 * of two or three periods, and the one farthest from 50% is reported.
-  let t_stop = t_counted + 4*span + 1n
-  delete all
-  stop when time > $&t_stop
-  resume
+* The clock's first edge comes up to a period after the count's, 1.8 ns at ratio 8 and 0.6 ns
+* at 32 at typical, so the run goes on in half periods until the fourth edge is seen.
+  let t_stop = t_counted + 3*span + 1n
+  let rise4 = 0
+  let tries = 0
+  while rise4 eq 0
+    if tries ge 3
+      break
+    end
+    delete all
+    stop when time > $&t_stop
+    resume
+    meas tran rise4 when v(adc_clk)=$&half rise=4 td=$&t_counted
+    let t_stop = t_stop + span/2
+    let tries = tries + 1
+  end
 
   meas tran rise1 when v(adc_clk)=$&half rise=1 td=$&t_counted
   meas tran rise2 when v(adc_clk)=$&half rise=2 td=$&t_counted

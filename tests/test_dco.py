@@ -686,3 +686,37 @@ def test_start_up_time_of_a_growing_swing(grow_ns):
 def test_start_up_of_a_dead_oscillator_fails():
     with pytest.raises(dco.BenchError):
         dco.start_up_figures(start_up_wave(final=0.01))
+
+
+def noise_log(devices, total):
+    lines = [f"onoise_{kind}.{path}.{model} = {value:.6e}" for kind, path, model, value in devices]
+    if total is not None:
+        lines.append(f"onoise_spectrum = {total:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_noise_parts_add_in_power():
+    devices = [("m", "xcore.xtail.m1", "nsg13_lv_nmos", 3e-12), ("m", "xcore.xtail.m2", "nsg13_lv_nmos", 4e-12),
+               ("m", "xbias.xmirror", "nsg13_lv_pmos", 1e-12), ("r", "xcore.xrf.xbody", "r1", 2e-12),
+               ("m", "xcore.xother", "nsg13_lv_nmos", 0.5e-12)]
+    total = math.sqrt(3 ** 2 + 4 ** 2 + 1 + 2 ** 2 + 0.25) * 1e-12
+    printed, parts = dco.noise_parts(noise_log(devices, total))
+    assert printed == pytest.approx(total)
+    assert parts["tail device"] == pytest.approx(5e-12)
+    assert parts["bias block"] == pytest.approx(1e-12)
+    assert parts["filter resistor"] == pytest.approx(2e-12)
+    assert parts["other"] == pytest.approx(0.5e-12)
+    assert parts["mirror diode"] == 0.0
+
+
+def test_noise_parts_refuse_a_total_they_do_not_add_to():
+    devices = [("m", "xcore.xtail.m1", "nsg13_lv_nmos", 3e-12)]
+    with pytest.raises(dco.BenchError, match="add up"):
+        dco.noise_parts(noise_log(devices, 6e-12))
+
+
+@pytest.mark.parametrize("log", [noise_log([("m", "xcore.xtail.m1", "nsg13_lv_nmos", 3e-12)], None),
+                                 noise_log([], 3e-12), "onoise_spectrum = garbled\n"])
+def test_noise_parts_refuse_a_missing_total_or_device(log):
+    with pytest.raises(dco.BenchError, match="no total or no device"):
+        dco.noise_parts(log)
