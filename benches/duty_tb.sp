@@ -12,6 +12,7 @@ duty_tb ADC clock duty through dco_buffer, the ADC divider and adc_clock_driver 
 .csparam first_check={settle+period/2+1n}
 .csparam span={period}
 .csparam programmed={ratio}
+.csparam target_pct={100*floor(ratio/2)/ratio}
 
 * tank swing and bias block, written by the bench's command
 .include adc_drive.spice
@@ -85,7 +86,8 @@ if t_counted eq 0
   echo "no duty: no second divided edge after the start"
 else
 * Three periods are read, because a stage running out of step with the output gives a pattern
-* of two or three periods, and the one farthest from 50% is reported.
+* of two or three periods. The one farthest from the ratio's own duty is reported, 50% at even
+* ratios and (N - 1)/(2N) at odd ones.
 * The clock's first edge comes up to a period after the count's, 1.8 ns at ratio 8 and 0.6 ns
 * at 32 at typical, so the run goes on in half periods until the fourth edge is seen.
   let t_stop = t_counted + 3*span + 1n
@@ -129,10 +131,10 @@ else
     let duty_third_pct = 100 * (fall3 - rise3) / (rise4 - rise3)
     print duty_first_pct duty_second_pct duty_third_pct
     let duty_pct = duty_first_pct
-    if abs(duty_second_pct - 50) gt abs(duty_pct - 50)
+    if abs(duty_second_pct - target_pct) gt abs(duty_pct - target_pct)
       let duty_pct = duty_second_pct
     end
-    if abs(duty_third_pct - 50) gt abs(duty_pct - 50)
+    if abs(duty_third_pct - target_pct) gt abs(duty_pct - target_pct)
       let duty_pct = duty_third_pct
     end
     print duty_pct

@@ -44,7 +44,7 @@ def bench(tmp_path, adc_clk, ratio=RATIO):
              f"vclock adc_clk 0 pwl({adc_clk})",
              f".tran 10p {4e-9 + 12 * period:.6e} 0 10p",
              control]
-    return spice.run("\n".join(lines) + "\n", tmp_path, "duty", may_fail=("t_counted",))
+    return spice.run("\n".join(lines) + "\n", tmp_path, "duty", may_fail=("t_counted", "rise4"))
 
 
 def printed(log, name):
@@ -65,6 +65,19 @@ def test_duty_farthest_from_half_is_reported(tmp_path, duties, worst):
     assert printed(log, "duty_pct") == [pytest.approx(worst, abs=0.01)]
     read = printed(log, "duty_first_pct") + printed(log, "duty_second_pct") + printed(log, "duty_third_pct")
     assert sorted(read) == pytest.approx(sorted(duties), abs=0.01)
+
+
+@pytest.mark.parametrize("ratio, duties, worst", [
+    (9, [44.3, 45.1, 44.5], 45.1),
+    (9, [45.1, 44.3, 44.5], 45.1),
+    (15, [46.0, 47.5, 46.7], 47.5),
+    (15, [47.5, 46.7, 46.0], 47.5),
+    (15, [45.7, 47.5, 46.7], 45.7),
+])
+def test_odd_ratio_reports_the_period_farthest_from_its_own_duty(tmp_path, ratio, duties, worst):
+    # (N - 1)/(2N) is 44.44% at 9 and 46.67% at 15
+    log = bench(tmp_path, clock(duties, ratio=ratio), ratio)
+    assert printed(log, "duty_pct") == [pytest.approx(worst, abs=0.01)]
 
 
 def test_steady_duty_is_reported(tmp_path):
