@@ -40,6 +40,8 @@ meas tran supply_off avg i(vsup) from=100n to=190n
 let target = 0.9 * dco_final
 let hv = v(vdd)[0] / 2
 meas tran t_start trig v(en) val=$&hv rise=1 targ i(vdco) val=$&target fall=1
+let target_cml = 0.9 * buf0
+meas tran t_start_cml trig v(en) val=$&hv rise=1 targ i(vbuf0) val=$&target_cml rise=1
 let i_dco_ua = -1e6 * dco_final
 let i_buf0_ua = 1e6 * buf0
 let i_buf1_ua = 1e6 * buf1
@@ -49,6 +51,7 @@ let i_off_ua = 1e6 * max(abs(dco_off), abs(buf_off))
 let i_supply_ua = -1e6 * (supply - dco_final)
 let i_supply_off_ua = -1e6 * supply_off
 let t_start_en_ns = 1e9 * t_start
+let t_start_cml_en_ns = 1e9 * t_start_cml
 let v_dco = v(ibias_dco)[length(v(ibias_dco)) - 1]
 let v_buf0 = v(ibias_buf0)[length(v(ibias_buf0)) - 1]
 echo "i_dco_ua = $&i_dco_ua"
@@ -62,6 +65,7 @@ echo "i_supply_ua = $&i_supply_ua"
 echo "i_off_ua = $&i_off_ua"
 echo "i_supply_off_ua = $&i_supply_off_ua"
 echo "t_start_en_ns = $&t_start_en_ns"
+echo "t_start_cml_en_ns = $&t_start_cml_en_ns"
 
 * start from a 50 us supply ramp with en tied to the supply
 alterparam vstart = 0
@@ -75,10 +79,17 @@ let target = 0.9 * dco_ramp
 let supply90 = 0.9 * v(vdd)[length(v(vdd)) - 1]
 meas tran t_supply when v(vdd)=$&supply90 rise=1
 meas tran t_current when i(vdco)=$&target fall=1
+meas tran buf_ramp avg i(vbuf0) from=58u to=60u
+let target_cml = 0.9 * buf_ramp
+meas tran t_current_cml when i(vbuf0)=$&target_cml rise=1
 let i_dco_ramp_ua = -1e6 * dco_ramp
+let i_buf0_ramp_ua = 1e6 * buf_ramp
 let t_start_ramp_us = 1e6 * (t_current - t_supply)
+let t_start_cml_ramp_us = 1e6 * (t_current_cml - t_supply)
 echo "i_dco_ramp_ua = $&i_dco_ramp_ua"
+echo "i_buf0_ramp_ua = $&i_buf0_ramp_ua"
 echo "t_start_ramp_us = $&t_start_ramp_us"
+echo "t_start_cml_ramp_us = $&t_start_cml_ramp_us"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-divider_tb dco_buffer into the divider at ratios 32, 8 and 9
+divider_tb dco_buffer into the divider at ratios 32, 8 and 9, fed by the bias block
 
 .param freq=3.2g
 .param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
@@ -15,11 +15,17 @@ rsource_n src_n tank_n 50
 vsupply_buffer vdd_buffer 0 pwl(0 0 1n {vdd})
 vsupply_divider vdd_divider 0 pwl(0 0 1n {vdd})
 vsupply_logic vdd_logic 0 pwl(0 0 1n {vdd})
-ibuffer vdd_buffer ibias_buffer 100u
-idivider vdd_divider ibias_divider 100u
 xhigh high vdd_logic 0 sg13g2_tiehi
 rhalf_top vdd_logic half 10k
 rhalf_bottom half 0 10k
+
+* bias block on a supply of its own, with the dco core's diode and the adc path's mirror diodes
+* on the outputs that this bench does not use
+vsupply_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 vdd_bias ibias_dco ibias_buffer ibias_adc_buffer ibias_divider ibias_adc_divider bias
+xdco_diode ibias_dco ibias_dco vdd_bias vdd_bias sg13_lv_pmos w=24u l=0.26u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xadc_buffer_diode ibias_adc_buffer ibias_adc_buffer 0 0 sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadc_divider_diode ibias_adc_divider ibias_adc_divider 0 0 sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ratio word through kit buffers, load held high
 vword5 word5 0 {bit5*vdd}
