@@ -2467,3 +2467,216 @@ cell wants more current when hot. The landed bias block is therefore the constan
 without rsil, and the slow-and-cold crossing stays open (``adc_clock_slow_cold`` in
 ``signoff/pending``). The fix is a second reference for the CML cells and buffers, with the
 DCO left on the constant-gm core.
+
+Second reference for the CML cells and buffers
+----------------------------------------------
+
+The bias block now holds two constant-gm cores. The first, on rppd alone, feeds only the DCO
+(``ibias_dco``, 200 uA at typical), whose tail current must stay flat over the sign-off corners
+to keep the band overlap. The second feeds ``ibias_buf0``, ``ibias_buf1``, ``ibias_cml0`` and
+``ibias_cml1``. It has the same devices, but about 65% of its source resistance is rsil, and each
+output is 2.8 times its PMOS diode (134 uA at typical). The port list and every instance line are
+unchanged. The second core has its own gate filters, start-up and enable devices, copied from the
+first. It adds about 240 uA of supply current at typical.
+
+The constant-gm current goes as 1/(mu R^2), so on rppd alone it falls by about 40% from 125 C
+to -40 C at ss with wcs passives, where the CML cell needs more current rather than less. With
+rsil's +3100 ppm/K in the resistor the rise of the mobility is mostly cancelled, and at ss the
+outputs move by 18% from -40 C to 125 C. The process and resistor corners remain, so the outputs
+still span 99 to 178 uA over the points below.
+
+Results
+~~~~~~~
+
+Every figure comes from the schematic with ``signoff sim signoff/tobalo.toml BENCH --corner
+CORNER`` (``-j 1``). The slow-and-cold point adds ``--at vdd=1.14 --at temp=-40`` at slow and the
+hot point ``--at vdd=1.14 --at temp=125`` at fast. The old block's figures are those of the table
+"``bias_tb``, constant-gm block and rsil block" above.
+
+.. list-table:: ``bias_tb``, one core against two
+   :header-rows: 1
+
+   * - point
+     - ``i_dco_ua``
+     - old ``i_buf0_ua``
+     - new ``i_buf0_ua`` (all four)
+     - new ``i_supply_ua``
+     - ``t_start_cml_en_ns``
+   * - typical
+     - 200.1
+     - 100.0
+     - 134.3
+     - 735
+     - 5.9
+   * - slow
+     - 211.4
+     - 110.8
+     - 117.1
+     - 663
+     - 9.3
+   * - fast
+     - 211.8
+     - 100.5
+     - 165.9
+     - 886
+     - 4.0
+   * - ss, 1.14 V, -40 C, wcs
+     - 123.0
+     - 63.5
+     - 99.1
+     - 534
+     - 7.6
+   * - ff, 1.14 V, 125 C, bcs
+     - 309.7
+     - 157.6
+     - 178.0
+     - 996
+     - 6.4
+
+``i_dco_ua`` is the same in both blocks to the printed digit. ``t_start_cml_en_ns`` is the time
+from the middle of the ``en`` edge to 90% of the final ``ibias_buf0`` current. From a 50 us supply
+ramp with ``en`` tied to the supply the CML outputs reach 90% between 1.9 us before and 0.4 us
+after the supply reaches 90%.
+
+.. list-table:: ``cml_tb`` with the two-core block (3.2 GHz, divide by 2 and 3, both level shifters)
+   :header-rows: 1
+
+   * - point
+     - counts
+     - ``swing_mv``
+     - ``fmax_ghz``
+     - ``cell_ma``
+   * - typical
+     - 2, 3, 2, 3
+     - 431
+     - 6.0 (the sweep's top)
+     - 4.41
+   * - slow
+     - 2, 3, 2, 3
+     - 341
+     - 4.8
+     - 3.63
+   * - fast
+     - 2, 3, 2, 3
+     - 511
+     - 6.0
+     - 5.54
+   * - ss, 1.14 V, -40 C, wcs
+     - 2, 3, 2, 3
+     - 336
+     - 5.6
+     - 3.15
+   * - ff, 1.14 V, 125 C, bcs
+     - 2, 3, 2, 3
+     - 387
+     - 5.6
+     - 5.13
+
+.. list-table:: ADC clock at the crossings with the two-core block (``adc_crossing``, three periods a ratio)
+   :header-rows: 1
+
+   * - point
+     - wrong or missing periods of 12
+     - duty at 32, 31, 15, 8 (%)
+     - tank swing (V differential)
+     - CPU (s)
+   * - ss, 1.14 V, -40 C, wcs
+     - 0
+     - 50.12, 75.80, 76.94, 50.49
+     - 0.464
+     - 565
+   * - ff, 1.14 V, 125 C, bcs
+     - 0
+     - 50.05, 75.22, 75.50, 50.23
+     - 0.995
+     - 525
+
+The ``dco`` bench places the bias block and the two ``dco_buffer`` instances, so it was run
+again. Its figures hold within the fold's own noise and the buffers' larger tails.
+
+.. list-table:: ``dco`` bench with the two-core block
+   :header-rows: 1
+
+   * - corner
+     - lowest, highest frequency (GHz)
+     - smallest overlap (%), before
+     - largest fine step (kHz)
+   * - typical
+     - 2.901, 3.559
+     - 33.08, 33.3
+     - 32.3
+   * - slow
+     - 2.790, 3.452
+     - 22.30, 22.35
+     - 31.3
+   * - fast
+     - 3.021, 3.673
+     - 45.94, 45.6
+     - 41.3
+
+Divide-by-3 slipping at ss, 1.14 V, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second core was first built as the earlier rsil block (42% rsil, outputs 2.4 times the diode,
+80.3 uA at ss, 1.14 V, -40 C). The ADC clock then ran at that point, but ``adc_crossing`` still
+counted 5 of 12 periods wrong (``signoff sim`` at slow with ``--at vdd=1.14 --at temp=-40``, 674
+CPU s). Ratios 32 and 8 counted right, while 31 and 15 read 32, 32, 37 and 15, 17, 16. Both have
+``s0`` set, so the first cell must divide by 3 once a cycle with ``mod_in`` coming back from the
+chain. ``cml_tb`` holds ``mod_in`` high, so it cannot show this.
+
+A hand run of ratio 31 at that point with the first cell's nodes saved showed the cause. The tank
+swings only 0.46 V differential there, since the DCO's current is 123 uA, and the buffer gave the
+cell a clock of 0.21 V a side. The cell's output swung 0.29 V, ``cml_to_cmos`` took 256 to 271 ps
+to turn it into ``clock1``, and ``mod_in`` rose about 430 ps after the cell's output. The first
+swallows came out as 3.01 and 3.06 input periods, and the later ones as split pairs (2.29 and 1.72,
+2.25 and 1.85) that the level shifter merged. Two hand runs of ratio 31 with either
+``ibias_cml1`` or ``ibias_buf1`` alone made 1.3 times wider (about 104 uA) counted 31, 31, 31.
+
+The fix raises all four outputs together and takes more of the resistor in rsil, so that the
+cold end gains more than the hot end. At 65% rsil and 2.8 times the diode the point gets 99 uA
+and every period counts right, while ff, 1.14 V, 125 C rises from 162 to 178 uA and stays met.
+
+``divider_tb`` now feeds the feedback path's ``dco_buffer`` and divider from the bias block (on a
+supply of its own, with stand-in diodes on the DCO and ADC outputs) in place of two ideal 100 uA
+sources. The table compares the landed one-core block with the two-core block on that bench. Every
+count (32, 8 and 9) is within 0.003 of its ratio in both. The edge delay, from the tank's edge to
+the divided output, moves the loop's static phase, which the ``loop`` bench measures at each
+corner.
+
+.. list-table:: ``divider_tb``, feedback divider at ratio 32, one core against two
+   :header-rows: 1
+
+   * - corner
+     - edge delay (ps), old, new
+     - buffer supply (mA), old, new
+     - divider supply (mA), old, new
+   * - typical
+     - 560.3, 542.6
+     - 2.18, 2.80
+     - 4.61, 5.47
+   * - slow
+     - 731.2, 727.6
+     - 2.22, 2.31
+     - 4.45, 4.56
+   * - fast
+     - 445.5, 421.5
+     - 2.30, 3.57
+     - 5.01, 6.75
+
+Both ADC and feedback paths draw more, about 1.5 mA a path at typical and 3.0 mA at fast, so the
+part's supply power in lock rises by about 4 mW at typical (estimate from these benches, not
+from a ``loop`` run).
+
+Core current 2.5% lower
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A third attempt at a lower DCO core current narrowed the bias block's DCO output device from
+16 um to 15.6 um (195 uA at typical), with the tail mirror unchanged. A hand sweep first moved
+``ibias`` by -10 uA (``python3 -m tobalo.dco --sweep-tail=-10 --corner typical``, schematic), which
+gave 7.01 mA, 0.388 V of swing a side and a band-63 fit error of 0.136%, against 0.095% at the
+landed current. The ``dco`` bench at slow with the two-core block (``signoff sim`` at slow,
+schematic) then gave a core supply of 7.43 mA against 7.62 mA, a fit error of 0.141% against
+0.118% and a smallest overlap of 18.52% against 22.30%, so the attempt fails the specification's
+20% and was not landed. The typical and fast corners were not run with it. The overlap at slow
+falls by about 1.5% for each 1% of core current here, and most of the fall is the larger fit
+error taken off every fitted pair.

@@ -1066,7 +1066,8 @@ and a reset in lock at every corner file.
      - ``python3 -m tobalo.dco --sweep-tail`` at typical, recorded in the design notes.
      - open: the swing still grows by 0.037 V a mA at 7.3 mA and the noise is flat from 5.3 to
        8.4 mA, but a lower current raises the band fit's error and takes the slow corner's
-       overlap below 20% (``dco-core-current`` in pending)
+       overlap below 20% (``dco-core-current`` in pending); a third attempt 2.5% lower gave
+       18.5% at slow
    * - M4
      - high
      - ``lock`` stays asserted for 94 to 103 us after a 200 ppm step or a 5 ns phase step, and
@@ -1119,9 +1120,10 @@ and a reset in lock at every corner file.
        buffers, with more current when hot, and the DCO left on the constant-gm core.
      - The project rows ``adc_clock_slow_cold`` and ``adc_clock_fast_hot_low_supply`` on the
        ``adc_crossing`` bench.
-     - open: the bias core with rsil kept the ADC clock counting at every crossing run, but
-       moved the DCO's tail current out of its band-overlap window at slow and fast, so it was
-       taken back out (design notes); ``adc_clock_slow_cold`` stays in pending
+     - covered: a second constant-gm core with 65% rsil feeds the CML cells and buffers and the
+       DCO keeps the rppd core; both crossing rows count every period and the ``dco`` bench's
+       overlap holds at every corner (design notes, "Second reference for the CML cells and
+       buffers")
    * - M10
      - high
      - ``adc_ratio_counts`` passed only because every load came from a higher ratio. 8 to 32
