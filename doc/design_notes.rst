@@ -2680,3 +2680,20 @@ schematic) then gave a core supply of 7.43 mA against 7.62 mA, a fit error of 0.
 20% and was not landed. The typical and fast corners were not run with it. The overlap at slow
 falls by about 1.5% for each 1% of core current here, and most of the fall is the larger fit
 error taken off every fitted pair.
+
+The ``duty`` bench at ratio 8 at slow over ten mismatch samples (``signoff sim signoff/tobalo.toml
+duty --corner slow --at ratio=8 -j 2``, schematic, 498 CPU s) read 50.16 to 50.72%, worst of three
+periods, and 50.43% without mismatch. The row ``adc_duty_ratio8`` (49 to 51%) is met.
+
+DCO at the crossings
+~~~~~~~~~~~~~~~~~~~~
+
+The ``dco`` bench was also run at both crossings with the two-core block, whose DCO output is the
+landed one (``signoff sim`` at fast with ``--at vdd=1.14 --at temp=125`` and at slow with
+``--at vdd=1.14 --at temp=-40``, schematic). At ff, 1.14 V, 125 C with bcs passives the output
+gives 310 uA and the core 11.2 mA, the band fit's error reaches 0.823% and the smallest overlap
+net of it is -100.3%, while the range (3.007 to 3.688 GHz) and the largest fine step (41.8 kHz)
+are met. At ss, 1.14 V, -40 C the bench stopped in its first settling probe with a time step too
+small at a fine-bank node, as the ADC benches' tank run does at the default reltol, so it gave no
+figure. The DCO's current still follows the rppd core at the crossings (123 to 310 uA), and
+the overlap at the hot end needs a DCO current that is flat there too.

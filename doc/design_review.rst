@@ -1249,7 +1249,9 @@ The tree as submitted has had no whole sign-off run. These findings stand open.
      - Find what limits the overlap at both ends (the band fit at a low swing, the settled start
        at a high current), and run the ``dco`` bench at the crossings.
      - The ``dco`` bench at the four crossing points.
-     - open
+     - open: at ff, 1.14 V, 125 C the ``dco`` bench gave a fit error of 0.823% and a smallest
+       overlap of -100.3% with the landed DCO output, and at ss, 1.14 V, -40 C it stopped in
+       its first settling probe (design notes, "DCO at the crossings")
    * - N2
      - high
      - The whole sign-off run outgrew its time. The in-lock stage with the ADC path doubled to
