@@ -19,6 +19,9 @@ REF_HZ = 1e8
 RATIO = 32
 REF_PERIOD = 1 / REF_HZ
 
+# band search on folded runs, with close calls run again whole
+SEARCH_MARGIN = 2e-4
+
 # settling run
 START_FINE_OFFSET = 64
 START_PHASE_ERROR = -2e-9
@@ -97,6 +100,9 @@ ALIGN_EARLY_S = 0.25e-12
 # first, and the start is moved by that edge's measured miss before the aligned edge.
 TRIAL_READ_S = 1e-9
 IN_LOCK_CYCLES = 10
+# The run stops half a ns after the release's tenth period. The aligned edge comes 2 ns before
+# the release, so the last counted edge and the logic edge that reads its decision are inside.
+IN_LOCK_TAIL = 0.05
 
 # step response against the cycle mode
 AGREE_LEAD_CYCLES = 48
@@ -137,26 +143,50 @@ def child_cpu_seconds():
 
 # block runs
 
-def search_band(work, corner, reference):
-    """Band that the logic's search would pick: binary over the six bits, then the neighbour."""
-    def at_mid(band):
-        return dco.frequency([dco.setting(band, 512)], work / f"band{band}", corner, reference=reference)[0]
+def search_band(work, corner, reference, fold=dco.BENCH_FOLD):
+    """Band that the logic's search would pick: binary over the six bits, then the neighbour.
 
-    band, seen = 0, {}
+    The search's runs fold the banks. A folded run can sit up to 4e-5 of the frequency from the
+    whole one (tobalo.fold_check at fast), so a band that lands within SEARCH_MARGIN of the target,
+    or of its neighbour's distance from it, is run again whole and the whole figure decides.
+    """
+    seen, whole = {}, set()
+
+    def at_mid(band, folded=fold):
+        folder = work / (f"band{band}" if folded else f"band{band}_whole")
+        return dco.frequency([dco.setting(band, 512)], folder, corner, reference=reference, fold=folded)[0]
+
+    def near(first, second):
+        return abs(first - second) < SEARCH_MARGIN * TARGET_HZ
+
+    def run_whole(band):
+        if band not in whole:
+            seen[band] = at_mid(band, folded=False)
+            whole.add(band)
+
+    def measured(band):
+        if band not in seen:
+            seen[band] = at_mid(band)
+            if not fold:
+                whole.add(band)
+            elif near(seen[band], TARGET_HZ):
+                run_whole(band)
+        return seen[band]
+
+    band = 0
     for bit in range(5, -1, -1):
         trial = band | (1 << bit)
-        seen[trial] = at_mid(trial)
-        if seen[trial] <= TARGET_HZ:
+        if measured(trial) <= TARGET_HZ:
             band = trial
-    if band not in seen:
-        seen[band] = at_mid(band)
-    neighbour = band + 1 if seen[band] < TARGET_HZ else band - 1
+    neighbour = band + 1 if measured(band) < TARGET_HZ else band - 1
     if 0 <= neighbour < 64:
-        if neighbour not in seen:
-            seen[neighbour] = at_mid(neighbour)
+        measured(neighbour)
+        if near(abs(seen[neighbour] - TARGET_HZ), abs(seen[band] - TARGET_HZ)):
+            run_whole(band)
+            run_whole(neighbour)
         if abs(seen[neighbour] - TARGET_HZ) < abs(seen[band] - TARGET_HZ):
             band = neighbour
-    return band, seen
+    return band, seen, sorted(whole)
 
 
 def fit_dco(work, corner, jobs):
@@ -168,13 +198,13 @@ def fit_dco(work, corner, jobs):
     transient's frequency, so their weights come from the dco bench's bank deck, which gives
     each as a share of the fine LSB.
 
-    The banks are not folded here, although the fold cuts the fit's CPU time sevenfold. It moves
-    the fit by 2e-9 to 8e-9, and the settling run's verdict follows the fit at that level: the
-    early share of its tail fell from 0.415 to 0.275 at slow (0.40 to 0.60 is settled), and at
-    fast its time step collapsed at 8.2 us.
+    The band search folds the banks, but the three fit runs do not. The fold moves the fit by
+    2e-9 to 8e-9, and the settling run's verdict follows the fit at that level: the early share of
+    its tail fell from 0.415 to 0.275 at slow (0.40 to 0.60 is settled), and at fast its time step
+    collapsed at 8.2 us. The settle reference is kept for the in-lock run's start.
     """
     _, reference = dco.settle(dco.setting(32, 512), work / "settle", corner)
-    band, searched = search_band(work, corner, reference)
+    band, searched, whole = search_band(work, corner, reference)
     settings = [dco.setting(band, fine) for fine in (0, 512, 1023)]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
         runs = list(pool.map(lambda item: dco.simulate(item, work / f"fit{item['fine']}", corner, reference=reference),
@@ -184,11 +214,12 @@ def fit_dco(work, corner, jobs):
     lsb = c1 + 2 * c2 * 512
     bank_log = spice.run(dco.small_unit_deck(corner, round(runs[1]["common_mode_v"], 3)), work / "banks", "banks")
     ratios = dco.small_unit_ratios(bank_log)
-    fit = dict(band=band, searched={str(k): v for k, v in searched.items()},
+    fit = dict(band=band, searched={str(k): v for k, v in searched.items()}, searched_whole=whole,
                c0=float(c0), c1=float(c1), c2=float(c2), lsb_hz=float(lsb),
                kfrac=float(ratios["frac"] * lsb), kprop=float(ratios["prop"] * lsb),
                f_fine0=float(f[0]), f_fine1023=float(f[2]),
-               amplitude_v=runs[1]["amplitude_v"], common_mode_v=runs[1]["common_mode_v"])
+               amplitude_v=runs[1]["amplitude_v"], common_mode_v=runs[1]["common_mode_v"],
+               settle_reference=reference)
     roots = np.roots([c2, c1, c0 - TARGET_HZ])
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 1023.5]
     if not real:
@@ -665,7 +696,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
     stop = (ALIGN_S + RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + 2 * SWITCH_DELAY_S
             + EDGE_SEARCH_S * EDGE_WAIT_TRIES + START_MARGIN_S + 4 * REF_PERIOD + RELEASE_AFTER_S
-            + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
+            + (IN_LOCK_CYCLES + IN_LOCK_TAIL + 0.3) * REF_PERIOD)
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
              spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"),
@@ -781,7 +812,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
         'corrected codes from $&t_switch2 s"',
         "delete all", "stop when time > $&t_release", "resume",
         f"alter vrst dc = {vdd}",
-        f"let t_end = t_release + {(IN_LOCK_CYCLES + 1.2) * REF_PERIOD:g}",
+        f"let t_end = t_release + {(IN_LOCK_CYCLES + IN_LOCK_TAIL) * REF_PERIOD:g}",
         "delete all", "stop when time > $&t_end", "resume",
         "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) v(adc_clk) "
         "i(vdd)+i(vdd_dco)"]
@@ -863,12 +894,27 @@ def code_drift(times, frequencies, steps):
     return float(np.polyfit(times, residual, 1)[0])
 
 
+def settled_tail(fit):
+    """The fit's settle reference with the tail gate's release offset taken out.
+
+    A quick settle from it starts the gate at its settled level rather than just after the
+    bypass's release, whose relaxation drifts the DCO by up to +24 Hz a ns (fast) over the
+    in-lock cycles.
+    """
+    try:
+        reference = fit["settle_reference"]
+        float(reference["gate_offset"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"the fit holds no settle reference with a gate offset ({error})") from error
+    return dict(reference, gate_offset=0.0)
+
+
 def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     vdd = spice.corner(corner)["vdd"]
     config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
-    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, fold=dco.BENCH_FOLD)
+    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, settled_tail(fit), fold=dco.BENCH_FOLD)
     try:
         groups, whole = lock_fold.lock_groups(config["kp_narrow"]) if fold else ([], "the run was asked for whole")
     except lock_fold.LockFoldError as error:
@@ -935,6 +981,10 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     for edge in run["fb_edges"][(run["fb_edges"] > t_ref - 1e-9) & (run["fb_edges"] < ref_edges[-1])]:
         divider_delays.append(edge - run["dco_edges"][run["dco_edges"] < edge][-1])
 
+    # time points on each side of the release
+    points_before = int(np.count_nonzero(run["t"] < release))
+    points_after = len(run["t"]) - points_before
+
     # adc clock periods and supply power over the in-lock cycles
     window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
@@ -954,6 +1004,9 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
                 unshown_flips=unshown,
                 drift_hz_per_ns=None if drift is None else drift * 1e-9,
                 mean_steps_ps=[step * 1e12 for step in mean_steps],
+                points_before_release=points_before, points_after_release=points_after,
+                simulated_before_release_ns=(release - run["t"][0]) * 1e9,
+                simulated_after_release_ns=(run["t"][-1] - release) * 1e9,
                 trap_shifts_hz=trap_shifts,
                 ref_clk_drift_ps=edge_drift(ref_delays) * 1e12 if len(ref_delays) >= 3 else None,
                 divider_drift_ps=edge_drift(divider_delays) * 1e12 if len(divider_delays) >= 3 else None,
@@ -1258,6 +1311,9 @@ def main(argv=None):
     print(f"mean time step a cycle {np.mean(steps):.3f} ps (standard deviation {np.std(steps) * 1e3:.1f} fs), "
           f"trapezoidal frequency shift {np.mean(shifts) / 1e6:.3f} MHz, its scatter {np.std(shifts) / 1e3:.1f} kHz "
           f"(largest change {np.max(np.abs(np.diff(shifts))) / 1e3:.1f} kHz)")
+    print(f"time points of the in-lock run: {lock['points_before_release']} over "
+          f"{lock['simulated_before_release_ns']:.1f} ns before the release, {lock['points_after_release']} over "
+          f"{lock['simulated_after_release_ns']:.1f} ns after it")
     drifts = [("ref_clk after its source", lock["ref_clk_drift_ps"]),
               ("divided edge after its tank edge", lock["divider_drift_ps"])]
     print("edge drift a cycle: " + ", ".join(f"{name} {'not measured' if value is None else f'{value:.4f} ps'}"
