@@ -461,3 +461,81 @@ def test_fold_comparison_refuses_a_broken_summary(monkeypatch, tmp_path):
     summary = dict(fit=1, settling=1, reference=1, zero=1, in_lock=lock_record([0.1], [3.2e9], decisions=[1]))
     with pytest.raises(loop.LoopError, match="too few"):
         loop.fold_comparison(tmp_path, "typical", summary)
+
+
+def fake_bands(monkeypatch, folded, whole=None):
+    """dco.frequency replaced by band tables for folded and whole runs; returns the calls made."""
+    calls = []
+
+    def frequency(settings, work, corner="typical", jobs=1, reference=None, fold=False):
+        band = settings[0]["coarse"]
+        calls.append((band, fold))
+        table = folded if fold else (whole or folded)
+        return [table(band)]
+
+    monkeypatch.setattr(loop.dco, "frequency", frequency)
+    return calls
+
+
+def test_search_band_picks_the_nearest_band_on_folded_runs(monkeypatch, tmp_path):
+    calls = fake_bands(monkeypatch, lambda band: 2.903e9 + band * 10e6)
+    band, seen, whole = loop.search_band(tmp_path, "typical", reference={})
+    assert band == 30 and whole == []
+    assert seen[29] == pytest.approx(3.193e9) and seen[30] == pytest.approx(3.203e9)
+    assert all(fold for _, fold in calls)
+    # the same bands a little higher leave band 29 nearer
+    monkeypatch.setattr(loop.dco, "frequency", lambda settings, *args, **kwargs: [2.906e9 + settings[0]["coarse"] * 10e6])
+    assert loop.search_band(tmp_path, "typical", reference={})[0] == 29
+
+
+@pytest.mark.parametrize("offset", [-0.1e6, 0.1e6])
+def test_search_band_keeps_the_nearest_band_either_side_of_the_target(monkeypatch, tmp_path, offset):
+    # band 30 lands just below or just above the target, and is the nearest either way
+    calls = fake_bands(monkeypatch, lambda band: 2.9e9 + offset + band * 10e6)
+    band, seen, ran_whole = loop.search_band(tmp_path, "typical", reference={})
+    assert band == 30 and ran_whole == []
+    assert seen[30] == pytest.approx(3.2e9 + offset)
+    assert all(fold for _, fold in calls)
+
+
+def test_search_band_runs_a_neighbour_tie_whole(monkeypatch, tmp_path):
+    # bands 29 and 30 lie 5 MHz either side of the target, equal within the margin
+    folded = lambda band: 2.905e9 + band * 10e6 + (1e3 if band == 30 else 0.0)
+    whole = lambda band: folded(band) + (-2e6 if band == 30 else 0.0)
+    fake_bands(monkeypatch, folded, whole)
+    band, _, ran_whole = loop.search_band(tmp_path, "typical", reference={})
+    assert ran_whole == [29, 30] and band == 30
+
+
+def test_search_band_whole_when_asked(monkeypatch, tmp_path):
+    calls = fake_bands(monkeypatch, lambda band: 2.903e9 + band * 10e6)
+    band, _, whole = loop.search_band(tmp_path, "typical", reference={}, fold=False)
+    assert band == 30 and not any(fold for _, fold in calls) and 30 in whole
+
+
+def test_settled_tail_takes_the_release_offset_out():
+    reference = dict(gate_offset=-0.004, ctap_share=-0.7, state={"ctap": 0.9}, coarse=32)
+    settled = loop.settled_tail(dict(settle_reference=reference))
+    assert settled["gate_offset"] == 0.0
+    assert settled["ctap_share"] == -0.7 and settled["state"] == {"ctap": 0.9}
+    assert reference["gate_offset"] == -0.004
+
+
+@pytest.mark.parametrize("fit", [{}, dict(settle_reference={}), dict(settle_reference=dict(gate_offset="low"))])
+def test_settled_tail_refuses_a_fit_without_its_reference(fit):
+    with pytest.raises(loop.LoopError, match="settle reference"):
+        loop.settled_tail(fit)
+
+
+def test_transistor_deck_stops_after_ten_cycles():
+    config = {field: 0 for field in cosim.CONFIG_FIELDS}
+    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
+    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
+                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0),
+                                {"vtail": 0.6})
+    (end,) = [line for line in control_section(deck) if line.startswith("let t_end = t_release + ")]
+    after = float(end.split("+")[1])
+    # the aligned edge is 2 ns before the release, so edges 0 to 10 and the read of the tenth
+    # decision fall inside, and an eleventh edge does not
+    assert loop.IN_LOCK_CYCLES * loop.REF_PERIOD <= after < (loop.IN_LOCK_CYCLES + 1) * loop.REF_PERIOD - loop.RELEASE_AFTER_S
+    assert after - loop.IN_LOCK_CYCLES * loop.REF_PERIOD + loop.RELEASE_AFTER_S > 2e-9

@@ -147,8 +147,9 @@ def search_band(work, corner, reference, fold=dco.BENCH_FOLD):
     """Band that the logic's search would pick: binary over the six bits, then the neighbour.
 
     The search's runs fold the banks. A folded run can sit up to 4e-5 of the frequency from the
-    whole one (tobalo.fold_check at fast), so a band that lands within SEARCH_MARGIN of the target,
-    or of its neighbour's distance from it, is run again whole and the whole figure decides.
+    whole one (tobalo.fold_check at fast), which moves the binary steps but not the nearest band
+    that the neighbour's comparison settles on, unless the two lie within SEARCH_MARGIN of an
+    equal distance from the target. Both are then run again whole and the whole figures decide.
     """
     seen, whole = {}, set()
 
@@ -169,8 +170,6 @@ def search_band(work, corner, reference, fold=dco.BENCH_FOLD):
             seen[band] = at_mid(band)
             if not fold:
                 whole.add(band)
-            elif near(seen[band], TARGET_HZ):
-                run_whole(band)
         return seen[band]
 
     band = 0
