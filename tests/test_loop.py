@@ -407,15 +407,34 @@ def test_run_phase_model_passes_other_failures_on(monkeypatch, tmp_path):
         loop.run_phase_model(lambda max_step: max_step, tmp_path, "settle", 60)
 
 
-def test_aligned_offset_lies_early_of_the_bracket():
-    narrow = loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=0.2e-12))
-    wide = loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=0.6e-12))
-    assert narrow == pytest.approx(40.56e-12 - 0.1e-12 - loop.ALIGN_EARLY_S, abs=1e-18)
-    assert wide == pytest.approx(narrow - 0.2e-12, abs=1e-18)
+def test_aligned_offsets_lie_either_side_of_the_bracket():
+    early, late = loop.aligned_offsets(dict(zero_s=40.56e-12, bracket_s=0.2e-12))
+    wide_early, wide_late = loop.aligned_offsets(dict(zero_s=40.56e-12, bracket_s=0.6e-12))
+    assert early == pytest.approx(40.56e-12 - 0.1e-12 - loop.ALIGN_MARGIN_S, abs=1e-18)
+    assert late == pytest.approx(40.56e-12 + 0.1e-12 + loop.ALIGN_MARGIN_S, abs=1e-18)
+    assert wide_early == pytest.approx(early - 0.2e-12, abs=1e-18)
+    assert wide_late == pytest.approx(late + 0.2e-12, abs=1e-18)
     with pytest.raises(loop.LoopError):
-        loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=float("nan")))
+        loop.aligned_offsets(dict(zero_s=40.56e-12, bracket_s=float("nan")))
     with pytest.raises(loop.LoopError):
-        loop.aligned_offset(dict(zero_s=40.56e-12, bracket_s=-0.1e-12))
+        loop.aligned_offsets(dict(zero_s=40.56e-12, bracket_s=-0.1e-12))
+
+
+def test_transistor_deck_aims_against_the_trial_walk():
+    config = {field: 0 for field in cosim.CONFIG_FIELDS}
+    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
+    zero = dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0)
+    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
+                                dict(phase=0.1, delay_s=0.3e-9), zero, {"vtail": 0.6})
+    control = [line.strip() for line in control_section(deck)]
+    early, late = loop.aligned_offsets(zero)
+    # a late walk keeps the early aim, and an early walk (falling fb - ref) takes the late one
+    start = control.index("let walk = (fb_next - ref_next) - (fb_trial - ref_trial)")
+    assert control[start + 1:start + 5] == [f"let aim_now = {early:.9g}", "if walk lt 0",
+                                            f"let aim_now = {late:.9g}", "end"]
+    assert "let miss = fb_next - ref_next - aim_now" in control
+    moves = [line for line in control if line.startswith("let t_ref = t_ref + ")]
+    assert moves == [f"let t_ref = t_ref + {2 * loop.REF_PERIOD:g} + miss"]
 
 
 def lock_record(errors, frequencies, decisions=(1, 1, 0, 0), **changes):

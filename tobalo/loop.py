@@ -90,15 +90,20 @@ RECHECK_CYCLES = 26
 # the second move aims at. The trial edge below takes up what that misses, so the corrected codes
 # need no read of their own.
 EDGE_WAIT_TRIES = 6
-# In this deck ref_clk comes about 0.07 ps earlier every cycle at every corner, so the phase walks
-# late. The first aligned edge is placed this far early of the early end of the zero's bracket,
-# where the early decisions' proportional step adds to that walk. A late start never crosses,
-# since the late decisions' step is smaller than the walk.
-ALIGN_EARLY_S = 0.25e-12
+# The phase walks after the reference's held start, since ref_clk's delay after its source drifts
+# by a few hundredths of a ps a cycle and the held codes leave a small frequency error. The late
+# decisions' proportional step (0.05 ps a cycle) does not outrun a late walk, nor the early one an
+# early walk, so a first edge on the side the walk leads away from never crosses. ref_clk came
+# about 0.07 ps earlier every cycle at typical, but 0.03 ps later at fast with the tail settled.
+# Two trial edges a period apart therefore read the walk with the codes held, and the first
+# aligned edge is placed ALIGN_MARGIN_S outside the zero's bracket on the side the walk carries
+# towards the zero: early of it when the phase walks late, late of it when it walks early.
+ALIGN_MARGIN_S = 0.25e-12
 # Once the detector is clocked the divided edge moves from where the idle deck put it, by 2 ps
-# more at slow than the detector-zero deck shows. The reference therefore runs one trial edge
-# first, and the start is moved by that edge's measured miss before the aligned edge.
+# more at slow than the detector-zero deck shows. The start is therefore moved by the second
+# trial edge's measured miss before the aligned edge.
 TRIAL_READ_S = 1e-9
+TRIAL_EDGES = 2
 IN_LOCK_CYCLES = 10
 # The run stops half a ns after the release's tenth period. The aligned edge comes 2 ns before
 # the release, so the last counted edge and the logic edge that reads its decision are inside.
@@ -694,7 +699,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     vdd = spice.corner(corner)["vdd"]
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
     stop = (ALIGN_S + RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + 2 * SWITCH_DELAY_S
-            + EDGE_SEARCH_S * EDGE_WAIT_TRIES + START_MARGIN_S + 4 * REF_PERIOD + RELEASE_AFTER_S
+            + EDGE_SEARCH_S * EDGE_WAIT_TRIES + START_MARGIN_S + (3 + TRIAL_EDGES) * REF_PERIOD + RELEASE_AFTER_S
             + (IN_LOCK_CYCLES + IN_LOCK_TAIL + 0.3) * REF_PERIOD)
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
@@ -749,7 +754,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
 
     half = vdd / 2
     first_edge = reference["delay_s"] + REF_PERIOD
-    aim = aligned_offset(zero)
+    early, late = aligned_offsets(zero)
     # ngspice 45 reads an unset structure when a vector is set before the first run of a loaded
     # circuit, and crashed on it here, so every let follows the first run
     control = ["set num_threads=1", "set numdgt=15",
@@ -792,20 +797,30 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
         'echo "divided edge after the first move $&fb_seen s, seen by $&t_seen s, aim $&f_aim Hz"',
         f"let period = {RATIO} / f_aim",
         f"let edges = ceil((t_seen + {START_MARGIN_S + first_edge:.9g} - fb_seen) / period)",
-        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {aim:.9g}",
+        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {early:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
         "alter vstart dc = $&t_start",
-        "* trial edge with the detector clocked",
+        "* two trial edges with the detector clocked and the codes held",
         f"let t_trial = t_ref + {TRIAL_READ_S:g}",
         f"let t_before = t_ref - {TRIAL_READ_S:g}",
         "delete all", "stop when time > $&t_trial", "resume",
         f"meas tran ref_trial when v(xpll.ref_clk)={half} rise=1 td=$&t_before",
         "meas tran fb_trial when v(fb_d)=0 rise=1 td=$&t_before",
-        f"let miss = fb_trial - ref_trial - {aim:.9g}",
+        f"let t_trial = t_trial + {REF_PERIOD:g}",
+        f"let t_before = t_before + {REF_PERIOD:g}",
+        "delete all", "stop when time > $&t_trial", "resume",
+        f"meas tran ref_next when v(xpll.ref_clk)={half} rise=1 td=$&t_before",
+        "meas tran fb_next when v(fb_d)=0 rise=1 td=$&t_before",
+        "let walk = (fb_next - ref_next) - (fb_trial - ref_trial)",
+        f"let aim_now = {early:.9g}",
+        "if walk lt 0",
+        f"  let aim_now = {late:.9g}",
+        "end",
+        "let miss = fb_next - ref_next - aim_now",
         "let t_start = t_start + miss",
         "alter vstart dc = $&t_start",
-        f"let t_ref = t_ref + {REF_PERIOD:g} + miss",
-        'echo "trial edge at $&ref_trial s missed by $&miss s"',
+        f"let t_ref = t_ref + {TRIAL_EDGES * REF_PERIOD:g} + miss",
+        'echo "trial edges at $&ref_trial and $&ref_next s, phase walk $&walk s, aim $&aim_now s, missed by $&miss s"',
         f"let t_release = t_ref + {RELEASE_AFTER_S:g}",
         'echo "reference starts at $&t_start s, aligned edge at $&t_ref s, release at $&t_release s, '
         'corrected codes from $&t_switch2 s"',
@@ -819,11 +834,13 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def aligned_offset(zero):
-    """Offset of the divided edge after ref_clk that the first aligned edge aims at."""
+def aligned_offsets(zero):
+    """Offsets of the divided edge after ref_clk that the first aligned edge aims at, early and
+    late of the detector zero's bracket."""
     if not zero["bracket_s"] >= 0:
         raise LoopError(f"the detector zero's bracket is {zero['bracket_s']} s")
-    return zero["zero_s"] - 0.5 * zero["bracket_s"] - ALIGN_EARLY_S
+    reach = 0.5 * zero["bracket_s"] + ALIGN_MARGIN_S
+    return zero["zero_s"] - reach, zero["zero_s"] + reach
 
 
 def read_transistor_run(path, vdd):
@@ -929,7 +946,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     fb_seen, _, f_aim = echoed(log, "divided edge after the first move", 3)
     if fb_seen < 0:
         raise LoopError("no divided edge came after the first move settled")
-    trial_edge, trial_miss = echoed(log, "trial edge at", 2)
+    trial_edge, _, walk, aim, trial_miss = echoed(log, "trial edges at", 5)
     _, t_ref, release, t_switch2 = echoed(log, "reference starts at", 4)
     try:
         apart = lock_fold.checked(log, groups, vdd)
@@ -995,6 +1012,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
                 f_moved_hz=f_moved, word_correction=correction, f_aim_hz=f_aim, placing_edge_s=fb_seen,
                 folded_groups=[[nets[0], len(nets)] for nets in groups], whole_reason=whole,
                 f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
+                trial_walk_ps=walk * 1e12, aim_from_zero_ps=(aim - zero["zero_s"]) * 1e12,
                 aligned_edge_s=t_ref, release_s=release,
                 counts=counts.tolist(), wrong_counts=wrong_counts,
                 cycles=len(decisions), decisions=decisions.tolist(),
@@ -1295,7 +1313,8 @@ def main(argv=None):
     print(f"transistor dco at the start codes {lock['f_start_hz'] / 1e9:.6f} GHz, start word moved by "
           f"{lock['word_shift'] / 1024:.0f} frac units to {lock['f_moved_hz'] / 1e9:.6f} GHz, then by "
           f"{lock['word_correction'] / 1024:.0f}, held codes {lock['f_held_hz'] / 1e9:.6f} GHz, "
-          f"trial edge {lock['trial_miss_ps']:.2f} ps off its aim")
+          f"phase walk {lock['trial_walk_ps']:.3f} ps over the trial cycle, first edge aimed "
+          f"{lock['aim_from_zero_ps']:.2f} ps from the zero, second trial edge {lock['trial_miss_ps']:.2f} ps off it")
     if lock["folded_groups"]:
         print("prop units folded for the in-lock run (first net, units): "
               + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
