@@ -219,12 +219,18 @@ def test_transistor_deck_sets_no_vector_before_the_first_run():
     assert control.count("run") == 1
 
 
-def test_transistor_deck_holds_the_step_below_the_error_control():
+SAMPLE_ZERO = dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0)
+
+
+def sample_deck(zero=SAMPLE_ZERO):
     config = {field: 0 for field in cosim.CONFIG_FIELDS}
     config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
-    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
-                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0),
-                                {"vtail": 0.6})
+    return loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
+                                dict(phase=0.1, delay_s=0.3e-9), zero, {"vtail": 0.6})
+
+
+def test_transistor_deck_holds_the_step_below_the_error_control():
+    deck = sample_deck()
     tran = [line.split() for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and len(tran[0]) == 5
     assert float(tran[0][4]) == loop.MAX_STEP_S < 3.1e-12
@@ -421,13 +427,8 @@ def test_aligned_offsets_lie_either_side_of_the_bracket():
 
 
 def test_transistor_deck_aims_against_the_trial_walk():
-    config = {field: 0 for field in cosim.CONFIG_FIELDS}
-    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
-    zero = dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0)
-    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
-                                dict(phase=0.1, delay_s=0.3e-9), zero, {"vtail": 0.6})
-    control = [line.strip() for line in control_section(deck)]
-    early, late = loop.aligned_offsets(zero)
+    control = [line.strip() for line in control_section(sample_deck())]
+    early, late = loop.aligned_offsets(SAMPLE_ZERO)
     # a late walk keeps the early aim, and an early walk (falling fb - ref) takes the late one
     start = control.index("let walk = (fb_next - ref_next) - (fb_trial - ref_trial)")
     assert control[start + 1:start + 5] == [f"let aim_now = {early:.9g}", "if walk lt 0",
@@ -547,12 +548,7 @@ def test_settled_tail_refuses_a_fit_without_its_reference(fit):
 
 
 def test_transistor_deck_stops_after_ten_cycles():
-    config = {field: 0 for field in cosim.CONFIG_FIELDS}
-    config.update(coarse_start=33, integ_start=cosim.integ_word(650), narrow_start=1, kp_narrow=20, kp_wide=80)
-    deck = loop.transistor_deck("typical", config, dict(lsb_hz=22e3, kfrac=22e3 / 16),
-                                dict(phase=0.1, delay_s=0.3e-9), dict(zero_s=55e-12, bracket_s=0.2e-12, clocked_shift_s=0.0),
-                                {"vtail": 0.6})
-    (end,) = [line for line in control_section(deck) if line.startswith("let t_end = t_release + ")]
+    (end,) = [line for line in control_section(sample_deck()) if line.startswith("let t_end = t_release + ")]
     after = float(end.split("+")[1])
     # the aligned edge is 2 ns before the release, so edges 0 to 10 and the read of the tenth
     # decision fall inside, and an eleventh edge does not
