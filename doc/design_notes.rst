@@ -2467,3 +2467,135 @@ cell wants more current when hot. The landed bias block is therefore the constan
 without rsil, and the slow-and-cold crossing stays open (``adc_clock_slow_cold`` in
 ``signoff/pending``). The fix is a second reference for the CML cells and buffers, with the
 DCO left on the constant-gm core.
+
+Loop bench time and the in-lock start
+-------------------------------------
+
+Where the loop bench's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each stage's time points and CPU time at typical from ``signoff sim
+signoff/tobalo.toml loop --corner typical`` with ``TOBALO_LOOP_JOBS=1`` at commit 0531cd7,
+schematic, with two loop benches and the runs of other branches sharing the eight cores. The
+points are counted from the waveforms that each deck writes. The earlier figures are the README's
+for this tree before the change, from three loop benches at once on a more loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - decks
+     - time points
+     - CPU s, earlier
+     - CPU s
+   * - DCO fit
+     - settle at band 32, six search points, three fit points, bank deck
+     - 15 432
+     - 377
+     - 135
+   * - settling run
+     - reference buffer delay, phase-model deck
+     - 220 069
+     - 463
+     - 353
+   * - reference start and detector zero
+     - three reference probes, zero deck
+     - 65 483
+     - 304
+     - 296
+   * - in-lock run
+     - one probe of the DCO's slow nodes, transistor deck
+     - 49 584
+     - 2123
+     - 1640
+   * - step response
+     - phase-model deck, cycle mode
+     - 138 329
+     - 226
+     - 240
+
+The in-lock deck keeps 99.3% of its steps at the 3 ps ceiling (mean 2.989 ps), so its cost
+follows the simulated time at about 11 CPU s a ns. Of its 49 047 points, 15 523 (46.1 ns) fall
+before the release and 33 524 (100.5 ns) after it. A 12 ns run of the same deck by hand
+(``rusage all``) spent 107 of its 123 s of transient analysis in device evaluation, at three
+Newton iterations a point, as design review W4 found. The two dividers hold 1158 of the deck's
+1665 MOSFETs. Neither a looser tolerance nor a higher ceiling helps. With ``reltol=2e-3`` the
+iterations stayed at three a point, and a 4 ps ceiling kept only 64% of the steps at the ceiling, with the
+trapezoidal shift of 1 ns windows spread over 17 kHz (4.5 ps: 44 kHz) where the 3 ps ceiling
+holds it to 0.1 kHz away from the control section's stops. The ceiling therefore stays at 3 ps,
+and the in-lock cycles printed a trapezoidal shift of -0.970 MHz with 0.3 kHz of scatter, as
+before.
+
+Three cuts were made. The band search's runs fold the banks (``tobalo.fold``), while the three
+fit runs stay whole, since the settling run's verdict follows the fit at 2e-9. The fold moves a
+band by at most 4e-5, which cannot change the nearest band unless the band and its neighbour
+lie equally far from 3.2 GHz, so such a tie is run again whole. The in-lock DCO's slow nodes
+come from one probe with the fit's settle reference instead of a settle of their own. The
+in-lock run stops half a ns after the tenth period from the release, so it reads the ten cycles
+that the specification asks for rather than eleven. Every printed figure is kept.
+
+In-lock run at fast with the tail settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The in-lock DCO started just after the bypass's release, which drifts it by +24 Hz a ns at fast,
+and the in-lock run there gave one fault. The DCO's tail gate now starts at its settled level,
+taken as the probe's operating point with the release offset left out. In the same bench run at
+fast the ten cycles still gave one fault. Every decision was early, the phase error went from
+-0.46 to -0.52 ps and back to -0.39 ps about the zero, and the drift with the code steps taken
+out read -92 Hz a ns (typical -34), so the release drift was not the cause. ``ref_clk`` came
+0.033 ps later every cycle at fast, where it had come 0.07 to 0.09 ps earlier in every earlier
+run and 0.070 ps earlier at typical in this one, so the phase walked early. The early
+decisions' step of 0.05 ps a cycle then gained only about 0.02 ps a cycle on the walk, and the
+first edge, aimed 0.34 ps early of the zero, would have needed some 25 cycles to cross. The
+early aim assumed a late walk. The reference probe at fast had kept a drift of +0.044 ps a cycle
+at its start phase, where typical kept -0.006.
+
+The in-lock deck now reads the walk itself. Two trial edges run a period apart with the codes
+held, and the change of the divided edge's offset after ``ref_clk`` between them is the walk.
+The first aligned edge is placed 0.25 ps outside the zero's bracket on the side from which the
+walk carries the phase towards the zero (early of it for a late walk, late of it for an early
+one), from the second trial edge's miss. The second trial edge adds one reference period, about
+110 CPU s, to the in-lock run.
+
+In ``signoff sim`` of the loop bench at commit ebd8c2b the trial edges read a walk of +0.060
+ps a cycle at typical and -0.080 ps at fast. Typical aimed early and its decisions changed from
+early to late at the fifth cycle, and fast aimed late and changed from late to early at the
+fifth cycle. ``lock_faults`` was 0 at both, with 26.023 and 29.534 mW locked at ADC ratio 8.
+Slow was not run with this start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - fast
+   * - phase walk over the trial cycle (ps)
+     - +0.060
+     - -0.080
+   * - first edge aimed from the zero (ps)
+     - -0.44
+     - +0.33
+   * - phase error about the zero, first and last cycle (ps)
+     - -0.37, 0.30
+     - 0.33, -0.12
+   * - decision changes, wrong signs, unshown changes
+     - 1, 0, 0
+     - 1, 0, 0
+   * - drift with the code steps taken out (Hz a ns)
+     - -33
+     - -70
+   * - ``ref_clk`` delay drift a cycle (ps)
+     - -0.0689
+     - +0.0327
+   * - time points before and after the release
+     - 18 859, 33 522
+     - 18 811, 33 559
+   * - CPU s: fit, settling, alignment, in-lock, step response
+     - 124, 331, 351, 2052, 234
+     - 143, 345, 360, 2200, 265
+
+The second run shared the machine with more runs than the first, and its unchanged stages took
+up to 19% more CPU time. The in-lock run's cost a point rose from 33 to 39 ms at typical, so the
+bench's CPU time is known only to within about a fifth on this machine. It stays above 40 CPU
+minutes a corner (``loop-bench-cpu`` in ``signoff/pending``), since the ten cycles alone take
+about 1100 to 1300 CPU s at the 3 ps ceiling.

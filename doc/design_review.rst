@@ -1257,7 +1257,11 @@ The tree as submitted has had no whole sign-off run. These findings stand open.
      - Cut the in-lock deck's and the ``duty`` deck's cost, and keep the loop bench's own CPU
        under about 40 minutes a corner.
      - The CPU table in the README and ``ci-cpu-time``.
-     - open
+     - partly: the band search folds its runs, the in-lock run stops after ten cycles and takes
+       its DCO state from one probe, so the loop bench took 2664 CPU s at typical against 3493
+       (design notes, "Loop bench time and the in-lock start"); the in-lock deck holds its 3 ps
+       step and the second trial edge adds a period, so the bench stays over 40 minutes
+       (``loop-bench-cpu``), and the ``duty`` deck is unchanged
    * - N3
      - medium
      - In the ``duty`` bench at slow three of ten seeds at ratio 9 gave a period other than 9 with
