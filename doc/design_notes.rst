@@ -2539,12 +2539,12 @@ In-lock run at fast with the tail settled
 
 The in-lock DCO started just after the bypass's release, which drifts it by +24 Hz a ns at fast,
 and the in-lock run there gave one fault. The DCO's tail gate now starts at its settled level,
-taken as the probe's operating point with the release offset left out. In the same bench run at
-fast the ten cycles still gave one fault. Every decision was early, the phase error went from
--0.46 to -0.52 ps and back to -0.39 ps about the zero, and the drift with the code steps taken
-out read -92 Hz a ns (typical -34), so the release drift was not the cause. ``ref_clk`` came
-0.033 ps later every cycle at fast, where it had come 0.07 to 0.09 ps earlier in every earlier
-run and 0.070 ps earlier at typical in this one, so the phase walked early. The early
+taken as the probe's operating point with the release offset left out. In the bench run of
+commit 0531cd7 at fast the ten cycles still gave one fault. Every decision was early, the phase
+error went from -0.46 to -0.52 ps and back to -0.39 ps about the zero, and the drift with the
+code steps taken out read -92 Hz a ns (typical -34), so the release drift was not the cause. ``ref_clk`` came
+0.033 ps later every cycle at fast, where it had come 0.07 to 0.09 ps earlier in the earlier
+recorded runs and 0.070 ps earlier at typical in this one, so the phase walked early. The early
 decisions' step of 0.05 ps a cycle then gained only about 0.02 ps a cycle on the walk, and the
 first edge, aimed 0.34 ps early of the zero, would have needed some 25 cycles to cross. The
 early aim assumed a late walk. The reference probe at fast had kept a drift of +0.044 ps a cycle
@@ -2554,8 +2554,8 @@ The in-lock deck now reads the walk itself. Two trial edges run a period apart w
 held, and the change of the divided edge's offset after ``ref_clk`` between them is the walk.
 The first aligned edge is placed 0.25 ps outside the zero's bracket on the side from which the
 walk carries the phase towards the zero (early of it for a late walk, late of it for an early
-one), from the second trial edge's miss. The second trial edge adds one reference period, about
-110 CPU s, to the in-lock run.
+one), from the second trial edge's miss. The second trial edge adds one reference period, 110 to
+130 CPU s, to the in-lock run.
 
 In ``signoff sim`` of the loop bench at commit ebd8c2b the trial edges read a walk of +0.060
 ps a cycle at typical and -0.080 ps at fast. Typical aimed early and its decisions changed from

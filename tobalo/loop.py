@@ -87,7 +87,7 @@ RELEASE_AFTER_S = 2e-9
 RECHECK_SETTLE_S = 1e-9
 RECHECK_CYCLES = 26
 # The reference is placed from the last divided edge after the first move, on the frequency that
-# the second move aims at. The trial edge below takes up what that misses, so the corrected codes
+# the second move aims at. The trial edges below take up what that misses, so the corrected codes
 # need no read of their own.
 EDGE_WAIT_TRIES = 6
 # The phase walks after the reference's held start, since ref_clk's delay after its source drifts
@@ -689,9 +689,11 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     The reference is held while the DCO runs at the settling run's codes. At ALIGN_S the
     control section moves the start word by the frequency error read so far, reads the
     frequency again and corrects the word once more. It then starts the reference from the last
-    divided edge, so that its second edge, a trial, meets a later divided edge just early of the
-    detector's zero, and moves the start by the trial's miss. The reset is released just after
-    the next edge, and ten reference cycles follow in the narrow gear.
+    divided edge, so that its second edge, the first of two trials, meets a later divided edge
+    just early of the detector's zero. The two trials give the phase walk with the codes held,
+    which picks the side of the zero to aim at, and the start is moved by the second trial's
+    miss. The reset is released just after the next edge, and ten reference cycles follow in the
+    narrow gear.
 
     Each of groups is a list of prop nets whose units and drivers are folded into one
     (tobalo.lock_fold), and the control section echoes how far their logic bits moved apart.
