@@ -19,6 +19,9 @@ REF_HZ = 1e8
 RATIO = 32
 REF_PERIOD = 1 / REF_HZ
 
+# band search on folded runs, with close calls run again whole
+SEARCH_MARGIN = 2e-4
+
 # settling run
 START_FINE_OFFSET = 64
 START_PHASE_ERROR = -2e-9
@@ -84,19 +87,27 @@ RELEASE_AFTER_S = 2e-9
 RECHECK_SETTLE_S = 1e-9
 RECHECK_CYCLES = 26
 # The reference is placed from the last divided edge after the first move, on the frequency that
-# the second move aims at. The trial edge below takes up what that misses, so the corrected codes
+# the second move aims at. The trial edges below take up what that misses, so the corrected codes
 # need no read of their own.
 EDGE_WAIT_TRIES = 6
-# In this deck ref_clk comes about 0.07 ps earlier every cycle at every corner, so the phase walks
-# late. The first aligned edge is placed this far early of the early end of the zero's bracket,
-# where the early decisions' proportional step adds to that walk. A late start never crosses,
-# since the late decisions' step is smaller than the walk.
-ALIGN_EARLY_S = 0.25e-12
+# The phase walks after the reference's held start, since ref_clk's delay after its source drifts
+# by a few hundredths of a ps a cycle and the held codes leave a small frequency error. The late
+# decisions' proportional step (0.05 ps a cycle) does not outrun a late walk, nor the early one an
+# early walk, so a first edge on the side the walk leads away from never crosses. ref_clk came
+# about 0.07 ps earlier every cycle at typical, but 0.03 ps later at fast with the tail settled.
+# Two trial edges a period apart therefore read the walk with the codes held, and the first
+# aligned edge is placed ALIGN_MARGIN_S outside the zero's bracket on the side the walk carries
+# towards the zero: early of it when the phase walks late, late of it when it walks early.
+ALIGN_MARGIN_S = 0.25e-12
 # Once the detector is clocked the divided edge moves from where the idle deck put it, by 2 ps
-# more at slow than the detector-zero deck shows. The reference therefore runs one trial edge
-# first, and the start is moved by that edge's measured miss before the aligned edge.
+# more at slow than the detector-zero deck shows. The start is therefore moved by the second
+# trial edge's measured miss before the aligned edge.
 TRIAL_READ_S = 1e-9
+TRIAL_EDGES = 2
 IN_LOCK_CYCLES = 10
+# The run stops half a ns after the release's tenth period. The aligned edge comes 2 ns before
+# the release, so the last counted edge and the logic edge that reads its decision are inside.
+IN_LOCK_TAIL = 0.05
 
 # step response against the cycle mode
 AGREE_LEAD_CYCLES = 48
@@ -137,26 +148,49 @@ def child_cpu_seconds():
 
 # block runs
 
-def search_band(work, corner, reference):
-    """Band that the logic's search would pick: binary over the six bits, then the neighbour."""
-    def at_mid(band):
-        return dco.frequency([dco.setting(band, 512)], work / f"band{band}", corner, reference=reference)[0]
+def search_band(work, corner, reference, fold=dco.BENCH_FOLD):
+    """Band that the logic's search would pick: binary over the six bits, then the neighbour.
 
-    band, seen = 0, {}
+    The search's runs fold the banks. A folded run can sit up to 4e-5 of the frequency from the
+    whole one (tobalo.fold_check at fast), which moves the binary steps but not the nearest band
+    that the neighbour's comparison settles on, unless the two lie within SEARCH_MARGIN of an
+    equal distance from the target. Both are then run again whole and the whole figures decide.
+    """
+    seen, whole = {}, set()
+
+    def at_mid(band, folded=fold):
+        folder = work / (f"band{band}" if folded else f"band{band}_whole")
+        return dco.frequency([dco.setting(band, 512)], folder, corner, reference=reference, fold=folded)[0]
+
+    def near(first, second):
+        return abs(first - second) < SEARCH_MARGIN * TARGET_HZ
+
+    def run_whole(band):
+        if band not in whole:
+            seen[band] = at_mid(band, folded=False)
+            whole.add(band)
+
+    def measured(band):
+        if band not in seen:
+            seen[band] = at_mid(band)
+            if not fold:
+                whole.add(band)
+        return seen[band]
+
+    band = 0
     for bit in range(5, -1, -1):
         trial = band | (1 << bit)
-        seen[trial] = at_mid(trial)
-        if seen[trial] <= TARGET_HZ:
+        if measured(trial) <= TARGET_HZ:
             band = trial
-    if band not in seen:
-        seen[band] = at_mid(band)
-    neighbour = band + 1 if seen[band] < TARGET_HZ else band - 1
+    neighbour = band + 1 if measured(band) < TARGET_HZ else band - 1
     if 0 <= neighbour < 64:
-        if neighbour not in seen:
-            seen[neighbour] = at_mid(neighbour)
+        measured(neighbour)
+        if near(abs(seen[neighbour] - TARGET_HZ), abs(seen[band] - TARGET_HZ)):
+            run_whole(band)
+            run_whole(neighbour)
         if abs(seen[neighbour] - TARGET_HZ) < abs(seen[band] - TARGET_HZ):
             band = neighbour
-    return band, seen
+    return band, seen, sorted(whole)
 
 
 def fit_dco(work, corner, jobs):
@@ -168,13 +202,13 @@ def fit_dco(work, corner, jobs):
     transient's frequency, so their weights come from the dco bench's bank deck, which gives
     each as a share of the fine LSB.
 
-    The banks are not folded here, although the fold cuts the fit's CPU time sevenfold. It moves
-    the fit by 2e-9 to 8e-9, and the settling run's verdict follows the fit at that level: the
-    early share of its tail fell from 0.415 to 0.275 at slow (0.40 to 0.60 is settled), and at
-    fast its time step collapsed at 8.2 us.
+    The band search folds the banks, but the three fit runs do not. The fold moves the fit by
+    2e-9 to 8e-9, and the settling run's verdict follows the fit at that level: the early share of
+    its tail fell from 0.415 to 0.275 at slow (0.40 to 0.60 is settled), and at fast its time step
+    collapsed at 8.2 us. The settle reference is kept for the in-lock run's start.
     """
     _, reference = dco.settle(dco.setting(32, 512), work / "settle", corner)
-    band, searched = search_band(work, corner, reference)
+    band, searched, whole = search_band(work, corner, reference)
     settings = [dco.setting(band, fine) for fine in (0, 512, 1023)]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
         runs = list(pool.map(lambda item: dco.simulate(item, work / f"fit{item['fine']}", corner, reference=reference),
@@ -184,11 +218,12 @@ def fit_dco(work, corner, jobs):
     lsb = c1 + 2 * c2 * 512
     bank_log = spice.run(dco.small_unit_deck(corner, round(runs[1]["common_mode_v"], 3)), work / "banks", "banks")
     ratios = dco.small_unit_ratios(bank_log)
-    fit = dict(band=band, searched={str(k): v for k, v in searched.items()},
+    fit = dict(band=band, searched={str(k): v for k, v in searched.items()}, searched_whole=whole,
                c0=float(c0), c1=float(c1), c2=float(c2), lsb_hz=float(lsb),
                kfrac=float(ratios["frac"] * lsb), kprop=float(ratios["prop"] * lsb),
                f_fine0=float(f[0]), f_fine1023=float(f[2]),
-               amplitude_v=runs[1]["amplitude_v"], common_mode_v=runs[1]["common_mode_v"])
+               amplitude_v=runs[1]["amplitude_v"], common_mode_v=runs[1]["common_mode_v"],
+               settle_reference=reference)
     roots = np.roots([c2, c1, c0 - TARGET_HZ])
     real = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 1023.5]
     if not real:
@@ -654,9 +689,11 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     The reference is held while the DCO runs at the settling run's codes. At ALIGN_S the
     control section moves the start word by the frequency error read so far, reads the
     frequency again and corrects the word once more. It then starts the reference from the last
-    divided edge, so that its second edge, a trial, meets a later divided edge just early of the
-    detector's zero, and moves the start by the trial's miss. The reset is released just after
-    the next edge, and ten reference cycles follow in the narrow gear.
+    divided edge, so that its second edge, the first of two trials, meets a later divided edge
+    just early of the detector's zero. The two trials give the phase walk with the codes held,
+    which picks the side of the zero to aim at, and the start is moved by the second trial's
+    miss. The reset is released just after the next edge, and ten reference cycles follow in the
+    narrow gear.
 
     Each of groups is a list of prop nets whose units and drivers are folded into one
     (tobalo.lock_fold), and the control section echoes how far their logic bits moved apart.
@@ -664,8 +701,8 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     vdd = spice.corner(corner)["vdd"]
     adc = [(ADC_RATIO >> bit) & 1 for bit in range(5, -1, -1)]
     stop = (ALIGN_S + RECHECK_SETTLE_S + (RECHECK_CYCLES + 1.5) / TARGET_HZ + 2 * SWITCH_DELAY_S
-            + EDGE_SEARCH_S * EDGE_WAIT_TRIES + START_MARGIN_S + 4 * REF_PERIOD + RELEASE_AFTER_S
-            + (IN_LOCK_CYCLES + 1.5) * REF_PERIOD)
+            + EDGE_SEARCH_S * EDGE_WAIT_TRIES + START_MARGIN_S + (3 + TRIAL_EDGES) * REF_PERIOD + RELEASE_AFTER_S
+            + (IN_LOCK_CYCLES + IN_LOCK_TAIL + 0.3) * REF_PERIOD)
     lines = [f"ten reference cycles on transistors at {corner}",
              spice.prelude(corner),
              spice.parent("dco"), spice.parent("divider"), spice.parent("code_drivers"),
@@ -719,7 +756,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
 
     half = vdd / 2
     first_edge = reference["delay_s"] + REF_PERIOD
-    aim = aligned_offset(zero)
+    early, late = aligned_offsets(zero)
     # ngspice 45 reads an unset structure when a vector is set before the first run of a loaded
     # circuit, and crashed on it here, so every let follows the first run
     control = ["set num_threads=1", "set numdgt=15",
@@ -762,26 +799,36 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
         'echo "divided edge after the first move $&fb_seen s, seen by $&t_seen s, aim $&f_aim Hz"',
         f"let period = {RATIO} / f_aim",
         f"let edges = ceil((t_seen + {START_MARGIN_S + first_edge:.9g} - fb_seen) / period)",
-        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {aim:.9g}",
+        f"let t_ref = fb_seen + edges * period + {zero['clocked_shift_s']:.9g} - {early:.9g}",
         f"let t_start = t_ref - {first_edge:.9g}",
         "alter vstart dc = $&t_start",
-        "* trial edge with the detector clocked",
+        "* two trial edges with the detector clocked and the codes held",
         f"let t_trial = t_ref + {TRIAL_READ_S:g}",
         f"let t_before = t_ref - {TRIAL_READ_S:g}",
         "delete all", "stop when time > $&t_trial", "resume",
         f"meas tran ref_trial when v(xpll.ref_clk)={half} rise=1 td=$&t_before",
         "meas tran fb_trial when v(fb_d)=0 rise=1 td=$&t_before",
-        f"let miss = fb_trial - ref_trial - {aim:.9g}",
+        f"let t_trial = t_trial + {REF_PERIOD:g}",
+        f"let t_before = t_before + {REF_PERIOD:g}",
+        "delete all", "stop when time > $&t_trial", "resume",
+        f"meas tran ref_next when v(xpll.ref_clk)={half} rise=1 td=$&t_before",
+        "meas tran fb_next when v(fb_d)=0 rise=1 td=$&t_before",
+        "let walk = (fb_next - ref_next) - (fb_trial - ref_trial)",
+        f"let aim_now = {early:.9g}",
+        "if walk lt 0",
+        f"  let aim_now = {late:.9g}",
+        "end",
+        "let miss = fb_next - ref_next - aim_now",
         "let t_start = t_start + miss",
         "alter vstart dc = $&t_start",
-        f"let t_ref = t_ref + {REF_PERIOD:g} + miss",
-        'echo "trial edge at $&ref_trial s missed by $&miss s"',
+        f"let t_ref = t_ref + {TRIAL_EDGES * REF_PERIOD:g} + miss",
+        'echo "trial edges at $&ref_trial and $&ref_next s, phase walk $&walk s, aim $&aim_now s, missed by $&miss s"',
         f"let t_release = t_ref + {RELEASE_AFTER_S:g}",
         'echo "reference starts at $&t_start s, aligned edge at $&t_ref s, release at $&t_release s, '
         'corrected codes from $&t_switch2 s"',
         "delete all", "stop when time > $&t_release", "resume",
         f"alter vrst dc = {vdd}",
-        f"let t_end = t_release + {(IN_LOCK_CYCLES + 1.2) * REF_PERIOD:g}",
+        f"let t_end = t_release + {(IN_LOCK_CYCLES + IN_LOCK_TAIL) * REF_PERIOD:g}",
         "delete all", "stop when time > $&t_end", "resume",
         "wrdata pll.txt v(tank_d) v(fb_d) v(early_logic) v(ref_clk_logic) v(xpll.ref_clk) v(adc_clk) "
         "i(vdd)+i(vdd_dco)"]
@@ -789,11 +836,13 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def aligned_offset(zero):
-    """Offset of the divided edge after ref_clk that the first aligned edge aims at."""
+def aligned_offsets(zero):
+    """Offsets of the divided edge after ref_clk that the first aligned edge aims at, early and
+    late of the detector zero's bracket."""
     if not zero["bracket_s"] >= 0:
         raise LoopError(f"the detector zero's bracket is {zero['bracket_s']} s")
-    return zero["zero_s"] - 0.5 * zero["bracket_s"] - ALIGN_EARLY_S
+    reach = 0.5 * zero["bracket_s"] + ALIGN_MARGIN_S
+    return zero["zero_s"] - reach, zero["zero_s"] + reach
 
 
 def read_transistor_run(path, vdd):
@@ -863,12 +912,27 @@ def code_drift(times, frequencies, steps):
     return float(np.polyfit(times, residual, 1)[0])
 
 
+def settled_tail(fit):
+    """The fit's settle reference with the tail gate's release offset taken out.
+
+    A quick settle from it starts the gate at its settled level rather than just after the
+    bypass's release, whose relaxation drifts the DCO by up to +24 Hz a ns (fast) over the
+    in-lock cycles.
+    """
+    try:
+        reference = fit["settle_reference"]
+        float(reference["gate_offset"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"the fit holds no settle reference with a gate offset ({error})") from error
+    return dict(reference, gate_offset=0.0)
+
+
 def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     vdd = spice.corner(corner)["vdd"]
     config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
-    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, fold=dco.BENCH_FOLD)
+    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, settled_tail(fit), fold=dco.BENCH_FOLD)
     try:
         groups, whole = lock_fold.lock_groups(config["kp_narrow"]) if fold else ([], "the run was asked for whole")
     except lock_fold.LockFoldError as error:
@@ -884,7 +948,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     fb_seen, _, f_aim = echoed(log, "divided edge after the first move", 3)
     if fb_seen < 0:
         raise LoopError("no divided edge came after the first move settled")
-    trial_edge, trial_miss = echoed(log, "trial edge at", 2)
+    trial_edge, _, walk, aim, trial_miss = echoed(log, "trial edges at", 5)
     _, t_ref, release, t_switch2 = echoed(log, "reference starts at", 4)
     try:
         apart = lock_fold.checked(log, groups, vdd)
@@ -935,6 +999,10 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     for edge in run["fb_edges"][(run["fb_edges"] > t_ref - 1e-9) & (run["fb_edges"] < ref_edges[-1])]:
         divider_delays.append(edge - run["dco_edges"][run["dco_edges"] < edge][-1])
 
+    # time points on each side of the release
+    points_before = int(np.count_nonzero(run["t"] < release))
+    points_after = len(run["t"]) - points_before
+
     # adc clock periods and supply power over the in-lock cycles
     window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
@@ -946,6 +1014,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
                 f_moved_hz=f_moved, word_correction=correction, f_aim_hz=f_aim, placing_edge_s=fb_seen,
                 folded_groups=[[nets[0], len(nets)] for nets in groups], whole_reason=whole,
                 f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
+                trial_walk_ps=walk * 1e12, aim_from_zero_ps=(aim - zero["zero_s"]) * 1e12,
                 aligned_edge_s=t_ref, release_s=release,
                 counts=counts.tolist(), wrong_counts=wrong_counts,
                 cycles=len(decisions), decisions=decisions.tolist(),
@@ -954,6 +1023,9 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
                 unshown_flips=unshown,
                 drift_hz_per_ns=None if drift is None else drift * 1e-9,
                 mean_steps_ps=[step * 1e12 for step in mean_steps],
+                points_before_release=points_before, points_after_release=points_after,
+                simulated_before_release_ns=(release - run["t"][0]) * 1e9,
+                simulated_after_release_ns=(run["t"][-1] - release) * 1e9,
                 trap_shifts_hz=trap_shifts,
                 ref_clk_drift_ps=edge_drift(ref_delays) * 1e12 if len(ref_delays) >= 3 else None,
                 divider_drift_ps=edge_drift(divider_delays) * 1e12 if len(divider_delays) >= 3 else None,
@@ -1243,7 +1315,8 @@ def main(argv=None):
     print(f"transistor dco at the start codes {lock['f_start_hz'] / 1e9:.6f} GHz, start word moved by "
           f"{lock['word_shift'] / 1024:.0f} frac units to {lock['f_moved_hz'] / 1e9:.6f} GHz, then by "
           f"{lock['word_correction'] / 1024:.0f}, held codes {lock['f_held_hz'] / 1e9:.6f} GHz, "
-          f"trial edge {lock['trial_miss_ps']:.2f} ps off its aim")
+          f"phase walk {lock['trial_walk_ps']:.3f} ps over the trial cycle, first edge aimed "
+          f"{lock['aim_from_zero_ps']:.2f} ps from the zero, second trial edge {lock['trial_miss_ps']:.2f} ps off it")
     if lock["folded_groups"]:
         print("prop units folded for the in-lock run (first net, units): "
               + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
@@ -1258,6 +1331,9 @@ def main(argv=None):
     print(f"mean time step a cycle {np.mean(steps):.3f} ps (standard deviation {np.std(steps) * 1e3:.1f} fs), "
           f"trapezoidal frequency shift {np.mean(shifts) / 1e6:.3f} MHz, its scatter {np.std(shifts) / 1e3:.1f} kHz "
           f"(largest change {np.max(np.abs(np.diff(shifts))) / 1e3:.1f} kHz)")
+    print(f"time points of the in-lock run: {lock['points_before_release']} over "
+          f"{lock['simulated_before_release_ns']:.1f} ns before the release, {lock['points_after_release']} over "
+          f"{lock['simulated_after_release_ns']:.1f} ns after it")
     drifts = [("ref_clk after its source", lock["ref_clk_drift_ps"]),
               ("divided edge after its tank edge", lock["divider_drift_ps"])]
     print("edge drift a cycle: " + ", ".join(f"{name} {'not measured' if value is None else f'{value:.4f} ps'}"
