@@ -1,7 +1,14 @@
+import argparse
+import json
+import threading
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tobalo import cosim, loop, spice
+
+CASES = Path(__file__).parent / "cases"
 
 
 def phase_state(lead_s, drift_hz=0.0):
@@ -554,3 +561,61 @@ def test_transistor_deck_stops_after_ten_cycles():
     # decision fall inside, and an eleventh edge does not
     assert loop.IN_LOCK_CYCLES * loop.REF_PERIOD <= after < (loop.IN_LOCK_CYCLES + 1) * loop.REF_PERIOD - loop.RELEASE_AFTER_S
     assert after - loop.IN_LOCK_CYCLES * loop.REF_PERIOD + loop.RELEASE_AFTER_S > 2e-9
+
+
+# bench order
+
+def recorded_stages(monkeypatch, tmp_path, agreement_error=None):
+    """loop.main on the stages of a recorded typical run, each stage replaced by its record.
+
+    The settling run waits for the reference's start, and the in-lock run for the step response,
+    so the bench only finishes when each pair runs side by side.
+    """
+    summary = json.loads((CASES / "loop_summary_typical.json").read_text())
+    started = {name: threading.Event() for name in ("reference", "agreement")}
+    calls = []
+
+    def stage(name, value, waits_for=None, marks=None):
+        def run(*args, **kwargs):
+            calls.append(name)
+            if marks:
+                started[marks].set()
+            if waits_for and not started[waits_for].wait(10):
+                raise AssertionError(f"{name} ran without {waits_for} beside it")
+            if isinstance(value, Exception):
+                raise value
+            return value
+        return run
+
+    args = argparse.Namespace(corner="typical", jobs=3, whole_against=None)
+    monkeypatch.setattr(loop, "bench_start", lambda *a, **k: (args, tmp_path))
+    monkeypatch.setattr(loop, "fit_dco", stage("fit", summary["fit"]))
+    monkeypatch.setattr(loop, "settle", stage("settle", summary["settling"], waits_for="reference"))
+    monkeypatch.setattr(loop, "reference_start", stage("reference", summary["reference"], marks="reference"))
+    monkeypatch.setattr(loop, "detector_zero", stage("zero", summary["zero"]))
+    monkeypatch.setattr(loop, "in_lock", stage("in_lock", summary["in_lock"], waits_for="agreement"))
+    monkeypatch.setattr(loop, "step_agreement", stage("agreement", agreement_error or summary["agreement"],
+                                                      marks="agreement"))
+    return summary, calls
+
+
+def test_bench_runs_the_reference_and_the_step_beside_other_stages(monkeypatch, tmp_path, capsys):
+    summary, calls = recorded_stages(monkeypatch, tmp_path)
+    assert loop.main([]) == 0
+    printed = capsys.readouterr().out
+    assert sorted(calls) == sorted(["fit", "settle", "reference", "zero", "in_lock", "agreement"])
+    assert f"lock_faults = {summary['lock_faults']}" in printed
+    assert f"power_mw = {summary['power_mw']:.3f}" in printed
+    assert f"step_record_gap_pct = {summary['agreement']['record_gap_pct']:.2f}" in printed
+    # the lock figures come before the step response's
+    assert printed.index("lock_faults =") < printed.index("step_record_gap_pct =")
+    written = json.loads((tmp_path / "loop.json").read_text())
+    assert written["agreement"]["record_gap_pct"] == summary["agreement"]["record_gap_pct"]
+
+
+def test_bench_fails_on_a_failed_step_response(monkeypatch, tmp_path, capsys):
+    recorded_stages(monkeypatch, tmp_path, agreement_error=loop.LoopError("no step record"))
+    assert loop.main([]) == 1
+    captured = capsys.readouterr()
+    assert "lock_faults =" in captured.out
+    assert "error: step response: no step record" in captured.err

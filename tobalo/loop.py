@@ -1278,13 +1278,17 @@ def main(argv=None):
     started = time.time()
     fit = fit_dco(work / "dco", args.corner, args.jobs)
     fit_cpu = child_cpu_seconds()
+
+    # The reference's start does not need the settling run, and the step response needs no
+    # transistor run, so each runs beside the stage before it. Their CPU is counted with it.
+    side = ThreadPoolExecutor(max_workers=1)
+    reference_job = side.submit(reference_start, work / "reference", args.corner, max(1, args.jobs - 1))
     settling = settle(work, args.corner, fit)
+    reference = reference_job.result()
     settle_cpu = child_cpu_seconds() - fit_cpu
-    reference = reference_start(work / "reference", args.corner, args.jobs)
+    agreement_job = side.submit(step_agreement, work / "agreement", args.corner, fit, settling, reference)
     zero = detector_zero(work / "zero", args.corner, fit, reference, settling["lock_point_ps"] * 1e-12)
-    align_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
     lock = in_lock(work, args.corner, fit, settling, reference, zero)
-    lock_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu
     power = lock["power_mw"]
 
     settle_faults = int(not settling["settled"])
@@ -1292,7 +1296,7 @@ def main(argv=None):
     faults = settle_faults + in_lock_faults
     summary = dict(corner=args.corner, fit=fit, settling=settling, reference=reference, zero=zero, in_lock=lock,
                    power_mw=power,
-                   cpu_s=dict(fit=fit_cpu, settling=settle_cpu, alignment=align_cpu, in_lock=lock_cpu),
+                   cpu_s=dict(fit=fit_cpu, settling_and_reference=settle_cpu),
                    wall_s=time.time() - started, settle_faults=settle_faults, in_lock_faults=in_lock_faults,
                    lock_faults=faults)
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
@@ -1341,8 +1345,6 @@ def main(argv=None):
     print(f"adc clock at ratio {ADC_RATIO} in the in-lock run: {lock['adc_hz'] / 1e6:.3f} MHz, "
           f"{lock['adc_periods']} periods, {lock['adc_wrong_counts']} not of {ADC_RATIO} dco periods")
     print(f"power in lock at adc ratio {ADC_RATIO}, every block in the in-lock run: {lock['power_mw']:.3f} mW")
-    print(f"cpu seconds: fit {fit_cpu:.0f}, settling {settle_cpu:.0f}, alignment {align_cpu:.0f}, "
-          f"in-lock {lock_cpu:.0f}")
     print("settle_faults (settling run, phase-model dco) and in_lock_faults (in-lock run, every block on "
           "transistors) add up to lock_faults")
     print(f"settle_faults = {settle_faults}")
@@ -1353,15 +1355,19 @@ def main(argv=None):
 
     # the step response stands apart from the lock figures above, which are already printed
     try:
-        agreement = step_agreement(work / "agreement", args.corner, fit, settling, reference)
+        agreement = agreement_job.result()
     except (LoopError, measure.MeasureError, cycle.CycleError, spice.SimulationError) as error:
         print(f"error: step response: {error}", file=sys.stderr)
         return 1
-    agree_cpu = child_cpu_seconds() - fit_cpu - settle_cpu - align_cpu - lock_cpu
+    finally:
+        side.shutdown()
+    rest_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
     summary["agreement"] = agreement
-    summary["cpu_s"]["agreement"] = agree_cpu
+    summary["cpu_s"]["alignment_in_lock_and_step"] = rest_cpu
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
-    print_agreement(agreement, agree_cpu)
+    print_agreement(agreement)
+    print(f"cpu seconds: fit {fit_cpu:.0f}, settling run beside the reference's start {settle_cpu:.0f}, "
+          f"detector zero and in-lock run beside the step response {rest_cpu:.0f}")
     return 0
 
 
@@ -1394,7 +1400,7 @@ def compare_main(args, work):
     return 0
 
 
-def print_agreement(agreement, cpu):
+def print_agreement(agreement):
     print(f"step response (settling deck blocks and phase-model dco, against the cycle mode): "
           f"{agreement['step_ps']:.0f} ps reference step at edge {agreement['step_edge']}, white reference jitter "
           f"{agreement['jitter_ps']} ps rms (seed {agreement['seed']}, {agreement['jitter_rms_ps']:.3f} ps drawn), "
@@ -1403,7 +1409,7 @@ def print_agreement(agreement, cpu):
     print(f"settling after the step: settling deck {agreement['spice_cycles']} cycles "
           f"({agreement['spice_us']:.2f} us), cycle mode {agreement['cycle_cycles']} cycles "
           f"({agreement['cycle_us']:.2f} us), ref_clk drift {agreement['ref_clk_drift_ps']:.2f} ps over the run "
-          f"(given to both loops), {agreement['ref_clk_scatter_ps']:.3f} ps scatter about it, {cpu:.0f} cpu seconds")
+          f"(given to both loops), {agreement['ref_clk_scatter_ps']:.3f} ps scatter about it")
     if agreement["repeated"]:
         print(f"note: the step deck was repeated at a {RETRY_MAX_STEP * 1e12:.0f} ps step ceiling after: "
               f"{agreement['repeated']}")

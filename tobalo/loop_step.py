@@ -27,7 +27,8 @@ def main(argv=None):
              agreement_cpu_s=cpu), indent=1))
     print(f"settling run: settled {settling['settled']}, from cycle {settling['settling_cycles']}, "
           f"fine {settling['fine_end']}, frac {settling['frac_end']}, lock point {settling['lock_point_ps']:.2f} ps")
-    loop.print_agreement(agreement, cpu)
+    loop.print_agreement(agreement)
+    print(f"step response {cpu:.0f} cpu seconds")
     return 0
 
 
