@@ -2829,3 +2829,33 @@ up to 19% more CPU time. The in-lock run's cost a point rose from 33 to 39 ms at
 bench's CPU time is known only to within about a fifth on this machine. It stays above 40 CPU
 minutes a corner (``loop-bench-cpu`` in ``signoff/pending``), since the ten cycles alone take
 about 1100 to 1300 CPU s at the 3 ps ceiling.
+
+Sign-off run over its time
+--------------------------
+
+The CI run of commit a142247 passed in 89 minutes (5358 s) on the eight cores, against 75. The
+sign-off command starts the benches in the order of the specification's rows, so the ``loop``
+bench, the longest job, started only after every ``duty`` run (99 of them) and the three
+``ratios`` runs had been started. Each ``ratios`` run then started four ngspice runs of its own,
+and the ``adc_crossing`` runs two, so for much of the loop bench's time more runs than cores
+shared the machine and its in-lock run got under a core.
+
+The changes made for it:
+
+- The ``duty`` deck uses KLU, a 20 ps step ceiling at every ratio (10 ps before at ratios up to
+  16) and stops at the fourth ADC clock edge after the count, in half periods, where it ran a
+  fixed four periods before. At typical without mismatch it moved no duty by more than 0.04%
+  (ratio 9) and no period count by more than 0.003 input periods. Ten seeds and the nominal run
+  took 596 CPU s at ratio 32 against 762 s, and 309 s at ratio 8 (``signoff sim`` at typical,
+  one run at a time).
+- The ``ratios`` and ``adc_crossing`` benches run their decks one at a time when the sign-off
+  command starts them, since it already runs every corner at once.
+- The ``loop`` bench starts the reference's start beside the settling run and the step response
+  beside the in-lock run, so neither lies on its own path. Their CPU times are counted with the
+  stage beside them.
+
+The in-lock run of the loop bench grew with the reworked ADC divider (1114 transistors against
+600 in the feedback divider and 187 in the folded DCO). On the merged tree it took 2942 CPU s at
+typical, 54 ms a time point over 54 072 points, with fit 133 s, settling 332 s, alignment 404 s
+and step response 239 s (``signoff sim`` at typical of the merged branches before the changes
+above, on a shared machine). The whole run's time after these changes is in the README.
