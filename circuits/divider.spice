@@ -5,15 +5,15 @@ xfirst clk_p clk_n modulus1 p0 first_p first_n modulus0 ibias vdd vss cml_cell23
 xshift first_p first_n clock1 vdd vss cml_to_cmos
 
 * tspc cells
-xsecond clock1 mod_in1 p1 clock2 modulus1 pulse1 vdd vss tspc_cell23
-xthird clock2 mod_in2 p2 clock3 modulus2 pulse2 vdd vss tspc_cell23
-xfourth clock3 high p3 clock4 modulus3 pulse3 vdd vss tspc_cell23
+xsecond clock1 mod_in1 p1 clock2 modulus1 vss vdd vss tspc_cell23
+xthird clock2 mod_in2 p2 clock3 modulus2 vss vdd vss tspc_cell23
+xfourth clock3 high p3 clock4 modulus3 vss vdd vss tspc_cell23
 xhigh high vdd vss sg13g2_tiehi
 
 * ratio control and range extension
 * The output select is left unconnected so that out_p and out_n come straight from the toggle
 * flop, which keeps its 80 ps out of the loop. It still loads the toggle flop as in adc_divider.
-xcontrol s5 s4 s3 s2 s1 s0 load out_p out_n modulus1 pulse2 pulse3 modulus3 modulus2
+xcontrol s5 s4 s3 s2 s1 s0 load out_p out_n modulus1 modulus2 modulus3 modulus3 modulus2
 + p3 p2 p1 p0 mod_in2 mod_in1 select_p select_n vdd vss divider_control
 
 * output divide by 2
@@ -28,13 +28,31 @@ xfirst clk_p clk_n modulus1 p0 first_p first_n modulus0 ibias vdd vss cml_cell23
 xshift first_p first_n clock1 vdd vss cml_to_cmos
 
 * tspc cells
-xsecond clock1 mod_in1 p1 clock2 modulus1 pulse1 vdd vss tspc_cell23
-xthird clock_third mod_in2 p2 clock3 modulus2 pulse2 vdd vss tspc_cell23
-xfourth clock_fourth high p3 clock4 modulus3 pulse3 vdd vss tspc_cell23
+xsecond clock1 mod_in1 p1 clock2 modulus1 vss vdd vss tspc_cell23
+xthird clock_third mod_in2 p2 clock3 modulus2 stop_third vdd vss tspc_cell23
+xfourth clock_fourth high p3 clock4 modulus3 stop_fourth vdd vss tspc_cell23
 xhigh high vdd vss sg13g2_tiehi
 
+* ratio word
+* The word taken while load is high reaches the chain at the next rising edge of modulus1, which
+* ends a count, so every cell starts the new word together. The latches of divider_control are
+* left open.
+xopen open vdd vss sg13g2_tiehi
+xtake0 taken0 s0 load vdd vss sg13g2_dlhq_1
+xtake1 taken1 s1 load vdd vss sg13g2_dlhq_1
+xtake2 taken2 s2 load vdd vss sg13g2_dlhq_1
+xtake3 taken3 s3 load vdd vss sg13g2_dlhq_1
+xtake4 taken4 s4 load vdd vss sg13g2_dlhq_1
+xtake5 taken5 s5 load vdd vss sg13g2_dlhq_1
+xword0 word0 word0_n modulus1 taken0 open vdd vss sg13g2_dfrbp_1
+xword1 word1 word1_n modulus1 taken1 open vdd vss sg13g2_dfrbp_1
+xword2 word2 word2_n modulus1 taken2 open vdd vss sg13g2_dfrbp_1
+xword3 word3 word3_n modulus1 taken3 open vdd vss sg13g2_dfrbp_1
+xword4 word4 word4_n modulus1 taken4 open vdd vss sg13g2_dfrbp_1
+xword5 word5 word5_n modulus1 taken5 open vdd vss sg13g2_dfrbp_1
+
 * ratio control, range extension and output select
-xcontrol s5 s4 s3 s2 s1 s0 load toggle toggle_n modulus1 pulse2 pulse3 modulus3 modulus2
+xcontrol word5 word4 word3 word2 word1 word0 open toggle toggle_n modulus1 modulus2 modulus3 modulus3 modulus2
 + p3 p2 p1 p0 mod_in2 mod_in1 out_p out_n vdd vss divider_control
 
 * output divide by 2
@@ -43,29 +61,38 @@ xtoggle clock_toggle toggle toggle_n vdd vss toggle_flop
 * Every stage that is not on the selected path has its clock held low: the cells past the
 * chain, and the toggle flop at 15 and 31. Left running, an idle cell divides out of step with
 * adc_clk and moves its edges by up to 9 ps in a pattern of two or three periods.
-* stage enables, held with the word
-* static between loads, so unit kit cells
-xselect select_in s0 s1 s2 s3 vdd vss sg13g2_and4_1
-xhold_select select select_in load vdd vss sg13g2_dlhq_1
-xhold4 word4 s4 load vdd vss sg13g2_dlhq_1
-xhold5 word5 s5 load vdd vss sg13g2_dlhq_1
+* stage enables
+xselect select word0 word1 word2 word3 vdd vss sg13g2_and4_1
 xupper upper word4 word5 vdd vss sg13g2_or2_1
-xrun_third run_third upper select vdd vss sg13g2_or2_1
+xidle_third idle_third upper select vdd vss sg13g2_nor2_1
+xrun_third run_third idle_third vdd vss sg13g2_inv_1
 xrun_fourth run_fourth select word4 word5 vdd vss sg13g2_a21o_1
-xrun_toggle run_toggle select vdd vss sg13g2_inv_1
+xidle_fourth idle_fourth run_fourth vdd vss sg13g2_inv_1
+
+* The toggle flop skips the edge of modulus1 at which a new word arrives, so the count that the
+* word changes falls inside the period that holds the load and cannot make it short.
+xarrived arrived arrived_n modulus1 load open vdd vss sg13g2_dfrbp_1
+xarriving arriving load arrived_n vdd vss sg13g2_and2_1
+* At 15 and 31 the toggle flop runs until it is low and then stops, so that the output select
+* always switches between two low levels.
+xhold_toggle hold_toggle select toggle_n arriving vdd vss sg13g2_a21o_1
+xrun_toggle run_toggle hold_toggle vdd vss sg13g2_inv_1
+* toggle gets the same gate load as toggle_n
+xbalance_run balance_run vss toggle vss vdd vss sg13g2_a21o_1
 
 * clock gates
-* A stopped tspc cell holds q and its flop outputs only as charge, which drifts to about half
-* the supply over hundreds of us and then draws current in the cell's own inverters.
-* and2_1 output stage is an inv_1 into one buf_8 input, three inv_1 loads (gate_delay sg13g2_inv_1, typical, fan-out 4)
-xgate_third gate_third clock2 run_third vdd vss sg13g2_and2_1
+* The kit's gate latches its enable while the clock is low, so no enable change can cut a pulse.
+* A stopped cell's stop comes from a latch open in the same phase.
+xgate_third gate_third clock2 run_third vdd vss sg13g2_lgcp_1
 * 26u of tspc clock gates, about five buf_8 inputs (gate_delay sg13g2_buf_8, typical, fan-out 4)
 xdrive_third clock_third gate_third vdd vss sg13g2_buf_8
-* as xgate_third (gate_delay sg13g2_inv_1, typical, fan-out 4)
-xgate_fourth gate_fourth clock3 run_fourth vdd vss sg13g2_and2_1
+xstop_third stop_third idle_third clock2 open vdd vss sg13g2_dllrq_1
+* as xgate_third
+xgate_fourth gate_fourth clock3 run_fourth vdd vss sg13g2_lgcp_1
 * as xdrive_third (gate_delay sg13g2_buf_8, typical, fan-out 4)
 xdrive_fourth clock_fourth gate_fourth vdd vss sg13g2_buf_8
-* inv_1 output stage into the flop's 3u clock inverter (gate_delay sg13g2_inv_1, typical, fan-out 2)
-xgate_toggle clock_toggle modulus1 run_toggle vdd vss sg13g2_and2_1
+xstop_fourth stop_fourth idle_fourth clock3 open vdd vss sg13g2_dllrq_1
+* lgcp_1 output stage into the flop's 3u clock inverter (gate_delay sg13g2_inv_1, typical, fan-out 2)
+xgate_toggle clock_toggle modulus1 run_toggle vdd vss sg13g2_lgcp_1
 
 .ends

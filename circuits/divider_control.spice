@@ -41,11 +41,20 @@ xextend2 mod_in2 mod_out3 p4_b vdd vss sg13g2_or2_1
 xupper upper_b p4 p3 vdd vss sg13g2_nor2_1
 xextend1 mod_in1 mod_out2 upper_b vdd vss sg13g2_or2_1
 
-* output select, pulse_out of the last active cell for 15 and 31
-xpulse pulse pulse2 pulse3 word4 vdd vss sg13g2_mux2_1
+* output select, the last active cell's mod_out inverted for 15 and 31
+* The clock rises as that mod_out falls, about four input periods after modulus1 rises at 15,
+* so a load launched from that edge has about nine input periods to reach the next modulus1 edge.
+* The pulse output and the fourth cell's pulse are shown one count after the chain takes the
+* word and dropped at once, so each is shown only while its cell runs. The switches then fall
+* at modulus1 edges, where every running mod_out is high and the held toggle is low.
+xupper_before upper_before upper_before_n window word4 vdd vdd vss sg13g2_dfrbp_1
+xupper_shown upper_shown word4 upper_before vdd vss sg13g2_and2_1
+xpulse pulse pulse2 pulse3 upper_shown vdd vss sg13g2_mux2_1
 xpulse_b pulse_b pulse vdd vss sg13g2_inv_1
-xout_p out_p toggle pulse select vdd vss sg13g2_mux2_1
-xout_n out_n toggle_n pulse_b select vdd vss sg13g2_mux2_1
+xselect_before select_before select_before_n window select vdd vdd vss sg13g2_dfrbp_1
+xshow show select select_before vdd vss sg13g2_and2_1
+xout_p out_p toggle pulse_b show vdd vss sg13g2_mux2_1
+xout_n out_n toggle_n pulse show vdd vss sg13g2_mux2_1
 
 * toggle_n gets the same gate load as the carry input on toggle, to keep the two edges matched
 xbalance balance vss toggle_n vss vdd vss sg13g2_and3_1

@@ -1,4 +1,4 @@
-.subckt tspc_cell23 clk mod_in p out mod_out pulse_out vdd vss
+.subckt tspc_cell23 clk mod_in p out mod_out stop vdd vss
 
 * toggle flop, next q = nor(q, retimed.mod_in.p)
 * mod_in is sampled two clock edges after q rises, through retimed, which keeps the
@@ -96,7 +96,20 @@ xmq_down q_b q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmout_up out q_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * same inverter (gate_delay inv_unit_wn1_wp2)
 xmout_down out q_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpulse pulse_out out mod_out vdd vss sg13g2_or2_1
+* stopped state
+* With the clock held low q, retimed_b and modulus_b are left floating by their stages. stop holds
+* them at q = 0, retimed = 0 and modulus = 0, from which the first clock edge starts a cycle.
+* half the unit inverter, stop arrives while the clock is low (gate_delay inv_unit_wn1_wp2)
+xmstop_b_up stop_b stop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same inverter (gate_delay inv_unit_wn1_wp2)
+xmstop_b_down stop_b stop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* about 80 uA on against nA of leakage, small drain on q (gmid_lv_nmos l=0.13 gm_id 4, 159 uA/um)
+xmstop_q q stop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* on against leakage only, small drain on retimed_b (gmid_lv_pmos l=0.13 gm_id 4)
+xmstop_retimed retimed_b stop_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as xmstop_retimed (gmid_lv_pmos l=0.13 gm_id 4)
+xmstop_modulus modulus_b stop_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * wire load
 cwire_out out vss 3f
 .ends

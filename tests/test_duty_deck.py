@@ -89,9 +89,11 @@ def test_clock_that_stops_fails_the_run(tmp_path):
         bench(tmp_path, clock([50.0], periods=3))
 
 
-# ratios 15 and 31, where the on-edge cell gives k/(2k+1)
+# ratios 15 and 31, where the on-edge cell's mod_out is high for k of 2k+1 input periods and the
+# clock, its inverse, for k+1
 
-@pytest.mark.parametrize("ratio, duty", [(15, 7 / 15 * 100), (31, 15 / 31 * 100)])
+@pytest.mark.parametrize("ratio, duty", [(15, 7 / 15 * 100), (31, 15 / 31 * 100),
+                                         (15, 8 / 15 * 100), (31, 16 / 31 * 100)])
 def test_duty_of_the_on_edge_cell_is_read(tmp_path, ratio, duty):
     log = bench(tmp_path, clock([duty], ratio=ratio), ratio)
     assert printed(log, "first_cycles") == [pytest.approx(ratio, abs=0.01)]

@@ -10,164 +10,249 @@ DELAY = 0.41 * PERIOD
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def record(plan, start=10, delay=DELAY):
-    """Input edges and the output edges of a divider that runs each (ratio, periods) in turn."""
-    edges, loaded, index = [], [], start
-    for ratio, periods in plan:
-        loaded.append((ratio, index * PERIOD + delay))
-        for _ in range(periods):
-            edges.append(index * PERIOD + delay)
-            index += ratio
-    edges.append(index * PERIOD + delay)
-    inputs = np.arange(index + 20) * PERIOD
-    return inputs, np.array(edges), loaded
+def record(start, plan, delay=DELAY, before=3):
+    """Input edges, output edges and loads of a divider that runs start, then each (new, lengths) in turn.
+
+    lengths holds the load period and the periods after it, in input periods.
+    """
+    edges, loaded, index = [], [], 10
+    for _ in range(before):
+        edges.append(index)
+        index += start
+    old = start
+    for new, lengths in plan:
+        loaded.append((old, new, index * PERIOD + delay))
+        for length in lengths:
+            edges.append(index)
+            index += length
+        old = new
+    edges.append(index)
+    inputs = np.arange(int(np.ceil(index)) + 20) * PERIOD
+    return inputs, np.array(edges, dtype=float) * PERIOD + delay, loaded
 
 
-def test_counts_every_ratio_in_input_periods():
-    inputs, outputs, loaded = record([(8, 5), (9, 5), (32, 5), (31, 5)])
+def test_counts_changes_in_both_directions():
+    inputs, outputs, loaded = record(8, [(32, [8, 32, 32]), (31, [32, 31, 31]), (8, [19, 8, 8])])
     results = ratios.counted_periods(inputs, outputs, loaded)
-    assert results == [(8, [8, 8, 8]), (9, [9, 9, 9]), (32, [32, 32, 32]), (31, [31, 31, 31])]
+    assert results == [(8, 32, [8, 32, 32]), (32, 31, [32, 31, 31]), (31, 8, [19, 8, 8])]
     assert ratios.miscounts(results) == 0
+
+
+def test_long_load_period_is_allowed():
+    # a load period as long as both words together breaks no rule
+    inputs, outputs, loaded = record(8, [(32, [44, 32, 32])])
+    results = ratios.counted_periods(inputs, outputs, loaded)
+    assert results == [(8, 32, [44, 32, 32])]
+    assert ratios.miscounts(results) == 0
+
+
+def test_runt_load_period_is_a_miscount():
+    # 31 to 15 gave 7 input periods in the period that held the load
+    assert ratios.wrong_periods(31, 15, [7, 15]) == [0]
+    assert ratios.wrong_periods(15, 31, [7, 31]) == [0]
+    assert ratios.wrong_periods(31, 15, [15, 15]) == []
+    assert ratios.wrong_periods(15, 31, [14, 31]) == [0]
+    assert ratios.wrong_periods(15, 31, [15, 31]) == []
+
+
+def test_period_after_the_load_off_the_new_ratio_is_a_miscount():
+    # 8 to 32 gave 20 and 24 before 32 came
+    inputs, outputs, loaded = record(8, [(32, [8, 24, 32]), (9, [32, 9, 8])])
+    results = ratios.counted_periods(inputs, outputs, loaded)
+    assert results == [(8, 32, [8, 24, 32]), (32, 9, [32, 9, 8])]
+    assert ratios.wrong_periods(8, 32, [8, 24, 32]) == [1]
+    assert ratios.wrong_periods(32, 9, [32, 9, 8]) == [2]
+    assert ratios.wrong_periods(32, 9, [32, 8, 9]) == [1]
+    assert ratios.miscounts(results) == 2
+
+
+def test_miscounts_in_either_order():
+    assert ratios.miscounts([(8, 10, [8, 11]), (10, 31, [20, 31])]) == 1
+    assert ratios.miscounts([(10, 31, [20, 31]), (8, 10, [8, 11])]) == 1
+    assert ratios.miscounts([(31, 15, [6, 14])]) == 2
 
 
 def test_edge_beside_an_input_edge_counts_right():
     # ratio 31 at slow: the output edge alternates 2.4 ps after and 3.6 ps before an input edge
-    inputs, outputs, loaded = record([(31, 5)], delay=0.0)
-    outputs = outputs + np.array([2.4e-12, -3.6e-12, 2.4e-12, -3.6e-12, 2.4e-12, -3.6e-12])
-    assert list(measure.counts_between(inputs, outputs[2:])) == [30, 32, 30]
-    assert ratios.counted_periods(inputs, outputs, loaded) == [(31, [31, 31, 31])]
-
-
-def test_settling_periods_are_left_out():
-    inputs, outputs, loaded = record([(16, 5), (10, 5)])
-    # the period that the second load opens runs 13 cycles, between the old ratio and the new
-    outputs[6:] -= 3 * PERIOD
-    inputs = inputs[inputs < outputs[-1] + 5 * PERIOD]
-    results = ratios.counted_periods(inputs, outputs, loaded[:1] + [(10, outputs[5])])
-    assert results == [(16, [16, 16, 16]), (10, [10, 10, 10])]
-
-
-def test_early_edge_while_the_load_is_held_is_left_out():
-    # 18 to 15 at slow: the pulse output's first edge came 6.12 input periods after the load,
-    # and the next period mixed the two words and ran 11.05
-    inputs, outputs, loaded = record([(15, 5)])
-    outputs[1:] -= 8.88 * PERIOD
-    outputs[2:] -= 3.95 * PERIOD
-    assert ratios.counted_periods(inputs, outputs, loaded) == [(15, [15, 15, 15])]
-
-
-def test_one_period_long_or_short_is_a_miscount():
-    inputs, outputs, loaded = record([(12, 5)])
-    outputs[3:] += PERIOD
-    assert ratios.counted_periods(inputs, outputs, loaded) == [(12, [13, 12, 12])]
-    outputs[4:] -= 2 * PERIOD
-    assert ratios.counted_periods(inputs, outputs, loaded) == [(12, [13, 10, 12])]
-
-
-def test_half_rate_and_wrong_counts_are_caught():
-    inputs, outputs, loaded = record([(16, 5), (12, 5)])
-    results = ratios.counted_periods(inputs, outputs, [(32, loaded[0][1]), (12, loaded[1][1])])
-    assert results[0] == (32, [16, 16, 16])
-    assert ratios.miscounts(results) == 3
+    inputs, outputs, loaded = record(30, [(31, [31, 31, 31])], delay=0.0)
+    outputs[3:] += np.array([2.4e-12, -3.6e-12, 2.4e-12, -3.6e-12])
+    assert ratios.counted_periods(inputs, outputs, loaded) == [(30, 31, [31, 31, 31])]
 
 
 def test_falling_edges_in_place_of_rising_are_caught():
-    inputs, outputs, loaded = record([(9, 5)])
-    # falling edges of a 9 clock come 4 cycles after the rises, so an edge set that mixes them miscounts
-    mixed = np.sort(np.concatenate([outputs[:3], outputs[2:3] + 4 * PERIOD, outputs[3:]]))
+    inputs, outputs, loaded = record(9, [(9, [9, 9, 9])])
+    # the falls of a 9 clock come 4 cycles after the rises, so an edge set that mixes them miscounts
+    mixed = np.sort(np.concatenate([outputs, outputs[4:5] + 4 * PERIOD]))
     results = ratios.counted_periods(inputs, mixed, loaded)
-    assert results == [(9, [4, 5, 9])]
+    assert results == [(9, 9, [9, 4, 5])]
     assert ratios.miscounts(results) == 2
 
 
-def test_half_period_cannot_be_counted():
-    inputs, outputs, loaded = record([(9, 5)])
-    outputs[3:] += 0.5 * PERIOD
-    with pytest.raises(ratios.RatioError, match="cannot be counted"):
-        ratios.counted_periods(inputs, outputs, loaded)
+def test_half_period_after_the_load_is_a_miscount():
+    # 15 to 25 at typical: the output select moved inside the period after the load
+    inputs, outputs, loaded = record(15, [(25, [15, 31.429, 25])])
+    results = ratios.counted_periods(inputs, outputs, loaded)
+    assert results == [(15, 25, [15, 0, 25])]
+    assert ratios.miscounts(results) == 1
 
 
-def test_pattern_of_three_periods_gives_its_period_error():
-    # every third edge 4.95 ps late, as ratio 8 at typical showed with the idle cell running
-    inputs, outputs, loaded = record([(8, 7)])
-    outputs[3::3] += 4.95e-12
-    measured = ratios.period_lengths(inputs, outputs, loaded)
-    assert ratios.whole_periods(measured) == [(8, [8, 8, 8])]
-    [(ratio, error)] = ratios.period_errors(measured)
-    assert ratio == 8
-    assert error == pytest.approx(4.95, abs=1e-6)
+def test_load_period_off_the_input_edges_is_rounded_down():
+    # 31 to 8 at typical: the load period ran 21.261 input periods
+    assert ratios.whole_periods([(31, 8, [21.261, 8.0])]) == [(31, 8, [21, 8])]
+    assert ratios.whole_periods([(31, 8, [7.9, 8.0])]) == [(31, 8, [8, 8])]
+    assert ratios.whole_periods([(31, 8, [7.6, 8.0])]) == [(31, 8, [7, 8])]
+    assert ratios.miscounts(ratios.whole_periods([(31, 8, [7.6, 8.0])])) == 1
 
 
-def test_pattern_is_seen_whichever_period_comes_first():
-    # a three-period pattern has one period on time, so two settled periods always show it
-    for shift in range(3):
-        inputs, outputs, loaded = record([(8, 7)])
-        outputs[1 + shift::3] += 4.95e-12
-        measured = ratios.period_lengths(inputs, outputs, loaded)
-        assert ratios.period_errors(measured)[0][1] == pytest.approx(4.95, abs=1e-6)
+def test_missing_lengths_fail():
+    with pytest.raises(ratios.RatioError, match="missing or not a number"):
+        ratios.whole_periods([(8, 9, [])])
+    with pytest.raises(ratios.RatioError, match="missing or not a number"):
+        ratios.whole_periods([(8, 9, [9.0, float("nan")])])
 
 
 def test_fixed_delay_is_no_period_error():
-    inputs, outputs, loaded = record([(20, 5)], delay=DELAY + 30e-12)
+    inputs, outputs, loaded = record(20, [(21, [20, 21, 21]), (20, [21, 20, 20])] * 2, delay=DELAY + 30e-12)
     measured = ratios.period_lengths(inputs, outputs, loaded)
-    assert ratios.period_errors(measured)[0][1] == pytest.approx(0.0, abs=1e-6)
+    assert [error for _, error in ratios.period_errors(measured)] == pytest.approx([0.0, 0.0], abs=1e-6)
 
 
-def test_settling_period_is_left_out_of_the_error():
+def test_load_and_settling_periods_are_left_out_of_the_error():
     period = PERIOD * 1e12
-    assert ratios.period_errors([(15, [15 + 4.5 / period, 15.0, 15.0])]) == [(15, pytest.approx(0.0))]
-    assert ratios.period_errors([(15, [15.0, 15 + 4.5 / period, 15.0])]) == [(15, pytest.approx(4.5))]
+    late = 4.5 / period
+    settled = [15.0] * ratios.SETTLING
+    measured = [(14, 15, [20 + late] + [15 + late] * ratios.SETTLING + [15.0] * (ratios.AFTER_LOAD - ratios.SETTLING)),
+                (16, 15, [15.0] * (1 + ratios.AFTER_LOAD))]
+    assert ratios.period_errors(measured) == [(15, pytest.approx(0.0))]
+    measured = [(14, 15, [20.0] + settled + [15 + late] * (ratios.AFTER_LOAD - ratios.SETTLING)),
+                (16, 15, [15.0] * (1 + ratios.AFTER_LOAD))]
+    assert ratios.period_errors(measured) == [(15, pytest.approx(4.5))]
+
+
+def test_periods_of_both_loads_of_a_ratio_are_judged_together():
+    period = PERIOD * 1e12
+    tail = [0.0] * ratios.SETTLING
+    up = (8, 9, [8.0] + [9 + x for x in tail] + [9 + 2.0 / period] * (ratios.AFTER_LOAD - ratios.SETTLING))
+    down = (10, 9, [9.0] + [9 + x for x in tail] + [9 - 3.0 / period] * (ratios.AFTER_LOAD - ratios.SETTLING))
+    assert ratios.period_errors([up, down]) == [(9, pytest.approx(3.0))]
+    assert ratios.period_errors([down, up]) == [(9, pytest.approx(3.0))]
 
 
 def test_worst_error_in_either_order():
-    period = PERIOD * 1e12
-    early = [(9, [9.0, 9 - 2.0 / period, 9.0]), (31, [31.0, 31.0, 31 + 7.6 / period])]
-    assert ratios.worst_error(ratios.period_errors(early)) == (31, pytest.approx(7.6))
-    assert ratios.worst_error(ratios.period_errors(early[::-1])) == (31, pytest.approx(7.6))
-    late = [(8, [8.0, 8 + 5.0 / period, 8 - 5.0 / period]), (20, [20.0, 20.0, 20 - 1.0 / period])]
-    assert ratios.worst_error(ratios.period_errors(late)) == (8, pytest.approx(5.0))
-    assert ratios.worst_error(ratios.period_errors(late[::-1])) == (8, pytest.approx(5.0))
+    assert ratios.worst_error([(9, 2.0), (31, 7.6)]) == (31, 7.6)
+    assert ratios.worst_error([(31, 7.6), (9, 2.0)]) == (31, 7.6)
 
 
 def test_short_or_garbled_lengths_have_no_period_error():
+    whole = [9.0] * (1 + ratios.AFTER_LOAD)
     with pytest.raises(ratios.RatioError, match="fewer than two settled"):
-        ratios.period_errors([(8, [8.0, 8.0])])
-    with pytest.raises(ratios.RatioError, match="fewer than two settled"):
-        ratios.period_errors([(8, [])])
+        ratios.period_errors([(8, 9, [9.0] * (1 + ratios.SETTLING))])
     with pytest.raises(ratios.RatioError, match="not a number"):
-        ratios.period_errors([(8, [8.0, float("nan"), 8.0])])
+        ratios.period_errors([(8, 9, whole[:-1] + [float("nan")]), (10, 9, whole)])
     with pytest.raises(ratios.RatioError, match="no ratio"):
         ratios.period_errors([])
 
 
-def test_miscounts_in_either_period():
-    assert ratios.miscounts([(10, [11, 10]), (31, [31, 31])]) == 1
-    assert ratios.miscounts([(31, [31, 31]), (10, [10, 11])]) == 1
-    assert ratios.miscounts([(15, [14, 16])]) == 2
-
-
 def test_too_few_periods_fail():
-    inputs, outputs, loaded = record([(8, 5), (9, 5)])
+    inputs, outputs, loaded = record(8, [(9, [9, 9, 9])])
     with pytest.raises(ratios.RatioError, match="fewer than"):
-        ratios.counted_periods(inputs, outputs[:-2], loaded)
+        ratios.counted_periods(inputs, outputs[:-1], loaded)
 
 
 def test_short_input_record_fails():
-    inputs, outputs, loaded = record([(20, 5)])
+    inputs, outputs, loaded = record(20, [(21, [21, 21, 21])])
     with pytest.raises(ratios.RatioError, match="does not cover"):
         ratios.counted_periods(inputs[:30], outputs, loaded)
 
 
 def test_load_away_from_any_edge_fails():
-    inputs, outputs, loaded = record([(8, 5)])
+    inputs, outputs, loaded = record(8, [(9, [9, 9])])
+    old, new, at = loaded[0]
     with pytest.raises(ratios.RatioError, match="no output edge"):
-        ratios.counted_periods(inputs, outputs, [(8, loaded[0][1] + 4 * PERIOD)])
+        ratios.counted_periods(inputs, outputs, [(old, new, at + 4 * PERIOD)])
 
 
 def test_garbled_edges_fail():
-    inputs, outputs, loaded = record([(8, 5)])
+    inputs, outputs, loaded = record(8, [(9, [9, 9])])
     with pytest.raises(ratios.RatioError, match="rise strictly"):
         ratios.counted_periods(inputs, outputs[::-1], loaded)
+
+
+def test_walk_enters_every_ratio_from_both_sides():
+    order = ratios.visiting_order()
+    ratios.check_order(order)
+    moves = ratios.transitions(order)
+    assert len(moves) == 2 * (len(ratios.RATIOS) - 1)
+    assert (8, 32) in moves and (31, 8) in moves
+    assert sorted(new for old, new in moves if new > old) == list(range(9, 33))
+    assert sorted(new for old, new in moves if new < old) == list(range(8, 32))
+
+
+def test_ratios_entered_once_get_three_periods_after():
+    order = ratios.visiting_order()
+    after = dict(zip([new for _, new in ratios.transitions(order)], ratios.periods_after(order)))
+    assert after[8] == 3 and after[32] == 3
+    assert {after[ratio] for ratio in range(9, 32)} == {2}
+    assert ratios.periods_after([8, 9, 8, 9]) == [2, 3, 2]
+    assert ratios.periods_after([9, 8, 9, 8]) == [2, 3, 2]
+
+
+def test_periods_after_each_load_follow_the_counts_given():
+    inputs, outputs, loaded = record(8, [(32, [8, 32, 32]), (31, [32, 31])])
+    measured = ratios.period_lengths(inputs, outputs, loaded, [2, 1])
+    assert [len(lengths) for _, _, lengths in measured] == [3, 2]
+    assert ratios.whole_periods(measured) == [(8, 32, [8, 32, 32]), (32, 31, [32, 31])]
+    with pytest.raises(ratios.RatioError, match="2 counts of periods after a load for 3 loads"):
+        ratios.period_lengths(inputs, outputs, loaded + loaded[:1], [2, 1])
+
+
+def test_walk_with_a_side_missing_is_refused():
+    with pytest.raises(ratios.RatioError, match="once from below and once from above"):
+        ratios.check_order([8, 9, 10])
+    with pytest.raises(ratios.RatioError, match="repeats"):
+        ratios.check_order([8, 8])
+    with pytest.raises(ratios.RatioError):
+        ratios.check_order([8, 33])
+
+
+def test_split_keeps_the_walk_and_parts_even():
+    order = ratios.visiting_order()
+    groups = ratios.split(order)
+    assert len(groups) == ratios.PARTS
+    assert [move for group in groups for move in ratios.transitions(group)] == ratios.transitions(order)
+    weights = [sum(old + 2 * new for old, new in ratios.transitions(group)) for group in groups]
+    assert max(weights) < 1.3 * min(weights)
+
+
+def test_deck_launches_every_load_from_a_flop_on_adc_clk(monkeypatch):
+    monkeypatch.setattr(ratios.adc_drive, "bench_drive", lambda corner: ["* drive"])
+    text = ratios.deck([8, 32, 31], "typical")
+    assert text.count('echo "load ') == 2
+    assert 'echo "load 32 from 8 at' in text and 'echo "load 31 from 32 at' in text
+    assert "sg13g2_dfrbp_1" in text and "logic_clock adc_clk" in text
+    assert "xdivider clk_p clk_n s5 s4 s3 s2 s1 s0 load q q_n" in text
+    # 8 sets bit 3 alone, 32 bit 5 alone, and 31 the five low bits
+    assert "vword3 word3 0 dc 1.2" in text and "vword5 word5 0 dc 0" in text
+    first, second = text.split('echo "word 32')[1], text.split('echo "word 31')[1]
+    assert "alter vword5 dc = 1.2" in text.split('echo "word 32')[0]
+    assert "alter vword0 dc = 1.2" in text.split('echo "word 31')[0].split('echo "word 32')[1]
+    assert first and second
+    assert ".option method=trap klu" in text
+
+
+def test_word_changes_while_load_is_low_pass():
+    log = "word 32 at 9.1e-09 s with load at 0.000231 V\nword 31 at 2.1e-08 s with load at -0.0012 V\n"
+    assert ratios.words_changed(log, 1.2) == 2
+
+
+def test_word_change_while_load_is_high_fails():
+    log = "word 32 at 9.1e-09 s with load at 0.0002 V\nword 31 at 2.1e-08 s with load at 1.19 V\n"
+    with pytest.raises(ratios.RatioError, match="to 31 at 2.1e-08 s while load was high"):
+        ratios.words_changed(log, 1.2)
+    with pytest.raises(ratios.RatioError, match="echoed no word change"):
+        ratios.words_changed("load 32 from 8 at 1e-8 s\n", 1.2)
+    with pytest.raises(ratios.RatioError, match="not a number"):
+        ratios.words_changed("word 32 at 9.1e-09 s with load at nan_x V\n", 1.2)
 
 
 def test_log_without_loads_fails():
@@ -176,77 +261,82 @@ def test_log_without_loads_fails():
 
 
 def test_loads_are_read_in_order():
-    log = "load 32 at 1.37095E-08 s\nother\nload 25 at 4.37092E-08 s\n"
-    assert ratios.loads(log) == [(32, 1.37095e-08), (25, 4.37092e-08)]
+    log = "load 32 from 8 at 1.37095E-08 s\nother\nload 25 from 32 at 4.37092E-08 s\n"
+    assert ratios.loads(log) == [(8, 32, 1.37095e-08), (32, 25, 4.37092e-08)]
 
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="cannot be read"):
-        ratios.read_part(tmp_path, "load 8 at 1e-08 s\n", [8], 1.2)
+        ratios.read_part(tmp_path, "load 9 from 8 at 1e-08 s\n", [8, 9], 1.2)
 
 
 def test_waveform_without_the_clock_column_fails(tmp_path):
     (tmp_path / "ratios.txt").write_text((CASES / "ratios_missing_column.txt").read_text())
     with pytest.raises(measure.MeasureError, match="line 3: 4 columns where 6 are expected"):
-        ratios.read_part(tmp_path, "load 8 at 1e-08 s\n", [8], 1.2)
+        ratios.read_part(tmp_path, "load 9 from 8 at 1e-08 s\n", [8, 9], 1.2)
 
 
 def test_loads_other_than_planned_fail(tmp_path):
     (tmp_path / "ratios.txt").write_text((CASES / "ratios_short_run.txt").read_text())
     with pytest.raises(ratios.RatioError, match="were planned"):
-        ratios.read_part(tmp_path, "load 9 at 1e-08 s\n", [8], 1.2)
+        ratios.read_part(tmp_path, "load 9 from 10 at 1e-08 s\n", [8, 9], 1.2)
 
 
 def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
-    def failed(group, corner, folder):
+    def failed(order, corner, folder, *rest):
         raise spice.SimulationError("ratios.sp: Timestep too small")
     monkeypatch.setattr(ratios, "run_part", failed)
-    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--ratios", "8,9"]) == 1
+    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,9"]) == 1
     assert "Timestep too small" in capsys.readouterr().err
 
 
-def test_uncountable_period_exits_non_zero(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(ratios, "run_part", lambda group, corner, folder: [(ratio, [ratio + 0.5, ratio])
-                                                                          for ratio in group])
-    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--ratios", "8,9"]) == 1
-    assert "cannot be counted" in capsys.readouterr().err
+def fake_run(lengths):
+    def run(order, corner, folder, step_ps, after):
+        return [(old, new, lengths(old, new)[:1 + count])
+                for (old, new), count in zip(ratios.transitions(order), after)]
+    return run
 
 
-def test_counts_are_printed(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(ratios, "run_part", lambda group, corner, folder: [(ratio, [ratio + 0.5, ratio + 0.03, ratio + 1.0])
-                                                                          for ratio in group])
-    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--ratios", "8,9,31"]) == 1
-    assert "cannot be counted" in capsys.readouterr().err
-    monkeypatch.setattr(ratios, "run_part", lambda group, corner, folder: [(ratio, [ratio + 0.2, ratio + 0.03, ratio + 1.0])
-                                                                          for ratio in group])
-    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--ratios", "8,9,31"]) == 0
-    out = capsys.readouterr().out
-    assert "ratio 31: 31 31 32 input periods" in out
-    assert "miscounts = 3" in out
-    assert "period_error_ps = 312.50" in out
+def test_garbled_period_exits_non_zero(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(ratios, "run_part", fake_run(lambda old, new: [old, float("nan"), new]))
+    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,9,8"]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
-def test_period_error_is_printed(monkeypatch, tmp_path, capsys):
+def test_counts_and_errors_are_printed(monkeypatch, tmp_path, capsys):
     period = PERIOD * 1e12
-    lengths = {8: [8.0, 8 + 4.95 / period, 8 - 4.95 / period], 31: [31 + 9.0 / period, 31.0, 31.0]}
-    monkeypatch.setattr(ratios, "run_part", lambda group, corner, folder: [(ratio, lengths[ratio]) for ratio in group])
-    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--ratios", "8,31"]) == 0
+
+    def lengths(old, new):
+        after = [new + 4.95 / period if new == 8 else new] * 3
+        return [6.0 if new == 15 else float(old)] + after
+    monkeypatch.setattr(ratios, "run_part", fake_run(lengths))
+    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,15,8,15"]) == 0
     out = capsys.readouterr().out
-    assert "ratio  8: 8 8 8 input periods" in out
-    assert "period error 4.95 ps" in out
-    assert "period error 0.00 ps" in out
+    assert " 8 to 15: 6 15 15 input periods" in out and "wrong: runt" in out
+    assert "15 to  8: 15 8 8 8 input periods" in out
     assert "largest period error 4.95 ps at ratio 8" in out
-    assert "miscounts = 0" in out
+    assert "first period after a load from its ratio 4.95 ps (15 to 8)" in out
+    assert "miscounts = 2" in out
     assert "period_error_ps = 4.95" in out
 
 
-def test_split_keeps_parts_even():
-    groups = ratios.split(ratios.RATIOS)
-    assert sorted(sum(groups, [])) == ratios.RATIOS
-    sums = [sum(group) for group in groups]
-    assert max(sums) - min(sums) <= 10
+def test_whole_walk_is_run_without_an_order(monkeypatch, tmp_path, capsys):
+    seen = []
+
+    def run(order, corner, folder, step_ps, after):
+        seen.append((order, after))
+        return [(old, new, [float(max(old, new))] + [float(new)] * count)
+                for (old, new), count in zip(ratios.transitions(order), after)]
+    monkeypatch.setattr(ratios, "run_part", run)
+    assert ratios.main(["--corner", "typical", "--work", str(tmp_path)]) == 0
+    assert len(seen) == ratios.PARTS
+    assert [count for _, after in seen for count in after] == ratios.periods_after(ratios.visiting_order())
+    out = capsys.readouterr().out
+    assert "48 loads" in out and "miscounts = 0" in out
 
 
 def test_ratio_outside_range_is_refused():
     with pytest.raises(ratios.RatioError):
         ratios.bits(33)
+    with pytest.raises(ratios.RatioError):
+        ratios.bits(7)

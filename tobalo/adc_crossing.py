@@ -16,7 +16,6 @@ ROOT = spice.ROOT
 INPUT_PERIOD = 1 / adc_drive.TANK_HZ
 RATIOS = (32, 31, 15, 8)
 STEP_PS = 6.0
-WIRE_FF = 100.0
 # The word is loaded during the supply ramp. Counting starts late, since from a supply ramp the
 # bias block took 14 ns at slow before the ADC clock ran (a gap from 1.3 to 15.2 ns at ratio 8).
 LOAD_RELEASE_S = 2e-9
@@ -44,9 +43,7 @@ def deck(ratio, corner, drive):
     vdd = adc_drive.supply(corner)
     stop = START_S + (LEFT_OUT + COUNTED + 1.5) * ratio * INPUT_PERIOD
     lines = [f"adc clock at ratio {ratio} at {corner}", spice.prelude(corner).rstrip(),
-             spice.parent("divider").rstrip(), "", *drive, "",
-             "* supplies ramp from zero, as in the ratios bench",
-             "vsupply vdd 0 pwl(0 0 1n {vdd})", "vground vss 0 0", "",
+             spice.parent("divider").rstrip(), "", *adc_drive.path_lines(drive), "",
              "* ratio word and load through kit buffers"]
     for bit, value in enumerate(bits(ratio)):
         lines += [f"vword{bit} word{bit} 0 dc {value * vdd:g}",
@@ -54,14 +51,6 @@ def deck(ratio, corner, drive):
     lines += [
         f"vload load_in 0 pwl(0 {vdd:g} {LOAD_RELEASE_S:g} {vdd:g} {LOAD_RELEASE_S + 20e-12:g} 0)",
         "xdrive_load load load_in vdd vss sg13g2_buf_1",
-        "",
-        "xbuffer tank_p tank_n clk_p clk_n ibias_buffer vdd vss dco_buffer",
-        "xdivider clk_p clk_n s5 s4 s3 s2 s1 s0 load q q_n ibias_divider vdd vss adc_divider",
-        "xdriver q q_n adc_clk vdd vss adc_clock_driver",
-        "",
-        "* adc clock input",
-        "xadc adc_in adc_clk vdd vss sg13g2_buf_8",
-        f"cwire adc_clk vss {WIRE_FF:g}f",
         "",
         ".save v(tank_p) v(tank_n) v(adc_clk)",
         ".option method=trap",

@@ -25,6 +25,7 @@ SWING_SETTING = dco.setting(32, 512)
 SWING_SETTLE_NS = 2.5
 SWING_WINDOW_NS = 1.5
 DRIVE_FILE = "adc_drive.spice"
+WIRE_FF = 100.0
 TIGHT_RELTOL = 1e-4
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -193,6 +194,28 @@ def bench_drive(corner):
             swings[corner] = tank_swing(folder, corner)
         swing = swings[corner]
     return drive_lines(swing, source_resistance()) + bias_lines()
+
+
+def path_lines(drive, wire_ff=WIRE_FF):
+    """The ADC clock path on the drive and bias lines given: supplies, buffer, divider, driver and the ADC's clock input.
+
+    The divider's word comes in on s5 to s0 and its load on load, which the deck drives.
+    """
+    return [
+        *drive,
+        "",
+        "* supplies ramp from zero, since the divider has no operating point at slow otherwise",
+        "vsupply vdd 0 pwl(0 0 1n {vdd})",
+        "vground vss 0 0",
+        "",
+        "xbuffer tank_p tank_n clk_p clk_n ibias_buffer vdd vss dco_buffer",
+        "xdivider clk_p clk_n s5 s4 s3 s2 s1 s0 load q q_n ibias_divider vdd vss adc_divider",
+        "xdriver q q_n adc_clk vdd vss adc_clock_driver",
+        "",
+        "* adc clock input and its wire",
+        "xadc adc_in adc_clk vdd vss sg13g2_buf_8",
+        f"cwire adc_clk vss {wire_ff:g}f",
+    ]
 
 
 # a deck with the drive
