@@ -44,12 +44,15 @@ xtake2 taken2 s2 load vdd vss sg13g2_dlhq_1
 xtake3 taken3 s3 load vdd vss sg13g2_dlhq_1
 xtake4 taken4 s4 load vdd vss sg13g2_dlhq_1
 xtake5 taken5 s5 load vdd vss sg13g2_dlhq_1
-xword0 word0 word0_n modulus1 taken0 open vdd vss sg13g2_dfrbp_1
-xword1 word1 word1_n modulus1 taken1 open vdd vss sg13g2_dfrbp_1
-xword2 word2 word2_n modulus1 taken2 open vdd vss sg13g2_dfrbp_1
-xword3 word3 word3_n modulus1 taken3 open vdd vss sg13g2_dfrbp_1
-xword4 word4 word4_n modulus1 taken4 open vdd vss sg13g2_dfrbp_1
-xword5 word5 word5_n modulus1 taken5 open vdd vss sg13g2_dfrbp_1
+* The word flops take their clock through a buffer, since their seven clock inputs on modulus1
+* slowed its edge into the first cell enough to miscount at slow (26 counted 28).
+xword_clock word_clock modulus1 vdd vss sg13g2_buf_1
+xword0 word0 word0_n word_clock taken0 open vdd vss sg13g2_dfrbp_1
+xword1 word1 word1_n word_clock taken1 open vdd vss sg13g2_dfrbp_1
+xword2 word2 word2_n word_clock taken2 open vdd vss sg13g2_dfrbp_1
+xword3 word3 word3_n word_clock taken3 open vdd vss sg13g2_dfrbp_1
+xword4 word4 word4_n word_clock taken4 open vdd vss sg13g2_dfrbp_1
+xword5 word5 word5_n word_clock taken5 open vdd vss sg13g2_dfrbp_1
 
 * ratio control, range extension and output select
 xcontrol word5 word4 word3 word2 word1 word0 open toggle toggle_n modulus1 modulus2 modulus3 modulus3 modulus2
@@ -71,7 +74,7 @@ xidle_fourth idle_fourth run_fourth vdd vss sg13g2_inv_1
 
 * The toggle flop skips the edge of modulus1 at which a new word arrives, so the count that the
 * word changes falls inside the period that holds the load and cannot make it short.
-xarrived arrived arrived_n modulus1 load open vdd vss sg13g2_dfrbp_1
+xarrived arrived arrived_n word_clock load open vdd vss sg13g2_dfrbp_1
 xarriving arriving load arrived_n vdd vss sg13g2_and2_1
 * At 15 and 31 the toggle flop runs until it is low and then stops, so that the output select
 * always switches between two low levels.

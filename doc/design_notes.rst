@@ -2517,3 +2517,47 @@ after the hold passed the output multiplexer in 92.3 ps against 86.4 ps for the 
 4.4 ns after its select had changed. The cause of that slow first edge was not found. The
 ``ratios`` bench counts that period against the new ratio and leaves it out of the period error,
 which it reads from the second period after each load on.
+
+Ratios bench CPU time
+~~~~~~~~~~~~~~~~~~~~~
+
+Most of the 6488 CPU s of the reworked bench came from the deck's size, not from its control
+loop. The run was held at its 6 ps largest step nearly everywhere (one saved point every 11.5 ps
+on average at 12 ps), so its cost follows the devices simulated. The reworked ``adc_divider``
+holds 1102 transistors against 635 in the divider it replaced, and the deck's seven kit flops for
+the logic's ``load`` and word added 238 more. A deck of the walk 15, 25, 15, 16 with its waiting loops
+taken out ran within about 10% of the full deck's rate.
+
+The bench now launches only ``load`` from a kit flop on ``adc_clk`` and drives the word from
+sources through kit buffers, changed two input periods after the load period ends while ``load``
+is low; the run checks that ``load`` is low at each change. The logic changes its word flops on
+the edge that raises ``load``, and the divider's latches take the word only while ``load`` is
+high, so the word's earlier change moves nothing the divider takes. The deck uses ``.option
+klu``, which ran the first 20 ns about 20% faster, and a 12 ps largest step.
+
+The step was chosen by one walk (32, 31, 8, 9, 31, four periods after each load, typical,
+schematic) run at four steps. From the second period after each load on, the periods at 12 ps
+lay within 0.12 ps of those at 6 ps, while 15 ps moved one by 0.69 ps and 20 ps one by 1.0 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest step
+     - CPU time of the walk
+     - largest settled period error
+   * - 6 ps
+     - 720 s
+     - 0.16 ps
+   * - 12 ps
+     - 438 s
+     - 0.08 ps
+   * - 15 ps
+     - 327 s
+     - 0.68 ps
+   * - 20 ps
+     - 280 s
+     - 1.01 ps
+
+Each load is followed by the load period and two more periods, and the second of them is also
+the period in which the next load is set up. 8 and 32, which the walk enters only once, get a
+third period so that every ratio has two settled periods for its period error.

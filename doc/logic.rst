@@ -281,10 +281,10 @@ edge and falls the same delay after the next one, so it is high for exactly one 
 The ADC divider must apply a load by the following rule, as the ADC sees its clock. The period
 that starts at the rising edge which raises ``adc_load`` may be irregular, but it is never shorter
 than the shorter of the old and new ratios (in DCO periods). Every period from the next rising
-edge on holds the new ratio. A change from 8 to 32 may therefore give one period of 8 to 32 DCO
-periods, and then 32 in every period.
-The divider in this tree does not keep the rule yet: loaded from 8, 32 gives 20 or 24 DCO
-periods in the period after the load, and 31 to 15 gives a runt (design review M10).
+edge on holds the new ratio. A change from 8 to 32 may therefore give one period of 8 or more DCO
+periods, and then 32 in every period. The divider takes the word at the end of a count inside
+that period, so the period holds parts of both words and runs longer than the shorter ratio (52
+DCO periods from 8 to 32 at typical in the ``ratios`` bench).
 
 Registers
 ---------
