@@ -2561,3 +2561,70 @@ lay within 0.12 ps of those at 6 ps, while 15 ps moved one by 0.69 ps and 20 ps 
 Each load is followed by the load period and two more periods, and the second of them is also
 the period in which the next load is set up. 8 and 32, which the walk enters only once, get a
 third period so that every ratio has two settled periods for its period error.
+
+Miscounts at slow from the load on ``modulus1``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the ``ratios`` bench counted 53 periods wrong, most of them in the steady state after a
+load (26, 27 and 22 each counted 28, 29 counted 32 and 30 counted 34; ``signoff sim`` of the
+``ratios`` bench at slow, schematic). The ``duty`` bench at slow counted 28 at ratio 26 with the
+word held (one run without mismatch), while ``divider_tb`` at slow, whose feedback divider has
+the same cells and control, counted 32 and 8 right. The ADC divider's six word flops and the
+``arrived`` flop took their clock straight from ``modulus1``, the first cell's modulus input, and
+their clock inputs slowed its edge. The seven flops now take their clock from a kit buffer on
+``modulus1``, and the ``duty`` bench at slow counts 26.000 at ratio 26 with a duty of 50.12%.
+The same load may explain the three seeds of ten at ratio 9 that miscounted at slow in the
+sign-off run of 3f3447d (design review N3), which was not run again here.
+
+Word one count late from 8 and 9 at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the buffered word clock the ``ratios`` bench at slow kept the rule at 45 of 48 loads. From 8
+to 9, 9 to 31 and 9 to 10 the load period ran exactly the old ratio (8.00, 9.00 and 9.00 input
+periods) and the period after it mixed both words (8.02, 37.82 and 9.02), so neither the middle
+``modulus1`` edge nor the one that ended the load period took the word in time. At 8 and 9 a half
+count lasts four input periods (1.25 ns). ``load`` rises about one gate chain after the clock
+edge that the toggle flop makes from the previous ``modulus1`` edge, so it reaches the latches
+near the middle edge, and the word flop's clock-to-output time, the buffer and the half-adder
+chain must then settle the p bits inside the next half count. This is open
+(``tobalo:spec:adc_ratio_counts``). The word could be taken one count later with the toggle skip
+moved with it, or the p bits of the next count could be set up from the latches before the edge.
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - run
+   * - loads that break the rule (of 48)
+     - 0
+     - 3 (8 to 9, 9 to 31, 9 to 10)
+     - ``ratios`` bench by ``signoff sim``, schematic; typical before the word clock buffer
+   * - ``ratios.period_error_ps``
+     - 0.66 (ratio 29)
+     - 0.51 (ratio 8)
+     - same
+   * - largest first period after a load off its ratio (left out)
+     - 5.17 ps (15 to 16)
+     - 2131 ps (9 to 31, a miscount)
+     - same
+   * - CPU time
+     - 2754 s
+     - 2948 s
+     - same
+   * - duty at 15 and 31, one run without mismatch
+     - 52.06%, 50.93%
+     - not run
+     - ``duty`` bench by ``signoff sim``
+   * - ``tspc_hold_tb``: stopped current, counts after restart
+     -
+     - 60.3 nA, 2.99 and 3.00
+     - ``signoff sim``
+   * - ``divider_tb`` edge delay at ratio 32
+     - 565.72 ps (560.29 ps before)
+     - 747.63 ps
+     - ``signoff sim``, the feedback divider

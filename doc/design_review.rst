@@ -738,7 +738,9 @@ These checks were made and hold:
        report the periods that are wrong after a change as a figure with a limit.
      - ``ratios`` bench with upward and downward changes, counting from the first period after
        every load at every corner (``adc_ratio_counts``).
-     - open: a rework kept 46 of 48 loads at typical but is not in this tree (see M10)
+     - open: the ``ratios`` bench loads every ratio from both sides; 0 of 48 loads broke the rule
+       at typical (before the word flops' clock buffer) and 3 at slow (8 to 9, 9 to 31 and 9 to
+       10 took the word one count late), ``signoff sim`` of the ``ratios`` bench, schematic
    * - Y3
      - medium
      - A stopped TSPC cell leaves ``q``, ``retimed_b`` and ``modulus_b`` floating, and its own
@@ -757,8 +759,8 @@ These checks were made and hold:
      - A block bench of a held ``tspc_cell23`` with its supply current after 400 us as a figure,
        and ``ratios`` runs with the stopped nodes started at half the supply, counted by
        ``adc_ratio_counts``.
-     - open: a ``stop`` input that drives the floating nodes drew 60 nA at slow in a hold bench,
-       but it is part of the divider rework that is not in this tree (see M10)
+     - fixed: the ``stop`` input holds the nodes, and ``tspc_hold_tb`` at slow (nodes started at
+       half the supply) gives 60.3 nA while stopped and counts of 2.99 and 3.00 after the restart
    * - Y4
      - medium
      - ``loop.settle_error_pct`` meets its 20% only with a band chosen after the results. Within
@@ -1051,13 +1053,13 @@ and a reset in lock at every corner file.
      - high
      - At ratios 15 and 31 the ADC clock had about 75% duty, because the pulse output ORed the
        on-edge cell's ``out`` with its ``mod_out``.
-     - The ADC clock at 15 and 31 is the on-edge cell's ``mod_out``, as section 3.4 of the
-       divider's source gives it, and the output select changes one count after the chain.
+     - The ADC clock at 15 and 31 is the inverse of the on-edge cell's ``mod_out`` (section 3.4 of
+       the divider's source gives the cell's ``mod_out`` itself), so that it rises after the
+       count's end, and the output select changes one count after the chain.
      - Project rows ``adc_duty_ratio15`` and ``adc_duty_ratio31`` (45% to 55%), which the
        ``duty`` bench runs at every corner.
-     - open: that output gave 47.6 to 48.0% at 15 and 49.1 to 50.3% at 31 in the sign-off run of
-       3f3447d, but it came with the divider rework that is not in this tree (see M10), so both
-       rows stand in pending at about 76%
+     - open: 52.06% at 15 and 50.93% at 31 at typical (``duty`` bench by ``signoff sim``, one
+       run without mismatch, schematic); slow and fast not run on this divider
    * - M3
      - medium
      - The core current was taken to be voltage-limited, with about half of it buying no
@@ -1132,11 +1134,10 @@ and a reset in lock at every corner file.
        ``ratios`` bench loads each ratio from below and from above as the logic pulses
        ``load``.
      - ``adc_ratio_counts`` with loads both ways, and ``tspc_hold_tb`` at slow.
-     - open: the rework kept the rule at 46 of 48 loads at typical (15 to 25 and 15 to 16 took
-       the word one count late), and a stopped cell drew 60 nA at slow and restarted counting 3,
-       but its ``ratios`` bench took 6488 CPU s a corner against about 2000 and the whole
-       sign-off run no longer fitted its time, so the rework is in the history at 1e9dcbf and not
-       in this tree (``adc-divider-rework``)
+     - open: the rework is in the tree with the clock at 15 and 31 moved after the count's end;
+       the ``ratios`` bench gave 0 miscounts at typical and 3 at slow (loads from 8 and 9, the
+       word one count late) at 2754 and 2948 CPU s (``tobalo:spec:adc_ratio_counts`` and
+       ``ratios-bench-cpu`` in pending)
    * - M11
      - medium
      - The in-lock deck replaced the ADC divider and its driver by fitted capacitors and a
@@ -1265,7 +1266,9 @@ The tree as submitted has had no whole sign-off run. These findings stand open.
        was not run at slow with the new drive at ratio 9.
      - Count ratio 9 at slow with the settled drive on the landed divider and on the rework.
      - ``adc_duty_ratio9`` (stretch) and ``adc_ratio_counts``.
-     - open
+     - open: at slow the rework counted 28 at ratio 26 with the word held until its word flops'
+       clock inputs were moved off ``modulus1`` onto a buffer (design notes), a likely cause of
+       these seeds; ratio 9 at slow over ten seeds was not run again
    * - N4
      - low
      - The ADC benches read the tank's swing at band 32 from a start at the operating point,
