@@ -2599,32 +2599,40 @@ Results
    * - figure
      - typical
      - slow
+     - fast
      - run
    * - loads that break the rule (of 48)
      - 0
      - 3 (8 to 9, 9 to 31, 9 to 10)
+     - 0
      - ``ratios`` bench by ``signoff sim``, schematic; typical before the word clock buffer
    * - ``ratios.period_error_ps``
      - 0.66 (ratio 29)
      - 0.51 (ratio 8)
+     - 0.48 (ratio 31)
      - same
    * - largest first period after a load off its ratio (left out)
      - 5.17 ps (15 to 16)
      - 2131 ps (9 to 31, a miscount)
+     - 3.66 ps (15 to 16)
      - same
    * - CPU time
      - 2754 s
      - 2948 s
+     - 3282 s
      - same
    * - duty at 15 and 31, one run without mismatch
      - 52.06%, 50.93%
-     - not run
+     - 51.55%, 50.64%
+     - 52.47%, 51.12%
      - ``duty`` bench by ``signoff sim``
    * - ``tspc_hold_tb``: stopped current, counts after restart
      -
      - 60.3 nA, 2.99 and 3.00
+     -
      - ``signoff sim``
    * - ``divider_tb`` edge delay at ratio 32
      - 565.72 ps (560.29 ps before)
      - 747.63 ps
+     -
      - ``signoff sim``, the feedback divider

@@ -739,8 +739,9 @@ These checks were made and hold:
      - ``ratios`` bench with upward and downward changes, counting from the first period after
        every load at every corner (``adc_ratio_counts``).
      - open: the ``ratios`` bench loads every ratio from both sides; 0 of 48 loads broke the rule
-       at typical (before the word flops' clock buffer) and 3 at slow (8 to 9, 9 to 31 and 9 to
-       10 took the word one count late), ``signoff sim`` of the ``ratios`` bench, schematic
+       at typical (before the word flops' clock buffer), 3 at slow (8 to 9, 9 to 31 and 9 to 10
+       took the word one count late) and 0 at fast, ``signoff sim`` of the ``ratios`` bench,
+       schematic
    * - Y3
      - medium
      - A stopped TSPC cell leaves ``q``, ``retimed_b`` and ``modulus_b`` floating, and its own
@@ -1058,8 +1059,8 @@ and a reset in lock at every corner file.
        count's end, and the output select changes one count after the chain.
      - Project rows ``adc_duty_ratio15`` and ``adc_duty_ratio31`` (45% to 55%), which the
        ``duty`` bench runs at every corner.
-     - open: 52.06% at 15 and 50.93% at 31 at typical (``duty`` bench by ``signoff sim``, one
-       run without mismatch, schematic); slow and fast not run on this divider
+     - fixed: 52.06, 51.55 and 52.47% at 15 and 50.93, 50.64 and 51.12% at 31 at typical, slow
+       and fast (``duty`` bench by ``signoff sim``, one run without mismatch, schematic)
    * - M3
      - medium
      - The core current was taken to be voltage-limited, with about half of it buying no
@@ -1135,8 +1136,8 @@ and a reset in lock at every corner file.
        ``load``.
      - ``adc_ratio_counts`` with loads both ways, and ``tspc_hold_tb`` at slow.
      - open: the rework is in the tree with the clock at 15 and 31 moved after the count's end;
-       the ``ratios`` bench gave 0 miscounts at typical and 3 at slow (loads from 8 and 9, the
-       word one count late) at 2754 and 2948 CPU s (``tobalo:spec:adc_ratio_counts`` and
+       the ``ratios`` bench gave 0, 3 and 0 miscounts at typical, slow and fast (at slow loads
+       from 8 and 9 took the word one count late) at 2754, 2948 and 3282 CPU s (``tobalo:spec:adc_ratio_counts`` and
        ``ratios-bench-cpu`` in pending)
    * - M11
      - medium
