@@ -2710,6 +2710,77 @@ schematic, with two loop benches and the runs of other branches sharing the eigh
 points are counted from the waveforms that each deck writes. The earlier figures are the README's
 for this tree before the change, from three loop benches at once on a more loaded machine.
 
+ADC divider rework back in the tree
+-----------------------------------
+
+The divider rework of the section "ADC ratio changes" is back in the tree, with the late word at
+15 mended and a cheaper ``ratios`` bench. The word is still taken in kit latches while ``load`` is
+high and passed to the chain at the next rising edge of ``modulus1``, the stopped cells are held by
+their ``stop`` input and the stage clocks pass sg13g2_lgcp_1.
+
+Clock edge at 15 and 31 moved after the count's end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load launched from the rise of the on-edge cell's ``mod_out`` had about four input periods
+(1.25 ns) at 15 to reach the word flops before ``modulus1`` rose, and it missed that edge at
+typical. The clock at 15 and 31 is now the inverse of that ``mod_out``, so it rises as the window
+ends, about four input periods after ``modulus1`` rises, and the next ``modulus1`` edge comes about
+nine input periods after the clock edge (``ratios`` deck of the walk 31, 15, 16, 31 at typical,
+schematic). The clock is then high for k + 1 of 2k + 1 input periods (8 of 15, 16 of 31), which
+lies inside the 45 to 55% of the duty rows.
+
+With the inverted pulse every switch of the output source must fall where both sources are low.
+At a ``modulus1`` rise every running cell's ``mod_out`` is high, so the pulse is low there. The
+toggle flop is therefore held low at 15 and 31 (it takes at most one more edge after the word
+arrives, and then its gate closes), and the toggle against pulse select still changes one count
+after the chain when it turns to the pulse and at once when it turns away.
+
+Runt period from 31 to 15
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version selected the fourth cell's pulse or the third's with ``word4`` delayed by one
+count in both directions. From 31 to 15 the fourth cell was stopped while its pulse was still
+selected, and its ``stop`` pulled ``modulus_b`` up through the 0.5 um device at no clock edge, so
+the clock rose 1.5 input periods into a count and the period after the load period ran 16.51
+input periods (``ratios`` deck of the walk 15, 25, 15, 16, 31, 15 at typical, schematic). The
+fourth cell's pulse is now shown one count after ``word4`` rises and dropped as soon as it falls,
+so it is shown only while that cell runs, and 31 to 15 switches to the third cell's pulse at the
+``modulus1`` edge that takes the word, where both are low.
+
+First period after a switch of the output source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After a load that moves the clock between the toggle flop and the pulse output, the first period
+after the load period runs 1 to 2 ps off its ratio at typical (32 to 31 +1.07 ps, 31 to 8 -1.44 ps,
+9 to 31 +1.04 ps), and 15 to 16 read -4.2 and -10.3 ps in two runs. The second period lies within
+0.16 ps of the ratio in each of these runs (``ratios`` deck of the walk 32, 31, 8, 9, 31 with four
+periods after each load at a 6 ps step, typical, schematic). From 15 to 16 the first toggle edge
+after the hold passed the output multiplexer in 92.3 ps against 86.4 ps for the next rising edge,
+4.4 ns after its select had changed. The cause of that slow first edge was not found. The
+``ratios`` bench counts that period against the new ratio and leaves it out of the period error,
+which it reads from the second period after each load on.
+
+Ratios bench CPU time
+~~~~~~~~~~~~~~~~~~~~~
+
+Most of the 6488 CPU s of the reworked bench came from the deck's size, not from its control
+loop. The run was held at its 6 ps largest step nearly everywhere (one saved point every 11.5 ps
+on average at 12 ps), so its cost follows the devices simulated. The reworked ``adc_divider``
+holds 1102 transistors against 635 in the divider it replaced, and the deck's seven kit flops for
+the logic's ``load`` and word added 238 more. A deck of the walk 15, 25, 15, 16 with its waiting loops
+taken out ran within about 10% of the full deck's rate.
+
+The bench now launches only ``load`` from a kit flop on ``adc_clk`` and drives the word from
+sources through kit buffers, changed two input periods after the load period ends while ``load``
+is low; the run checks that ``load`` is low at each change. The logic changes its word flops on
+the edge that raises ``load``, and the divider's latches take the word only while ``load`` is
+high, so the word's earlier change moves nothing the divider takes. The deck uses ``.option
+klu``, which ran the first 20 ns about 20% faster, and a 12 ps largest step.
+
+The step was chosen by one walk (32, 31, 8, 9, 31, four periods after each load, typical,
+schematic) run at four steps. From the second period after each load on, the periods at 12 ps
+lay within 0.12 ps of those at 6 ps, while 15 ps moved one by 0.69 ps and 20 ps one by 1.0 ps.
+
 .. list-table::
    :header-rows: 1
 
@@ -2793,6 +2864,57 @@ early to late at the fifth cycle, and fast aimed late and changed from late to e
 fifth cycle. ``lock_faults`` was 0 at both, with 26.023 and 29.534 mW locked at ADC ratio 8.
 Slow was not run with this start.
 
+   * - largest step
+     - CPU time of the walk
+     - largest settled period error
+   * - 6 ps
+     - 720 s
+     - 0.16 ps
+   * - 12 ps
+     - 438 s
+     - 0.08 ps
+   * - 15 ps
+     - 327 s
+     - 0.68 ps
+   * - 20 ps
+     - 280 s
+     - 1.01 ps
+
+Each load is followed by the load period and two more periods, and the second of them is also
+the period in which the next load is set up. 8 and 32, which the walk enters only once, get a
+third period so that every ratio has two settled periods for its period error.
+
+Miscounts at slow from the load on ``modulus1``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow the ``ratios`` bench counted 53 periods wrong, most of them in the steady state after a
+load (26, 27 and 22 each counted 28, 29 counted 32 and 30 counted 34; ``signoff sim`` of the
+``ratios`` bench at slow, schematic). The ``duty`` bench at slow counted 28 at ratio 26 with the
+word held (one run without mismatch), while ``divider_tb`` at slow, whose feedback divider has
+the same cells and control, counted 32 and 8 right. The ADC divider's six word flops and the
+``arrived`` flop took their clock straight from ``modulus1``, the first cell's modulus input, and
+their clock inputs slowed its edge. The seven flops now take their clock from a kit buffer on
+``modulus1``, and the ``duty`` bench at slow counts 26.000 at ratio 26 with a duty of 50.12%.
+The same load may explain the three seeds of ten at ratio 9 that miscounted at slow in the
+sign-off run of 3f3447d (design review N3), which was not run again here.
+
+Word one count late from 8 and 9 at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the buffered word clock the ``ratios`` bench at slow kept the rule at 45 of 48 loads. From 8
+to 9, 9 to 31 and 9 to 10 the load period ran exactly the old ratio (8.00, 9.00 and 9.00 input
+periods) and the period after it mixed both words (8.02, 37.82 and 9.02), so neither the middle
+``modulus1`` edge nor the one that ended the load period took the word in time. At 8 and 9 a half
+count lasts four input periods (1.25 ns). ``load`` rises about one gate chain after the clock
+edge that the toggle flop makes from the previous ``modulus1`` edge, so it reaches the latches
+near the middle edge, and the word flop's clock-to-output time, the buffer and the half-adder
+chain must then settle the p bits inside the next half count. This is open
+(``tobalo:spec:adc_ratio_counts``). The word could be taken one count later with the toggle skip
+moved with it, or the p bits of the next count could be set up from the latches before the edge.
+
+Results
+~~~~~~~
+
 .. list-table::
    :header-rows: 1
 
@@ -2859,3 +2981,42 @@ The in-lock run of the loop bench grew with the reworked ADC divider (1114 trans
 typical, 54 ms a time point over 54 072 points, with fit 133 s, settling 332 s, alignment 404 s
 and step response 239 s (``signoff sim`` at typical of the merged branches before the changes
 above, on a shared machine). The whole run's time after these changes is in the README.
+
+     - slow
+     - fast
+     - run
+   * - loads that break the rule (of 48)
+     - 0
+     - 3 (8 to 9, 9 to 31, 9 to 10)
+     - 0
+     - ``ratios`` bench by ``signoff sim``, schematic; typical before the word clock buffer
+   * - ``ratios.period_error_ps``
+     - 0.66 (ratio 29)
+     - 0.51 (ratio 8)
+     - 0.48 (ratio 31)
+     - same
+   * - largest first period after a load off its ratio (left out)
+     - 5.17 ps (15 to 16)
+     - 2131 ps (9 to 31, a miscount)
+     - 3.66 ps (15 to 16)
+     - same
+   * - CPU time
+     - 2754 s
+     - 2948 s
+     - 3282 s
+     - same
+   * - duty at 15 and 31, one run without mismatch
+     - 52.06%, 50.93%
+     - 51.55%, 50.64%
+     - 52.47%, 51.12%
+     - ``duty`` bench by ``signoff sim``
+   * - ``tspc_hold_tb``: stopped current, counts after restart
+     -
+     - 60.3 nA, 2.99 and 3.00
+     -
+     - ``signoff sim``
+   * - ``divider_tb`` edge delay at ratio 32
+     - 565.72 ps (560.29 ps before)
+     - 747.63 ps
+     -
+     - ``signoff sim``, the feedback divider
