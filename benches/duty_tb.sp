@@ -12,7 +12,7 @@ duty_tb ADC clock duty through dco_buffer, the ADC divider and adc_clock_driver 
 .csparam first_check={settle+period/2+1n}
 .csparam span={period}
 .csparam programmed={ratio}
-.csparam target_pct={100*floor(ratio/2)/ratio}
+.csparam target_pct={(ratio == 15 || ratio == 31) ? 50*(ratio+1)/ratio : 100*floor(ratio/2)/ratio}
 
 * tank swing and bias block, written by the bench's command
 .include adc_drive.spice
@@ -86,8 +86,9 @@ if t_counted eq 0
   echo "no duty: no second divided edge after the start"
 else
 * Three periods are read, because a stage running out of step with the output gives a pattern
-* of two or three periods. The one farthest from the ratio's own duty is reported, 50% at even
-* ratios and (N - 1)/(2N) at odd ones.
+* of two or three periods. The one farthest from the ratio's own duty is reported: 50% at even
+* ratios, (N + 1)/(2N) at 15 and 31, where the clock is the on-edge cell's inverted mod_out, and
+* (N - 1)/(2N) at the other odd ratios.
 * The clock's first edge comes up to a period after the count's, 1.8 ns at ratio 8 and 0.6 ns
 * at 32 at typical, so the run goes on in half periods until the fourth edge is seen.
   let t_stop = t_counted + 3*span + 1n

@@ -70,12 +70,14 @@ def test_duty_farthest_from_half_is_reported(tmp_path, duties, worst):
 @pytest.mark.parametrize("ratio, duties, worst", [
     (9, [44.3, 45.1, 44.5], 45.1),
     (9, [45.1, 44.3, 44.5], 45.1),
-    (15, [46.0, 47.5, 46.7], 47.5),
-    (15, [47.5, 46.7, 46.0], 47.5),
-    (15, [45.7, 47.5, 46.7], 45.7),
+    (15, [52.0, 53.9, 53.3], 52.0),
+    (15, [53.9, 53.3, 52.0], 52.0),
+    (15, [54.8, 53.3, 52.0], 54.8),
+    (31, [51.6, 50.5, 52.2], 50.5),
+    (31, [52.8, 51.6, 50.5], 52.8),
 ])
 def test_odd_ratio_reports_the_period_farthest_from_its_own_duty(tmp_path, ratio, duties, worst):
-    # (N - 1)/(2N) is 44.44% at 9 and 46.67% at 15
+    # (N - 1)/(2N) is 44.44% at 9, and (N + 1)/(2N) is 53.33% at 15 and 51.61% at 31
     log = bench(tmp_path, clock(duties, ratio=ratio), ratio)
     assert printed(log, "duty_pct") == [pytest.approx(worst, abs=0.01)]
 

@@ -24,7 +24,8 @@ LEFT_OUT = 2
 COUNTED = 3
 # a period further than this from a whole number of input periods is counted wrong
 COUNT_MARGIN = 0.25
-JOBS = 2
+# one deck at a time, since the sign-off command runs both crossings beside the loop bench
+JOBS = 1
 
 
 class CrossingError(RuntimeError):

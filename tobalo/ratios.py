@@ -361,7 +361,9 @@ def main(argv=None):
     parser.add_argument("--work", default=None)
     parser.add_argument("--order", default=None, help="comma-separated walk of ratios, for design work")
     parser.add_argument("--parts", type=int, default=PARTS)
-    parser.add_argument("--jobs", type=int, default=PARTS, help="runs at a time")
+    # the sign-off command runs every corner at once beside the loop bench, so the parts run
+    # one after another unless asked
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps, for design work")
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()

@@ -154,8 +154,8 @@ The ADC benches place the bias block and drive `dco_buffer` with the tank's swin
 read in the same bench run from one DCO transient at band 32 started at its operating point (0.81
 V differential at typical, 1.2% above a settled start). A project row holds the period error to 1
 ps, the deterministic jitter that the specification allows the limit cycle. The duty bench reads
-three successive periods and reports the one farthest from the ratio's own duty, 50% at even
-ratios and (N - 1)/(2N) at odd ones. The `adc_crossing` bench counts
+three successive periods and reports the one farthest from the ratio's own duty: 50% at even
+ratios, (N + 1)/(2N) at 15 and 31 and (N - 1)/(2N) at the other odd ratios. The `adc_crossing` bench counts
 ratios 32, 31, 15 and 8 at two crossings of the operating range, each a project row at one corner.
 At ss, 1.14 V and -40 C with wcs passives the ADC clock stops (10 of 12 periods missing or
 wrong), because the bias block gives 63.5 uA there and `cml_cell23` barely swings (design review
