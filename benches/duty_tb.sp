@@ -49,7 +49,9 @@ cwire adc_clk 0 100f
 * let source stepping converge at slow.
 .ic v(xdivider.xtoggle.master)={vdd} v(xdivider.xtoggle.master_b)=0
 + v(xdivider.xtoggle.slave)={vdd} v(xdivider.xtoggle.slave_b)=0
-.option method=trap gminsteps=0 rshunt=1e9 klu
+* KLU is left out: at fast and ratio 31 it lost the control section's vectors on the resume
+* after a stop that did not converge, so the run gave no duty.
+.option method=trap gminsteps=0 rshunt=1e9
 * The run is held to this step nearly everywhere. Against 10 ps it moved the duty at typical by
 * 0.02% at ratio 8, 0.04% at ratio 9 and under 0.001% at 32, and it halves the runs at 8 and 9.
 .param maxstep=20e-12

@@ -2964,12 +2964,14 @@ shared the machine and its in-lock run got under a core.
 
 The changes made for it:
 
-- The ``duty`` deck uses KLU, a 20 ps step ceiling at every ratio (10 ps before at ratios up to
-  16) and stops at the fourth ADC clock edge after the count, in half periods, where it ran a
-  fixed four periods before. At typical without mismatch it moved no duty by more than 0.04%
-  (ratio 9) and no period count by more than 0.003 input periods. Ten seeds and the nominal run
-  took 596 CPU s at ratio 32 against 762 s, and 309 s at ratio 8 (``signoff sim`` at typical,
-  one run at a time).
+- The ``duty`` deck uses a 20 ps step ceiling at every ratio (10 ps before at ratios up to 16)
+  and stops at the fourth ADC clock edge after the count, in half periods, where it ran a fixed
+  four periods before. At typical without mismatch this moved no duty by more than 0.04% (ratio
+  9) and no period count by more than 0.003 input periods. KLU took a further 16% off a run at
+  typical, and with it ten seeds and the nominal run took 596 CPU s at ratio 32 against 762 s and
+  309 s at ratio 8 (``signoff sim`` at typical, one run at a time). It was taken out again: at
+  fast and ratio 31 the first resume after a stop did not converge, the control section's
+  vectors were lost and the run gave no duty.
 - The ``ratios`` and ``adc_crossing`` benches run their decks one at a time when the sign-off
   command starts them, since it already runs every corner at once.
 - The ``loop`` bench starts the reference's start beside the settling run and the step response
