@@ -161,3 +161,57 @@ def test_bench_deck_without_the_drive_fails(tmp_path):
 def test_figures_are_read_from_a_log():
     log = "Note: no output\nduty_pct = 5.036800e+01\nfirst_cycles = 8.000000e+00\nt_counted = 6.48e-09\n"
     assert adc_drive.figures(log) == [("duty_pct", 50.368), ("first_cycles", 8.0), ("t_counted", 6.48e-9)]
+
+
+# operating point retry
+
+def fake_runs(monkeypatch, logs):
+    """spice.run replaced by runs that write each of logs in turn and fail on an 'Error' line."""
+    calls = []
+
+    def run(text, folder, name="run", timeout=1800, may_fail=()):
+        log = logs[len(calls)]
+        calls.append((text, Path(folder)))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text(log)
+        if "Error" in log:
+            raise adc_drive.spice.SimulationError(f"{folder}: {log.strip()}")
+        return log
+
+    monkeypatch.setattr(adc_drive.spice, "run", run)
+    return calls
+
+
+DECK = "duty\n.include adc_drive.spice\n.option method=trap gminsteps=0 rshunt=1e9\n.end\n"
+
+
+def test_failed_operating_point_runs_again_with_gmin_stepping(monkeypatch, tmp_path):
+    (tmp_path / adc_drive.DRIVE_FILE).write_text("* drive\n")
+    calls = fake_runs(monkeypatch, ["Error: Transient op failed, timestep too small\n", "duty_pct = 50.1\n"])
+    log = adc_drive.run_deck(DECK, tmp_path, "duty")
+    assert log == "duty_pct = 50.1\n"
+    assert [folder for _, folder in calls] == [tmp_path, tmp_path / "gmin"]
+    assert "gminsteps=0" in calls[0][0] and "gminsteps" not in calls[1][0]
+    assert (tmp_path / "gmin" / adc_drive.DRIVE_FILE).read_text() == "* drive\n"
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["Error: measure rise1 failed\n", "duty_pct = 50.1\n"])
+    with pytest.raises(adc_drive.spice.SimulationError, match="rise1"):
+        adc_drive.run_deck(DECK, tmp_path, "duty")
+    assert len(calls) == 1
+
+
+def test_a_second_failed_operating_point_fails(monkeypatch, tmp_path):
+    failed = "Error: The operating point could not be simulated successfully.\n"
+    calls = fake_runs(monkeypatch, [failed, failed])
+    with pytest.raises(adc_drive.spice.SimulationError, match="operating point"):
+        adc_drive.run_deck(DECK, tmp_path, "duty")
+    assert len(calls) == 2
+
+
+def test_a_deck_with_gmin_stepping_is_not_run_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["Error: Transient op failed, timestep too small\n", "duty_pct = 50.1\n"])
+    with pytest.raises(adc_drive.spice.SimulationError):
+        adc_drive.run_deck(DECK.replace("gminsteps=0 ", ""), tmp_path, "duty")
+    assert len(calls) == 1
