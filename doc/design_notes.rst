@@ -3022,3 +3022,21 @@ above, on a shared machine). The whole run's time after these changes is in the 
      - 747.63 ps
      -
      - ``signoff sim``, the feedback divider
+
+Duty run without an operating point
+-----------------------------------
+
+In the CI run of commit bb665a9 the ``duty`` run at fast, ratio 32, mismatch sample 2 failed:
+source stepping did not find the operating point of the reworked divider with the second
+reference, the transient operating point stopped with a time step too small at ``tank_p``, and
+the run went on from a broken start in which the ADC clock never toggled. The same deck with the
+former control section failed the same way, so the deck's changes were not the cause. With gmin
+stepping allowed the operating point converges there and the run gives 49.96% (deck run by hand
+from that run's folder). Gmin stepping fails on the other samples tried and costs 30 to 60 s
+before source stepping (typical, ratio 32, sample 1 and slow, ratio 8, sample 3), so the deck
+still skips it, and the bench runs a deck once more with it when the first run's log shows a
+failed operating point.
+
+The same run gave no duty at slow, ratio 9, sample 6, where the second and third periods counted
+10 and 10 input periods for 9. That is the reworked divider's miscount at 9 at slow (design
+review N3 and ``adc_ratio_counts``), not a failure of the run.

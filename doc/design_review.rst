@@ -824,7 +824,9 @@ These checks were made and hold:
      - Report the period farthest from the ratio's own target ((N - 1)/(2N) at odd ratios, 50%
        at even ones), or both the lowest and the highest of the three.
      - ``duty`` bench.
-     - open
+     - fixed: the ``duty`` deck reports the period farthest from 50% at even ratios, from
+       (N + 1)/(2N) at 15 and 31 and from (N - 1)/(2N) at the other odd ratios (tests of the
+       deck's control section on stand-in sources, both orders)
    * - Y8
      - low
      - The rule for a trim without a reading catches a stuck detector in one sense only. Stuck
@@ -1284,4 +1286,71 @@ The tree as submitted has had no whole sign-off run. These findings stand open.
        1.2% above a settled start at typical, not at the corner's lock band.
      - Read it at the lock band from a settled start once the bench's CPU allows.
      - The ``duty`` and ``ratios`` benches' printed swing.
+     - open
+
+Reading of the ADC divider, second reference and loop-time landing
+------------------------------------------------------------------
+
+This landing's change was read once before it was submitted: the netlists of the ADC divider,
+``divider_control``, ``tspc_cell23`` and the bias block, the ``ratios``, ``duty``,
+``adc_crossing`` and loop benches' code, the pending list, and the CI run of this tree described
+in the README (CPU table). These findings stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 22 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - medium
+     - The first ADC clock period after a switch between the toggle flop's output and the pulse
+       output at 15 and 31 runs 1 to 5 ps off its ratio (5.17 ps for 15 to 16 at typical,
+       ``ratios`` bench). The cause is not found, and the period error is read from the second
+       period after each load, so the ``adc_period_error`` row does not see it.
+     - Find the edge that moves (the mux's two paths differ by 6 ps at 15 to 16) and balance it,
+       or hold the row on the first period as well.
+     - ``ratios.period_error_ps`` and the printed first-period figure.
+     - open
+   * - P2
+     - medium
+     - At 15 and 31 the ADC clock is the inverse of section 3.4's pulse, high for k + 1 of
+       2k + 1 input periods (53.3% and 51.6%), because the pulse itself rises four input
+       periods before the count's end and a load launched from it arrived one count late. The
+       duty rows hold 45 to 55%, but the duty the source gives at these ratios is k/(2k + 1).
+     - Keep the inverse and state it in the datasheet, or take the word at an edge that the
+       load cannot miss and go back to the pulse.
+     - ``adc_duty_ratio15`` and ``adc_duty_ratio31``.
+     - open
+   * - P3
+     - high
+     - The in-lock run costs about 54 ms a time point with the reworked ADC divider (1114
+       transistors, against 600 in the feedback divider and 187 in the folded DCO), 2942 CPU s
+       at typical, and it is the sign-off run's longest path.
+     - Cut the time before the release (20 547 points over 61 ns at typical) or the divider's
+       standard cells that only hold the word.
+     - ``loop-bench-cpu`` and ``ci-cpu-time``.
+     - open
+   * - P4
+     - low
+     - Every ``duty`` run prints "Too many iterations without convergence" at its first resume
+       after a stop. Without KLU the run goes on and its figures agree with a run that was not
+       stopped, but with KLU at fast and ratio 31 the control section's vectors were lost and
+       the run gave no duty.
+     - Find the node that fails at the resume (the operating point is found with source
+       stepping and 1 nA shunts) and stop there no more.
+     - The ``duty`` bench's log.
+     - open
+   * - P5
+     - low
+     - The feedback divider's edge moved by -18, -4 and -24 ps at typical, slow and fast with the
+       second reference and by +5 ps at typical with the rework (``divider_tb``), while the model
+       still takes that edge as a fixed number (design review M12), so the model bench's loop
+       delay is off by up to that much.
+     - Measure the edge in the model bench at each corner (M12).
+     - ``divider_tb`` and the model bench.
      - open

@@ -30,7 +30,7 @@ CML first cell.
 |---|---|---|
 | `ref_buffer` | `circuits/ref_buffer.spice` | cap_cmim coupling, self-biased inverter with rhigh feedback on an rppd-fed reservoir, inverter chain |
 | `bbpd` | `circuits/bbpd.spice` | StrongARM sense amplifier, latch, kit flip-flop retiming on the falling edge |
-| `bias` | `circuits/bias.spice` | constant-gm reference on rppd with start-up, current outputs to local mirrors |
+| `bias` | `circuits/bias.spice` | two constant-gm references with start-up, one on rppd for the DCO and one mostly on rsil for the CML cells and buffers, current outputs to local mirrors |
 | `dco_core` | `circuits/dco_core.spice` | NMOS cross-coupled pair, PMOS tail into the coil's centre tap, tail-gate filter of 330 kohm into 20 pF with a start-up bypass (`tail_bypass`) |
 | coil | `models/coil.spice` | centre-tapped pi model, about 1 nH differential, Q of 10 at 3.2 GHz |
 | `dco_coarse_bank` | `circuits/dco_coarse_bank.spice` | binary cap_cmim bank with NMOS switches |
@@ -40,7 +40,7 @@ CML first cell.
 | `cml_cell23` | `circuits/cml_cell23.spice` | first 2/3 cell in CML |
 | `cml_to_cmos` | `circuits/cml_to_cmos.spice` | level shifter to CMOS |
 | `tspc_cell23` | `circuits/tspc_cell23.spice` | 2/3 cell for stages 2 to 4, with a `stop` input that holds a cell off the chain |
-| `divider_control` | `circuits/divider_control.spice` | ratio word, half adder of S0 and the toggle, range extension, output select |
+| `divider_control` | `circuits/divider_control.spice` | ratio word, half adder of S0 and the toggle, range extension, output select (the toggle flop, or at 15 and 31 the on-edge cell's inverted `mod_out`) |
 | `toggle_flop` | `circuits/toggle_flop.spice` | final divide-by-2 with complementary outputs |
 | `adc_clock_driver` | `circuits/adc_clock_driver.spice` | buffer chain into the ADC clock input |
 | `loop_filter` | `rtl/loop_filter.sv` | proportional-integral filter with two gears, the part of the logic that runs in the loop bench |
@@ -138,17 +138,20 @@ band end at fast). The DCO benches start every transient just after the bypass's
 with the slow nodes built from the operating point, a small-signal sweep of the filter and a short
 release run, since six time constants of the filter would cost hours of transient a corner.
 
-The ADC divider counts every ratio from 8 to 32 at every corner when each ratio is loaded from a
-higher one. At ratios 15 and 31 the ADC clock is the OR of the last active cell's `out` and
-`mod_out`, with a duty of about 76%, well above the k/(2k+1) that section 3.4 of the divider's
-source gives (design review M2). Every stage off the selected path (the cells past the chain,
-and the toggle flop at 15 and 31) has its clock held low, so the clock's periods stay within
-about half a picosecond of the ratio once two periods after a load have passed. A load to a
-higher ratio and the stopped cells' floating nodes are still open (design review M10, Y2 and
-Y3). A rework that takes the word at the end of a count, gates the stages with the kit's clock
-gate, holds stopped cells through a `stop` input and gives section 3.4's output at 15 and 31 is
-in the history at commit 1e9dcbf, with its figures in `signoff/pending`, and is not in this tree,
-because its both-ways `ratios` bench tripled that bench's CPU time.
+The ADC divider takes a new ratio word at the end of a count. Kit latches hold the word while
+`load` is high, and flops clocked from a buffered `modulus1` pass it to the chain. The stage clocks pass the kit's
+clock gate, and a stopped `tspc_cell23` holds its nodes through its `stop` input (60 nA at slow,
+with counts of 2.99 and 3.00 after the restart, `tspc_hold_tb` by `signoff sim`). At 15 and 31
+the ADC clock is the inverse of the on-edge cell's `mod_out`, high for k + 1 of 2k + 1 input
+periods (53.3% and 51.6%), and the toggle flop stops low there. Section 3.4 of the divider's
+source takes the pulse itself, k/(2k + 1), but that pulse rises four input periods before the
+count's end, and a load launched from it took the word one count late (design notes, "ADC
+divider rework back in the tree"). The `ratios` bench loads every ratio from 8 to 32 once from a
+lower and once from a higher ratio, with `load` launched by a kit flop on the ADC clock as the
+logic launches it, and judges the load period (at least the shorter of the two ratios) and the
+two periods after it (the new ratio). The period error is read from the second period after each
+load, since the first after a switch between the toggle and the pulse output runs 1 to 5 ps off
+(design review P1).
 
 The ADC benches place the bias block and drive `dco_buffer` with the tank's swing at the corner,
 read in the same bench run from one DCO transient at band 32 started at its operating point (0.81
@@ -157,12 +160,12 @@ ps, the deterministic jitter that the specification allows the limit cycle. The 
 three successive periods and reports the one farthest from the ratio's own duty: 50% at even
 ratios, (N + 1)/(2N) at 15 and 31 and (N - 1)/(2N) at the other odd ratios. The `adc_crossing` bench counts
 ratios 32, 31, 15 and 8 at two crossings of the operating range, each a project row at one corner.
-At ss, 1.14 V and -40 C with wcs passives the ADC clock stops (10 of 12 periods missing or
-wrong), because the bias block gives 63.5 uA there and `cml_cell23` barely swings (design review
-M9, `adc_clock_slow_cold` in `signoff/pending`). At ff, 1.14 V and 125 C with bcs passives every
-period counts right. Both come from `signoff sim` of the `adc_crossing` bench with a settled-DCO
-drive on this divider, and the duty figures at 15 and 31 from `signoff sim` of the `duty` bench
-with two mismatch seeds.
+With a single constant-gm reference the ADC clock stopped at ss, 1.14 V and -40 C with wcs
+passives (10 of 12 periods missing or wrong), because the reference gave 63.5 uA there and
+`cml_cell23` barely swung (design review M9). The CML cells and buffers now take their current
+from a second reference whose source resistor is mostly rsil, 134 uA at typical, 99 uA at slow
+and cold and 178 uA at fast and hot, while the DCO's output stays on the rppd reference at 200 to
+212 uA (`bias_tb` by `signoff sim`). {CROSS}
 
 The step stage of the loop bench repeats the settling deck's blocks in the narrow gear, started
 at the settled codes, with 0.5 ps rms of white jitter (seed 7) and a 20 ps step put into the
@@ -178,22 +181,18 @@ buffer and the detector on transistors and the filter's RTL through `d_cosim`. T
 that follow have every block on transistors, the ADC divider and its driver at ratio 8 into a kit
 buf_8 and 100 fF included, and run in the narrow gear at a 3 ps maximum time step, since the
 trapezoidal rule's frequency error follows the step and a varying step moved the DCO by 5 to 45
-kHz from cycle to cycle. The DCO starts from its slow nodes just after the bypass's release.
-While reset is held the deck corrects the integrator's start word twice from the measured
-frequency, places one trial reference edge against a measured divided edge with the detector
-clocked, and moves the reference so that the next edge meets the divided edge 0.25 ps early of
-the early end of the detector zero's bracket. A decision change must move the DCO by more than
+kHz from cycle to cycle. The DCO starts with its tail settled, from one probe run on the fit's
+settled state. While reset is held the deck corrects the integrator's start word twice from the
+measured frequency, then places two trial reference edges a period apart against the divided
+edges with the detector clocked. Their difference is the phase walk with the codes held, and the
+first aligned edge is placed 0.25 ps outside the detector zero's bracket on the side from which
+that walk carries it towards the zero, after the start has been moved by the second trial edge's
+miss. A decision change must move the DCO by more than
 half the narrow step the right way, and a repeated decision must not move it the wrong way.
 `loop.settle_faults` counts the settling run's faults and `loop.in_lock_faults` the ten cycles',
 and `loop.lock_faults` is their sum. The locked power comes from the ten cycles.
 
-In `signoff sim` of this tree the settling run and the ten cycles gave no fault at typical and
-slow, so `lock_typical` is met, with 26.04 and 24.80 mW locked at ADC ratio 8. At fast the
-settling run held and the ten cycles gave one fault (`in_lock_faults` 1, 29.54 mW), so
-`lock_every_corner` stands in `signoff/pending`; the DCO there starts just after the bypass's
-release, whose drift of +24 Hz/ns at fast is the likely cause and is not yet taken out.
-`loop.settle_error_pct` reads 2.45, 2.39 and 0.56% and `loop.step_record_gap_pct` 3.18, 2.68
-and 5.93% at typical, slow and fast.
+{LOOP}
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
