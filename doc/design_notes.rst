@@ -3037,6 +3037,6 @@ before source stepping (typical, ratio 32, sample 1 and slow, ratio 8, sample 3)
 still skips it, and the bench runs a deck once more with it when the first run's log shows a
 failed operating point.
 
-The same run gave no duty at slow, ratio 9, sample 6, where the second and third periods counted
-10 and 10 input periods for 9. That is the reworked divider's miscount at 9 at slow (design
+The same run gave no duty at slow, ratio 9, sample 6, where all three periods counted 10 input
+periods for 9. That is the reworked divider's miscount at 9 at slow (design
 review N3 and ``adc_ratio_counts``), not a failure of the run.
