@@ -44,10 +44,9 @@ xadc adc_in adc_clk vdd 0 sg13g2_buf_8
 cwire adc_clk 0 100f
 
 * The toggle flop is set to one state, since its operating point is the balanced one and takes
-* some nanoseconds to resolve. Gmin stepping fails on nearly every sample and costs 30 to 60 s
-* before source stepping finds the operating point, so it is skipped, and the bench runs the deck
-* again with it where source stepping fails (one mismatch sample at fast). The shunts (1 nA a
-* node) let source stepping converge at slow.
+* some nanoseconds to resolve. Gmin stepping always fails on this deck and costs about 10 s
+* before source stepping finds the operating point, so it is skipped. The shunts (1 nA a node)
+* let source stepping converge at slow.
 .ic v(xdivider.xtoggle.master)={vdd} v(xdivider.xtoggle.master_b)=0
 + v(xdivider.xtoggle.slave)={vdd} v(xdivider.xtoggle.slave_b)=0
 * KLU is left out: at fast and ratio 31 it lost the control section's vectors on the resume

@@ -237,32 +237,6 @@ def bench_deck(template, corner, ratio=None):
     return "\n".join(head + body) + "\n"
 
 
-OPERATING_POINT_FAILED = ("Transient op failed", "operating point could not be simulated")
-GMIN_OFF = "gminsteps=0 "
-
-
-def run_deck(text, folder, name, may_fail=()):
-    """Run a deck written by bench_deck, and once more with gmin stepping if its operating point failed.
-
-    The decks skip gmin stepping, which fails on most samples and costs 30 to 60 s before source
-    stepping takes over, but at fast one mismatch sample of the divider converges only with it.
-    """
-    folder = Path(folder)
-    try:
-        return spice.run(text, folder, name, timeout=3600, may_fail=may_fail)
-    except spice.SimulationError:
-        log = folder / f"{name}.log"
-        failed = log.is_file() and any(words in log.read_text(errors="replace") for words in OPERATING_POINT_FAILED)
-        if not failed or GMIN_OFF not in text:
-            raise
-    print("note: the operating point failed without gmin stepping, so the deck runs again with it", flush=True)
-    again = folder / "gmin"
-    again.mkdir(parents=True, exist_ok=True)
-    if (folder / DRIVE_FILE).is_file():
-        (again / DRIVE_FILE).write_text((folder / DRIVE_FILE).read_text())
-    return spice.run(text.replace(GMIN_OFF, "", 1), again, name, timeout=3600, may_fail=may_fail)
-
-
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 
@@ -291,7 +265,7 @@ def main(argv=None):
         run = work / "deck"
         run.mkdir(parents=True, exist_ok=True)
         (run / DRIVE_FILE).write_text("\n".join(drive_lines(swing, resistance) + bias_lines()) + "\n")
-        log = run_deck(bench_deck(args.deck, corner, ratio), run, name, args.may_fail)
+        log = spice.run(bench_deck(args.deck, corner, ratio), run, name, timeout=3600, may_fail=args.may_fail)
     except (spice.SimulationError, dco.BenchError, measure.MeasureError, DriveError, OSError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         return 1
