@@ -3034,8 +3034,8 @@ former control section failed the same way, so the deck's changes were not the c
 stepping allowed the operating point converges there and the run gives 49.96% (deck run by hand
 from that run's folder). Gmin stepping fails on the other samples tried and costs 30 to 60 s
 before source stepping (typical, ratio 32, sample 1 and slow, ratio 8, sample 3), so the deck
-still skips it, and the bench runs a deck once more with it when the first run's log shows a
-failed operating point.
+still skips it, and that sample gives no figure (``adc_duty_ratio32`` in ``signoff/pending``)
+until its operating point is found without gmin stepping.
 
 The same run gave no duty at slow, ratio 9, sample 6, where all three periods counted 10 input
 periods for 9. That is the reworked divider's miscount at 9 at slow (design

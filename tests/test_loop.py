@@ -411,6 +411,15 @@ def test_run_phase_model_repeats_a_collapsed_step_once(monkeypatch, tmp_path):
     assert "Timestep too small" in reason
 
 
+def test_run_phase_model_starts_at_the_step_given(monkeypatch, tmp_path):
+    steps = []
+    monkeypatch.setattr(spice, "run", lambda deck, *args, **kwargs: steps.append(deck) or "")
+    first = loop.SETTLE_FIRST_STEP["fast"]
+    assert loop.run_phase_model(lambda max_step: max_step, tmp_path, "settle", 60, first_step=first) is None
+    assert steps == [first] and first < loop.SETTLE_MAX_STEP
+    assert loop.SETTLE_FIRST_STEP.get("typical", loop.SETTLE_MAX_STEP) == loop.SETTLE_MAX_STEP
+
+
 def test_run_phase_model_passes_other_failures_on(monkeypatch, tmp_path):
     def fake_run(deck, folder, name, timeout=1800, may_fail=()):
         raise spice.SimulationError("settle.sp: exit 1")

@@ -43,6 +43,10 @@ SETTLE_MAX_STEP = 50e-12
 # settling run at fast did at 8.2 us once the fit moved by 2e-9. Such a run is repeated once with
 # this ceiling, and the repeat is reported.
 RETRY_MAX_STEP = 40e-12
+# The sign-off voids a bench run that printed a simulator error, repeat or not. At fast the
+# settling run's step collapsed at 4.5 us under the 50 ps ceiling in the CI run of bb665a9, and
+# its repeat at 40 ps ran clean, so the settling run at fast starts there.
+SETTLE_FIRST_STEP = {"fast": 40e-12}
 # sg13g2_buf_1 at a fan-out of one to four, typical (gate_delay)
 DRIVER_DELAY = 60e-12
 
@@ -531,11 +535,11 @@ def phase_model_deck(title, corner, fit, config, phase0, stop, reference_lines, 
     return "\n".join(lines)
 
 
-def run_phase_model(deck, folder, name, timeout):
+def run_phase_model(deck, folder, name, timeout, first_step=SETTLE_MAX_STEP):
     """Run a phase-model deck built by deck(max_step), once more at RETRY_MAX_STEP if its time step
     collapsed. Returns the reason of the repeat, or None."""
     try:
-        spice.run(deck(SETTLE_MAX_STEP), folder, name, timeout=timeout)
+        spice.run(deck(first_step), folder, name, timeout=timeout)
         return None
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
@@ -605,7 +609,8 @@ def settle(work, corner, fit):
     phase0 = -(delay + START_PHASE_ERROR) * REF_HZ
     stop = SETTLE_CYCLES * REF_PERIOD + 2e-9
     retried = run_phase_model(lambda max_step: settling_deck(corner, fit, config, phase0, stop, max_step),
-                              work / "settle", "settle", 3 * 3600)
+                              work / "settle", "settle", 3 * 3600,
+                              first_step=SETTLE_FIRST_STEP.get(corner, SETTLE_MAX_STEP))
     t, (ref_clk, phase, early, clock, n_fine, n_frac, n_prop) = measure.read_wrdata(work / "settle" / "settle.txt", 7)
     vdd = spice.corner(corner)["vdd"]
     ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
