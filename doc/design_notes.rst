@@ -3040,3 +3040,20 @@ until its operating point is found without gmin stepping.
 The same run gave no duty at slow, ratio 9, sample 6, where all three periods counted 10 input
 periods for 9. That is the reworked divider's miscount at 9 at slow (design
 review N3 and ``adc_ratio_counts``), not a failure of the run.
+
+Loop run at fast voided
+-----------------------
+
+In the CI run of commit bb665a9 the settling run at fast stopped on a collapsed time step at
+4.5 us under its 50 ps ceiling, and the bench repeated it at 40 ps, as it does for such a stop,
+and printed the simulator's message with the repeat. The repeat settled (early share 0.53) and
+the ten cycles gave no fault (37.79 mW), but the sign-off voids a run that printed a simulator
+error, so ``lock_every_corner``, ``model_agreement`` and ``step_record_agreement`` had no value
+at fast and the run ended in ``SIGNOFF FAIL`` with the ``duty`` sample above. The settling run
+at fast now starts at 40 ps, the step that ran clean there, and the other corners keep 50 ps,
+since their settling verdicts follow small changes of the run (``loop-settling-verdict-fragile``).
+The whole run was not repeated after this change.
+
+The same CI run took 95.6 minutes of wall time and 589 CPU minutes. Its loop bench took 4137,
+3976 and 4272 CPU s at typical, slow and fast and started about 16 minutes in, so the whole run
+stays over its 75 minutes (``ci-cpu-time``).

@@ -230,7 +230,8 @@ cycles read at every corner, and an independent count of the ADC divider at ever
      - Start settled, use 50 steps a DCO cycle in the transistor cycles, and spread the new
        benches over the free cores.
      - CI time in the README.
-     - open: CI over its CPU budget (``ci-cpu-time`` in ``signoff/pending``)
+     - open: the CI run of bb665a9 took 95.6 minutes of wall time and 589 CPU minutes
+       (``ci-cpu-time`` in ``signoff/pending``)
 
 Review of the changes to the plan
 ---------------------------------
@@ -1140,9 +1141,9 @@ and a reset in lock at every corner file.
        ``load``.
      - ``adc_ratio_counts`` with loads both ways, and ``tspc_hold_tb`` at slow.
      - open: the rework is in the tree with the clock at 15 and 31 moved after the count's end;
-       the ``ratios`` bench gave 0, 3 and 0 miscounts at typical, slow and fast (at slow loads
-       from 8 and 9 took the word one count late) at 2754, 2948 and 3282 CPU s (``tobalo:spec:adc_ratio_counts`` and
-       ``ratios-bench-cpu`` in pending)
+       the ``ratios`` bench gave 0, 3 and 0 loads breaking the rule at typical, slow and fast in
+       the CI run of bb665a9 (at slow loads from 8 and 9 took the word one count late), at 3319,
+       3065 and 3344 CPU s (``tobalo:spec:adc_ratio_counts`` and ``ratios-bench-cpu`` in pending)
    * - M11
      - medium
      - The in-lock deck replaced the ADC divider and its driver by fitted capacitors and a
@@ -1265,11 +1266,12 @@ The tree as submitted has had no whole sign-off run. These findings stand open.
      - Cut the in-lock deck's and the ``duty`` deck's cost, and keep the loop bench's own CPU
        under about 40 minutes a corner.
      - The CPU table in the README and ``ci-cpu-time``.
-     - partly: the band search folds its runs, the in-lock run stops after ten cycles and takes
-       its DCO state from one probe, so the loop bench took 2664 CPU s at typical against 3493
-       (design notes, "Loop bench time and the in-lock start"); the in-lock deck holds its 3 ps
-       step and the second trial edge adds a period, so the bench stays over 40 minutes
-       (``loop-bench-cpu``), and the ``duty`` deck is unchanged
+     - partly: the band search folds its runs, the in-lock run stops after ten cycles, the
+       ``duty`` deck stops at the fourth clock edge at a 20 ps step, the ``ratios`` and
+       ``adc_crossing`` benches run one deck at a time, and the loop bench runs its reference
+       start and step response beside other stages; the CI run of bb665a9 still took 95.6
+       minutes and 589 CPU minutes, the loop bench 3976 to 4272 CPU s a corner with the reworked
+       ADC divider in its in-lock run (``ci-cpu-time``, ``loop-bench-cpu``, design review P3)
    * - N3
      - medium
      - In the ``duty`` bench at slow three of ten seeds at ratio 9 gave a period other than 9 with
@@ -1277,9 +1279,9 @@ The tree as submitted has had no whole sign-off run. These findings stand open.
        was not run at slow with the new drive at ratio 9.
      - Count ratio 9 at slow with the settled drive on the landed divider and on the rework.
      - ``adc_duty_ratio9`` (stretch) and ``adc_ratio_counts``.
-     - open: at slow the rework counted 28 at ratio 26 with the word held until its word flops'
-       clock inputs were moved off ``modulus1`` onto a buffer (design notes), a likely cause of
-       these seeds; ratio 9 at slow over ten seeds was not run again
+     - open: in the CI run of bb665a9 sample 6 at slow counted 10 input periods for 9 in
+       every period read, the other nine seeds gave 44.81 to 45.19%, and the ``ratios`` bench at
+       slow took the word one count late on three loads from 8 and 9 (``adc_ratio_counts``)
    * - N4
      - low
      - The ADC benches read the tank's swing at band 32 from a start at the operating point,
@@ -1293,8 +1295,10 @@ Reading of the ADC divider, second reference and loop-time landing
 
 This landing's change was read once before it was submitted: the netlists of the ADC divider,
 ``divider_control``, ``tspc_cell23`` and the bias block, the ``ratios``, ``duty``,
-``adc_crossing`` and loop benches' code, the pending list, and the CI run of this tree described
-in the README (CPU table). These findings stand open.
+``adc_crossing`` and loop benches' code, the pending list, and the CI run of commit bb665a9,
+which ended in ``SIGNOFF FAIL`` on a ``duty`` sample without an operating point and a voided
+loop run at fast (design notes). The tree as submitted has had no whole CI run since. These
+findings stand open.
 
 .. list-table::
    :header-rows: 1
