@@ -3052,7 +3052,9 @@ error, so ``lock_every_corner``, ``model_agreement`` and ``step_record_agreement
 at fast and the run ended in ``SIGNOFF FAIL`` with the ``duty`` sample above. The settling run
 at fast now starts at 40 ps, the step that ran clean there, and the other corners keep 50 ps,
 since their settling verdicts follow small changes of the run (``loop-settling-verdict-fragile``).
-The whole run was not repeated after this change.
+In ``signoff sim`` of the loop bench at fast after this change the settling run ran clean and
+wrote a record identical byte for byte to the CI run's repeat, so the stages after it take the
+same inputs. The whole CI run was not repeated after this change.
 
 The same CI run took 95.6 minutes of wall time and 589 CPU minutes. Its loop bench took 4137,
 3976 and 4272 CPU s at typical, slow and fast and started about 16 minutes in, so the whole run
