@@ -31,8 +31,9 @@ START_S = 8e-9
 # every ratio has two settled periods for its period error.
 AFTER_LOAD = 2
 # The period error leaves out the first period after the load period. After a switch between
-# the toggle flop and the pulse output that period runs 1 to 2 ps off at typical, and the next
-# lies within 0.1 ps of the ratio.
+# the toggle flop and the pulse output that period runs 1 to 5 ps off at typical (5.17 ps for 15
+# to 16), cause not found, and the later ones lie within 0.25 ps of the ratio at typical and
+# 0.71 ps at slow (CI run of bb665a9).
 SETTLING = 1
 # The word sources change this long after the edge that ends a load period, once load is low,
 # and the divider's word latches take them when load next rises.
