@@ -577,11 +577,12 @@ def test_transistor_deck_stops_after_ten_cycles():
 def recorded_stages(monkeypatch, tmp_path, agreement_error=None):
     """loop.main on the stages of a recorded typical run, each stage replaced by its record.
 
-    The settling run waits for the reference's start, and the in-lock run for the step response,
-    so the bench only finishes when each pair runs side by side.
+    The settling run waits for the detector-zero run, which follows the reference's start, and the
+    in-lock run waits for the step response, so the bench only finishes when each pair runs side
+    by side.
     """
     summary = json.loads((CASES / "loop_summary_typical.json").read_text())
-    started = {name: threading.Event() for name in ("reference", "agreement")}
+    started = {name: threading.Event() for name in ("reference", "zero", "agreement")}
     calls = []
 
     def stage(name, value, waits_for=None, marks=None):
@@ -599,9 +600,9 @@ def recorded_stages(monkeypatch, tmp_path, agreement_error=None):
     args = argparse.Namespace(corner="typical", jobs=3, whole_against=None)
     monkeypatch.setattr(loop, "bench_start", lambda *a, **k: (args, tmp_path))
     monkeypatch.setattr(loop, "fit_dco", stage("fit", summary["fit"]))
-    monkeypatch.setattr(loop, "settle", stage("settle", summary["settling"], waits_for="reference"))
+    monkeypatch.setattr(loop, "settle", stage("settle", summary["settling"], waits_for="zero"))
     monkeypatch.setattr(loop, "reference_start", stage("reference", summary["reference"], marks="reference"))
-    monkeypatch.setattr(loop, "detector_zero", stage("zero", summary["zero"]))
+    monkeypatch.setattr(loop, "detector_zero", stage("zero", summary["zero"], marks="zero"))
     monkeypatch.setattr(loop, "in_lock", stage("in_lock", summary["in_lock"], waits_for="agreement"))
     monkeypatch.setattr(loop, "step_agreement", stage("agreement", agreement_error or summary["agreement"],
                                                       marks="agreement"))

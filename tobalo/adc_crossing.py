@@ -15,7 +15,8 @@ from tobalo.loop import child_cpu_seconds
 ROOT = spice.ROOT
 INPUT_PERIOD = 1 / adc_drive.TANK_HZ
 RATIOS = (32, 31, 15, 8)
-STEP_PS = 6.0
+# the ratios bench counts periods at this step too
+STEP_PS = 12.0
 # The word is loaded during the supply ramp. Counting starts late, since from a supply ramp the
 # bias block took 14 ns at slow before the ADC clock ran (a gap from 1.3 to 15.2 ns at ratio 8).
 LOAD_RELEASE_S = 2e-9
@@ -54,7 +55,7 @@ def deck(ratio, corner, drive):
         "xdrive_load load load_in vdd vss sg13g2_buf_1",
         "",
         ".save v(tank_p) v(tank_n) v(adc_clk)",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran {STEP_PS:g}p {stop:.6g} 0 {STEP_PS:g}p",
         ".control",
         "set num_threads=1",

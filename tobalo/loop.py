@@ -58,8 +58,13 @@ PROBE_CYCLES = 7
 
 # detector zero with the transistor divider
 ZERO_ALIGN_S = 14e-9
-ZERO_STEPS = 7
-ZERO_FIRST_STEP = 16e-12
+# The search starts from a fixed guess, so that it needs no settling run and runs beside it. The
+# zeros lay at 55.5, 80.7 and 40.6 ps at typical, slow and fast (CI run of bb665a9), and eight
+# halving steps from 32 ps reach 63.75 ps either side of the guess and end at the 0.25 ps step
+# that the seven from 16 ps ended at.
+ZERO_GUESS_S = 60e-12
+ZERO_STEPS = 8
+ZERO_FIRST_STEP = 32e-12
 # the retimed decision is read this long after the reference edge, past the falling edge
 DECISION_READ_S = 7e-9
 
@@ -459,6 +464,12 @@ def flip_bracket(offsets, decisions):
     return 0.5 * (low + high), high - low
 
 
+def reference_and_zero(work, corner, fit, jobs=1):
+    """The reference's start, then the detector's zero found from it."""
+    reference = reference_start(work / "reference", corner, jobs)
+    return reference, detector_zero(work / "zero", corner, fit, reference, ZERO_GUESS_S)
+
+
 def detector_zero(work, corner, fit, reference, guess):
     """Offset of the divided edge after ref_clk at which the detector flips, on transistors."""
     vdd = spice.corner(corner)["vdd"]
@@ -757,6 +768,11 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
                 level = vdd if (band >> bit) & 1 else 0.0
                 lines.append(f".ic v(xpll.xdco.{node})={level}")
     lines.append(dco.ic_line(dco_state, "xpll.xdco"))
+    # Every node kept took about 85 kB a time point, some 4.6 GB a run; the control section reads
+    # these alone.
+    kept = ["v(tank_d)", "v(fb_d)", "v(early_logic)", "v(ref_clk_logic)", "v(xpll.ref_clk)", "v(adc_clk)",
+            "i(vdd)", "i(vdd_dco)"] + [f"v(lg_{net})" for nets in groups for net in nets]
+    lines += [(".save " if start == 0 else "+ ") + " ".join(kept[start:start + 8]) for start in range(0, len(kept), 8)]
     lines.append(f".tran {STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}")
 
     half = vdd / 2
@@ -1284,15 +1300,15 @@ def main(argv=None):
     fit = fit_dco(work / "dco", args.corner, args.jobs)
     fit_cpu = child_cpu_seconds()
 
-    # The reference's start does not need the settling run, and the step response needs no
-    # transistor run, so each runs beside the stage before it. Their CPU is counted with it.
+    # The reference's start and the detector's zero do not need the settling run, and the step
+    # response needs no transistor run, so each runs beside the stage before it. Their CPU is
+    # counted with it.
     side = ThreadPoolExecutor(max_workers=1)
-    reference_job = side.submit(reference_start, work / "reference", args.corner, max(1, args.jobs - 1))
+    reference_job = side.submit(reference_and_zero, work, args.corner, fit, max(1, args.jobs - 1))
     settling = settle(work, args.corner, fit)
-    reference = reference_job.result()
+    reference, zero = reference_job.result()
     settle_cpu = child_cpu_seconds() - fit_cpu
     agreement_job = side.submit(step_agreement, work / "agreement", args.corner, fit, settling, reference)
-    zero = detector_zero(work / "zero", args.corner, fit, reference, settling["lock_point_ps"] * 1e-12)
     lock = in_lock(work, args.corner, fit, settling, reference, zero)
     power = lock["power_mw"]
 
@@ -1301,7 +1317,7 @@ def main(argv=None):
     faults = settle_faults + in_lock_faults
     summary = dict(corner=args.corner, fit=fit, settling=settling, reference=reference, zero=zero, in_lock=lock,
                    power_mw=power,
-                   cpu_s=dict(fit=fit_cpu, settling_and_reference=settle_cpu),
+                   cpu_s=dict(fit=fit_cpu, settling_reference_and_zero=settle_cpu),
                    wall_s=time.time() - started, settle_faults=settle_faults, in_lock_faults=in_lock_faults,
                    lock_faults=faults)
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
@@ -1368,11 +1384,11 @@ def main(argv=None):
         side.shutdown()
     rest_cpu = child_cpu_seconds() - fit_cpu - settle_cpu
     summary["agreement"] = agreement
-    summary["cpu_s"]["alignment_in_lock_and_step"] = rest_cpu
+    summary["cpu_s"]["in_lock_and_step"] = rest_cpu
     (work / "loop.json").write_text(json.dumps(summary, indent=1))
     print_agreement(agreement)
-    print(f"cpu seconds: fit {fit_cpu:.0f}, settling run beside the reference's start {settle_cpu:.0f}, "
-          f"detector zero and in-lock run beside the step response {rest_cpu:.0f}")
+    print(f"cpu seconds: fit {fit_cpu:.0f}, settling run beside the reference's start and the detector zero "
+          f"{settle_cpu:.0f}, in-lock run beside the step response {rest_cpu:.0f}")
     return 0
 
 
