@@ -3059,3 +3059,44 @@ same inputs. The whole CI run was not repeated after this change.
 The same CI run took 95.6 minutes of wall time and 589 CPU minutes. Its loop bench took 4137,
 3976 and 4272 CPU s at typical, slow and fast and started about 16 minutes in, so the whole run
 stays over its 75 minutes (``ci-cpu-time``).
+
+Sign-off run time, fourth attempt
+---------------------------------
+
+The loop bench's path in the CI run of commit bb665a9 was its fit, the settling run, the
+detector-zero deck and the in-lock run, one after the other. At fast they ended 2.2, 13.4, 18.9
+and 70.5 minutes after the bench started, and the bench started 17.2 minutes into the sign-off
+run. The detector-zero deck needed only the reference's start, except for its first guess, which
+was the settling run's lock point. It now starts from a fixed 60 ps guess with eight halving
+steps from 32 ps (63.75 ps of reach either side, last step 0.25 ps as before), and runs after
+the reference's start beside the settling run. In ``signoff sim`` of the loop bench at fast
+(schematic, this machine otherwise nearly idle) the zero came out at 40.30 ps with a 0.62 ps
+bracket, against 40.61 ps and 0.28 ps from the former guess in the CI run. The first edge was
+aimed 0.56 ps from the zero, the decision changed at the seventh of the ten cycles, and
+``lock_faults`` was 0. The bench took 53 minutes of wall time there, the in-lock run about 40.
+
+The in-lock deck kept every node of the circuit, about 85 kB a time point and 4.6 GB a run, with
+three such runs side by side in the sign-off run. It now keeps the vectors that its control
+section reads. A 3 ns run of the CI run's deck at typical wrote the same record byte for byte
+with and without the ``.save`` line, and their times differed by less than the machine's noise.
+
+A 4 ps step ceiling in the in-lock deck was tried on the first 12 ns of the same deck. It cut the
+time points by 21%, but the error control then chose steps of 3.85 ps on average with a 15.8 fs
+scatter from cycle to cycle (5.0 fs at 3 ps), so the trapezoidal frequency shift would follow the
+circuit's activity by some 13 kHz, close to the narrow proportional step. The ceiling stays at
+3 ps. A 5 ps ceiling gained only 4% more.
+
+The crossing bench counted periods at a 6 ps step, half the ``ratios`` bench's. At its 12 ps
+and with KLU it gave 0 miscounts at both crossings and the same duties within 0.01% at ratios
+32, 31, 15 and 8 (``signoff sim`` at slow with -40 C and at fast with 1.14 V and 125 C,
+schematic), in 586 and 591 CPU s a point against 2245 and 1128 s in the CI run of bb665a9.
+
+The CI run of commit 5068281, with these three changes, took 90.5 minutes of wall time (5428 s)
+and 578 CPU minutes, against 95.6 and 589 for bb665a9, and ended in ``SIGNOFF OPEN``. The loop
+benches started 15 minutes in and their in-lock runs 27 to 29 minutes in (30 to 36 before), and
+they ended 78 to 83 minutes in, beside the ``ratios`` benches, which now end with them. Every
+row met before is met, and ``lock_every_corner`` is met at fast again (first decision change at
+the seventh cycle). The detector-zero brackets widened to 0.76, 0.58 and 0.62 ps at typical,
+slow and fast (design review P6). The 75 minutes stays out of reach: the loop and ratios
+benches alone run 63 to 68 minutes under the machine's load once the specification's 90 duty
+runs have been started (``ci-cpu-time``).

@@ -1313,8 +1313,8 @@ findings stand open.
    * - P1
      - medium
      - The first ADC clock period after a switch between the toggle flop's output and the pulse
-       output at 15 and 31 runs 1 to 5 ps off its ratio (5.17 ps for 15 to 16 at typical,
-       ``ratios`` bench). The cause is not found, and the period error is read from the second
+       output at 15 and 31 runs 1 to 10 ps off its ratio (5.17 ps for 15 to 16 at typical in the
+       ``ratios`` bench, -4.2 and -10.3 ps in two runs of a walk deck). The cause is not found, and the period error is read from the second
        period after each load, so the ``adc_period_error`` row does not see it.
      - Find the edge that moves (the mux's two paths differ by 6 ps at 15 to 16) and balance it,
        or hold the row on the first period as well.
@@ -1357,4 +1357,80 @@ findings stand open.
        delay is off by up to that much.
      - Measure the edge in the model bench at each corner (M12).
      - ``divider_tb`` and the model bench.
+     - open
+   * - P6
+     - medium
+     - The detector-zero search from its fixed 60 ps guess ended with brackets of 0.76, 0.58 and
+       0.62 ps at typical, slow and fast, against 0.45, 0.16 and 0.28 ps from the settling run's
+       lock point (CI runs of 5068281 and bb665a9), because its last halving steps all fell on
+       one side. The first in-lock edge then lies up to 0.64 ps from the zero, and the decision
+       changed at the fifth, fourth and seventh of the ten cycles, so a wider bracket at fast
+       could leave the ten cycles without a change.
+     - Halve towards the zero from both sides until the bracket is under a stated width, or
+       start the aim from the bracket's middle once it is under that width.
+     - ``lock_every_corner`` and the printed bracket.
+     - open
+
+Review of the ADC clock and in-lock landing
+-------------------------------------------
+
+An independent review of the landing that answered M1 to M13 and F1 to F4 found the following.
+The full failing cases and the runs that show them are in the design review document under the
+same ids. Each stands open in ``signoff/pending`` for the next work on the ADC divider, which
+comes before its first two cells are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 34 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Covered by
+     - Status
+   * - T1
+     - high
+     - At ratios 8 and 9 the toggle's skip, the ``arrived`` flop and the word flops sample
+       ``load`` apart, so a load that reaches the divider 216 to 270 ps later than the
+       ``ratios`` bench's own breaks the load rule at typical, and nothing bounds that delay.
+     - ``ratios`` bench with the load delayed and swept through the capture point.
+     - open
+   * - T2
+     - high
+     - At ratio 9 the first cell swallows twice on mismatch samples (sample 6 at slow, samples 6
+       and 9 at ss, 1.14 V, -40 C with wcs passives), with ``load`` held, and no gating row runs
+       mismatch at an odd ratio.
+     - Counts at 9, 11, 15 and 31 over ten mismatch samples at slow and at the cold crossing.
+     - open
+   * - T3
+     - low
+     - The logic's documents and release cases give the bypass release as 9 to 14 kHz, against
+       -37 to -152 kHz from the ``dco`` bench.
+     - Logic bench release cases at the measured step.
+     - open
+   * - T4
+     - low
+     - P1 understated the first period after a switch (-10.3 ps recorded); P1 now gives it.
+     - ``ratios`` first-period figure.
+     - fixed
+   * - T5
+     - low
+     - The load rule takes floor(length + 0.25), so a load period 78 ps short of the shorter
+       ratio passes.
+     - A test in which 7.9 input periods for 31 to 8 is a runt.
+     - open
+   * - T6
+     - low
+     - A write of the running ratio stretches one ADC period by half a count, stated nowhere.
+     - Logic bench case with a repeated write.
+     - open
+   * - T7
+     - low
+     - The README's ten-cycle rows came from a tree before the ADC path.
+     - README table, now from the CI run of 5068281.
+     - fixed
+   * - T8
+     - low
+     - The logic bench's reset case passes on the M5 failure, since the divider keeps its word.
+     - Logic bench reset case with the divider's word modelled.
      - open

@@ -64,56 +64,53 @@ devices are silent in transient.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | 2.901 | 2.790 | 3.021 | at most 3.14 | `dco` bench, schematic, CI run of bb665a9 |
-| highest DCO frequency (GHz) | 3.559 | 3.451 | 3.673 | at least 3.26 | `dco` bench, schematic, CI run of bb665a9 |
-| smallest band overlap, fitted pairs net of the fit error (%) | 33.1 | 22.3 | 45.9 | at least 20 | `dco` bench, schematic, CI run of bb665a9 |
-| largest fine step (kHz) | 32.3 | 31.3 | 41.3 | at most 50 | `dco` bench, schematic, CI run of bb665a9 |
+| lowest DCO frequency (GHz) | 2.901 | 2.790 | 3.021 | at most 3.14 | `dco` bench, schematic, CI run of 5068281 |
+| highest DCO frequency (GHz) | 3.559 | 3.451 | 3.673 | at least 3.26 | `dco` bench, schematic, CI run of 5068281 |
+| smallest band overlap, fitted pairs net of the fit error (%) | 33.1 | 22.3 | 45.9 | at least 20 | `dco` bench, schematic, CI run of 5068281 |
+| largest fine step (kHz) | 32.3 | 31.3 | 41.3 | at most 50 | `dco` bench, schematic, CI run of 5068281 |
 | largest fine-bank carry step (LSB, kHz) | 1.03, 22.7 (63 to 64) | 1.11, 24.6 (31 to 32) | 1.20, 26.2 (63 to 64) | for the limit cycle | `dco` bench, lock band |
 | small units against the fine LSB (frac, prop) | 1/16.05, 1/32.03 | 1/16.10, 1/32.54 | 1/16.09, 1/31.51 | within 3% over corners | `dco` bench |
 | DCO pushing by tail current (MHz/mA) | -3.32 | -2.41 | -5.07 | for the noise model | `dco` bench, band 32 |
 | DCO pushing by `vdd_dco` (MHz/V) | -22.7 | -19.3 | -31.1 | for the noise model | `dco` bench, band 32 |
 | tail filter time constant (us) | 7.95 | 8.60 | 6.33 | settled before the first count by the bypass | `dco` bench, small-signal sweep of the filter |
 | DCO step at the bypass's release (kHz), its first drift (Hz/ns) | -56.5, +7.1 | -37.3, +4.3 | -152.3, +24.1 | | `dco` bench, release run and pushing |
-| loop bandwidth after trim (MHz) | 2.28 | 2.07 | 2.25 | 1.5 to 2.5 | `model` bench, seed nearest to leaving the window of five cycle-mode seeds, CI run of bb665a9 |
+| loop bandwidth after trim (MHz) | 2.28 | 2.07 | 2.25 | 1.5 to 2.5 | `model` bench, seed nearest to leaving the window of five cycle-mode seeds, CI run of 5068281 |
 | loop bandwidth over the five seeds (MHz), trimmed Kp | 2.11 to 2.28, 15 to 16 | 1.95 to 2.21, 17 to 19 | 2.25 to 2.26, 14 | | `model` bench |
-| closed-loop peaking (dB) | 0.53 | 0.55 | 0.49 | at most 1.5 | `model` bench, CI run of bb665a9 |
-| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.12 | 0.13 | 0.13 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included, CI run of bb665a9 |
-| limit cycle at the largest fine carry (ps pk-pk) | 0.14 | 0.16 | 0.16 | at most 1 | `model` bench, noiseless narrow gear, CI run of bb665a9 |
-| reset to lock, with the bypass's release (us) | 405.85 | 405.85 | 405.85 | at most 500 | `model` bench, cycle mode of the RTL, CI run of bb665a9 |
+| closed-loop peaking (dB) | 0.53 | 0.55 | 0.49 | at most 1.5 | `model` bench, CI run of 5068281 |
+| integrated jitter 10 kHz to 50 MHz (ps rms, estimate) | 0.12 | 0.13 | 0.13 | at most 1.5 (stretch 1.2) | `model` bench, limit cycle included, CI run of 5068281 |
+| limit cycle at the largest fine carry (ps pk-pk) | 0.14 | 0.16 | 0.16 | at most 1 | `model` bench, noiseless narrow gear, CI run of 5068281 |
+| reset to lock, with the bypass's release (us) | 405.85 | 405.85 | 405.85 | at most 500 | `model` bench, cycle mode of the RTL, CI run of 5068281 |
 | free-running DCO at 1 MHz (dBc/Hz, estimate) | -121.9 | -121.6 | -121.5 | plan -117 | `model` bench, ISF, `.noise` and pushing |
-| ADC clock loads breaking the load rule, ratios 8 to 32, each loaded from a lower and a higher one | 0 | 3 | 0 | 0 | `ratios` bench, schematic, CI run of bb665a9 |
-| largest ADC clock period error, ratios 8 to 32, second period after each load (ps) | 0.25 | 0.71 | 0.36 | at most 1 (project row) | `ratios` bench, schematic, CI run of bb665a9 |
-| ADC clock duty at ratio 8, ten mismatch seeds, worst of three periods (%) | 50.21 to 50.57 | 50.21 to 50.65 | 50.09 to 50.40 | 49 to 51 | `duty` bench, schematic, CI run of bb665a9 |
-| ADC clock duty at ratio 32, ten mismatch seeds, worst of three periods (%) | 49.95 to 50.04 | 49.91 to 50.02 | 49.94 to 50.02, one seed without an operating point (not met) | 49 to 51 | `duty` bench, schematic, CI run of bb665a9 |
-| ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.67 to 44.96 | 44.81 to 45.19, one seed counting 10 | 44.65 to 44.89 | 43.94 to 44.94 (stretch) | `duty` bench, schematic, CI run of bb665a9 |
-| ADC clock duty at ratio 15, worst of three periods (%) | 52.09 | 51.62 | 52.45 | 45 to 55 (project row) | `duty` bench, schematic, no mismatch, CI run of bb665a9 |
-| ADC clock duty at ratio 31, worst of three periods (%) | 50.94 | 50.70 | 51.19 | 45 to 55 (project row) | `duty` bench, schematic, no mismatch, CI run of bb665a9 |
-| ADC clock periods missing or wrong at ratios 32, 31, 15 and 8, ss, 1.14 V, -40 C, wcs | | 0 of 12 | | 0 (project row) | `adc_crossing` bench, schematic, CI run of bb665a9 |
-| the same at ff, 1.14 V, 125 C, bcs | | | 0 of 12 | 0 (project row) | `adc_crossing` bench, schematic, CI run of bb665a9 |
-| ten cycles on transistors: divided periods of 32 DCO periods | 11 of 11 | 11 of 11 | 11 of 11 | every one | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 0 | at least one | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| ten cycles on transistors: phase error about the detector zero (ps) | -0.15 to 0.48 | -0.25 to 0.59 | -0.12 to 0.48 | | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -37 | -30 | -57 | 30 to 40 (design review C1) | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.071 | -0.067 | -0.082 | | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 1.0 | 0.9 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run of eeea3de, before the ADC path and the slow tail filter |
-| `loop.lock_faults` (settling run, ten cycles) | 0 (0, 0) | 1 (1, 0) | 0 (0, 0), run voided | 0 | `loop` bench, CI run of bb665a9 |
-| settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 212, 205 | 197, 190 | 357, 361 | | `loop` bench, step stage (schematic blocks, phase-model DCO), CI run of bb665a9 |
-| `loop.settle_error_pct` | 3.30 | 3.55 | 1.12 | at most 20 | `loop` bench, step stage, CI run of bb665a9 |
-| `loop.step_record_gap_pct`: largest gap of the two records' 16-cycle means after the step, each about its own lock point | 4.47 | 4.92 | 5.57 | at most 10 (project row) | `loop` bench, step stage, CI run of bb665a9 |
-| the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 323, 332, 2.8 | 308, 345, 12.0 | 402, 402, 0.0 | | `loop` bench, step stage, CI run of bb665a9 |
-| supply power in lock, ADC ratio 8 (mW) | 30.05 | 25.56 | 37.79 | at most 90 (typical) | `loop` bench, ten cycles with the ADC path on transistors, CI run of bb665a9 |
+| ADC clock loads breaking the load rule, ratios 8 to 32, each loaded from a lower and a higher one | 0 | 3 | 0 | 0 | `ratios` bench, schematic, CI run of 5068281 |
+| largest ADC clock period error, ratios 8 to 32, second period after each load (ps) | 0.25 | 0.71 | 0.36 | at most 1 (project row) | `ratios` bench, schematic, CI run of 5068281 |
+| ADC clock duty at ratio 8, ten mismatch seeds, worst of three periods (%) | 50.21 to 50.57 | 50.21 to 50.65 | 50.09 to 50.40 | 49 to 51 | `duty` bench, schematic, CI run of 5068281 |
+| ADC clock duty at ratio 32, ten mismatch seeds, worst of three periods (%) | 49.95 to 50.04 | 49.91 to 50.02 | 49.94 to 50.02, one seed without an operating point (not met) | 49 to 51 | `duty` bench, schematic, CI run of 5068281 |
+| ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.67 to 44.96 | 44.81 to 45.19, one seed counting 10 | 44.65 to 44.89 | 43.94 to 44.94 (stretch) | `duty` bench, schematic, CI run of 5068281 |
+| ADC clock duty at ratio 15, worst of three periods (%) | 52.09 | 51.62 | 52.45 | 45 to 55 (project row) | `duty` bench, schematic, no mismatch, CI run of 5068281 |
+| ADC clock duty at ratio 31, worst of three periods (%) | 50.94 | 50.70 | 51.19 | 45 to 55 (project row) | `duty` bench, schematic, no mismatch, CI run of 5068281 |
+| ADC clock periods missing or wrong at ratios 32, 31, 15 and 8, ss, 1.14 V, -40 C, wcs | | 0 of 12 | | 0 (project row) | `adc_crossing` bench, schematic, CI run of 5068281 |
+| the same at ff, 1.14 V, 125 C, bcs | | | 0 of 12 | 0 (project row) | `adc_crossing` bench, schematic, CI run of 5068281 |
+| ten cycles on transistors: divided periods of 32 DCO periods | 10 of 10 | 10 of 10 | 10 of 10 | every one | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 1 (-34.3 kHz) | at least one | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| ten cycles on transistors: corrections of the wrong sign | 0 | 0 | 0 | 0 | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| ten cycles on transistors: phase error about the detector zero (ps) | -0.64 to -0.02 | -0.43 to 0.45 | 0.03 to 0.58 | | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| ten cycles on transistors: DCO drift with the code steps taken out (Hz/ns) | -33 | -23 | -67 | 30 to 40 (design review C1) | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| ten cycles on transistors: `ref_clk` delay drift a cycle (ps) | -0.069 | -0.079 | +0.033 | | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| ten cycles on transistors: largest frequency change between cycles with the decision repeated (kHz) | 0.4 | 0.3 | 0.8 | under half the narrow step (8 kHz) | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
+| `loop.lock_faults` (settling run, ten cycles) | 0 (0, 0) | 1 (1, 0) | 0 (0, 0) | 0 | `loop` bench, CI run of 5068281 |
+| settling after a 20 ps reference step, within 2 ps: settling deck, cycle mode (cycles) | 212, 205 | 197, 190 | 357, 361 | | `loop` bench, step stage (schematic blocks, phase-model DCO), CI run of 5068281 |
+| `loop.settle_error_pct` | 3.30 | 3.55 | 1.12 | at most 20 | `loop` bench, step stage, CI run of 5068281 |
+| `loop.step_record_gap_pct`: largest gap of the two records' 16-cycle means after the step, each about its own lock point | 4.47 | 4.92 | 5.57 | at most 10 (project row) | `loop` bench, step stage, CI run of 5068281 |
+| the same within 1 ps: settling deck, cycle mode (cycles), apart (%) | 323, 332, 2.8 | 308, 345, 12.0 | 402, 402, 0.0 | | `loop` bench, step stage, CI run of 5068281 |
+| supply power in lock, ADC ratio 8 (mW) | 30.05 | 25.56 | 37.79 | at most 90 (typical) | `loop` bench, ten cycles with the ADC path on transistors, CI run of 5068281 |
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
 | reference buffer added jitter (fs rms, estimate) | 186 | 238 | 145 | 300 (budget) | `ref_buffer_tb`, from `.noise` and the edge slope |
 | reference buffer supply current (uA) | 254 | 214 | 355 | 500 (budget) | `ref_buffer_tb` |
 
-Rows that name the CI run of commit bb665a9 come from `.ci/run` of that commit on a clean clone
-with an empty HOME. Its `loop` run at fast was voided by the sign-off for a repeated settling run
-(see below), and its figures there are the bench's own print. The five-seed bandwidth row comes
-from the sign-off run of commit 3f3447d, the ten-cycle rows that name eeea3de from that commit's
-loop bench, the `logic` figures from `signoff sim signoff/tobalo.toml logic`, the
+Rows that name the CI run of commit 5068281 come from `.ci/run` of that commit on a clean clone
+with an empty HOME. The five-seed bandwidth row comes from the sign-off run of commit 3f3447d, the `logic` figures from `signoff sim signoff/tobalo.toml logic`, the
 `ref_buffer_tb` figures from `signoff sim` of that bench at each corner on this reference buffer,
 and the `bbpd_tb` figures from the sign-off run of commit 136b28a, whose detector this tree keeps.
 The sign-off run repeats every bench at every corner with the same fixed seeds.
@@ -165,7 +162,7 @@ passives (10 of 12 periods missing or wrong), because the reference gave 63.5 uA
 `cml_cell23` barely swung (design review M9). The CML cells and buffers now take their current
 from a second reference whose source resistor is mostly rsil, 134 uA at typical, 99 uA at slow
 and cold and 178 uA at fast and hot, while the DCO's output stays on the rppd reference at 200 to
-212 uA (`bias_tb` by `signoff sim`). In the CI run of commit bb665a9, on the reworked
+212 uA (`bias_tb` by `signoff sim`). In the CI run of commit 5068281, on the reworked
 divider, the `adc_crossing` bench counted every period of ratios 32, 31, 15 and 8 at both
 crossings (`adc_clock_slow_cold` and `adc_clock_fast_hot_low_supply`).
 
@@ -194,15 +191,13 @@ half the narrow step the right way, and a repeated decision must not move it the
 `loop.settle_faults` counts the settling run's faults and `loop.in_lock_faults` the ten cycles',
 and `loop.lock_faults` is their sum. The locked power comes from the ten cycles.
 
-In the CI run of commit bb665a9 the settling run and the ten cycles gave no fault at typical, so
-`lock_typical` is met, with 30.05 mW locked at ADC ratio 8 (26.04 mW before the second
-reference). At slow the ten cycles held, but the settling run's early share over its last 200
-cycles read 0.35 against 0.40 to 0.60, so `lock_every_corner` stays in `signoff/pending` (its
-verdict follows small changes of the fit, `loop-settling-verdict-fragile`). At fast both held
-(37.79 mW), but the settling run had stopped on a collapsed step at 50 ps and was repeated at
-40 ps, and the sign-off voids a run that printed a simulator error, so the settling run at fast
-now starts at 40 ps. `loop.settle_error_pct` reads 3.30, 3.55 and 1.12% and
-`loop.step_record_gap_pct` 4.47, 4.92 and 5.57% at typical, slow and fast.
+In the CI run of commit 5068281 the settling run and the ten cycles gave no fault at typical, so
+`lock_typical` is met, with 30.04 mW locked at ADC ratio 8. At slow the ten cycles held, but the
+settling run's early share over its last 200 cycles read 0.35 against 0.40 to 0.60, so
+`lock_every_corner` stays in `signoff/pending` (its verdict follows small changes of the fit,
+`loop-settling-verdict-fragile`). At fast both held (37.79 mW), with the settling run started at
+a 40 ps step. `loop.settle_error_pct` reads 3.30, 3.55 and 1.12% and `loop.step_record_gap_pct`
+4.47, 4.92 and 5.57% at typical, slow and fast.
 
 ![DCO bands at typical](doc/plots/tuning_typical.png)
 
@@ -219,20 +214,20 @@ hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and
 
 | bench | typical | slow | fast | plan's budget a corner |
 |---|---|---|---|---|
-| `dco` (28 to 32 transients with the banks folded, a bank deck, a carry deck, a release run and the filter's sweep) | 94 s | 106 s | 109 s | 8 min |
-| `model` (DCO fit and lock band, carries, pushing, release, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 164 s | 161 s | 164 s | 15 min |
-| `ratios` (48 loads from below and above in four runs, one at a time, the load period and two periods after each) | 3319 s | 3065 s | 3344 s | 18 min |
-| `duty` (one DCO run and one deck a run, ten mismatch seeds at ratios 8, 32 and 9, one run at 15 and 31) | 2331 s in 32 runs | 2439 s in 32 runs | 2472 s in 31 runs | 1 min a run |
-| `adc_crossing` (one DCO run and four decks a point, one at a time) | | 2245 s at -40 C | 1128 s at 1.14 V and 125 C | |
-| `loop`: DCO fit; settling run beside the reference's start; detector zero and ten transistor cycles with the ADC path beside the step response | 139, 391, 3607 s | 139, 367, 3470 s | 155, 630, 3487 s | |
+| `dco` (28 to 32 transients with the banks folded, a bank deck, a carry deck, a release run and the filter's sweep) | 101 s | 94 s | 83 s | 8 min |
+| `model` (DCO fit and lock band, carries, pushing, release, 20 kicks and `.noise` at 24 bias points with the banks folded, reference buffer and detector `.noise`, five cycle-mode seeds) | 166 s | 161 s | 159 s | 15 min |
+| `ratios` (48 loads from below and above in four runs, one at a time, the load period and two periods after each) | 3676 s | 3502 s | 3685 s | 18 min |
+| `duty` (one DCO run and one deck a run, ten mismatch seeds at ratios 8, 32 and 9, one run at 15 and 31) | 2265 s in 32 runs | 2108 s in 32 runs | 2442 s in 31 runs | 1 min a run |
+| `adc_crossing` (one DCO run and four decks a point at a 12 ps step, one at a time) | | 776 s at -40 C | 815 s at 1.14 V and 125 C | |
+| `loop`: DCO fit; settling run beside the reference's start and the detector zero; ten transistor cycles with the ADC path beside the step response | 185, 818, 3351 s | 177, 781, 3189 s | 205, 887, 3453 s | |
 | `logic` (37 cycle-mode cases and the Icarus reset test) | 35 s, 48 s with the library build | | | |
 
-Every time but the `logic` bench's comes from the CI run of commit bb665a9, in which the
+Every time but the `logic` bench's comes from the CI run of commit 5068281, in which the
 sign-off command ran eight jobs at once on the eight cores, so each figure carries the machine's
-load. The whole `.ci/run` took 95.6 minutes of wall time and 589 CPU
-minutes (user and system, by `/usr/bin/time`), against the 75 minutes it must stay under
-(`ci-cpu-time` in `signoff/pending`). The loop bench is the longest job, and it starts only once
-the `duty` runs have all been started, about 16 minutes in.
+load. The whole `.ci/run` took 90.5 minutes of wall time (5428 s) and 578 CPU minutes (user and
+system, by `/usr/bin/time`), against the 75 minutes it must stay under (`ci-cpu-time` in
+`signoff/pending`). The `loop` and `ratios` benches are the longest jobs, and they start only once
+the `duty` runs of the specification's rows have all been started, about 15 minutes in.
 
 ## Sign-off
 
