@@ -3070,7 +3070,7 @@ run. The detector-zero deck needed only the reference's start, except for its fi
 was the settling run's lock point. It now starts from a fixed 60 ps guess with eight halving
 steps from 32 ps (63.75 ps of reach either side, last step 0.25 ps as before), and runs after
 the reference's start beside the settling run. In ``signoff sim`` of the loop bench at fast
-(schematic, this machine otherwise nearly idle) the zero came out at 40.30 ps with a 0.62 ps
+(schematic, with two to four other ngspice runs on the machine) the zero came out at 40.30 ps with a 0.62 ps
 bracket, against 40.61 ps and 0.28 ps from the former guess in the CI run. The first edge was
 aimed 0.56 ps from the zero, the decision changed at the seventh of the ten cycles, and
 ``lock_faults`` was 0. The bench took 53 minutes of wall time there, the in-lock run about 40.
