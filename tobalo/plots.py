@@ -5,6 +5,8 @@ import json
 import re
 from pathlib import Path
 
+from tobalo import spice
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -23,7 +25,7 @@ def band_table(report):
     return [(int(r[1]), float(r[2]), float(r[3]), r[5]) for r in rows]
 
 
-def tuning(report, out, corner):
+def tuning(report, out, corner, commit):
     bands = band_table(report)
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
     for band, low, high, source in bands:
@@ -31,14 +33,14 @@ def tuning(report, out, corner):
     axis.axhspan(3.14, 3.26, color="tab:green", alpha=0.12, label="3.14 to 3.26 GHz")
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"DCO bands at {corner}, schematic (blue simulated, grey fitted)", fontsize=9)
+    axis.set_title(f"DCO bands at {corner}, schematic (blue simulated, grey fitted), commit {commit}", fontsize=8)
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, metadata={"Software": GENERATOR})
     plt.close(figure)
 
 
-def lock(record, out):
+def lock(record, out, commit):
     data = json.loads(Path(record).read_text())
     errors = data["settling"]["errors_ps"]
     lock_point = data["settling"]["lock_point_ps"]
@@ -49,7 +51,7 @@ def lock(record, out):
     top.axvline(wide, color="0.5", ls="--", lw=0.8)
     top.set_ylabel("phase error (ps)")
     top.set_title(f"settling run at {data['corner']}: phase model of the DCO, transistor detector, "
-                  "RTL filter", fontsize=9)
+                  f"RTL filter, commit {commit}", fontsize=8)
     bottom.plot([error - lock_point for error in errors], lw=0.8)
     bottom.set_ylim(-20, 20)
     bottom.axvline(wide, color="0.5", ls="--", lw=0.8)
@@ -64,12 +66,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
+    parser.add_argument("--commit", default=None, help="commit of the runs (default: the checked-out one)")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    commit = args.commit or spice.tree_commit()
     tuning(ROOT / "build" / "dco" / f"bench_{args.corner}" / "report.txt", out / f"tuning_{args.corner}.png",
-           args.corner)
-    lock(ROOT / "build" / "loop" / args.corner / "loop.json", out / f"lock_{args.corner}.png")
+           args.corner, commit)
+    # the settling record of make loop, or of make loop-step, which runs the same settling run
+    record = ROOT / "build" / "loop" / args.corner / "loop.json"
+    if not record.is_file():
+        record = ROOT / "build" / "loop_step" / args.corner / "loop_step.json"
+    lock(record, out / f"lock_{args.corner}.png", commit)
 
 
 if __name__ == "__main__":

@@ -30,6 +30,18 @@ CORNERS = {
 }
 
 
+def tree_commit():
+    """Short hash of the checked-out commit, marked when the tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SimulationError(f"cannot read the tree's commit: {error}") from error
+    return commit + (" with local changes" if changed else "")
+
+
 def corner(name):
     if name not in CORNERS:
         raise SimulationError(f"unknown corner '{name}', expected one of {', '.join(CORNERS)}")
