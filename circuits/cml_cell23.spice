@@ -37,10 +37,6 @@ xmkeep_a_n d1_p d1_n hold_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p 
 xmkeep_a_p d1_n d1_p hold_a vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_d1_n vdd d1_n vss rppd w=2u l=2.8u
 xrload_d1_p vdd d1_p vss rppd w=2u l=2.8u
-* wire load
-cwire_d1_n d1_n vss 3f
-* wire load
-cwire_d1_p d1_p vss 3f
 
 * toggle slave
 * 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
@@ -59,10 +55,6 @@ xmkeep_b_n out_n out_p hold_b vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4
 xmkeep_b_p out_p out_n hold_b vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_out_p vdd out_p vss rppd w=2u l=2.8u
 xrload_out_n vdd out_n vss rppd w=2u l=2.8u
-* wire load
-cwire_out_p out_p vss 3f
-* wire load
-cwire_out_n out_n vss 3f
 
 * retiming master
 * 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
@@ -81,10 +73,6 @@ xmkeep_c_n dm_n dm_p hold_c vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p 
 xmkeep_c_p dm_p dm_n hold_c vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_dm_p vdd dm_p vss rppd w=2u l=2.8u
 xrload_dm_n vdd dm_n vss rppd w=2u l=2.8u
-* wire load
-cwire_dm_p dm_p vss 3f
-* wire load
-cwire_dm_n dm_n vss 3f
 
 * retiming slave
 * 1 ma tail, 10 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8)
@@ -103,9 +91,5 @@ xmkeep_d_n mod_out_n mod_out hold_d vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p 
 xmkeep_d_p mod_out mod_out_n hold_d vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xrload_mod_out vdd mod_out vss rppd w=2u l=2.8u
 xrload_mod_out_n vdd mod_out_n vss rppd w=2u l=2.8u
-* wire load
-cwire_mod_out mod_out vss 3f
-* wire load
-cwire_mod_out_n mod_out_n vss 3f
 
 .ends

@@ -1,0 +1,466 @@
+"""Draws the CML 2/3 cell (circuits/cml_cell23.spice) for the IHP SG13G2 kit.
+
+It needs gdstk and KLayout's python module, and writes
+build/layout/cml_cell23.gds and generates doc/plots/layout_cml_cell23.png.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "layout" / "cml_cell23.gds"
+PNG = ROOT / "doc" / "plots" / "layout_cml_cell23.png"
+CELL = "cml_cell23"
+PORTS = ["clk_p", "clk_n", "mod_in", "p", "out_p", "out_n", "mod_out", "ibias", "vdd", "vss"]
+
+# transistors: drain, gate, source, w, l, fingers
+TRANSISTORS = {
+    "mdiode": ("ibias", "ibias", "vss", 4.0, 0.26, 1),
+    "mtail_a": ("tail_a", "ibias", "vss", 40.0, 0.26, 10),
+    "mtail_b": ("tail_b", "ibias", "vss", 40.0, 0.26, 10),
+    "mtail_c": ("tail_c", "ibias", "vss", 40.0, 0.26, 10),
+    "mtail_d": ("tail_d", "ibias", "vss", 40.0, 0.26, 10),
+    "mtrack_a": ("track_a", "clk_p", "tail_a", 30.0, 0.13, 8),
+    "mhold_a": ("hold_a", "clk_n", "tail_a", 30.0, 0.13, 8),
+    "mtrack_b": ("track_b", "clk_n", "tail_b", 30.0, 0.13, 8),
+    "mhold_b": ("hold_b", "clk_p", "tail_b", 30.0, 0.13, 8),
+    "mtrack_c": ("track_c", "clk_p", "tail_c", 30.0, 0.13, 8),
+    "mhold_c": ("hold_c", "clk_n", "tail_c", 30.0, 0.13, 8),
+    "mtrack_d": ("track_d", "clk_n", "tail_d", 30.0, 0.13, 8),
+    "mhold_d": ("hold_d", "clk_p", "tail_d", 30.0, 0.13, 8),
+    "min_a_toggle": ("d1_p", "out_p", "track_a", 20.0, 0.13, 5),
+    "min_a_reference": ("d1_n", "reference", "track_a", 20.0, 0.13, 5),
+    "mkeep_a_n": ("d1_p", "d1_n", "hold_a", 20.0, 0.13, 5),
+    "mkeep_a_p": ("d1_n", "d1_p", "hold_a", 20.0, 0.13, 5),
+    "min_a_modulus": ("d1_p", "mod_out", "gated_a", 20.0, 0.13, 5),
+    "mswitch_a": ("gated_a", "mod_in", "programmed_a", 20.0, 0.13, 5),
+    "mprogram_a": ("programmed_a", "p", "track_a", 20.0, 0.13, 5),
+    "min_b_true": ("out_n", "d1_p", "track_b", 20.0, 0.13, 5),
+    "min_b_complement": ("out_p", "d1_n", "track_b", 20.0, 0.13, 5),
+    "mkeep_b_n": ("out_n", "out_p", "hold_b", 20.0, 0.13, 5),
+    "mkeep_b_p": ("out_p", "out_n", "hold_b", 20.0, 0.13, 5),
+    "min_c_toggle": ("dm_n", "out_p", "track_c", 20.0, 0.13, 5),
+    "min_c_complement": ("dm_p", "out_n", "track_c", 20.0, 0.13, 5),
+    "mkeep_c_n": ("dm_n", "dm_p", "hold_c", 20.0, 0.13, 5),
+    "mkeep_c_p": ("dm_p", "dm_n", "hold_c", 20.0, 0.13, 5),
+    "min_d_true": ("mod_out_n", "dm_p", "track_d", 20.0, 0.13, 5),
+    "min_d_complement": ("mod_out", "dm_n", "track_d", 20.0, 0.13, 5),
+    "mkeep_d_n": ("mod_out_n", "mod_out", "hold_d", 20.0, 0.13, 5),
+    "mkeep_d_p": ("mod_out", "mod_out_n", "hold_d", 20.0, 0.13, 5),
+}
+
+# resistors: kind, top end, bottom end, w, l
+RESISTORS = {
+    "rmean_p": ("rhigh", "reference", "out_p", 0.5, 10.0),
+    "rmean_n": ("rhigh", "reference", "out_n", 0.5, 10.0),
+    "rload_d1_n": ("rppd", "vdd", "d1_n", 2.0, 2.8),
+    "rload_d1_p": ("rppd", "vdd", "d1_p", 2.0, 2.8),
+    "rload_out_n": ("rppd", "vdd", "out_n", 2.0, 2.8),
+    "rload_out_p": ("rppd", "vdd", "out_p", 2.0, 2.8),
+    "rload_dm_n": ("rppd", "vdd", "dm_n", 2.0, 2.8),
+    "rload_dm_p": ("rppd", "vdd", "dm_p", 2.0, 2.8),
+    "rload_mod_out_n": ("rppd", "vdd", "mod_out_n", 2.0, 2.8),
+    "rload_mod_out": ("rppd", "vdd", "mod_out", 2.0, 2.8),
+}
+
+# top plate, bottom plate, w, l
+CAPACITORS = {"creference": ("reference", "vss", 8.0, 8.0)}
+
+
+def centroid_order(first, second, count):
+    """ABBA order of two devices with count fingers each."""
+    order = []
+    while len(order) < 2 * count:
+        order += [first, second, second, first]
+    order = order[: 2 * count]
+    if order.count(first) != count:
+        order = ["" for _ in range(2 * count)]
+        order[0::2] = [first] * count
+        order[1::2] = [second] * count
+    return order
+
+
+def tail_order():
+    """Common-centroid tails, abcd dcba repeated, with the diode at the middle."""
+    block = ["mtail_a", "mtail_b", "mtail_c", "mtail_d"]
+    half = []
+    for repeat in range(5):
+        half += block if repeat % 2 == 0 else block[::-1]
+    order = []
+    for repeat in range(10):
+        order += block if repeat % 2 == 0 else block[::-1]
+    return order[:20] + ["mdiode"] + order[20:]
+
+
+def pair(first, second):
+    """Interdigitated pair, the first device's gates below, the second's above."""
+    count = TRANSISTORS[first][5]
+    return [(name, "below" if name == first else "above")
+            for name in centroid_order(first, second, count)]
+
+
+def single(name, side="below"):
+    return [(name, side)] * TRANSISTORS[name][5]
+
+
+# the modulus branch of the toggle master, kept as one group
+MODULUS_BRANCH = single("min_a_modulus") + single("mswitch_a", "above") + single("mprogram_a")
+
+
+def rows():
+    """Transistor rows from the bottom up, each a list of (device, gate side)."""
+    return [
+        [(name, "below") for name in tail_order()],
+        pair("mtrack_a", "mhold_a") + [(n, "above" if s == "below" else "below")
+                                       for n, s in pair("mhold_b", "mtrack_b")],
+        pair("mtrack_c", "mhold_c") + [(n, "above" if s == "below" else "below")
+                                       for n, s in pair("mhold_d", "mtrack_d")],
+        pair("min_d_true", "min_d_complement") + pair("mkeep_d_n", "mkeep_d_p"),
+        pair("min_a_toggle", "min_a_reference") + pair("mkeep_a_n", "mkeep_a_p") + MODULUS_BRANCH,
+        pair("min_b_true", "min_b_complement") + pair("mkeep_b_n", "mkeep_b_p")
+        + pair("min_c_toggle", "min_c_complement") + pair("mkeep_c_n", "mkeep_c_p"),
+    ]
+
+
+def drawn_sizes(plan=None):
+    """Total width and finger count of every transistor as the rows draw it."""
+    sizes = {}
+    for row in plan or rows():
+        for name, _ in row:
+            drain, gate, source, w, l, fingers = TRANSISTORS[name]
+            total, count, length = sizes.get(name, (0.0, 0, l))
+            sizes[name] = (round(total + w / fingers, 6), count + 1, length)
+    return sizes
+
+
+# layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# pitches in um
+TRACK = 0.48
+LANE = 0.7
+COLUMN = 0.8
+WIRE = 0.26
+PAD = 0.29
+VIA = 0.19
+
+
+def load_kit():
+    """KLayout with the kit's PCell library, or a clear error."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    python_dir = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    library = python_dir / "sg13g2_pycell_lib" / "__init__.py"
+    if not library.is_file():
+        raise SystemExit(f"error: the kit's PCell library is missing ({library})")
+    sys.path[:0] = [str(python_dir), str(python_dir / "pycell4klayout-api" / "source" / "python")]
+    try:
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    except ImportError as error:
+        raise SystemExit(f"error: KLayout's python module or the kit's PCells cannot be loaded "
+                         f"({error}); install the klayout package") from error
+    return db
+
+
+class Drawing:
+    def __init__(self):
+        import gdstk
+        self.gdstk = gdstk
+        self.db = load_kit()
+        self.layout = self.db.Layout()
+        self.layout.dbu = 0.001
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(CELL)
+        self.devices = {}
+        self.points = {}
+
+    # kit devices
+    def device(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key in self.devices:
+            return self.devices[key]
+        pcell = self.layout.create_cell(kind, "SG13_dev", {k: v for k, v in params.items()})
+        if pcell is None:
+            raise SystemExit(f"error: the kit has no PCell {kind}")
+        cell = self.library.new_cell(f"{kind}_{len(self.devices)}")
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            shapes = pcell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_polygon() or shape.is_box() or shape.is_path():
+                    polygon = shape.polygon.transformed(shapes.trans())
+                    points = [(p.x / 1000, p.y / 1000) for p in polygon.each_point_hull()]
+                    cell.add(self.gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+                shapes.next()
+        self.devices[key] = cell
+        return cell
+
+    def place(self, cell, x, y):
+        self.top.add(self.gdstk.Reference(cell, (x, y)))
+
+    # wiring
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.add(self.gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                          layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        """Metal1 pad on a vertical strip, Metal2 pad on a horizontal wire."""
+        self.box(METAL1, x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
+        self.square(VIA1, x, y, VIA)
+        self.box(METAL2, x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
+
+    def via2(self, x, y):
+        """Metal2 pad on a horizontal wire, Metal3 pad on a vertical column."""
+        self.box(METAL2, x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
+        self.square(VIA2, x, y, VIA)
+        self.box(METAL3, x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
+
+    def label(self, layer, net, x, y):
+        self.square(PIN[layer], x, y, WIRE)
+        self.top.add(self.gdstk.Label(net, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+    def reach(self, net, y, x_start, x_end=None):
+        """A horizontal Metal2 wire at y from x_start, on to the net's column if it has one."""
+        self.points.setdefault(net, []).append((y, x_start, x_start if x_end is None else x_end))
+
+    def tap(self, x0, y0, x1, y1):
+        """Substrate tie: Activ in pSD, contacts on a 0.36 um grid, Metal1 over it."""
+        self.box(ACTIV, x0, y0, x1, y1)
+        self.box(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        self.box(METAL1, x0, y0, x1, y1)
+        columns = int((x1 - x0 - 0.32) // 0.36) + 1
+        rows_ = int((y1 - y0 - 0.32) // 0.36) + 1
+        left = (x0 + x1) / 2 - (columns - 1) * 0.18
+        bottom = (y0 + y1) / 2 - (rows_ - 1) * 0.18
+        for i in range(columns):
+            for j in range(rows_):
+                self.square(CONT, left + 0.36 * i, bottom + 0.36 * j, 0.16)
+
+
+def finger_width(length):
+    return 0.94 if length > 0.2 else 0.81
+
+
+def draw_row(drawing, row, y0, x_via):
+    """One row of single-finger transistors with Metal2 tracks over the channel."""
+    nets = []
+    for name, _ in row:
+        drain, gate, source = TRANSISTORS[name][:3]
+        for net in (source, drain):
+            if net not in nets:
+                nets.append(net)
+    width = max(TRANSISTORS[name][3] / TRANSISTORS[name][5] for name, _ in row)
+    if 0.3 + (len(nets) - 1) * TRACK + 0.2 > width:
+        raise SystemExit(f"error: {len(nets)} tracks do not fit over {width} um fingers")
+    track_y = {net: y0 + 0.3 + TRACK * i for i, net in enumerate(nets)}
+
+    lanes = {"below": [], "above": []}
+    for name, side in row:
+        gate = TRANSISTORS[name][1]
+        if gate not in lanes[side]:
+            lanes[side].append(gate)
+
+    def lane_y(side, gate, w):
+        k = lanes[side].index(gate)
+        return y0 - 0.75 - LANE * k if side == "below" else y0 + w + 0.75 + LANE * k
+
+    x = 0.0
+    spans = {}
+    first_via = {}
+    last_via = {}
+    for name, side in row:
+        drain, gate, source, w, l, fingers = TRANSISTORS[name]
+        finger = w / fingers
+        active = finger_width(l)
+        drawing.place(drawing.device("nmos", w=f"{finger:.2f}u", l=f"{l}u", ng=1), x, y0)
+        for net, strip in ((source, x + 0.15), (drain, x + active - 0.15)):
+            drawing.via1(strip, track_y[net])
+            first_via.setdefault(net, strip)
+            last_via[net] = strip
+
+        # gate stub and contact
+        centre = x + 0.34 + l / 2
+        y_lane = lane_y(side, gate, width)
+        if side == "below":
+            drawing.box(GATPOLY, centre - l / 2, y0 - 0.18, centre + l / 2, y_lane)
+        else:
+            drawing.box(GATPOLY, centre - l / 2, y0 + finger + 0.18, centre + l / 2, y_lane)
+        drawing.square(GATPOLY, centre, y_lane, 0.30)
+        drawing.square(CONT, centre, y_lane, 0.16)
+        low, high = spans.get((side, gate), (centre, centre))
+        spans[(side, gate)] = (min(low, centre), max(high, centre))
+        x += active + 0.25
+
+    for (side, gate), (low, high) in spans.items():
+        y = lane_y(side, gate, width)
+        drawing.box(METAL1, low - 0.15, y - WIRE / 2, x_via + 0.15, y + WIRE / 2)
+        drawing.via1(x_via, y)
+        drawing.reach(gate, y, x_via)
+    for net, y in track_y.items():
+        drawing.reach(net, y, first_via[net], last_via[net])
+
+    bottom = y0 - 0.75 - LANE * max(len(lanes["below"]) - 1, 0) - 0.5
+    top = y0 + width + 0.75 + LANE * max(len(lanes["above"]) - 1, 0) + 0.5
+    return x, bottom, top
+
+
+def draw(fault_short=None):
+    drawing = Drawing()
+    plan = rows()
+
+    # transistor rows
+    widest = max(sum(finger_width(TRANSISTORS[n][4]) + 0.25 for n, _ in row) for row in plan)
+    x_via = widest + 0.4
+    tap_left, tap_right = -2.2, x_via + 0.7
+    y = 0.0
+    row_bottom = None
+    for row in plan:
+        below = len({TRANSISTORS[n][1] for n, s in row if s == "below"})
+        y0 = y + 0.75 + LANE * max(below - 1, 0) + 0.5
+        _, bottom, top = draw_row(drawing, row, y0, x_via)
+        if row_bottom is None:
+            row_bottom = bottom
+        y = top + 0.3
+        if row is not plan[-1]:
+            # tie between rows keeps every device within the latch-up distance of a tap
+            drawing.tap(tap_left + 1.4, y + 0.3, tap_right - 0.4, y + 1.3)
+            drawing.box(METAL1, tap_left, y + 0.3, tap_right + 1.0, y + 1.3)
+            y += 1.6
+    rows_top = y
+
+    # substrate ring
+    drawing.tap(tap_left, row_bottom - 1.6, tap_left + 1.0, rows_top + 1.6)
+    drawing.tap(tap_right, row_bottom - 1.6, tap_right + 1.0, rows_top + 1.6)
+    drawing.tap(tap_left + 1.4, row_bottom - 1.6, tap_right - 0.4, row_bottom - 0.6)
+    drawing.tap(tap_left + 1.4, rows_top + 0.6, tap_right - 0.4, rows_top + 1.6)
+    drawing.box(METAL1, tap_left, row_bottom - 1.6, tap_right + 1.0, row_bottom - 0.6)
+    drawing.box(METAL1, tap_left, rows_top + 0.6, tap_right + 1.0, rows_top + 1.6)
+    drawing.via1(tap_right + 0.5, row_bottom - 1.1)
+    drawing.reach("vss", row_bottom - 1.1, tap_right + 0.5)
+
+    # resistors, each bottom end on its own lane
+    resistors = list(RESISTORS)
+    lane_base = rows_top + 2.4
+    res_y = lane_base + LANE * len(resistors) + 0.4
+    x = 12.0
+    top_pads = {}
+    for k, name in enumerate(resistors):
+        kind, top_net, bottom_net, w, l = RESISTORS[name]
+        if name == fault_short:
+            l = round(l * 0.8, 2)
+        cell = drawing.device(kind, w=f"{w}u", l=f"{l}u", b=0)
+        drawing.place(cell, x, res_y)
+        centre = x + w / 2
+        lane = lane_base + LANE * (len(resistors) - 1 - k)
+        drawing.box(METAL1, centre - WIRE / 2, lane, centre + WIRE / 2, res_y - 0.2)
+        drawing.via1(centre, lane)
+        drawing.reach(bottom_net, lane, centre)
+        pad_y = res_y + l + 0.28
+        top_pads.setdefault(top_net, []).append((x + 0.02, x + w - 0.02, pad_y))
+        x += w + 1.0
+    for net, pads in top_pads.items():
+        low = min(p[0] for p in pads)
+        high = max(p[1] for p in pads)
+        pad_y = pads[0][2]
+        drawing.box(METAL1, low, pad_y - 0.15, high, pad_y + 0.15)
+        drawing.via1(high - 0.2, pad_y)
+        drawing.reach(net, pad_y, high - 0.2)
+    reference_y = top_pads["reference"][0][2]
+
+    # reference capacitor, top plate through a stack to Metal2
+    top_plate, bottom_plate, w, l = CAPACITORS["creference"]
+    cap_x, cap_y = 0.0, reference_y - l / 2
+    drawing.place(drawing.device("cmim", w=f"{w}u", l=f"{l}u"), cap_x, cap_y)
+    stack_top = drawing.device("via_stack", b_layer="Metal2", t_layer="TopMetal1")
+    stack_x = cap_x + w + 2.0
+    drawing.place(stack_top, stack_x, reference_y)
+    drawing.box((126, 0), cap_x + w - 2.0, reference_y - 0.82, stack_x, reference_y + 0.82)
+    drawing.reach(top_plate, reference_y, stack_x)
+    stack_bottom = drawing.device("via_stack", b_layer="Metal2", t_layer="Metal5")
+    ground_y = cap_y - 2.0
+    drawing.box((67, 0), cap_x - 0.6, ground_y - 0.6, cap_x + 2.0, cap_y)
+    drawing.place(stack_bottom, cap_x + 0.7, ground_y)
+    drawing.reach(bottom_plate, ground_y, cap_x + 0.7)
+
+    # columns: one Metal3 line for every net reached more than once or a port
+    x_column = tap_right + 2.0
+    for net in sorted(drawing.points):
+        points = drawing.points[net]
+        if len(points) < 2 and net not in PORTS:
+            y, x_start, x_end = points[0]
+            drawing.box(METAL2, x_start - 0.15, y - WIRE / 2, x_end + 0.15, y + WIRE / 2)
+            continue
+        ys = [p[0] for p in points]
+        drawing.box(METAL3, x_column - WIRE / 2, min(ys) - 0.2, x_column + WIRE / 2, max(max(ys), min(ys) + 0.6) + 0.2)
+        for y, x_start, _ in points:
+            drawing.box(METAL2, x_start - 0.15, y - WIRE / 2, x_column + 0.2, y + WIRE / 2)
+            drawing.via2(x_column, y)
+        if net in PORTS:
+            drawing.label(METAL3, net, x_column, max(ys))
+        x_column += COLUMN
+    return drawing
+
+
+def plot(path, gds):
+    import gdstk
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    colours = {1: "#3a9d23", 5: "#d62728", 8: "#1f77b4", 10: "#9467bd", 30: "#ff7f0e",
+               128: "#8c564b", 36: "#7f7f7f", 126: "#bcbd22"}
+    library = gdstk.read_gds(str(gds))
+    top = [c for c in library.top_level() if c.name == CELL][0]
+    figure, axes = plt.subplots(figsize=(7, 7))
+    for layer, colour in colours.items():
+        shapes = [p.points for p in top.get_polygons(layer=layer, datatype=0)]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.45))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("cml_cell23")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--output", type=Path, default=GDS)
+    parser.add_argument("--plot", type=Path, default=None,
+                        help="also write the layout plot (doc/plots/layout_cml_cell23.png)")
+    args = parser.parse_args(argv)
+    drawing = draw()
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    drawing.library.write_gds(str(args.output))
+    (x0, y0), (x1, y1) = drawing.top.bounding_box()
+    print(f"{args.output}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
+    if args.plot:
+        plot(args.plot, args.output)
+
+
+if __name__ == "__main__":
+    main()
