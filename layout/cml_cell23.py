@@ -5,7 +5,6 @@ build/layout/cml_cell23.gds and generates doc/plots/layout_cml_cell23.png.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -135,124 +134,66 @@ def drawn_sizes(plan=None):
     return sizes
 
 
-# layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-
 # pitches in um
 TRACK = 0.48
 LANE = 0.7
 COLUMN = 0.8
 WIRE = 0.26
 PAD = 0.29
-VIA = 0.19
 
-
-def load_kit():
-    """KLayout with the kit's PCell library, or a clear error."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SystemExit("error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
-    python_dir = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    library = python_dir / "sg13g2_pycell_lib" / "__init__.py"
-    if not library.is_file():
-        raise SystemExit(f"error: the kit's PCell library is missing ({library})")
-    sys.path[:0] = [str(python_dir), str(python_dir / "pycell4klayout-api" / "source" / "python")]
-    try:
-        import klayout.db as db
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    except ImportError as error:
-        raise SystemExit(f"error: KLayout's python module or the kit's PCells cannot be loaded "
-                         f"({error}); install the klayout package") from error
-    return db
+# layers the common module does not list
+UPPER = {"Metal5": (67, 0), "TopMetal1": (126, 0)}
 
 
 class Drawing:
     def __init__(self):
+        sys.path.insert(0, str(Path(__file__).resolve().parent))
         import gdstk
+        import kit
         self.gdstk = gdstk
-        self.db = load_kit()
-        self.layout = self.db.Layout()
-        self.layout.dbu = 0.001
+        self.kit = kit
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.top = self.library.new_cell(CELL)
-        self.devices = {}
         self.points = {}
 
-    # kit devices
     def device(self, kind, **params):
-        key = (kind, tuple(sorted(params.items())))
-        if key in self.devices:
-            return self.devices[key]
-        pcell = self.layout.create_cell(kind, "SG13_dev", {k: v for k, v in params.items()})
-        if pcell is None:
-            raise SystemExit(f"error: the kit has no PCell {kind}")
-        cell = self.library.new_cell(f"{kind}_{len(self.devices)}")
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
-            shapes = pcell.begin_shapes_rec(index)
-            while not shapes.at_end():
-                shape = shapes.shape()
-                if shape.is_polygon() or shape.is_box() or shape.is_path():
-                    polygon = shape.polygon.transformed(shapes.trans())
-                    points = [(p.x / 1000, p.y / 1000) for p in polygon.each_point_hull()]
-                    cell.add(self.gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
-                shapes.next()
-        self.devices[key] = cell
-        return cell
+        return self.kit.pcell(self.library, kind, **params)
 
     def place(self, cell, x, y):
-        self.top.add(self.gdstk.Reference(cell, (x, y)))
+        self.kit.place(self.top, cell, x, y)
 
-    # wiring
     def box(self, layer, x0, y0, x1, y1):
-        self.top.add(self.gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                          layer=layer[0], datatype=layer[1]))
+        if layer in UPPER:
+            number, datatype = UPPER[layer]
+            self.top.add(self.gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                              layer=number, datatype=datatype))
+        else:
+            self.kit.rect(self.top, layer, x0, y0, x1, y1)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via1(self, x, y):
         """Metal1 pad on a vertical strip, Metal2 pad on a horizontal wire."""
-        self.box(METAL1, x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
-        self.square(VIA1, x, y, VIA)
-        self.box(METAL2, x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
+        self.box("Metal1", x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
+        self.square("Via1", x, y, 0.19)
+        self.box("Metal2", x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
 
     def via2(self, x, y):
         """Metal2 pad on a horizontal wire, Metal3 pad on a vertical column."""
-        self.box(METAL2, x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
-        self.square(VIA2, x, y, VIA)
-        self.box(METAL3, x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
+        self.box("Metal2", x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
+        self.square("Via2", x, y, 0.19)
+        self.box("Metal3", x - WIRE / 2, y - PAD / 2, x + WIRE / 2, y + PAD / 2)
 
-    def label(self, layer, net, x, y):
-        self.square(PIN[layer], x, y, WIRE)
-        self.top.add(self.gdstk.Label(net, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+    def label(self, net, x, y):
+        self.kit.label(self.top, "Metal3", net, x, y)
 
     def reach(self, net, y, x_start, x_end=None):
         """A horizontal Metal2 wire at y from x_start, on to the net's column if it has one."""
         self.points.setdefault(net, []).append((y, x_start, x_start if x_end is None else x_end))
 
     def tap(self, x0, y0, x1, y1):
-        """Substrate tie: Activ in pSD, contacts on a 0.36 um grid, Metal1 over it."""
-        self.box(ACTIV, x0, y0, x1, y1)
-        self.box(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-        self.box(METAL1, x0, y0, x1, y1)
-        columns = int((x1 - x0 - 0.32) // 0.36) + 1
-        rows_ = int((y1 - y0 - 0.32) // 0.36) + 1
-        left = (x0 + x1) / 2 - (columns - 1) * 0.18
-        bottom = (y0 + y1) / 2 - (rows_ - 1) * 0.18
-        for i in range(columns):
-            for j in range(rows_):
-                self.square(CONT, left + 0.36 * i, bottom + 0.36 * j, 0.16)
+        self.kit.tap(self.top, "ptap", x0, y0, x1, y1)
 
 
 def finger_width(length):
@@ -290,7 +231,7 @@ def draw_row(drawing, row, y0, x_via):
         drain, gate, source, w, l, fingers = TRANSISTORS[name]
         finger = w / fingers
         active = finger_width(l)
-        drawing.place(drawing.device("nmos", w=f"{finger:.2f}u", l=f"{l}u", ng=1), x, y0)
+        drawing.place(drawing.device("nmos", w=round(finger, 2), l=l, ng=1), x, y0)
         for net, strip in ((source, x + 0.15), (drain, x + active - 0.15)):
             drawing.via1(strip, track_y[net])
             first_via.setdefault(net, strip)
@@ -300,18 +241,18 @@ def draw_row(drawing, row, y0, x_via):
         centre = x + 0.34 + l / 2
         y_lane = lane_y(side, gate, width)
         if side == "below":
-            drawing.box(GATPOLY, centre - l / 2, y0 - 0.18, centre + l / 2, y_lane)
+            drawing.box("GatPoly", centre - l / 2, y0 - 0.18, centre + l / 2, y_lane)
         else:
-            drawing.box(GATPOLY, centre - l / 2, y0 + finger + 0.18, centre + l / 2, y_lane)
-        drawing.square(GATPOLY, centre, y_lane, 0.30)
-        drawing.square(CONT, centre, y_lane, 0.16)
+            drawing.box("GatPoly", centre - l / 2, y0 + finger + 0.18, centre + l / 2, y_lane)
+        drawing.square("GatPoly", centre, y_lane, 0.30)
+        drawing.square("Cont", centre, y_lane, 0.16)
         low, high = spans.get((side, gate), (centre, centre))
         spans[(side, gate)] = (min(low, centre), max(high, centre))
         x += active + 0.25
 
     for (side, gate), (low, high) in spans.items():
         y = lane_y(side, gate, width)
-        drawing.box(METAL1, low - 0.15, y - WIRE / 2, x_via + 0.15, y + WIRE / 2)
+        drawing.box("Metal1", low - 0.15, y - WIRE / 2, x_via + 0.15, y + WIRE / 2)
         drawing.via1(x_via, y)
         drawing.reach(gate, y, x_via)
     for net, y in track_y.items():
@@ -342,7 +283,7 @@ def draw(fault_short=None):
         if row is not plan[-1]:
             # tie between rows keeps every device within the latch-up distance of a tap
             drawing.tap(tap_left + 1.4, y + 0.3, tap_right - 0.4, y + 1.3)
-            drawing.box(METAL1, tap_left, y + 0.3, tap_right + 1.0, y + 1.3)
+            drawing.box("Metal1", tap_left, y + 0.3, tap_right + 1.0, y + 1.3)
             y += 1.6
     rows_top = y
 
@@ -351,8 +292,8 @@ def draw(fault_short=None):
     drawing.tap(tap_right, row_bottom - 1.6, tap_right + 1.0, rows_top + 1.6)
     drawing.tap(tap_left + 1.4, row_bottom - 1.6, tap_right - 0.4, row_bottom - 0.6)
     drawing.tap(tap_left + 1.4, rows_top + 0.6, tap_right - 0.4, rows_top + 1.6)
-    drawing.box(METAL1, tap_left, row_bottom - 1.6, tap_right + 1.0, row_bottom - 0.6)
-    drawing.box(METAL1, tap_left, rows_top + 0.6, tap_right + 1.0, rows_top + 1.6)
+    drawing.box("Metal1", tap_left, row_bottom - 1.6, tap_right + 1.0, row_bottom - 0.6)
+    drawing.box("Metal1", tap_left, rows_top + 0.6, tap_right + 1.0, rows_top + 1.6)
     drawing.via1(tap_right + 0.5, row_bottom - 1.1)
     drawing.reach("vss", row_bottom - 1.1, tap_right + 0.5)
 
@@ -366,11 +307,11 @@ def draw(fault_short=None):
         kind, top_net, bottom_net, w, l = RESISTORS[name]
         if name == fault_short:
             l = round(l * 0.8, 2)
-        cell = drawing.device(kind, w=f"{w}u", l=f"{l}u", b=0)
+        cell = drawing.device(kind, w=w, l=l, b=0)
         drawing.place(cell, x, res_y)
         centre = x + w / 2
         lane = lane_base + LANE * (len(resistors) - 1 - k)
-        drawing.box(METAL1, centre - WIRE / 2, lane, centre + WIRE / 2, res_y - 0.2)
+        drawing.box("Metal1", centre - WIRE / 2, lane, centre + WIRE / 2, res_y - 0.2)
         drawing.via1(centre, lane)
         drawing.reach(bottom_net, lane, centre)
         pad_y = res_y + l + 0.28
@@ -380,7 +321,7 @@ def draw(fault_short=None):
         low = min(p[0] for p in pads)
         high = max(p[1] for p in pads)
         pad_y = pads[0][2]
-        drawing.box(METAL1, low, pad_y - 0.15, high, pad_y + 0.15)
+        drawing.box("Metal1", low, pad_y - 0.15, high, pad_y + 0.15)
         drawing.via1(high - 0.2, pad_y)
         drawing.reach(net, pad_y, high - 0.2)
     reference_y = top_pads["reference"][0][2]
@@ -388,15 +329,15 @@ def draw(fault_short=None):
     # reference capacitor, top plate through a stack to Metal2
     top_plate, bottom_plate, w, l = CAPACITORS["creference"]
     cap_x, cap_y = 0.0, reference_y - l / 2
-    drawing.place(drawing.device("cmim", w=f"{w}u", l=f"{l}u"), cap_x, cap_y)
+    drawing.place(drawing.device("cmim", w=w, l=l), cap_x, cap_y)
     stack_top = drawing.device("via_stack", b_layer="Metal2", t_layer="TopMetal1")
     stack_x = cap_x + w + 2.0
     drawing.place(stack_top, stack_x, reference_y)
-    drawing.box((126, 0), cap_x + w - 2.0, reference_y - 0.82, stack_x, reference_y + 0.82)
+    drawing.box("TopMetal1", cap_x + w - 2.0, reference_y - 0.82, stack_x, reference_y + 0.82)
     drawing.reach(top_plate, reference_y, stack_x)
     stack_bottom = drawing.device("via_stack", b_layer="Metal2", t_layer="Metal5")
     ground_y = cap_y - 2.0
-    drawing.box((67, 0), cap_x - 0.6, ground_y - 0.6, cap_x + 2.0, cap_y)
+    drawing.box("Metal5", cap_x - 0.6, ground_y - 0.6, cap_x + 2.0, cap_y)
     drawing.place(stack_bottom, cap_x + 0.7, ground_y)
     drawing.reach(bottom_plate, ground_y, cap_x + 0.7)
 
@@ -406,45 +347,17 @@ def draw(fault_short=None):
         points = drawing.points[net]
         if len(points) < 2 and net not in PORTS:
             y, x_start, x_end = points[0]
-            drawing.box(METAL2, x_start - 0.15, y - WIRE / 2, x_end + 0.15, y + WIRE / 2)
+            drawing.box("Metal2", x_start - 0.15, y - WIRE / 2, x_end + 0.15, y + WIRE / 2)
             continue
         ys = [p[0] for p in points]
-        drawing.box(METAL3, x_column - WIRE / 2, min(ys) - 0.2, x_column + WIRE / 2, max(max(ys), min(ys) + 0.6) + 0.2)
+        drawing.box("Metal3", x_column - WIRE / 2, min(ys) - 0.2, x_column + WIRE / 2, max(max(ys), min(ys) + 0.6) + 0.2)
         for y, x_start, _ in points:
-            drawing.box(METAL2, x_start - 0.15, y - WIRE / 2, x_column + 0.2, y + WIRE / 2)
+            drawing.box("Metal2", x_start - 0.15, y - WIRE / 2, x_column + 0.2, y + WIRE / 2)
             drawing.via2(x_column, y)
         if net in PORTS:
-            drawing.label(METAL3, net, x_column, max(ys))
+            drawing.label(net, x_column, max(ys))
         x_column += COLUMN
     return drawing
-
-
-def plot(path, gds):
-    import gdstk
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    colours = {1: "#3a9d23", 5: "#d62728", 8: "#1f77b4", 10: "#9467bd", 30: "#ff7f0e",
-               128: "#8c564b", 36: "#7f7f7f", 126: "#bcbd22"}
-    library = gdstk.read_gds(str(gds))
-    top = [c for c in library.top_level() if c.name == CELL][0]
-    figure, axes = plt.subplots(figsize=(7, 7))
-    for layer, colour in colours.items():
-        shapes = [p.points for p in top.get_polygons(layer=layer, datatype=0)]
-        if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.45))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title("cml_cell23")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
 
 
 def main(argv=None):
@@ -455,11 +368,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     drawing = draw()
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(str(args.output))
+    drawing.kit.write(drawing.library, args.output)
     (x0, y0), (x1, y1) = drawing.top.bounding_box()
     print(f"{args.output}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
     if args.plot:
-        plot(args.plot, args.output)
+        drawing.kit.plot(drawing.top, args.plot, title=CELL)
 
 
 if __name__ == "__main__":
