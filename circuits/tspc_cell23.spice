@@ -110,6 +110,4 @@ xmstop_retimed retimed_b stop_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17
 * as xmstop_retimed (gmid_lv_pmos l=0.13 gm_id 4)
 xmstop_modulus modulus_b stop_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire load
-cwire_out out vss 3f
 .ends
