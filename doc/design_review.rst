@@ -1434,3 +1434,68 @@ comes before its first two cells are drawn.
      - The logic bench's reset case passes on the M5 failure, since the divider keeps its word.
      - Logic bench reset case with the divider's word modelled.
      - open
+
+Review of the ADC clock and quiet DCO
+-------------------------------------
+
+The landing that mended the ADC clock path, the DCO's tail noise, the reference buffer and the
+in-lock deck was reviewed from its netlists, benches, logs and plots and by a clean CI run. The
+full failing cases are in the design review document under the same ids. They were taken up with
+the drawing of the divider's first two cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 34 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Covered by
+     - Status
+   * - V1
+     - medium
+     - The ``ratios`` walk never loaded 31 to 15 or 15 to 31, the change that the rebuilt output
+       select was made for.
+     - ``adc_ratio_counts`` with both loads in the walk at every corner.
+     - VSTATUS1
+   * - V2
+     - medium
+     - The in-lock deck's ``rshunt=1e9`` pulls the DCO's tail gate about 0.2 mV off the level
+       its ``.ic`` gives, so the DCO relaxes by 20 to 70 kHz inside the ten cycles and adds to
+       the fitted drift.
+     - The in-lock run's drift figure at every corner.
+     - VSTATUS2
+   * - V3
+     - low
+     - ``loop.power_mw`` was printed whatever the ADC path did in the in-lock run.
+     - ``power`` printed only when every ADC period of the run is 8 DCO periods.
+     - VSTATUS3
+   * - V4
+     - high
+     - ``adc_ratio_counts`` at slow (three loads that touch 9 a count late) and the double
+       swallow at 9 on mismatch samples were left pending, in the cell about to be drawn.
+     - ``adc_ratio_counts`` at slow and the ``duty`` bench's count at 9 over ten samples at every
+       corner.
+     - VSTATUS4
+   * - V5
+     - medium
+     - One ``duty`` sample at fast found no operating point by source stepping, so
+       ``adc_duty_ratio32`` had no figure there.
+     - ``adc_duty_ratio32`` at fast over ten samples.
+     - VSTATUS5
+   * - V6
+     - high
+     - The settling verdict's early share of 0.40 to 0.60 over 200 cycles cannot tell a locked
+       loop tracking a drift from an unsettled one.
+     - ``lock_every_corner`` at slow and the verdict's tests on recorded tails.
+     - VSTATUS6
+   * - V7
+     - medium
+     - CI took 90.5 minutes, with the longest benches started behind the duty runs.
+     - The CI run's wall and CPU time in the README.
+     - VSTATUS7
+   * - V8
+     - low
+     - The committed plots predated the DCO's tail filter.
+     - The plots' captions, each naming the commit of its run.
+     - VSTATUS8
