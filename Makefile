@@ -43,7 +43,7 @@ plots:
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
@@ -52,7 +52,12 @@ signoff: cosim
 
 test: pytest signoff
 
-layout datasheet:
+layout: build/layout/cml_cell23.gds build/layout/tspc_cell23.gds
+
+build/layout/%.gds: layout/%.py layout/kit.py
+	$(PYTHON) layout/$*.py
+
+datasheet:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)" >&2; exit 2
 
 include rtl/build.mk
