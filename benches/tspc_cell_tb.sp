@@ -85,6 +85,8 @@ let fghz = 1.2
 let points = 0
 let duty_at_pass = 0
 let gap_at_pass = 0
+let duty_at_bound = 0
+let gap_at_bound = 0
 while points < 24
   let fhz = fghz*1e9
   alterparam freq = $&fhz
@@ -116,6 +118,10 @@ while points < 24
   let ok = abs(count_two-2) lt 0.02 and abs(count_three-3) lt 0.02
   echo "point $&fghz GHz: count $&count_two by 2, $&count_three by 3, clock duty $&duty %, phases differ by $&gap ps, pass $&ok"
   let points = points + 1
+  if abs(fghz - 1.8) < 0.001
+    let duty_at_bound = duty
+    let gap_at_bound = gap
+  end
   if ok
     let f_pass = fghz
     let duty_at_pass = duty
@@ -149,6 +155,9 @@ end
 echo "f_max_ghz = $&f_pass"
 echo "clock_duty_pct = $&duty_at_pass"
 echo "clock_phase_gap_ps = $&gap_at_pass"
+echo "clock at 1.8 GHz, the row's bound:"
+echo "bound_clock_duty_pct = $&duty_at_bound"
+echo "bound_clock_phase_gap_ps = $&gap_at_bound"
 echo "search_points = $&points"
 .endc
 .end
