@@ -1,8 +1,4 @@
-"""Draws the CML 2/3 cell (circuits/cml_cell23.spice) for the IHP SG13G2 kit.
-
-It needs gdstk and KLayout's python module, and writes
-build/layout/cml_cell23.gds and generates doc/plots/layout_cml_cell23.png.
-"""
+"""Draws the CML 2/3 cell (circuits/cml_cell23.spice) on the kit's PCells."""
 
 import argparse
 import sys
@@ -263,7 +259,7 @@ def draw_row(drawing, row, y0, x_via):
     return x, bottom, top
 
 
-def draw(fault_short=None):
+def draw():
     drawing = Drawing()
     plan = rows()
 
@@ -305,8 +301,6 @@ def draw(fault_short=None):
     top_pads = {}
     for k, name in enumerate(resistors):
         kind, top_net, bottom_net, w, l = RESISTORS[name]
-        if name == fault_short:
-            l = round(l * 0.8, 2)
         cell = drawing.device(kind, w=w, l=l, b=0)
         drawing.place(cell, x, res_y)
         centre = x + w / 2
@@ -320,8 +314,10 @@ def draw(fault_short=None):
     for net, pads in top_pads.items():
         low = min(p[0] for p in pads)
         high = max(p[1] for p in pads)
-        pad_y = pads[0][2]
+        pad_y = max(p[2] for p in pads)
         drawing.box("Metal1", low, pad_y - 0.15, high, pad_y + 0.15)
+        for left, right, own_y in pads:
+            drawing.box("Metal1", (left + right) / 2 - WIRE / 2, own_y, (left + right) / 2 + WIRE / 2, pad_y)
         drawing.via1(high - 0.2, pad_y)
         drawing.reach(net, pad_y, high - 0.2)
     reference_y = top_pads["reference"][0][2]
@@ -365,14 +361,19 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=GDS)
     parser.add_argument("--plot", type=Path, default=None,
                         help="also write the layout plot (doc/plots/layout_cml_cell23.png)")
+    parser.add_argument("--commit", default=None, help="commit named in the plot's title")
     args = parser.parse_args(argv)
-    drawing = draw()
+    try:
+        drawing = draw()
+    except RuntimeError as error:
+        raise SystemExit(f"error: {error}") from error
     args.output.parent.mkdir(parents=True, exist_ok=True)
     drawing.kit.write(drawing.library, args.output)
     (x0, y0), (x1, y1) = drawing.top.bounding_box()
     print(f"{args.output}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.1f} um2")
     if args.plot:
-        drawing.kit.plot(drawing.top, args.plot, title=CELL)
+        title = f"{CELL}, drawn at commit {args.commit}" if args.commit else CELL
+        drawing.kit.plot(drawing.top, args.plot, title=title)
 
 
 if __name__ == "__main__":
