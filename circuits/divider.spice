@@ -33,26 +33,26 @@ xthird clock_third mod_in2 p2 clock3 modulus2 stop_third vdd vss tspc_cell23
 xfourth clock_fourth high p3 clock4 modulus3 stop_fourth vdd vss tspc_cell23
 xhigh high vdd vss sg13g2_tiehi
 
-* ratio word
-* The word taken while load is high reaches the chain at the next rising edge of modulus1, which
-* ends a count, so every cell starts the new word together. The latches of divider_control are
-* left open.
+* load sampling
+* One flop on the word clock samples load, and the count after its first high sample is the
+* taking count. The word flops take s at the end of that count and the toggle flop skips that
+* edge, so a load seen at one edge is taken whole and one seen at none is not taken at all.
+* The logic holds s from the rise of load until the next load, long after the taking edge.
 xopen open vdd vss sg13g2_tiehi
-xtake0 taken0 s0 load vdd vss sg13g2_dlhq_1
-xtake1 taken1 s1 load vdd vss sg13g2_dlhq_1
-xtake2 taken2 s2 load vdd vss sg13g2_dlhq_1
-xtake3 taken3 s3 load vdd vss sg13g2_dlhq_1
-xtake4 taken4 s4 load vdd vss sg13g2_dlhq_1
-xtake5 taken5 s5 load vdd vss sg13g2_dlhq_1
-* The word flops take their clock through a buffer, since their seven clock inputs on modulus1
+* The word flops take their clock through a buffer, since seven clock inputs on modulus1
 * slowed its edge into the first cell enough to miscount at slow (26 counted 28).
 xword_clock word_clock modulus1 vdd vss sg13g2_buf_1
-xword0 word0 word0_n word_clock taken0 open vdd vss sg13g2_dfrbp_1
-xword1 word1 word1_n word_clock taken1 open vdd vss sg13g2_dfrbp_1
-xword2 word2 word2_n word_clock taken2 open vdd vss sg13g2_dfrbp_1
-xword3 word3 word3_n word_clock taken3 open vdd vss sg13g2_dfrbp_1
-xword4 word4 word4_n word_clock taken4 open vdd vss sg13g2_dfrbp_1
-xword5 word5 word5_n word_clock taken5 open vdd vss sg13g2_dfrbp_1
+xsampled sampled sampled_n word_clock load open vdd vss sg13g2_dfrbp_1
+xtaken taken taken_n word_clock sampled open vdd vss sg13g2_dfrbp_1
+xtaking taking sampled taken_n vdd vss sg13g2_and2_1
+
+* ratio word, held through the scan input's mux outside the taking count
+xword0 word0 word0_n word_clock word0 open s0 taking vdd vss sg13g2_sdfrbp_1
+xword1 word1 word1_n word_clock word1 open s1 taking vdd vss sg13g2_sdfrbp_1
+xword2 word2 word2_n word_clock word2 open s2 taking vdd vss sg13g2_sdfrbp_1
+xword3 word3 word3_n word_clock word3 open s3 taking vdd vss sg13g2_sdfrbp_1
+xword4 word4 word4_n word_clock word4 open s4 taking vdd vss sg13g2_sdfrbp_1
+xword5 word5 word5_n word_clock word5 open s5 taking vdd vss sg13g2_sdfrbp_1
 
 * ratio control, range extension and output select
 xcontrol word5 word4 word3 word2 word1 word0 open toggle toggle_n modulus1 modulus2 modulus3 modulus3 modulus2
@@ -73,12 +73,10 @@ xrun_fourth run_fourth select word4 word5 vdd vss sg13g2_a21o_1
 xidle_fourth idle_fourth run_fourth vdd vss sg13g2_inv_1
 
 * The toggle flop skips the edge of modulus1 at which a new word arrives, so the count that the
-* word changes falls inside the period that holds the load and cannot make it short.
-xarrived arrived arrived_n word_clock load open vdd vss sg13g2_dfrbp_1
-xarriving arriving load arrived_n vdd vss sg13g2_and2_1
+* word changes falls inside the period that holds it and cannot make it short.
 * At 15 and 31 the toggle flop runs until it is low and then stops, so that the output select
 * always switches between two low levels.
-xhold_toggle hold_toggle select toggle_n arriving vdd vss sg13g2_a21o_1
+xhold_toggle hold_toggle select toggle_n taking vdd vss sg13g2_a21o_1
 xrun_toggle run_toggle hold_toggle vdd vss sg13g2_inv_1
 * toggle gets the same gate load as toggle_n
 xbalance_run balance_run vss toggle vss vdd vss sg13g2_a21o_1

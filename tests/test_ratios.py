@@ -31,84 +31,113 @@ def record(start, plan, delay=DELAY, before=3):
     return inputs, np.array(edges, dtype=float) * PERIOD + delay, loaded
 
 
+def counted(inputs, outputs, loaded):
+    return [(old, new, [ratios.whole(length) for length in lengths])
+            for old, new, lengths in ratios.period_lengths(inputs, outputs, loaded)]
+
+
 def test_counts_changes_in_both_directions():
-    inputs, outputs, loaded = record(8, [(32, [8, 32, 32]), (31, [32, 31, 31]), (8, [19, 8, 8])])
-    results = ratios.counted_periods(inputs, outputs, loaded)
-    assert results == [(8, 32, [8, 32, 32]), (32, 31, [32, 31, 31]), (31, 8, [19, 8, 8])]
-    assert ratios.miscounts(results) == 0
+    inputs, outputs, loaded = record(8, [(32, [20, 32, 32]), (31, [32, 47, 31, 31]), (8, [19, 8, 8])])
+    measured = ratios.period_lengths(inputs, outputs, loaded)
+    assert counted(inputs, outputs, loaded) == [(8, 32, [20, 32, 32]), (32, 31, [32, 47, 31, 31]),
+                                                (31, 8, [19, 8, 8])]
+    assert ratios.miscounts(measured) == 0
 
 
-def test_long_load_period_is_allowed():
-    # a load period as long as both words together breaks no rule
-    inputs, outputs, loaded = record(8, [(32, [44, 32, 32])])
-    results = ratios.counted_periods(inputs, outputs, loaded)
-    assert results == [(8, 32, [44, 32, 32])]
-    assert ratios.miscounts(results) == 0
+def test_periods_run_to_the_next_launching_edge():
+    inputs, outputs, loaded = record(8, [(9, [8, 12, 9, 9]), (8, [9, 8, 8])])
+    measured = ratios.period_lengths(inputs, outputs, loaded)
+    assert [len(lengths) for _, _, lengths in measured] == [4, 3]
+    with pytest.raises(ratios.RatioError, match="no later than the load before it"):
+        ratios.period_lengths(inputs, outputs, loaded[::-1])
 
 
-def test_runt_load_period_is_a_miscount():
-    # 31 to 15 gave 7 input periods in the period that held the load
-    assert ratios.wrong_periods(31, 15, [7, 15]) == [0]
-    assert ratios.wrong_periods(15, 31, [7, 31]) == [0]
-    assert ratios.wrong_periods(31, 15, [15, 15]) == []
-    assert ratios.wrong_periods(15, 31, [14, 31]) == [0]
-    assert ratios.wrong_periods(15, 31, [15, 31]) == []
+def test_rule_takes_one_old_period_then_one_irregular():
+    assert ratios.judge(8, 9, [12.0, 9.0, 9.0]) == ([], 0)
+    assert ratios.judge(8, 9, [8.0, 12.0, 9.0, 9.0]) == ([], 1)
+    assert ratios.judge(8, 9, [8.0, 9.0, 9.0]) == ([], None)
+    assert ratios.judge(8, 9, [9.0, 9.0, 9.0]) == ([], None)
+    assert ratios.judge(9, 8, [9.0, 13.0, 8.0, 8.0]) == ([], 1)
+    # a long irregular period breaks no rule
+    assert ratios.judge(8, 32, [44.0, 32.0, 32.0]) == ([], 0)
 
 
-def test_period_after_the_load_off_the_new_ratio_is_a_miscount():
-    # 8 to 32 gave 20 and 24 before 32 came
-    inputs, outputs, loaded = record(8, [(32, [8, 24, 32]), (9, [32, 9, 8])])
-    results = ratios.counted_periods(inputs, outputs, loaded)
-    assert results == [(8, 32, [8, 24, 32]), (32, 9, [32, 9, 8])]
-    assert ratios.wrong_periods(8, 32, [8, 24, 32]) == [1]
-    assert ratios.wrong_periods(32, 9, [32, 9, 8]) == [2]
-    assert ratios.wrong_periods(32, 9, [32, 8, 9]) == [1]
-    assert ratios.miscounts(results) == 2
+def test_second_old_period_is_a_miscount():
+    # a load taken one count late: two old periods, then the irregular one
+    assert ratios.judge(8, 9, [8.0, 8.0, 12.0, 9.0, 9.0], 2) == ([2], 1)
+    assert ratios.judge(9, 8, [9.0, 9.0, 13.0, 8.0, 8.0], 2) == ([2], 1)
+    # a load never taken
+    assert ratios.judge(8, 9, [8.0, 8.0, 8.0, 8.0]) == ([2, 3], 1)
+
+
+def test_period_after_the_irregular_one_off_the_new_ratio_is_a_miscount():
+    # twice the new ratio, half of it, and a swap of old and new
+    assert ratios.judge(8, 32, [20.0, 64.0, 32.0]) == ([1], 0)
+    assert ratios.judge(8, 32, [20.0, 32.0, 16.0]) == ([2], 0)
+    assert ratios.judge(32, 9, [32.0, 25.0, 32.0, 9.0]) == ([2], 1)
+    # 15 to 25 at typical: the output select moved inside the period after the irregular one
+    assert ratios.judge(15, 25, [15.0, 40.0, 31.429, 25.0]) == ([2], 1)
+
+
+def test_runt_is_not_rounded_up():
+    # 7.9 input periods is 31 ps short of 8
+    assert ratios.judge(31, 8, [7.9, 8.0, 8.0]) == ([0], None)
+    assert ratios.judge(8, 31, [7.9, 31.0, 31.0]) == ([0], None)
+    assert ratios.judge(31, 8, [31.0, 7.9, 8.0, 8.0]) == ([1], None)
+    assert ratios.judge(31, 8, [31.0, 7.7, 8.0, 8.0]) == ([1], 1)
+    # 31 to 15 gave 7 input periods before
+    assert ratios.judge(31, 15, [7.0, 15.0, 15.0]) == ([0], 0)
+    assert ratios.judge(15, 31, [14.0, 31.0, 31.0]) == ([0], 0)
+    # within the 1 ps of the period error
+    assert ratios.judge(31, 8, [7.998, 8.0, 8.0]) == ([], None)
+    assert ratios.judge(31, 15, [31.0, 14.998, 15.0, 15.0]) == ([], None)
+    assert ratios.judge(31, 15, [31.0, 14.99, 15.0, 15.0]) == ([1], None)
+    assert ratios.judge(9, 8, [9.0, 7.99, 8.0, 8.0]) == ([1], None)
+    assert ratios.judge(8, 9, [8.0, 12.0, 9.0, 7.99]) == ([3], 1)
 
 
 def test_miscounts_in_either_order():
-    assert ratios.miscounts([(8, 10, [8, 11]), (10, 31, [20, 31])]) == 1
-    assert ratios.miscounts([(10, 31, [20, 31]), (8, 10, [8, 11])]) == 1
-    assert ratios.miscounts([(31, 15, [6, 14])]) == 2
+    first = (8, 10, [8.0, 14.0, 11.0, 10.0])
+    second = (10, 31, [20.0, 31.0, 31.0])
+    assert ratios.miscounts([first, second]) == 1
+    assert ratios.miscounts([second, first]) == 1
+    assert ratios.miscounts([(31, 15, [6.0, 14.0, 14.0])]) == 3
+    with pytest.raises(ratios.RatioError, match="1 counts of periods after a load for 2 loads"):
+        ratios.miscounts([first, second], [2])
+
+
+def test_short_or_garbled_record_fails():
+    with pytest.raises(ratios.RatioError, match="1 periods after the irregular one, fewer than 2"):
+        ratios.judge(8, 9, [8.0, 12.0, 9.0])
+    with pytest.raises(ratios.RatioError, match="2 periods after the irregular one, fewer than 3"):
+        ratios.judge(9, 8, [13.0, 8.0, 8.0], 3)
+    with pytest.raises(ratios.RatioError, match="missing or not a number"):
+        ratios.judge(8, 9, [])
+    with pytest.raises(ratios.RatioError, match="missing or not a number"):
+        ratios.judge(8, 9, [12.0, float("nan"), 9.0])
 
 
 def test_edge_beside_an_input_edge_counts_right():
     # ratio 31 at slow: the output edge alternates 2.4 ps after and 3.6 ps before an input edge
     inputs, outputs, loaded = record(30, [(31, [31, 31, 31])], delay=0.0)
     outputs[3:] += np.array([2.4e-12, -3.6e-12, 2.4e-12, -3.6e-12])
-    assert ratios.counted_periods(inputs, outputs, loaded) == [(30, 31, [31, 31, 31])]
+    assert counted(inputs, outputs, loaded) == [(30, 31, [31, 31, 31])]
 
 
 def test_falling_edges_in_place_of_rising_are_caught():
-    inputs, outputs, loaded = record(9, [(9, [9, 9, 9])])
+    inputs, outputs, loaded = record(8, [(9, [9, 9, 9])])
     # the falls of a 9 clock come 4 cycles after the rises, so an edge set that mixes them miscounts
     mixed = np.sort(np.concatenate([outputs, outputs[4:5] + 4 * PERIOD]))
-    results = ratios.counted_periods(inputs, mixed, loaded)
-    assert results == [(9, 9, [9, 4, 5])]
-    assert ratios.miscounts(results) == 2
+    measured = ratios.period_lengths(inputs, mixed, loaded)
+    assert counted(inputs, mixed, loaded) == [(8, 9, [9, 4, 5, 9])]
+    assert ratios.miscounts(measured) == 2
 
 
-def test_half_period_after_the_load_is_a_miscount():
-    # 15 to 25 at typical: the output select moved inside the period after the load
-    inputs, outputs, loaded = record(15, [(25, [15, 31.429, 25])])
-    results = ratios.counted_periods(inputs, outputs, loaded)
-    assert results == [(15, 25, [15, 0, 25])]
-    assert ratios.miscounts(results) == 1
-
-
-def test_load_period_off_the_input_edges_is_rounded_down():
-    # 31 to 8 at typical: the load period ran 21.261 input periods
-    assert ratios.whole_periods([(31, 8, [21.261, 8.0])]) == [(31, 8, [21, 8])]
-    assert ratios.whole_periods([(31, 8, [7.9, 8.0])]) == [(31, 8, [8, 8])]
-    assert ratios.whole_periods([(31, 8, [7.6, 8.0])]) == [(31, 8, [7, 8])]
-    assert ratios.miscounts(ratios.whole_periods([(31, 8, [7.6, 8.0])])) == 1
-
-
-def test_missing_lengths_fail():
-    with pytest.raises(ratios.RatioError, match="missing or not a number"):
-        ratios.whole_periods([(8, 9, [])])
-    with pytest.raises(ratios.RatioError, match="missing or not a number"):
-        ratios.whole_periods([(8, 9, [9.0, float("nan")])])
+def test_whole_rounds_near_an_input_edge_only():
+    assert ratios.whole(21.1) == 21
+    assert ratios.whole(20.8) == 21
+    assert ratios.whole(21.261) == 0
+    assert ratios.whole(21.74) == 0
 
 
 def test_fixed_delay_is_no_period_error():
@@ -154,38 +183,54 @@ def test_short_or_garbled_lengths_have_no_period_error():
 
 
 def test_too_few_periods_fail():
-    inputs, outputs, loaded = record(8, [(9, [9, 9, 9])])
-    with pytest.raises(ratios.RatioError, match="fewer than"):
-        ratios.counted_periods(inputs, outputs[:-1], loaded)
+    inputs, outputs, loaded = record(8, [(9, [12, 9, 9])])
+    measured = ratios.period_lengths(inputs, outputs[:-1], loaded)
+    with pytest.raises(ratios.RatioError, match="fewer than 2"):
+        ratios.miscounts(measured)
+    with pytest.raises(ratios.RatioError, match="no period from the load"):
+        ratios.period_lengths(inputs, outputs[:4], loaded)
 
 
 def test_short_input_record_fails():
     inputs, outputs, loaded = record(20, [(21, [21, 21, 21])])
     with pytest.raises(ratios.RatioError, match="does not cover"):
-        ratios.counted_periods(inputs[:30], outputs, loaded)
+        ratios.period_lengths(inputs[:30], outputs, loaded)
 
 
 def test_load_away_from_any_edge_fails():
     inputs, outputs, loaded = record(8, [(9, [9, 9])])
     old, new, at = loaded[0]
     with pytest.raises(ratios.RatioError, match="no output edge"):
-        ratios.counted_periods(inputs, outputs, [(old, new, at + 4 * PERIOD)])
+        ratios.period_lengths(inputs, outputs, [(old, new, at + 4 * PERIOD)])
 
 
 def test_garbled_edges_fail():
     inputs, outputs, loaded = record(8, [(9, [9, 9])])
     with pytest.raises(ratios.RatioError, match="rise strictly"):
-        ratios.counted_periods(inputs, outputs[::-1], loaded)
+        ratios.period_lengths(inputs, outputs[::-1], loaded)
 
 
 def test_walk_enters_every_ratio_from_both_sides():
     order = ratios.visiting_order()
     ratios.check_order(order)
     moves = ratios.transitions(order)
-    assert len(moves) == 2 * (len(ratios.RATIOS) - 1)
-    assert (8, 32) in moves and (31, 8) in moves
-    assert sorted(new for old, new in moves if new > old) == list(range(9, 33))
-    assert sorted(new for old, new in moves if new < old) == list(range(8, 32))
+    assert len(moves) == 2 * (len(ratios.RATIOS) - 1) + 2
+    assert (8, 32) in moves and (31, 15) in moves and (15, 31) in moves
+    # the loads at 9 that took the word late at slow before
+    assert (8, 9) in moves and (9, 31) in moves and (9, 10) in moves
+    assert sorted(set(new for old, new in moves if new > old)) == list(range(9, 33))
+    assert sorted(set(new for old, new in moves if new < old)) == list(range(8, 32))
+
+
+def test_walk_keeps_the_loads_of_the_rounds():
+    rounds = [8]
+    low, high = 8, 32
+    while high - low >= 2:
+        rounds += [high, high - 1, low, low + 1]
+        low, high = low + 1, high - 1
+    moves = ratios.transitions(ratios.visiting_order())
+    assert set(ratios.transitions(rounds)) < set(moves)
+    assert len(moves) == len(ratios.transitions(rounds)) + 2
 
 
 def test_ratios_entered_once_get_three_periods_after():
@@ -197,22 +242,24 @@ def test_ratios_entered_once_get_three_periods_after():
     assert ratios.periods_after([9, 8, 9, 8]) == [2, 3, 2]
 
 
-def test_periods_after_each_load_follow_the_counts_given():
-    inputs, outputs, loaded = record(8, [(32, [8, 32, 32]), (31, [32, 31])])
-    measured = ratios.period_lengths(inputs, outputs, loaded, [2, 1])
-    assert [len(lengths) for _, _, lengths in measured] == [3, 2]
-    assert ratios.whole_periods(measured) == [(8, 32, [8, 32, 32]), (32, 31, [32, 31])]
-    with pytest.raises(ratios.RatioError, match="2 counts of periods after a load for 3 loads"):
-        ratios.period_lengths(inputs, outputs, loaded + loaded[:1], [2, 1])
-
-
 def test_walk_with_a_side_missing_is_refused():
-    with pytest.raises(ratios.RatioError, match="once from below and once from above"):
+    with pytest.raises(ratios.RatioError, match="from below and from above"):
         ratios.check_order([8, 9, 10])
     with pytest.raises(ratios.RatioError, match="repeats"):
         ratios.check_order([8, 8])
     with pytest.raises(ratios.RatioError):
         ratios.check_order([8, 33])
+
+
+def test_walk_without_the_switch_between_on_edge_cells_is_refused():
+    # the rounds without the turn through 31 at 15
+    order = [8]
+    low, high = 8, 32
+    while high - low >= 2:
+        order += [high, high - 1, low, low + 1]
+        low, high = low + 1, high - 1
+    with pytest.raises(ratios.RatioError, match="leaves out 31 to 15, 15 to 31"):
+        ratios.check_order(order)
 
 
 def test_split_keeps_the_walk_and_parts_even():
@@ -291,8 +338,8 @@ def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
 
 
 def fake_run(lengths):
-    def run(order, corner, folder, step_ps, after):
-        return [(old, new, lengths(old, new)[:1 + count])
+    def run(order, corner, folder, step_ps, after, load_delay=None):
+        return [(old, new, lengths(old, new)[:2 + count])
                 for (old, new), count in zip(ratios.transitions(order), after)]
     return run
 
@@ -307,15 +354,15 @@ def test_counts_and_errors_are_printed(monkeypatch, tmp_path, capsys):
     period = PERIOD * 1e12
 
     def lengths(old, new):
-        after = [new + 4.95 / period if new == 8 else new] * 3
-        return [6.0 if new == 15 else float(old)] + after
+        after = [new + 4.95 / period if new == 8 else new] * 4
+        return [6.0 if new == 15 else float(old), 12.0 if new == 8 else float(new)] + after
     monkeypatch.setattr(ratios, "run_part", fake_run(lengths))
     assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,15,8,15"]) == 0
     out = capsys.readouterr().out
-    assert " 8 to 15: 6 15 15 input periods" in out and "wrong: runt" in out
-    assert "15 to  8: 15 8 8 8 input periods" in out
+    assert " 8 to 15: 6 15 15 15 input periods, irregular period 0: 6.000 input periods (1875 ps)" in out and "wrong: period 0" in out
+    assert "15 to  8: 15 12 8 8 8 input periods, irregular period 1: 12.000 input periods (3750 ps)" in out
     assert "largest period error 4.95 ps at ratio 8" in out
-    assert "first period after a load from its ratio 4.95 ps (15 to 8)" in out
+    assert "first period after the irregular one from its ratio 4.95 ps (15 to 8)" in out
     assert "miscounts = 2" in out
     assert "period_error_ps = 4.95" in out
 
@@ -323,7 +370,7 @@ def test_counts_and_errors_are_printed(monkeypatch, tmp_path, capsys):
 def test_whole_walk_is_run_without_an_order(monkeypatch, tmp_path, capsys):
     seen = []
 
-    def run(order, corner, folder, step_ps, after):
+    def run(order, corner, folder, step_ps, after, load_delay=None):
         seen.append((order, after))
         return [(old, new, [float(max(old, new))] + [float(new)] * count)
                 for (old, new), count in zip(ratios.transitions(order), after)]
@@ -332,7 +379,7 @@ def test_whole_walk_is_run_without_an_order(monkeypatch, tmp_path, capsys):
     assert len(seen) == ratios.PARTS
     assert [count for _, after in seen for count in after] == ratios.periods_after(ratios.visiting_order())
     out = capsys.readouterr().out
-    assert "48 loads" in out and "miscounts = 0" in out
+    assert "50 loads" in out and "miscounts = 0" in out
 
 
 def test_ratio_outside_range_is_refused():

@@ -24,12 +24,15 @@ STEP_PS = 12.0
 # the first word is loaded while the logic's load flop is held in reset
 RESET_RELEASE_S = 2e-9
 START_S = 8e-9
-# Each load is followed by the period in which it lands and two more periods, the second of
-# which is also the period before the next load. The load period may mix the two words but
-# must not be shorter than the shorter ratio, and every period after it must hold the new
-# ratio. A ratio that the walk enters only once (8 and 32) is followed by three periods, so that
-# every ratio has two settled periods for its period error.
+# Counted from the edge that launches it, a load may give one period of the old ratio, then
+# one irregular period no shorter than the shorter ratio, and then only periods of the new ratio.
+# Each load is followed by two periods after the irregular one, the second of which is also the
+# period before the next load. A ratio that the walk enters only once (8 and 32) is followed by
+# three, so that every ratio has two settled periods for its period error.
 AFTER_LOAD = 2
+# An irregular period more than this below the shorter ratio is a runt. It is the period error's
+# limit, since a period made of whole input periods lies within it.
+RUNT_MARGIN_PS = 1.0
 # The period error leaves out the first period after the load period. After a switch between
 # the toggle flop and the pulse output that period runs 1 to 5 ps off at typical (5.17 ps for 15
 # to 16), cause not found, and the later ones lie within 0.25 ps of the ratio at typical and
@@ -58,19 +61,25 @@ def bits(ratio):
     return [(ratio >> bit) & 1 for bit in range(6)]
 
 
-def visiting_order(lowest=LOWEST, highest=HIGHEST):
-    """Walk that enters every ratio once from a lower one and once from a higher one.
+def visiting_order():
+    """Walk that enters every ratio from a lower one and from a higher one, with 31 to 15 and
+    15 to 31 among its loads.
 
     Each round goes from the low end to the high end, one step down, back to the low end and
     one step up, so the large changes in both directions come first. The lowest ratio can only
-    be entered from above and the highest from below, so the walk makes 2 (n - 1) loads.
+    be entered from above and the highest from below. After 24 to 15 the walk turns through 31
+    and back, where the output select moves between the two on-edge cells while it stays on.
     """
-    order = [lowest]
-    low, high = lowest, highest
+    order = [LOWEST]
+    low, high = LOWEST, HIGHEST
     while high - low >= 2:
         order += [high, high - 1, low, low + 1]
         low, high = low + 1, high - 1
-    return order
+    turn = transitions(order).index((24, 15)) + 2
+    return order[:turn] + [31, 15] + order[turn:]
+
+
+REQUIRED_LOADS = [(31, 15), (15, 31)]
 
 
 def transitions(order):
@@ -79,7 +88,7 @@ def transitions(order):
 
 
 def check_order(order):
-    """Error unless the walk enters every ratio from below and from above exactly once."""
+    """Error unless the walk enters every ratio from below and from above and holds REQUIRED_LOADS."""
     for ratio in order:
         bits(ratio)
     ups = sorted(new for old, new in transitions(order) if new > old)
@@ -87,8 +96,11 @@ def check_order(order):
     if any(old == new for old, new in transitions(order)):
         raise RatioError("a load repeats the running ratio")
     lowest, highest = min(RATIOS), max(RATIOS)
-    if ups != list(range(lowest + 1, highest + 1)) or downs != list(range(lowest, highest)):
-        raise RatioError("the walk does not enter every ratio once from below and once from above")
+    if sorted(set(ups)) != list(range(lowest + 1, highest + 1)) or sorted(set(downs)) != list(range(lowest, highest)):
+        raise RatioError("the walk does not enter every ratio from below and from above")
+    missing = [move for move in REQUIRED_LOADS if move not in transitions(order)]
+    if missing:
+        raise RatioError(f"the walk leaves out {', '.join(f'{old} to {new}' for old, new in missing)}")
 
 
 def periods_after(order):
@@ -147,12 +159,32 @@ def run_to(offset):
             "  stop when time > $&t_stop", "  resume", "  let t_now = t_stop", "end"]
 
 
-def deck(order, corner="typical", step_ps=STEP_PS, after=None):
+def load_path(delay=None):
+    """Lines from the launch flop's output load_d to the divider's load, through a kit buffer.
+
+    A delay in seconds is put in front of the buffer as a matched lossless line, whose far end a
+    source of gain 2 restores to the full swing.
+    """
+    if delay is None:
+        return ["xdrive_load load load_d vdd vss sg13g2_buf_1"]
+    if not delay > 0:
+        raise RatioError(f"the load delay must be positive, not {delay:g} s")
+    return [f"* load delayed by {delay * 1e12:.0f} ps",
+            "eload_send load_sent 0 load_d 0 1",
+            "rload_send load_sent load_line 50",
+            f"tload load_line 0 load_far 0 z0=50 td={delay:.6g}",
+            "rload_far load_far 0 50",
+            "eload_far load_late 0 load_far 0 2",
+            "xdrive_load load load_late vdd vss sg13g2_buf_1"]
+
+
+def deck(order, corner="typical", step_ps=STEP_PS, after=None, load_delay=None):
     """One run that starts at order[0] and loads each later ratio as the logic does.
 
     A kit flop clocked by adc_clk launches load for one ADC clock period, as the logic's does. The
     logic changes its word flops on the same edge. Here the word sources change while load is
-    still low, in the period before, and the divider's latches take the word when load rises.
+    still low, in the period before. A load period of exactly the old ratio gets one more
+    period, which may be the irregular one.
     """
     vdd = adc_drive.supply(corner)
     level = vdd / 2
@@ -160,8 +192,10 @@ def deck(order, corner="typical", step_ps=STEP_PS, after=None):
     after = periods_after(order) if after is None else after
     if len(after) != len(moves):
         raise RatioError(f"{len(after)} counts of periods after a load for {len(moves)} loads")
-    longest = 2 * START_S + (GATE + 2 * order[0]) * INPUT_PERIOD + sum((2 * old + (1 + count) * new + 4) * INPUT_PERIOD
+    longest = 2 * START_S + (GATE + 2 * order[0]) * INPUT_PERIOD + sum((3 * old + (2 + count) * new + 4) * INPUT_PERIOD
                             for (old, new), count in zip(moves, after))
+    if load_delay is not None:
+        longest += len(moves) * load_delay
     lines = [f"ratios {' '.join(map(str, order))} at {corner}", spice.prelude(corner).rstrip(),
              spice.parent("divider").rstrip(), "", *adc_drive.path_lines(adc_drive.bench_drive(corner)), "",
              "* logic's load flop on adc_clk into a kit buffer, high through reset",
@@ -169,7 +203,7 @@ def deck(order, corner="typical", step_ps=STEP_PS, after=None):
              f"vrequest request_n 0 dc {vdd:g}",
              "xlogic_clock logic_clock adc_clk vdd vss sg13g2_buf_1",
              "xlaunch load_q load_d logic_clock request_n reset_n vdd vss sg13g2_dfrbp_1",
-             "xdrive_load load load_d vdd vss sg13g2_buf_1",
+             *load_path(load_delay),
              "",
              "* ratio word through kit buffers"]
     for bit, value in enumerate(bits(order[0])):
@@ -199,12 +233,17 @@ def deck(order, corner="typical", step_ps=STEP_PS, after=None):
                   f'echo "word {new} at $&t_now s with load at $&load_now V"',
                   "alter vrequest dc = 0"]
         lines += edge_search(level, old)
-        lines += [f'echo "load {new} from {old} at $&e_last s"']
+        lines += [f'echo "load {new} from {old} at $&e_last s"', "let e_launch = e_last"]
         lines += run_to(INPUT_PERIOD)
         lines += [f"alter vrequest dc = {vdd:g}"]
         lines += edge_search(level, min(old, new) - GATE)
+        lines += [f"let load_length = (e_last - e_launch) / {INPUT_PERIOD:.9g}",
+                  f"if abs(load_length - {old}) le {COUNT_MARGIN:g}"]
+        lines += ["  " + line for line in edge_search(level, min(old, new) - GATE)]
+        lines += ["end"]
         for _ in range(count - 1):
             lines += edge_search(level, new)
+        lines += [f"meas tran load_rise when v(load)={level:g} rise=LAST", 'echo "rise of load at $&load_rise s"']
     lines += edge_search(level, order[-1])
     lines += ['echo "run ends at $&t_now s"', "wrdata ratios.txt v(tank_p) v(tank_n) v(adc_clk)",
               ".endc", ".end"]
@@ -226,6 +265,18 @@ def words_changed(log, vdd):
     return len(found)
 
 
+def arrivals(log, loaded):
+    """Delay in seconds from each launching edge to the rise of load at the divider."""
+    found = [float(at) for at in re.findall(r"^rise of load at (\S+) s", log, re.M)]
+    if len(found) != len(loaded):
+        raise RatioError(f"{len(found)} rises of load echoed for {len(loaded)} loads")
+    delays = [rise - launch for rise, (_, _, launch) in zip(found, loaded)]
+    for delay, (old, new, _) in zip(delays, loaded):
+        if not 0 < delay < old * INPUT_PERIOD + 5e-9:
+            raise RatioError(f"{old} to {new}: load rose {delay * 1e12:.0f} ps from its launching edge")
+    return delays
+
+
 def loads(log):
     """(old, new, time) of every load that the run echoed, in order."""
     found = [(int(old), int(new), float(at))
@@ -235,12 +286,11 @@ def loads(log):
     return found
 
 
-def period_lengths(input_edges, output_edges, loaded, after=None):
-    """(old, new, lengths) for every load: the load period and the periods after it, AFTER_LOAD
-    or as many as after gives for that load.
+def period_lengths(input_edges, output_edges, loaded):
+    """(old, new, lengths) for every load: each output period from its launching edge to the next
+    load's launching edge, or to the last output edge after the last load.
 
-    The load is launched at an output edge. Each length is in input periods, against the mean
-    input period inside it.
+    Each length is in input periods, against the mean input period inside it.
     """
     inputs = np.asarray(input_edges, dtype=float)
     outputs = np.asarray(output_edges, dtype=float)
@@ -248,17 +298,19 @@ def period_lengths(input_edges, output_edges, loaded, after=None):
         raise RatioError("the output edges must be at least two and rise strictly")
     if len(inputs) < 2 or np.any(np.diff(inputs) <= 0):
         raise RatioError("the input edges must be at least two and rise strictly")
-    results = []
-    after = [AFTER_LOAD] * len(loaded) if after is None else after
-    if len(after) != len(loaded):
-        raise RatioError(f"{len(after)} counts of periods after a load for {len(loaded)} loads")
-    for (old, new, launch), count in zip(loaded, after):
+    starts = []
+    for old, new, launch in loaded:
         start = int(np.argmin(np.abs(outputs - launch)))
         if abs(outputs[start] - launch) > INPUT_PERIOD:
             raise RatioError(f"no output edge at the load of {new} from {old} ({launch:.6e} s)")
-        edges = outputs[start:start + count + 2]
-        if len(edges) < count + 2:
-            raise RatioError(f"{old} to {new}: fewer than {count + 1} periods from the load")
+        if starts and start <= starts[-1]:
+            raise RatioError(f"the load of {new} from {old} is launched no later than the load before it")
+        starts.append(start)
+    results = []
+    for (old, new, _), start, stop in zip(loaded, starts, starts[1:] + [len(outputs) - 1]):
+        edges = outputs[start:stop + 1]
+        if len(edges) < 2:
+            raise RatioError(f"{old} to {new}: no period from the load")
         if edges[0] < inputs[0] or edges[-1] > inputs[-1] + INPUT_PERIOD:
             raise RatioError(f"{old} to {new}: the input record does not cover the counted periods")
         lengths = []
@@ -272,42 +324,62 @@ def period_lengths(input_edges, output_edges, loaded, after=None):
     return results
 
 
-def whole_periods(measured):
-    """(old, new, counts) from (old, new, lengths): each length rounded to whole input periods.
+def whole(length):
+    """A length rounded to whole input periods, or 0 where it lies too far from a whole number.
 
     An output edge can sit within a few picoseconds of an input edge, where a count of the input
-    edges between two output edges flips by one with any small shift. The length is rounded
-    instead. The load period may switch the output between two sources away from an input edge,
-    so it is only rounded down. A later period too far from a whole number to round comes from
-    an edge that no input edge made, and is counted as 0 so that it is a miscount.
+    edges between two output edges flips by one with any small shift, so the length is rounded.
+    A length too far from a whole number comes from an edge that no input edge made.
     """
-    results = []
-    for old, new, lengths in measured:
-        if not lengths or not np.all(np.isfinite(lengths)):
-            raise RatioError(f"{old} to {new}: a measured period is missing or not a number")
-        counts = [int(np.floor(lengths[0] + COUNT_MARGIN))]
-        for length in lengths[1:]:
-            count = int(round(length))
-            counts.append(count if abs(length - count) <= COUNT_MARGIN else 0)
-        results.append((old, new, counts))
-    return results
+    count = int(round(length))
+    return count if abs(length - count) <= COUNT_MARGIN else 0
 
 
-def counted_periods(input_edges, output_edges, loaded, after=None):
-    return whole_periods(period_lengths(input_edges, output_edges, loaded, after))
+def check_lengths(old, new, lengths):
+    if not len(lengths) or not np.all(np.isfinite(lengths)):
+        raise RatioError(f"{old} to {new}: a measured period is missing or not a number")
 
 
-def wrong_periods(old, new, counts):
-    """Indices of the periods that break the rule: a runt load period, or a later one off the new ratio."""
-    wrong = [0] if counts[0] < min(old, new) else []
-    return wrong + [index for index, count in enumerate(counts) if index > 0 and count != new]
+def irregular_period(old, new, lengths):
+    """(irregular, first) of one load: the index of its irregular period or None, and the index
+    of the first period that the load rule holds to the new ratio.
+
+    The first period may be one of the old ratio, and the next one that is not of the new ratio is
+    the irregular period.
+    """
+    check_lengths(old, new, lengths)
+    index = 1 if whole(lengths[0]) == old else 0
+    if index < len(lengths) and whole(lengths[index]) != new:
+        return index, index + 1
+    return None, index
 
 
-def miscounts(results):
-    return sum(len(wrong_periods(old, new, counts)) for old, new, counts in results)
+def judge(old, new, lengths, after=AFTER_LOAD):
+    """(wrong, irregular) of one load: the indices of the periods that break the load rule, and
+    the index of its irregular period or None.
+
+    Any period shorter than the shorter ratio by more than RUNT_MARGIN_PS is a runt, even one that
+    rounds to the new ratio, and every period after the irregular one must be the new ratio. Fewer than after periods past the irregular one
+    cannot show that and fail.
+    """
+    irregular, first = irregular_period(old, new, lengths)
+    if len(lengths) - first < after:
+        raise RatioError(f"{old} to {new}: {len(lengths) - first} periods after the irregular one, "
+                         f"fewer than {after}")
+    shortest = min(old, new) - RUNT_MARGIN_PS / (INPUT_PERIOD * 1e12)
+    wrong = [index for index, length in enumerate(lengths)
+             if length < shortest or (index >= first and whole(length) != new)]
+    return wrong, irregular
 
 
-def read_part(folder, log, order, vdd, after=None):
+def miscounts(measured, after=None):
+    after = [AFTER_LOAD] * len(measured) if after is None else after
+    if len(after) != len(measured):
+        raise RatioError(f"{len(after)} counts of periods after a load for {len(measured)} loads")
+    return sum(len(judge(old, new, lengths, count)[0]) for (old, new, lengths), count in zip(measured, after))
+
+
+def read_part(folder, log, order, vdd):
     """(old, new, lengths) of one run from its log and its ratios.txt."""
     t, (tank_p, tank_n, adc_clk) = measure.read_wrdata(Path(folder) / "ratios.txt", 3)
     input_edges = measure.crossings(t, tank_p - tank_n, 0.0, "rise")
@@ -319,25 +391,26 @@ def read_part(folder, log, order, vdd, after=None):
     changes = words_changed(log, vdd)
     if changes != len(planned):
         raise RatioError(f"{folder}: the run changed the word {changes} times for {len(planned)} loads")
-    return period_lengths(input_edges, output_edges, loaded, after)
+    return period_lengths(input_edges, output_edges, loaded)
 
 
-def run_part(order, corner, folder, step_ps=STEP_PS, after=None):
-    log = spice.run(deck(order, corner, step_ps, after), folder, "ratios", timeout=3600)
-    return read_part(folder, log, order, adc_drive.supply(corner), after)
+def run_part(order, corner, folder, step_ps=STEP_PS, after=None, load_delay=None):
+    log = spice.run(deck(order, corner, step_ps, after, load_delay), folder, "ratios", timeout=3600)
+    return read_part(folder, log, order, adc_drive.supply(corner))
 
 
 def period_errors(measured, settling=SETTLING):
     """(ratio, error in ps) from (old, new, lengths): the largest distance of a settled period from its ratio.
 
     A fixed delay through the divider moves every edge alike and leaves no error. A pattern from
-    period to period shows as a period longer or shorter than the ratio. The load period and
-    the first settling periods after it are left out, and the periods left from every load of
-    a ratio are judged together, so at least two must remain for each ratio.
+    period to period shows as a period longer or shorter than the ratio. The periods up to the
+    irregular one and the first settling periods after it are left out, and the periods left from
+    every load of a ratio are judged together, so at least two must remain for each ratio.
     """
     settled = {}
-    for _, new, lengths in measured:
-        settled.setdefault(new, []).extend(list(lengths)[1 + settling:])
+    for old, new, lengths in measured:
+        _, first = irregular_period(old, new, lengths)
+        settled.setdefault(new, []).extend(list(lengths)[first + settling:])
     results = []
     for ratio in sorted(settled):
         if len(settled[ratio]) < 2:
@@ -356,6 +429,71 @@ def worst_error(errors):
     return max(errors, key=lambda item: item[1])
 
 
+def report(measured, after):
+    """Print every load's periods and the period errors; (miscounts, worst period error in ps)."""
+    for (old, new, lengths), count in zip(measured, after):
+        wrong, irregular = judge(old, new, lengths, count)
+        flag = f"  wrong: {', '.join(f'period {index}' for index in wrong)}" if wrong else ""
+        shape = ("no irregular period" if irregular is None else
+                 f"irregular period {irregular}: {lengths[irregular]:.3f} input periods "
+                 f"({lengths[irregular] * INPUT_PERIOD * 1e12:.0f} ps)")
+        print(f"{old:2d} to {new:2d}: {' '.join(str(whole(length)) for length in lengths)} input periods, {shape} "
+              f"(measured {' '.join(f'{length:.4f}' for length in lengths)}){flag}")
+    errors = period_errors(measured)
+    for ratio, error in errors:
+        print(f"ratio {ratio:2d}: period error {error:.2f} ps")
+    firsts = []
+    for old, new, lengths in measured:
+        _, first = irregular_period(old, new, lengths)
+        if first < len(lengths):
+            firsts.append((old, new, abs(lengths[first] - new) * INPUT_PERIOD * 1e12))
+    if firsts:
+        old, new, first = max(firsts, key=lambda item: item[2])
+        print(f"largest distance of a first period after the irregular one from its ratio {first:.2f} ps "
+              f"({old} to {new}), left out of the period error")
+    worst_ratio, worst = worst_error(errors)
+    print(f"largest period error {worst:.2f} ps at ratio {worst_ratio} "
+          f"(counting stops at {COUNT_MARGIN * INPUT_PERIOD * 1e12:.0f} ps)")
+    return miscounts(measured, after), worst
+
+
+# The window decks load from 8 and 9, whose half count is the shortest time to a capture edge,
+# and into and out of 15, whose clock edge lies between modulus1 edges.
+WINDOW_ORDER = [8, 9, 8, 15, 9]
+WINDOW_DELAYS_NS = [0.25, 0.75, 1.25, 2.0, 2.75, 3.5, 4.25]
+
+
+def window(corner, work, step_ps, jobs, delays_ns=WINDOW_DELAYS_NS, order=WINDOW_ORDER):
+    """Run the window decks; (delay in ns, [(old, new, arrival in s, irregular, wrong)]) for each delay."""
+    after = periods_after(order)
+
+    def one(delay_ns):
+        folder = work / f"delay{delay_ns * 1000:.0f}ps"
+        log = spice.run(deck(order, corner, step_ps, after, delay_ns * 1e-9), folder, "ratios", timeout=3600)
+        measured = read_part(folder, log, order, adc_drive.supply(corner))
+        delays = arrivals(log, loads(log))
+        rows = []
+        for (old, new, lengths), count, arrival in zip(measured, after, delays):
+            wrong, irregular = judge(old, new, lengths, count)
+            rows.append((old, new, arrival, irregular, wrong))
+        return delay_ns, rows
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, delays_ns))
+
+
+def widest(swept):
+    """(earliest, latest) arrival in s of the run of delays from the first that kept the rule at every load."""
+    kept = []
+    for _, rows in sorted(swept, key=lambda item: item[0]):
+        if any(wrong for *_, wrong in rows):
+            break
+        kept.extend(arrival for _, _, arrival, _, _ in rows)
+    if not kept:
+        raise RatioError("no load delay kept the rule")
+    return min(kept), max(kept)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
@@ -366,10 +504,31 @@ def main(argv=None):
     # one after another unless asked
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps, for design work")
+    parser.add_argument("--load-delay", type=float, default=None, help="ns put in front of the load buffer")
+    parser.add_argument("--window", action="store_true", help="sweep the load delay over the window decks")
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "ratios" / corner)
     started = time.monotonic()
+    if args.window:
+        try:
+            swept = window(corner, work, args.step, args.jobs)
+            earliest, latest = widest(swept)
+        except (spice.SimulationError, measure.MeasureError, adc_drive.DriveError, dco.BenchError, RatioError,
+                ValueError) as error:
+            print(f"ratios window failed: {error}", file=sys.stderr)
+            return 1
+        print(f"ratios window at {corner}, schematic, walk {' '.join(map(str, WINDOW_ORDER))}")
+        for delay_ns, rows in swept:
+            for old, new, arrival, irregular, wrong in rows:
+                print(f"delay {delay_ns:.2f} ns, {old:2d} to {new:2d}: load at the divider {arrival * 1e12:.0f} ps "
+                      f"after its edge, irregular period {'none' if irregular is None else irregular}, "
+                      f"{'wrong: ' + ', '.join(f'period {index}' for index in wrong) if wrong else 'kept the rule'}")
+        print(f"wall time {time.monotonic() - started:.0f} s")
+        print(f"cpu_seconds = {child_cpu_seconds():.0f}")
+        print(f"window_earliest_ps = {earliest * 1e12:.0f}")
+        print(f"window_latest_ps = {latest * 1e12:.0f}")
+        return 0
     try:
         if args.order:
             order = [int(word) for word in args.order.split(",")]
@@ -380,45 +539,29 @@ def main(argv=None):
         else:
             order = visiting_order()
             check_order(order)
+        load_delay = None if args.load_delay is None else args.load_delay * 1e-9
         groups = split(order, args.parts)
         after, counts = periods_after(order), []
         for group in groups:
             counts.append(after[:len(group) - 1])
             after = after[len(group) - 1:]
         with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(groups)))) as pool:
-            futures = [pool.submit(run_part, group, corner, work / f"part{index}", args.step, count)
+            futures = [pool.submit(run_part, group, corner, work / f"part{index}", args.step, count, load_delay)
                        for index, (group, count) in enumerate(zip(groups, counts))]
             measured = [item for future in futures for item in future.result()]
-        results = whole_periods(measured)
-        errors = period_errors(measured)
+        if [(old, new) for old, new, _ in measured] != transitions(order):
+            raise RatioError("a load is missing from the results")
+        print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {len(measured)} loads, every period "
+              f"from the load's edge, {AFTER_LOAD} after the irregular one ({AFTER_LOAD + 1} at 8 and 32), "
+              "period error from the second period after it")
+        wrong, worst = report(measured, periods_after(order))
     except (spice.SimulationError, measure.MeasureError, adc_drive.DriveError, dco.BenchError, RatioError,
             ValueError) as error:
         print(f"ratios bench failed: {error}", file=sys.stderr)
         return 1
-    if [(old, new) for old, new, _ in results] != transitions(order):
-        print("ratios bench failed: a load is missing from the results", file=sys.stderr)
-        return 1
-
-    print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {len(results)} loads, "
-          f"the load period and {AFTER_LOAD} periods after it counted ({AFTER_LOAD + 1} at 8 and 32), "
-          "period error from the second period after it")
-    for (old, new, counts), (_, _, lengths) in zip(results, measured):
-        wrong = wrong_periods(old, new, counts)
-        flag = f"  wrong: {', '.join('runt' if index == 0 else f'period {index}' for index in wrong)}" if wrong else ""
-        print(f"{old:2d} to {new:2d}: {' '.join(str(count) for count in counts)} input periods "
-              f"(measured {' '.join(f'{length:.4f}' for length in lengths)}){flag}")
-    for ratio, error in errors:
-        print(f"ratio {ratio:2d}: period error {error:.2f} ps")
-    old, new, first = max(((old, new, abs(lengths[1] - new) * INPUT_PERIOD * 1e12) for old, new, lengths in measured),
-                          key=lambda item: item[2])
-    print(f"largest distance of a first period after a load from its ratio {first:.2f} ps ({old} to {new}), "
-          "left out of the period error")
-    worst_ratio, worst = worst_error(errors)
-    print(f"largest period error {worst:.2f} ps at ratio {worst_ratio} "
-          f"(counting stops at {COUNT_MARGIN * INPUT_PERIOD * 1e12:.0f} ps)")
     print(f"wall time {time.monotonic() - started:.0f} s")
     print(f"cpu_seconds = {child_cpu_seconds():.0f}")
-    print(f"miscounts = {miscounts(results)}")
+    print(f"miscounts = {wrong}")
     print(f"period_error_ps = {worst:.2f}")
     return 0
 
