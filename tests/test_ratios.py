@@ -32,7 +32,7 @@ def record(start, plan, delay=DELAY, before=3):
 
 
 def counted(inputs, outputs, loaded):
-    return [(old, new, [ratios.whole(length) for length in lengths])
+    return [(old, new, [round(length, 6) for length in lengths])
             for old, new, lengths in ratios.period_lengths(inputs, outputs, loaded)]
 
 
@@ -80,19 +80,26 @@ def test_period_after_the_irregular_one_off_the_new_ratio_is_a_miscount():
 
 
 def test_runt_is_not_rounded_up():
+    # 7.75 input periods is 78 ps short of 8, which the load rule once rounded up
+    assert ratios.judge(31, 8, [7.75, 8.0, 8.0]) == ([0], 0)
+    assert ratios.judge(31, 8, [31.0, 7.75, 8.0, 8.0]) == ([1], 1)
+    assert ratios.judge(8, 31, [31.0 - 78e-12 / PERIOD, 31.0, 31.0]) == ([], 0)
+    assert ratios.judge(32, 31, [31.0 - 78e-12 / PERIOD, 31.0, 31.0]) == ([0], 0)
     # 7.9 input periods is 31 ps short of 8
-    assert ratios.judge(31, 8, [7.9, 8.0, 8.0]) == ([0], None)
-    assert ratios.judge(8, 31, [7.9, 31.0, 31.0]) == ([0], None)
-    assert ratios.judge(31, 8, [31.0, 7.9, 8.0, 8.0]) == ([1], None)
+    assert ratios.judge(31, 8, [7.9, 8.0, 8.0]) == ([0], 0)
+    assert ratios.judge(8, 31, [7.9, 31.0, 31.0]) == ([0], 0)
+    assert ratios.judge(31, 8, [31.0, 7.9, 8.0, 8.0]) == ([1], 1)
     assert ratios.judge(31, 8, [31.0, 7.7, 8.0, 8.0]) == ([1], 1)
     # 31 to 15 gave 7 input periods before
     assert ratios.judge(31, 15, [7.0, 15.0, 15.0]) == ([0], 0)
     assert ratios.judge(15, 31, [14.0, 31.0, 31.0]) == ([0], 0)
-    # within the 1 ps of the period error
+    # within the 2 ps tolerance, and 3.1 ps past it
     assert ratios.judge(31, 8, [7.998, 8.0, 8.0]) == ([], None)
+    assert ratios.judge(31, 8, [8.0 - 1.9e-12 / PERIOD, 8.0, 8.0]) == ([], None)
+    assert ratios.judge(31, 8, [8.0 - 2.1e-12 / PERIOD, 8.0, 8.0]) == ([0], 0)
     assert ratios.judge(31, 15, [31.0, 14.998, 15.0, 15.0]) == ([], None)
-    assert ratios.judge(31, 15, [31.0, 14.99, 15.0, 15.0]) == ([1], None)
-    assert ratios.judge(9, 8, [9.0, 7.99, 8.0, 8.0]) == ([1], None)
+    assert ratios.judge(31, 15, [31.0, 14.99, 15.0, 15.0]) == ([1], 1)
+    assert ratios.judge(9, 8, [9.0, 7.99, 8.0, 8.0]) == ([1], 1)
     assert ratios.judge(8, 9, [8.0, 12.0, 9.0, 7.99]) == ([3], 1)
 
 
@@ -118,10 +125,17 @@ def test_short_or_garbled_record_fails():
 
 
 def test_edge_beside_an_input_edge_counts_right():
-    # ratio 31 at slow: the output edge alternates 2.4 ps after and 3.6 ps before an input edge
-    inputs, outputs, loaded = record(30, [(31, [31, 31, 31])], delay=0.0)
-    outputs[3:] += np.array([2.4e-12, -3.6e-12, 2.4e-12, -3.6e-12])
+    # ratio 31 at slow: the output edge 3.6 ps before an input edge
+    inputs, outputs, loaded = record(30, [(31, [31, 31, 31])], delay=-3.6e-12)
     assert counted(inputs, outputs, loaded) == [(30, 31, [31, 31, 31])]
+    assert ratios.miscounts(ratios.period_lengths(inputs, outputs, loaded)) == 0
+
+
+def test_period_a_few_ps_off_the_new_ratio_is_a_miscount():
+    period = PERIOD * 1e12
+    assert ratios.judge(16, 15, [16.0, 23.0, 15 + 1.5 / period, 15.0]) == ([], 1)
+    assert ratios.judge(15, 16, [15.0, 24.0, 16 + 5.17 / period, 16.0]) == ([2], 1)
+    assert ratios.judge(15, 16, [15.0, 24.0, 16.0, 16 - 2.5 / period]) == ([3], 1)
 
 
 def test_falling_edges_in_place_of_rising_are_caught():
@@ -133,11 +147,27 @@ def test_falling_edges_in_place_of_rising_are_caught():
     assert ratios.miscounts(measured) == 2
 
 
-def test_whole_rounds_near_an_input_edge_only():
-    assert ratios.whole(21.1) == 21
-    assert ratios.whole(20.8) == 21
-    assert ratios.whole(21.261) == 0
-    assert ratios.whole(21.74) == 0
+def test_match_is_within_the_tolerance_only():
+    period = PERIOD * 1e12
+    assert ratios.matches(21.0, 21)
+    assert ratios.matches(21 + 1.99 / period, 21) and ratios.matches(21 - 1.99 / period, 21)
+    assert not ratios.matches(21 + 2.01 / period, 21) and not ratios.matches(21 - 2.01 / period, 21)
+    assert not ratios.matches(21.1, 21) and not ratios.matches(20.8, 21)
+
+
+def test_input_jitter_is_the_peak_distance_from_the_mean_period():
+    edges = np.arange(50) * PERIOD
+    assert ratios.input_jitter(edges) == pytest.approx(0.0, abs=1e-9)
+    edges[20] += 0.3e-12
+    assert ratios.input_jitter(edges) == pytest.approx(0.3, abs=1e-3)
+    ratios.check_jitter(0.3)
+    ratios.check_jitter(ratios.TOLERANCE_PS / 2)
+    with pytest.raises(ratios.RatioError, match="spread by 1.20 ps"):
+        ratios.check_jitter(1.2)
+    with pytest.raises(ratios.RatioError, match="spread by nan"):
+        ratios.check_jitter(float("nan"))
+    with pytest.raises(ratios.RatioError, match="at least three and rise strictly"):
+        ratios.input_jitter(edges[::-1])
 
 
 def test_fixed_delay_is_no_period_error():
@@ -337,10 +367,10 @@ def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
     assert "Timestep too small" in capsys.readouterr().err
 
 
-def fake_run(lengths):
-    def run(order, corner, folder, step_ps, after, load_delay=None):
+def fake_run(lengths, jitter=0.2):
+    def run(order, corner, folder, step_ps, after):
         return [(old, new, lengths(old, new)[:2 + count])
-                for (old, new), count in zip(ratios.transitions(order), after)]
+                for (old, new), count in zip(ratios.transitions(order), after)], jitter
     return run
 
 
@@ -359,21 +389,30 @@ def test_counts_and_errors_are_printed(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(ratios, "run_part", fake_run(lengths))
     assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,15,8,15"]) == 0
     out = capsys.readouterr().out
-    assert " 8 to 15: 6 15 15 15 input periods, irregular period 0: 6.000 input periods (1875 ps)" in out and "wrong: period 0" in out
-    assert "15 to  8: 15 12 8 8 8 input periods, irregular period 1: 12.000 input periods (3750 ps)" in out
+    assert " 8 to 15: 6.000 15.000 15.000 15.000 input periods, irregular period 0: 6.000 input periods (1875 ps)" in out
+    assert "wrong: period 0" in out
+    assert "15 to  8: 15.000 12.000 8.016 8.016 8.016 input periods, irregular period 1: 12.000 input periods" in out
+    assert "input periods within 0.20 ps of their mean" in out
     assert "largest period error 4.95 ps at ratio 8" in out
     assert "first period after the irregular one from its ratio 4.95 ps (15 to 8)" in out
-    assert "miscounts = 2" in out
+    # each 8 to 15 has its runt, and 15 to 8 has three periods 4.95 ps long
+    assert "miscounts = 5" in out
     assert "period_error_ps = 4.95" in out
+
+
+def test_jittery_input_exits_non_zero(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(ratios, "run_part", fake_run(lambda old, new: [float(old), 12.0, 9.0, 9.0], jitter=1.5))
+    assert ratios.main(["--corner", "typical", "--work", str(tmp_path), "--order", "8,9"]) == 1
+    assert "spread by 1.50 ps" in capsys.readouterr().err
 
 
 def test_whole_walk_is_run_without_an_order(monkeypatch, tmp_path, capsys):
     seen = []
 
-    def run(order, corner, folder, step_ps, after, load_delay=None):
+    def run(order, corner, folder, step_ps, after):
         seen.append((order, after))
         return [(old, new, [float(max(old, new))] + [float(new)] * count)
-                for (old, new), count in zip(ratios.transitions(order), after)]
+                for (old, new), count in zip(ratios.transitions(order), after)], 0.1
     monkeypatch.setattr(ratios, "run_part", run)
     assert ratios.main(["--corner", "typical", "--work", str(tmp_path)]) == 0
     assert len(seen) == ratios.PARTS
@@ -387,3 +426,36 @@ def test_ratio_outside_range_is_refused():
         ratios.bits(33)
     with pytest.raises(ratios.RatioError):
         ratios.bits(7)
+
+
+def test_window_walk_loads_both_ways_at_every_fine_delay():
+    order, delays = ratios.window_walk([0.1, 0.125], [2.0])
+    assert order == [8, 9, 8, 9, 8, 9]
+    assert ratios.transitions(order)[:4] == [(8, 9), (9, 8), (8, 9), (9, 8)]
+    assert delays == pytest.approx([0.1e-9, 0.1e-9, 0.125e-9, 0.125e-9, 2.0e-9])
+    order, delays = ratios.window_walk()
+    steps = np.diff(sorted(set(ratios.WINDOW_FINE_NS)))
+    assert max(steps) <= 0.025 + 1e-9
+    assert len(delays) == len(order) - 1
+
+
+def test_timed_load_is_set_at_every_load(monkeypatch):
+    monkeypatch.setattr(ratios.adc_drive, "bench_drive", lambda corner: ["* drive"])
+    text = ratios.deck([8, 9, 8], "typical", delays=[0.5e-9, 1.0e-9])
+    assert "vload load_d 0 pulse(0 1.2 0 3e-11 3e-11 6e-09 1)" in text
+    assert text.count("alter @vload[pulse]") == 2
+    assert "let t_rise = e_last + 2.985e-09" in text and "let t_rise = e_last + 3.7975e-09" in text
+    assert "sg13g2_dfrbp_1" not in text and "vrequest" not in text
+    with pytest.raises(ratios.RatioError, match="1 load delays for 2 loads"):
+        ratios.deck([8, 9, 8], "typical", delays=[0.5e-9])
+    with pytest.raises(ratios.RatioError, match="outside 0 to 4 ns"):
+        ratios.deck([8, 9], "typical", delays=[4.5e-9])
+
+
+def test_window_is_the_run_of_kept_arrivals_from_the_earliest():
+    rows = [(8, 9, 0.3e-9, [], 0, []), (9, 8, 0.1e-9, [], 0, []), (8, 9, 3.6e-9, [], 1, [2]),
+            (9, 8, 3.9e-9, [], 0, []), (8, 9, 2.0e-9, [], 0, [])]
+    assert ratios.widest(rows) == (0.1e-9, 2.0e-9, 3.6e-9)
+    assert ratios.widest(rows[:2]) == (0.1e-9, 0.3e-9, None)
+    with pytest.raises(ratios.RatioError, match="earliest load delay broke"):
+        ratios.widest([(8, 9, 0.1e-9, [], 1, [2])] + rows)

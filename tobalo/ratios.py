@@ -30,9 +30,12 @@ START_S = 8e-9
 # period before the next load. A ratio that the walk enters only once (8 and 32) is followed by
 # three, so that every ratio has two settled periods for its period error.
 AFTER_LOAD = 2
-# An irregular period more than this below the shorter ratio is a runt. It is the period error's
-# limit, since a period made of whole input periods lies within it.
-RUNT_MARGIN_PS = 1.0
+# A period is a whole number of input periods when it lies within TOLERANCE_PS of it. The input's
+# own periods in the deck spread by under 0.5 ps peak at the 12 ps step (measured by every run and
+# held to half the tolerance), so 2 ps leaves room for the output edge's own interpolation and
+# still catches an edge that is off the input grid by a few ps. A runt is an irregular period
+# shorter than the shorter ratio by more than the same tolerance.
+TOLERANCE_PS = 2.0
 # The period error leaves out the first period after the load period. After a switch between
 # the toggle flop and the pulse output that period runs 1 to 5 ps off at typical (5.17 ps for 15
 # to 16), cause not found, and the later ones lie within 0.25 ps of the ratio at typical and
@@ -41,12 +44,16 @@ SETTLING = 1
 # The word sources change this long after the edge that ends a load period, once load is low,
 # and the divider's word latches take them when load next rises.
 WORD_LEAD_S = 2 * INPUT_PERIOD
+# timed load of the window decks
+LOAD_EDGE_S = 30e-12
+MAX_DELAY_S = 4e-9
 SEARCH_LEAD_S = 0.2e-9
 SEARCH_STEP_S = INPUT_PERIOD
 SEARCH_TRIES = 400
 # no output period is shorter than GATE input periods, even a runt
 GATE = 3
-# a period further than this from a whole number of input periods is not counted
+# The deck searches one more edge when the load period lies this close to the old ratio. This
+# only sets how long the run goes on; the periods are judged against TOLERANCE_PS.
 COUNT_MARGIN = 0.25
 PARTS = 4
 
@@ -159,32 +166,34 @@ def run_to(offset):
             "  stop when time > $&t_stop", "  resume", "  let t_now = t_stop", "end"]
 
 
-def load_path(delay=None):
-    """Lines from the launch flop's output load_d to the divider's load, through a kit buffer.
+def load_lines(vdd, delays=None):
+    """Lines that drive the divider's load through a kit buffer.
 
-    A delay in seconds is put in front of the buffer as a matched lossless line, whose far end a
-    source of gain 2 restores to the full swing.
+    Without delays a kit flop clocked by adc_clk launches it, as the logic's does. With delays a
+    pulse source stands for the logic's output, held high through the start and then set at each
+    load, so that the load's delay from its launching edge is swept within one run.
     """
-    if delay is None:
-        return ["xdrive_load load load_d vdd vss sg13g2_buf_1"]
-    if not delay > 0:
-        raise RatioError(f"the load delay must be positive, not {delay:g} s")
-    return [f"* load delayed by {delay * 1e12:.0f} ps",
-            "eload_send load_sent 0 load_d 0 1",
-            "rload_send load_sent load_line 50",
-            f"tload load_line 0 load_far 0 z0=50 td={delay:.6g}",
-            "rload_far load_far 0 50",
-            "eload_far load_late 0 load_far 0 2",
-            "xdrive_load load load_late vdd vss sg13g2_buf_1"]
+    if delays is None:
+        return ["* logic's load flop on adc_clk into a kit buffer, high through reset",
+                f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + 50e-12:g} {vdd:g})",
+                f"vrequest request_n 0 dc {vdd:g}",
+                "xlogic_clock logic_clock adc_clk vdd vss sg13g2_buf_1",
+                "xlaunch load_q load_d logic_clock request_n reset_n vdd vss sg13g2_dfrbp_1",
+                "xdrive_load load load_d vdd vss sg13g2_buf_1"]
+    if any(not 0 < delay <= MAX_DELAY_S for delay in delays):
+        raise RatioError(f"a load delay lies outside 0 to {MAX_DELAY_S * 1e9:g} ns")
+    return ["* timed load into a kit buffer, high through the start",
+            f"vload load_d 0 pulse(0 {vdd:g} 0 {LOAD_EDGE_S:g} {LOAD_EDGE_S:g} {START_S - 2e-9:g} 1)",
+            "xdrive_load load load_d vdd vss sg13g2_buf_1"]
 
 
-def deck(order, corner="typical", step_ps=STEP_PS, after=None, load_delay=None):
+def deck(order, corner="typical", step_ps=STEP_PS, after=None, delays=None):
     """One run that starts at order[0] and loads each later ratio as the logic does.
 
-    A kit flop clocked by adc_clk launches load for one ADC clock period, as the logic's does. The
-    logic changes its word flops on the same edge. Here the word sources change while load is
-    still low, in the period before. A load period of exactly the old ratio gets one more
-    period, which may be the irregular one.
+    Load is high for one ADC clock period, launched by a kit flop on adc_clk or, with delays, set
+    to rise that many seconds after the launching edge. The logic changes its word flops on the
+    launching edge. Here the word sources change while load is still low, in the period before.
+    A load period of exactly the old ratio gets one more period, which may be the irregular one.
     """
     vdd = adc_drive.supply(corner)
     level = vdd / 2
@@ -194,16 +203,13 @@ def deck(order, corner="typical", step_ps=STEP_PS, after=None, load_delay=None):
         raise RatioError(f"{len(after)} counts of periods after a load for {len(moves)} loads")
     longest = 2 * START_S + (GATE + 2 * order[0]) * INPUT_PERIOD + sum((3 * old + (2 + count) * new + 4) * INPUT_PERIOD
                             for (old, new), count in zip(moves, after))
-    if load_delay is not None:
-        longest += len(moves) * load_delay
+    if delays is not None:
+        if len(delays) != len(moves):
+            raise RatioError(f"{len(delays)} load delays for {len(moves)} loads")
+        longest += sum(delays)
     lines = [f"ratios {' '.join(map(str, order))} at {corner}", spice.prelude(corner).rstrip(),
              spice.parent("divider").rstrip(), "", *adc_drive.path_lines(adc_drive.bench_drive(corner)), "",
-             "* logic's load flop on adc_clk into a kit buffer, high through reset",
-             f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + 50e-12:g} {vdd:g})",
-             f"vrequest request_n 0 dc {vdd:g}",
-             "xlogic_clock logic_clock adc_clk vdd vss sg13g2_buf_1",
-             "xlaunch load_q load_d logic_clock request_n reset_n vdd vss sg13g2_dfrbp_1",
-             *load_path(load_delay),
+             *load_lines(vdd, delays),
              "",
              "* ratio word through kit buffers"]
     for bit, value in enumerate(bits(order[0])):
@@ -226,16 +232,23 @@ def deck(order, corner="typical", step_ps=STEP_PS, after=None, load_delay=None):
     # one whole period of the first ratio follows before the first word change.
     lines += edge_search(level, GATE)
     lines += edge_search(level, order[0])
-    for (old, new), count in zip(moves, after):
+    for index, ((old, new), count) in enumerate(zip(moves, after)):
         lines += run_to(WORD_LEAD_S)
         lines += [f"alter vword{bit} dc = {value * vdd:g}" for bit, value in enumerate(bits(new))]
         lines += ["let load_now = v(load)[length(v(load)) - 1]",
-                  f'echo "word {new} at $&t_now s with load at $&load_now V"',
-                  "alter vrequest dc = 0"]
+                  f'echo "word {new} at $&t_now s with load at $&load_now V"']
+        if delays is None:
+            lines += ["alter vrequest dc = 0"]
+        else:
+            # the launching edge is taken one settled period of the old ratio after the last edge
+            width = old * INPUT_PERIOD - LOAD_EDGE_S
+            lines += [f"let t_rise = e_last + {old * INPUT_PERIOD + delays[index] - LOAD_EDGE_S / 2:.9g}",
+                      f"alter @vload[pulse] = [ 0 {vdd:g} $&t_rise {LOAD_EDGE_S:g} {LOAD_EDGE_S:g} {width:.9g} 1 ]"]
         lines += edge_search(level, old)
         lines += [f'echo "load {new} from {old} at $&e_last s"', "let e_launch = e_last"]
-        lines += run_to(INPUT_PERIOD)
-        lines += [f"alter vrequest dc = {vdd:g}"]
+        if delays is None:
+            lines += run_to(INPUT_PERIOD)
+            lines += [f"alter vrequest dc = {vdd:g}"]
         lines += edge_search(level, min(old, new) - GATE)
         lines += [f"let load_length = (e_last - e_launch) / {INPUT_PERIOD:.9g}",
                   f"if abs(load_length - {old}) le {COUNT_MARGIN:g}"]
@@ -324,15 +337,9 @@ def period_lengths(input_edges, output_edges, loaded):
     return results
 
 
-def whole(length):
-    """A length rounded to whole input periods, or 0 where it lies too far from a whole number.
-
-    An output edge can sit within a few picoseconds of an input edge, where a count of the input
-    edges between two output edges flips by one with any small shift, so the length is rounded.
-    A length too far from a whole number comes from an edge that no input edge made.
-    """
-    count = int(round(length))
-    return count if abs(length - count) <= COUNT_MARGIN else 0
+def matches(length, ratio, tolerance_ps=TOLERANCE_PS):
+    """True where a length in input periods is ratio input periods within tolerance_ps."""
+    return bool(abs(length - ratio) * INPUT_PERIOD * 1e12 <= tolerance_ps)
 
 
 def check_lengths(old, new, lengths):
@@ -348,8 +355,8 @@ def irregular_period(old, new, lengths):
     the irregular period.
     """
     check_lengths(old, new, lengths)
-    index = 1 if whole(lengths[0]) == old else 0
-    if index < len(lengths) and whole(lengths[index]) != new:
+    index = 1 if matches(lengths[0], old) else 0
+    if index < len(lengths) and not matches(lengths[index], new):
         return index, index + 1
     return None, index
 
@@ -358,18 +365,33 @@ def judge(old, new, lengths, after=AFTER_LOAD):
     """(wrong, irregular) of one load: the indices of the periods that break the load rule, and
     the index of its irregular period or None.
 
-    Any period shorter than the shorter ratio by more than RUNT_MARGIN_PS is a runt, even one that
-    rounds to the new ratio, and every period after the irregular one must be the new ratio. Fewer than after periods past the irregular one
-    cannot show that and fail.
+    Counted from the launching edge, the rule allows one period of the old ratio, then one
+    irregular period no shorter than the shorter ratio, and then only periods of the new ratio.
+    Fewer than after periods past the irregular one cannot show that and fail.
     """
     irregular, first = irregular_period(old, new, lengths)
     if len(lengths) - first < after:
         raise RatioError(f"{old} to {new}: {len(lengths) - first} periods after the irregular one, "
                          f"fewer than {after}")
-    shortest = min(old, new) - RUNT_MARGIN_PS / (INPUT_PERIOD * 1e12)
+    shortest = min(old, new) - TOLERANCE_PS / (INPUT_PERIOD * 1e12)
     wrong = [index for index, length in enumerate(lengths)
-             if length < shortest or (index >= first and whole(length) != new)]
+             if length < shortest or (index >= first and not matches(length, new))]
     return wrong, irregular
+
+
+def input_jitter(input_edges):
+    """Peak distance in ps of the deck's input periods from their mean."""
+    periods = np.diff(np.asarray(input_edges, dtype=float))
+    if len(periods) < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise RatioError("the input edges must be at least three and rise strictly")
+    return float(np.max(np.abs(periods - periods.mean())) * 1e12)
+
+
+def check_jitter(jitter_ps):
+    """Error unless the input's own jitter lies within half of TOLERANCE_PS."""
+    if not jitter_ps <= TOLERANCE_PS / 2:
+        raise RatioError(f"the input periods spread by {jitter_ps:.2f} ps, more than half of the "
+                         f"{TOLERANCE_PS:g} ps that a period is judged to")
 
 
 def miscounts(measured, after=None):
@@ -380,7 +402,8 @@ def miscounts(measured, after=None):
 
 
 def read_part(folder, log, order, vdd):
-    """(old, new, lengths) of one run from its log and its ratios.txt."""
+    """(measured, jitter) of one run from its log and its ratios.txt: (old, new, lengths) of each
+    load, and the peak distance in ps of the input periods from their mean."""
     t, (tank_p, tank_n, adc_clk) = measure.read_wrdata(Path(folder) / "ratios.txt", 3)
     input_edges = measure.crossings(t, tank_p - tank_n, 0.0, "rise")
     output_edges = measure.crossings(t, adc_clk, vdd / 2, "rise")
@@ -391,11 +414,11 @@ def read_part(folder, log, order, vdd):
     changes = words_changed(log, vdd)
     if changes != len(planned):
         raise RatioError(f"{folder}: the run changed the word {changes} times for {len(planned)} loads")
-    return period_lengths(input_edges, output_edges, loaded)
+    return period_lengths(input_edges, output_edges, loaded), input_jitter(input_edges)
 
 
-def run_part(order, corner, folder, step_ps=STEP_PS, after=None, load_delay=None):
-    log = spice.run(deck(order, corner, step_ps, after, load_delay), folder, "ratios", timeout=3600)
+def run_part(order, corner, folder, step_ps=STEP_PS, after=None):
+    log = spice.run(deck(order, corner, step_ps, after), folder, "ratios", timeout=3600)
     return read_part(folder, log, order, adc_drive.supply(corner))
 
 
@@ -437,8 +460,7 @@ def report(measured, after):
         shape = ("no irregular period" if irregular is None else
                  f"irregular period {irregular}: {lengths[irregular]:.3f} input periods "
                  f"({lengths[irregular] * INPUT_PERIOD * 1e12:.0f} ps)")
-        print(f"{old:2d} to {new:2d}: {' '.join(str(whole(length)) for length in lengths)} input periods, {shape} "
-              f"(measured {' '.join(f'{length:.4f}' for length in lengths)}){flag}")
+        print(f"{old:2d} to {new:2d}: {' '.join(f'{length:.3f}' for length in lengths)} input periods, {shape}{flag}")
     errors = period_errors(measured)
     for ratio, error in errors:
         print(f"ratio {ratio:2d}: period error {error:.2f} ps")
@@ -453,45 +475,50 @@ def report(measured, after):
               f"({old} to {new}), left out of the period error")
     worst_ratio, worst = worst_error(errors)
     print(f"largest period error {worst:.2f} ps at ratio {worst_ratio} "
-          f"(counting stops at {COUNT_MARGIN * INPUT_PERIOD * 1e12:.0f} ps)")
+          f"(a period is judged whole within {TOLERANCE_PS:g} ps)")
     return miscounts(measured, after), worst
 
 
-# The window decks load from 8 and 9, whose half count is the shortest time to a capture edge,
-# and into and out of 15, whose clock edge lies between modulus1 edges.
-WINDOW_ORDER = [8, 9, 8, 15, 9]
-WINDOW_DELAYS_NS = [0.25, 0.75, 1.25, 2.0, 2.75, 3.5, 4.25]
+# The window deck loads 8 to 9 and 9 to 8, whose counts are the shortest, at every delay. The
+# fine steps run through the first modulus1 edge after the launching edge, where load is captured,
+# and the coarse ones on to the third, past which the old ratio would run twice.
+WINDOW_FINE_NS = [round(0.05 + 0.025 * step, 3) for step in range(33)]
+WINDOW_COARSE_NS = [1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0, 3.25, 3.5, 3.75, 4.0]
 
 
-def window(corner, work, step_ps, jobs, delays_ns=WINDOW_DELAYS_NS, order=WINDOW_ORDER):
-    """Run the window decks; (delay in ns, [(old, new, arrival in s, irregular, wrong)]) for each delay."""
+def window_walk(fine=WINDOW_FINE_NS, coarse=WINDOW_COARSE_NS):
+    """(order, delays in s): 8 to 9 and 9 to 8 at every fine delay, then one load at each coarse one."""
+    delays = [delay for delay in fine for _ in range(2)] + list(coarse)
+    order = [8 + (index % 2) for index in range(len(delays) + 1)]
+    return order, [delay * 1e-9 for delay in delays]
+
+
+def window(corner, folder, step_ps):
+    """Run the window deck; (old, new, arrival in s, irregular, wrong) of every load."""
+    order, delays = window_walk()
     after = periods_after(order)
-
-    def one(delay_ns):
-        folder = work / f"delay{delay_ns * 1000:.0f}ps"
-        log = spice.run(deck(order, corner, step_ps, after, delay_ns * 1e-9), folder, "ratios", timeout=3600)
-        measured = read_part(folder, log, order, adc_drive.supply(corner))
-        delays = arrivals(log, loads(log))
-        rows = []
-        for (old, new, lengths), count, arrival in zip(measured, after, delays):
-            wrong, irregular = judge(old, new, lengths, count)
-            rows.append((old, new, arrival, irregular, wrong))
-        return delay_ns, rows
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(one, delays_ns))
+    log = spice.run(deck(order, corner, step_ps, after, delays), folder, "ratios", timeout=7200)
+    measured, jitter = read_part(folder, log, order, adc_drive.supply(corner))
+    check_jitter(jitter)
+    rows = []
+    for (old, new, lengths), count, arrival in zip(measured, after, arrivals(log, loads(log))):
+        wrong, irregular = judge(old, new, lengths, count)
+        rows.append((old, new, arrival, lengths, irregular, wrong))
+    return rows
 
 
-def widest(swept):
-    """(earliest, latest) arrival in s of the run of delays from the first that kept the rule at every load."""
+def widest(rows):
+    """(earliest, latest, first late failure or None) in s: the arrivals, from the earliest on, at
+    which every load kept the rule, and the earliest arrival after them that broke it."""
+    ordered = sorted(rows, key=lambda row: row[2])
+    if not ordered or ordered[0][-1]:
+        raise RatioError("the earliest load delay broke the rule")
     kept = []
-    for _, rows in sorted(swept, key=lambda item: item[0]):
-        if any(wrong for *_, wrong in rows):
-            break
-        kept.extend(arrival for _, _, arrival, _, _ in rows)
-    if not kept:
-        raise RatioError("no load delay kept the rule")
-    return min(kept), max(kept)
+    for row in ordered:
+        if row[-1]:
+            return kept[0], kept[-1], row[2]
+        kept.append(row[2])
+    return kept[0], kept[-1], None
 
 
 def main(argv=None):
@@ -504,30 +531,30 @@ def main(argv=None):
     # one after another unless asked
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps, for design work")
-    parser.add_argument("--load-delay", type=float, default=None, help="ns put in front of the load buffer")
-    parser.add_argument("--window", action="store_true", help="sweep the load delay over the window decks")
+    parser.add_argument("--window", action="store_true", help="sweep the load's delay from its launching edge")
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "ratios" / corner)
     started = time.monotonic()
     if args.window:
         try:
-            swept = window(corner, work, args.step, args.jobs)
-            earliest, latest = widest(swept)
+            rows = window(corner, work / "window", args.step)
+            earliest, latest, broken = widest(rows)
         except (spice.SimulationError, measure.MeasureError, adc_drive.DriveError, dco.BenchError, RatioError,
                 ValueError) as error:
             print(f"ratios window failed: {error}", file=sys.stderr)
             return 1
-        print(f"ratios window at {corner}, schematic, walk {' '.join(map(str, WINDOW_ORDER))}")
-        for delay_ns, rows in swept:
-            for old, new, arrival, irregular, wrong in rows:
-                print(f"delay {delay_ns:.2f} ns, {old:2d} to {new:2d}: load at the divider {arrival * 1e12:.0f} ps "
-                      f"after its edge, irregular period {'none' if irregular is None else irregular}, "
-                      f"{'wrong: ' + ', '.join(f'period {index}' for index in wrong) if wrong else 'kept the rule'}")
+        print(f"ratios window at {corner}, schematic, {len(rows)} loads between 8 and 9")
+        for old, new, arrival, lengths, irregular, wrong in rows:
+            print(f"{old:2d} to {new:2d}, load at the divider {arrival * 1e12:5.0f} ps after its edge: "
+                  f"{' '.join(f'{length:.3f}' for length in lengths)} input periods, irregular period "
+                  f"{'none' if irregular is None else irregular}"
+                  f"{', wrong: ' + ', '.join(f'period {index}' for index in wrong) if wrong else ''}")
         print(f"wall time {time.monotonic() - started:.0f} s")
         print(f"cpu_seconds = {child_cpu_seconds():.0f}")
         print(f"window_earliest_ps = {earliest * 1e12:.0f}")
         print(f"window_latest_ps = {latest * 1e12:.0f}")
+        print(f"window_broken_ps = {'none' if broken is None else f'{broken * 1e12:.0f}'}")
         return 0
     try:
         if args.order:
@@ -539,21 +566,24 @@ def main(argv=None):
         else:
             order = visiting_order()
             check_order(order)
-        load_delay = None if args.load_delay is None else args.load_delay * 1e-9
         groups = split(order, args.parts)
         after, counts = periods_after(order), []
         for group in groups:
             counts.append(after[:len(group) - 1])
             after = after[len(group) - 1:]
         with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(groups)))) as pool:
-            futures = [pool.submit(run_part, group, corner, work / f"part{index}", args.step, count, load_delay)
+            futures = [pool.submit(run_part, group, corner, work / f"part{index}", args.step, count)
                        for index, (group, count) in enumerate(zip(groups, counts))]
-            measured = [item for future in futures for item in future.result()]
+            parts = [future.result() for future in futures]
+        measured = [item for part, _ in parts for item in part]
+        jitter = max(part_jitter for _, part_jitter in parts)
         if [(old, new) for old, new, _ in measured] != transitions(order):
             raise RatioError("a load is missing from the results")
         print(f"ratios bench at {corner}, schematic, {len(groups)} runs, {len(measured)} loads, every period "
               f"from the load's edge, {AFTER_LOAD} after the irregular one ({AFTER_LOAD + 1} at 8 and 32), "
               "period error from the second period after it")
+        print(f"input periods within {jitter:.2f} ps of their mean")
+        check_jitter(jitter)
         wrong, worst = report(measured, periods_after(order))
     except (spice.SimulationError, measure.MeasureError, adc_drive.DriveError, dco.BenchError, RatioError,
             ValueError) as error:
