@@ -46,13 +46,22 @@ xsampled sampled sampled_n word_clock load open vdd vss sg13g2_dfrbp_1
 xtaken taken taken_n word_clock sampled open vdd vss sg13g2_dfrbp_1
 xtaking taking sampled taken_n vdd vss sg13g2_and2_1
 
-* ratio word, held through the scan input's mux outside the taking count
-xword0 word0 word0_n word_clock word0 open s0 taking vdd vss sg13g2_sdfrbp_1
-xword1 word1 word1_n word_clock word1 open s1 taking vdd vss sg13g2_sdfrbp_1
-xword2 word2 word2_n word_clock word2 open s2 taking vdd vss sg13g2_sdfrbp_1
-xword3 word3 word3_n word_clock word3 open s3 taking vdd vss sg13g2_sdfrbp_1
-xword4 word4 word4_n word_clock word4 open s4 taking vdd vss sg13g2_sdfrbp_1
-xword5 word5 word5_n word_clock word5 open s5 taking vdd vss sg13g2_sdfrbp_1
+* ratio word
+* The word flops take s at every edge that follows a high sample, and the first of those is the
+* taking edge. A load held high from power-up is then taken whatever state the taken flop
+* starts in, and a word taken again is the same word.
+xword_select0 word_next0 word0 s0 sampled vdd vss sg13g2_mux2_1
+xword_select1 word_next1 word1 s1 sampled vdd vss sg13g2_mux2_1
+xword_select2 word_next2 word2 s2 sampled vdd vss sg13g2_mux2_1
+xword_select3 word_next3 word3 s3 sampled vdd vss sg13g2_mux2_1
+xword_select4 word_next4 word4 s4 sampled vdd vss sg13g2_mux2_1
+xword_select5 word_next5 word5 s5 sampled vdd vss sg13g2_mux2_1
+xword0 word0 word0_n word_clock word_next0 open vdd vss sg13g2_dfrbp_1
+xword1 word1 word1_n word_clock word_next1 open vdd vss sg13g2_dfrbp_1
+xword2 word2 word2_n word_clock word_next2 open vdd vss sg13g2_dfrbp_1
+xword3 word3 word3_n word_clock word_next3 open vdd vss sg13g2_dfrbp_1
+xword4 word4 word4_n word_clock word_next4 open vdd vss sg13g2_dfrbp_1
+xword5 word5 word5_n word_clock word_next5 open vdd vss sg13g2_dfrbp_1
 
 * ratio control, range extension and output select
 xcontrol word5 word4 word3 word2 word1 word0 open toggle toggle_n modulus1 modulus2 modulus3 modulus3 modulus2
