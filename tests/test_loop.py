@@ -574,7 +574,17 @@ def test_transistor_deck_stops_after_ten_cycles():
 
 # bench order
 
-def recorded_stages(monkeypatch, tmp_path, agreement_error=None):
+def judged_settling(summary):
+    """The recorded settling run with the verdict's figures of the present rule."""
+    settling = summary["settling"]
+    errors = np.array(settling["errors_ps"]) - settling["lock_point_ps"]
+    verdict = loop.settling_verdict(errors, settling["decisions"], *loop.narrow_steps(settling["config"], summary["fit"]))
+    return dict(settling, settled=verdict["settled"], early_share=verdict["early_share"],
+                share_reach=verdict["share_reach"], trend_ps=verdict["trend_ps"], hunt_cycles=verdict["hunt_cycles"],
+                unsettled_by=verdict["reasons"])
+
+
+def recorded_stages(monkeypatch, tmp_path, agreement_error=None, in_lock_changes=None):
     """loop.main on the stages of a recorded typical run, each stage replaced by its record.
 
     The settling run waits for the detector-zero run, which follows the reference's start, and the
@@ -582,6 +592,10 @@ def recorded_stages(monkeypatch, tmp_path, agreement_error=None):
     by side.
     """
     summary = json.loads((CASES / "loop_summary_typical.json").read_text())
+    summary["settling"] = judged_settling(summary)
+    # the record predates the shunts' shifts, which are given here
+    shifts = {node: -1e-4 for node in ("xcore.gate", "ctap", "xcoarse.p0", "xcoarse.n0")}
+    summary["in_lock"] = dict(summary["in_lock"], shunt_shifts_v=shifts, **(in_lock_changes or {}))
     started = {name: threading.Event() for name in ("reference", "zero", "agreement")}
     calls = []
 
@@ -623,9 +637,89 @@ def test_bench_runs_the_reference_and_the_step_beside_other_stages(monkeypatch, 
     assert written["agreement"]["record_gap_pct"] == summary["agreement"]["record_gap_pct"]
 
 
+def test_bench_gives_no_power_off_ratio_eight(monkeypatch, tmp_path, capsys):
+    recorded_stages(monkeypatch, tmp_path, in_lock_changes=dict(adc_wrong_counts=2))
+    assert loop.main([]) == 0
+    printed = capsys.readouterr().out
+    assert "power_mw =" not in printed
+    assert "no power in lock at adc ratio 8 is given, since 2 of 39 adc clock periods did not hold 8" in printed
+    written = json.loads((tmp_path / "loop.json").read_text())
+    assert written["power_mw"] is None
+    assert written["power_withheld"].startswith("2 of 39")
+
+
 def test_bench_fails_on_a_failed_step_response(monkeypatch, tmp_path, capsys):
     recorded_stages(monkeypatch, tmp_path, agreement_error=loop.LoopError("no step record"))
     assert loop.main([]) == 1
     captured = capsys.readouterr()
     assert "lock_faults =" in captured.out
     assert "error: step response: no step record" in captured.err
+
+
+def test_recorded_typical_run_settles_under_the_verdict():
+    summary = json.loads((CASES / "loop_summary_typical.json").read_text())
+    settling = judged_settling(summary)
+    assert settling["settled"] and settling["early_share"] == pytest.approx(0.48)
+
+
+# power in lock
+
+LOCKED = dict(adc_periods=39, adc_wrong_counts=0, adc_hz=400.00007e6, power_mw=26.02)
+
+
+def test_locked_power_at_ratio_eight():
+    assert loop.ADC_PERIODS_MIN == 39
+    assert loop.locked_power(LOCKED) == (26.02, None)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(adc_wrong_counts=1), "1 of 39 adc clock periods did not hold 8 dco periods"),
+    (dict(adc_periods=20), "the adc clock gave 20 periods over the in-lock cycles, fewer than 39"),
+    (dict(adc_periods=0, adc_hz=None), "the adc clock gave 0 periods"),
+    (dict(adc_hz=None), "the adc clock ran at None Hz"),
+    (dict(adc_hz=457.14e6), "the adc clock ran at 457140000.0 Hz"),
+    (dict(power_mw=float("nan")), "the supply power read nan mW"),
+    (dict(power_mw=None), "the in-lock record lacks"),
+])
+def test_locked_power_withheld_with_its_reason(changes, reason):
+    power, withheld = loop.locked_power(dict(LOCKED, **changes))
+    assert power is None
+    assert withheld.startswith(reason)
+
+
+# in-lock start under the shunts
+
+def test_shunt_shifts_and_shunted_state():
+    bare = {"xcore.gate": 0.5852, "ctap": 0.4702}
+    shunted = {"xcore.gate": 0.5850, "ctap": 0.47019}
+    shifts = loop.shunt_shifts(bare, shunted)
+    assert shifts["xcore.gate"] == pytest.approx(-2e-4, abs=1e-12)
+    assert shifts["ctap"] == pytest.approx(-1e-5, abs=1e-12)
+    state = loop.shunted_state({"xcore.gate": 0.5849, "ctap": 0.4701}, shifts)
+    assert state == pytest.approx({"xcore.gate": 0.5847, "ctap": 0.47009})
+
+
+@pytest.mark.parametrize("bare, shunted", [
+    ({"xcore.gate": 0.585}, {"ctap": 0.47}),
+    ({}, {}),
+    ({"xcore.gate": 0.585}, {"xcore.gate": 0.575}),
+    ({"xcore.gate": 0.585}, {"xcore.gate": float("nan")}),
+])
+def test_shunt_shifts_refuse_other_nodes_or_a_large_shift(bare, shunted):
+    with pytest.raises(loop.LoopError):
+        loop.shunt_shifts(bare, shunted)
+
+
+def test_shunted_state_needs_a_shift_for_every_node():
+    with pytest.raises(loop.LoopError):
+        loop.shunted_state({"xcore.gate": 0.585, "ctap": 0.47}, {"xcore.gate": -2e-4})
+
+
+def test_shunt_probe_deck_takes_the_in_lock_options():
+    start = loop.dco.setting(33, 683, 2, loop.codes.PROP_CENTRE)
+    bare = loop.shunt_probe_deck(start, "slow")
+    shunted = loop.shunt_probe_deck(start, "slow", loop.LOCK_OPTIONS)
+    assert ".option method=trap\n" in bare and "rshunt" not in bare
+    assert f".option {loop.LOCK_OPTIONS}\n" in shunted
+    assert bare.replace(".option method=trap\n", f".option {loop.LOCK_OPTIONS}\n") == shunted
+    assert "\nop\n" in shunted

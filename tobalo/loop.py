@@ -31,6 +31,16 @@ SHIFT_CYCLES = 40
 SHIFT_STEPS = 5
 SETTLE_TAIL = 200
 SETTLE_BOUND_PS = 10.0
+# A held phase does not walk, and one that walks 2 ps over the tail leaves the bound above within
+# a thousand cycles.
+SETTLE_TREND_PS = 2.0
+# The phase model's frequency is a function of the codes alone, so the settling run has no dco
+# drift for the integrator to follow.
+PHASE_MODEL_DRIFT_HZ = 0.0
+# a tail that holds fewer hunt periods than this is a walk, not a hunt about the lock point
+HUNT_PERIODS_MIN = 4
+# a decision is seen at the next reference edge and reaches the banks in the cycle after
+DECISION_LATENCY = 2
 # wide-gear gains as timing steps: 7 ps a cycle from the proportional path, 0.015 ps a cycle
 # squared from the integrator, and at least 80 codes so that it outruns the 64-code start
 WIDE_STEP_PS = 7.0
@@ -138,9 +148,22 @@ AGREE_FIRST_UPDATE = 3
 # the reference phase moves to its next value over this time at each negative peak of the sine
 AGREE_RAMP_S = 0.5e-9
 
+# The in-lock deck's shunts load every node, and the dco's slow nodes, fed through hundreds of
+# kohm, settle lower there than in the dco bench's decks, whose settled state starts them. Each
+# slow node is started at that state moved by the shift that the shunts give its operating point.
+LOCK_OPTIONS = "method=trap klu rshunt=1e9"
+SHUNT_PROBE_NS = 0.1
+# a shunt shift past this is no leakage through a filter but a different operating point
+SHUNT_SHIFT_LIMIT_V = 5e-3
+
 # adc divider ratio in the in-lock run, and the adc's clock input: a kit buf_8 and its wire
 ADC_RATIO = 8
 ADC_WIRE_F = 100e-15
+# The power in lock is given only when the adc clock ran at ratio 8 through the in-lock cycles: a
+# period for each of its rising edges inside them, less one, and a locked dco within a few ppm.
+ADC_HZ = TARGET_HZ / ADC_RATIO
+ADC_PERIODS_MIN = round(IN_LOCK_CYCLES * REF_PERIOD * ADC_HZ) - 1
+ADC_HZ_TOLERANCE = 1e-4
 
 ROOT = spice.ROOT
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
@@ -509,6 +532,104 @@ def gains(fit):
                 wide_cycles=WIDE_CYCLES, shift_cycles=SHIFT_CYCLES, shift_steps=SHIFT_STEPS)
 
 
+def narrow_steps(config, fit):
+    """Proportional step and integral step a cycle of the narrow gear, in Hz."""
+    # the frac bank takes the integrator's bits 13 to 10, so one frac unit is 1024 counts
+    return config["kp_narrow"] * fit["kprop"], config["ki_narrow"] / 1024 * fit["kfrac"]
+
+
+def early_share_reach(step_hz, ramp_hz, cycles, drift_hz=0.0):
+    """Largest distance of the early share from one half over the last cycles of a locked run,
+    before the detector's hunt is added.
+
+    With the phase held, the decisions' mean proportional step cancels the integrator's offset
+    from the needed frequency, so the share lies that offset over twice the step from one half.
+    The integrator moves by ramp_hz a cycle towards the needed frequency on that mean, so the
+    offset decays with step_hz / ramp_hz cycles (127 at every corner, since the frac unit is
+    about twice the prop unit and ki is four times kp). The offset is at most one step at the
+    tail's start, or the phase would not be held, which bounds the share over the tail. A drift
+    of the needed frequency by drift_hz a cycle holds the integrator drift_hz / ramp_hz steps'
+    worth over two behind, and a drift of ramp_hz or more cannot be followed at all.
+    """
+    values = np.array([step_hz, ramp_hz, cycles, drift_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or step_hz <= 0 or ramp_hz <= 0 or cycles < 1:
+        raise LoopError(f"no share reach for a step of {step_hz} Hz, a ramp of {ramp_hz} Hz and {cycles} cycles")
+    tau = step_hz / ramp_hz
+    return float(0.5 * tau / cycles * (1 - np.exp(-cycles / tau)) + abs(drift_hz) / (2 * ramp_hz))
+
+
+def hunt_period(decisions):
+    """Mean period of the decisions' hunt about the lock point, in cycles."""
+    choices = np.asarray(decisions)
+    return float(2 * len(choices) / (1 + np.count_nonzero(np.diff(choices))))
+
+
+def settling_verdict(errors_ps, decisions, step_hz, ramp_hz, drift_hz=PHASE_MODEL_DRIFT_HZ, tail=SETTLE_TAIL,
+                     bound_ps=SETTLE_BOUND_PS, trend_ps=SETTLE_TREND_PS):
+    """Lock criterion of a settling run in the narrow gear, from its phase errors about the lock
+    point and its decisions (1 early).
+
+    The run has settled when every error of the last tail cycles is within bound_ps, the straight
+    line through them moves by at most trend_ps, the decisions change sides at least
+    2 * HUNT_PERIODS_MIN times, and the early share lies within the reach of a locked loop.
+
+    Over any window the phase moves by the sum of the integrator's offsets and the proportional
+    steps, so the share's distance from one half is the mean offset over twice the step, which
+    early_share_reach bounds, plus the window's phase change in steps over twice its cycles, which
+    is nothing over whole hunt periods. The decisions act DECISION_LATENCY cycles late, so the
+    phase change that they make is the tail's own from first to last error, give or take
+    2 * DECISION_LATENCY + 1 cycles of at most two steps each.
+    """
+    try:
+        errors = np.asarray(errors_ps, dtype=float)
+        choices = np.asarray(decisions, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise LoopError(f"the settling record is not numeric ({error})") from error
+    if errors.ndim != 1 or choices.shape != errors.shape:
+        raise LoopError(f"{errors.shape} phase errors against {choices.shape} decisions")
+    if len(errors) < tail:
+        raise LoopError(f"the settling record holds {len(errors)} cycles, fewer than the tail of {tail}")
+    if not np.all(np.isfinite(errors)) or not np.all((choices == 0) | (choices == 1)):
+        raise LoopError("the settling record holds an error that is not finite or a decision that is not 0 or 1")
+    try:
+        basis = measure.settled(errors, choices.astype(int), tail, bound_ps)
+    except measure.MeasureError as error:
+        raise LoopError(str(error)) from error
+
+    last = errors[-tail:]
+    trend = float(np.polyfit(np.arange(tail), last, 1)[0] * (tail - 1))
+    period = hunt_period(choices[-tail:])
+    step_ps = step_hz / TARGET_HZ * REF_PERIOD * 1e12
+    reach = (early_share_reach(step_hz, ramp_hz, tail, drift_hz) + abs(last[-1] - last[0]) / (2 * tail * step_ps)
+             + (2 * DECISION_LATENCY + 1) / tail)
+    reasons = []
+    if basis.worst_ps > bound_ps:
+        reasons.append(f"an error of {basis.worst_ps:.2f} ps lies past {bound_ps:g} ps")
+    if abs(trend) > trend_ps:
+        reasons.append(f"the error walks {trend:+.2f} ps over the tail, past {trend_ps:g} ps")
+    if period > tail / HUNT_PERIODS_MIN:
+        reasons.append(f"the decisions hunt with a period of {period:.0f} cycles, fewer than "
+                       f"{HUNT_PERIODS_MIN} periods in the tail")
+    elif reach >= 0.5:
+        reasons.append(f"the share reach {reach:.3f} bounds no share, from a drift past the integral step "
+                       "or a phase that moved over the tail")
+    elif abs(basis.early_share - 0.5) > reach:
+        reasons.append(f"the early share {basis.early_share:.3f} lies outside 0.5 +- {reach:.3f}")
+    return dict(settled=not reasons, worst_ps=basis.worst_ps, early_share=basis.early_share, share_reach=float(reach),
+                trend_ps=float(trend), hunt_cycles=period, settling_cycles=basis.settling_cycles, reasons=reasons)
+
+
+def tail_case(fit, settling, corner, tail=SETTLE_TAIL):
+    """The part of a settling run that its verdict reads, as a test case."""
+    step_hz, ramp_hz = narrow_steps(settling["config"], fit)
+    errors = np.array(settling["errors_ps"][-tail:]) - settling["lock_point_ps"]
+    return dict(generated_by="tobalo.loop.tail_case (python3 -m tobalo.loop_step --tail-case)", corner=corner,
+                step_hz=step_hz, ramp_hz=ramp_hz, drift_hz=PHASE_MODEL_DRIFT_HZ,
+                kp_narrow=settling["config"]["kp_narrow"], ki_narrow=settling["config"]["ki_narrow"],
+                kprop_hz=fit["kprop"], kfrac_hz=fit["kfrac"], lock_point_ps=settling["lock_point_ps"],
+                errors_ps=errors.round(3).tolist(), decisions=settling["decisions"][-tail:])
+
+
 def settling_deck(corner, fit, config, phase0, stop, max_step=SETTLE_MAX_STEP):
     return phase_model_deck(f"settling run at {corner}, phase model of the dco and divider", corner, fit,
                             config, phase0, stop, [reference_source()], "settle.txt", max_step)
@@ -637,15 +758,16 @@ def settle(work, corner, fit):
     # The detector locks where its aperture centres on the divided edge, some tens of ps after
     # ref_clk's mid-swing crossing, so errors are judged about the tail's median, the lock point.
     lock_point = float(np.median(errors[-SETTLE_TAIL:]))
-    result = measure.settled((errors - lock_point) * 1e12, decisions, SETTLE_TAIL, SETTLE_BOUND_PS)
+    result = settling_verdict((errors - lock_point) * 1e12, decisions, *narrow_steps(config, fit))
     agree = np.mean((errors < lock_point) == (decisions == 1))
     end = t[-1] - 1e-9
     fine = int(round(np.interp(end, t, n_fine)))
     frac = int(round(np.interp(end, t, n_frac)))
     return dict(config=config, ref_delay_s=delay, settled_ref_delay_s=settled_delay, repeated=retried,
                 ref_edge_scatter_ps=float(np.std((ref_edges - ideal_edges)[-SETTLE_TAIL:]) * 1e12),
-                lock_point_ps=lock_point * 1e12, settled=result.settled, worst_ps=result.worst_ps,
-                early_share=result.early_share, settling_cycles=result.settling_cycles,
+                lock_point_ps=lock_point * 1e12, settled=result["settled"], worst_ps=result["worst_ps"],
+                early_share=result["early_share"], share_reach=result["share_reach"], trend_ps=result["trend_ps"],
+                hunt_cycles=result["hunt_cycles"], unsettled_by=result["reasons"], settling_cycles=result["settling_cycles"],
                 decision_agreement=float(agree), fine_end=fine, frac_end=frac,
                 prop_end=float(np.interp(end, t, n_prop)),
                 errors_ps=(errors * 1e12).round(3).tolist(), decisions=decisions.tolist())
@@ -726,7 +848,7 @@ def transistor_deck(corner, config, fit, reference, zero, dco_state, groups=()):
              lock_netlist(lock_fold.masters() if groups else None),
              "* KLU takes about 30% off this deck's time and moved no dco edge by more than 0.06 ps;",
              "* the shunts let the operating point converge at slow, where it otherwise fails",
-             ".option method=trap klu rshunt=1e9",
+             f".option {LOCK_OPTIONS}",
              f"vdd vdd 0 {vdd}",
              f"vdd_dco vdd_dco 0 {vdd}",
              f".param vdd={vdd}",
@@ -948,12 +1070,62 @@ def settled_tail(fit):
     return dict(reference, gate_offset=0.0)
 
 
+def shunt_probe_deck(start, corner, options=None):
+    """The dco bench's deck at one setting, with its operating point written, and the in-lock
+    deck's options in place of its own when options are given."""
+    text, _ = dco.deck(start, corner, stop_ns=SHUNT_PROBE_NS, slow=True, operating_point=True, fold=dco.BENCH_FOLD)
+    if options is None:
+        return text
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".option"]]
+    if len(found) != 1:
+        raise LoopError(f"the dco deck holds {len(found)} .option lines, not one")
+    lines[found[0]] = f".option {options}"
+    return "\n".join(lines) + "\n"
+
+
+def shunt_shifts(bare, shunted, limit=SHUNT_SHIFT_LIMIT_V):
+    """Shift of each slow node's operating point under the in-lock deck's options."""
+    if set(bare) != set(shunted) or not bare:
+        raise LoopError(f"the operating points name different nodes: {sorted(bare)} and {sorted(shunted)}")
+    shifts = {}
+    for node in bare:
+        shift = float(shunted[node]) - float(bare[node])
+        if not np.isfinite(shift) or abs(shift) > limit:
+            raise LoopError(f"the shunts move {node} by {shift} V, past {limit} V")
+        shifts[node] = shift
+    return shifts
+
+
+def shunted_state(state, shifts):
+    """A settled state moved by the shunts' shifts, node by node."""
+    missing = sorted(set(state) - set(shifts))
+    if missing:
+        raise LoopError(f"no shunt shift for {', '.join(missing)}")
+    return {node: volts + shifts[node] for node, volts in state.items()}
+
+
+def lock_dco_state(start, folder, corner, fit):
+    """Settled slow-node state of the dco for the in-lock deck, with the shifts that its shunts give."""
+    folder = Path(folder)
+    state = dco.settled_state(start, folder, corner, settled_tail(fit), fold=dco.BENCH_FOLD)
+    points = {}
+    for name, options in (("bare", None), ("shunted", LOCK_OPTIONS)):
+        spice.run(shunt_probe_deck(start, corner, options), folder / f"op_{name}", "op")
+        try:
+            points[name] = dco.read_operating_point(folder / f"op_{name}" / "op.txt")
+        except dco.BenchError as error:
+            raise LoopError(str(error)) from error
+    shifts = shunt_shifts(points["bare"], points["shunted"])
+    return shunted_state(state, shifts), shifts
+
+
 def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     vdd = spice.corner(corner)["vdd"]
     config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
-    dco_state = dco.settled_state(start, Path(work) / "dco_state", corner, settled_tail(fit), fold=dco.BENCH_FOLD)
+    dco_state, shifts = lock_dco_state(start, Path(work) / "dco_state", corner, fit)
     try:
         groups, whole = lock_fold.lock_groups(config["kp_narrow"]) if fold else ([], "the run was asked for whole")
     except lock_fold.LockFoldError as error:
@@ -1028,10 +1200,9 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     window = (run["t"] >= release) & (run["t"] <= release + IN_LOCK_CYCLES * REF_PERIOD)
     current = -np.trapezoid(run["supply"][window], run["t"][window]) / (run["t"][window][-1] - run["t"][window][0])
     adc_edges = run["adc_edges"][(run["adc_edges"] >= release) & (run["adc_edges"] <= release + IN_LOCK_CYCLES * REF_PERIOD)]
-    if len(adc_edges) < 2:
-        raise LoopError(f"the adc clock gave {len(adc_edges)} rising edges over the in-lock cycles")
-    adc_counts = measure.counts_between(run["dco_edges"], adc_edges)
-    return dict(config=config, dco_state=dco_state, f_start_hz=f_start, start_word=int(word), word_shift=shift,
+    adc_counts = measure.counts_between(run["dco_edges"], adc_edges) if len(adc_edges) >= 2 else np.array([], dtype=int)
+    adc_hz = float((len(adc_edges) - 1) / (adc_edges[-1] - adc_edges[0])) if len(adc_edges) >= 2 else None
+    return dict(config=config, dco_state=dco_state, shunt_shifts_v=shifts, f_start_hz=f_start, start_word=int(word), word_shift=shift,
                 f_moved_hz=f_moved, word_correction=correction, f_aim_hz=f_aim, placing_edge_s=fb_seen,
                 folded_groups=[[nets[0], len(nets)] for nets in groups], whole_reason=whole,
                 f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
@@ -1051,8 +1222,27 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
                 ref_clk_drift_ps=edge_drift(ref_delays) * 1e12 if len(ref_delays) >= 3 else None,
                 divider_drift_ps=edge_drift(divider_delays) * 1e12 if len(divider_delays) >= 3 else None,
                 adc_periods=len(adc_counts), adc_wrong_counts=int(np.count_nonzero(adc_counts != ADC_RATIO)),
-                adc_hz=float((len(adc_edges) - 1) / (adc_edges[-1] - adc_edges[0])),
+                adc_hz=adc_hz,
                 supply_ma=current * 1e3, power_mw=current * vdd * 1e3)
+
+
+def locked_power(lock):
+    """Supply power of the in-lock run, and None, when every adc period of its cycles holds
+    ADC_RATIO dco periods at ADC_HZ; otherwise None and the reason."""
+    try:
+        periods, wrong, frequency = int(lock["adc_periods"]), int(lock["adc_wrong_counts"]), lock["adc_hz"]
+        power = float(lock["power_mw"])
+    except (KeyError, TypeError, ValueError) as error:
+        return None, f"the in-lock record lacks its adc clock or power ({error!r})"
+    if not np.isfinite(power) or power <= 0:
+        return None, f"the supply power read {power} mW"
+    if periods < ADC_PERIODS_MIN:
+        return None, f"the adc clock gave {periods} periods over the in-lock cycles, fewer than {ADC_PERIODS_MIN}"
+    if wrong:
+        return None, f"{wrong} of {periods} adc clock periods did not hold {ADC_RATIO} dco periods"
+    if frequency is None or not abs(float(frequency) / ADC_HZ - 1) <= ADC_HZ_TOLERANCE:
+        return None, f"the adc clock ran at {frequency} Hz, not within {ADC_HZ_TOLERANCE:g} of {ADC_HZ:g} Hz"
+    return power, None
 
 
 # step response against the cycle mode
@@ -1263,7 +1453,7 @@ def in_lock_fault_count(lock):
             + int(lock["proportional_flips"] == 0))
 
 
-def bench_start(argv, description, folder, jobs, comparison=False):
+def bench_start(argv, description, folder, jobs, comparison=False, tail_case=False):
     """Arguments, checks and work folder of a loop bench command; None when it cannot start."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=spice.bench_corner())
@@ -1273,6 +1463,9 @@ def bench_start(argv, description, folder, jobs, comparison=False):
         parser.add_argument("--whole-against", metavar="LOOP_JSON", default=None,
                             help="run only the in-lock deck, whole, from the inputs of the bench run that "
                                  "wrote LOOP_JSON at the same corner, and compare it with that run's folded deck")
+    if tail_case:
+        parser.add_argument("--tail-case", metavar="JSON", default=None,
+                            help="write the settling run's tail, as its verdict reads it, to JSON")
     args = parser.parse_args(argv)
     try:
         spice.corner(args.corner)
@@ -1310,13 +1503,13 @@ def main(argv=None):
     settle_cpu = child_cpu_seconds() - fit_cpu
     agreement_job = side.submit(step_agreement, work / "agreement", args.corner, fit, settling, reference)
     lock = in_lock(work, args.corner, fit, settling, reference, zero)
-    power = lock["power_mw"]
+    power, unpowered = locked_power(lock)
 
     settle_faults = int(not settling["settled"])
     in_lock_faults = in_lock_fault_count(lock)
     faults = settle_faults + in_lock_faults
     summary = dict(corner=args.corner, fit=fit, settling=settling, reference=reference, zero=zero, in_lock=lock,
-                   power_mw=power,
+                   power_mw=power, power_withheld=unpowered,
                    cpu_s=dict(fit=fit_cpu, settling_reference_and_zero=settle_cpu),
                    wall_s=time.time() - started, settle_faults=settle_faults, in_lock_faults=in_lock_faults,
                    lock_faults=faults)
@@ -1327,9 +1520,12 @@ def main(argv=None):
           f"prop unit {fit['kprop']:.0f} Hz, frac unit {fit['kfrac']:.0f} Hz")
     print(f"settling run: settled {settling['settled']}, from cycle {settling['settling_cycles']}, "
           f"worst {settling['worst_ps']:.2f} ps in the last {SETTLE_TAIL} cycles, "
-          f"early share {settling['early_share']:.2f}, span {np.ptp(tail):.2f} ps and standard deviation "
+          f"early share {settling['early_share']:.3f} against 0.5 +- {settling['share_reach']:.3f} for a locked loop, "
+          f"hunt period {settling['hunt_cycles']:.1f} cycles, walk {settling['trend_ps']:+.2f} ps, span {np.ptp(tail):.2f} ps and standard deviation "
           f"{np.std(tail):.2f} ps about the lock point, interpolated ref_clk scatters "
           f"{settling['ref_edge_scatter_ps']:.2f} ps about the source's edges")
+    if settling["unsettled_by"]:
+        print("settling run not settled, since " + "; ".join(settling["unsettled_by"]))
     if settling["repeated"]:
         print(f"note: the settling run was repeated at a {RETRY_MAX_STEP * 1e12:.0f} ps step ceiling after: "
               f"{settling['repeated']}")
@@ -1342,6 +1538,10 @@ def main(argv=None):
           f"{lock['word_correction'] / 1024:.0f}, held codes {lock['f_held_hz'] / 1e9:.6f} GHz, "
           f"phase walk {lock['trial_walk_ps']:.3f} ps over the trial cycle, first edge aimed "
           f"{lock['aim_from_zero_ps']:.2f} ps from the zero, second trial edge {lock['trial_miss_ps']:.2f} ps off it")
+    shifts = lock["shunt_shifts_v"]
+    print(f"dco slow nodes started moved by the in-lock deck's shunts: tail gate {shifts['xcore.gate'] * 1e3:+.3f} mV, "
+          f"ctap {shifts['ctap'] * 1e3:+.3f} mV, coarse nodes {min(shifts.values()) * 1e3:+.3f} to "
+          f"{max(shifts.values()) * 1e3:+.3f} mV in all")
     if lock["folded_groups"]:
         print("prop units folded for the in-lock run (first net, units): "
               + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
@@ -1363,15 +1563,19 @@ def main(argv=None):
               ("divided edge after its tank edge", lock["divider_drift_ps"])]
     print("edge drift a cycle: " + ", ".join(f"{name} {'not measured' if value is None else f'{value:.4f} ps'}"
                                              for name, value in drifts))
-    print(f"adc clock at ratio {ADC_RATIO} in the in-lock run: {lock['adc_hz'] / 1e6:.3f} MHz, "
+    adc_mhz = "no frequency" if lock["adc_hz"] is None else f"{lock['adc_hz'] / 1e6:.3f} MHz"
+    print(f"adc clock at ratio {ADC_RATIO} in the in-lock run: {adc_mhz}, "
           f"{lock['adc_periods']} periods, {lock['adc_wrong_counts']} not of {ADC_RATIO} dco periods")
-    print(f"power in lock at adc ratio {ADC_RATIO}, every block in the in-lock run: {lock['power_mw']:.3f} mW")
     print("settle_faults (settling run, phase-model dco) and in_lock_faults (in-lock run, every block on "
           "transistors) add up to lock_faults")
     print(f"settle_faults = {settle_faults}")
     print(f"in_lock_faults = {in_lock_faults}")
     print(f"lock_faults = {faults}")
-    print(f"power_mw = {power:.3f}")
+    if unpowered:
+        print(f"no power in lock at adc ratio {ADC_RATIO} is given, since {unpowered}")
+    else:
+        print(f"power in lock at adc ratio {ADC_RATIO}, every block in the in-lock run: {power:.3f} mW")
+        print(f"power_mw = {power:.3f}")
     sys.stdout.flush()
 
     # the step response stands apart from the lock figures above, which are already printed

@@ -3,18 +3,21 @@ and the step against the cycle mode, without the transistor stages."""
 
 import json
 import sys
+from pathlib import Path
 
 from tobalo import cycle, loop, measure, spice
 
 
 def main(argv=None):
-    args, work = loop.bench_start(argv, __doc__, "loop_step", 2)
+    args, work = loop.bench_start(argv, __doc__, "loop_step", 2, tail_case=True)
     if args is None:
         return 2
 
     try:
         fit = loop.fit_dco(work / "dco", args.corner, args.jobs)
         settling = loop.settle(work, args.corner, fit)
+        if args.tail_case:
+            Path(args.tail_case).write_text(json.dumps(loop.tail_case(fit, settling, args.corner), indent=1) + "\n")
         reference = loop.reference_start(work / "reference", args.corner, args.jobs)
         before = loop.child_cpu_seconds()
         agreement = loop.step_agreement(work / "agreement", args.corner, fit, settling, reference)
