@@ -149,8 +149,9 @@ AGREE_FIRST_UPDATE = 3
 AGREE_RAMP_S = 0.5e-9
 
 # The in-lock deck's shunts load every node, and the dco's slow nodes, fed through hundreds of
-# kohm, settle lower there than in the dco bench's decks, whose settled state starts them. Each
-# slow node is started at that state moved by the shift that the shunts give its operating point.
+# kohm, settle lower there than in the dco bench's decks, whose settled state starts them. The gate
+# and the coarse nodes are started at that state moved by the shift that the shunts give their
+# operating point, and ctap by its share of the gate's shift.
 LOCK_OPTIONS = "method=trap klu rshunt=1e9"
 SHUNT_PROBE_NS = 0.1
 # a shunt shift past this is no leakage through a filter but a different operating point
@@ -1097,18 +1098,24 @@ def shunt_shifts(bare, shunted, limit=SHUNT_SHIFT_LIMIT_V):
     return shifts
 
 
-def shunted_state(state, shifts):
-    """A settled state moved by the shunts' shifts, node by node."""
+def shunted_state(state, shifts, ctap_share):
+    """A settled state moved by the shunts' shifts, node by node, with ctap moved by ctap_share of
+    the gate's shift."""
     missing = sorted(set(state) - set(shifts))
     if missing:
         raise LoopError(f"no shunt shift for {', '.join(missing)}")
-    return {node: volts + shifts[node] for node, volts in state.items()}
+    moved = {node: volts + shifts[node] for node, volts in state.items()}
+    # ctap sits at the swing's mean once the dco runs, not where the idle operating point puts it
+    moved["ctap"] = state["ctap"] + ctap_share * shifts["xcore.gate"]
+    return moved
 
 
 def lock_dco_state(start, folder, corner, fit):
-    """Settled slow-node state of the dco for the in-lock deck, with the shifts that its shunts give."""
+    """Settled slow-node state of the dco for the in-lock deck, with the shifts that its shunts give,
+    and those shifts."""
     folder = Path(folder)
-    state = dco.settled_state(start, folder, corner, settled_tail(fit), fold=dco.BENCH_FOLD)
+    reference = settled_tail(fit)
+    state = dco.settled_state(start, folder, corner, reference, fold=dco.BENCH_FOLD)
     points = {}
     for name, options in (("bare", None), ("shunted", LOCK_OPTIONS)):
         spice.run(shunt_probe_deck(start, corner, options), folder / f"op_{name}", "op")
@@ -1117,7 +1124,8 @@ def lock_dco_state(start, folder, corner, fit):
         except dco.BenchError as error:
             raise LoopError(str(error)) from error
     shifts = shunt_shifts(points["bare"], points["shunted"])
-    return shunted_state(state, shifts), shifts
+    moved = shunted_state(state, shifts, float(reference["ctap_share"]))
+    return moved, {node: moved[node] - state[node] for node in state}
 
 
 def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
