@@ -44,8 +44,9 @@ xadc adc_in adc_clk vdd 0 sg13g2_buf_8
 cwire adc_clk 0 100f
 
 * The toggle flop is set to one state, since its operating point is the balanced one and takes
-* some nanoseconds to resolve. Gmin stepping always fails on this deck and costs about 10 s
-* before source stepping finds the operating point, so it is skipped. The shunts (1 nA a node)
+* some nanoseconds to resolve. Gmin stepping fails on nearly every sample and costs 30 to 60 s
+* before source stepping finds the operating point, so it is skipped, and the bench runs a deck
+* whose operating point fails once more with it (sample 2 at fast). The shunts (1 nA a node)
 * let source stepping converge at slow.
 .ic v(xdivider.xtoggle.master)={vdd} v(xdivider.xtoggle.master_b)=0
 + v(xdivider.xtoggle.slave)={vdd} v(xdivider.xtoggle.slave_b)=0
@@ -59,6 +60,7 @@ cwire adc_clk 0 100f
 
 .control
 set num_threads=1
+let half = 0
 
 * The first divided edge ends a count from the operating point's arbitrary state, which can
 * take most of a period, so the run goes on in half periods until a second one is seen. Edges
@@ -67,6 +69,12 @@ set num_threads=1
 stop when time > $&first_check
 run
 let half = v(vdd)[0]/2
+* A failed operating point leaves half at 0. A resume would start the analysis again from a
+* broken state and run for minutes, so the deck stops and leaves the failure in its log.
+if half eq 0
+  echo "no operating point: the run stops"
+  quit
+end
 let t_check = first_check
 let t_counted = 0
 let tries = 0

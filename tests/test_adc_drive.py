@@ -161,3 +161,101 @@ def test_bench_deck_without_the_drive_fails(tmp_path):
 def test_figures_are_read_from_a_log():
     log = "Note: no output\nduty_pct = 5.036800e+01\nfirst_cycles = 8.000000e+00\nt_counted = 6.48e-09\n"
     assert adc_drive.figures(log) == [("duty_pct", 50.368), ("first_cycles", 8.0), ("t_counted", 6.48e-9)]
+
+
+# operating point
+
+def test_a_failed_operating_point_is_read_from_its_log():
+    found, reason = adc_drive.operating_point((CASES / "duty_op_failed.log").read_text())
+    assert not found
+    assert reason == "Transient solution failed -"
+
+
+def test_a_found_operating_point_is_read_from_its_log():
+    assert adc_drive.operating_point((CASES / "duty_op_found.log").read_text()) == (True, "")
+
+
+def test_a_log_without_an_operating_point_report_fails():
+    with pytest.raises(adc_drive.DriveError, match="neither"):
+        adc_drive.operating_point((CASES / "duty_op_neither.log").read_text())
+
+
+def recorded_runs(monkeypatch, cases):
+    """spice.run replaced by runs that leave each recorded log in turn, failing as spice.run does on an error line."""
+    calls = []
+
+    def run(text, folder, name="run", timeout=1800, may_fail=()):
+        log = (CASES / cases[len(calls)]).read_text()
+        calls.append((text, Path(folder)))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.log").write_text(log)
+        checked = log
+        for measure in may_fail:
+            checked = re.sub(rf"^Error: measure\s+{measure}\s+when\(WHEN\) : out of interval\s*$", "", checked,
+                             flags=re.M)
+        fatal = re.search(r"^.*(Error|Timestep too small).*$", checked, re.M)
+        if fatal:
+            raise adc_drive.spice.SimulationError(f"{folder}: {fatal.group(0).strip()}")
+        return log
+
+    monkeypatch.setattr(adc_drive.spice, "run", run)
+    return calls
+
+
+DECK = "duty\n.include adc_drive.spice\n.option method=trap gminsteps=0 rshunt=1e9\n.end\n"
+MAY_FAIL = ("t_counted", "rise4")
+
+
+def test_a_failed_operating_point_runs_again_with_gmin_stepping(monkeypatch, tmp_path, capsys):
+    (tmp_path / adc_drive.DRIVE_FILE).write_text("* drive\n")
+    calls = recorded_runs(monkeypatch, ["duty_op_failed.log", "duty_op_found.log"])
+    log, start = adc_drive.run_deck(DECK, tmp_path, "duty", MAY_FAIL)
+    assert "duty_pct = 4.998085e+01" in log
+    assert start.startswith("gmin stepping")
+    assert "runs again with gmin stepping" in capsys.readouterr().out
+    assert [folder for _, folder in calls] == [tmp_path, tmp_path / "gmin"]
+    assert "gminsteps=0" in calls[0][0]
+    assert ".option method=trap rshunt=1e9\n" in calls[1][0]
+    assert (tmp_path / "gmin" / adc_drive.DRIVE_FILE).read_text() == "* drive\n"
+
+
+def test_a_found_operating_point_runs_once(monkeypatch, tmp_path, capsys):
+    calls = recorded_runs(monkeypatch, ["duty_op_found.log"])
+    log, start = adc_drive.run_deck(DECK, tmp_path, "duty", MAY_FAIL)
+    assert start == "source stepping"
+    assert len(calls) == 1
+    assert "gmin" not in capsys.readouterr().out
+
+
+def test_a_log_that_is_neither_fails_without_a_second_run(monkeypatch, tmp_path):
+    calls = recorded_runs(monkeypatch, ["duty_op_neither.log", "duty_op_found.log"])
+    with pytest.raises(adc_drive.DriveError, match="neither an initial transient solution nor a failed operating point"):
+        adc_drive.run_deck(DECK, tmp_path, "duty", MAY_FAIL)
+    assert len(calls) == 1
+
+
+def test_another_error_after_a_found_operating_point_is_not_run_again(monkeypatch, tmp_path):
+    calls = recorded_runs(monkeypatch, ["duty_op_found.log", "duty_op_found.log"])
+    with pytest.raises(adc_drive.spice.SimulationError, match="t_counted"):
+        adc_drive.run_deck(DECK, tmp_path, "duty", ("rise4",))
+    assert len(calls) == 1
+
+
+def test_a_second_failed_operating_point_fails_with_its_reason(monkeypatch, tmp_path):
+    calls = recorded_runs(monkeypatch, ["duty_op_failed.log", "duty_op_failed.log"])
+    with pytest.raises(adc_drive.DriveError, match="gmin stepping either \\(Transient solution failed"):
+        adc_drive.run_deck(DECK, tmp_path, "duty", MAY_FAIL)
+    assert len(calls) == 2
+
+
+def test_a_deck_that_already_steps_gmin_is_not_run_again(monkeypatch, tmp_path):
+    calls = recorded_runs(monkeypatch, ["duty_op_failed.log", "duty_op_found.log"])
+    with pytest.raises(adc_drive.DriveError, match="no 'gminsteps=0' option"):
+        adc_drive.run_deck(DECK.replace(" gminsteps=0", ""), tmp_path, "duty", MAY_FAIL)
+    assert len(calls) == 1
+
+
+def test_the_duty_deck_skips_gmin_stepping_where_the_retry_drops_it():
+    text = (ROOT / "benches" / "duty_tb.sp").read_text()
+    assert adc_drive.GMIN_OFF.search(text)
+    assert "gminsteps" not in adc_drive.GMIN_OFF.sub(r"\1", text, count=1)

@@ -237,6 +237,76 @@ def bench_deck(template, corner, ratio=None):
     return "\n".join(head + body) + "\n"
 
 
+# operating point
+
+FOUND = "Initial Transient Solution"
+FAILED = ("Transient solution failed", "Transient op failed", "operating point could not be simulated")
+GMIN_OFF = re.compile(r"^(\.option\b.*?)\s+gminsteps=0\b", re.I | re.M)
+
+
+def operating_point(log):
+    """(True, '') where the log reports the transient operating point found, (False, reason) where it failed.
+
+    A failure counts even where the log later reports a solution, because a resume after a failed
+    run starts the analysis again from a broken state.
+    """
+    for line in log.splitlines():
+        if any(words in line for words in FAILED):
+            return False, line.strip()
+    if FOUND in log:
+        return True, ""
+    raise DriveError("the log reports neither an initial transient solution nor a failed operating point")
+
+
+def attempt(text, folder, name, may_fail):
+    """Log, simulator error (or None), and whether and why not the operating point was found, for one run."""
+    log_path = Path(folder) / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    try:
+        log, error = spice.run(text, folder, name, timeout=3600, may_fail=may_fail), None
+    except spice.SimulationError as failure:
+        if not log_path.is_file():
+            raise
+        log, error = log_path.read_text(errors="replace"), failure
+    try:
+        found, reason = operating_point(log)
+    except DriveError as unread:
+        stopped = f", and the run stopped on {error}" if error else ""
+        raise DriveError(f"{log_path}: {unread}{stopped}") from error
+    return log, error, found, reason
+
+
+def run_deck(text, folder, name, may_fail=()):
+    """Log of a deck written by bench_deck and how its operating point was found.
+
+    The decks skip gmin stepping, which fails on most samples and costs 30 to 60 s before source
+    stepping takes over. A run whose operating point fails by source stepping alone runs once
+    more, in its own folder, with gmin stepping allowed.
+    """
+    folder = Path(folder)
+    log, error, found, reason = attempt(text, folder, name, may_fail)
+    if found:
+        if error:
+            raise error
+        return log, "source stepping"
+    if not GMIN_OFF.search(text):
+        raise DriveError(f"{name} found no operating point ({reason}), and its deck has no "
+                         f"'gminsteps=0' option to drop for a second run")
+
+    print(f"note: source stepping alone found no operating point for {name}, so the deck runs again "
+          f"with gmin stepping allowed", flush=True)
+    again = folder / "gmin"
+    again.mkdir(parents=True, exist_ok=True)
+    if (folder / DRIVE_FILE).is_file():
+        (again / DRIVE_FILE).write_text((folder / DRIVE_FILE).read_text())
+    log, error, found, reason = attempt(GMIN_OFF.sub(r"\1", text, count=1), again, name, may_fail)
+    if not found:
+        raise DriveError(f"{name} found no operating point with gmin stepping either ({reason})")
+    if error:
+        raise error
+    return log, "gmin stepping, after source stepping alone found none"
+
+
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 
@@ -265,13 +335,14 @@ def main(argv=None):
         run = work / "deck"
         run.mkdir(parents=True, exist_ok=True)
         (run / DRIVE_FILE).write_text("\n".join(drive_lines(swing, resistance) + bias_lines()) + "\n")
-        log = spice.run(bench_deck(args.deck, corner, ratio), run, name, timeout=3600, may_fail=args.may_fail)
+        log, start = run_deck(bench_deck(args.deck, corner, ratio), run, name, args.may_fail)
     except (spice.SimulationError, dco.BenchError, measure.MeasureError, DriveError, OSError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         return 1
 
     print(f"{name} at {corner}, schematic, tank swing from the dco started at its operating point, band "
           f"{SWING_SETTING['coarse']} fine {SWING_SETTING['fine']} through {resistance:.1f} ohm a side")
+    print(f"operating point of the deck by {start}")
     print(f"tank_differential_v = {swing['differential_v']:.4f}")
     print(f"tank_common_mode_v = {swing['common_mode_v']:.4f}")
     print(f"tank_frequency_ghz = {swing['frequency_hz'] / 1e9:.4f}")
