@@ -25,19 +25,21 @@ TRANSISTORS = {
     "mhold_c": ("hold_c", "clk_n", "tail_c", 30.0, 0.13, 8),
     "mtrack_d": ("track_d", "clk_n", "tail_d", 30.0, 0.13, 8),
     "mhold_d": ("hold_d", "clk_p", "tail_d", 30.0, 0.13, 8),
-    "min_a_toggle": ("d1_p", "out_p", "track_a", 20.0, 0.13, 5),
-    "min_a_reference": ("d1_n", "reference", "track_a", 20.0, 0.13, 5),
-    "mkeep_a_n": ("d1_p", "d1_n", "hold_a", 20.0, 0.13, 5),
-    "mkeep_a_p": ("d1_n", "d1_p", "hold_a", 20.0, 0.13, 5),
-    "min_a_modulus": ("d1_p", "mod_out", "gated_a", 20.0, 0.13, 5),
-    "mswitch_a": ("gated_a", "mod_in", "programmed_a", 20.0, 0.13, 5),
-    "mprogram_a": ("programmed_a", "p", "track_a", 20.0, 0.13, 5),
-    "min_b_true": ("out_n", "d1_p", "track_b", 20.0, 0.13, 5),
-    "min_b_complement": ("out_p", "d1_n", "track_b", 20.0, 0.13, 5),
-    "mkeep_b_n": ("out_n", "out_p", "hold_b", 20.0, 0.13, 5),
-    "mkeep_b_p": ("out_p", "out_n", "hold_b", 20.0, 0.13, 5),
-    "min_c_toggle": ("dm_n", "out_p", "track_c", 20.0, 0.13, 5),
-    "min_c_complement": ("dm_p", "out_n", "track_c", 20.0, 0.13, 5),
+    "min_a_toggle": ("out_p", "slave_p", "track_a", 20.0, 0.13, 5),
+    "min_a_reference": ("out_n", "reference", "track_a", 20.0, 0.13, 5),
+    "mkeep_a_n": ("out_p", "out_n", "hold_a", 20.0, 0.13, 5),
+    "mkeep_a_p": ("out_n", "out_p", "hold_a", 20.0, 0.13, 5),
+    "mtail_m": ("tail_m", "ibias", "vss", 80.0, 0.26, 20),
+    "mprogram_m": ("enabled_m", "p", "tail_m", 20.0, 0.13, 5),
+    "mswitch_m": ("track_m", "mod_in", "enabled_m", 20.0, 0.13, 5),
+    "min_m_true": ("out_p", "mod_out", "track_m", 40.0, 0.13, 10),
+    "min_m_complement": ("vdd", "mod_out_n", "track_m", 40.0, 0.13, 10),
+    "min_b_true": ("slave_n", "out_p", "track_b", 20.0, 0.13, 5),
+    "min_b_complement": ("slave_p", "out_n", "track_b", 20.0, 0.13, 5),
+    "mkeep_b_n": ("slave_n", "slave_p", "hold_b", 20.0, 0.13, 5),
+    "mkeep_b_p": ("slave_p", "slave_n", "hold_b", 20.0, 0.13, 5),
+    "min_c_toggle": ("dm_n", "slave_p", "track_c", 20.0, 0.13, 5),
+    "min_c_complement": ("dm_p", "slave_n", "track_c", 20.0, 0.13, 5),
     "mkeep_c_n": ("dm_n", "dm_p", "hold_c", 20.0, 0.13, 5),
     "mkeep_c_p": ("dm_p", "dm_n", "hold_c", 20.0, 0.13, 5),
     "min_d_true": ("mod_out_n", "dm_p", "track_d", 20.0, 0.13, 5),
@@ -48,12 +50,12 @@ TRANSISTORS = {
 
 # resistors: kind, top end, bottom end, w, l
 RESISTORS = {
-    "rmean_p": ("rhigh", "reference", "out_p", 0.5, 10.0),
-    "rmean_n": ("rhigh", "reference", "out_n", 0.5, 10.0),
-    "rload_d1_n": ("rppd", "vdd", "d1_n", 2.0, 2.8),
-    "rload_d1_p": ("rppd", "vdd", "d1_p", 2.0, 2.8),
+    "rmean_p": ("rhigh", "reference", "slave_p", 0.5, 10.0),
+    "rmean_n": ("rhigh", "reference", "slave_n", 0.5, 10.0),
     "rload_out_n": ("rppd", "vdd", "out_n", 2.0, 2.8),
     "rload_out_p": ("rppd", "vdd", "out_p", 2.0, 2.8),
+    "rload_slave_n": ("rppd", "vdd", "slave_n", 2.0, 2.8),
+    "rload_slave_p": ("rppd", "vdd", "slave_p", 2.0, 2.8),
     "rload_dm_n": ("rppd", "vdd", "dm_n", 2.0, 2.8),
     "rload_dm_p": ("rppd", "vdd", "dm_p", 2.0, 2.8),
     "rload_mod_out_n": ("rppd", "vdd", "mod_out_n", 2.0, 2.8),
@@ -78,15 +80,9 @@ def centroid_order(first, second, count):
 
 
 def tail_order():
-    """Common-centroid tails, abcd dcba repeated, with the diode at the middle."""
-    block = ["mtail_a", "mtail_b", "mtail_c", "mtail_d"]
-    half = []
-    for repeat in range(5):
-        half += block if repeat % 2 == 0 else block[::-1]
-    order = []
-    for repeat in range(10):
-        order += block if repeat % 2 == 0 else block[::-1]
-    return order[:20] + ["mdiode"] + order[20:]
+    """Common-centroid tails, mirrored about the diode, the swallow pair's double tail twice in each group."""
+    half = ["mtail_a", "mtail_b", "mtail_m", "mtail_c", "mtail_d", "mtail_m"] * 5
+    return half + ["mdiode"] + half[::-1]
 
 
 def pair(first, second):
@@ -100,8 +96,8 @@ def single(name, side="below"):
     return [(name, side)] * TRANSISTORS[name][5]
 
 
-# the modulus branch of the toggle master, kept as one group
-MODULUS_BRANCH = single("min_a_modulus") + single("mswitch_a", "above") + single("mprogram_a")
+# the swallow pair with its tail switches, beside the toggle master
+SWALLOW = pair("min_m_true", "min_m_complement") + single("mswitch_m") + single("mprogram_m", "above")
 
 
 def rows():
@@ -113,7 +109,7 @@ def rows():
         pair("mtrack_c", "mhold_c") + [(n, "above" if s == "below" else "below")
                                        for n, s in pair("mhold_d", "mtrack_d")],
         pair("min_d_true", "min_d_complement") + pair("mkeep_d_n", "mkeep_d_p"),
-        pair("min_a_toggle", "min_a_reference") + pair("mkeep_a_n", "mkeep_a_p") + MODULUS_BRANCH,
+        pair("min_a_toggle", "min_a_reference") + pair("mkeep_a_n", "mkeep_a_p") + SWALLOW,
         pair("min_b_true", "min_b_complement") + pair("mkeep_b_n", "mkeep_b_p")
         + pair("min_c_toggle", "min_c_complement") + pair("mkeep_c_n", "mkeep_c_p"),
     ]

@@ -36,15 +36,16 @@ def test_known_swing_error():
 
 def test_one_short_load_is_the_worst():
     values = levels(drawn_swing=0.40)
+    phase = next(load[3] for load in cml_swing.LOADS if load[0] == "rload_out_p")
     for state in cml_swing.STATES:
-        name = cml_swing.instance("drawn", "clk_p", state)
+        name = cml_swing.instance("drawn", phase, state)
         probe = cml_swing.node(name, "out_p").lower()
         if values[probe] < HIGH:
             values[probe] = HIGH - 0.32
     table, worst = cml_swing.errors(cml_swing.swings(cml_swing.parse(log_of(values))))
     assert worst == "rload_out_p"
     assert table[worst] == pytest.approx(20.0)
-    assert table["rload_d1_n"] == pytest.approx(0.0)
+    assert table["rload_slave_n"] == pytest.approx(0.0)
 
 
 def test_missing_output_fails():

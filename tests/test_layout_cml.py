@@ -81,6 +81,7 @@ def test_pairs_and_tails_are_matched(script):
              ("min_b_true", "min_b_complement"), ("mkeep_b_n", "mkeep_b_p"),
              ("min_c_toggle", "min_c_complement"), ("mkeep_c_n", "mkeep_c_p"),
              ("min_d_true", "min_d_complement"), ("mkeep_d_n", "mkeep_d_p"),
+             ("min_m_true", "min_m_complement"),
              ("mtrack_a", "mhold_a"), ("mtrack_b", "mhold_b"),
              ("mtrack_c", "mhold_c"), ("mtrack_d", "mhold_d")]
     for first, second in pairs:

@@ -15,10 +15,10 @@ PORTS = "clk_p clk_n mod_in p out_p out_n mod_out ibias vdd vss"
 
 # load resistor, the net it pulls up, its partner and the clock phase in which its latch holds
 LOADS = [
-    ("rload_d1_n", "d1_n", "d1_p", "clk_n"),
-    ("rload_d1_p", "d1_p", "d1_n", "clk_n"),
-    ("rload_out_p", "out_p", "out_n", "clk_p"),
-    ("rload_out_n", "out_n", "out_p", "clk_p"),
+    ("rload_out_n", "out_n", "out_p", "clk_n"),
+    ("rload_out_p", "out_p", "out_n", "clk_n"),
+    ("rload_slave_p", "slave_p", "slave_n", "clk_p"),
+    ("rload_slave_n", "slave_n", "slave_p", "clk_p"),
     ("rload_dm_p", "dm_p", "dm_n", "clk_n"),
     ("rload_dm_n", "dm_n", "dm_p", "clk_n"),
     ("rload_mod_out", "mod_out", "mod_out_n", "clk_p"),
