@@ -35,16 +35,21 @@ xhigh high vdd vss sg13g2_tiehi
 
 * load sampling
 * One flop on the word clock samples load, and the count after its first high sample is the
-* taking count. The word flops take s at the end of that count and the toggle flop skips that
-* edge, so a load seen at one edge is taken whole and one seen at none is not taken at all.
-* The logic holds s from the rise of load until the next load, long after the taking edge.
+* taking count. The word flops take s at the end of that count and the toggle flop skips the
+* edge after, so a load seen at one edge is taken whole and one seen at none is not taken at
+* all. The logic holds s from the rise of load until the next load, long after the taking edge.
 xopen open vdd vss sg13g2_tiehi
 * The word flops take their clock through a buffer, since seven clock inputs on modulus1
 * slowed its edge into the first cell enough to miscount at slow (26 counted 28).
 xword_clock word_clock modulus1 vdd vss sg13g2_buf_1
 xsampled sampled sampled_n word_clock load open vdd vss sg13g2_dfrbp_1
 xtaken taken taken_n word_clock sampled open vdd vss sg13g2_dfrbp_1
-xtaking taking sampled taken_n vdd vss sg13g2_and2_1
+xafter after after_n word_clock taken open vdd vss sg13g2_dfrbp_1
+* The new word reaches p0 some 1.3 ns after the taking edge at slow (word clock buffer, flop,
+* half adder, p0 latch into the first cell's switch), later than the first cell's sample one
+* count on at 8 to 10. The count after the taking edge can then still swallow by the old p0, so
+* the skipped edge is the one that ends it and that count falls inside the irregular period.
+xskip skip taken after_n vdd vss sg13g2_and2_1
 
 * ratio word
 * The word flops take s at every edge that follows a high sample, and the first of those is the
@@ -81,11 +86,11 @@ xrun_third run_third idle_third vdd vss sg13g2_inv_1
 xrun_fourth run_fourth select word4 word5 vdd vss sg13g2_a21o_1
 xidle_fourth idle_fourth run_fourth vdd vss sg13g2_inv_1
 
-* The toggle flop skips the edge of modulus1 at which a new word arrives, so the count that the
-* word changes falls inside the period that holds it and cannot make it short.
+* The toggle flop skips the modulus1 edge one count after a new word arrives, so the counts that
+* the word changes fall inside the period that holds them and cannot make it short.
 * At 15 and 31 the toggle flop runs until it is low and then stops, so that the output select
 * always switches between two low levels.
-xhold_toggle hold_toggle select toggle_n taking vdd vss sg13g2_a21o_1
+xhold_toggle hold_toggle select toggle_n skip vdd vss sg13g2_a21o_1
 xrun_toggle run_toggle hold_toggle vdd vss sg13g2_inv_1
 * toggle gets the same gate load as toggle_n
 xbalance_run balance_run vss toggle vss vdd vss sg13g2_a21o_1

@@ -428,15 +428,16 @@ def test_ratio_outside_range_is_refused():
         ratios.bits(7)
 
 
-def test_window_walk_loads_both_ways_at_every_fine_delay():
-    order, delays = ratios.window_walk([0.1, 0.125], [2.0])
-    assert order == [8, 9, 8, 9, 8, 9]
-    assert ratios.transitions(order)[:4] == [(8, 9), (9, 8), (8, 9), (9, 8)]
-    assert delays == pytest.approx([0.1e-9, 0.1e-9, 0.125e-9, 0.125e-9, 2.0e-9])
+def test_window_walk_loads_both_ways_at_every_delay():
+    order, delays = ratios.window_walk([1.6, 1.625], [1.9, 1.925], [0.5])
+    assert order == [8, 9, 8, 9, 8, 9, 8]
+    assert delays == pytest.approx([0.5e-9, 0.5e-9, 1.6e-9, 1.9e-9, 1.625e-9, 1.925e-9])
     order, delays = ratios.window_walk()
-    steps = np.diff(sorted(set(ratios.WINDOW_FINE_NS)))
-    assert max(steps) <= 0.025 + 1e-9
     assert len(delays) == len(order) - 1
+    for fine in (ratios.WINDOW_UP_NS, ratios.WINDOW_DOWN_NS):
+        assert max(np.diff(fine)) <= 0.025 + 1e-9
+    with pytest.raises(ratios.RatioError, match="differ in number"):
+        ratios.window_walk([1.6], [1.9, 1.925])
 
 
 def test_timed_load_is_set_at_every_load(monkeypatch):

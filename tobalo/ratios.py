@@ -479,24 +479,32 @@ def report(measured, after):
     return miscounts(measured, after), worst
 
 
-# The window deck loads 8 to 9 and 9 to 8, whose counts are the shortest, at every delay. The
-# fine steps run through the first modulus1 edge after the launching edge, where load is captured,
-# and the coarse ones on to the third, past which the old ratio would run twice.
-WINDOW_FINE_NS = [round(0.05 + 0.025 * step, 3) for step in range(33)]
-WINDOW_COARSE_NS = [1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0, 3.25, 3.5, 3.75, 4.0]
+# The window deck loads 8 to 9 and 9 to 8, whose counts are the shortest. A load captured by the
+# second modulus1 edge after its launching edge still gives one old period and then the
+# irregular one, and a load captured later gives two old periods. The fine steps run through that
+# second edge for each direction, at typical and slow, and the coarse ones sweep the delays before.
+WINDOW_UP_NS = [round(1.55 + 0.025 * step, 3) for step in range(31)]
+WINDOW_DOWN_NS = [round(1.85 + 0.025 * step, 3) for step in range(31)]
+WINDOW_COARSE_NS = [0.1, 0.5, 0.9, 1.3]
+# Two periods after the irregular one, so that a load taken a count late (two old periods) still
+# leaves the next launching edge one settled period after the last edge searched.
+WINDOW_AFTER = AFTER_LOAD
 
 
-def window_walk(fine=WINDOW_FINE_NS, coarse=WINDOW_COARSE_NS):
-    """(order, delays in s): 8 to 9 and 9 to 8 at every fine delay, then one load at each coarse one."""
-    delays = [delay for delay in fine for _ in range(2)] + list(coarse)
+def window_walk(up=WINDOW_UP_NS, down=WINDOW_DOWN_NS, coarse=WINDOW_COARSE_NS):
+    """(order, delays in s): 8 to 9 and 9 to 8 at each coarse delay, then at each fine one."""
+    if len(up) != len(down):
+        raise RatioError("the fine delays of the two directions differ in number")
+    delays = [delay for delay in coarse for _ in range(2)]
+    delays += [delay for pair in zip(up, down) for delay in pair]
     order = [8 + (index % 2) for index in range(len(delays) + 1)]
     return order, [delay * 1e-9 for delay in delays]
 
 
 def window(corner, folder, step_ps):
-    """Run the window deck; (old, new, arrival in s, irregular, wrong) of every load."""
+    """Run the window deck; (old, new, arrival in s, lengths, irregular, wrong) of every load."""
     order, delays = window_walk()
-    after = periods_after(order)
+    after = [WINDOW_AFTER] * len(delays)
     log = spice.run(deck(order, corner, step_ps, after, delays), folder, "ratios", timeout=7200)
     measured, jitter = read_part(folder, log, order, adc_drive.supply(corner))
     check_jitter(jitter)
