@@ -42,7 +42,13 @@ xopen open vdd vss sg13g2_tiehi
 * The word flops take their clock through a buffer, since seven clock inputs on modulus1
 * slowed its edge into the first cell enough to miscount at slow (26 counted 28).
 xword_clock word_clock modulus1 vdd vss sg13g2_buf_1
-xsampled sampled sampled_n word_clock load open vdd vss sg13g2_dfrbp_1
+* A set-reset latch holds load from its rise until the taken flop has seen it, so that a load
+* pulse while modulus1 stands still (the supply ramp, the bias block's start) is taken once
+* the chain runs. It samples nothing, and the sampled flop stays the only capture.
+xclear clear taken_n load vdd vss sg13g2_nor2_1
+xpending pending clear pending_n vdd vss sg13g2_nor2_1
+xpending_n pending_n load pending vdd vss sg13g2_nor2_1
+xsampled sampled sampled_n word_clock pending open vdd vss sg13g2_dfrbp_1
 xtaken taken taken_n word_clock sampled open vdd vss sg13g2_dfrbp_1
 xafter after after_n word_clock taken open vdd vss sg13g2_dfrbp_1
 * The new word reaches p0 some 1.3 ns after the taking edge at slow (word clock buffer, flop,
