@@ -1547,9 +1547,10 @@ def main(argv=None):
           f"phase walk {lock['trial_walk_ps']:.3f} ps over the trial cycle, first edge aimed "
           f"{lock['aim_from_zero_ps']:.2f} ps from the zero, second trial edge {lock['trial_miss_ps']:.2f} ps off it")
     shifts = lock["shunt_shifts_v"]
+    coarse = [volts for node, volts in shifts.items() if node.startswith("xcoarse.")]
+    coarse = f"{min(coarse) * 1e3:+.3f} to {max(coarse) * 1e3:+.3f} mV" if coarse else "none"
     print(f"dco slow nodes started moved by the in-lock deck's shunts: tail gate {shifts['xcore.gate'] * 1e3:+.3f} mV, "
-          f"ctap {shifts['ctap'] * 1e3:+.3f} mV, coarse nodes {min(shifts.values()) * 1e3:+.3f} to "
-          f"{max(shifts.values()) * 1e3:+.3f} mV in all")
+          f"ctap {shifts['ctap'] * 1e3:+.3f} mV, coarse nodes {coarse}")
     if lock["folded_groups"]:
         print("prop units folded for the in-lock run (first net, units): "
               + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
