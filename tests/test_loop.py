@@ -723,4 +723,5 @@ def test_shunt_probe_deck_takes_the_in_lock_options():
     assert ".option method=trap\n" in bare and "rshunt" not in bare
     assert f".option {loop.LOCK_OPTIONS}\n" in shunted
     assert bare.replace(".option method=trap\n", f".option {loop.LOCK_OPTIONS}\n") == shunted
-    assert "\nop\n" in shunted
+    assert "\nop\n" in shunted and "wrdata op.txt" in shunted
+    assert "\ntran " not in shunted and "wave.txt" not in shunted

@@ -153,7 +153,6 @@ AGREE_RAMP_S = 0.5e-9
 # and the coarse nodes are started at that state moved by the shift that the shunts give their
 # operating point, and ctap by its share of the gate's shift.
 LOCK_OPTIONS = "method=trap klu rshunt=1e9"
-SHUNT_PROBE_NS = 0.1
 # a shunt shift past this is no leakage through a filter but a different operating point
 SHUNT_SHIFT_LIMIT_V = 5e-3
 
@@ -1072,17 +1071,21 @@ def settled_tail(fit):
 
 
 def shunt_probe_deck(start, corner, options=None):
-    """The dco bench's deck at one setting, with its operating point written, and the in-lock
-    deck's options in place of its own when options are given."""
-    text, _ = dco.deck(start, corner, stop_ns=SHUNT_PROBE_NS, slow=True, operating_point=True, fold=dco.BENCH_FOLD)
-    if options is None:
-        return text
+    """The dco bench's deck at one setting for its operating point alone, with the in-lock deck's
+    options in place of its own when options are given."""
+    text, _ = dco.deck(start, corner, slow=True, operating_point=True, fold=dco.BENCH_FOLD)
     lines = text.splitlines()
+    # The transient after the operating point is dropped, since it reads nothing here and at
+    # typical its first ps stopped on a time step too small.
+    transient = [index for index, line in enumerate(lines) if line.split()[:1] in (["tran"], ["wrdata"])
+                 and "op.txt" not in line]
     found = [index for index, line in enumerate(lines) if line.split()[:1] == [".option"]]
-    if len(found) != 1:
-        raise LoopError(f"the dco deck holds {len(found)} .option lines, not one")
-    lines[found[0]] = f".option {options}"
-    return "\n".join(lines) + "\n"
+    if len(transient) != 2 or len(found) != 1:
+        raise LoopError(f"the dco deck holds {len(found)} .option lines and {len(transient)} transient lines, "
+                        "not one and two")
+    if options is not None:
+        lines[found[0]] = f".option {options}"
+    return "\n".join(line for index, line in enumerate(lines) if index not in transient) + "\n"
 
 
 def shunt_shifts(bare, shunted, limit=SHUNT_SHIFT_LIMIT_V):
