@@ -695,9 +695,9 @@ def test_shunt_shifts_and_shunted_state():
     shifts = loop.shunt_shifts(bare, shunted)
     assert shifts["xcore.gate"] == pytest.approx(-2e-4, abs=1e-12)
     assert shifts["ctap"] == pytest.approx(-1e-5, abs=1e-12)
-    state = loop.shunted_state({"xcore.gate": 0.5849, "ctap": 0.4701}, shifts, -1.78)
-    # ctap follows the gate's shift by its share, not its own idle shift
-    assert state == pytest.approx({"xcore.gate": 0.5847, "ctap": 0.4701 + 1.78 * 2e-4})
+    state = loop.shunted_state({"xcore.gate": 0.5849, "ctap": 0.4701}, shifts)
+    # ctap keeps its settled value, not its idle shift
+    assert state == pytest.approx({"xcore.gate": 0.5847, "ctap": 0.4701})
 
 
 @pytest.mark.parametrize("bare, shunted", [
@@ -713,7 +713,7 @@ def test_shunt_shifts_refuse_other_nodes_or_a_large_shift(bare, shunted):
 
 def test_shunted_state_needs_a_shift_for_every_node():
     with pytest.raises(loop.LoopError):
-        loop.shunted_state({"xcore.gate": 0.585, "ctap": 0.47}, {"xcore.gate": -2e-4}, -1.78)
+        loop.shunted_state({"xcore.gate": 0.585, "ctap": 0.47}, {"xcore.gate": -2e-4})
 
 
 def test_shunt_probe_deck_takes_the_in_lock_options():

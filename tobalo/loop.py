@@ -151,7 +151,7 @@ AGREE_RAMP_S = 0.5e-9
 # The in-lock deck's shunts load every node, and the dco's slow nodes, fed through hundreds of
 # kohm, settle lower there than in the dco bench's decks, whose settled state starts them. The gate
 # and the coarse nodes are started at that state moved by the shift that the shunts give their
-# operating point, and ctap by its share of the gate's shift.
+# operating point.
 LOCK_OPTIONS = "method=trap klu rshunt=1e9"
 # a shunt shift past this is no leakage through a filter but a different operating point
 SHUNT_SHIFT_LIMIT_V = 5e-3
@@ -1101,16 +1101,18 @@ def shunt_shifts(bare, shunted, limit=SHUNT_SHIFT_LIMIT_V):
     return shifts
 
 
-def shunted_state(state, shifts, ctap_share):
-    """A settled state moved by the shunts' shifts, node by node, with ctap moved by ctap_share of
-    the gate's shift."""
+def shunted_state(state, shifts):
+    """A settled state with the gate and the coarse nodes moved by the shunts' shifts.
+
+    ctap keeps its settled value, since it sits at the swing's mean once the dco runs, not where the
+    idle operating point puts it. Moved by its share of the gate's shift (+1.95 mV at slow, band 44),
+    it turned the drift of the dco bench's deck under the in-lock options, codes held, from -27.7
+    to +24.3 Hz a ns over 55 to 200 ns, while the gate and coarse shifts alone gave -27.4.
+    """
     missing = sorted(set(state) - set(shifts))
     if missing:
         raise LoopError(f"no shunt shift for {', '.join(missing)}")
-    moved = {node: volts + shifts[node] for node, volts in state.items()}
-    # ctap sits at the swing's mean once the dco runs, not where the idle operating point puts it
-    moved["ctap"] = state["ctap"] + ctap_share * shifts["xcore.gate"]
-    return moved
+    return {node: volts if node == "ctap" else volts + shifts[node] for node, volts in state.items()}
 
 
 def lock_dco_state(start, folder, corner, fit):
@@ -1127,7 +1129,7 @@ def lock_dco_state(start, folder, corner, fit):
         except dco.BenchError as error:
             raise LoopError(str(error)) from error
     shifts = shunt_shifts(points["bare"], points["shunted"])
-    moved = shunted_state(state, shifts, float(reference["ctap_share"]))
+    moved = shunted_state(state, shifts)
     return moved, {node: moved[node] - state[node] for node in state}
 
 
