@@ -595,7 +595,8 @@ def recorded_stages(monkeypatch, tmp_path, agreement_error=None, in_lock_changes
     summary["settling"] = judged_settling(summary)
     # the record predates the shunts' shifts, which are given here
     shifts = {node: -1e-4 for node in ("xcore.gate", "ctap", "xcoarse.p0", "xcoarse.n0")}
-    summary["in_lock"] = dict(summary["in_lock"], shunt_shifts_v=shifts, **(in_lock_changes or {}))
+    summary["in_lock"] = dict(summary["in_lock"], shunt_shifts_v=shifts, ctap_trial_drifts=[-27.0, -1.0],
+                              **(in_lock_changes or {}))
     started = {name: threading.Event() for name in ("reference", "zero", "agreement")}
     calls = []
 
@@ -725,3 +726,28 @@ def test_shunt_probe_deck_takes_the_in_lock_options():
     assert bare.replace(".option method=trap\n", f".option {loop.LOCK_OPTIONS}\n") == shunted
     assert "\nop\n" in shunted and "wrdata op.txt" in shunted
     assert "\ntran " not in shunted and "wave.txt" not in shunted
+
+
+def test_ctap_root_of_a_line():
+    # -27.7 and -14.2 Hz a ns at slow from ctap 0 and 0.5 mV above the dco bench's state
+    move = loop.ctap_root([-27.7, -14.2], step=0.5e-3)
+    assert move == pytest.approx(0.5e-3 * 27.7 / 13.5)
+
+
+@pytest.mark.parametrize("drifts", [[-27.0, -30.0], [-27.0, -27.0], [-27.0, float("nan")], [-300.0, -290.0]])
+def test_ctap_root_refuses_a_wrong_way_or_far_move(drifts):
+    with pytest.raises(loop.LoopError):
+        loop.ctap_root(drifts)
+
+
+def test_window_drift_of_a_known_ramp():
+    # frequency rising 25 Hz a ns from 3.2 GHz: edges where the phase is whole
+    t = np.linspace(0, 200e-9, 2_000_001)
+    cycles = 3.2e9 * t + 0.5 * 25e9 * t ** 2
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+    assert loop.window_drift(edges, 55e-9, 200e-9, 10e-9) == pytest.approx(25.0, rel=0.02)
+
+
+def test_window_drift_needs_three_windows():
+    with pytest.raises(loop.LoopError):
+        loop.window_drift(np.linspace(0, 200e-9, 640), 180e-9, 200e-9, 10e-9)

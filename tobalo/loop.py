@@ -155,6 +155,14 @@ AGREE_RAMP_S = 0.5e-9
 LOCK_OPTIONS = "method=trap klu rshunt=1e9"
 # a shunt shift past this is no leakage through a filter but a different operating point
 SHUNT_SHIFT_LIMIT_V = 5e-3
+# The dco bench's settled ctap left the dco deck under these options drifting by -27 Hz a ns at
+# slow over the ten cycles' span, and 1 mV more took that to -1. ctap is therefore placed where two
+# such runs, 1 mV apart, put the drift to zero.
+CTAP_TRIAL_NS = 200.0
+CTAP_FIT_FROM_NS = 55.0
+CTAP_WINDOW_NS = 10.0
+CTAP_STEP_V = 1e-3
+CTAP_MOVE_LIMIT_V = 5e-3
 
 # adc divider ratio in the in-lock run, and the adc's clock input: a kit buf_8 and its wire
 ADC_RATIO = 8
@@ -1070,22 +1078,64 @@ def settled_tail(fit):
     return dict(reference, gate_offset=0.0)
 
 
+def with_options(text, options):
+    """A dco deck with options in place of its own .option line."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".option"]]
+    if len(found) != 1:
+        raise LoopError(f"the dco deck holds {len(found)} .option lines, not one")
+    lines[found[0]] = f".option {options}"
+    return "\n".join(lines) + "\n"
+
+
 def shunt_probe_deck(start, corner, options=None):
     """The dco bench's deck at one setting for its operating point alone, with the in-lock deck's
     options in place of its own when options are given."""
     text, _ = dco.deck(start, corner, slow=True, operating_point=True, fold=dco.BENCH_FOLD)
+    if options is not None:
+        text = with_options(text, options)
     lines = text.splitlines()
     # The transient after the operating point is dropped, since it reads nothing here and at
     # typical its first ps stopped on a time step too small.
     transient = [index for index, line in enumerate(lines) if line.split()[:1] in (["tran"], ["wrdata"])
                  and "op.txt" not in line]
-    found = [index for index, line in enumerate(lines) if line.split()[:1] == [".option"]]
-    if len(transient) != 2 or len(found) != 1:
-        raise LoopError(f"the dco deck holds {len(found)} .option lines and {len(transient)} transient lines, "
-                        "not one and two")
-    if options is not None:
-        lines[found[0]] = f".option {options}"
+    if len(transient) != 2:
+        raise LoopError(f"the dco deck holds {len(transient)} transient lines, not two")
     return "\n".join(line for index, line in enumerate(lines) if index not in transient) + "\n"
+
+
+def window_drift(edges, start_s, stop_s, window_s):
+    """Slope of the dco's frequency over windows from start_s to stop_s, in Hz a ns."""
+    lows = np.arange(start_s, stop_s - window_s * 0.999, window_s)
+    if len(lows) < 3:
+        raise LoopError(f"fewer than three {window_s * 1e9:g} ns windows from {start_s:.3e} to {stop_s:.3e} s")
+    frequencies = [window_frequency(edges, low, low + window_s) for low in lows]
+    return float(np.polyfit(lows + window_s / 2, frequencies, 1)[0] * 1e-9)
+
+
+def ctap_trial(start, folder, corner, state):
+    """Drift of the dco deck under the in-lock options, codes held, from a state."""
+    text, _ = dco.deck(start, corner, stop_ns=CTAP_TRIAL_NS, state=state, slow=True, fold=dco.BENCH_FOLD)
+    spice.run(with_options(text, LOCK_OPTIONS), folder, "dco", timeout=3600)
+    try:
+        wave = dco.read_wave(Path(folder) / "wave.txt")
+    except dco.BenchError as error:
+        raise LoopError(str(error)) from error
+    edges = dco.fine_crossings(wave["time"], wave["v(tank_p)"] - wave["v(tank_n)"], "rise")
+    return window_drift(edges, CTAP_FIT_FROM_NS * 1e-9, CTAP_TRIAL_NS * 1e-9, CTAP_WINDOW_NS * 1e-9)
+
+
+def ctap_root(drifts, step=CTAP_STEP_V, limit=CTAP_MOVE_LIMIT_V):
+    """Move of ctap that puts the drift to zero, from the drifts at no move and at step."""
+    first, second = (float(value) for value in drifts)
+    slope = (second - first) / step
+    if not np.isfinite(slope) or slope <= 0:
+        raise LoopError(f"ctap moved by {step * 1e3:g} mV took the drift from {first:.1f} to {second:.1f} Hz a ns, "
+                        "not upwards")
+    move = -first / slope
+    if abs(move) > limit:
+        raise LoopError(f"ctap would move by {move * 1e3:.2f} mV to hold the drift, past {limit * 1e3:g} mV")
+    return move
 
 
 def shunt_shifts(bare, shunted, limit=SHUNT_SHIFT_LIMIT_V):
@@ -1116,8 +1166,9 @@ def shunted_state(state, shifts):
 
 
 def lock_dco_state(start, folder, corner, fit):
-    """Settled slow-node state of the dco for the in-lock deck, with the shifts that its shunts give,
-    and those shifts."""
+    """Settled slow-node state of the dco for the in-lock deck: the gate and coarse nodes moved by
+    the shifts that its shunts give, and ctap placed where the deck under its options holds still.
+    Also the moves from the dco bench's state and the two ctap trials' drifts in Hz a ns."""
     folder = Path(folder)
     reference = settled_tail(fit)
     state = dco.settled_state(start, folder, corner, reference, fold=dco.BENCH_FOLD)
@@ -1130,7 +1181,10 @@ def lock_dco_state(start, folder, corner, fit):
             raise LoopError(str(error)) from error
     shifts = shunt_shifts(points["bare"], points["shunted"])
     moved = shunted_state(state, shifts)
-    return moved, {node: moved[node] - state[node] for node in state}
+    drifts = [ctap_trial(start, folder / f"ctap{index}", corner, dict(moved, ctap=moved["ctap"] + index * CTAP_STEP_V))
+              for index in (0, 1)]
+    moved["ctap"] += ctap_root(drifts)
+    return moved, {node: moved[node] - state[node] for node in state}, drifts
 
 
 def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
@@ -1138,7 +1192,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     config = dict(settled_run["config"], narrow_start=1,
                   integ_start=cosim.integ_word(settled_run["fine_end"], settled_run["frac_end"] / 16 + 1 / 32))
     start = dco.setting(config["coarse_start"], settled_run["fine_end"], settled_run["frac_end"], codes.PROP_CENTRE)
-    dco_state, shifts = lock_dco_state(start, Path(work) / "dco_state", corner, fit)
+    dco_state, shifts, ctap_drifts = lock_dco_state(start, Path(work) / "dco_state", corner, fit)
     try:
         groups, whole = lock_fold.lock_groups(config["kp_narrow"]) if fold else ([], "the run was asked for whole")
     except lock_fold.LockFoldError as error:
@@ -1215,7 +1269,7 @@ def in_lock(work, corner, fit, settled_run, reference, zero, fold=True):
     adc_edges = run["adc_edges"][(run["adc_edges"] >= release) & (run["adc_edges"] <= release + IN_LOCK_CYCLES * REF_PERIOD)]
     adc_counts = measure.counts_between(run["dco_edges"], adc_edges) if len(adc_edges) >= 2 else np.array([], dtype=int)
     adc_hz = float((len(adc_edges) - 1) / (adc_edges[-1] - adc_edges[0])) if len(adc_edges) >= 2 else None
-    return dict(config=config, dco_state=dco_state, shunt_shifts_v=shifts, f_start_hz=f_start, start_word=int(word), word_shift=shift,
+    return dict(config=config, dco_state=dco_state, shunt_shifts_v=shifts, ctap_trial_drifts=ctap_drifts, f_start_hz=f_start, start_word=int(word), word_shift=shift,
                 f_moved_hz=f_moved, word_correction=correction, f_aim_hz=f_aim, placing_edge_s=fb_seen,
                 folded_groups=[[nets[0], len(nets)] for nets in groups], whole_reason=whole,
                 f_held_hz=held, trial_edge_s=trial_edge, trial_miss_ps=trial_miss * 1e12,
@@ -1555,7 +1609,9 @@ def main(argv=None):
     coarse = [volts for node, volts in shifts.items() if node.startswith("xcoarse.")]
     coarse = f"{min(coarse) * 1e3:+.3f} to {max(coarse) * 1e3:+.3f} mV" if coarse else "none"
     print(f"dco slow nodes started moved by the in-lock deck's shunts: tail gate {shifts['xcore.gate'] * 1e3:+.3f} mV, "
-          f"ctap {shifts['ctap'] * 1e3:+.3f} mV, coarse nodes {coarse}")
+          f"coarse nodes {coarse}; ctap moved {shifts['ctap'] * 1e3:+.3f} mV, where the dco deck under the "
+          f"in-lock options drifted {lock['ctap_trial_drifts'][0]:+.1f} Hz a ns unmoved and "
+          f"{lock['ctap_trial_drifts'][1]:+.1f} at {CTAP_STEP_V * 1e3:g} mV more")
     if lock["folded_groups"]:
         print("prop units folded for the in-lock run (first net, units): "
               + ", ".join(f"{net} {size}" for net, size in lock["folded_groups"]))
