@@ -155,9 +155,9 @@ AGREE_RAMP_S = 0.5e-9
 LOCK_OPTIONS = "method=trap klu rshunt=1e9"
 # a shunt shift past this is no leakage through a filter but a different operating point
 SHUNT_SHIFT_LIMIT_V = 5e-3
-# The dco bench's settled ctap left the dco deck under these options drifting by -27 Hz a ns at
-# slow over the ten cycles' span, and 1 mV more took that to -1. ctap is therefore placed where two
-# such runs, 1 mV apart, put the drift to zero.
+# The dco bench's settled ctap left its deck under these options drifting by -27.7 Hz a ns from 55
+# to 200 ns (slow, band 44, codes held, run by hand), and 1 mV more took that to -1.0. ctap is
+# therefore placed where two such runs, 1 mV apart, put the drift to zero.
 CTAP_TRIAL_NS = 200.0
 CTAP_FIT_FROM_NS = 55.0
 CTAP_WINDOW_NS = 10.0
