@@ -38,15 +38,16 @@ xrload_out_p vdd out_p vss rppd w=2u l=2.8u
 * Outside the clock and off unless mod_in and p are high, it holds out_p low for one more
 * cycle in the period whose mod_out is high, that is the one after out_p fell. mod_in and
 * p switch its tail, where their sources sit low enough to turn them fully on.
-* 2 ma, twice a latch tail, so that it outweighs the toggle pair at every corner
+* 2 ma, 20 fingers of the diode (gmid_lv_nmos l=0.26u, gm/id 8), twice a latch tail so
+* that it outweighs the toggle pair at every corner
 xmtail_m tail_m ibias vss vss sg13_lv_nmos w=80u l=0.26u ng=20 as=17.6p ad=15.2p ps=104.8u pd=87.6u
-* cmos-driven tail switches, 2 ma at gm/id 4 (gmid_lv_nmos l=0.13u)
+* cmos-driven tail switch, 100 ua/um at 2 ma, under the 159 ua/um of gm/id 4 at l=0.13u (gmid_lv_nmos)
 xmprogram_m enabled_m p tail_m vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-* same point as xmprogram_m (gmid_lv_nmos l=0.13u, gm/id 4)
+* same size as xmprogram_m (gmid_lv_nmos l=0.13u)
 xmswitch_m track_m mod_in enabled_m vss sg13_lv_nmos w=20u l=0.13u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 * 1 ma a side at balance, 25 ua/um is near gm/id 10 at l=0.13u (gmid_lv_nmos)
 xmin_m_true out_p mod_out track_m vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=8.8p ps=52.4u pd=52.4u
-* the complement side dumps its current into the supply
+* same point as xmin_m_true (gmid_lv_nmos l=0.13u, gm/id 10), its current dumped into the supply
 xmin_m_complement vdd mod_out_n track_m vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=8.8p ps=52.4u pd=52.4u
 
 * toggle slave
