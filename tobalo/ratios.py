@@ -501,9 +501,9 @@ def window_walk(up=WINDOW_UP_NS, down=WINDOW_DOWN_NS, coarse=WINDOW_COARSE_NS):
     return order, [delay * 1e-9 for delay in delays]
 
 
-def window(corner, folder, step_ps):
+def window(corner, folder, step_ps, walk=None):
     """Run the window deck; (old, new, arrival in s, lengths, irregular, wrong) of every load."""
-    order, delays = window_walk()
+    order, delays = walk or window_walk()
     after = [WINDOW_AFTER] * len(delays)
     log = spice.run(deck(order, corner, step_ps, after, delays), folder, "ratios", timeout=7200)
     measured, jitter = read_part(folder, log, order, adc_drive.supply(corner))
@@ -540,13 +540,21 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps, for design work")
     parser.add_argument("--window", action="store_true", help="sweep the load's delay from its launching edge")
+    parser.add_argument("--up", default=None, help="comma-separated delays in ns of the window's loads from 8 to 9")
+    parser.add_argument("--down", default=None, help="the same from 9 to 8, as many")
+    parser.add_argument("--coarse", default=None, help="comma-separated delays in ns of loads both ways")
     args = parser.parse_args(argv)
     corner = args.corner or spice.bench_corner()
     work = Path(args.work) if args.work else spice.work_folder(ROOT / "build" / "ratios" / corner)
     started = time.monotonic()
     if args.window:
         try:
-            rows = window(corner, work / "window", args.step)
+            walk = None
+            if args.up or args.down or args.coarse:
+                def listed(text):
+                    return [float(word) for word in text.split(",")] if text else []
+                walk = window_walk(listed(args.up), listed(args.down), listed(args.coarse))
+            rows = window(corner, work / "window", args.step, walk)
             earliest, latest, broken = widest(rows)
         except (spice.SimulationError, measure.MeasureError, adc_drive.DriveError, dco.BenchError, RatioError,
                 ValueError) as error:
