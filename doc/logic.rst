@@ -278,13 +278,91 @@ its rising edge. ``adc_load`` therefore rises one clock-to-output delay after a 
 edge and falls the same delay after the next one, so it is high for exactly one ADC clock period.
 ``adc_ratio`` changes on the edge that raises ``adc_load`` and is stable for the whole pulse.
 
-The ADC divider must apply a load by the following rule, as the ADC sees its clock. The period
-that starts at the rising edge which raises ``adc_load`` may be irregular, but it is never shorter
-than the shorter of the old and new ratios (in DCO periods). Every period from the next rising
-edge on holds the new ratio. A change from 8 to 32 may therefore give one period of 8 or more DCO
-periods, and then 32 in every period. The divider takes the word at the end of a count inside
-that period, so the period holds parts of both words and runs longer than the shorter ratio (52
-DCO periods from 8 to 32 at typical in the ``ratios`` bench).
+The ADC divider must apply a load by the following rule, as the ADC sees its clock. Periods are
+counted from the launching edge, the rising ``adc_clk`` edge that raises ``adc_load``. The first
+period may hold the old ratio. At most one irregular period follows, and it is never shorter
+than the shorter of the old and new ratios in DCO periods. Every later period holds exactly the
+new ratio. A period holds N DCO periods when it lies within 2 ps of N DCO periods. The ``ratios``
+bench holds each period to that tolerance without rounding, since its own DCO periods spread by
+only 0.10 ps (peak, slow), and an irregular period more than 2 ps short of the shorter ratio is
+a runt.
+
+Divider load
+~~~~~~~~~~~~
+
+The divider captures ``load`` at one point, a flop (``sampled``) on the word clock, which is
+``modulus1`` through a kit buffer. A set-reset latch in front of it holds ``load`` from its rise
+until the flop after ``sampled`` has seen it, so that a load while the chain stands still (the
+supply ramp, the start of the bias block) is taken once ``modulus1`` runs. The latch samples
+nothing. The count after the first high capture is the taking count. The six word flops take
+``s5`` to ``s0`` at its end, the taking edge, and the toggle flop skips the ``modulus1`` edge one
+count later. Every consumer takes the load from ``sampled``, so a load is taken whole or not at
+all. A load held high takes the same word again at every edge.
+
+The skipped edge lies one count after the taking edge because the new p0 reaches the first cell
+about 1.3 ns after the taking edge at slow (the word clock buffer, a word flop, the half adder
+and the p0 latch into the first cell's switch). At 8 to 10 a count lasts 1.25 to 1.56 ns, so the
+count that starts at the taking edge and the one after it may still swallow by the old p0. Both
+fall inside the irregular period, which holds three counts. A load captured at the first or the
+second ``modulus1`` edge after the launching edge gives one period of the old ratio and then the
+irregular period (13.02 DCO periods from 8 to 9 and 14.02 from 9 to 10, ``ratios`` walk 8, 9, 31,
+9, 10 at slow, schematic at 52fc073). A load captured at the third edge would give two periods of
+the old ratio, so ``adc_load`` must reach the divider inside the window below. At 15 and 31 the
+clock comes from the on-edge cell's pulse, whose edge lies at another delay from the DCO edge
+than the toggle flop's, so an irregular period that switches between the two is not a whole
+number of DCO periods (37.80 from 9 to 31 and 36.19 from 31 to 9 in the same run).
+
+Load window
+~~~~~~~~~~~
+
+``adc_load`` must reach the divider inside a window that opens at the launching edge. The
+``ratios`` bench's window deck loads 8 to 9 and 9 to 8 from a timed source into a kit buffer,
+sweeps the arrival after the launching edge, and judges every load by the rule above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrival after the launching edge (slow)
+     - 8 to 9
+     - 9 to 8
+   * - 175 to 177 ps
+     - kept (irregular period 13.018)
+     - kept (11.988)
+   * - 377 to 379 ps
+     -
+     - kept, first capture edge (11.986 or 12.991)
+   * - 577 to 1604 ps
+     - one old period, 12.001, then 9.015 (4.7 ps long)
+     - kept (12.991, then 7.995)
+   * - 1629 to 1929 ps
+     - two periods of the old ratio
+     - kept
+   * - from 1954 ps
+     - two periods of the old ratio
+     - two periods of the old ratio
+
+The count rule holds while ``load`` is captured by the first or the second ``modulus1`` edge
+after the launching edge, so at slow its latest arrival is 1604 ps from 8 to 9 and 1929 ps from
+9 to 8. A load that the second edge captures from 8 to 9 also runs its first period after the
+irregular one 4.7 ps long, which the 2 ps tolerance counts as a miss. Within the tolerance the
+window at 8 closes at the first capture edge, between 177 and 577 ps after the launching edge
+at slow, so ``adc_load`` must reach the divider within 177 ps of the rising ``adc_clk`` edge.
+The ``ratios`` bench's own flop and buffer deliver it 364 ps after that edge at slow, and its
+load from 8 to 9 there gives the same 9.015. The figures come from the window deck at slow
+(``python3 -m tobalo.ratios --window --corner slow``, schematic at 27ef0c2, 2493 CPU s, and the
+same deck with ``--up 1.45,1.475,1.5,1.525,1.55,1.575`` at 137b659, 470 CPU s). The deck at
+typical was not run.
+
+Write of the running ratio
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A write of the ratio that is already running still loads, and the toggle flop still skips one
+edge. The ADC then sees one period of the old ratio and one period a count longer, 1.5 times the
+ratio, before the ratio runs on: 12.004 DCO periods at 8 and 48.000 at 32. At 15 and 31 the
+toggle flop stands still and the skip moves nothing, so a write of 15 gives no irregular period
+(``ratios`` deck of the walk 8, 8, 15, 15, 32, 32 at typical, schematic at 27ef0c2). The logic
+accepts such a write, so software that must keep the ADC clock regular must not rewrite the
+running ratio.
 
 Registers
 ---------
