@@ -31,10 +31,10 @@ START_S = 8e-9
 # three, so that every ratio has two settled periods for its period error.
 AFTER_LOAD = 2
 # A period is a whole number of input periods when it lies within TOLERANCE_PS of it. The input's
-# own periods in the deck spread by under 0.5 ps peak at the 12 ps step (measured by every run and
-# held to half the tolerance), so 2 ps leaves room for the output edge's own interpolation and
-# still catches an edge that is off the input grid by a few ps. A runt is an irregular period
-# shorter than the shorter ratio by more than the same tolerance.
+# own periods in the deck spread by 0.10 ps peak at slow and 0.14 ps at typical at the 12 ps step
+# (measured by every run and held to half the tolerance), so 2 ps leaves room for the output
+# edge's own interpolation and still catches an edge that is off the input grid by a few ps. A
+# runt is an irregular period shorter than the shorter ratio by more than the same tolerance.
 TOLERANCE_PS = 2.0
 # The period error leaves out the first period after the load period. After a switch between
 # the toggle flop and the pulse output that period runs 1 to 5 ps off at typical (5.17 ps for 15
