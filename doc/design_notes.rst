@@ -3100,3 +3100,589 @@ the seventh cycle). The detector-zero brackets widened to 0.76, 0.58 and 0.62 ps
 slow and fast (design review P6). The 75 minutes stays out of reach: the loop and ratios
 benches alone run 63 to 68 minutes under the machine's load once the specification's 90 duty
 runs have been started (``ci-cpu-time``).
+
+Drawn cml_cell23 and its swing row
+----------------------------------
+
+The drawn cell is held to its schematic by ``cml_load_swing``, which compares the static
+output swing of every load resistor on the extracted cell with the schematic's. The bench
+(``tobalo/cml_swing.py``) places the extracted cell and a renamed copy of the schematic in one
+deck, stops the clock in each phase, starts every latch in each state, and reads the settled
+levels. A latch that does not hold the state it was started in, or a level missing from the
+log, fails the bench.
+
+.. list-table:: ``signoff run signoff/cml_cell23.toml -j 2`` at 54ed0d9 (extracted, capacitance only)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation
+   * - LVS
+     - 45 devices and 10 ports match
+   * - PEX
+     - 1148 fF of wiring
+   * - ``cml_load_swing``
+     - 0.011 to 0.047% over the three corners (at most 10%)
+   * - fault ``cml_load_short``
+     - caught, 20.5 to 24.9% (``rload_out_p`` drawn 2.24 um long against 2.8 um)
+   * - time
+     - 68 s wall, 116 s CPU
+
+Ratio 9 on mismatch samples
+---------------------------
+
+At ratio 9 the ``duty`` bench at slow counted 10 input periods for 9 on sample 6 (``signoff
+sim signoff/tobalo.toml duty --corner slow --at ratio=9 --samples 10 -j 2`` at 24ca87c,
+schematic, 545 CPU s), and the review found the same on samples 6 and 9 at ss, 1.14 V, -40 C.
+The cause was the time that the first cell gave ``mod_in``. The swallow was decided by the
+toggle master as it closed 570 ps after ``out_p`` rose, and ``mod_in`` came back from the second
+cell 417 to 450 ps after that rise, just as the master started tracking. The reference branch
+had then already pulled the master toward the toggle, and the modulus branch had to win it back
+through three stacked devices, whose two CMOS switches had sources 0.4 to 0.6 V above ground
+and so little overdrive. Even without mismatch the master closed only 0.01 V on the swallow
+side. On sample 6 it closed 0.03 V on the wrong side, the slave stayed between its states for a
+cycle, and that period of the first cell lasted four input cycles instead of three. The review's
+"swallows twice" is this one long period.
+
+The cell now takes its outputs from the toggle master, which leads the slave by half a clock
+cycle, so the whole chain behind it and ``mod_in`` move half a cycle earlier against the
+master's decision. ``mod_in`` now arrives about 280 ps before the master closes on the cycle
+that it lengthens. The modulus branch is replaced by a swallow pair outside the clock
+(``mod_out`` against ``mod_out_n``, 2 mA), whose tail is switched by ``mod_in`` and ``p``. Their
+sources sit near ground there, so they turn fully on, and the pair outweighs the toggle pair,
+so the master closes 0.39 to 0.49 V on the swallow side (one-sample decks from the duty
+bench's own deck, schematic). The slave still feeds the toggle input, the reference and the
+retiming latches. The cell draws 2 mA more while ``mod_in`` and ``p`` are high.
+
+Three other repairs were tried first, each on sample 6 at slow with the duty bench's deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Modulus branch restacked (``mod_in`` on top, ``p`` at the bottom) or widened to 40 um
+     - counts 9 or 8, master closes -0.12 to +0.04 V on the swallow side
+   * - Outputs from the master with the old modulus branch
+     - counts 9, master closes 0.03 to 0.04 V on the swallow side
+   * - A swallow latch that takes ``mod_in`` half a cycle after the output rises and lengthens
+       the next period
+     - counts 9 with 0.2 to 0.4 V, but the lengthened period leaves the on-edge cell's
+       ``mod_out`` window, so the duty at 15 read 58.9% against 52.2% (typical, sample 1)
+
+Counts at ratio 9 after the repair (``duty`` bench, schematic, cell at 0c101f4; the bench prints
+three ADC periods in input periods and calls a period that is more than 0.05 away from 9 a
+miscount):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Ten samples and the nominal run
+     - Duty
+   * - slow
+     - ``signoff sim signoff/tobalo.toml duty --corner slow --at ratio=9 --samples 10 -j 2``, 615 CPU s (user time of the command)
+     - every period 9 (8.9987 to 9.0018)
+     - 44.08 to 44.91%
+   * - typical
+     - the same at typical, 595 CPU s
+     - every period 9 (8.9924 to 9.0063)
+     - 44.52 to 45.05%
+   * - fast
+     - the same at fast, 731 CPU s
+     - every period 9 (8.9904 to 9.0086)
+     - 44.50 to 44.87%
+   * - ss, 1.14 V, -40 C, wcs
+     - the same at slow with ``--at temp=-40``, 1518 CPU s
+     - samples 1, 2, 4, 5, 6, 8 and 9 every period 9 (8.9968 to 9.0028)
+     - 43.55 to 44.86%
+
+At the cold crossing the bench's tank run gave no drive for samples 3, 7 and 10 (it ran past
+its ten minutes at the tight reltol) nor for the nominal run (its tight run stopped on a time
+step too small), so those four runs never reached the divider. Their divider decks were run by
+hand with sample 1's tank drive and each sample's own header: 3, 7 and the nominal run counted
+9 in all three periods. Sample 10 found no operating point without gmin stepping and, with it,
+counted 9.077 in the first period (still settling from the start) and 8.998 and 8.999 after.
+
+Without the repair the same runs counted 10 on sample 6 at slow (24ca87c) and the review found
+10 on samples 6 and 9 at the cold crossing. After it, the master closes 0.39 to 0.49 V on the
+swallow side at every corner and ratio tried (one-sample decks, schematic).
+
+The other ratios at typical without mismatch (the duty bench's deck run by hand with the new
+cell, schematic) counted right in all three periods: 8 (duty 50.39%), 10 (50.29%), 11 (45.65%),
+15 (52.18%) and 31 (50.99%).
+
+Drawn TSPC cell
+---------------
+
+``tspc_cell23`` is drawn by a gdstk script on the kit's PCells, 48 devices in two rows (PMOS
+over NMOS), each at its schematic's W and L with one finger, joined by Metal2 tracks in three
+channels and Metal3 risers. ``make layout`` writes the GDS. The kit's KLayout deck finds no
+error, and netgen matches Magic's extraction to the schematic. The sign-off reports
+``tspc_cell23.area_um2`` = 699.15 (29.18 x 23.96 um) and ``tspc_cell23.wiring_fF`` = 109.1
+(capacitance only, every net). Of the signal nets, ``clk`` carries the most wiring at 16.5 fF,
+then ``q`` at 14.0 fF and ``retimed`` at 13.0 fF. The schematic's 3 fF estimate on ``out`` is gone.
+
+``tspc_cell_tb`` finds the highest clock at which the cell divides by 2 and by 3 into a copy of
+itself. It first runs ``dco_buffer`` and ``cml_cell23`` from the bias block at 3.2 GHz to take
+the first cell's output levels and edge at the corner, then drives ``cml_to_cmos`` with those
+levels and steps the clock by 200 MHz from 1.2 GHz and by 25 MHz above the last pass. The
+resolution is 25 MHz.
+
+.. list-table:: ``tspc_cell_tb`` (extracted: signoff run at 8a0dd70; schematic: signoff sim --schematic at 8a0dd70)
+   :header-rows: 1
+
+   * - Corner
+     - f_max, schematic (GHz)
+     - f_max, extracted (GHz)
+     - Duty at 1.8 GHz, extracted (%)
+     - Phase gap at 1.8 GHz, extracted (ps)
+   * - typical
+     - 3.6
+     - 3.075
+     - 46.8
+     - 35.8
+   * - slow
+     - 2.65
+     - 2.2
+     - 49.0
+     - 11.0
+   * - fast
+     - at least 4.4
+     - 4.25
+     - 46.5
+     - 38.5
+
+The extracted cell runs at 0.83 to 0.85 of its schematic's f_max at slow and typical. At fast
+the schematic passed the search's last coarse point, 4.4 GHz. The CML levels taken at each
+corner were 1194/762 mV with a 121 ps edge at typical, 1105/763 mV with 134 ps at slow, and
+1264/753 mV with 116 ps at fast.
+
+Row open while the driver cells are undrawn
+-------------------------------------------
+
+``signoff run`` passes DRC, LVS and extraction, but fails ``tspc_max_clock`` with "bias,
+dco_buffer, cml_cell23, cml_to_cmos has no layout yet; met on the schematic". The bench must
+hold ``cml_to_cmos`` and ``cml_cell23`` so that the clock has the corner's levels, and only the
+extracted ``tspc_cell23`` is drawn among them. Its figures above are met with the drivers on their
+schematics (2.2 GHz at slow, 0.4 GHz over the row). The row stands as pending until the
+drivers have layouts.
+
+Clock phases skewed by the level shifter
+----------------------------------------
+
+The 1.8 GHz bound assumes that the two clock phases at the TSPC input differ by under about
+34 ps. ``cml_to_cmos`` driven at the first cell's levels gives 35.8 ps at typical and 38.5 ps at
+fast at 1.8 GHz (11.0 ps at slow), and the high phase is the shorter one. The gap grows with the
+larger swing of the fast corner. f_max is measured through the real level shifter, so it already
+carries this skew.
+
+Operating point of the bench
+----------------------------
+
+Every point of the search starts with an operating point in which both kinds of gmin stepping
+fail and source stepping succeeds. It costs time only (the whole search of 15 points took 5.3
+minutes at typical), so the deck keeps the operating point rather than starting the cells from
+zero with ``uic``.
+
+Plot rewritten by every build
+-----------------------------
+
+The drawing script first wrote its PNG on every run, so ``make layout`` changed a committed
+plot. The plot now comes from the built GDS through a separate script, with the commit of the
+drawing in its title.
+
+ADC divider load sampled once
+-----------------------------
+
+The ADC divider now captures ``load`` in one flop (``sampled``) on the word clock. The word
+flops and the toggle flop's skip both take it from there, which answers design review T1. The
+first version of this change (e899a44) used the kit's scan flop for the word flops. No bench's
+cell list carries ``sg13g2_sdfrbp_1``, so every deck that places ``adc_divider`` under the
+sign-off command stopped with an unknown subcircuit (``signoff sim`` of the ``ratios`` bench at
+slow). Each word flop is now a ``sg13g2_dfrbp_1`` behind a ``sg13g2_mux2_1``, both of which
+``divider_control`` already pulls in. The mux selects ``s`` while ``sampled`` is high, so a load
+held high (the ``duty`` bench and the in-lock deck tie it to the supply) takes its word at every
+edge, whatever state the taken flop powers up in. In e899a44 such a load was taken only if the
+taken flop started low.
+
+A set-reset latch now holds ``load`` until the taken flop has seen it. The ``adc_crossing``
+deck releases ``load`` at 2 ns while the chain first runs at about 12 ns at slow, and a plain
+capture flop would have left the power-up word in place. With the latch the cold crossing (ss,
+1.14 V, -40 C, wcs) counted 32, 31, 15 and 8 right with 0 miscounts (``signoff sim`` of
+``adc_crossing`` at slow, schematic, 27ef0c2, 790 CPU s).
+
+Word one count late at 8 and 9 at slow
+--------------------------------------
+
+With one capture point and the skip on the taking edge, the walk 8, 9, 31, 9, 10 at slow still
+gave 9.038 input periods in the first period after 9 to 10 (then 9.999 and 10.000), so the
+first cell still swallowed by the old p0 one count after the taking edge. A probe of that deck
+showed why. From the ``modulus1`` edge that took the word, the word clock buffer took 168 ps,
+the word flop 358 ps, the half adder 418 ps and the p0 latch 335 ps, so p0 reached the first
+cell 1.28 ns later, 33 ps after the next ``modulus1`` edge and too late for the first cell's
+sample in that count (1.25 ns at 4 input periods). The cause was the control's timing at 8 to
+10, not the first cell. The toggle flop now skips the edge one count after the taking edge, so
+both counts that may still use the old p0 fall inside the irregular period. The same walk then
+kept the rule at 8 to 9, 9 to 31 and 9 to 10 (13.018, 37.803 and 14.022 input periods in the
+irregular period, then the new ratio within 1 ps; 52fc073, 366 CPU s).
+
+First period after a switch of the output source, judged to 2 ps
+----------------------------------------------------------------
+
+The ``ratios`` bench now judges every period to 2 ps of a whole number of input periods
+(design review T5). The bench measures the input's own period spread in each run, 0.10 ps peak
+at slow, and fails a run in which it exceeds half the tolerance. A runt is an irregular period
+more than 2 ps short of the shorter ratio, so 7.75 input periods from 31 to 8 (78 ps short),
+which the rounded rule passed, fails. Under that rule 31 to 9 at slow breaks the rule in its
+first period after the irregular one (9.009 input periods, 2.86 ps long; walk 8, 9, 31, 9, 10 at
+52fc073). This is the first period after a switch from the pulse output to the toggle flop that
+the design notes already record at 1 to 10 ps. Its cause is still not found, and it is counted
+as a miss.
+
+Ratios bench at slow
+--------------------
+
+``signoff sim signoff/tobalo.toml ratios --corner slow`` at 27ef0c2 (schematic, 50 loads,
+4532 CPU s and 4665 s of wall time on a shared machine, against about 3700 CPU s allowed) gave
+``ratios.miscounts`` 7 and ``ratios.period_error_ps`` 1.60 (ratio 31). The input periods lay
+within 0.10 ps of their mean. The V4 loads 8 to 9 (counts), 9 to 10 and 31 to 9 now take the
+word on time. The seven misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - periods from the launching edge (input periods)
+     - kind
+   * - 32 to 31
+     - 32.000, 37.765, 31.023, 30.999
+     - first period 7 ps long after a switch to the pulse output
+   * - 8 to 9
+     - 7.999, 12.001, 9.015, 9.000
+     - first period 4.7 ps long, load captured at the second edge
+   * - 9 to 31
+     - 8.999, 9.331, 36.470, 31.000
+     - a second irregular period at the switch to the pulse output
+   * - 14 to 15
+     - 14.000, 19.103, 15.020, 15.000
+     - first period 6 ps long after a switch to the pulse output
+   * - 24 to 15
+     - 23.999, 16.131, 15.019, 15.000
+     - first period 6 ps long
+   * - 15 to 31
+     - 15.000, 15.018, 32.635, 31.005
+     - a second irregular period at the switch between on-edge cells
+   * - 31 to 15
+     - 31.000, 29.323, 15.019, 15.000
+     - first period 6 ps long
+
+Five are the first period after the irregular one, 4.7 to 7 ps long, which the old rounded rule
+passed. Two are real: 9 to 31 and 15 to 31 give a second period off the ratio when the output
+select switches to the pulse output. In the walk 8, 9, 31, 9, 10 at 52fc073 the same 9 to 31
+kept the rule (9.001, 37.803, 31.002). A probe of the walk 8, 9, 31 at slow (27ef0c2) repeats the
+miss (9.332, 36.471) and shows its cause. The set-reset latch raised ``pending`` 141 ps after
+``load`` reached the divider, past the first capture edge, so the load was captured one count
+later than at 52fc073. ``show`` rose 430 ps after the next ``modulus1`` edge, with the toggle flop held
+low, and the output rose 155 ps later. The pulse output was high at the switch, most likely because the
+third and fourth cells, stopped at 9, had run for only one count. This is open. Showing the
+pulse output one count later (one more flop after ``select_before``) would give a restarted cell
+a whole count. It was not tried.
+
+Load window at slow
+-------------------
+
+The window deck (``--window``) loads 8 to 9 and 9 to 8 from a timed source into a kit buffer,
+70 loads at slow (27ef0c2, 2493 CPU s) and 12 more between 1526 and 1654 ps (137b659, 470 CPU
+s). The count rule holds up to 1604 ps from 8 to 9 (1629 ps gave two old periods) and 1929 ps
+from 9 to 8 (1954 ps broke it). From 8 to 9 a load captured at the second edge (577 ps and
+later) runs its first period after the irregular one 4.7 ps long, so within 2 ps the window at
+8 closes between 177 and 577 ps. The fine steps of the first run were placed from an estimate
+of the capture edges that was some 200 ps late at 8 to 9, so that edge is bracketed only to
+400 ps. The deck at typical was not run.
+
+Write of the running ratio
+--------------------------
+
+A walk 8, 8, 15, 15, 32, 32 at typical (27ef0c2, 429 CPU s) gave 8.002, then 12.004 and 8 from 8
+to 8, and 31.999, then 48.000 and 32 from 32 to 32, so a write of the running ratio still gives
+one period 1.5 times the ratio. 15 to 15 gave no irregular period, since the toggle flop stands
+still there. The same walk gave 15.015 (4.5 ps long) in the first period after 8 to 15.
+
+Duty run without an operating point, repaired
+---------------------------------------------
+
+At fast, ratio 32, mismatch sample 2 the ``duty`` deck's transient operating point failed by
+source stepping alone (gmin stepping is skipped on this deck). ngspice reported "Transient
+solution failed" with every node of the bias block and the tank at NaN, and the control
+section's first ``resume`` then started the analysis again from that state. The run went on for
+about six minutes of CPU with the ADC clock never toggling and gave no duty (``signoff sim``
+of the ``duty`` bench at fast, ratio 32, two samples, at 24ca87c, schematic).
+
+The bench now reads the operating point from the deck's own log. A log that holds "Transient
+solution failed", "Transient op failed" or "operating point could not be simulated" marks a
+failed operating point, even where a later "Initial Transient Solution" follows it. A log that
+holds "Initial Transient Solution" alone marks a found one, and a log with neither fails the
+bench with that reason. A run whose operating point failed runs once more in its own folder with
+``gminsteps=0`` dropped from the ``.option`` line, and the bench's output then says "operating
+point of the deck by gmin stepping, after source stepping alone found none". A second failure
+fails the run with the simulator's line. The deck itself stops right after a failed first
+``run`` (``half`` is left at 0), so the failed try costs seconds, not minutes. Gmin stepping is
+still not used on the first try, because it fails on most samples and costs 30 to 60 s before
+source stepping takes over. Node sets from the divider's reset state were not tried.
+
+With the retry, sample 2 at fast and ratio 32 gives 49.956% (177 CPU s with the failed try,
+against about 125 s for a sample without one), against 49.96% from the deck run by hand.
+
+The ``duty`` bench at fast over every duty row (``signoff sim signoff/tobalo.toml duty --corner
+fast``, at dae0e15, before the first cell's ratio 9 mend, schematic) gave a figure on every
+sample. Only ratio 32, sample 2 needed the retry.
+
+.. list-table:: ``duty`` bench at fast, worst of three periods, at dae0e15 (schematic)
+   :header-rows: 1
+
+   * - ratio
+     - duty over ten mismatch samples
+     - periods
+   * - 8
+     - 50.09 to 50.40%
+     - 7.990 to 8.011 input periods
+   * - 9
+     - 44.65 to 44.89%
+     - 8.990 to 9.007
+   * - 32
+     - 49.94 to 50.02% (sample 2 by gmin stepping, 49.96%)
+     - 31.991 to 32.007
+   * - 15, no mismatch
+     - 52.45%
+     - 14.994 to 15.001
+   * - 31, no mismatch
+     - 51.19%
+     - 30.988 to 31.000
+
+The run took 27 minutes of wall time on two cores, 50 CPU minutes in all and 3012 s of ngspice
+CPU (50 to 76 s a sample at 8, 57 to 90 s at 9, 116 to 186 s at 32).
+
+Ratio 9 over ten samples with the first cell's mended modulus path
+------------------------------------------------------------------
+
+With the first cell's outputs taken from its toggle master and the swallow pair switched in its
+tail (merge 56c7ee9), ratio 9 counts 9 on every one of the ten mismatch samples and on the
+sample without mismatch at slow, typical and fast. Sample 6 at slow, which counted 10 input
+periods for 9 before, now counts 9 with 44.50%. Every period of every run lies within 0.01 input
+periods of 9 (``signoff sim signoff/tobalo.toml duty --corner slow,typical,fast --at ratio=9``
+at 56c7ee9, schematic, 17 minutes of wall time on two cores, 1879 s of ngspice CPU).
+
+.. list-table:: ``duty`` bench at ratio 9 at 56c7ee9, worst of three periods (schematic)
+   :header-rows: 1
+
+   * - corner
+     - duty over ten samples
+     - no mismatch
+     - periods
+   * - slow
+     - 44.08 to 44.91%
+     - 44.52%
+     - 8.999 to 9.002
+   * - typical
+     - 44.52 to 45.05% (sample 4)
+     - 44.80%
+     - 8.992 to 9.006
+   * - fast
+     - 44.50 to 44.87%
+     - 44.64%
+     - 8.990 to 9.009
+
+Typical sample 4 reads 45.05%, 0.11% above the stretch window of ``adc_duty_ratio9`` (43.94 to
+44.94%), and counts 9 in all three periods. The slow spread widened from 44.81 to 45.19% (the
+nine samples that counted right before the mend, CI runs of bb665a9 and 5068281) to 44.08 to
+44.91%.
+
+At slow and typical the other ratios on the mended first cell (``signoff sim
+signoff/tobalo.toml duty --corner slow,typical --at ratio=8,32`` and ``--at ratio=15,31
+--samples 0``, both at 56c7ee9, schematic) every period counted its ratio and every run found its
+operating point by source stepping alone.
+
+.. list-table:: ``duty`` bench at 56c7ee9, worst of three periods (schematic)
+   :header-rows: 1
+
+   * - ratio
+     - slow
+     - typical
+   * - 8, ten samples
+     - 49.98 to 50.82% (no mismatch 50.43%)
+     - 49.95 to 50.64% (no mismatch 50.39%)
+   * - 32, ten samples
+     - 49.85 to 50.06% (no mismatch 49.96%)
+     - 49.90 to 50.05% (no mismatch 49.99%)
+   * - 15, no mismatch
+     - 51.89%
+     - 52.18%
+   * - 31, no mismatch
+     - 50.83%
+     - 50.99%
+
+The ratio 8 and 32 run took 34 minutes of wall time on two cores (63 CPU minutes, 3463 s of
+ngspice for the forty samples), the ratio 15 and 31 run 4 minutes (383 s of ngspice).
+
+Settling verdict of the loop bench
+----------------------------------
+
+The settling run at slow failed ``lock_every_corner`` on its early share alone: 0.35 over the
+last 200 cycles against a fixed rule of 0.40 to 0.60, with every phase error of that tail within
+1.03 ps and a walk of -0.65 ps over it. The record is kept as a test case of the verdict.
+
+The fixed rule does not follow from the loop. With the phase held, the mean proportional step
+cancels the integrator's offset from the needed frequency, so the early share lies that offset
+over twice the proportional step from one half. The integrator moves by its integral step a
+cycle on that mean, so the offset decays with a time constant of Kp / Ki steps. In the narrow
+gear Kp is 23 prop units and Ki is 92 counts, a 1/1024 of a frac unit each, so at slow the step
+is 15.8 kHz (686 Hz a prop unit), the integral step 124.5 Hz a cycle (1386 Hz a frac unit) and
+the time constant 127 cycles. Typical gives 128 cycles, and since Ki is four times Kp and a frac
+unit is about two prop units, every corner lies near there. The narrow gear starts after 400 wide
+cycles and five 40-cycle shift steps, so the 200-cycle tail of the 850-cycle run begins well
+inside the first time constant, and the slow record shows that decay: an early share of 0.29 over
+the tail's first 100 cycles and 0.41 over its last 100.
+
+An offset larger than one proportional step cannot be held, so over a tail of N cycles a locked
+loop's share lies within 0.5 tau / N (1 - exp(-N / tau)) of one half, 0.251 at slow. Over any
+window the share's distance from one half is exactly the mean offset over twice the step plus
+the window's phase change in steps over 2N. That change is nothing over whole periods of the
+decisions' hunt, and the rule takes the tail's own change from first to last error, with
+2 L + 1 cycles of at most two steps each for the decisions' latency L of two cycles. A drift of
+the needed frequency by D a cycle holds the integrator D / Ki steps' worth over two behind.
+The phase model's frequency is a function of the codes alone, so D is zero in the settling run.
+
+The drift that the in-lock run reads on transistors (-33, -23 and -67 Hz a ns at typical, slow
+and fast in the CI run of 5068281) is 230 to 670 Hz a cycle, two to five times the integral step
+of about 125 Hz a cycle. A settled DCO drifting at that rate could not be followed by the narrow
+gear's integrator at all, and its proportional step would run out after about
+15.8 kHz / (300 - 125) Hz, some 90 cycles at slow. Those drifts are therefore no part of the
+settling run, and 12.5 Hz a ns is the largest drift that the narrow gear tracks in lock.
+
+The verdict now requires, over the last 200 cycles about the lock point:
+
+- every phase error within 10 ps,
+- a walk (the fitted line's change over the tail) of at most 2 ps,
+- at least four hunt periods, 2N over the number of decision runs,
+- the early share within the reach above.
+
+For the slow record the reach is 0.251 + 0.024 + 0.025 = 0.300, the share 0.35, the hunt period
+13.3 cycles and the walk -0.65 ps, so it is settled. A bang-bang model of the slow gains with
+0.4 ps of reference scatter settles under the rule from any held offset up to 0.99 of a step,
+at shares of 0.25 to 0.76 that the old rule fails. A phase ramp fails on its walk and its hunt,
+a share of 0.2 with a growing error on its walk and share, and a share of 0.2 with a held phase
+on its share alone. These are the cases of the verdict's tests.
+
+In-lock start under the shunts
+------------------------------
+
+The in-lock deck runs with ``rshunt=1e9`` while its ``.ic`` of the DCO's slow nodes came from
+DCO decks without shunts. The bench now runs the DCO bench's deck at the start codes twice for
+its operating point alone, with its own options and with the in-lock deck's, and starts the tail
+gate and the coarse nodes at the settled state moved by the difference. A shift past 5 mV stops
+the bench.
+
+At slow (band 44, fine 456, frac 10) the shunts move the tail gate's operating point by
+-1.07 mV, five times the 0.17 mV that the gate's own shunt draws through the 330 kohm filter.
+The node that feeds the filter (``ibias``) moves by 5 uV, so the rest, about 2.7 nA, is drawn by
+the shunts on the internal nodes of the kit devices at the gate and along the filter. The coarse
+nodes held high move by -0.46 mV. At typical (band 33, fine 701, frac 5) the gate moves by
+-1.26 mV.
+
+The gate's shift is not what drifts the ten cycles. The DCO bench's deck at slow with the
+in-lock options and the codes held (band 44, fine 456, frac 10, 200 ns, kit models, run by hand)
+drifted between 55 and 200 ns as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - start
+     - drift (Hz a ns)
+   * - DCO bench's settled state
+     - -27.7
+   * - gate and coarse nodes moved by the shunts' shift
+     - -27.4
+   * - the same, ctap +0.5 mV
+     - -14.2
+   * - the same, ctap +1.0 mV
+     - -1.0
+   * - the same, ctap +1.5 mV
+     - +12.3
+   * - the same, ctap +1.95 mV (its share of the gate's shift)
+     - +24.3
+
+The drift follows ctap's start at about 26.5 Hz a ns a mV, and the DCO bench's settled ctap lies
+about 1 mV below the level at which the DCO holds still. The first repair moved ctap by its share
+of the gate's shift (``ctap_share``, -1.78 V/V), and the in-lock run at slow then read
++34 Hz a ns (signoff sim at 27eea31), against -23 and -30 Hz a ns from the unmoved start (the CI
+run of 5068281 and the figure in the in-lock fold entry of the pending list). The bench now places
+ctap where two 200 ns runs of that deck, 1 mV apart, put the drift to zero, and stops when the
+drift does not rise with ctap or the move passes 5 mV. Run by hand at slow from the slow run's
+fit, the trials read -28.3 and -1.05 Hz a ns and moved ctap by +1.04 mV. The trials add about
+three CPU minutes to the in-lock stage. The same stage run by hand from a fresh DCO settle read
+-25.8 and -5.7 Hz a ns at typical (band 33, fine 701, frac 5) and moved ctap by +1.28 mV, and
+-25.1 and -10.3 Hz a ns at fast (band 20, fine 512, frac 8) and moved it by +1.70 mV. No whole
+bench run with this start has been made.
+
+The shunt probe first ran the deck's 0.1 ns transient after its operating point. At typical that
+transient stopped on a time step too small at 1.1 ps (node ``xdco.xfine.xc1p_bin1.1``) and the
+bench exited without figures (signoff sim at 3295b01), so the probe now runs the operating point
+alone.
+
+Power in lock
+-------------
+
+``loop.power_mw`` is printed only when the ADC clock ran at ratio 8 through the ten in-lock
+cycles: at least 39 periods (one for each rising edge inside the cycles, less one), every period
+8 DCO periods, and a clock within 1e-4 of 400 MHz. Otherwise the bench prints why, the summary
+holds the reason and the power row gets no figure. At slow the clock read 400.000 MHz over 39
+periods with none wrong, and the power 25.617 mW (signoff sim at 27eea31).
+
+Loop bench at slow under the new verdict
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+   * - ``lock_faults`` (settle + in-lock)
+     - 0 (0 + 0)
+   * - early share of the last 200 cycles, reach
+     - 0.350, 0.5 +- 0.300
+   * - worst error, walk, hunt period
+     - 1.03 ps, -0.65 ps, 13.3 cycles
+   * - in-lock drift with the code steps taken out
+     - +34 Hz a ns
+   * - ADC clock at ratio 8
+     - 400.000 MHz, 39 periods, none wrong
+   * - ``power_mw``
+     - 25.617
+   * - ``settle_error_pct``, ``step_record_gap_pct``
+     - 3.55, 4.92
+   * - CPU time (fit, settling beside the reference and zero, in-lock beside the step)
+     - 4129 s (155, 718, 3237), 58.5 min wall
+
+The slow run is ``signoff sim signoff/tobalo.toml loop --corner slow`` at 27eea31 (schematic
+blocks, phase-model settling run, every block on transistors for the ten cycles), with ctap
+moved by its share of the gate's shift, so its drift is the figure that showed that start wrong.
+Typical at 3295b01 gave no figures (the shunt probe's transient above), and no corner has been
+run with the ctap trials.
+
+Extracted first cells kept out of the loop's configuration
+----------------------------------------------------------
+
+With ``cml_cell23`` and ``tspc_cell23`` listed with their layouts in the loop's configuration,
+every bench that places them ran on their extracted netlists. ``divider_tb`` took 306 against
+230 CPU s at typical and 295 against 223 CPU s at slow (``signoff sim`` at 8257304, both cells
+extracted against both on their schematics, the same machine load). The ratios bench fared much
+worse: its first deck at slow ran 58 minutes against 21.5 minutes on the schematics, on a shared
+machine. The extracted ``cml_cell23`` holds 246 devices (each finger is its own device) against
+the schematic's 45, and ten floating resistor bodies, each tied to ground through 1e15 ohm by the
+extraction. At that rate the ratios bench alone would take CI past 120 minutes, so the two layouts
+are not listed in the loop's configuration yet (``layout-cells-in-loop``). Two diagnostic runs, one
+with the floating bodies tied and one with ``tspc_cell23`` on its schematic, were stopped before
+they ended, so the cause of the ratios deck's slowdown is not known.

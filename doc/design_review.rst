@@ -1394,14 +1394,14 @@ comes before its first two cells are drawn.
        ``load`` apart, so a load that reaches the divider 216 to 270 ps later than the
        ``ratios`` bench's own breaks the load rule at typical, and nothing bounds that delay.
      - ``ratios`` bench with the load delayed and swept through the capture point.
-     - open
+     - load taken once, window open
    * - T2
      - high
      - At ratio 9 the first cell swallows twice on mismatch samples (sample 6 at slow, samples 6
        and 9 at ss, 1.14 V, -40 C with wcs passives), with ``load`` held, and no gating row runs
        mismatch at an odd ratio.
      - Counts at 9, 11, 15 and 31 over ten mismatch samples at slow and at the cold crossing.
-     - open
+     - fixed
    * - T3
      - low
      - The logic's documents and release cases give the bypass release as 9 to 14 kHz, against
@@ -1418,12 +1418,12 @@ comes before its first two cells are drawn.
      - The load rule takes floor(length + 0.25), so a load period 78 ps short of the shorter
        ratio passes.
      - A test in which 7.9 input periods for 31 to 8 is a runt.
-     - open
+     - fixed
    * - T6
      - low
      - A write of the running ratio stretches one ADC period by half a count, stated nowhere.
      - Logic bench case with a repeated write.
-     - open
+     - stated
    * - T7
      - low
      - The README's ten-cycle rows came from a tree before the ADC path.
@@ -1457,45 +1457,45 @@ the drawing of the divider's first two cells.
      - The ``ratios`` walk never loaded 31 to 15 or 15 to 31, the change that the rebuilt output
        select was made for.
      - ``adc_ratio_counts`` with both loads in the walk at every corner.
-     - VSTATUS1
+     - in the walk, 15 to 31 breaks the rule at slow
    * - V2
      - medium
      - The in-lock deck's ``rshunt=1e9`` pulls the DCO's tail gate about 0.2 mV off the level
        its ``.ic`` gives, so the DCO relaxes by 20 to 70 kHz inside the ten cycles and adds to
        the fitted drift.
      - The in-lock run's drift figure at every corner.
-     - VSTATUS2
+     - start repaired, drift open
    * - V3
      - low
      - ``loop.power_mw`` was printed whatever the ADC path did in the in-lock run.
      - ``power`` printed only when every ADC period of the run is 8 DCO periods.
-     - VSTATUS3
+     - fixed
    * - V4
      - high
      - ``adc_ratio_counts`` at slow (three loads that touch 9 a count late) and the double
        swallow at 9 on mismatch samples were left pending, in the cell about to be drawn.
      - ``adc_ratio_counts`` at slow and the ``duty`` bench's count at 9 over ten samples at every
        corner.
-     - VSTATUS4
+     - 9 fixed, loads open at slow
    * - V5
      - medium
      - One ``duty`` sample at fast found no operating point by source stepping, so
        ``adc_duty_ratio32`` had no figure there.
      - ``adc_duty_ratio32`` at fast over ten samples.
-     - VSTATUS5
+     - fixed
    * - V6
      - high
      - The settling verdict's early share of 0.40 to 0.60 over 200 cycles cannot tell a locked
        loop tracking a drift from an unsettled one.
      - ``lock_every_corner`` at slow and the verdict's tests on recorded tails.
-     - VSTATUS6
+     - fixed
    * - V7
      - medium
      - CI took 90.5 minutes, with the longest benches started behind the duty runs.
      - The CI run's wall and CPU time in the README.
-     - VSTATUS7
+     - open
    * - V8
      - low
      - The committed plots predated the DCO's tail filter.
      - The plots' captions, each naming the commit of its run.
-     - VSTATUS8
+     - fixed

@@ -57,8 +57,10 @@ reference cycle around a phase-domain DCO, divider and detector. The `logic` ben
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated
-wire loads) or from the model built on schematic block runs, as its row says. No block is drawn
-yet, so no figure comes from an extracted layout. Jitter and phase noise are estimates from
+wire loads) or from the model built on schematic block runs, as its row says. The divider's first
+two cells, `cml_cell23` and `tspc_cell23`, are drawn and signed off on their extracted netlists
+(see Layout), but the loop and ADC clock benches still simulate their schematics, which no longer
+carry estimated wire loads (`layout-cells-in-loop` in `signoff/pending`). Jitter and phase noise are estimates from
 simulated device noise and sensitivities, since ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
@@ -206,9 +208,36 @@ a 40 ps step. `loop.settle_error_pct` reads 3.30, 3.55 and 1.12% and `loop.step_
 ![phase noise by source at typical, model, estimate](doc/plots/phase_noise_typical.png)
 
 The tuning and settling plots are written by `python3 -m tobalo.plots` (`make plots`) from the
-records of `make dco` and `make loop` at typical, schematic, at commit 136b28a. The phase-noise
+records of `make dco` and `make loop-step` at typical, schematic, at commit 3d40b2e. The phase-noise
 plots of each corner (`doc/plots/phase_noise_CORNER.png`) are written by the `model` bench run by
-hand (`python3 -m tobalo.model --corner CORNER`), from schematic block runs, and are estimates.
+hand (`python3 -m tobalo.model --corner CORNER`) at commit c9a2ba8, from schematic block runs,
+and are estimates. Each plot's caption names the commit of its runs.
+
+### Layout
+
+The two cells that run fastest are drawn by short gdstk scripts in `layout/` on the kit's PCells
+(`make layout` writes the GDS under `build/layout/`). `cml_cell23` is drawn for matching, with
+interdigitated pairs, common-centroid tail mirrors and symmetric load resistors. Each cell has its
+own sign-off configuration with KLayout DRC on the kit's deck, LVS by netgen on Magic's
+extraction, and one row on the extracted cell.
+
+| cell | size (um) | area (um2) | wiring (fF) | row | typical | slow | fast | run |
+|---|---|---|---|---|---|---|---|---|
+| `cml_cell23` | 100.52 x 85.81 | LAYOUT_CML_AREA | 1148 | static swing against the schematic, every load, at most 10% | 0.011 to 0.047% over the corners | | | `signoff run signoff/cml_cell23.toml` at 54ed0d9 |
+| `tspc_cell23` | 29.18 x 23.96 | 699.15 | 109.1 | divides by 2 and 3 into a copy of itself, at least 1.8 GHz | 3.075 GHz | 2.2 GHz | 4.25 GHz | `signoff run signoff/tspc_cell23.toml` at 8a0dd70, 25 MHz steps |
+
+The planted fault that draws one load resistor of `cml_cell23` 20% short reads 20.5 to 24.9%
+and is caught by the swing row. The `tspc_cell23` row is met on its extracted netlist but stays
+in `signoff/pending`, since its bench drives the cell through `cml_to_cmos`, `dco_buffer` and the
+bias block, which are not drawn. The extracted `cml_cell23` holds 246 devices against its
+schematic's 45, since each finger is its own device. With both cells extracted, `divider_tb`
+took 295 against 223 CPU s at slow and the first deck of the `ratios` bench at slow 58 against
+21.5 minutes (`signoff sim`, on a shared machine), which would take CI past its 120 minutes, so
+the loop's configuration does not list the two layouts yet.
+
+![cml_cell23 as drawn](doc/plots/layout_cml_cell23.png)
+
+![tspc_cell23 as drawn](doc/plots/layout_tspc_cell23.png)
 
 ### CPU time
 
@@ -240,7 +269,7 @@ built yet, with its reason.
 ## Running
 
 The kit must lie under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), and ngspice, Verilator, Icarus,
-Yosys and `signoff` must be on PATH. On a fresh machine two commands set up and run the main job
+Yosys, Magic, Netgen, KLayout and `signoff` must be on PATH. On a fresh machine two commands set up and run the main job
 and then the tests:
 
 ```
@@ -248,7 +277,7 @@ make setup loop
 make test
 ```
 
-`make setup` installs the apt and Python packages (numpy, scipy, matplotlib, gdstk, pytest).
+`make setup` installs the apt and Python packages (numpy, scipy, matplotlib, gdstk, klayout, pytest).
 `make loop` runs the closed loop at `CORNER=typical` (or `slow`, `fast`). `make test` runs
 pytest and then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
@@ -262,4 +291,5 @@ pytest and then `signoff run` on each configuration in `signoff/`, and prints th
 | `make rtl-lint` | Verilator lint and an Icarus compile of the RTL |
 | `make model` | the model bench at every corner, or at `CORNER=`: bandwidth, peaking, jitter (an estimate), limit cycle and lock time |
 | `make cycle` | builds the cycle-mode library of the logic with Verilator |
-| `make layout`, `make datasheet` | not built yet, and listed in `signoff/pending` |
+| `make layout` | draws `cml_cell23` and `tspc_cell23` into `build/layout/` |
+| `make datasheet` | not built yet, and listed in `signoff/pending` |
