@@ -3678,8 +3678,11 @@ Extracted first cells kept out of the loop's configuration
 With ``cml_cell23`` and ``tspc_cell23`` listed with their layouts in the loop's configuration,
 every bench that places them ran on their extracted netlists. ``divider_tb`` took 306 against
 230 CPU s at typical and 295 against 223 CPU s at slow (``signoff sim`` at 8257304, both cells
-extracted against both on their schematics, the same machine load). The ratios bench fared much
-worse: its first deck at slow ran 58 minutes against 21.5 minutes on the schematics, on a shared
+extracted against both on their schematics, the same machine load), but at slow it found none of
+its measures. The drawn ``cml_cell23`` does not divide by 2 at 3.2 GHz at slow (design review
+K1): about 100 fF of wiring on each latch output holds the outputs within 20 mV of each other,
+while the cell toggles at 2.4 GHz there and at 3.2 GHz at typical. The static swing row cannot
+see this. The ratios bench fared worse still: its first deck at slow ran 58 minutes against 21.5 minutes on the schematics, on a shared
 machine. The extracted ``cml_cell23`` holds 246 devices (each finger is its own device) against
 the schematic's 45, and ten floating resistor bodies, each tied to ground through 1e15 ohm by the
 extraction. At that rate the ratios bench alone would take CI past 120 minutes, so the two layouts

@@ -1499,3 +1499,118 @@ the drawing of the divider's first two cells.
      - The committed plots predated the DCO's tail filter.
      - The plots' captions, each naming the commit of its run.
      - fixed
+
+Reading of the layout landing
+-----------------------------
+
+This landing's change was read once before it was submitted, from the netlists, layout scripts,
+benches, tests, documents and pending list of commit 81f19a4, with short hand decks on the
+extracted ``cml_cell23`` that CI wrote for that commit (about 8 CPU minutes). The layout scripts
+of ``tspc_cell23``, most of the common kit module, the plot scripts and the tests of the loop and
+the duty bench were not read in full. These findings stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 34 8
+
+   * - Id
+     - Severity
+     - Failing case
+     - Covered by
+     - Status
+   * - K1
+     - high
+     - The drawn ``cml_cell23`` does not divide by 2 at 3.2 GHz at slow. In ``cml_tb``'s
+       topology its outputs stay at 0.938 to 0.955 V, where the schematic swings 0.811 to
+       1.058 V and counts 2. With an ideal clock it toggles at 2.4 GHz and not at 2.8 GHz. It
+       divides at typical, and by 3 at slow. Each latch output carries about 100 fF of wiring.
+     - A dynamic row on the extracted cell, counts and swing at 3.2 GHz and the DCO's top
+       frequency at every corner, and ``divider_tb`` at slow with the layouts listed.
+     - open
+   * - K2
+     - high
+     - The drawn cell's only row is static, and its bench holds ``mod_in`` and ``p`` low, so
+       neither K1 nor the swallow pair is seen. The ``tspc_cell23`` figures in the README
+       came from a configuration that did not yet list the drawn first cell.
+     - K1's row with ``p`` high in one instance, and ``tspc_cell23`` run as landed.
+     - open
+   * - K3
+     - high
+     - The ratios, duty and loop figures given for V2, V4, V5 and V6 came from branches that
+       held one half of the landing each, and the in-lock start with ``ctap`` placed by two
+       trials had no bench run.
+     - The CI run of 81f19a4.
+     - open
+   * - K4
+     - medium
+     - The swallow pair adds its current to ``out_p`` instead of steering the master's own,
+       so ``out_p`` falls to 0.40 V against 0.79 V on ``out_n`` at slow, and the edge after
+       a swallow comes 8.4 ps later than a plain one (schematic, ideal clock). The pair adds
+       1.38 mA at slow that the power row at ratio 8 never includes.
+     - The first cell's edge delay in swallow and plain cycles at every corner, and P1 before
+       and after a repair.
+     - open
+   * - K5
+     - medium
+     - The ratios bench's rule passes a load taken one count late with no irregular period
+       (9 to 31 as 9, 9, 31, 31) and a dropped output edge (8 to 9 as 8, 18, 9, 9), since
+       the irregular period has no upper bound and may equal the old ratio.
+     - Unit cases on those periods, each expected to fail.
+     - open
+   * - K6
+     - medium
+     - The RTL resets ``load`` to 0, and the divider's word, capture flops and ``load``
+       latch have no reset, so after reset the ADC clock runs on an arbitrary word until
+       the first write. The ratios bench's ``load`` is high through reset, which the RTL
+       never gives (extends T8).
+     - A start with ``load`` low through reset, and a logic bench reset case that reads the
+       divider's word.
+     - open
+   * - K7
+     - medium
+     - The new settling verdict passes a tail whose integrator starts a whole proportional
+       step off (share 0.755 against a reach of 0.278 in the tests' own model), since the
+       reach takes the worst start, not the offset the run shows.
+     - A tail started 0.8 to 1.0 step off that must fail.
+     - open
+   * - K8
+     - low
+     - The hunt guard measures the decisions' chatter (13.3 cycles on the slow record), not
+       the slow cycle, so four periods of it can hold two or three slow cycles.
+     - A case on the slow record.
+     - open
+   * - K9
+     - low
+     - The verdict takes the drift as zero, while the in-lock drift (+34 and -67 Hz a ns) is
+       past what the narrow gear's integrator can follow, and the drift row does not say so.
+     - The in-lock drift at every corner against the integrator's ramp.
+     - open
+   * - K10
+     - medium
+     - The extracted ``cml_cell23`` holds ten floating nodes at its resistors, tied only by
+       1e15 ohm, and the resistor row lies outside the cell's substrate ring.
+     - A check that the extraction has no floating node, and a tap ring around the row.
+     - open
+   * - K11
+     - low
+     - ``out_p`` carries the swallow drain and 103.4 fF of wiring against 92.1 fF on
+       ``out_n``, so the outputs are not symmetric as the README says.
+     - Output duty and skew at /2 on the extracted cell.
+     - open
+   * - K12
+     - low
+     - The ``adc_duty_ratio32`` pending row still gave sample 2 no figure while V5 read fixed.
+     - The CI run of 81f19a4.
+     - open
+   * - K13
+     - low
+     - The only row with mismatch at an odd ratio is the stretch row at 9, so a miscount at 9
+       on mismatch gates nothing.
+     - A gating count at 9 over the ten samples.
+     - open
+   * - K14
+     - low
+     - The README's layout table held a placeholder for the area, and ``kit.label``'s
+       docstring promises a text layer that it does not draw.
+     - A read.
+     - fixed

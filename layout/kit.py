@@ -219,7 +219,7 @@ def tap(cell, kind, x0, y0, x1, y1):
 
 
 def label(cell, metal, text, x, y, size=0.2):
-    """Port label on a metal's pin and text layers, over a small pin box at (x, y)."""
+    """Port label on a metal's pin layer, over a small pin box at (x, y)."""
     pin = f"{metal}.pin"
     rect(cell, pin, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     number, datatype = LAYERS[pin]

@@ -223,17 +223,21 @@ extraction, and one row on the extracted cell.
 
 | cell | size (um) | area (um2) | wiring (fF) | row | typical | slow | fast | run |
 |---|---|---|---|---|---|---|---|---|
-| `cml_cell23` | 100.52 x 85.81 | LAYOUT_CML_AREA | 1148 | static swing against the schematic, every load, at most 10% | 0.011 to 0.047% over the corners | | | `signoff run signoff/cml_cell23.toml` at 54ed0d9 |
+| `cml_cell23` | 100.52 x 85.81 | 8625.6 | 1148 | static swing against the schematic, every load, at most 10% | 0.028% | 0.011% | 0.047% | `signoff run signoff/cml_cell23.toml`, CI run of 81f19a4 |
 | `tspc_cell23` | 29.18 x 23.96 | 699.15 | 109.1 | divides by 2 and 3 into a copy of itself, at least 1.8 GHz | 3.075 GHz | 2.2 GHz | 4.25 GHz | `signoff run signoff/tspc_cell23.toml` at 8a0dd70, 25 MHz steps |
 
 The planted fault that draws one load resistor of `cml_cell23` 20% short reads 20.5 to 24.9%
-and is caught by the swing row. The `tspc_cell23` row is met on its extracted netlist but stays
+and is caught by the swing row. That row is static, and the drawn `cml_cell23` does not yet divide
+by 2 at 3.2 GHz at slow: its 1148 fF of wiring (about 100 fF on each latch output, against the few
+fF that the schematic carried) holds its outputs within 20 mV of each other there, while it
+divides at typical and at 2.4 GHz at slow (design review K1, decks on the extracted netlist of
+81f19a4). The cell must be drawn again for speed before it can go back into the loop. The `tspc_cell23` row is met on its extracted netlist but stays
 in `signoff/pending`, since its bench drives the cell through `cml_to_cmos`, `dco_buffer` and the
 bias block, which are not drawn. The extracted `cml_cell23` holds 246 devices against its
 schematic's 45, since each finger is its own device. With both cells extracted, `divider_tb`
-took 295 against 223 CPU s at slow and the first deck of the `ratios` bench at slow 58 against
-21.5 minutes (`signoff sim`, on a shared machine), which would take CI past its 120 minutes, so
-the loop's configuration does not list the two layouts yet.
+found none of its measures at slow, and the first deck of the `ratios` bench at slow ran 58
+against 21.5 minutes (`signoff sim`, on a shared machine), so the loop's configuration does not
+list the two layouts yet.
 
 ![cml_cell23 as drawn](doc/plots/layout_cml_cell23.png)
 
