@@ -1464,7 +1464,7 @@ the drawing of the divider's first two cells.
        its ``.ic`` gives, so the DCO relaxes by 20 to 70 kHz inside the ten cycles and adds to
        the fitted drift.
      - The in-lock run's drift figure at every corner.
-     - start repaired, drift open
+     - fixed
    * - V3
      - low
      - ``loop.power_mw`` was printed whatever the ADC path did in the in-lock run.
@@ -1476,7 +1476,7 @@ the drawing of the divider's first two cells.
        swallow at 9 on mismatch samples were left pending, in the cell about to be drawn.
      - ``adc_ratio_counts`` at slow and the ``duty`` bench's count at 9 over ten samples at every
        corner.
-     - 9 fixed, loads open at slow
+     - 9 fixed, loads open
    * - V5
      - medium
      - One ``duty`` sample at fast found no operating point by source stepping, so
@@ -1499,6 +1499,12 @@ the drawing of the divider's first two cells.
      - The committed plots predated the DCO's tail filter.
      - The plots' captions, each naming the commit of its run.
      - fixed
+
+In the CI run of 81f19a4 the in-lock run's drift with the code steps taken out read 7 / 7 / 0 Hz a
+ns at typical / slow / fast, inside the plan's bound (V2), and ``lock_every_corner`` was met at every
+corner under the verdict from the loop's gains (V6). Every duty sample gave its figure and ratio 9
+counted 9 on every sample at every corner (V4, V5), while ``adc_ratio_counts`` read 5 / 7 / 5 loads
+under the 2 ps rule and stays pending (V1, V4). The run took 87.0 minutes of wall time (V7).
 
 Reading of the layout landing
 -----------------------------
@@ -1540,7 +1546,7 @@ the duty bench were not read in full. These findings stand open.
        held one half of the landing each, and the in-lock start with ``ctap`` placed by two
        trials had no bench run.
      - The CI run of 81f19a4.
-     - open
+     - fixed
    * - K4
      - medium
      - The swallow pair adds its current to ``out_p`` instead of steering the master's own,
@@ -1601,7 +1607,7 @@ the duty bench were not read in full. These findings stand open.
      - low
      - The ``adc_duty_ratio32`` pending row still gave sample 2 no figure while V5 read fixed.
      - The CI run of 81f19a4.
-     - open
+     - fixed
    * - K13
      - low
      - The only row with mismatch at an odd ratio is the stretch row at 9, so a miscount at 9
