@@ -3689,3 +3689,25 @@ extraction. At that rate the ratios bench alone would take CI past 120 minutes, 
 are not listed in the loop's configuration yet (``layout-cells-in-loop``). Two diagnostic runs, one
 with the floating bodies tied and one with ``tspc_cell23`` on its schematic, were stopped before
 they ended, so the cause of the ratios deck's slowdown is not known.
+
+CI run of 81f19a4 ended on two met pending rows
+-----------------------------------------------
+
+The CI run of commit 81f19a4 (87.0 minutes of wall time, 607 CPU minutes) ended in ``SIGNOFF
+FAIL`` for the loop's configuration, because ``lock_every_corner`` and ``adc_duty_ratio32`` were
+met at every corner while both still stood in ``signoff/pending``, and the sign-off fails a
+pending row under which nothing fails. Every other row was as the pending list says. The make
+target stops at the first failing configuration, so ``signoff/tspc_cell23.toml`` did not run in
+that CI run and was run by hand on the same clean clone afterwards. The two rows were taken off
+the list. No whole CI run of the tree with the shorter list has been made.
+
+The drawn first cell as the TSPC bench's clock source
+-----------------------------------------------------
+
+The ``tspc_cell`` bench takes its clock's levels from ``cml_cell23`` at 3.2 GHz. With the drawn
+``cml_cell23`` listed with its layout in the TSPC cell's configuration, the bench at typical counted
+nothing by 2 or by 3 at its first point, 1.2 GHz, and gave ``f_max_ghz`` 0 (``signoff run`` of
+``signoff/tspc_cell23.toml`` on the clean clone of 81f19a4, stopped after typical), while the
+reference itself counted 2.000. The cause was not found, and the drawn first cell does not divide
+at 3.2 GHz at slow anyway (design review K1), so the configuration takes the first cell's
+schematic again until the cell is drawn for speed.

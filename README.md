@@ -116,6 +116,9 @@ with an empty HOME. The five-seed bandwidth row comes from the sign-off run of c
 `ref_buffer_tb` figures from `signoff sim` of that bench at each corner on this reference buffer,
 and the `bbpd_tb` figures from the sign-off run of commit 136b28a, whose detector this tree keeps.
 The sign-off run repeats every bench at every corner with the same fixed seeds.
+The CI run of 81f19a4 ended in `SIGNOFF FAIL` only because two rows that it met
+(`lock_every_corner` and `adc_duty_ratio32`) still stood in `signoff/pending`; they were then taken
+off the list, and no whole CI run of the shorter list has been made (design notes).
 
 The model linearises the bang-bang detector from the rms jitter at its input, which it solves
 together with the loop's output jitter and the limit cycle. The DCO's noise comes from an impulse
