@@ -233,7 +233,7 @@ extraction, and one row on the extracted cell.
 | cell | size (um) | area (um2) | wiring (fF) | row | typical | slow | fast | run |
 |---|---|---|---|---|---|---|---|---|
 | `cml_cell23` | 100.52 x 85.81 | 8625.6 | 1148 | static swing against the schematic, every load, at most 10% | 0.028% | 0.011% | 0.047% | `signoff run signoff/cml_cell23.toml`, CI run of 81f19a4 |
-| `tspc_cell23` | 29.18 x 23.96 | 699.15 | 109.1 | divides by 2 and 3 into a copy of itself, at least 1.8 GHz | 3.075 GHz | 2.2 GHz | 4.25 GHz | `signoff run signoff/tspc_cell23.toml` at 8a0dd70, 25 MHz steps |
+| `tspc_cell23` | 29.18 x 23.96 | 699.15 | 109.1 | divides by 2 and 3 into a copy of itself, at least 1.8 GHz | 3.1 GHz | 2.225 GHz | 4.1 GHz | `signoff run signoff/tspc_cell23.toml` on a clean clone of 6411c43, 25 MHz steps |
 
 The planted fault that draws one load resistor of `cml_cell23` 20% short reads 20.5 to 24.9%
 and is caught by the swing row. That row is static, and the drawn `cml_cell23` does not yet divide
