@@ -226,7 +226,8 @@ and are estimates. Each plot's caption names the commit of its runs.
 
 The two cells that run fastest are drawn by short gdstk scripts in `layout/` on the kit's PCells
 (`make layout` writes the GDS under `build/layout/`). `cml_cell23` is drawn for matching, with
-interdigitated pairs, common-centroid tail mirrors and symmetric load resistors. Each cell has its
+interdigitated pairs, common-centroid tail mirrors and symmetric load resistors, though the
+swallow pair's drain on `out_p` leaves its outputs unequal (design review K11). Each cell has its
 own sign-off configuration with KLayout DRC on the kit's deck, LVS by netgen on Magic's
 extraction, and one row on the extracted cell.
 
