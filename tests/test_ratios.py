@@ -252,12 +252,18 @@ def test_walk_enters_every_ratio_from_both_sides():
     assert sorted(set(new for old, new in moves if new < old)) == list(range(8, 32))
 
 
-def test_walk_keeps_the_loads_of_the_rounds():
-    rounds = [8]
+def rounds_walk():
+    """The walk in rounds from both ends, without the turn through 31 at 15."""
+    order = [8]
     low, high = 8, 32
     while high - low >= 2:
-        rounds += [high, high - 1, low, low + 1]
+        order += [high, high - 1, low, low + 1]
         low, high = low + 1, high - 1
+    return order
+
+
+def test_walk_keeps_the_loads_of_the_rounds():
+    rounds = rounds_walk()
     moves = ratios.transitions(ratios.visiting_order())
     assert set(ratios.transitions(rounds)) < set(moves)
     assert len(moves) == len(ratios.transitions(rounds)) + 2
@@ -282,14 +288,8 @@ def test_walk_with_a_side_missing_is_refused():
 
 
 def test_walk_without_the_switch_between_on_edge_cells_is_refused():
-    # the rounds without the turn through 31 at 15
-    order = [8]
-    low, high = 8, 32
-    while high - low >= 2:
-        order += [high, high - 1, low, low + 1]
-        low, high = low + 1, high - 1
     with pytest.raises(ratios.RatioError, match="leaves out 31 to 15, 15 to 31"):
-        ratios.check_order(order)
+        ratios.check_order(rounds_walk())
 
 
 def test_split_keeps_the_walk_and_parts_even():
