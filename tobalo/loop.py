@@ -605,7 +605,7 @@ def settling_verdict(errors_ps, decisions, step_hz, ramp_hz, drift_hz=PHASE_MODE
         raise LoopError(str(error)) from error
 
     last = errors[-tail:]
-    trend = float(np.polyfit(np.arange(tail), last, 1)[0] * (tail - 1))
+    trend = edge_drift(last) * (tail - 1)
     period = hunt_period(choices[-tail:])
     step_ps = step_hz / TARGET_HZ * REF_PERIOD * 1e12
     reach = (early_share_reach(step_hz, ramp_hz, tail, drift_hz) + abs(last[-1] - last[0]) / (2 * tail * step_ps)
