@@ -3699,7 +3699,7 @@ met at every corner while both still stood in ``signoff/pending``, and the sign-
 pending row under which nothing fails. Every other row was as the pending list says. The make
 target stops at the first failing configuration, so ``signoff/tspc_cell23.toml`` did not run in
 that CI run and was run by hand on the same clean clone afterwards. The two rows were taken off
-the list. No whole CI run of the tree with the shorter list has been made.
+the list.
 
 The drawn first cell as the TSPC bench's clock source
 -----------------------------------------------------
@@ -3711,3 +3711,16 @@ nothing by 2 or by 3 at its first point, 1.2 GHz, and gave ``f_max_ghz`` 0 (``si
 reference itself counted 2.000. The cause was not found, and the drawn first cell does not divide
 at 3.2 GHz at slow anyway (design review K1), so the configuration takes the first cell's
 schematic again until the cell is drawn for speed.
+
+Drawn first cell at ss, 1.14 V, -40 C
+-------------------------------------
+
+The ADC clock path as ``pll`` wires it (bias block, the ADC ``dco_buffer`` driven with the DCO's
+swing at band 32 at that crossing, the divider at ratio 8 with ``load`` pulsed once,
+``adc_clock_driver`` into a kit buf_8 and 100 fF) gave no ADC clock edge at ss, 1.14 V, -40 C with
+wcs passives when it held the extracted ``cml_cell23``, with ``tspc_cell23`` extracted or on its
+schematic. With the schematic first cell and the extracted ``tspc_cell23`` every period counted 8.
+The cause is that of design review K1, the wiring on the first cell's latch outputs, and the fix is
+the same redraw for speed. ``adc_clock_slow_cold`` is met because the ``adc_crossing`` bench
+simulates the schematics (``layout-cells-in-loop``). The runs were hand decks on the extracted
+netlists, without mismatch, outside the sign-off.

@@ -1530,6 +1530,7 @@ the duty bench were not read in full. These findings stand open.
        topology its outputs stay at 0.938 to 0.955 V, where the schematic swings 0.811 to
        1.058 V and counts 2. With an ideal clock it toggles at 2.4 GHz and not at 2.8 GHz. It
        divides at typical, and by 3 at slow. Each latch output carries about 100 fF of wiring.
+       At ss, 1.14 V, -40 C with wcs passives the ADC clock path gives no clock with it.
      - A dynamic row on the extracted cell, counts and swing at 3.2 GHz and the DCO's top
        frequency at every corner, and ``divider_tb`` at slow with the layouts listed.
      - open

@@ -217,7 +217,10 @@ reads about half early over a window, and its integrator can stay within ``lock_
 the cycle mode no run in lock was longer than 15 decisions, over seeds 1 to 10 at every corner
 and at both the corner files' jitter and the model's.
 Loss of lock and a lock attempt that runs out of windows restart at the band search, at most
-twice before ``cal_fail``.
+twice before ``cal_fail``. The band stays fixed in lock, so lock holds only while the DCO's drift
+stays inside the locked band's fine range. A temperature change across much of -40 to 125 C after
+calibration can carry it past that range, after which the loop loses lock and calibrates again,
+spending one of its two restarts, and the ADC clock's frequency moves during the new band search.
 
 The reference monitor divides the reference by four and synchronises it to ``fb_clk``, because
 in lock the divided edge sits on the reference edge. It sets ``ref_lost`` after 8 divided cycles
@@ -483,8 +486,8 @@ Logic bench
 prints every miss and the figures ``failures`` (misses over all cases) and ``reset_unknowns``.
 A build failure, a missing simulator or a log that does not parse ends it with an error and no
 figure. The corner parameters are in ``tests/cases/cycle_corner_*.txt``: the bands and small
-units of the ``dco`` bench at that corner and the reference buffer's estimated jitter with the
-detector's 0.05 ps.
+units of the ``dco`` bench at that corner and the reference buffer's estimated jitter (for a
+100 MHz sine of 0.8 V peak to peak from 50 ohm) with the detector's 0.05 ps.
 
 .. list-table:: Cases
    :header-rows: 1

@@ -676,7 +676,10 @@ def noise_at_points(folder, count):
 
 
 def ref_buffer_jitter(corner, folder):
-    """Added jitter of the reference buffer an edge, from .noise at its trip point over the edge's slope."""
+    """Added jitter of the reference buffer an edge, from .noise at its trip point over the edge's slope.
+
+    The figure holds for the bench's drive, a 100 MHz sine of 0.8 V peak to peak from 50 ohm.
+    """
     text = (ROOT / "benches" / "ref_buffer_tb.sp").read_text()
     title, body = text.split("\n", 1)
     log = spice.run(f"{title}\n{spice.prelude(corner)}{body}", folder, name="ref_buffer")

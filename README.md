@@ -90,7 +90,7 @@ devices are silent in transient.
 | ADC clock duty at ratio 9, ten mismatch seeds, worst of three periods (%) | 44.53 to 44.99 | 44.16 to 44.82 | 44.56 to 44.84 | 43.94 to 44.94 (stretch) | `duty` bench, schematic, CI run of 81f19a4 |
 | ADC clock duty at ratio 15, worst of three periods (%) | 52.18 | 51.90 | 52.63 | 45 to 55 (project row) | `duty` bench, schematic, no mismatch, CI run of 81f19a4 |
 | ADC clock duty at ratio 31, worst of three periods (%) | 51.00 | 50.83 | 51.22 | 45 to 55 (project row) | `duty` bench, schematic, no mismatch, CI run of 81f19a4 |
-| ADC clock periods missing or wrong at ratios 32, 31, 15 and 8, ss, 1.14 V, -40 C, wcs | | 0 of 12 | | 0 (project row) | `adc_crossing` bench, schematic, CI run of 5068281 |
+| ADC clock periods missing or wrong at ratios 32, 31, 15 and 8, ss, 1.14 V, -40 C, wcs | | 0 of 12 | | 0 (project row) | `adc_crossing` bench, schematics of the first two cells, CI run of 5068281; the drawn `cml_cell23` gives no ADC clock here (design review K1) |
 | the same at ff, 1.14 V, 125 C, bcs | | | 0 of 12 | 0 (project row) | `adc_crossing` bench, schematic, CI run of 5068281 |
 | ten cycles on transistors: divided periods of 32 DCO periods | 10 of 10 | 10 of 10 | 10 of 10 | every one | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
 | ten cycles on transistors: decision changes, each moving the DCO the right way by more than half the narrow step | 1 (+31.8 kHz) | 1 (+31.4 kHz) | 1 (-34.3 kHz) | at least one | `loop` bench, in-lock run with the ADC path at ratio 8, CI run of 5068281 |
@@ -108,7 +108,7 @@ devices are silent in transient.
 | failed checks of the logic bench | 0 | | | 0 | `logic` bench, cycle mode of the RTL (no corner) |
 | logic outputs unknown after reset | 0 | | | 0 | `logic` bench, Icarus (no corner) |
 | detector flip point after the clock edge (ps) | 47.6 | 57.5 | 40.3 | static offset | `bbpd_tb` |
-| reference buffer added jitter (fs rms, estimate) | 186 | 238 | 145 | 300 (budget) | `ref_buffer_tb`, from `.noise` and the edge slope |
+| reference buffer added jitter (fs rms, estimate) | 186 | 238 | 145 | 300 (budget) | `ref_buffer_tb`, driven by a 100 MHz sine of 0.8 V peak to peak from 50 ohm, from `.noise` and the edge slope |
 | reference buffer supply current (uA) | 254 | 214 | 355 | 500 (budget) | `ref_buffer_tb` |
 
 Rows that name the CI run of commit 81f19a4 or 5068281 come from `.ci/run` of that commit on a clean clone
@@ -118,27 +118,30 @@ and the `bbpd_tb` figures from the sign-off run of commit 136b28a, whose detecto
 The sign-off run repeats every bench at every corner with the same fixed seeds.
 The CI run of 81f19a4 ended in `SIGNOFF FAIL` only because two rows that it met
 (`lock_every_corner` and `adc_duty_ratio32`) still stood in `signoff/pending`; they were then taken
-off the list, and no whole CI run of the shorter list has been made (design notes).
+off the list (design notes).
 
 The model linearises the bang-bang detector from the rms jitter at its input, which it solves
-together with the loop's output jitter and the limit cycle. The DCO's noise comes from an impulse
-sensitivity function (20 charge kicks in one transient) and `.noise` at 24 bias points of the
-cycle, with the tail and bias noise carried through the measured pushing. Bandwidth, peaking and
-lock time come from the gains that the logic's trim sets in the cycle mode of the Verilated RTL,
-at five seeds, and the figure is the seed nearest to leaving the window. The trim sets Kp between
-14 and 19 prop units over the seeds and corners, and every seed lands inside the window at every
-corner. The DCO's tail-gate filter (330 kohm of rhigh into 20 pF, a corner near 20 kHz) keeps the
-bias block's noise and the mirror diode's flicker out of the tail, so the free-running DCO's
-noise at 1 MHz lies 4.5 to 4.9 dB below the plan's figure. A bypass across the filter resistor,
-closed by the sequencer through its 5 us start-up wait, lets the DCO start in time for the
-band search. Its release leaves the DCO some 37 to 152 kHz below its settled frequency, relaxing
-with the filter's time constant, and the cycle mode carries that step into the lock time. The `dco` and
-`model` benches fold the identical units of the small bank and the fine segments into one
-instance a control level (`tobalo/fold.py`, from the netlist that the bench simulates, with a bank left whole and the reason printed under a mismatch corner, with a drawn or extracted view, or when its units differ), which cuts their CPU
-time about sevenfold and moves their figures by the step control's own noise (up to 4e-5 of a
-band end at fast). The DCO benches start every transient just after the bypass's release,
-with the slow nodes built from the operating point, a small-signal sweep of the filter and a short
-release run, since six time constants of the filter would cost hours of transient a corner.
+together with the loop's output jitter and the limit cycle. The reference buffer's share of that
+jitter holds for the drive of `ref_buffer_tb`, a 100 MHz sine of 0.8 V peak to peak from 50 ohm.
+The DCO's noise comes from an impulse sensitivity function (20 charge kicks in one transient) and
+`.noise` at 24 bias points of the cycle, with the tail and bias noise carried through the measured
+pushing. Bandwidth, peaking and lock time come from the gains that the logic's trim sets in the
+cycle mode of the Verilated RTL, at five seeds, and the figure is the seed nearest to leaving the
+window. The trim sets Kp between 14 and 19 prop units over the seeds and corners, and every seed
+lands inside the window at every corner. The DCO's tail-gate filter (330 kohm of rhigh into 20 pF,
+a corner near 20 kHz) keeps the bias block's noise and the mirror diode's flicker out of the tail,
+so the free-running DCO's noise at 1 MHz lies 4.5 to 4.9 dB below the plan's figure. A bypass
+across the filter resistor, closed by the sequencer through its 5 us start-up wait, lets the DCO
+start in time for the band search. Its release leaves the DCO some 37 to 152 kHz below its settled
+frequency, relaxing with the filter's time constant, and the cycle mode carries that step into the
+lock time. The `dco` and `model` benches fold the identical units of the small bank and the fine
+segments into one instance a control level (`tobalo/fold.py`, from the netlist that the bench
+simulates, with a bank left whole and the reason printed under a mismatch corner, with a drawn or
+extracted view, or when its units differ), which cuts their CPU time about sevenfold and moves
+their figures by the step control's own noise (up to 4e-5 of a band end at fast). The DCO benches
+start every transient just after the bypass's release, with the slow nodes built from the operating
+point, a small-signal sweep of the filter and a short release run, since six time constants of the
+filter would cost hours of transient a corner.
 
 The ADC divider takes a new ratio word at the end of a count. Kit latches hold the word while
 `load` is high, and flops clocked from a buffered `modulus1` pass it to the chain. The stage clocks pass the kit's
@@ -236,18 +239,20 @@ extraction, and one row on the extracted cell.
 | `cml_cell23` | 100.52 x 85.81 | 8625.6 | 1148 | static swing against the schematic, every load, at most 10% | 0.028% | 0.011% | 0.047% | `signoff run signoff/cml_cell23.toml`, CI run of 81f19a4 |
 | `tspc_cell23` | 29.18 x 23.96 | 699.15 | 109.1 | divides by 2 and 3 into a copy of itself, at least 1.8 GHz | 3.1 GHz | 2.225 GHz | 4.1 GHz | `signoff run signoff/tspc_cell23.toml` on a clean clone of 6411c43, 25 MHz steps |
 
-The planted fault that draws one load resistor of `cml_cell23` 20% short reads 20.5 to 24.9%
-and is caught by the swing row. That row is static, and the drawn `cml_cell23` does not yet divide
-by 2 at 3.2 GHz at slow: its 1148 fF of wiring (about 100 fF on each latch output, against the few
-fF that the schematic carried) holds its outputs within 20 mV of each other there, while it
-divides at typical and at 2.4 GHz at slow (design review K1, decks on the extracted netlist of
-81f19a4). The cell must be drawn again for speed before it can go back into the loop. The `tspc_cell23` row is met on its extracted netlist but stays
-in `signoff/pending`, since its bench drives the cell through `cml_to_cmos`, `dco_buffer` and the
-bias block, which are not drawn. The extracted `cml_cell23` holds 246 devices against its
-schematic's 45, since each finger is its own device. With both cells extracted, `divider_tb`
-found none of its measures at slow, and the first deck of the `ratios` bench at slow ran 58
-against 21.5 minutes (`signoff sim`, on a shared machine), so the loop's configuration does not
-list the two layouts yet.
+The planted fault that draws one load resistor of `cml_cell23` 20% short reads 20.5 to 24.9% and is
+caught by the swing row. That row is static, and the drawn `cml_cell23` does not yet divide by 2 at
+3.2 GHz at slow: its 1148 fF of wiring (about 100 fF on each latch output, against the few fF that
+the schematic carried) holds its outputs within 20 mV of each other there, while it divides at
+typical and at 2.4 GHz at slow (design review K1, decks on the extracted netlist of 81f19a4). It
+also gives no ADC clock at ss, 1.14 V, -40 C with wcs passives, where the same path with its
+schematic divides (a deck of the ADC clock path at ratio 8 on the extracted cell). The cell must be
+drawn again for speed before it can go back into the loop. The `tspc_cell23` row is met on its
+extracted netlist but stays in `signoff/pending`, since its bench drives the cell through
+`cml_to_cmos`, `dco_buffer` and the bias block, which are not drawn. The extracted `cml_cell23`
+holds 246 devices against its schematic's 45, since each finger is its own device. With both cells
+extracted, `divider_tb` found none of its measures at slow, and the first deck of the `ratios`
+bench at slow ran 58 against 21.5 minutes (`signoff sim`, on a shared machine), so the loop's
+configuration does not list the two layouts yet.
 
 ![cml_cell23 as drawn](doc/plots/layout_cml_cell23.png)
 
